@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------
+# Makefile: builds and checks the receiver lane
+# ------------------------------------------------------------------
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
+PYTHON          ?= python3
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
+          --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists channel lane check tests signoff pending clean
+
+all: netlists
+
+# ---------------------------------------------------------------- schematics
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- channel
+channel:
+	$(PYTHON) channel/generate.py
+
+# ---------------------------------------------------------------- lane at typical
+lane: netlists
+	signoff sim signoff/lane.toml lane --corner typical
+
+# ---------------------------------------------------------------- tests and sign-off
+check:
+	@start=$$(date +%s); \
+	status=0; \
+	$(MAKE) --no-print-directory netlists && \
+	$(MAKE) --no-print-directory tests && \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+tests: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/lane.toml
+
+pending:
+	@echo "---------------- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
