@@ -1,0 +1,541 @@
+# ------------------------------------------------------------------
+# lane.py: whole-lane testbench on transistors
+# ------------------------------------------------------------------
+"""Lane bench: block measurements, then the transistor lane with PRBS7.
+
+Runs under `signoff` as a command bench. It reads the corner's model
+header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST), includes the
+hand-written levels above them from spice/, and works in $SIGNOFF_DIR.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeasure as measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------
+
+UNIT_INTERVAL   = 100e-12     # 10 Gb/s
+EDGE            = 25e-12      # transmitter edges, 0 to 100 %
+TX_SWING        = 1.6         # Vppd behind 50 ohm per side
+TX_PAD          = 200e-15     # far-end pad, per side
+PRBS_SEED       = 0x7F
+BITS_SENT       = 400         # bits in the lane deck
+TX_START        = 0.5e-9      # first bit edge
+CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
+CLOCK_EDGE      = 25e-12      # 20 to 80 % about 15 ps
+DATA_LOAD       = 10e-15      # logic input and wire, per data pin
+SETUP           = 150e-12     # capture window before clk312 rises
+HOLD            = 150e-12     # and after
+SKIP_WORDS      = 5           # channel delay, start-up and pipeline fill
+STEP_LIMIT      = 5e-12       # transient step ceiling
+
+# Codes and phase are fixed here until training on the model sets them.
+BOOST           = 10
+H1_CODE         = 16
+TRIMS           = (32, 32, 32, 32)
+CLOCK_PHASE     = 60e-12      # ck_p rising edge after a transmitter bit edge
+
+# ------------------------------------------------------------------
+# Corner and run folder
+# ------------------------------------------------------------------
+
+
+def corner():
+    """Corner settings from signoff's environment."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: not run by signoff, missing {' '.join(missing)}")
+    return {
+        "header":  Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder":  Path(os.environ["SIGNOFF_DIR"]),
+        "vdd":     float(os.environ["SIGNOFF_VDD"]),
+        "vcc":     float(os.environ["SIGNOFF_VCC"]),
+        "name":    os.environ.get("SIGNOFF_CORNER", "unnamed"),
+    }
+
+
+def write_spiceinit(folder):
+    """OSDI models of the kit, loaded before the deck is read."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    for model in models:
+        if not (kit / model).is_file():
+            raise SystemExit(f"lane: kit model {kit / model} missing")
+    lines = ["set num_threads=1"] + [f"osdi '{kit / model}'" for model in models]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in batch mode; any ngspice error stops the bench."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+             or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise SystemExit(f"lane: ngspice failed on {name} (exit {result.returncode}): "
+                         + "; ".join(fatal[:3]) + f", see {log}")
+    return text
+
+
+# ------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------
+
+
+def includes(settings, lane=True):
+    """Models, leaf cells and the levels above them."""
+    levels = ["dfe_half", "cml_div2", "cml_demux"]
+    if lane:
+        levels += ["tspc_div2", "tspc_demux", "lane"]
+    lines = [f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
+    lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+    if lane:
+        lines.append(f'.include "{ROOT / "channel" / "channel.spice"}"')
+    return "\n".join(lines)
+
+
+def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0)):
+    """Static code levels from the bench, as the logic would hold them."""
+    vdd = settings["vdd"]
+    levels = {}
+    for bit in range(4):
+        levels[f"boost{bit}"] = (boost >> bit) & 1
+    for bit in range(6):
+        levels[f"h{bit}"] = (h1 >> bit) & 1
+    for index, trim in enumerate(trims):
+        for bit in range(6):
+            levels[f"t{index}_{bit}"] = (trim >> bit) & 1
+    levels["cal"] = cal
+    levels["force"] = force
+    levels["force_sel0"], levels["force_sel1"] = force_select
+    return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items())
+
+
+def supplies(settings):
+    return "\n".join([
+        f"Vvcc vcc 0 {settings['vcc']:g}",
+        f"Vvdd vdd 0 {settings['vdd']:g}",
+        f"Vvtt vtt 0 {settings['vcc']:g}",
+        f"Vref_supply iref_supply 0 {settings['vcc']:g}",
+        "Iref iref_supply iref 100u",
+    ])
+
+
+def transmitter(settings, bits):
+    """PRBS7 through 50 ohm per side and the far-end pad."""
+    common = settings["vcc"] - 0.4
+    half = TX_SWING / 4
+    plus = measure.transmitter_pwl(bits, UNIT_INTERVAL, EDGE, common + half, common - half, TX_START)
+    minus = measure.transmitter_pwl(bits, UNIT_INTERVAL, EDGE, common - half, common + half, TX_START)
+    return "\n".join([
+        f"Vtx_p tx_emf_p 0 {measure.pwl_text(plus)}",
+        f"Vtx_n tx_emf_n 0 {measure.pwl_text(minus)}",
+        "Rtx_p tx_emf_p tx_p 50",
+        "Rtx_n tx_emf_n tx_n 50",
+        f"Ctx_p tx_p 0 {TX_PAD:g}",
+        f"Ctx_n tx_n 0 {TX_PAD:g}",
+        "Xchannel tx_p tx_n rx_p rx_n channel",
+    ])
+
+
+def clock(settings, phase):
+    """5 GHz differential clock through 50 ohm per side, real edges."""
+    common = settings["vcc"] - 0.2
+    half = CLOCK_SWING / 2
+    period = 2 * UNIT_INTERVAL
+    width = UNIT_INTERVAL - CLOCK_EDGE
+    delay = TX_START + phase
+    return "\n".join([
+        f"Vck_p ck_emf_p 0 PULSE({common - half:g} {common + half:g} {delay:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {period:g})",
+        f"Vck_n ck_emf_n 0 PULSE({common + half:g} {common - half:g} {delay:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {period:g})",
+        "Rck_p ck_emf_p ck_p 50",
+        "Rck_n ck_emf_n ck_n 50",
+    ])
+
+
+def lane_instance():
+    ports = (["rx_p", "rx_n", "ck_p", "ck_n", "iref", "cal", "force", "force_sel0", "force_sel1"]
+             + [f"boost{bit}" for bit in range(4)] + [f"h{bit}" for bit in range(6)]
+             + [f"t{index}_{bit}" for index in range(4) for bit in range(6)]
+             + [f"data{bit}" for bit in range(32)] + ["clk312", "vcc", "vdd", "vtt", "0"])
+    loads = [f"Cdata{bit} data{bit} 0 {DATA_LOAD:g}" for bit in range(32)]
+    loads.append(f"Cclk312 clk312 0 {DATA_LOAD:g}")
+    return "Xlane " + " ".join(ports) + " lane\n" + "\n".join(loads)
+
+
+# ------------------------------------------------------------------
+# Lane deck
+# ------------------------------------------------------------------
+
+LANE_VECTORS = ([f"v(data{bit})" for bit in range(32)]
+                + ["v(clk312)", "v(ck_p)", "v(ck_n)", "v(xlane.ctle_p)", "v(xlane.ctle_n)",
+                   "i(vvcc)", "i(vvdd)", "i(vvtt)"])
+
+
+def lane_deck(settings, bits, phase, circuit=None):
+    """Whole lane; circuit replaces the includes where a stand-in is run."""
+    stop = TX_START + len(bits) * UNIT_INTERVAL
+    vectors = " ".join(LANE_VECTORS)
+    return "\n".join([
+        "* lane: PRBS7 through pads and channel",
+        circuit or includes(settings),
+        supplies(settings),
+        transmitter(settings, bits),
+        clock(settings, phase),
+        code_sources(settings, BOOST, H1_CODE, TRIMS),
+        lane_instance(),
+        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran 1p {stop:g} 0 {STEP_LIMIT:g}",
+        f"linearize {vectors}",
+        f"wrdata lane.dat {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ------------------------------------------------------------------
+# Front end alone
+# ------------------------------------------------------------------
+
+# Comparator outputs inside the lane, and which clock edge each samples on.
+COMPARATORS = {
+    "even_plus":  {"half": "even", "edge": "falling"},
+    "even_minus": {"half": "even", "edge": "falling"},
+    "odd_plus":   {"half": "odd",  "edge": "rising"},
+    "odd_minus":  {"half": "odd",  "edge": "rising"},
+}
+
+
+def comparator_output(name):
+    """Output nets of a comparator inside its dfe_half instance."""
+    half, sign = name.split("_")
+    return f"v(x{half}.{sign}_p)", f"v(x{half}.{sign}_n)"
+
+
+def front_end():
+    """Bias, term, CTLE, clock and both DFE halves, wired as in the lane."""
+    h = " ".join(f"h{bit}" for bit in range(6))
+    trims = [" ".join(f"t{index}_{bit}" for bit in range(6)) for index in range(4)]
+    return "\n".join([
+        "Xbias     iref nbias vcc vdd 0 bias",
+        "Xterm     rx_p rx_n cal vtt vcc vdd 0 term",
+        "Xctle     rx_p rx_n boost0 boost1 boost2 boost3 ctle_p ctle_n nbias vcc vdd 0 ctle",
+        "Cw_ctle_p ctle_p 0 20f",
+        "Cw_ctle_n ctle_n 0 20f",
+        "Xclock    ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx",
+        "Cw_clk_p  clk_p 0 50f",
+        "Cw_clk_n  clk_n 0 50f",
+        f"Xeven     ctle_p ctle_n clk_p clk_n {h} {trims[0]} {trims[1]}",
+        "+         force force_sel0 odd_s_p odd_s_n even_p even_n even_s_p even_s_n nbias vcc vdd 0 dfe_half",
+        f"Xodd      ctle_p ctle_n clk_n clk_p {h} {trims[2]} {trims[3]}",
+        "+         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd 0 dfe_half",
+        "Xdivide1  clk_p clk_n c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
+        "Xdemux1e  even_p even_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
+        "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
+    ])
+
+
+RAMP            = 0.3         # differential pad swing of the threshold ramps, each way
+RAMP_TIME       = 6e-9        # one ramp, slow against the comparator
+SETTLE          = 2e-9        # after the clock is set
+
+
+def thresholds_deck(settings):
+    """Slow ramps at the pad with the clock held, each half tracking in turn.
+
+    A tracking comparator's output crosses zero where its preamp's does,
+    so the CTLE output there is that comparator's threshold. Each half sees
+    a rising and a falling ramp, and the two crossings are averaged so that
+    the path delay cancels. A DC sweep would find the same, but must solve
+    the latches' operating points again at every step.
+    """
+    common = settings["vcc"] - 0.4
+    high, low = settings["vcc"] - 0.2 + 0.2, settings["vcc"] - 0.2 - 0.2
+    even = (SETTLE, SETTLE + 2 * RAMP_TIME)
+    flip = even[1]
+    odd = (flip + SETTLE, flip + SETTLE + 2 * RAMP_TIME)
+    ramp = [(0.0, -RAMP), (even[0], -RAMP), (even[0] + RAMP_TIME, RAMP), (even[1], -RAMP),
+            (odd[0], -RAMP), (odd[0] + RAMP_TIME, RAMP), (odd[1], -RAMP)]
+    clock_p = [(0.0, high), (flip, high), (flip + 1e-9, low), (odd[1], low)]
+    clock_n = [(0.0, low), (flip, low), (flip + 1e-9, high), (odd[1], high)]
+    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
+    vectors = " ".join(["v(ctle_p)", "v(ctle_n)"] + outputs)
+    deck = "\n".join([
+        "* thresholds: comparator thresholds at the lane codes",
+        includes(settings, lane=False),
+        supplies(settings),
+        f"Vcommon common 0 {common:g}",
+        f"Vdifference difference 0 {measure.pwl_text(ramp)}",
+        "Etx_p tx_emf_p common difference 0 0.5",
+        "Etx_n tx_emf_n common difference 0 -0.5",
+        "Rtx_p tx_emf_p rx_p 50",
+        "Rtx_n tx_emf_n rx_n 50",
+        f"Vck_p ck_emf_p 0 {measure.pwl_text(clock_p)}",
+        f"Vck_n ck_emf_n 0 {measure.pwl_text(clock_n)}",
+        "Rck_p ck_emf_p ck_p 50",
+        "Rck_n ck_emf_n ck_n 50",
+        code_sources(settings, BOOST, H1_CODE, TRIMS),
+        front_end(),
+        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran 1p {odd[1]:g} 0 10p",
+        f"linearize {vectors}",
+        f"wrdata thresholds.dat {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return deck, {"even": even, "odd": odd}
+
+
+def zero_crossing(x, y):
+    """The one x at which y changes sign; raises on none or several."""
+    sign = np.sign(y)
+    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if index.size != 1:
+        raise SystemExit(f"lane: {index.size} zero crossings where one was expected")
+    k = index[0]
+    return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def measure_thresholds(settings):
+    folder = settings["folder"]
+    deck, windows = thresholds_deck(settings)
+    run_ngspice(folder, "thresholds", deck)
+    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
+    time, columns = measure.read_wrdata(folder / "thresholds.dat", ["v(ctle_p)", "v(ctle_n)"] + outputs)
+    ctle = columns["v(ctle_p)"] - columns["v(ctle_n)"]
+    thresholds = {}
+    for name, comparator in COMPARATORS.items():
+        start, stop = windows[comparator["half"]]
+        plus, minus = comparator_output(name)
+        decision = columns[plus] - columns[minus]
+        crossings_found = []
+        for begin, end in ((start + 0.5e-9, start + RAMP_TIME), (start + RAMP_TIME, stop)):
+            inside = (time > begin) & (time < end)
+            crossings_found.append(zero_crossing(ctle[inside], decision[inside]))
+        thresholds[name] = float(np.mean(crossings_found))
+    return thresholds
+
+
+# ------------------------------------------------------------------
+# Sampling instants
+# ------------------------------------------------------------------
+
+STEP_OFFSETS    = np.arange(-40e-12, 44e-12, 4e-12)
+BLOCK           = 4 * UNIT_INTERVAL
+
+
+def step_pattern(settings, phase):
+    """Data steps swept across the sampling edges.
+
+    In block j the pad steps up at the j-th offset after a falling clock
+    crossing, where the even comparators sample, and down by the same
+    offset after the next rising crossing, where the odd ones do. Returns
+    both sides' PWL points, the nominal falling crossings and the stop time.
+    """
+    half_swing = TX_SWING / 4
+    common = settings["vcc"] - 0.4
+    first_falling = TX_START + phase + CLOCK_EDGE / 2 + UNIT_INTERVAL
+    times, levels, edges = [0.0], [-1.0], []
+    for block, offset in enumerate(STEP_OFFSETS):
+        edge = first_falling + (block + 2) * BLOCK
+        up = edge + offset
+        down = up + UNIT_INTERVAL
+        times += [up - EDGE / 2, up + EDGE / 2, down - EDGE / 2, down + EDGE / 2]
+        levels += [-1.0, 1.0, 1.0, -1.0]
+        edges.append(edge)
+    stop = edges[-1] + BLOCK
+    plus = [(t, common + half_swing * level) for t, level in zip(times, levels)]
+    minus = [(t, common - half_swing * level) for t, level in zip(times, levels)]
+    return plus, minus, np.array(edges), stop
+
+
+def instants_deck(settings, phase):
+    plus, minus, _, stop = step_pattern(settings, phase)
+    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
+    vectors = " ".join(["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs)
+    return "\n".join([
+        "* instants: comparator sampling instants against the clock pins",
+        includes(settings, lane=False),
+        supplies(settings),
+        f"Vtx_p tx_emf_p 0 {measure.pwl_text(plus)}",
+        f"Vtx_n tx_emf_n 0 {measure.pwl_text(minus)}",
+        "Rtx_p tx_emf_p rx_p 50",
+        "Rtx_n tx_emf_n rx_n 50",
+        clock(settings, phase),
+        code_sources(settings, BOOST, H1_CODE, TRIMS),
+        front_end(),
+        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran 1p {stop:g} 0 {STEP_LIMIT:g}",
+        f"linearize {vectors}",
+        f"wrdata instants.dat {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def crossings(time, signal, level, rising):
+    """Interpolated times at which signal crosses level in one direction."""
+    if rising:
+        index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    else:
+        index = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure_instants(settings, phase, thresholds):
+    """Sampling instant of each comparator, seconds after its pin crossing.
+
+    Even comparators see rising steps and odd ones falling steps, so an
+    early step is caught as a 1 by the even ones and as a 0 by the odd ones.
+    """
+    folder = settings["folder"]
+    run_ngspice(folder, "instants", instants_deck(settings, phase))
+    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
+    names = ["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs
+    time, columns = measure.read_wrdata(folder / "instants.dat", names)
+    ctle = columns["v(ctle_p)"] - columns["v(ctle_n)"]
+    pins = columns["v(ck_p)"] - columns["v(ck_n)"]
+    _, _, falling, _ = step_pattern(settings, phase)
+
+    instants = {}
+    for name, comparator in COMPARATORS.items():
+        rising = comparator["edge"] == "rising"
+        nominal = falling + (UNIT_INTERVAL if rising else 0.0)
+        edges = crossings(time, pins, 0.0, rising)
+        arrivals = crossings(time, ctle, thresholds[name], not rising)
+        plus, minus = comparator_output(name)
+        decision_wave = columns[plus] - columns[minus]
+        step_times, decisions = [], []
+        for expected in nominal:
+            edge = edges[np.argmin(np.abs(edges - expected))]
+            near = arrivals[(arrivals > expected - 0.8 * UNIT_INTERVAL) & (arrivals < expected + 0.8 * UNIT_INTERVAL)]
+            if near.size != 1:
+                raise SystemExit(f"lane: {near.size} steps reached {name} near {expected:.4g} s")
+            decision = np.interp(edge + 0.7 * UNIT_INTERVAL, time, decision_wave)
+            step_times.append(near[0] - edge)
+            decisions.append(1 if decision > 0 else 0)
+        instants[name] = measure.sampling_instant(step_times, decisions, new_value=0 if rising else 1)
+    return instants
+
+
+# ------------------------------------------------------------------
+# Eye at the selected comparator
+# ------------------------------------------------------------------
+
+
+def lane_eye(time, waves, bits, thresholds, instants, start, stop):
+    """Eye height at the selected comparator's input, volts.
+
+    Each half is sampled at its own comparators' instants after its pin
+    crossings. The sent bit of each sample comes from the delay that best
+    matches the samples' signs, and the previous sent bit selects the
+    comparator and so the threshold.
+    """
+    ctle = waves["v(xlane.ctle_p)"] - waves["v(xlane.ctle_n)"]
+    pins = waves["v(ck_p)"] - waves["v(ck_n)"]
+    samples = []
+    for half, rising in (("even", False), ("odd", True)):
+        for edge in crossings(time, pins, 0.0, rising):
+            if start <= edge <= stop:
+                samples.append((edge, half))
+    samples.sort()
+    if len(samples) < 16:
+        raise SystemExit(f"lane: {len(samples)} eye samples")
+
+    values = {}
+    for sign in ("plus", "minus"):
+        values[sign] = np.array([np.interp(edge + instants[f"{half}_{sign}"], time, ctle)
+                                 for edge, half in samples])
+    signs = np.where(0.5 * (values["plus"] + values["minus"]) > 0, 1, -1)
+
+    symbols = 2 * bits.astype(int) - 1
+    count = len(samples)
+    scores = [np.sum(symbols[delay:delay + count] == signs)
+              for delay in range(1, bits.size - count)]
+    delay = 1 + int(np.argmax(scores))
+    sent = bits[delay:delay + count]
+    previous = bits[delay - 1:delay - 1 + count]
+
+    chosen = np.array([values["plus"][i] if previous[i] else values["minus"][i] for i in range(count)])
+    chosen_threshold = np.array([thresholds[f"{samples[i][1]}_{'plus' if previous[i] else 'minus'}"]
+                                 for i in range(count)])
+    return measure.eye_height(chosen, chosen_threshold, sent)
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+
+def main():
+    settings = corner()
+    folder = settings["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    thresholds = measure_thresholds(settings)
+    instants = measure_instants(settings, CLOCK_PHASE, thresholds)
+
+    bits = measure.prbs7(BITS_SENT, PRBS_SEED)
+    run_ngspice(folder, "lane", lane_deck(settings, bits, CLOCK_PHASE))
+    time, waves = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
+
+    words, unstable = measure.sample_words(
+        time, np.array([waves[f"v(data{bit})"] for bit in range(32)]),
+        waves["v(clk312)"], settings["vdd"], SETUP, HOLD)
+    errors, compared, offset = measure.compare_bits(bits, words, unstable, SKIP_WORDS)
+
+    edges = measure.rising_edges(time, waves["v(clk312)"], settings["vdd"] / 2)
+    start, stop = edges[SKIP_WORDS - 1], edges[-1]
+    energy = measure.energy_per_bit(
+        time, [waves["i(vvcc)"], waves["i(vvdd)"]], [settings["vcc"], settings["vdd"]],
+        start, stop, 1 / UNIT_INTERVAL)
+    termination = measure.mean_power(time, waves["i(vvtt)"], settings["vcc"], start, stop)
+    eye = lane_eye(time, waves, bits, thresholds, instants, start, stop)
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_height_mv = {eye * 1e3:.2f}")
+    print(f"energy_pj_bit = {energy * 1e12:.3f}")
+    print(f"vtt_power_mw = {termination * 1e3:.3f}")
+    print(f"latency_bits = {offset}")
+    for name in COMPARATORS:
+        print(f"threshold_{name}_mv = {thresholds[name] * 1e3:.2f}")
+        print(f"sampling_delay_{name}_ps = {instants[name] * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    main()

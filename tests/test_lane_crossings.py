@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------
+# test_lane_crossings.py: threshold and edge finding of the bench
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+
+
+def test_zero_crossing_known_answer():
+    ramp = np.linspace(-0.3, 0.3, 601)
+    output = 5.0 * (ramp - 0.042)
+    assert lane.zero_crossing(ramp, output) == pytest.approx(0.042, abs=1e-9)
+    assert lane.zero_crossing(ramp, -output) == pytest.approx(0.042, abs=1e-9)
+
+
+def test_zero_crossing_needs_exactly_one():
+    ramp = np.linspace(-0.3, 0.3, 601)
+    with pytest.raises(SystemExit):
+        lane.zero_crossing(ramp, ramp + 1.0)
+    with pytest.raises(SystemExit):
+        lane.zero_crossing(ramp, np.sin(40 * ramp))
+
+
+def test_crossings_direction_and_time():
+    time = np.arange(0, 1e-9, 1e-12)
+    clock = np.sin(2 * np.pi * 5e9 * (time - 30e-12))
+    rising = lane.crossings(time, clock, 0.0, True)
+    falling = lane.crossings(time, clock, 0.0, False)
+    assert rising[0] == pytest.approx(30e-12, abs=0.01e-12)
+    assert falling[0] == pytest.approx(130e-12, abs=0.01e-12)
+    assert np.allclose(np.diff(rising), 200e-12, atol=0.01e-12)
