@@ -17,7 +17,7 @@ Cw_ctle_n ctle_n vss 20f
 
 * ---------------------------------------------------------------- clock
 Xclock    ck_p ck_n clk_p clk_n nbias vcc vss clock_rx
-Cw_clk_p  clk_p vss 50f    $ 5 GHz tree to seven loads, 250 um, estimated
+Cw_clk_p  clk_p vss 50f    $ 5 GHz tree to ten latch clock pairs, 250 um, estimated
 Cw_clk_n  clk_n vss 50f
 
 * ---------------------------------------------------------------- DFE
@@ -38,9 +38,15 @@ Cw_c12_p  c12s_p vss 40f   $ 1.25 GHz to four demuxes, estimated
 Cw_c12_n  c12s_n vss 40f
 
 * ---------------------------------------------------------------- CML demux
+* The even half's data change 100 ps after the odd half's, so its demux is
+* clocked a quarter period later, through a phase latch and a delay latch.
+Xphase    c25_p c25_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc vss cml_latch
+Xdelay    phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc vss cml_latch
+
 * Stream sN carries serial bits N, N + stride, ... so that data[k] is serial bit k of a word.
-Xdemux1e  even_p even_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc vss cml_demux
-Xdemux1o  odd_p odd_n c25s_p c25s_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc vss cml_demux
+* The odd half's bit precedes the even half's within each pair of the first level.
+Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc vss cml_demux
+Xdemux1e  even_p even_n ck_even_p ck_even_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc vss cml_demux
 Xdemux2_0  s4_0_p s4_0_n c12s_p c12s_n s8_0_p s8_0_n s8_4_p s8_4_n nbias vcc vss cml_demux
 Xdemux2_1  s4_1_p s4_1_n c12s_p c12s_n s8_1_p s8_1_n s8_5_p s8_5_n nbias vcc vss cml_demux
 Xdemux2_2  s4_2_p s4_2_n c12s_p c12s_n s8_2_p s8_2_n s8_6_p s8_6_n nbias vcc vss cml_demux
