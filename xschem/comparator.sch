@@ -1,0 +1,136 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+comparator: HBT latch comparator with threshold injection
+------------------------------------------------------------} 0 -260 0 0 0.5 0.5 {}
+C {ipin.sym} 0 -180 0 0 {name=p0 lab=in_p}
+C {ipin.sym} 120 -180 0 0 {name=p1 lab=in_n}
+C {ipin.sym} 240 -180 0 0 {name=p2 lab=ck_p}
+C {ipin.sym} 360 -180 0 0 {name=p3 lab=ck_n}
+C {iopin.sym} 480 -180 0 0 {name=p4 lab=inj_p}
+C {iopin.sym} 600 -180 0 0 {name=p5 lab=inj_n}
+C {opin.sym} 720 -180 0 0 {name=p6 lab=q_p}
+C {opin.sym} 840 -180 0 0 {name=p7 lab=q_n}
+C {ipin.sym} 960 -180 0 0 {name=p8 lab=nbias}
+C {iopin.sym} 1080 -180 0 0 {name=p9 lab=vcc}
+C {iopin.sym} 1200 -180 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 60 60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 30 0 0 {name=l1 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 40 60 0 1 {name=l2 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 80 90 0 0 {name=l3 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 80 60 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {input pair, Nx=1 at 0.2 mA: least input load} -40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 380 60 0 1 {name=l6 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 420 90 0 0 {name=l7 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 420 60 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {matches Q1} 300 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=R1 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 30 0 0 {name=l9 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 740 90 0 0 {name=l10 sig_type=std_logic lab=degen}
+T {750 ohm degeneration: linear past 250 mV} 640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 30 0 0 {name=l11 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 1080 90 0 0 {name=l12 sig_type=std_logic lab=degen}
+T {matches R1} 980 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 60 0 0 {name=R3 w=2u l=5.52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 30 0 0 {name=l13 sig_type=std_logic lab=degen}
+C {lab_pin.sym} 1420 90 0 0 {name=l14 sig_type=std_logic lab=pre_tail}
+T {0.3 V drop keeps the lv tail under 1.32 V at fast} 1320 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=36u l=1u ng=4 m=1 as=11.16p ad=11.16p ps=74.48u pd=74.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 30 0 0 {name=l15 sig_type=std_logic lab=pre_tail}
+C {lab_pin.sym} 1740 60 0 1 {name=l16 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1780 90 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 60 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {0.4 mA preamp tail at 11 uA/um} 1660 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 300 0 0 {name=R4 w=1u l=2.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 270 0 0 {name=l19 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 60 330 0 0 {name=l20 sig_type=std_logic lab=inj_p}
+T {600 ohm load: CM 0.12 V below vcc} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=1u l=2.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l21 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 400 330 0 0 {name=l22 sig_type=std_logic lab=inj_n}
+T {matches R4} 300 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 740 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 270 0 0 {name=l23 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 720 300 0 1 {name=l24 sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 760 330 0 0 {name=l25 sig_type=std_logic lab=track}
+C {lab_pin.sym} 760 300 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {track pair, Nx=1 at 0.6 mA near peak fT} 640 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1080 300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 270 0 0 {name=l27 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1060 300 0 1 {name=l28 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 1100 330 0 0 {name=l29 sig_type=std_logic lab=track}
+C {lab_pin.sym} 1100 300 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {matches Q3} 980 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1420 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1440 270 0 0 {name=l31 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1400 300 0 1 {name=l32 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1440 330 0 0 {name=l33 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1440 300 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {cross-coupled pair, Nx=1: least load on q} 1320 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1760 300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1780 270 0 0 {name=l35 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1740 300 0 1 {name=l36 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1780 330 0 0 {name=l37 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1780 300 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {matches Q5} 1660 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 60 540 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 510 0 0 {name=l39 sig_type=std_logic lab=track}
+C {lab_pin.sym} 40 540 0 1 {name=l40 sig_type=std_logic lab=ck_p}
+C {lab_pin.sym} 80 570 0 0 {name=l41 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 80 540 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {clock pair, Nx=1: light clock load} -40 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 540 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 510 0 0 {name=l43 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 380 540 0 1 {name=l44 sig_type=std_logic lab=ck_n}
+C {lab_pin.sym} 420 570 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 540 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {matches Q7} 300 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 540 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=52u l=1u ng=4 m=1 as=16.12p ad=16.12p ps=106.5u pd=106.5u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 760 510 0 0 {name=l47 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 720 540 0 1 {name=l48 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 760 570 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 540 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {0.6 mA latch tail at 11 uA/um} 640 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 540 0 0 {name=R6 w=2u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 510 0 0 {name=l51 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1080 570 0 0 {name=l52 sig_type=std_logic lab=q_p}
+T {417 ohm: 250 mV swing at 0.6 mA} 980 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 540 0 0 {name=R7 w=2u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 510 0 0 {name=l53 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1420 570 0 0 {name=l54 sig_type=std_logic lab=q_n}
+T {matches R6} 1320 590 0 0 0.2 0.2 {}
+C {capa.sym} 1760 540 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1760 510 0 0 {name=l55 sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1760 570 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {q_p: 30 um Metal2 to the mux, estimated} 1660 590 0 0 0.2 0.2 {}
+C {capa.sym} 60 780 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 60 750 0 0 {name=l57 sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 60 810 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {q_n: 30 um Metal2 to the mux, estimated} -40 830 0 0 0.2 0.2 {}
+C {capa.sym} 400 780 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 750 0 0 {name=l59 sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 400 810 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {inj_p: 20 um Metal2 to the DACs, estimated} 300 830 0 0 0.2 0.2 {}
+C {capa.sym} 740 780 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 740 750 0 0 {name=l61 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 740 810 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {inj_n: 20 um Metal2 to the DACs, estimated} 640 830 0 0 0.2 0.2 {}
+C {capa.sym} 1080 780 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1080 750 0 0 {name=l63 sig_type=std_logic lab=track}
+C {lab_pin.sym} 1080 810 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {track: 10 um Metal1, estimated} 980 830 0 0 0.2 0.2 {}
+C {capa.sym} 1420 780 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1420 750 0 0 {name=l65 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1420 810 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {hold: 10 um Metal1, estimated} 1320 830 0 0 0.2 0.2 {}
+C {capa.sym} 1760 780 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1760 750 0 0 {name=l67 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1760 810 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {tail: 15 um Metal1, estimated} 1660 830 0 0 0.2 0.2 {}
