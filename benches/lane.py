@@ -30,13 +30,14 @@ TX_SWING        = 1.6         # Vppd behind 50 ohm per side
 TX_PAD          = 200e-15     # far-end pad, per side
 PRBS_SEED       = 0x7F
 BITS_SENT       = 400         # bits in the lane deck
-TX_START        = 0.5e-9      # first bit edge
+TX_START        = 0.4e-9      # bit 0 ends here
+START_UP        = 2e-9        # block benches start, whole clock periods after TX_START
 CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
 CLOCK_EDGE      = 25e-12      # 20 to 80 % about 15 ps
 DATA_LOAD       = 10e-15      # logic input and wire, per data pin
 SETUP           = 150e-12     # capture window before clk312 rises
 HOLD            = 150e-12     # and after
-SKIP_WORDS      = 5           # channel delay, start-up and pipeline fill
+SKIP_WORDS      = 5           # channel delay, divider start-up and pipeline fill
 STEP_LIMIT      = 5e-12       # transient step ceiling
 
 # Codes and phase are fixed here until training on the model sets them.
@@ -254,14 +255,16 @@ def front_end():
         f"Xodd      ctle_p ctle_n clk_n clk_p {h} {trims[2]} {trims[3]}",
         "+         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd 0 dfe_half",
         "Xdivide1  clk_p clk_n c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
-        "Xdemux1e  even_p even_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
-        "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
+        "Xphase    c25_p c25_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc 0 cml_latch",
+        "Xdelay    phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc 0 cml_latch",
+        "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
+        "Xdemux1e  even_p even_n ck_even_p ck_even_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
     ])
 
 
 RAMP            = 0.3         # differential pad swing of the threshold ramps, each way
 RAMP_TIME       = 6e-9        # one ramp, slow against the comparator
-SETTLE          = 2e-9        # after the clock is set
+SETTLE          = 3e-9        # after a clock change
 
 
 def thresholds_deck(settings):
@@ -275,7 +278,7 @@ def thresholds_deck(settings):
     """
     common = settings["vcc"] - 0.4
     high, low = settings["vcc"] - 0.2 + 0.2, settings["vcc"] - 0.2 - 0.2
-    even = (SETTLE, SETTLE + 2 * RAMP_TIME)
+    even = (START_UP, START_UP + 2 * RAMP_TIME)
     flip = even[1]
     odd = (flip + SETTLE, flip + SETTLE + 2 * RAMP_TIME)
     ramp = [(0.0, -RAMP), (even[0], -RAMP), (even[0] + RAMP_TIME, RAMP), (even[1], -RAMP),
@@ -362,7 +365,7 @@ def step_pattern(settings, phase):
     """
     half_swing = TX_SWING / 4
     common = settings["vcc"] - 0.4
-    first_falling = TX_START + phase + CLOCK_EDGE / 2 + UNIT_INTERVAL
+    first_falling = START_UP + phase + CLOCK_EDGE / 2 + UNIT_INTERVAL
     times, levels, edges = [0.0], [-1.0], []
     for block, offset in enumerate(STEP_OFFSETS):
         edge = first_falling + (block + 2) * BLOCK
@@ -495,6 +498,32 @@ def lane_eye(time, waves, bits, thresholds, instants, start, stop):
     return measure.eye_height(chosen, chosen_threshold, sent)
 
 
+EYE_SCAN        = np.arange(-50e-12, 52e-12, 2e-12)
+
+
+def eye_centre(time, waves, bits, thresholds, instants, start, stop):
+    """Shift of every sampling instant that would give the tallest eye.
+
+    It is the difference between the clock phase the bench set and the
+    eye centre; the widest run of shifts within 1 mV of the tallest eye is
+    taken at its middle, so that a flat top does not pick one edge.
+    """
+    heights = []
+    for shift in EYE_SCAN:
+        moved = {name: instant + shift for name, instant in instants.items()}
+        heights.append(lane_eye(time, waves, bits, thresholds, moved, start, stop))
+    heights = np.array(heights)
+    near = heights >= heights.max() - 1e-3
+    best, run, first = (0, 0), 0, 0
+    for index, inside in enumerate(near):
+        run = run + 1 if inside else 0
+        if run == 1:
+            first = index
+        if run > best[1] - best[0]:
+            best = (first, index + 1)
+    return float(0.5 * (EYE_SCAN[best[0]] + EYE_SCAN[best[1] - 1]))
+
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
@@ -525,6 +554,7 @@ def main():
         start, stop, 1 / UNIT_INTERVAL)
     termination = measure.mean_power(time, waves["i(vvtt)"], settings["vcc"], start, stop)
     eye = lane_eye(time, waves, bits, thresholds, instants, start, stop)
+    centre = eye_centre(time, waves, bits, thresholds, instants, start, stop)
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
@@ -532,6 +562,7 @@ def main():
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
     print(f"vtt_power_mw = {termination * 1e3:.3f}")
     print(f"latency_bits = {offset}")
+    print(f"eye_centre_offset_ps = {centre * 1e12:.1f}")
     for name in COMPARATORS:
         print(f"threshold_{name}_mv = {thresholds[name] * 1e3:.2f}")
         print(f"sampling_delay_{name}_ps = {instants[name] * 1e12:.2f}")

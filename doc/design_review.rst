@@ -40,8 +40,10 @@ pending is a part of the lane not built yet, and its row stands in
      - The ``lane`` bench measures each comparator's sampling instant
        against ck_p/ck_n at the pins, by the data-step arrival at which its
        decision flips, and samples the eye there.
-     - ``lane`` bench prints sampling_delay_ps. The phase still comes from
-       the bench, not from the model (pending).
+     - ``lane`` bench prints each comparator's sampling_delay and the
+       eye_centre_offset, the shift from the bench's phase to the eye
+       centre. The phase itself still comes from the bench, not from the
+       model (pending).
    * - R3
      - A peak-distortion eye and a 127-bit PRBS7 eye differ by 52 % with no
        design fault.
@@ -104,3 +106,49 @@ pending is a part of the lane not built yet, and its row stands in
      - The input short sits behind the termination, so the trims take the
        CTLE's offset too. The DAC's gain mismatch is a term of the budget.
      - pending (offset and threshold benches not built)
+
+2 Second review
+===============
+
+A second reading of the plan against the specification gave three more
+cases. Each is entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - The trims are found at one boost code, but the two CTLE pairs carry
+       their own offsets. With +6 mV at boost 0 and -6 mV at a high boost,
+       training leaves all four comparators 12 mV off against the 8 mV
+       limit, and no bench with one boost code or no mismatch sees it.
+     - serious
+     - Offsets are calibrated at every boost code before training, a trim
+       set is stored for each code and loaded when boost changes, and the
+       offset bench reports the worst residual over the boost codes.
+     - pending (calibration logic and offset bench not built)
+   * - S2
+     - Steering one tail between a flat and a degenerated pair cannot hold
+       DC gain flat and stay linear. At 105 C the DC gain rises 4.6 dB at
+       mid code, and a 375 mV input compresses the stage by over 4 dB.
+     - serious
+     - The CTLE is four binary-weighted slices sharing one load. Each slice
+       steers its whole tail to its flat or its peaked pair, and its
+       degeneration scales inversely with its current, so every slice has
+       the same linear range and the DC gain is the same at every code.
+     - bench ctle (``ctle_ac.sp``): rows ctle_dc_spread and the project's
+       own ctle_compression, the worst compression at 750 mVppd over boost
+       codes 0, 5, 10 and 15 (0.41 dB at slow, schematic).
+   * - S3
+     - h1 is set at the centre of an error-free range that clips at code 0.
+       With 5 mV of residual h1 and 40 mV of margin a side, training picks
+       about 22 mV and the margin falls to 23 mV a side.
+     - minor
+     - Where code 0 is error-free, h1 is chosen by the widest error-free
+       common trim shift instead of the centre of the clipped range.
+     - pending (training code not built)

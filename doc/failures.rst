@@ -37,3 +37,96 @@ and its fix. Figures are from the schematic at the corner named.
        compression.
      - 845 Ohm legs (weight 1) give -3.5 dB of DC gain and 0.39 dB of
        compression at 750 mVppd (typical).
+   * - The CTLE's cascode line took tens of ns to settle from a step.
+     - A 12 kOhm divider fed about 1.5 pF of hv cascode gates.
+     - An npn follower drives the line from a 0.94 vcc divider; it settles
+       in 0.3 ns.
+
+2 Clocking and CML demultiplexers
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first clock receiver's tails drew 1.9 and 2.7 mA, and the
+       second tail's Vds fell to 0.30 V at slow_cold.
+     - The tails ran at 12.5 uA/um at their Vds, not the 10 uA/um of the
+       bias diode.
+     - Tails of 110 and 150 um.
+   * - A CML latch with a 0.5 mA tail had 16.5 ps of setup and 18.5 ps
+       from clock to output.
+     - Too little current for the latch's load at 5 GHz.
+     - A 0.6 mA tail; only the followers dropped, from 0.25 to 0.2 mA.
+   * - Clocking both first-level demuxes from one divider phase left the
+       even half 17 % of its UI as margin (typical).
+     - The two halves' data change 100 ps apart, and one clock phase
+       cannot sit in the middle of both.
+     - The even half's demux is clocked a quarter period later, through a
+       phase latch and a delay latch on the 5 GHz clock: 30.6 % at
+       typical, 27.0 % at fast.
+
+3 CMOS back end
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - cml2cmos's duty cycle fell to 37 % at ss with vcc 2.625 V, vdd
+       1.14 V and 105 C.
+     - The mirrored side rose through its mirror but fell directly, and the
+       pair ran in triode with its gates at up to 1.12 V.
+     - A divider ratio of 0.56 in place of 0.60, and a minimum-size
+       cross-coupled keeper between the middle inverters: 48.9 to 54.2 %
+       over corners and split supplies.
+   * - 9 of 120 bits wrong through the TSPC chain at typical.
+     - A local clock buffer in each demux and a buffer chain in the divider
+       put the demux clock about 730 ps after ck125, so the first level
+       sampled 130 ps after its data changed.
+     - The demux latches are clocked directly, and the divider drives its
+       output from parallel latches: ck125 to ck625 is 207 ps.
+   * - The lane had no DC operating point.
+     - The dividers have no reset, so their outputs float at DC, and the
+       demuxes clocked from them cannot settle.
+     - A weak keeper (0.15/1 um) on q in tspc_latch; the operating point
+       converges with dynamic gmin stepping.
+   * - The second TSPC divider divided by four at the slow corner.
+     - One master had to charge six slave inputs, so its output rose in
+       1.49 ns.
+     - Six master-slave pairs in parallel with every node shared: 0.28 ns.
+
+4 DFE slice
+===========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DAC unit current ran 13 % high, with its sinks in triode.
+     - The hv mirror PMOS (4/1 um) needed Vsg = 1.25 V, which left the
+       cascode sources at 0.19 to 0.34 V.
+     - A 16/0.5 um mirror PMOS and a resized reference resistor.
+   * - The loop bench stopped at its first time step.
+     - The load latch's clock base was tied to vcc and saturated its clock
+       transistor.
+     - The clock at L2 levels.
+   * - The loop delay could not be read on the real mux output.
+     - The select arrived before the tracking comparators had swung the
+       output, so the output never crossed on a select change.
+     - The delay is read on a second mux hung on each select net with its
+       data inputs held apart; it loads the select, so the figure errs on
+       the slow side.
+   * - A forcing pair of the mux floated while force was off.
+     - Nothing held its bases.
+     - NOR gating holds both forcing bases low when force is off, with a
+       pull-down on their emitter node.

@@ -61,7 +61,10 @@ Xlevel4   s8_4_p s8_4_n c8_4 c8b_4 nbias vcc vdd vss cml2cmos
 Xlevel5   s8_5_p s8_5_n c8_5 c8b_5 nbias vcc vdd vss cml2cmos
 Xlevel6   s8_6_p s8_6_n c8_6 c8b_6 nbias vcc vdd vss cml2cmos
 Xlevel7   s8_7_p s8_7_n c8_7 c8b_7 nbias vcc vdd vss cml2cmos
-Xlevelck  c12_p c12_n ck125 ck125b nbias vcc vdd vss cml2cmos
+* The CMOS clock is taken from the falling crossing of the 1.25 GHz clock,
+* half a CMOS bit after the CML demux launches, so that the first TSPC
+* level samples in mid-bit.
+Xlevelck  c12_n c12_p ck125 ck125b nbias vcc vdd vss cml2cmos
 
 * ---------------------------------------------------------------- CMOS dividers
 Xdivide3  ck125 ck625 ck625b vdd vss tspc_div2

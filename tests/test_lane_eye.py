@@ -93,3 +93,11 @@ def test_eye_without_samples_fails():
     time, waves, crossing = waveforms(bits, delay=17)
     with pytest.raises(SystemExit):
         lane.lane_eye(time, waves, bits, THRESHOLDS, ZERO, crossing[10], crossing[12])
+
+
+def test_eye_centre_finds_skew():
+    bits = measure.prbs7(300)
+    for skew in (-20e-12, 30e-12):
+        time, waves, crossing = waveforms(bits, delay=17, skew=skew)
+        centre = lane.eye_centre(time, waves, bits, THRESHOLDS, ZERO, crossing[10], crossing[-10])
+        assert centre == pytest.approx(skew, abs=1.1e-12)

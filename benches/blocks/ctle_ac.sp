@@ -3,20 +3,8 @@ ctle_ac: boost and DC gain of term and ctle over the boost codes
 * ctle_ac.sp: CTLE boost table and large-signal compression
 * ----------------------------------------------------------------
 
-* ---------------------------------------------------------------- models
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib  hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib  res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib  cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib  dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib
-.param vdd=1.2 vcc=2.5
-.temp 27
-
-.include ../../build/xschem/bias.spice
-.include ../../build/xschem/term.spice
-.include ../../build/xschem/ctle.spice
+* Models, corner, supplies' values and the cells bias, term and ctle come
+* from signoff (bench ctle).
 
 * ---------------------------------------------------------------- supplies
 .param bit0=0 bit1=0 bit2=0 bit3=0
@@ -87,12 +75,14 @@ else
   let spread    = maximum(dc_db) - minimum(dc_db)
   let boost_min = boost_db[0]
   let boost_max = boost_db[15]
-  echo "boost_min_db $&boost_min"
-  echo "boost_max_db $&boost_max"
-  echo "dc_spread_db $&spread"
+  echo "boost_min_db = $&boost_min"
+  echo "boost_max_db = $&boost_max"
+  echo "dc_spread_db = $&spread"
 end
 
 * compression at 750 mVppd on the pad, DC sweep
+let compression_max = 0
+let compression_done = 0
 foreach pick 0 5 10 15
   let c0 = $pick % 2
   let c1 = floor($pick / 2) % 2
@@ -122,6 +112,10 @@ foreach pick 0 5 10 15
     let large = (out_hi - out_lo) / 0.75
     let compression = db(small) - db(large)
     echo "code $pick  compression_db_750mvppd $&compression  gain_750mvppd $&large"
+    let compression_done = compression_done + 1
+    if compression gt compression_max
+      let compression_max = compression
+    end
   end
 
 * stress and headroom over the same sweep
@@ -156,6 +150,9 @@ foreach pick 0 5 10 15
     end
   end
   echo "code $pick  hbt_vce_max_v $&vce_max  tail_vds_min_v $&tail_vds_min  lv_tail_vds_max_v $&tail_vds_max"
+end
+if compression_done eq 4
+  echo "compression_db_max = $&compression_max"
 end
 .endc
 .end

@@ -25,14 +25,22 @@ own threshold and trim DAC.
 
 RESULTS_TABLE
 
-## 3 Use
+## 3 Sign-off
+
+`signoff` is the project's sign-off command, and the project needs it: it
+judges every row of the specification from the configuration
+`signoff/lane.toml`, which includes the locked limits
+`signoff/lane.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending
+list, `signoff/pending`, which names each unmet row and each part not built
+yet with its reason; `make check` prints it.
+
+## 4 Use
 
 The project needs the tools of its machine image: ngspice, xschem, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that
-judges every row of the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
-on the pending list. `bash .ci/run` installs the Python packages (numpy,
-scipy, scikit-rf, matplotlib, pytest) and runs the test command.
+IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `bash .ci/run` installs the
+Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the
+test command, `make check`.
 
 Two commands do the work on a fresh machine:
 
@@ -41,7 +49,7 @@ Two commands do the work on a fresh machine:
 | `make lane` | netlists the schematics and runs the whole transistor lane at typical, printing its figures |
 | `make check` | the test command: netlists, tests, `signoff run signoff/lane.toml`, the pending list and the wall time |
 
-## 4 Contents
+## 5 Contents
 
 The sources are laid out as below.
 
@@ -54,3 +62,7 @@ The sources are laid out as below.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the measurements, the channel and the testbench |
 | `doc/` | datasheet, design review, design failures and plots |
+
+The datasheet is `doc/datasheet.rst`, the review of the plan
+`doc/design_review.rst`, and the design failures met on the way
+`doc/failures.rst`.
