@@ -84,7 +84,53 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
 3 Results
 =========
 
-RESULTS
+The lane's figures come from bench lane at typical (``signoff sim
+signoff/lane.toml lane --corner typical``), on the schematic with
+estimated wire loads and no mismatch, with boost 10, h1 code 16, every trim
+at 32 and the clock's rising edge 60 ps after a transmitter bit edge. The
+table lists them with the limits of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - PRBS7 errors, pads and channel
+     - 0 of 256 bits
+     - 0, 127 bits or more
+     - schematic, typical
+   * - Eye height at the selected comparator's input
+     - 174.8 mVppd
+     - 60 at slow, extracted
+     - schematic, typical
+   * - Energy, vcc and vdd
+     - 16.30 pJ/bit
+     - 20 at typical
+     - schematic, typical
+   * - Termination power, vtt
+     - 19.0 mW
+     -
+     - schematic, typical
+   * - Thresholds at h1 code 16 (even +, even -, odd +, odd -)
+     - 45.2, -38.5, 42.0, -40.6 mV
+     -
+     - schematic, typical
+   * - Sampling instants after the pin crossing
+     - -4.7, -3.6, -3.9, -5.3 ps
+     -
+     - schematic, typical
+   * - Shift from the bench's phase to the eye centre
+     - -14 ps
+     -
+     - schematic, typical
+
+A negative sampling instant means that the data step must reach the
+comparator input that long before the clock crosses at the pins: the
+clock path is shorter than the comparator's preamp. The eye is plotted in
+``doc/plots/lane_eye_typical.png``, made by ``benches/plot_eye.py`` from
+the same run.
 
 4 Blocks
 ========

@@ -130,3 +130,38 @@ and its fix. Figures are from the schematic at the corner named.
      - Nothing held its bases.
      - NOR gating holds both forcing bases low when force is off, with a
        pull-down on their emitter node.
+
+5 Lane testbench
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The threshold deck, a DC sweep at the pad, stalled in gmin stepping
+       at every step.
+     - The dividers' and demuxes' latches make the operating point hard to
+       find again at each step.
+     - Slow ramps in a transient, one rising and one falling for each
+       half, averaged so that the path delay cancels.
+   * - A transient started from zero (uic) left the CTLE without current
+       for tens of ns.
+     - The PSP models do not take their gate charge from .ic, so nbias and
+       the CTLE's cascode line collapsed onto the tail gates at the first
+       step and recharged through their filters.
+     - Every deck starts from an operating point, which converges once the
+       TSPC latches hold their outputs with a keeper.
+   * - 29 of 256 bits wrong at typical, all on data[0:7] and data[16:23],
+       each one the bit eight places earlier.
+     - The first TSPC level sampled its inputs at their transitions: its
+       clock came from the same 1.25 GHz edge that launches the CML demux.
+     - The CMOS clock is taken from the opposite crossing of the 1.25 GHz
+       clock, half a bit later.
+   * - The lane's operating point does not converge at slow and fast
+       (timestep too small at the initial point of the transient operating
+       point); the front-end decks fail at fast too.
+     - Not found yet.
+     - Open; the rows at those corners stay pending.

@@ -23,7 +23,34 @@ own threshold and trim DAC.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the runs named. Every one is from the
+schematic (leaf cells netlisted from xschem, estimated wire loads, no
+mismatch); none is from an extracted layout or from the link model, which
+is not built yet. The lane ran with fixed codes (boost 10, h1 code 16,
+trims 32) and a fixed clock phase (60 ps after a transmitter bit edge).
+
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| PRBS7 errors at 10 Gb/s through pads and channel | 0 | 0 | schematic, bench lane at typical (`signoff sim signoff/lane.toml lane --corner typical`) |
+| Bits compared, natural order | 256 | 127 or more | same run |
+| Eye height at the selected comparator's input | 174.8 mVppd | 60 (slow corner, extracted) | same run, typical |
+| Energy from vcc and vdd | 16.30 pJ/bit | 20 | same run, typical |
+| Termination power from vtt, apart | 19.0 mW | | same run, typical |
+| Sampling instants against the clock pins | -3.6 to -5.3 ps | | same run, typical |
+| Shift from the bench's phase to the eye centre | -14 ps | | same run, typical |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 7.82 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow |
+| CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
+| CTLE compression at 750 mVppd | 0.41 dB | 1 (own row) | same run |
+| Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
+
+A 256-bit run proves no low error rate, and ngspice's devices are silent in
+transient. The lane has not been run at slow, slow_cold or fast with
+trained codes, and its operating point does not yet converge at slow and
+fast; those rows, and every row whose part is not built yet, stand in
+`signoff/pending`. The lane bench takes about 25 minutes of one core at
+typical.
+
+![Eye at the comparator inputs, typical](doc/plots/lane_eye_typical.png)
 
 ## 3 Sign-off
 
