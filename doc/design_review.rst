@@ -142,8 +142,9 @@ cases. Each is entered below in the same form.
        degeneration scales inversely with its current, so every slice has
        the same linear range and the DC gain is the same at every code.
      - bench ctle (``ctle_ac.sp``): rows ctle_dc_spread and the project's
-       own ctle_compression, the worst compression at 750 mVppd over boost
-       codes 0, 5, 10 and 15 (0.41 dB at slow, schematic).
+       own ctle_compression, the worst compression at 750 mVppd over all
+       sixteen boost codes (0.41 dB at slow, schematic). The compression is
+       a DC sweep, so it does not see the peaked pairs' capacitors.
    * - S3
      - h1 is set at the centre of an error-free range that clips at code 0.
        With 5 mV of residual h1 and 40 mV of margin a side, training picks

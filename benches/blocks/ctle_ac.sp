@@ -83,7 +83,7 @@ end
 * compression at 750 mVppd on the pad, DC sweep
 let compression_max = 0
 let compression_done = 0
-foreach pick 0 5 10 15
+foreach pick 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c0 = $pick % 2
   let c1 = floor($pick / 2) % 2
   let c2 = floor($pick / 4) % 2
@@ -151,7 +151,7 @@ foreach pick 0 5 10 15
   end
   echo "code $pick  hbt_vce_max_v $&vce_max  tail_vds_min_v $&tail_vds_min  lv_tail_vds_max_v $&tail_vds_max"
 end
-if compression_done eq 4
+if compression_done eq 16
   echo "compression_db_max = $&compression_max"
 end
 .endc
