@@ -44,6 +44,7 @@ def standin_lane(order):
         ".model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model flip d_inverter(rise_delay=1p fall_delay=1p)",
         ".model word d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay=1p fall_delay=1p)",
+        ".model settle d_inverter(rise_delay=50p fall_delay=50p)",
         ".model peaking s_xfer(in_offset=0 gain=1 num_coeff=[1.326e-10 1] den_coeff=[2.026e-21 9.549e-11 1])",
         "Rterm_p rx_p vtt 50",
         "Rterm_n rx_n vtt 50",
@@ -56,7 +57,7 @@ def standin_lane(order):
         "Aclock [clock] [clock_digital] sense",
         "Aflip clock_digital clock_bar flip",
         "Aword clock_digital word_clock word",
-        "Aload word_clock word_bar flip",
+        "Aload word_clock word_bar settle",
     ]
     for half, clock in (("e", "clock_bar"), ("o", "clock_digital")):
         for stage in range(16):
@@ -75,7 +76,11 @@ def standin_lane(order):
 
 
 def natural(bit):
-    """The last odd sample precedes the load, so data[2i] is e(15 - i)."""
+    """The last odd sample precedes the load, so data[2i] is e(15 - i).
+
+    The load waits 50 ps after the clock edge on which the odd stages
+    shift, so that the two never share an event time.
+    """
     return f"e{15 - bit // 2}" if bit % 2 == 0 else f"o{15 - bit // 2}"
 
 
