@@ -2,9 +2,9 @@
 .. datasheet.rst: gunsight-unrolled-rx receiver lane datasheet
 .. ------------------------------------------------------------------
 
-=========================================
+==========================================
 gunsight-unrolled-rx 10 Gb/s receiver lane
-=========================================
+==========================================
 
 1 Description
 =============

@@ -162,6 +162,16 @@ and its fix. Figures are from the schematic at the corner named.
        clock, half a bit later.
    * - The lane's operating point does not converge at slow and fast
        (timestep too small at the initial point of the transient operating
-       point); the front-end decks fail at fast too.
+       point), the front-end decks fail at fast too, and at slow_cold the
+       threshold deck stops with a too small timestep while its held clock
+       changes over. ngspice names the CTLE's cascode follower, and with
+       the earlier resistive cascode line a clock_rx follower or a CTLE
+       input transistor.
      - Not found yet.
      - Open; the rows at those corners stay pending.
+   * - The behavioural stand-in of the lane test gave 9 errors on odd
+       positions of its first compared word.
+     - Its word register loaded on the same event time as the odd stages
+       shifted, so the order of the two events decided which sample it
+       took.
+     - The load waits 50 ps after that edge.

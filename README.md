@@ -47,8 +47,10 @@ A 256-bit run proves no low error rate, and ngspice's devices are silent in
 transient. The lane has not been run at slow, slow_cold or fast with
 trained codes, and its operating point does not yet converge at slow and
 fast; those rows, and every row whose part is not built yet, stand in
-`signoff/pending`. The lane bench takes about 25 minutes of one core at
-typical.
+`signoff/pending`. The lane bench takes about 20 minutes of one core at
+typical, and `bash .ci/run` took 1227 s on 8 cores, ending SIGNOFF OPEN
+with 7 of 29 items met (prbs_typical, prbs_typical_bits, energy and the
+four CTLE rows).
 
 ![Eye at the comparator inputs, typical](doc/plots/lane_eye_typical.png)
 
