@@ -7,8 +7,7 @@ E {}
 T {--------------------------------------------
 cml2cmos.sch: CML level L1 to 1.2 V CMOS
 --------------------------------------------} 0 -160 0 0 0.4 0.4 {}
-T {Ports: in_p in_n out outb nbias vcc vdd vss
-out = vdd while in_p > in_n; outb is its complement.
+T {out = vdd while in_p > in_n; outb is its complement.
 Followers and rppd dividers (ratio 0.56) move L1 into the vdd
 domain; two mirrored NMOS pairs give the two outputs, and a
 minimum keeper between the middle inverters pulls the two paths

@@ -7,14 +7,7 @@ E {}
 T {--------------------------------------------
 tspc_latch.sch: TSPC latch, polarity set by wiring
 --------------------------------------------} 0 -160 0 0 0.4 0.4 {}
-T {Ports: d ck_nmos ck_pmos q qb vdd vss
-d        data in
-ck_nmos  gates of the NMOS clock devices
-ck_pmos  gates of the PMOS clock devices
-q        latch output, held by a weak keeper
-qb       static inverse of q
-
-One cell gives every polarity by wiring:
+T {One cell gives every polarity by wiring:
 N latch, transparent while ck high: ck_nmos=ck, ck_pmos=vss
 P latch, transparent while ck low:  ck_nmos=vdd, ck_pmos=ck
 Buffer, always transparent:         ck_nmos=vdd, ck_pmos=vss
