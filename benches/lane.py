@@ -103,7 +103,7 @@ def run_ngspice(folder, name, deck):
 
 def includes(settings, lane=True):
     """Models, leaf cells and the levels above them."""
-    levels = ["dfe_half", "cml_div2", "cml_demux", "front_end"]
+    levels = ["dfe_half", "cml_div2", "cml_demux"]
     if lane:
         levels += ["tspc_div2", "tspc_demux", "lane"]
     lines = [f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
@@ -234,23 +234,32 @@ COMPARATORS = {
 def comparator_output(name):
     """Output nets of a comparator inside its dfe_half instance."""
     half, sign = name.split("_")
-    return f"v(xfront.x{half}.{sign}_p)", f"v(xfront.x{half}.{sign}_n)"
-
-
-FRONT_END_PORTS = (["rx_p", "rx_n", "ck_p", "ck_n", "iref", "cal", "force", "force_sel0", "force_sel1"]
-                   + [f"boost{bit}" for bit in range(4)] + [f"h{bit}" for bit in range(6)]
-                   + [f"t{index}_{bit}" for index in range(4) for bit in range(6)]
-                   + ["ctle_p", "ctle_n", "c25s_p", "c25s_n", "s4_0_p", "s4_0_n", "s4_1_p", "s4_1_n",
-                      "s4_2_p", "s4_2_n", "s4_3_p", "s4_3_n", "nbias", "vcc", "vdd", "vtt", "0"])
+    return f"v(x{half}.{sign}_p)", f"v(x{half}.{sign}_n)"
 
 
 def front_end():
-    """The lane's own front_end level, pad to the first demux level.
-
-    The second divider and the second demux level, which load c25s and the
-    first level's outputs in the lane, are left out.
-    """
-    return "Xfront " + " ".join(FRONT_END_PORTS) + " front_end"
+    """Bias, term, CTLE, clock and both DFE halves, wired as in the lane."""
+    h = " ".join(f"h{bit}" for bit in range(6))
+    trims = [" ".join(f"t{index}_{bit}" for bit in range(6)) for index in range(4)]
+    return "\n".join([
+        "Xbias     iref nbias vcc vdd 0 bias",
+        "Xterm     rx_p rx_n cal vtt vcc vdd 0 term",
+        "Xctle     rx_p rx_n boost0 boost1 boost2 boost3 ctle_p ctle_n nbias vcc vdd 0 ctle",
+        "Cw_ctle_p ctle_p 0 20f",
+        "Cw_ctle_n ctle_n 0 20f",
+        "Xclock    ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx",
+        "Cw_clk_p  clk_p 0 50f",
+        "Cw_clk_n  clk_n 0 50f",
+        f"Xeven     ctle_p ctle_n clk_p clk_n {h} {trims[0]} {trims[1]}",
+        "+         force force_sel0 odd_s_p odd_s_n even_p even_n even_s_p even_s_n nbias vcc vdd 0 dfe_half",
+        f"Xodd      ctle_p ctle_n clk_n clk_p {h} {trims[2]} {trims[3]}",
+        "+         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd 0 dfe_half",
+        "Xdivide1  clk_p clk_n c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
+        "Xphase    c25_p c25_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc 0 cml_latch",
+        "Xdelay    phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc 0 cml_latch",
+        "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
+        "Xdemux1e  even_p even_n ck_even_p ck_even_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
+    ])
 
 
 RAMP            = 0.3         # differential pad swing of the threshold ramps, each way
@@ -268,7 +277,7 @@ def thresholds_deck(settings):
     the latches' operating points again at every step.
     """
     common = settings["vcc"] - 0.4
-    high, low = settings["vcc"], settings["vcc"] - 0.4
+    high, low = settings["vcc"] - 0.2 + 0.2, settings["vcc"] - 0.2 - 0.2
     even = (START_UP, START_UP + 2 * RAMP_TIME)
     flip = even[1]
     odd = (flip + SETTLE, flip + SETTLE + 2 * RAMP_TIME)

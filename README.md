@@ -85,7 +85,7 @@ The sources are laid out as below.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (term, ctle, bias, comparator, threshold_dac, trim_dac, mux, cml_latch, clock_rx, cml2cmos, tspc_latch) |
-| `spice/` | levels above the leaf cells (dfe_half, cml_div2, cml_demux, front_end, tspc_div2, tspc_demux, lane) |
+| `spice/` | levels above the leaf cells (dfe_half, cml_div2, cml_demux, tspc_div2, tspc_demux, lane) |
 | `channel/` | board trace generator and its generated netlist |
 | `benches/` | the lane testbench, its measurements and block decks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
