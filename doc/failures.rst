@@ -167,8 +167,12 @@ and its fix. Figures are from the schematic at the corner named.
        changes over. ngspice names the CTLE's cascode follower, and with
        the earlier resistive cascode line a clock_rx follower or a CTLE
        input transistor.
-     - Not found yet.
-     - Open; the rows at those corners stay pending.
+     - Not found yet. The solution is fragile at typical too: giving the
+       threshold deck the lane's own front-end level (which adds the 30 fF
+       wire load on the 2.5 GHz clock) made it stop at 110 ps with the
+       same message, naming the cascode follower.
+     - Open; the rows at those corners stay pending, and the bench keeps
+       its own copy of the front-end wiring for its block decks.
    * - The behavioural stand-in of the lane test gave 9 errors on odd
        positions of its first compared word.
      - Its word register loaded on the same event time as the odd stages
