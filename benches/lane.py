@@ -9,6 +9,7 @@ hand-written levels above them from spice/, and works in $SIGNOFF_DIR.
 """
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as measure  # noqa: E402
+import netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,7 +31,7 @@ EDGE            = 25e-12      # transmitter edges, 0 to 100 %
 TX_SWING        = 1.6         # Vppd behind 50 ohm per side
 TX_PAD          = 200e-15     # far-end pad, per side
 PRBS_SEED       = 0x7F
-BITS_SENT       = 400         # bits in the lane deck
+BITS_SENT       = 256         # bits in the lane deck
 TX_START        = 0.4e-9      # bit 0 ends here
 START_UP        = 2e-9        # block benches start, whole clock periods after TX_START
 CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
@@ -37,8 +39,14 @@ CLOCK_EDGE      = 25e-12      # 20 to 80 % about 15 ps
 DATA_LOAD       = 10e-15      # logic input and wire, per data pin
 SETUP           = 150e-12     # capture window before clk312 rises
 HOLD            = 150e-12     # and after
-SKIP_WORDS      = 5           # channel delay, divider start-up and pipeline fill
+SKIP_WORDS      = 3           # channel flight (3.2 ns), divider start and pipeline fill
+RELEASE         = 0.1e-9      # div_reset falls, as the sequencer would release it
 STEP_LIMIT      = 5e-12       # transient step ceiling
+
+# Trapezoidal integration in every deck: with gear at reltol 1e-3 the HBT
+# followers of the clock receiver and the CTLE stopped on a too small
+# timestep at fast, slow_cold and at vcc 2.325 V, where trap runs through.
+OPTIONS         = ".options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15"
 
 # Codes and phase are fixed here until training on the model sets them.
 BOOST           = 10
@@ -78,6 +86,12 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def child_seconds():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in batch mode; any ngspice error stops the bench."""
     path = folder / f"{name}.sp"
@@ -101,20 +115,36 @@ def run_ngspice(folder, name, deck):
 # ------------------------------------------------------------------
 
 
+def levels(lane=True):
+    names = ["dfe_half", "cml_div2", "cml_demux"]
+    if lane:
+        names += ["tspc_div2", "tspc_demux", "lane"]
+    return [ROOT / "spice" / (name + ".spice") for name in names]
+
+
 def includes(settings, lane=True):
     """Models, leaf cells and the levels above them."""
-    levels = ["dfe_half", "cml_div2", "cml_demux"]
-    if lane:
-        levels += ["tspc_div2", "tspc_demux", "lane"]
     lines = [f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
-    lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+    lines += [f'.include "{path}"' for path in levels(lane)]
     if lane:
         lines.append(f'.include "{ROOT / "channel" / "channel.spice"}"')
     return "\n".join(lines)
 
 
-def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0)):
-    """Static code levels from the bench, as the logic would hold them."""
+def start_up(settings, body, lane=True):
+    """Nodesets of every HBT thermal node below the deck's instances."""
+    texts = [settings["netlist"].read_text()] + [path.read_text() for path in levels(lane)]
+    return netlist.thermal_nodesets(body, texts)
+
+
+def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0), release=None):
+    """Static code levels from the bench, as the logic would hold them.
+
+    div_reset is the one code that may move: given a release time it holds
+    every divider until then and falls in 50 ps; without one it stays low.
+    The front-end decks hold their clock still, and there the divider is
+    only a load.
+    """
     vdd = settings["vdd"]
     levels = {}
     for bit in range(4):
@@ -127,7 +157,12 @@ def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0)
     levels["cal"] = cal
     levels["force"] = force
     levels["force_sel0"], levels["force_sel1"] = force_select
-    return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items())
+    lines = [f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items()]
+    if release is None:
+        lines.append("Vdiv_reset div_reset 0 0")
+    else:
+        lines.append(f"Vdiv_reset div_reset 0 PWL(0 {vdd:g} {release:g} {vdd:g} {release + 50e-12:g} 0)")
+    return "\n".join(lines)
 
 
 def supplies(settings):
@@ -176,7 +211,7 @@ def clock(settings, phase):
 
 def lane_instance():
     ports = (["rx_p", "rx_n", "ck_p", "ck_n", "iref", "cal", "force", "force_sel0", "force_sel1"]
-             + [f"boost{bit}" for bit in range(4)] + [f"h{bit}" for bit in range(6)]
+             + [f"boost{bit}" for bit in range(4)] + ["div_reset"] + [f"h{bit}" for bit in range(6)]
              + [f"t{index}_{bit}" for index in range(4) for bit in range(6)]
              + [f"data{bit}" for bit in range(32)] + ["clk312", "vcc", "vdd", "vtt", "0"])
     loads = [f"Cdata{bit} data{bit} 0 {DATA_LOAD:g}" for bit in range(32)]
@@ -203,9 +238,10 @@ def lane_deck(settings, bits, phase, circuit=None):
         supplies(settings),
         transmitter(settings, bits),
         clock(settings, phase),
-        code_sources(settings, BOOST, H1_CODE, TRIMS),
+        code_sources(settings, BOOST, H1_CODE, TRIMS, release=RELEASE),
         lane_instance(),
-        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        "" if circuit else start_up(settings, lane_instance()),
+        OPTIONS,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -254,7 +290,7 @@ def front_end():
         "+         force force_sel0 odd_s_p odd_s_n even_p even_n even_s_p even_s_n nbias vcc vdd 0 dfe_half",
         f"Xodd      ctle_p ctle_n clk_n clk_p {h} {trims[2]} {trims[3]}",
         "+         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd 0 dfe_half",
-        "Xdivide1  clk_p clk_n c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
+        "Xdivide1  clk_p clk_n div_reset c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
         "Xphase    c25_p c25_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc 0 cml_latch",
         "Xdelay    phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc 0 cml_latch",
         "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
@@ -303,7 +339,8 @@ def thresholds_deck(settings):
         "Rck_n ck_emf_n ck_n 50",
         code_sources(settings, BOOST, H1_CODE, TRIMS),
         front_end(),
-        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        start_up(settings, front_end(), lane=False),
+        OPTIONS,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -395,7 +432,8 @@ def instants_deck(settings, phase):
         clock(settings, phase),
         code_sources(settings, BOOST, H1_CODE, TRIMS),
         front_end(),
-        ".options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15",
+        start_up(settings, front_end(), lane=False),
+        OPTIONS,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -539,7 +577,9 @@ def main():
     instants = measure_instants(settings, CLOCK_PHASE, thresholds)
 
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
+    before = child_seconds()
     run_ngspice(folder, "lane", lane_deck(settings, bits, CLOCK_PHASE))
+    lane_seconds = child_seconds() - before
     time, waves = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
 
     words, unstable = measure.sample_words(
@@ -563,6 +603,10 @@ def main():
     print(f"vtt_power_mw = {termination * 1e3:.3f}")
     print(f"latency_bits = {offset}")
     print(f"eye_centre_offset_ps = {centre * 1e12:.1f}")
+    print(f"bits_simulated = {bits.size}")
+    print(f"lane_cpu_s = {lane_seconds:.1f}")
+    print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
+    print(f"cpu_s = {child_seconds():.1f}")
     for name in COMPARATORS:
         print(f"threshold_{name}_mv = {thresholds[name] * 1e3:.2f}")
         print(f"sampling_delay_{name}_ps = {instants[name] * 1e12:.2f}")

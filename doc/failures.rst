@@ -167,15 +167,71 @@ and its fix. Figures are from the schematic at the corner named.
        changes over. ngspice names the CTLE's cascode follower, and with
        the earlier resistive cascode line a clock_rx follower or a CTLE
        input transistor.
-     - Not found yet. The solution is fragile at typical too: giving the
-       threshold deck the lane's own front-end level (which adds the 30 fF
-       wire load on the 2.5 GHz clock) made it stop at 110 ps with the
-       same message, naming the cascode follower.
-     - Open; the rows at those corners stay pending, and the bench keeps
-       its own copy of the front-end wiring for its block decks.
+     - Three causes, found apart (section 6).
+     - Fixed by the three fixes of section 6.
    * - The behavioural stand-in of the lane test gave 9 errors on odd
        positions of its first compared word.
      - Its word register loaded on the same event time as the odd stages
        shifted, so the order of the two events decided which sample it
        took.
      - The load waits 50 ps after that edge.
+
+6 Corners
+=========
+
+The lane and its decks now find an operating point and run at typical,
+slow, slow_cold and fast. The failures met on the way are below; the
+runs named are schematic runs of the lane bench's decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At fast the front-end deck printed "The temperature limiting
+       function received NaN" at its first iteration, then gmin stepping,
+       source stepping and the transient operating point failed. A deck of
+       five devices (the CTLE's cascode follower, one input transistor, its
+       leg, its cascode and its tail) repeats it at -20 C, with hbt_typ too.
+     - At the junction-initialisation iteration every HBT starts at its
+       critical Vbe while the MOS tails and cascodes under it are still
+       off, so the emitter node sees little more than gmin. The first
+       linear solve puts a power far beyond any real one into the input
+       transistor's thermal node, which overflows at -20 C and poisons the
+       later steps. A nodeset on that thermal node alone, or on the
+       cascode line or the emitter node, removes it.
+     - Every deck holds each HBT thermal node at zero rise by a nodeset
+       (``benches/netlist.py`` walks the hierarchy). The nodesets act only
+       during the nodeset iterations; the operating point is then solved
+       free. The front-end deck at fast converges and its thresholds run.
+   * - With the nodesets, the fast front-end deck stopped at 177 ps on a
+       too small timestep at a clock_rx follower.
+     - Gear integration at reltol 1e-3 (seen also at slow_cold and at
+       typical with vcc 2.325 V).
+     - Trapezoidal integration in every deck, chosen once: the fast and
+       slow_cold front-end decks run through with it.
+   * - With the nodesets and trap, the whole lane still had no operating
+       point at slow (gmin stepping ran and did not finish).
+     - The CML and TSPC dividers have no defined state at DC: every
+       divider and the demuxes behind it have two solutions.
+     - A div_reset port holds every divider: a sink (cml_reset) holds the
+       slave output of each CML divider low with its clock running, which
+       leaves the 1.25 GHz clock and so the CMOS clocks at rest high, and a
+       pull-down (tspc_reset) holds each TSPC divider's master node low.
+       The whole lane's operating point converges at all four corners.
+   * - The first reset sink (4 um hv switch) did not hold the divider at
+       slow or typical; the divider kept toggling at 2.5 GHz.
+     - With a 1.14 V gate the 4 um hv switch sinks less than the latch's
+       0.6 mA tail.
+     - A 40 um switch. It holds the slave output at -0.18 V differential or
+       lower at slow with the 5 GHz clock running.
+   * - With a one-square resistor in the sink, the front-end deck with its
+       clock held still had no transient operating point at typical
+       (xdivide1.xslave.xq4).
+     - The strong switch pulled the held latch's output far below the
+       hold pair's base, deep into saturation.
+     - Three squares limit the pull, and the front-end decks, whose
+       divider is only a load, keep div_reset low. The lane deck releases
+       it 0.1 ns after its start, as the sequencer would.

@@ -2,7 +2,7 @@
 * lane.spice: receiver lane from pad to data[31:0]
 * ------------------------------------------------------------------
 .subckt lane rx_p rx_n ck_p ck_n iref cal force force_sel0 force_sel1 boost0 boost1 boost2
-+ boost3 h0 h1 h2 h3 h4 h5 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1
++ boost3 div_reset h0 h1 h2 h3 h4 h5 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1
 + t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 data0 data1 data2 data3 data4 data5 data6
 + data7 data8 data9 data10 data11 data12 data13 data14 data15 data16 data17 data18 data19 data20
 + data21 data22 data23 data24 data25 data26 data27 data28 data29 data30 data31 clk312 vcc vdd
@@ -30,8 +30,10 @@ Xodd      ctle_p ctle_n clk_n clk_p h0 h1 h2 h3 h4 h5
 +         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd vss dfe_half
 
 * ---------------------------------------------------------------- dividers
-Xdivide1  clk_p clk_n c25_p c25_n c25s_p c25s_n nbias vcc vss cml_div2
-Xdivide2  c25s_p c25s_n c12_p c12_n c12s_p c12s_n nbias vcc vss cml_div2
+* div_reset holds c12_p low, so ck125 and then ck625 rest high, as the
+* TSPC dividers' reset needs.
+Xdivide1  clk_p clk_n div_reset c25_p c25_n c25s_p c25s_n nbias vcc vss cml_div2
+Xdivide2  c25s_p c25s_n div_reset c12_p c12_n c12s_p c12s_n nbias vcc vss cml_div2
 Cw_c25_p  c25s_p vss 30f   $ 2.5 GHz to two demuxes and a divider, estimated
 Cw_c25_n  c25s_n vss 30f
 Cw_c12_p  c12s_p vss 40f   $ 1.25 GHz to four demuxes, estimated
@@ -67,8 +69,8 @@ Xlevel7   s8_7_p s8_7_n c8_7 c8b_7 nbias vcc vdd vss cml2cmos
 Xlevelck  c12_n c12_p ck125 ck125b nbias vcc vdd vss cml2cmos
 
 * ---------------------------------------------------------------- CMOS dividers
-Xdivide3  ck125 ck625 ck625b vdd vss tspc_div2
-Xdivide4  ck625 clk312 clk312b vdd vss tspc_div2
+Xdivide3  ck125 div_reset ck625 ck625b vdd vss tspc_div2
+Xdivide4  ck625 div_reset clk312 clk312b vdd vss tspc_div2
 Cw_ck625  ck625 vss 30f    $ to eight demuxes, estimated
 Cw_clk312 clk312 vss 60f   $ to sixteen demuxes, estimated
 

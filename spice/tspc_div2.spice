@@ -1,9 +1,12 @@
 * ------------------------------------------------------------------
-* tspc_div2: CMOS divide-by-two, no reset
+* tspc_div2: CMOS divide-by-two with reset
 * ------------------------------------------------------------------
 * q and qb change after each rising edge of ck. All stages are
-* tspc_latch (ports d ck_nmos ck_pmos q qb vdd vss).
-.subckt tspc_div2 ck q qb vdd vss
+* tspc_latch (ports d ck_nmos ck_pmos q qb vdd vss). reset holds the
+* master node low; it needs ck to rest high meanwhile, which the held CML
+* dividers give, so that the masters are opaque and the slaves pass the
+* low state to q.
+.subckt tspc_div2 ck reset q qb vdd vss
 
 * master and slaves
 * Six master-slave pairs in parallel, with every node shared, act as
@@ -22,6 +25,9 @@ xslave3   master  ck   vss  state   q         vdd vss tspc_latch
 xslave4   master  ck   vss  state   q         vdd vss tspc_latch
 xslave5   master  ck   vss  state   q         vdd vss tspc_latch
 xslave6   master  ck   vss  state   q         vdd vss tspc_latch
+
+* reset
+xreset    master  reset vss  tspc_reset
 
 * complement
 xinvert  q  vdd  vss  invert_q  qb  vdd vss tspc_latch  $ buffer, qb follows q by three stages

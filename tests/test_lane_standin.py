@@ -34,7 +34,7 @@ def standin_lane(order):
     """
     ports = " ".join(
         ["rx_p", "rx_n", "ck_p", "ck_n", "iref", "cal", "force", "force_sel0", "force_sel1"]
-        + [f"boost{bit}" for bit in range(4)] + [f"h{bit}" for bit in range(6)]
+        + [f"boost{bit}" for bit in range(4)] + ["div_reset"] + [f"h{bit}" for bit in range(6)]
         + [f"t{index}_{bit}" for index in range(4) for bit in range(6)]
         + [f"data{bit}" for bit in range(32)] + ["clk312", "vcc", "vdd", "vtt", "vss"])
     lines = [

@@ -18,6 +18,7 @@ backend_chain: CMOS back end, 1.25 Gb/s PRBS7 to four 312.5 Mb/s streams
 
 .include ../../build/xschem/cml2cmos.spice
 .include ../../build/xschem/tspc_latch.spice
+.include ../../build/xschem/tspc_reset.spice
 .include ../../spice/tspc_div2.spice
 .include ../../spice/tspc_demux.spice
 
@@ -85,8 +86,8 @@ rdata_n   data_src_n   data_n  50
 * ------------------------------------------------------------------
 xconvert_ck  clock_p clock_n ck125 ck125b nbias vcc vdd 0 cml2cmos
 xconvert_d   data_p  data_n  d125  d125b  nbias vcc vdd 0 cml2cmos
-xdivide1     ck125  ck625   ck625b   vdd 0 tspc_div2
-xdivide2     ck625  clk312  clk312b  vdd 0 tspc_div2
+xdivide1     ck125  0 ck625   ck625b   vdd 0 tspc_div2
+xdivide2     ck625  0 clk312  clk312b  vdd 0 tspc_div2
 xdemux1      d125   ck625   s_a  s_b  vdd 0 tspc_demux
 xdemux2a     s_a    clk312  out0 out2 vdd 0 tspc_demux
 xdemux2b     s_b    clk312  out1 out3 vdd 0 tspc_demux

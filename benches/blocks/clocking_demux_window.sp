@@ -17,6 +17,7 @@ clocking_demux_window: sampling instants of the first CML demux level
 
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
+.include ../../build/xschem/cml_reset.spice
 .include ../../spice/cml_div2.spice
 .include ../../spice/cml_demux.spice
 
@@ -65,10 +66,10 @@ veven_n even_n 0 pwl(0 {vcc} {even_up-10p} {vcc} {even_up+10p} {vcc-0.25} {even_
 * latch, transparent in the same half cycle, holds the even demux clock
 * back by one more latch delay
 * ------------------------------------------------------------------
-xdiv1  clk_p clk_n half_p half_n ck_odd_p ck_odd_n nbias vcc 0 cml_div2
+xdiv1  clk_p clk_n 0 half_p half_n ck_odd_p ck_odd_n nbias vcc 0 cml_div2
 xphase half_p half_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc 0 cml_latch
 xdelay phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc 0 cml_latch
-xdiv2  ck_odd_p ck_odd_n quarter_p quarter_n quarters_p quarters_n nbias vcc 0 cml_div2
+xdiv2  ck_odd_p ck_odd_n 0 quarter_p quarter_n quarters_p quarters_n nbias vcc 0 cml_div2
 cphase_p   phase_p   0 5f
 cphase_n   phase_n   0 5f
 cck_odd_p  ck_odd_p  0 30f

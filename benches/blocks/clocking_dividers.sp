@@ -12,6 +12,7 @@ clocking_dividers: clock_rx and two cml_div2 down to 1.25 GHz
 
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
+.include ../../build/xschem/cml_reset.spice
 .include ../../spice/cml_div2.spice
 .include ../../spice/cml_demux.spice
 
@@ -45,8 +46,8 @@ xload6 vcc data_n clk_p clk_n o6p o6n s6p s6n nbias vcc 0 cml_latch
 * ------------------------------------------------------------------
 * dividers, each loaded as in the lane
 * ------------------------------------------------------------------
-xdiv1 clk_p clk_n half_p half_n halfs_p halfs_n nbias vcc_div 0 cml_div2
-xdiv2 halfs_p halfs_n quarter_p quarter_n quarters_p quarters_n nbias vcc_div 0 cml_div2
+xdiv1 clk_p clk_n 0 half_p half_n halfs_p halfs_n nbias vcc_div 0 cml_div2
+xdiv2 halfs_p halfs_n 0 quarter_p quarter_n quarters_p quarters_n nbias vcc_div 0 cml_div2
 
 * 2.5 GHz: the odd half's demux on the divider, the even half's on the
 * phase and delay latches, a quarter period later

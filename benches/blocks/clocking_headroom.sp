@@ -12,6 +12,7 @@ clocking_headroom: HBT Vce, reverse Vbe and tail Vds in clock_rx and cml_div2
 
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
+.include ../../build/xschem/cml_reset.spice
 .include ../../spice/cml_div2.spice
 
 vcc      vcc      0 {vcc}
@@ -27,7 +28,7 @@ rsrc_n   src_n  ck_n 50
 xrx ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx
 cwire_p clk_p 0 50f
 cwire_n clk_n 0 50f
-xdiv clk_p clk_n half_p half_n halfs_p halfs_n nbias vcc 0 cml_div2
+xdiv clk_p clk_n 0 half_p half_n halfs_p halfs_n nbias vcc 0 cml_div2
 chalfs_p halfs_p 0 100f
 chalfs_n halfs_n 0 100f
 
