@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------
+# __init__.py: link model of the receiver lane
+# ------------------------------------------------------------------
+"""Link model of the receiver lane: block measurements, equations, lane."""
