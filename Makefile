@@ -15,6 +15,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 all: netlists
 
+# ---------------------------------------------------------------- parts
+# Logic, training code and model keep their rules beside their sources.
+include $(wildcard rtl/*.mk sw/*.mk model/*.mk)
+
 # ---------------------------------------------------------------- schematics
 netlists: $(NETLISTS)
 
@@ -42,10 +46,10 @@ check:
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-tests: netlists
+tests: netlists rtl sw
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists rtl sw
 	signoff run signoff/lane.toml
 
 pending:
