@@ -42,6 +42,29 @@ and its fix. Figures are from the schematic at the corner named.
      - An npn follower drives the line from a 0.94 vcc divider; it settles
        in 0.3 ns.
 
+   * - rsil peaked legs against rppd flat legs spread the CTLE's DC gain
+       by 1.62 dB at slow (scratch netlist, ctle bench).
+     - rsil runs 41 % high at slow against 10 % for rppd.
+     - Every leg, flat and peaked, is 420 Ohm of rppd at the emitter and
+       420 Ohm of rsil towards the tail: spread under 1e-5 dB at every
+       corner.
+   * - All-rsil legs moved the DC gain from -5.53 dB (slow) to -1.77 dB
+       (fast), with 0.76 dB of compression at fast.
+     - The degeneration follows rsil while the loads follow rppd.
+     - Half rsil, half rppd: -4.76 to -2.48 dB and 0.50 dB.
+   * - With rsil at the emitter end the flat pair's boost rose to
+       0.116 dB at fast.
+     - rsil's 4 fF at each end sat on the emitter.
+     - The rppd half sits at the emitter: 0.073 dB.
+   * - The cal switch added 76 fF to each pad (275 fF against 198 fF).
+     - It was sized for 41 Ohm, while the far end idles during
+       calibration.
+     - A 32 um hv PMOS: 147 to 294 Ohm over corners, 211 to 217 fF per
+       side.
+   * - The term_cal deck ran every corner at typical supplies and 27 C.
+     - Its own .param vdd/vcc and .temp lines overrode the corner.
+     - It takes its models, corner and cell from signoff.
+
 2 Clocking and CML demultiplexers
 =================================
 

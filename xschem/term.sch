@@ -60,13 +60,13 @@ C {lab_pin.sym} 400 420 0 0 {name=l30 sig_type=std_logic lab=rx_n}
 C {lab_pin.sym} 400 480 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {estimated: 40 um Metal3 from the pad to the cal switch} 450 430 0 0 0.18 0.18 {}
 T {CAL SWITCH AND ITS DRIVER} -600 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MSW w=0.00016 l=4e-07 ng=16 m=1 as=4.96e-11 ad=4.96e-11 ps=0.0003299 pd=0.0003299 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MSW w=3.2e-05 l=4e-07 ng=4 m=1 as=9.92e-12 ad=9.92e-12 ps=6.648e-05 pd=6.648e-05 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 670 0 0 {name=l32 sig_type=std_logic lab=rx_p}
 C {lab_pin.sym} -20 700 0 0 {name=l33 sig_type=std_logic lab=calg}
 C {lab_pin.sym} 20 730 0 0 {name=l34 sig_type=std_logic lab=rx_n}
 C {lab_pin.sym} 20 700 0 0 {name=l35 sig_type=std_logic lab=vcc}
-T {160 um: 41 ohm on at Vgs -2.3 V (59 ohm slow); off it adds about 75 fF a side} 50 680 0 0 0.18 0.18 {}
+T {32 um: 203 ohm on at typical, 294 ohm at slow; off it adds about 15 fF a side. The far end idles during calibration, so a few hundred ohms short the pads well enough.} 50 680 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 900 0 0 {name=MIP w=1e-06 l=1.3e-07 ng=1 m=1 as=3.1e-13 ad=3.1e-13 ps=2.62e-06 pd=2.62e-06 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 870 0 0 {name=l36 sig_type=std_logic lab=vdd}
@@ -115,11 +115,11 @@ C {lab_pin.sym} 720 870 0 0 {name=l60 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 680 900 0 0 {name=l61 sig_type=std_logic lab=calh}
 C {lab_pin.sym} 720 930 0 0 {name=l62 sig_type=std_logic lab=calg}
 C {lab_pin.sym} 720 900 0 0 {name=l63 sig_type=std_logic lab=vcc}
-T {gate driver, 2 um: switch gate to vcc in 3 ns while cal is 0} 750 880 0 0 0.18 0.18 {}
+T {gate driver, 2 um: switch gate to vcc within 1 ns of cal falling} 750 880 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1050 0 0 {name=MGN w=2e-06 l=4.5e-07 ng=1 m=1 as=6.2e-13 ad=6.2e-13 ps=4.62e-06 pd=4.62e-06 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 1020 0 0 {name=l64 sig_type=std_logic lab=calg}
 C {lab_pin.sym} 680 1050 0 0 {name=l65 sig_type=std_logic lab=calh}
 C {lab_pin.sym} 720 1080 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1050 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {gate driver, 2 um: switch gate to vss in 3 ns while cal is 1} 750 1030 0 0 0.18 0.18 {}
+T {gate driver, 2 um: switch gate to vss within 3.5 ns of cal rising, set by the shifter's weak pull-ups} 750 1030 0 0 0.18 0.18 {}

@@ -1,20 +1,11 @@
 term_cal: termination and cal short, on and off
 * ----------------------------------------------------------------
-* term_cal.sp: cal switch resistance, isolation and gate drive
+* term_cal.sp: cal switch resistance, pad load and gate drive
 * ----------------------------------------------------------------
 
-* ---------------------------------------------------------------- models
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib  hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib  res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib  cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib  dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_esd.lib
-.param vdd=1.2 vcc=2.5
-.temp 27
+* Models, corner, supplies' values and the cell term come from signoff.
 
-.include ../../build/xschem/term.spice
+.options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15
 
 * ---------------------------------------------------------------- supplies
 .param calbit=0 drive_n=1
@@ -53,7 +44,7 @@ setplot const
 let zoff = {$dcplot_0}.zdiff
 let zon  = {$dcplot_1}.zdiff
 let ron  = 1 / (1 / zon - 1 / zoff)
-echo "switch_on_resistance_ohm $&ron"
+echo "switch_on_resistance_ohm = $&ron"
 
 * 1 GHz leakage from rx_p to rx_n, rx_p driven alone
 alterparam drive_n = 0
@@ -67,9 +58,9 @@ foreach bit 0 1
 end
 setplot const
 let isolation = -{$acplot_0}.crossing
-echo "isolation_db_1ghz $&isolation"
+echo "isolation_db_1ghz = $&isolation"
 
-* 1 GHz differential at the pads, cal on over cal off
+* pad load a side at 1 GHz, driven differentially, cal off and on
 alterparam drive_n = 1
 alterparam calbit = 0
 reset
@@ -77,14 +68,14 @@ ac lin 1 1e9 1e9
 let open_pad = mag(v(rx_p) - v(rx_n))
 let pad_farad = imag((v(sp) - v(rx_p)) / 50 / v(rx_p)) / (2 * pi * 1e9)
 let pad_ff = pad_farad * 1e15
-echo "pad_capacitance_ff_1ghz $&pad_ff"
+echo "pad_capacitance_ff = $&pad_ff"
 set open_plot = $curplot
 alterparam calbit = 1
 reset
 ac lin 1 1e9 1e9
 let shorted_pad = mag(v(rx_p) - v(rx_n))
 let cal_suppression = db({$open_plot}.open_pad) - db(shorted_pad)
-echo "cal_suppression_db_1ghz $&cal_suppression"
+echo "cal_suppression_db_1ghz = $&cal_suppression"
 
 * cal toggled in time: the shifter must flip both ways
 alterparam calbit = 0
@@ -104,8 +95,13 @@ let missing = (gate_on eq 1e9) + (gate_off eq 1e9) + (turn_on eq 1e9) + (turn_of
 if missing gt 0
   echo "error: the switch gate did not follow cal"
 else
-  echo "switch_gate_on_v $&gate_on  switch_gate_off_v $&gate_off"
-  echo "turn_on_s $&turn_on  turn_off_s $&turn_off"
+  let turn_on_ns  = turn_on * 1e9
+  let turn_off_ns = turn_off * 1e9
+  let gate_on_mag = abs(gate_on)
+  echo "switch_gate_on_v = $&gate_on_mag"
+  echo "switch_gate_off_v = $&gate_off"
+  echo "turn_on_ns = $&turn_on_ns"
+  echo "turn_off_ns = $&turn_off_ns"
 end
 .endc
 .end
