@@ -8,6 +8,8 @@ header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST), includes the
 hand-written levels above them from spice/, and works in $SIGNOFF_DIR.
 """
 
+import dataclasses
+import json
 import os
 import resource
 import subprocess
@@ -18,7 +20,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeasure as measure  # noqa: E402
+import lanemodel  # noqa: E402
 import netlist  # noqa: E402
+from model import link  # noqa: E402
+from model.blocks import Blocks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -388,7 +393,7 @@ def measure_thresholds(settings):
 # Sampling instants
 # ------------------------------------------------------------------
 
-STEP_OFFSETS    = np.arange(-40e-12, 44e-12, 4e-12)
+STEP_OFFSETS    = np.arange(-28e-12, 32e-12, 4e-12)
 BLOCK           = 4 * UNIT_INTERVAL
 
 
@@ -497,13 +502,14 @@ def measure_instants(settings, phase, thresholds):
 # ------------------------------------------------------------------
 
 
-def lane_eye(time, waves, bits, thresholds, instants, start, stop):
+def lane_eye(time, waves, bits, thresholds, instants, start, stop, with_symbols=False):
     """Eye height at the selected comparator's input, volts.
 
     Each half is sampled at its own comparators' instants after its pin
     crossings. The sent bit of each sample comes from the delay that best
     matches the samples' signs, and the previous sent bit selects the
-    comparator and so the threshold.
+    comparator and so the threshold. With with_symbols, the indices into bits
+    of the samples' sent bits are returned too.
     """
     ctle = waves["v(xlane.ctle_p)"] - waves["v(xlane.ctle_n)"]
     pins = waves["v(ck_p)"] - waves["v(ck_n)"]
@@ -533,7 +539,10 @@ def lane_eye(time, waves, bits, thresholds, instants, start, stop):
     chosen = np.array([values["plus"][i] if previous[i] else values["minus"][i] for i in range(count)])
     chosen_threshold = np.array([thresholds[f"{samples[i][1]}_{'plus' if previous[i] else 'minus'}"]
                                  for i in range(count)])
-    return measure.eye_height(chosen, chosen_threshold, sent)
+    eye = measure.eye_height(chosen, chosen_threshold, sent)
+    if with_symbols:
+        return eye, np.arange(delay, delay + count)
+    return eye
 
 
 EYE_SCAN        = np.arange(-50e-12, 52e-12, 2e-12)
@@ -563,18 +572,95 @@ def eye_centre(time, waves, bits, thresholds, instants, start, stop):
 
 
 # ------------------------------------------------------------------
+# Blocks for the model
+# ------------------------------------------------------------------
+
+ORDER           = ("even_plus", "even_minus", "odd_plus", "odd_minus")
+
+
+def threshold_table(settings):
+    """Threshold of each comparator at every h1 code, volts at its input.
+
+    The threshold bench's method: static thresholds from DC points with
+    the clock held, moved by the shift that a clocked run finds at codes
+    0 and 63.
+    """
+    import blockrun
+    import threshold
+
+    local = {**settings, "bench": "threshold", "seed": os.environ.get("SIGNOFF_SEED", "")}
+    try:
+        static, curve = threshold.static_thresholds(local)
+        clocked = threshold.clocked_thresholds(local, static, curve)
+        moved = threshold.carried_shift(static, clocked)
+    except blockrun.BenchError as error:
+        raise SystemExit(f"lane: threshold table: {error}")
+    return np.array([moved[name] for name in ORDER])
+
+
+def measure_blocks(settings):
+    """Every block figure the link model takes, measured at this corner.
+
+    Pulses and the CTLE's offsets from AC sweeps and operating points,
+    each comparator's threshold at every h1 code and its trim steps from
+    the threshold and offset benches' methods, and the sampling instants
+    from the step deck at the bench's phase.
+    """
+    import offset
+
+    pulses, ctle_offsets, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
+    table = threshold_table(settings)
+    trim_steps = offset.trim_table(settings)
+    at_code = {name: table[index][H1_CODE] for index, name in enumerate(ORDER)}
+    instants = measure_instants(settings, CLOCK_PHASE, at_code)
+    blocks = Blocks(
+        ui=UNIT_INTERVAL, dt=lanemodel.PULSE_STEP, pulses=pulses,
+        thresholds=np.array(table), trim_steps=np.array(trim_steps),
+        offsets=np.zeros(4), ctle_offsets=np.asarray(ctle_offsets),
+        instants=np.array([instants[name] for name in ORDER]),
+        clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2)
+    return blocks, composition
+
+
+def bench_phase(blocks, boost, trims):
+    """Bench clock phase at the model's eye centre.
+
+    The model's centre is a rising clock crossing at the pins on the
+    pulses' axis, which already carries each comparator's sampling delay;
+    the bench's phase is the PULSE delay before that crossing, folded into
+    one clock period.
+    """
+    centre = link.eye_centre_phase(blocks, boost, trims)
+    return float((centre - CLOCK_EDGE / 2) % (2 * UNIT_INTERVAL))
+
+
+# ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
 
 
-def main():
-    settings = corner()
-    folder = settings["folder"]
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+def lane_blocks(pulses, ctle_offsets, thresholds, instants):
+    """Blocks for the agreement eye at the lane's own codes.
 
+    The agreement eye reads the pulses, the sampling instants and each
+    comparator's threshold at the lane's h1 code, nothing else; the table
+    holds that measured threshold at every code, and the trim steps are the
+    nominal 2 mV a code, which the agreement eye does not read.
+    """
+    table = np.array([np.full(64, thresholds[name]) for name in ORDER])
+    steps = np.tile((np.arange(64) - 32) * 2e-3, (4, 1))
+    return Blocks(ui=UNIT_INTERVAL, dt=lanemodel.PULSE_STEP, pulses=pulses, thresholds=table,
+                  trim_steps=steps, offsets=np.zeros(4), ctle_offsets=np.asarray(ctle_offsets),
+                  instants=np.array([instants[name] for name in ORDER]),
+                  clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2)
+
+
+def run_lane(settings):
+    """Transistor lane at the bench's codes and phase; prints its figures."""
+    folder = settings["folder"]
     thresholds = measure_thresholds(settings)
     instants = measure_instants(settings, CLOCK_PHASE, thresholds)
+    pulses, ctle_offsets, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
 
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
@@ -593,12 +679,20 @@ def main():
         time, [waves["i(vvcc)"], waves["i(vvdd)"]], [settings["vcc"], settings["vdd"]],
         start, stop, 1 / UNIT_INTERVAL)
     termination = measure.mean_power(time, waves["i(vvtt)"], settings["vcc"], start, stop)
-    eye = lane_eye(time, waves, bits, thresholds, instants, start, stop)
+    eye, symbols = lane_eye(time, waves, bits, thresholds, instants, start, stop, with_symbols=True)
     centre = eye_centre(time, waves, bits, thresholds, instants, start, stop)
+
+    # agreement eye over the same bits, codes and instants
+    blocks = lane_blocks(pulses, ctle_offsets, thresholds, instants)
+    (folder / "blocks.json").write_text(blocks.to_json())
+    model_eye = link.agreement_eye(blocks, bits, BOOST, H1_CODE, symbols=symbols)
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {eye * 1e3:.2f}")
+    print(f"model_eye_mv = {model_eye * 1e3:.2f}")
+    print(f"model_eye_error_pct = {abs(model_eye - eye) / abs(eye) * 100:.2f}")
+    print(f"pulse_composition_pct = {composition * 100:.3f}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
     print(f"vtt_power_mw = {termination * 1e3:.3f}")
     print(f"latency_bits = {offset}")
@@ -606,10 +700,48 @@ def main():
     print(f"bits_simulated = {bits.size}")
     print(f"lane_cpu_s = {lane_seconds:.1f}")
     print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
-    print(f"cpu_s = {child_seconds():.1f}")
     for name in COMPARATORS:
         print(f"threshold_{name}_mv = {thresholds[name] * 1e3:.2f}")
         print(f"sampling_delay_{name}_ps = {instants[name] * 1e12:.2f}")
+
+
+def run_model(settings):
+    """Blocks at every code, bring-up and training of the logic on the model."""
+    folder = settings["folder"]
+    blocks, composition = measure_blocks(settings)
+    (folder / "blocks.json").write_text(blocks.to_json())
+    try:
+        codes = lanemodel.train_on_model(blocks)
+    except lanemodel.TrainingError as error:
+        raise SystemExit(f"lane: {error}")
+    phase = bench_phase(blocks, codes["boost"], codes["trims"])
+    (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
+
+    print(f"training_words = {codes['words']}")
+    print(f"boost = {codes['boost']}")
+    print(f"h1_code = {codes['h1']}")
+    print("trims = " + " ".join(str(trim) for trim in codes["trims"]))
+    print(f"clock_phase_ps = {phase * 1e12:.2f}")
+    print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
+    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
+    print(f"pulse_composition_pct = {composition * 100:.3f}")
+    for index, name in enumerate(ORDER):
+        print(f"sampling_delay_{name}_ps = {blocks.instants[index] * 1e12:.2f}")
+        print(f"raw_threshold_{name}_mv = {abs(blocks.thresholds[index][0]) * 1e3:.3f}")
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if mode not in ("model", "lane"):
+        raise SystemExit(f"lane: mode {mode} is neither model nor lane")
+    settings = corner()
+    settings["folder"].mkdir(parents=True, exist_ok=True)
+    write_spiceinit(settings["folder"])
+    if mode == "model":
+        run_model(settings)
+    else:
+        run_lane(settings)
+    print(f"cpu_s = {child_seconds():.1f}")
 
 
 if __name__ == "__main__":

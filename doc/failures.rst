@@ -258,3 +258,36 @@ runs named are schematic runs of the lane bench's decks.
      - Three squares limit the pull, and the front-end decks, whose
        divider is only a load, keep div_reset low. The lane deck releases
        it 0.1 ns after its start, as the sequencer would.
+
+7 Simulation cost
+=================
+
+The lane deck is held to 1 CPU second a simulated bit. The attempts
+below were run at typical on the schematic, with the machine loaded by
+about eight single-thread runs on eight cores; none meets the figure, and
+the item stands in ``signoff/pending`` with the best one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause of the remaining cost
+   * - 1. The divider reset lets the deck start clean, and the deck is cut
+       from 400 to 256 bits (3 words skipped for the 3.2 ns channel flight
+       and pipeline fill, 128 bits compared).
+     - 951 CPU s for 256 bits, 3.72 s a bit; the bench as a whole took
+       1117 CPU s (lane bench at typical, fixed codes). The same deck at
+       slow took 954 s.
+     - About 3400 devices are evaluated at every time step, and 60 % of
+       them are the TSPC back end (24 demultiplexers and two dividers of
+       twelve-transistor latches), which switches at 625 and 312 MHz but
+       is evaluated at the 5 GHz steps.
+   * - 2. KLU in place of Sparse 1.3 (op and 3 ns of the lane deck).
+     - About 9 % faster; the operating point converged at typical.
+     - Not taken: an HBT operating point can fail under KLU, and 9 %
+       does not change the verdict.
+   * - 3. Gear in place of trapezoidal integration (op and 2 ns).
+     - 266 s against 251 s: no gain.
+     - Both take steps of about a picosecond on the 5 GHz clock edges.

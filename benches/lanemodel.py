@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------
+# lanemodel.py: block measurements and training for the lane bench
+# ------------------------------------------------------------------
+"""What the lane bench measures for the link model, and the training.
+
+The pulse responses come from AC sweeps of the transmitter, channel, term
+and ctle into the comparators of both DFE halves, the same front end as
+the lane's, with the clock held. The CTLE's offset at each boost code is
+the differential output at the operating point before each sweep, with no
+differential input. The logic trained on the model gives the codes.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+
+import lanemeasure as measure  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+
+BOOST_CODES     = 16
+SWEEP_START     = 60e6        # under 1 / (4 delay) for the 3.2 ns channel and the lane
+SWEEP_STOP      = 40e9        # about 1 / edge
+SWEEP_POINTS    = 667
+COARSE_PER_DECADE = 20
+REFERENCE       = 8           # boost code of the fine sweep
+MEASURED        = [0, 1, 2, 4, 8, 15]   # the slices one by one, and a check
+CHECK           = 15
+SYMBOL          = 0.8         # transmitter emf of one symbol, V differential
+PULSE_STEP      = 1e-12       # time step of the pulses
+
+# Instances of the front end that load neither the CTLE nor the comparators'
+# inputs; the sweeps leave them out, which roughly halves each operating point.
+LANE_ONLY       = ("Xdivide", "Xphase", "Xdelay", "Xdemux")
+
+
+# ------------------------------------------------------------------
+# Pulse responses
+# ------------------------------------------------------------------
+
+def boost_bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def sweep_control(codes, vdd, reference):
+    """Control block: for each code an operating point, its offset and AC sweeps.
+
+    The boost sources are altered in place, so that each operating point
+    starts from the last one. Every code gets a coarse logarithmic sweep;
+    the reference code also gets the fine linear sweep that resolves the
+    channel's delay.
+    """
+    lines = [".control", "set num_threads=1"]
+    for code in codes:
+        lines += [f"alter @vboost{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(boost_bits(code))]
+        lines += ["op", f"let ctle_offset_{code} = v(ctle_p) - v(ctle_n)", f"print ctle_offset_{code}"]
+        sweeps = [("coarse", f"ac dec {COARSE_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}")]
+        if code == reference:
+            sweeps.append(("fine", f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}"))
+        for name, sweep in sweeps:
+            lines += [
+                sweep,
+                "let response = v(ctle_p) - v(ctle_n)",
+                "let response_real = real(response)",
+                "let response_imag = imag(response)",
+                f"wrdata {name}_{code}.dat response_real response_imag",
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE):
+    """AC sweeps from the transmitter emf to the comparator inputs.
+
+    lane is the lane bench module, whose deck parts build the front end.
+    The boost code lines of its code sources give way to parameters that
+    the control block steps.
+    """
+    common = settings["vcc"] - 0.4
+    high, low = settings["vcc"], settings["vcc"] - 0.4
+    vdd = settings["vdd"]
+    sources = [line for line in lane.code_sources(settings, 0, lane.H1_CODE, lane.TRIMS).splitlines()
+               if not line.startswith("Vboost")]
+    body = "\n".join(line for line in lane.front_end().splitlines()
+                     if not line.split()[0].startswith(LANE_ONLY))
+    return "\n".join([
+        "* pulses: AC from the transmitter emf to the comparator inputs",
+        lane.includes(settings, lane=False),
+        f'.include "{ROOT / "channel" / "channel.spice"}"',
+        lane.supplies(settings),
+        *[f"Vboost{bit} boost{bit} 0 0" for bit in range(4)],
+        *sources,
+        f"Vcommon common 0 {common:g}",
+        "Vdifference difference 0 dc 0 ac 1",
+        "Etx_p tx_emf_p common difference 0 0.5",
+        "Etx_n tx_emf_n common difference 0 -0.5",
+        "Rtx_p tx_emf_p tx_p 50",
+        "Rtx_n tx_emf_n tx_n 50",
+        f"Ctx_p tx_p 0 {lane.TX_PAD:g}",
+        f"Ctx_n tx_n 0 {lane.TX_PAD:g}",
+        "Xchannel tx_p tx_n rx_p rx_n channel",
+        f"Vck_p ck_emf_p 0 {high:g}",
+        f"Vck_n ck_emf_n 0 {low:g}",
+        "Rck_p ck_emf_p ck_p 50",
+        "Rck_n ck_emf_n ck_n 50",
+        body,
+        lane.start_up(settings, body, lane=False),
+        lane.OPTIONS,
+        sweep_control(codes, vdd, reference),
+    ])
+
+
+def read_sweep(path):
+    """Frequencies and complex response of one wrdata file of sweep_control."""
+    frequency, columns = measure.read_wrdata(path, ["response_real", "response_imag"])
+    return frequency, columns["response_real"] + 1j * columns["response_imag"]
+
+
+def read_offsets(log, codes):
+    """CTLE output offset at each code, from the printed operating points."""
+    offsets = {}
+    for line in log.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0].startswith("ctle_offset_"):
+            offsets[int(words[0].rsplit("_", 1)[1])] = float(words[1])
+    missing = [code for code in codes if code not in offsets]
+    if missing:
+        raise ValueError(f"no CTLE offset printed for codes {missing}")
+    return np.array([offsets[code] for code in codes])
+
+
+def transfers(folder, codes, reference):
+    """Transfer at each code on the fine grid.
+
+    The fine sweep of the reference code carries the channel's delay; each
+    code's ratio to the reference on the coarse grid holds no delay and is
+    smooth, so it is interpolated (in log frequency, real and imaginary
+    parts) onto the fine grid.
+    """
+    fine_frequency, fine = read_sweep(folder / f"fine_{reference}.dat")
+    coarse_frequency, base = read_sweep(folder / f"coarse_{reference}.dat")
+    result = {}
+    for code in codes:
+        frequency, response = read_sweep(folder / f"coarse_{code}.dat")
+        if not np.allclose(frequency, coarse_frequency):
+            raise ValueError(f"coarse sweep of code {code} has another grid")
+        ratio = response / base
+        axis = np.log(coarse_frequency)
+        target = np.log(fine_frequency)
+        ratio_fine = np.interp(target, axis, ratio.real) + 1j * np.interp(target, axis, ratio.imag)
+        result[code] = fine * ratio_fine
+    return fine_frequency, result
+
+
+def composed(responses):
+    """Transfer at every code from codes 0, 1, 2, 4 and 8.
+
+    Each CTLE slice steers its whole tail to its flat or its peaked pair,
+    and all slices work into one pair of linear loads, so each slice adds
+    its own transfer whatever the others do:
+    H(code) = H(0) + sum over set bits b of (H(2^b) - H(0)).
+    """
+    base = responses[0]
+    result = {}
+    for code in range(BOOST_CODES):
+        total = base.copy()
+        for bit in range(4):
+            if (code >> bit) & 1:
+                total = total + responses[1 << bit] - base
+        result[code] = total
+    return result
+
+
+def measure_pulses(settings, lane, dt=None):
+    """Pulse of one +1 symbol at each boost code, the CTLE offsets, and
+    the largest error of the composed transfer at code 15 against its own
+    sweep, as a share of the largest transfer.
+
+    The symbol is the transmitter's: SYMBOL volts of emf with the bench's
+    25 ps edges, its 50 % crossings at 0 and one UI.
+    """
+    dt = PULSE_STEP if dt is None else dt
+    folder = settings["folder"]
+    log = lane.run_ngspice(folder, "pulses", pulse_deck(settings, lane, MEASURED))
+    frequency, responses = transfers(folder, MEASURED, REFERENCE)
+    every = composed(responses)
+    check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))
+    pulses = {code: model_blocks.pulse_from_ac(frequency, every[code], lane.UNIT_INTERVAL, dt,
+                                               SYMBOL, lane.EDGE)
+              for code in every}
+    offsets = read_offsets(log, MEASURED)
+    composed_offsets = np.array([offsets[0] + sum(offsets[MEASURED.index(1 << bit)] - offsets[0]
+                                                  for bit in range(4) if (code >> bit) & 1)
+                                 for code in range(BOOST_CODES)])
+    return pulses, composed_offsets, float(check)
+
+
+# ------------------------------------------------------------------
+# Training through the logic on the model
+# ------------------------------------------------------------------
+
+class TrainingError(Exception):
+    """Bring-up or training on the model did not end in run."""
+
+
+def train_on_model(blocks, seed=1):
+    """Bring-up and training of the Verilated logic with the model as analog.
+
+    Returns the codes the logic holds in run: boost, h1, the four trims in
+    use, the words that training took, and the C library's trace.
+    """
+    import harness
+    import logic
+
+    record = logic.Record("lane")
+    system, status, seen = logic.bring_up(blocks, record, lane=logic.model_lane(blocks, seed))
+    try:
+        if status.state != harness.STATE_TRAIN:
+            raise TrainingError(f"bring-up ended in {status.state_name}, error {status.error}, "
+                                f"states {' '.join(seen)}")
+        returned, result = harness.Training().run(system)
+        status = system.status()
+        if returned != 0 or status.state != harness.STATE_RUN:
+            raise TrainingError(f"training returned {returned}, state {status.state_name}, "
+                                f"error {status.error}")
+        codes = system.read(harness.CODES)
+        trims = harness.trims_of(system.read(harness.TRIM))
+        table = [harness.trims_of(system.read(harness.TRIM_TABLE + 4 * code)) for code in range(BOOST_CODES)]
+    finally:
+        system.close()
+    trace = [tuple(result.trace[row]) for row in range(result.trace_length)]
+    return {"boost": codes & 0xF, "h1": (codes >> 4) & 0x3F, "trims": tuple(trims),
+            "trim_table": table, "words": int(result.words), "trace": trace}
