@@ -49,8 +49,13 @@ check:
 tests: netlists rtl sw
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, whatever the one before it gave.
 signoff: netlists rtl sw
-	signoff run signoff/lane.toml
+	@status=0; \
+	for config in signoff/supplies.toml signoff/lane.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "---------------- signoff/pending"

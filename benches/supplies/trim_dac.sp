@@ -1,0 +1,121 @@
+supplies_trim_dac: trim DAC into a comparator, every code
+* ------------------------------------------------------------------
+* trim_dac.sp: trim DAC range, steps and order, supplies apart
+* ------------------------------------------------------------------
+* The DAC sinks from inj_p and inj_n of a comparator held in track, as
+* in dfe_half. The threshold is the input at which inj_p and inj_n
+* balance; code 32 is the centre of the trim.
+
+.options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15
+
+* ---------------------------------------------------------------- supplies and bias
+vvcc   vcc   0  {vcc}
+vvdd   vdd   0  {vdd}
+iref   vdd   iref  100u
+xbias  iref  nbias  vcc vdd 0 bias
+
+* ---------------------------------------------------------------- code
+vc0    c0    0  0
+vc1    c1    0  0
+vc2    c2    0  0
+vc3    c3    0  0
+vc4    c4    0  0
+vc5    c5    0  0
+
+* ---------------------------------------------------------------- input and clock
+* CTLE output common mode behind 50 ohm a side, in_p - in_n twice vdp;
+* the clock is held in track at the clock tree's levels.
+vcm    cm     0   {vcc-0.155}
+vdp    dp     cm  0
+edn    dn     cm  dp cm -1
+rin_p  dp     in_p  50
+rin_n  dn     in_n  50
+vck_p  ck_p   0   {vcc-0.975}
+vck_n  ck_n   0   {vcc-1.175}
+
+* ---------------------------------------------------------------- DAC and comparator
+xdac      c0 c1 c2 c3 c4 c5 dac_p dac_n nbias vcc vdd 0 trim_dac
+vsense_p  inj_p dac_p 0
+vsense_n  inj_n dac_n 0
+xcompare  in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc 0 comparator
+cw_in_p   in_p 0 5f
+cw_in_n   in_n 0 5f
+
+* ---------------------------------------------------------------- HBT start-up
+.nodeset v(xdac.xq1.t)=0 v(xdac.xq2.t)=0 v(xcompare.xq1.t)=0 v(xcompare.xq2.t)=0
+.nodeset v(xcompare.xq3.t)=0 v(xcompare.xq4.t)=0 v(xcompare.xq5.t)=0 v(xcompare.xq6.t)=0
+.nodeset v(xcompare.xq7.t)=0 v(xcompare.xq8.t)=0
+
+.control
+set num_threads=1
+let high = 0
+let sunk = 0
+let total = 0
+let threshold_0 = 0
+let threshold_32 = 0
+let threshold_63 = 0
+let current = vector(64)
+let supply_total = vector(64)
+op
+let const.high = v(vdd)
+setplot const
+
+* ---------------------------------------------------------------- current at every code
+let code = 0
+while code lt 64
+  let b0 = high * (code % 2)
+  let b1 = high * (floor(code / 2) % 2)
+  let b2 = high * (floor(code / 4) % 2)
+  let b3 = high * (floor(code / 8) % 2)
+  let b4 = high * (floor(code / 16) % 2)
+  let b5 = high * (floor(code / 32) % 2)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  alter vc4 dc = $&b4
+  alter vc5 dc = $&b5
+  op
+  let const.sunk  = i(vsense_p) - i(vsense_n)
+  let const.total = i(vsense_p) + i(vsense_n)
+  setplot const
+  let current[code] = sunk
+  let supply_total[code] = total
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------- threshold at codes 0, 32 and 63
+foreach code 0 32 63
+  let b0 = high * ($code % 2)
+  let b1 = high * (floor($code / 2) % 2)
+  let b2 = high * (floor($code / 4) % 2)
+  let b3 = high * (floor($code / 8) % 2)
+  let b4 = high * (floor($code / 16) % 2)
+  let b5 = high * (floor($code / 32) % 2)
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  alter vc4 dc = $&b4
+  alter vc5 dc = $&b5
+  dc vdp -0.1 0.1 0.25m
+  let balance = v(inj_p) - v(inj_n)
+  meas dc threshold when balance=0 cross=1
+  let const.threshold_$code = threshold
+  setplot const
+end
+
+let steps     = current[1,63] - current[0,62]
+let span      = current[63] - current[0]
+let reversals = mean(steps lt 0) * length(steps)
+let range_low_mv  = 2000 * abs(threshold_32 - threshold_0)
+let range_high_mv = 2000 * abs(threshold_63 - threshold_32)
+let step_max_mv   = 2000 * (threshold_63 - threshold_0) * vecmax(steps) / span
+let current_ua    = 1e6 * vecmax(supply_total)
+echo "current_ua = $&current_ua"
+echo "range_low_mv = $&range_low_mv"
+echo "range_high_mv = $&range_high_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "reversals = $&reversals"
+.endc
+.end
