@@ -36,7 +36,7 @@ WRITE_FUNCTION = ctypes.CFUNCTYPE(None, ctypes.c_uint32, ctypes.c_uint32)
 WAIT_FUNCTION  = ctypes.CFUNCTYPE(None, ctypes.c_uint32)
 
 
-class _Result(ctypes.Structure):
+class TrainResult(ctypes.Structure):
     _fields_ = [("status", ctypes.c_int32), ("boost", ctypes.c_uint32),
                 ("h1", ctypes.c_uint32), ("words", ctypes.c_uint32),
                 ("trim_shift", ctypes.c_int32), ("trace_length", ctypes.c_uint32),
@@ -69,7 +69,7 @@ def load(path=LIBRARY):
     library = ctypes.CDLL(str(path.resolve()))
     library.train_run.restype = ctypes.c_int
     library.train_run.argtypes = [READ_FUNCTION, WRITE_FUNCTION, WAIT_FUNCTION,
-                                  ctypes.POINTER(_Result)]
+                                  ctypes.POINTER(TrainResult)]
     return library
 
 
@@ -106,7 +106,7 @@ def train(read, write, wait, library=None):
     # The callback objects must outlive the call.
     callbacks = (READ_FUNCTION(guarded_read), WRITE_FUNCTION(guarded_write),
                  WAIT_FUNCTION(guarded_wait))
-    result = _Result()
+    result = TrainResult()
     returned = library.train_run(*callbacks, ctypes.byref(result))
     if failures:
         raise failures[0]

@@ -3,10 +3,19 @@
 # ------------------------------------------------------------------
 import ctypes
 import heapq
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.registers import (  # noqa: E402
+    CAL_SAMPLES, CODES, CONTROL, CONTROL_CHECKER, CONTROL_CLEAR, CONTROL_DONE, CONTROL_FAIL,
+    CONTROL_FORCE, CONTROL_PRBS31, CONTROL_START, ERRORS, ID, ID_VALUE, STATUS, TIMEOUT, TRIM,
+    TRIM_TABLE, WORDS)
+from model.training import READ_FUNCTION, TrainResult, WAIT_FUNCTION, WRITE_FUNCTION  # noqa: E402
+
 LOGIC_LIBRARY = ROOT / "build" / "rtl" / "librx_logic.so"
 TRAINING_LIBRARY = ROOT / "build" / "sw" / "libtrain.so"
 
@@ -19,27 +28,6 @@ CLK312_PERIOD_PS = 3_200      # 312.5 MHz
 CAL_BATCH        = 8          # clk312 cycles fetched from the lane at a time, cal or idle
 DATA_BATCH       = 32         # and with data, where the model convolves its pulses
 COUNT_CROSSING   = 16         # pclk cycles for the counts to reach ERRORS and WORDS
-
-ID          = 0x00
-CONTROL     = 0x04
-STATUS      = 0x08
-CODES       = 0x0C
-TRIM        = 0x10
-ERRORS      = 0x14
-WORDS       = 0x18
-TIMEOUT     = 0x1C
-CAL_SAMPLES = 0x20
-TRIM_TABLE  = 0x40
-
-ID_VALUE = 0x47550100
-
-CONTROL_START    = 1 << 0
-CONTROL_PRBS31   = 1 << 1
-CONTROL_CHECKER  = 1 << 2
-CONTROL_FORCE    = 1 << 3
-CONTROL_CLEAR    = 1 << 6
-CONTROL_DONE     = 1 << 7
-CONTROL_FAIL     = 1 << 8
 
 STATE_NAMES = ("idle", "clock", "map", "offset", "train", "run", "error")
 STATE_IDLE, STATE_CLOCK, STATE_MAP, STATE_OFFSET, STATE_TRAIN, STATE_RUN, STATE_ERROR = range(7)
@@ -329,18 +317,6 @@ class System:
 # ------------------------------------------------------------------
 # Training library
 # ------------------------------------------------------------------
-
-READ_FUNCTION  = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_uint32)
-WRITE_FUNCTION = ctypes.CFUNCTYPE(None, ctypes.c_uint32, ctypes.c_uint32)
-WAIT_FUNCTION  = ctypes.CFUNCTYPE(None, ctypes.c_uint32)
-
-
-class TrainResult(ctypes.Structure):
-    _fields_ = [("status", ctypes.c_int32), ("boost", ctypes.c_uint32),
-                ("h1", ctypes.c_uint32), ("words", ctypes.c_uint32),
-                ("trim_shift", ctypes.c_int32), ("trace_length", ctypes.c_uint32),
-                ("trace", (ctypes.c_int32 * 4) * 256)]
-
 
 class Training:
     """train_run of build/sw/libtrain.so, its callbacks routed to a System."""
