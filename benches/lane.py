@@ -349,7 +349,7 @@ def thresholds_deck(settings):
         ".control",
         "set num_threads=1",
         f"save {vectors}",
-        f"tran 1p {odd[1]:g} 0 10p",
+        f"tran 1p {odd[1]:g} 0 {STEP_LIMIT:g}",
         f"linearize {vectors}",
         f"wrdata thresholds.dat {vectors}",
         ".endc",

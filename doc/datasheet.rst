@@ -71,6 +71,12 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
      - CMOS
      - force the even (force_sel0) and odd (force_sel1) mux to its +h1
        comparator when 1, to its -h1 comparator when 0
+   * - div_reset
+     - in
+     - CMOS
+     - holds every CML and TSPC divider while high; clk312 rests high and
+       the data stop. The logic's sequencer releases it before its clock
+       state
    * - data0 to data31, clk312
      - out
      - CMOS
@@ -84,53 +90,92 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
 3 Results
 =========
 
-The lane's figures come from bench lane at typical (``signoff sim
-signoff/lane.toml lane --corner typical``), on the schematic with
-estimated wire loads and no mismatch, with boost 10, h1 code 16, every trim
-at 32 and the clock's rising edge 60 ps after a transmitter bit edge. The
-table lists them with the limits of the specification.
+The lane's figures come from the lane bench (``benches/lane.py lane``) on
+the schematic with estimated wire loads and no mismatch, with boost 10, h1
+code 16, every trim at 32 and the clock's rising edge 60 ps after a
+transmitter bit edge. These codes are still fixed in the bench; they do
+not come from training yet. The runs named are the bench's code run with
+each corner's kit header from ``signoff``, one corner a run, on the
+committed cells. The table lists the figures with the specification's
+limits.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - typical
+     - slow
+     - slow_cold
+     - fast
      - Limit
-     - Source
-   * - PRBS7 errors, pads and channel
-     - 0 of 256 bits
+   * - PRBS7 errors, pads and channel, of 128 bits
+     - 0
+     - 0
+     - 0
+     - 0
      - 0, 127 bits or more
-     - schematic, typical
-   * - Eye height at the selected comparator's input
-     - 174.8 mVppd
+   * - Eye height at the selected comparator's input (mVppd)
+     - 180.8
+     - 193.1
+     - 214.8
+     - 166.9
      - 60 at slow, extracted
-     - schematic, typical
-   * - Energy, vcc and vdd
-     - 16.30 pJ/bit
+   * - Agreement eye of the model (mVppd)
+     - 182.4
+     - 194.7
+     - 216.2
+     - 168.1
+     -
+   * - Model against transistors (%)
+     - 0.87
+     - 0.88
+     - 0.65
+     - 0.71
+     - 20
+   * - Energy, vcc and vdd (pJ/bit)
+     - 16.47
+     - 14.24
+     - 14.24
+     - 19.10
      - 20 at typical
-     - schematic, typical
-   * - Termination power, vtt
-     - 19.0 mW
+   * - Termination power, vtt (mW)
+     - 19.0
+     - 17.2
+     - 17.3
+     - 20.9
      -
-     - schematic, typical
-   * - Thresholds at h1 code 16 (even +, even -, odd +, odd -)
-     - 45.2, -38.5, 42.0, -40.6 mV
+   * - Shift from the bench's phase to the eye centre (ps)
+     - -14
+     - -18
+     - -13
+     - -13
      -
-     - schematic, typical
-   * - Sampling instants after the pin crossing
-     - -4.7, -3.6, -3.9, -5.3 ps
+   * - CPU seconds of the lane deck (256 bits)
+     - 953
+     - 965
+     - 1358
+     - 1200
      -
-     - schematic, typical
-   * - Shift from the bench's phase to the eye centre
-     - -14 ps
-     -
-     - schematic, typical
 
-A negative sampling instant means that the data step must reach the
-comparator input that long before the clock crosses at the pins: the
-clock path is shorter than the comparator's preamp. The eye is plotted in
-``doc/plots/lane_eye_typical.png``, made by ``benches/plot_eye.py`` from
-the same run.
+The sampling instants, of the even +h1, even -h1, odd +h1 and odd -h1
+comparators, are -5.8, -4.5, -5.1 and -6.5 ps at typical and -4.9, -3.5,
+-2.4 and -3.9 ps at slow. A negative instant means that the data step
+must reach the comparator input that long before the clock crosses at the
+pins. The eye's 128 bits compared prove no low error rate, and ngspice's
+devices are silent in transient.
+
+The thresholds that the bench measures by 6 ns ramps at the pad (45.2,
+-38.5, 42.0 and -40.6 mV at typical) are not centred on zero, but the
+comparators have no systematic offset of note. DC points with the clock
+held give -0.03 mV at typical, -0.02 mV at slow and -0.06 mV at fast
+(schematic), all from the trim DACs' imbalance at code 32 and far below
+one trim step. The ramps read 3.4 mV (even half) and 0.7 mV (odd half)
+high because the comparators' track and input pairs heat themselves with
+a thermal time constant of about 11 ns in simulation. The reading
+disappears with DC points, with slower ramps or with self-heating turned
+off, and calibration, which counts clocked decisions, does not see it.
+The eye figures above are measured against the ramp thresholds, so they
+carry up to 5 mV of that error.
 
 4 Blocks
 ========
@@ -144,13 +189,15 @@ none is from an extracted layout.
 ------------------------
 
 The CTLE is four binary-weighted slices that share one pair of 50 Ohm rppd
-loads. Each slice has a flat HBT pair and a peaked pair whose emitter
-resistors are shunted by a MIM capacitor, both degenerated in inverse
-proportion to the slice's current, and a boost bit steers the slice's
-whole tail to one pair or the other through a PMOS switch pair feeding
-diode mirrors. Every slice therefore has the same linear range, and the
-DC gain is the same at every code. The table gives the figures of
-``ctle_ac.sp`` (pad to CTLE output, 80 fF per side) on the present
+loads. Each slice has a flat HBT pair and a peaked pair whose emitter legs
+are shunted by a MIM capacitor, both degenerated in inverse proportion to
+the slice's current, and a boost bit steers the slice's whole tail to one
+pair or the other through a PMOS switch pair feeding diode mirrors. Every
+leg of both pairs is 420 Ohm of rppd at the emitter and 420 Ohm of rsil
+towards the tail, so the flat and peaked pairs track over temperature and
+corner (rsil has a TC1 of 3100 ppm/K, rppd 170 ppm/K). The table gives
+the figures of bench ctle (``ctle_ac.sp``, pad to CTLE output, 80 fF per
+side, ``signoff sim signoff/lane.toml ctle --corner C``) on the present
 schematic.
 
 .. list-table::
@@ -164,24 +211,72 @@ schematic.
      - Compression at 750 mVppd (dB)
    * - typical
      - -3.49
-     - 0.00
-     - 7.32
+     - 0.01
+     - 7.40
      - < 0.001
      - 0.37
    * - slow
-     - -3.91
+     - -4.76
      - -0.06
-     - 7.82
+     - 8.81
+     - < 0.001
+     - 0.29
+   * - slow_cold
+     - -3.16
+     - -0.02
+     - 7.89
      - < 0.001
      - 0.41
+   * - fast
+     - -2.48
+     - 0.08
+     - 5.93
+     - < 0.001
+     - 0.50
 
-slow_cold and fast were run only before an npn follower was added to
-drive the cascode gate line: 8.21 and 6.48 dB of boost at code 15, with
-no DC spread. The deck is a block deck and not yet a bench of the
-sign-off configuration, so the CTLE rows stay pending.
-The cal switch (``term_cal.sp``) is 41 Ohm on at typical and isolates the
-two pads by 60.6 dB at 1 GHz when off. The pad node is about 275 fF per
-side with the switch, more than the 200 fF of pad and ESD alone.
+The boost rows bind at slow only. With bcs passives against ss MOS and
+hbt_wcs at 27 C, a crossing outside the locked corners, the boost at code
+15 is 5.90 dB.
+
+The cal switch is a 32 um hv PMOS. The table gives the figures of
+``term_cal.sp`` at each corner, including the corners of
+``signoff/supplies.toml`` with the supplies set apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On-resistance (Ohm)
+     - Pad load per side (fF)
+     - Isolation at 1 GHz, off (dB)
+   * - typical
+     - 203
+     - 213.6
+     - 81.2
+   * - slow
+     - 294
+     - 217.0
+     - 79.5
+   * - slow_cold
+     - 239
+     - 212.5
+     - 80.5
+   * - fast
+     - 147
+     - 211.0
+     - 83.0
+   * - vcc high, cold and hot
+     - 162, 204
+     - 211.2, 215.5
+     - 81.9, 80.5
+   * - vcc low, cold and hot
+     - 239, 294
+     - 212.5, 217.0
+     - 80.5, 79.5
+
+Without the switch the pad node is 198 fF per side. With cal on, a signal
+from the far end is attenuated by only 1.4 to 2.4 dB, so calibration
+relies on the far end being idle.
 
 4.2 DFE slice
 -------------
@@ -271,7 +366,147 @@ the dividers a DC operating point. ``backend_cml2cmos.sp`` gives a duty
 cycle of 48.9 to 54.2 % over the four corners and the split supplies, and
 ``backend_chain.sp`` carries 120 bits with no error at typical and slow.
 
-5 Verification
+4.5 Divider reset
+-----------------
+
+A sink (cml_reset: 3 squares of rppd and a 40 um hv NMOS) holds the slave
+output of each CML divider low while div_reset is high, with the 5 GHz
+clock running, and a 1 um NMOS (tspc_reset) holds each TSPC divider's
+master node low. The held 1.25 GHz clock leaves ck125 and ck625 at rest
+high, which the TSPC reset needs. The whole lane then has one operating
+point at every corner, and the word's alignment is fixed for a given
+release time.
+
+4.6 Supplies set apart
+----------------------
+
+The cells that cross between vcc and vdd run in ``signoff/supplies.toml``
+at ss with vcc 2.625 V and vdd 1.14 V, and with vcc 2.375 V and vdd
+1.26 V, each at -20 C and 105 C. The table gives the least margin of each
+cell over those four corners (``signoff sim signoff/supplies.toml BENCH
+--corner C``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure, worst corner
+     - Limit
+   * - cml2cmos
+     - duty cycle 49.9 to 51.3 %, within 1.13 % of the rails
+     - 40 to 60 %, 10 %
+   * - threshold_dac
+     - full scale 134.4 mV, step 2.55 mV at most, monotonic
+     - 120 mV, 4 mV
+   * - trim_dac
+     - range +/- 55.3 mV at least, step 2.00 mV at most, monotonic
+     - 40 mV, 4 mV
+   * - ctle steering
+     - boost 8.00 dB or more at code 15, 0.06 dB or less at code 0
+     - 6.5 dB, 2 dB
+   * - term cal driver
+     - 293.7 Ohm on (vcc low, hot), 3.4 ns to turn on
+     - 300 Ohm, 10 ns
+   * - cml_reset
+     - holds the divider at -105.7 mV (vcc high, hot)
+     - -100 mV
+   * - tspc_reset
+     - master node within 0.9 % of vss
+     - 10 %
+
+5 Logic
+=======
+
+The logic (``rtl/``) holds an APB register block, a bring-up sequencer
+with a time-out and its own error code in each state, and a lane-clock
+check, all on pclk, and the 2:1 gearbox to a 64-bit word, the PRBS7/PRBS31
+generator and checker and the calibration counters on clk312. Counts and
+status cross to pclk through synchronisers. Reset is active low and
+asserted asynchronously; the clk312 domain's reset is released on clk312.
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Fields
+   * - 0x00
+     - id
+     - 0x47550100
+   * - 0x04
+     - control
+     - [0] start, [1] prbs31, [2] checker enable, [3] force, [5:4]
+       force_sel, [6] clear, [7] train_done, [8] train_fail
+   * - 0x08
+     - status
+     - [2:0] state, [3] done, [7:4] error code, [11:8] rail flags, [12]
+       checker locked, [13] div_reset
+   * - 0x0C
+     - codes
+     - [3:0] boost, [9:4] h1; a write loads the trims of that boost
+   * - 0x10
+     - trim
+     - the four 6-bit trims in use, one a byte
+   * - 0x14
+     - errors
+     - PRBS bit errors, saturating
+   * - 0x18
+     - words
+     - 64-bit words checked
+   * - 0x1C
+     - timeout
+     - pclk cycles allowed in each state
+   * - 0x20
+     - cal_samples
+     - words counted at each trim step
+   * - 0x40 to 0x7C
+     - trim_table
+     - the four trims of each boost code
+
+The sequencer releases div_reset and then checks clk312 over 1024 pclk
+cycles (error 1 when absent, error 2 above 1.25 times its rate), maps the
+word's parity to the two halves with one half forced to +h1 and the other
+to -h1 (error 4 on an unclean split), and walks every comparator's trim
+from 32 to its 50 % point at every boost code with cal on and h1 at 0,
+storing a trim set for each code (error 6 on a rail, before training).
+Training is software's (section 6); a failure there ends in error 8. The
+checker seeds itself from the received bits, so it locks at any rotation,
+and counts one error for every wrong bit.
+
+The mux's force_sel selects the +h1 comparator when 1, while the logic and
+the model drive 0 for +h1. The two senses are not reconciled yet; the
+lane bench does not force the muxes, and the item stands in
+``signoff/pending``.
+
+6 Link model and training
+=========================
+
+The link model (``model/``) superposes the pulse response of term,
+channel and CTLE at each comparator's sampling instant. The pulses come
+from AC sweeps in the lane bench's own run: a fine sweep at boost 8 and
+coarse sweeps of codes 0, 1, 2, 4 and 8, composed for every code because
+each CTLE slice adds its own transfer into the shared loads; code 15 is
+swept as a check (0.73 % at typical, 1.03 % at slow). The agreement eye
+uses the lane's own bits, codes and instants with nominal comparators and
+no noise. The budget eye is the peak-distortion eye less each
+comparator's residual offset, half a threshold step, the threshold DAC's
+gain mismatch and 14 mV for noise; its error rates are estimates that
+assume 1 mVrms input noise and 1 ps rms jitter.
+
+The C training code (``sw/``) trains boost and h1 by PRBS error counts in
+64-word windows through a register HAL, within 200,000 words. Where the
+error-free h1 range clips at code 0 it scores a boost by the widest
+error-free common shift of the four trims, counting only edges that did
+not reach a trim rail, and takes the centre of a tied plateau. A boost
+with fewer than 3 error-free codes does not count, and training with none
+ends in an error. It runs through ctypes against a register model of the
+link model and against the Verilator-built logic with the model answering
+for the analog. On the logic bench's stand-in blocks (14 dB channel, not
+a corner's measurement) it trains to boost 8 and h1 code 17 in 104,880
+words (bench logic).
+
+7 Verification
 ==============
 
 The lane bench (``benches/lane.py``, run by ``signoff`` as bench lane) first
@@ -283,7 +518,20 @@ transmitter through the channel, captures data[31:0] on clk312 and
 compares the bits in natural order only. The eye is sampled on the CTLE
 output at each comparator's sampling instant, against the selected
 comparator's threshold. Energy is the mean power of vcc and vdd over the
-compared words divided by the bit rate; vtt is printed apart.
+compared words divided by the bit rate; vtt is printed apart. The same
+run sweeps the pulses for the model and prints the model's agreement eye
+over the compared bits beside the transistor eye. Every deck holds the
+HBT thermal nodes at zero rise for its nodeset iterations and integrates
+by the trapezoidal rule.
+
+The logic bench (``tb/logic.py``) closes the logic's loops around the
+model and the C training; its cases are a nominal bring-up with training,
+an untrimmable comparator on each side, one just inside the trim range, a
+closed eye, clk312 stopped and at 1.5 times its rate, and PRBS7 and PRBS31
+errors injected with exact counts. It checks that div_reset is asserted
+before start and released before the clock state. The Icarus reset test
+(``tb/reset_test.sv``) finds no unknown output after reset, with clk312
+running and held.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.

@@ -291,3 +291,70 @@ the item stands in ``signoff/pending`` with the best one.
    * - 3. Gear in place of trapezoidal integration (op and 2 ns).
      - 266 s against 251 s: no gain.
      - Both take steps of about a picosecond on the 5 GHz clock edges.
+
+8 Supplies apart and crossed corners
+====================================
+
+The cells that cross between the supplies run in
+``signoff/supplies.toml``. Each block's shortest deck was also run once,
+outside CI, at the crossings the specification's ranges allow: ss with
+wcs passives at -20 C and both supplies low (the locked slow_cold corner),
+ff with bcs passives at 105 C with both supplies low, wcs passives with
+ff MOS and hbt_bcs at 27 C, and bcs passives with ss MOS and hbt_wcs at
+27 C. The clock receiver and dividers, cml2cmos, the TSPC chain (120 bits,
+no error) and term met their needs at every crossing. The first CML
+demultiplexer's deck found every sampling instant, but its margin was not
+computed there. The CTLE and the DFE loop deck failed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The supplies deck of cml2cmos had no operating point at fs, vcc
+       2.375 V, vdd 1.26 V and 105 C.
+     - Its cml_div2 and tspc_div2 load had div_reset tied low, so the
+       operating point had no single solution.
+     - The deck holds div_reset for the operating point and releases it
+       at 0.5 ns, as the lane does.
+   * - The CTLE's boost at code 15 is 5.90 dB with bcs passives, ss MOS
+       and hbt_wcs at 27 C (ctle_ac.sp).
+     - The bcs passives move the peaked pairs' zero up: with only the
+       resistors back at typical the boost is 6.65 dB, with only the
+       capacitors 6.39 dB, with only the HBTs 6.06 dB.
+     - Open. A larger peaking capacitor moves every code and the slow
+       corner's rows; the boost row binds at slow, where it is met. The
+       case is listed in ``signoff/pending``.
+   * - dfe_loop.sp has no operating point at ff with bcs passives, 105 C
+       and both supplies low.
+     - It depends on the rppd sheet at bcs and on the clock's start; no
+       change of the deck's start worked at every corner.
+     - Open, listed in ``signoff/pending``.
+
+9 Thresholds by ramps
+=====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane bench's thresholds at h1 code 16 with nominal devices,
+       +45.2/-38.5 mV (even) and +42.0/-40.6 mV (odd) at typical, are off
+       centre by 3.4 and 0.7 mV.
+     - The comparators' track and input pairs heat themselves, with a
+       thermal time constant of about 11 ns in ngspice, and the 6 ns
+       ramps read that lag. A reversed ramp flips the sign, 24 ns ramps
+       give 0.9 and 0.04 mV, self-heating off gives -0.04 mV, and DC
+       points with the clock held give -0.03 mV in both halves.
+     - Open for the lane bench's eye, which is measured against the ramp
+       thresholds and so carries up to 5 mV of error. DC points with the
+       clock held, as the offset bench takes them, would remove it.
+   * - The lane bench's threshold deck stopped at 120 ps at fast on a too
+       small timestep at the CTLE's cascode follower, with the rsil legs.
+     - Its 10 ps step ceiling.
+     - The 5 ps ceiling of the other decks.

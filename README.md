@@ -25,32 +25,33 @@ own threshold and trim DAC.
 
 The figures below come from the runs named. Every one is from the
 schematic (leaf cells netlisted from xschem, estimated wire loads, no
-mismatch); none is from an extracted layout or from the link model, which
-is not built yet. The lane ran with fixed codes (boost 10, h1 code 16,
-trims 32) and a fixed clock phase (60 ps after a transmitter bit edge).
+mismatch) or from the link model, as marked; none is from an extracted
+layout. The lane ran with fixed codes (boost 10, h1 code 16, trims 32) and
+a fixed clock phase (60 ps after a transmitter bit edge); training on the
+model does not set them yet. "lane bench" means `benches/lane.py lane`
+with the corner's kit header from `signoff`.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel | 0 | 0 | schematic, bench lane at typical (`signoff sim signoff/lane.toml lane --corner typical`) |
-| Bits compared, natural order | 256 | 127 or more | same run |
-| Eye height at the selected comparator's input | 174.8 mVppd | 60 (slow corner, extracted) | same run, typical |
-| Energy from vcc and vdd | 16.30 pJ/bit | 20 | same run, typical |
-| Termination power from vtt, apart | 19.0 mW | | same run, typical |
-| Sampling instants against the clock pins | -3.6 to -5.3 ps | | same run, typical |
-| Shift from the bench's phase to the eye centre | -14 ps | | same run, typical |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 7.82 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow |
+| PRBS7 errors at 10 Gb/s through pads and channel | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, lane bench at each corner |
+| Eye height at the selected comparator's input | 180.8 (typical), 193.1 (slow), 214.8 (slow_cold), 166.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
+| Model agreement eye against the transistor eye | 0.87, 0.88, 0.65, 0.71 % (same order) | 20 % | model and schematic, same runs |
+| Energy from vcc and vdd | 16.47 pJ/bit | 20 | schematic, lane bench at typical |
+| Termination power from vtt, apart | 19.0 mW | | same run |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow |
 | CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
-| CTLE compression at 750 mVppd | 0.41 dB | 1 (own row) | same run |
+| CTLE compression at 750 mVppd | 0.29 dB | 1 (own row) | same run |
+| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset |
+| Training on the logic bench's stand-in blocks | boost 8, h1 17, 104,880 words | 200,000 | model, bench logic |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
-A 256-bit run proves no low error rate, and ngspice's devices are silent in
-transient. The lane has not been run at slow, slow_cold or fast with
-trained codes, and its operating point does not yet converge at slow and
-fast; those rows, and every row whose part is not built yet, stand in
-`signoff/pending`. The lane bench takes about 20 minutes of one core at
-typical, and `bash .ci/run` took 1227 s on 8 cores, ending SIGNOFF OPEN
-with 7 of 29 items met (prbs_typical, prbs_typical_bits, energy and the
-four CTLE rows).
+A 128-bit run proves no low error rate, and ngspice's devices are silent
+in transient. The lane deck costs 3.7 to 5.3 CPU seconds a simulated bit
+(953 CPU s for 256 bits at typical, 1358 s at slow_cold), against the 1 s
+the plan aims at.
+Every row still open stands in `signoff/pending`, which `make check`
+prints.
 
 ![Eye at the comparator inputs, typical](doc/plots/lane_eye_typical.png)
 
@@ -59,24 +60,27 @@ four CTLE rows).
 `signoff` is the project's sign-off command, and the project needs it: it
 judges every row of the specification from the configuration
 `signoff/lane.toml`, which includes the locked limits
-`signoff/lane.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
+`signoff/lane.limits.toml`, and judges the cells that cross between the
+supplies from `signoff/supplies.toml`, whose rows are the project's own.
+Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending
 list, `signoff/pending`, which names each unmet row and each part not built
 yet with its reason; `make check` prints it.
 
 ## 4 Use
 
-The project needs the tools of its machine image: ngspice, xschem, the
-IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `bash .ci/run` installs the
-Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the
-test command, `make check`.
+The project needs the tools of its machine image: ngspice, xschem,
+Verilator, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and
+`signoff`. `bash .ci/run` installs make, gcc, g++ and the Python packages
+(numpy, scipy, scikit-rf, matplotlib, pytest) and runs the test command,
+`make check`.
 
 Two commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make lane` | netlists the schematics and runs the whole transistor lane at typical, printing its figures |
-| `make check` | the test command: netlists, tests, `signoff run signoff/lane.toml`, the pending list and the wall time |
+| `make check` | the test command: netlists, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml` and `signoff/lane.toml`, the pending list and the wall time |
 
 ## 5 Contents
 
@@ -84,10 +88,14 @@ The sources are laid out as below.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (term, ctle, bias, comparator, threshold_dac, trim_dac, mux, cml_latch, clock_rx, cml2cmos, tspc_latch) |
+| `xschem/` | leaf cells (term, ctle, bias, comparator, threshold_dac, trim_dac, mux, cml_latch, clock_rx, cml2cmos, tspc_latch, cml_reset, tspc_reset) |
 | `spice/` | levels above the leaf cells (dfe_half, cml_div2, cml_demux, tspc_div2, tspc_demux, lane) |
+| `tests/faults/` | deliberate test bugs that `signoff` plants in a copy |
 | `channel/` | board trace generator and its generated netlist |
-| `benches/` | the lane testbench, its measurements and block decks |
+| `benches/` | the lane testbench, its measurements, the model's block measurements, block decks and the supplies decks |
+| `rtl/`, `tb/` | logic (SystemVerilog), its Verilator harness, logic bench and Icarus reset test |
+| `sw/` | C training of boost and h1 against a register HAL, built by `make sw` |
+| `model/` | link model, the lane word by word, the register model and the training library's ctypes front |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of the measurements, the channel and the testbench |
 | `doc/` | datasheet, design review, design failures and plots |
