@@ -1,0 +1,744 @@
+# ------------------------------------------------------------------
+# offset.py: comparator offsets, trim walk and trim range
+# ------------------------------------------------------------------
+"""Offset bench: term, CTLE and both DFE halves with cal on.
+
+Voltages are input-referred at the comparator inputs, the CTLE output, as
+the link model takes them. Every deck keeps the front end's instance
+order, so each block keeps its mismatch draw from deck to deck.
+"""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+import lanemeasure as measure  # noqa: E402
+
+# ------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------
+
+BOOST_CODES     = 16
+TRIM_CODES      = 64
+TRIM_START      = 32          # the offset state starts every walk here
+TRIM_TOP        = TRIM_CODES - 1
+MEASURED_CODES  = (TRIM_START, 0, TRIM_TOP)
+MEASURE_BOOST   = 0           # boost code of the comparator decks
+
+NAMES           = list(lane.COMPARATORS)      # comparator k = 0..3
+HALVES          = {"even": (0, 1), "odd": (2, 3)}
+
+GAIN_STEP       = 0.02        # transmitter difference for the CTLE's pad gain, V
+CLOCK_HIGH      = 0.2         # held clock emf vcc - 0.2 +- 0.2 V, per side
+PROBE_STEP      = 2e-3        # CTLE output step of the comparator levels, V
+ACCEPT_REACH    = 10e-3       # a threshold this far beyond its levels is taken
+ROUNDS          = 4
+SETTLE_LONG     = 80e-9       # a level after a change of code, clock or input
+SETTLE_SHORT    = 20e-9       # a level PROBE_STEP from the last
+SEGMENT_EDGE    = 5e-9        # sources step this slowly, for the integrator
+SEGMENT_STEP    = 5e-9        # transient step ceiling while levels hold
+DRIFT_LIMIT     = 100e-6      # input-referred drift over a level's last quarter, V
+
+# The held-level transient stopped on a too small timestep at HBTs of the
+# clock receiver and the CTLE with trap, where a trim code changed with
+# the input; gear runs through. Only the settled end of each level is
+# read, so its damping changes no figure.
+HELD_METHOD     = ".options method=gear"
+DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
+
+CHECK_START     = 0.8e-9      # ramp start, after the clock's first periods
+CHECK_RAMP      = 3.2e-9      # sixteen decisions of a half
+CHECK_SPAN      = 8e-3        # ramp each side of the DC threshold, V
+CHECK_READ      = 0.7         # decision read this share of a UI after its edge
+
+# The divider, the even half's clock latches and the demuxes load only the
+# clock and the DFE latches' outputs. They are left out: their latches
+# made operating points fail or take twice as long, and the clocked
+# check's decisions were the same without them (typical, sample 3).
+DROPPED         = ("Xdivide1", "Xphase", "Xdelay", "Xdemux1o", "Xdemux1e")
+CTLE_KEPT       = ("Xbias", "Xterm", "Xctle", "Cw_ctle_p", "Cw_ctle_n")
+
+# Held-level and CTLE operating points go straight to gmin stepping: the
+# direct Newton attempt failed on each of them and took half of the time.
+SOLVER          = ".options noopiter"
+CTLE_VECTORS    = ["v(ctle_p)", "v(ctle_n)"]
+
+
+# ------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------
+
+
+def simulate(folder, name, deck):
+    """One ngspice run; its CPU time goes to the log."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane.run_ngspice(folder, name, deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"offset: {name} took {spent:.1f} CPU s", file=sys.stderr)
+
+
+def instances(text):
+    """Instance blocks of a netlist text, each a line and its continuations."""
+    blocks = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("+"):
+            if not blocks:
+                raise ValueError("continuation line before any instance")
+            blocks[-1].append(line)
+        else:
+            blocks.append([line])
+    return blocks
+
+
+def front_end_part(keep=None, drop=()):
+    """The lane's front end with some instances left out, in its own order.
+
+    Mismatch is drawn instance by instance, so decks that share the front
+    end's first instances share their draws.
+    """
+    blocks = instances(lane.front_end())
+    names = [block[0].split()[0] for block in blocks]
+    for name in list(keep or ()) + list(drop):
+        if name not in names:
+            raise ValueError(f"front end has no instance {name}")
+    chosen = [block for name, block in zip(names, blocks)
+              if (keep is None or name in keep) and name not in drop]
+    return "\n".join(line for block in chosen for line in block)
+
+
+def transmitter(settings, difference):
+    """Far end as a difference about vcc - 0.4 V, 50 ohm a side."""
+    return "\n".join([
+        f"Vcommon common 0 {settings['vcc'] - 0.4:g}",
+        difference,
+        "Etx_p tx_emf_p common difference 0 0.5",
+        "Etx_n tx_emf_n common difference 0 -0.5",
+        "Rtx_p tx_emf_p rx_p 50",
+        "Rtx_n tx_emf_n rx_n 50",
+    ])
+
+
+def held_clock(settings, half):
+    """Clock emf levels that hold a half tracking: the even half tracks
+    while ck_p is high."""
+    vcc = settings["vcc"]
+    high, low = vcc, vcc - 2 * CLOCK_HIGH
+    return (high, low) if half == "even" else (low, high)
+
+
+def bit_levels(settings, prefix, code, bits):
+    """Source name and level of each pin of a code, as code_sources names them."""
+    return {f"v{prefix}{bit}": settings["vdd"] * ((code >> bit) & 1) for bit in range(bits)}
+
+
+def sweep_points(start, step, points):
+    """dc arguments that give exactly these points: the stop lies a quarter
+    step past the last, so rounding neither drops nor adds one."""
+    if points < 2 or step <= 0:
+        raise ValueError("a sweep needs two points or more and a positive step")
+    return f"{start:.9g} {start + (points - 0.75) * step:.9g} {step:.9g}"
+
+
+def sweep_deck(title, settings, body, sources, sweeps, vectors):
+    """One ngspice run of DC sweeps of the transmitter difference.
+
+    Each sweep sets its sources by alter, sweeps from a fresh operating
+    point and writes its own table.
+    """
+    control = ["set num_threads=1", f"save {' '.join(vectors)}"]
+    for sweep in sweeps:
+        control += [f"alter {name} dc = {value:.9g}" for name, value in sweep["alter"].items()]
+        control.append(f"dc vdifference {sweep_points(sweep['start'], sweep['step'], sweep['points'])}")
+        control.append(f"wrdata {sweep['data']} {' '.join(vectors)}")
+    return "\n".join([
+        f"* {title}",
+        lane.includes(settings, lane=False),
+        lane.supplies(settings),
+        transmitter(settings, "Vdifference difference 0 0"),
+        sources,
+        body,
+        lane.start_up(settings, body, lane=False),
+        lane.OPTIONS,
+        SOLVER,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_sweep(path, names, sweep):
+    """Columns of one DC sweep; every point must be there, in order."""
+    index, columns = measure.read_wrdata(path, names)
+    expected = sweep["start"] + sweep["step"] * np.arange(sweep["points"])
+    if index.size != expected.size or not np.allclose(index, expected, rtol=0, atol=1e-3 * sweep["step"]):
+        raise ValueError(f"{path}: {index.size} sweep points, expected {expected.size} "
+                         f"from {expected[0]:.4g} V in steps of {sweep['step']:.4g} V")
+    return columns
+
+
+# ------------------------------------------------------------------
+# CTLE offset and pad gain at every boost code
+# ------------------------------------------------------------------
+
+
+def ctle_sweeps(settings):
+    return [{"alter": bit_levels(settings, "boost", boost, 4), "start": -GAIN_STEP, "step": GAIN_STEP,
+             "points": 3, "data": f"ctle{boost}.dat"} for boost in range(BOOST_CODES)]
+
+
+def ctle_figures(tables):
+    """CTLE output offset (V) and pad-to-output gain (V/V) at each boost
+    code, from the outputs at -GAIN_STEP, 0 and +GAIN_STEP."""
+    tables = np.asarray(tables, dtype=float)
+    if tables.shape != (BOOST_CODES, 3) or not np.all(np.isfinite(tables)):
+        raise ValueError(f"CTLE tables: shape {tables.shape}, expected ({BOOST_CODES}, 3) finite")
+    offsets = tables[:, 1]
+    gains = (tables[:, 2] - tables[:, 0]) / (2 * GAIN_STEP)
+    if np.any(gains <= 0):
+        raise ValueError(f"CTLE gain not positive at boost codes {np.nonzero(gains <= 0)[0].tolist()}")
+    return offsets, gains
+
+
+def measure_ctle(settings):
+    folder = settings["folder"]
+    sweeps = ctle_sweeps(settings)
+    sources = lane.code_sources(settings, 0, 0, (TRIM_START,) * 4, cal=1)
+    deck = sweep_deck("offset: CTLE offset and pad gain at every boost code, cal on", settings,
+                      front_end_part(keep=CTLE_KEPT), sources, sweeps, CTLE_VECTORS)
+    simulate(folder, "ctle", deck)
+    tables = []
+    for sweep in sweeps:
+        columns = read_sweep(folder / sweep["data"], CTLE_VECTORS, sweep)
+        tables.append(columns["v(ctle_p)"] - columns["v(ctle_n)"])
+    return ctle_figures(tables)
+
+
+# ------------------------------------------------------------------
+# Comparator thresholds, clock held
+# ------------------------------------------------------------------
+
+
+def estimate(inputs, outputs):
+    """Input at which a rising output crosses zero, from the line through
+    the points, and how far beyond the points it lies (0 inside them).
+    An output that does not rise from point to point, or a non-number,
+    raises."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(outputs, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("estimate: two equal rows of two points or more are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("estimate: NaN or infinity in the points")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("estimate: two points at one input")
+    if np.any(np.diff(y) <= 0):
+        raise ValueError(f"estimate: output {y.tolist()} does not rise with the input")
+    slope, intercept = np.polyfit(x, y, 1)
+    threshold = float(-intercept / slope)
+    reach = max(x[0] - threshold, threshold - x[-1], 0.0)
+    return threshold, float(reach), float(slope)
+
+
+def placement(level, output, slope, gain):
+    """Where to sweep next for a threshold far from the points.
+
+    A tracking comparator's output flattens like tanh away from its
+    threshold, so a straight line from far off falls short. With the slope
+    at the threshold (gain) and at the point (slope), a tanh through the
+    point gives the distance. Only the next sweep's place depends on it.
+    """
+    share = slope / gain
+    if not 0 < share < 1:
+        return level - output / gain
+    amplitude = abs(output) / np.sqrt(1 - share)
+    ratio = min(abs(output) / amplitude, 0.999)
+    return level - np.sign(output) * np.arctanh(ratio) * amplitude / gain
+
+
+def predict(places, k, code):
+    """Threshold of comparator k at code 0 or 63: its own at code 32 plus
+    the mean shift to that code of the comparators measured there, or
+    failing that the shift to the other end, mirrored. None while nothing
+    fits."""
+    if (k, TRIM_START) not in places:
+        return None
+    mirrored = {0: (TRIM_TOP, -TRIM_START / (TRIM_TOP - TRIM_START)),
+                TRIM_TOP: (0, -(TRIM_TOP - TRIM_START) / TRIM_START)}
+    for source, scale in ((code, 1.0), mirrored[code]):
+        shifts = [places[(j, source)] - places[(j, TRIM_START)] for j in range(len(NAMES))
+                  if (j, source) in places and (j, TRIM_START) in places]
+        if shifts:
+            return places[(k, TRIM_START)] + scale * float(np.mean(shifts))
+    return None
+
+
+def plan_round(found, places, level):
+    """Sweeps of the next round, one for each half and code with an open
+    threshold, centred on where the thresholds are expected; one for each
+    comparator where the two of a half lie far apart. Code 32 and the even
+    half's code 0 start at the idle level, the other ends from
+    predictions."""
+    plans = []
+    for code in MEASURED_CODES:
+        for half, pair in HALVES.items():
+            centres = []
+            for k in pair:
+                if (k, code) in found:
+                    continue
+                if (k, code) in places:
+                    centre = places[(k, code)]
+                elif code == TRIM_START or (code == 0 and half == "even"):
+                    centre = level
+                else:
+                    centre = predict(places, k, code)
+                if centre is not None:
+                    centres.append((centre, k))
+            if not centres:
+                continue
+            values = [centre for centre, _ in centres]
+            groups = [centres] if max(values) - min(values) <= ACCEPT_REACH else [[c] for c in centres]
+            for group in groups:
+                plans.append({"half": half, "code": code, "comparators": [k for _, k in group],
+                              "centre": float(np.mean([centre for centre, _ in group]))})
+    return plans
+
+
+def segments(settings, plans, level, gain):
+    """Held levels of one half's plans, after a first level at the idle
+    input and code 32, whose operating point converges at every corner:
+    three levels a plan, PROBE_STEP apart about its centre, the first long
+    enough to settle the pair's self-heating after the change of code or
+    input. Targets at the CTLE output become transmitter differences
+    through the CTLE's offset and gain."""
+    half = plans[0]["half"]
+    if any(plan["half"] != half for plan in plans):
+        raise ValueError("segments: plans of both halves in one run")
+    clock_p, clock_n = held_clock(settings, half)
+    idle = {"vck_p": clock_p, "vck_n": clock_n, "vdifference": 0.0}
+    for k in range(len(NAMES)):
+        idle.update(bit_levels(settings, f"t{k}_", TRIM_START, 6))
+    rows = [{"plan": None, "length": SETTLE_SHORT, "sources": idle}]
+    for number, plan in enumerate(plans):
+        sources = dict(idle)
+        for k in HALVES[half]:
+            sources.update(bit_levels(settings, f"t{k}_", plan["code"], 6))
+        for step in (-1, 0, 1):
+            difference = (plan["centre"] + step * PROBE_STEP - level) / gain
+            rows.append({"plan": number, "length": SETTLE_LONG if step == -1 else SETTLE_SHORT,
+                         "sources": dict(sources, vdifference=difference)})
+    start = 0.0
+    for row in rows:
+        row["start"], row["end"] = start, start + row["length"]
+        start = row["end"]
+    return rows
+
+
+def segment_deck(title, settings, body, rows, vectors):
+    """Held-clock transient through the rows: every source steps at the
+    start of a row and holds. The first row is the operating point."""
+    names = list(rows[0]["sources"])
+    waves = {name: [] for name in names}
+    for row in rows:
+        for name in names:
+            value = row["sources"][name]
+            if row["start"] > 0:
+                waves[name].append((row["start"] + SEGMENT_EDGE, value))
+            else:
+                waves[name].append((0.0, value))
+            waves[name].append((row["end"], value))
+    lines = []
+    for name in names:
+        node = {"vdifference": "difference", "vck_p": "ck_emf_p", "vck_n": "ck_emf_n"}.get(name, name[1:])
+        lines.append(f"{name} {node} 0 {measure.pwl_text(waves[name])}")
+    replaced = {name[1:] for name in names if name.startswith("vt")}
+    codes = [line for line in lane.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
+                                                cal=1, force=1).splitlines()
+             if line.split()[1] not in replaced]
+    return "\n".join([
+        f"* {title}",
+        lane.includes(settings, lane=False),
+        lane.supplies(settings),
+        transmitter(settings, lines[names.index("vdifference")]),
+        *[line for name, line in zip(names, lines) if name != "vdifference"],
+        "Rck_p ck_emf_p ck_p 50",
+        "Rck_n ck_emf_n ck_n 50",
+        *codes,
+        body,
+        lane.start_up(settings, body, lane=False),
+        lane.OPTIONS,
+        HELD_METHOD,
+        SOLVER,
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(vectors)}",
+        f"tran 10p {rows[-1]['end']:g} 0 {SEGMENT_STEP:g}",
+        f"wrdata segments.dat {' '.join(vectors)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def comparator_vectors():
+    return [node for name in NAMES for node in lane.comparator_output(name)]
+
+
+def settled(time, wave, rows):
+    """Each row's value at its end, and the drift over its last quarter."""
+    ends = np.array([row["end"] for row in rows])
+    quarters = np.array([row["end"] - 0.25 * row["length"] for row in rows])
+    if time[0] > 0 or time[-1] < ends[-1] * (1 - 1e-9):
+        raise ValueError(f"transient covers {time[0]:.3g} to {time[-1]:.3g} s, rows end at {ends[-1]:.3g} s")
+    at_end = np.interp(ends, time, wave)
+    return at_end, at_end - np.interp(quarters, time, wave)
+
+
+def measure_thresholds(settings, level, gain):
+    """Thresholds of every comparator at trim codes 32, 0 and 63, V.
+
+    DC sweeps of the front end fell back to gmin stepping at nearly every
+    point once a trim code or the held clock changed, and at times failed
+    there, at several seconds a point. A held-clock transient through held
+    levels reaches the same DC state at a fraction of that, one run a half
+    because a transient failed where the held clock changed side: each level is
+    read at its end, after the pair's self-heating has settled, and a level
+    still drifting by more than DRIFT_LIMIT (input-referred) fails. A
+    threshold is taken where it lies within ACCEPT_REACH of its three
+    levels; otherwise the next round moves there. Each run's first level
+    is the idle input, which checks the CTLE's draw.
+    """
+    folder = settings["folder"]
+    body = front_end_part(drop=DROPPED)
+    vectors = CTLE_VECTORS + comparator_vectors()
+    found, places, gains = {}, {}, {}
+    for round_number in range(ROUNDS):
+        plans = plan_round(found, places, level)
+        if not plans:
+            break
+        for half in HALVES:
+            mine = sorted((plan for plan in plans if plan["half"] == half), key=lambda plan: plan["centre"])
+            if not mine:
+                continue
+            name = f"thresholds{round_number}_{half}"
+            for plan in mine:
+                print(f"offset: {name} code {plan['code']} at {plan['centre'] * 1e3:.2f} mV for "
+                      + " ".join(NAMES[k] for k in plan["comparators"]), file=sys.stderr)
+            rows = segments(settings, mine, level, gain)
+            title = f"offset: comparator thresholds, round {round_number}, {half} half tracking, cal on"
+            simulate(folder, name, segment_deck(title, settings, body, rows, vectors))
+            time, columns = measure.read_wrdata(folder / "segments.dat", vectors)
+            (folder / "segments.dat").rename(folder / f"{name}.dat")
+            output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
+            if abs(output[0] - level) > DRAW_TOLERANCE:
+                raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
+                                 "front end: the decks do not share their mismatch draws")
+            for number, plan in enumerate(mine):
+                picked = [i for i, row in enumerate(rows) if row["plan"] == number]
+                for k in plan["comparators"]:
+                    plus, minus = lane.comparator_output(NAMES[k])
+                    decision, drift = settled(time, columns[plus] - columns[minus], rows)
+                    threshold, reach, slope = estimate(output[picked], decision[picked])
+                    print(f"offset: {NAMES[k]} code {plan['code']} drifts "
+                          f"{np.max(np.abs(drift[picked])) / slope * 1e6:.1f} uV at most", file=sys.stderr)
+                    if np.max(np.abs(drift[picked])) / slope > DRIFT_LIMIT:
+                        raise ValueError(f"{NAMES[k]} at trim code {plan['code']} still drifts "
+                                         f"{np.max(np.abs(drift[picked])) / slope * 1e3:.3f} mV at the end of a level")
+                    key = (k, plan["code"])
+                    if plan["code"] == TRIM_START:
+                        gains.setdefault(k, slope)
+                    print(f"offset: {NAMES[k]} code {plan['code']}: {threshold * 1e3:.3f} mV, "
+                          f"{reach * 1e3:.2f} mV beyond its levels", file=sys.stderr)
+                    if reach <= ACCEPT_REACH:
+                        found[key] = places[key] = threshold
+                    else:
+                        places[key] = placement(output[picked[1]], decision[picked[1]], slope,
+                                                gains.get(k, max(gains.values())))
+    missing = [(NAMES[k], code) for k in range(len(NAMES)) for code in MEASURED_CODES if (k, code) not in found]
+    if missing:
+        raise ValueError(f"thresholds not within {ACCEPT_REACH * 1e3:g} mV of their levels after "
+                         f"{ROUNDS} rounds: {missing}")
+    return np.array([[found[(k, code)] for code in MEASURED_CODES] for k in range(len(NAMES))])
+
+
+# ------------------------------------------------------------------
+# Trim walk of the logic
+# ------------------------------------------------------------------
+
+
+def trim_thresholds(middle, low, high):
+    """Threshold at every trim code, straight between codes 0, 32 and 63."""
+    codes = np.arange(TRIM_CODES)
+    lower = middle + (low - middle) * (TRIM_START - codes) / TRIM_START
+    upper = middle + (high - middle) * (codes - TRIM_START) / (TRIM_TOP - TRIM_START)
+    return np.where(codes <= TRIM_START, lower, upper)
+
+
+def walk(majority):
+    """Trim code the offset state stores, whether it railed, codes visited.
+
+    majority[code] is True where the share of ones reaches 50 %. As in the
+    logic, the measurement at code 32 sets the direction (up without a
+    majority), the walk moves one code a step, and the code kept is the
+    lowest with a majority, or the rail reached without a crossing.
+    """
+    majority = [bool(value) for value in majority]
+    if len(majority) != TRIM_CODES:
+        raise ValueError(f"walk: {len(majority)} decisions, expected {TRIM_CODES}")
+    code = TRIM_START
+    visited = [code]
+    step_up = not majority[code]
+    while True:
+        code += 1 if step_up else -1
+        visited.append(code)
+        crossed = majority[code] if step_up else not majority[code]
+        if crossed:
+            return (code if step_up else code + 1), False, visited
+        if code == (TRIM_TOP if step_up else 0):
+            return code, True, visited
+
+
+def calibrate(thresholds, ctle_offsets):
+    """The walk of every comparator at every boost code.
+
+    thresholds[k] holds comparator k's threshold at codes 32, 0 and 63.
+    With the input shorted the comparator sees the CTLE's offset, and
+    decides 1 where that lies at or above its threshold. Per comparator and
+    boost code it returns the stored code, the rail flag, the residual (the
+    offset less the threshold at the stored code: what is left,
+    input-referred, positive towards ones) and the smaller side of the trim
+    range left from the stored code, in volts.
+    """
+    table = []
+    for middle, low, high in np.asarray(thresholds, dtype=float):
+        by_code = trim_thresholds(middle, low, high)
+        rows = []
+        for boost, level in enumerate(ctle_offsets):
+            code, railed, _ = walk(level >= by_code)
+            sides = (abs(by_code[code] - by_code[0]), abs(by_code[TRIM_TOP] - by_code[code]))
+            rows.append({"boost": boost, "code": code, "railed": railed,
+                         "residual": float(level - by_code[code]), "range": float(min(sides)),
+                         "threshold": float(by_code[code])})
+        table.append(rows)
+    return table
+
+
+def worst(values):
+    """Index of the largest magnitude; the first of equals."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst: needs finite values")
+    return int(np.argmax(np.abs(values)))
+
+
+# ------------------------------------------------------------------
+# Clocked check at the worst boost code
+# ------------------------------------------------------------------
+
+CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
+
+
+def check_difference(low, high):
+    """Transmitter difference of the check: held at the ramp's start from
+    the operating point on, so that the comparator's pair starts at its
+    thermal state near the threshold, then the ramp."""
+    return [(0.0, low), (CHECK_START, low), (CHECK_START + CHECK_RAMP, high)]
+
+
+def check_deck(settings, boost, trims, comparator, low, high):
+    """Front end clocked at 5 GHz, cal on, one boost code's stored trims."""
+    select = comparator & 1
+    body = front_end_part(drop=DROPPED)
+    vectors = " ".join(CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator])))
+    difference = measure.pwl_text(check_difference(low, high))
+    return "\n".join([
+        "* offset: clocked check of one comparator at its stored trim, cal on",
+        lane.includes(settings, lane=False),
+        lane.supplies(settings),
+        transmitter(settings, f"Vdifference difference 0 {difference}"),
+        lane.clock(settings, lane.CLOCK_PHASE),
+        lane.code_sources(settings, boost, 0, trims, cal=1, force=1, force_select=(select, select),
+                          release=lane.RELEASE),
+        body,
+        lane.start_up(settings, body, lane=False),
+        lane.OPTIONS,
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran 1p {CHECK_START + CHECK_RAMP:g} 0 {lane.STEP_LIMIT:g}",
+        f"linearize {vectors}",
+        f"wrdata check.dat {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def sampled_decisions(time, pins, decision_wave, rising, start, stop):
+    """Sampling edges in [start, stop] of a comparator's half, and its
+    decision read CHECK_READ of a UI after each."""
+    edges = lane.crossings(time, pins, 0.0, rising)
+    edges = edges[(edges >= start) & (edges + CHECK_READ * lane.UNIT_INTERVAL <= stop)]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} sampling edges between {start:.3g} and {stop:.3g} s")
+    decisions = np.interp(edges + CHECK_READ * lane.UNIT_INTERVAL, time, decision_wave) > 0
+    return edges, decisions
+
+
+def ramp_threshold(levels, decisions):
+    """Level midway between the last 0 and the first 1 along a rising ramp,
+    and the ramp's step there; the decisions must step from 0 to 1 once.
+    Decisions all alike give None and the side to move to: +1 where all
+    are 0, -1 where all are 1."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
+        raise ValueError("ramp: two equal rows of two decisions or more are needed")
+    if decisions.dtype != bool:
+        raise ValueError("ramp: decisions must be true or false")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError("ramp: levels must rise")
+    if not decisions.any():
+        return None, 1
+    if decisions.all():
+        return None, -1
+    changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if changes.size != 1 or decisions[0]:
+        raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} do not step from 0 to 1 once")
+    i = changes[0]
+    return float(0.5 * (levels[i] + levels[i + 1])), float(levels[i + 1] - levels[i])
+
+
+def clocked_check(settings, boost, trims, comparator, centre, gain):
+    """Residual of one comparator from clocked decisions and the ramp's
+    step there, both input-referred at the CTLE output, V.
+
+    The residual is the transmitter difference at which the decisions
+    flip, through the CTLE's DC gain and of opposite sign: what the idle
+    input leaves. So taken it holds the comparators' kickback onto the
+    CTLE output, as calibration sees it. The transmitter is read at the
+    sampling edge, not the path's delay earlier: at the ramp's 5 mV/ns at
+    the CTLE output, 40 ps of delay reads the residual 0.2 mV low. A ramp
+    whose decisions do not flip is followed by one beyond it, once; the
+    last 0 of one and the first 1 of the other then bracket the flip.
+    """
+    folder = settings["folder"]
+    plus, minus = lane.comparator_output(NAMES[comparator])
+    rising = lane.COMPARATORS[NAMES[comparator]]["edge"] == "rising"
+    zero, one = -np.inf, np.inf
+    for attempt in range(2):
+        low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
+        name = f"check{attempt}"
+        simulate(folder, name, check_deck(settings, boost, trims, comparator, low, high))
+        (folder / "check.dat").rename(folder / f"{name}.dat")
+        time, columns = measure.read_wrdata(folder / f"{name}.dat", CHECK_VECTORS + [plus, minus])
+        edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
+                                             columns[plus] - columns[minus], rising,
+                                             CHECK_START, CHECK_START + CHECK_RAMP)
+        shape = np.array(check_difference(low, high))
+        levels = np.interp(edges, shape[:, 0], shape[:, 1])
+        flip, other = ramp_threshold(levels, decisions)
+        if flip is not None:
+            return -gain * flip, gain * other
+        if other > 0:
+            zero = max(zero, levels[-1])
+        else:
+            one = min(one, levels[0])
+        if np.isfinite(zero) and np.isfinite(one):
+            if one <= zero:
+                raise ValueError(f"check: {NAMES[comparator]} decided 1 at {one:.4g} V and 0 at {zero:.4g} V")
+            return -gain * 0.5 * (zero + one), gain * (one - zero)
+        print(f"offset: {name} decisions all {int(other < 0)}, the ramp moves", file=sys.stderr)
+        centre += other * 2 * CHECK_SPAN / gain
+    raise ValueError(f"check: {NAMES[comparator]} did not flip within {3 * CHECK_SPAN * 1e3:g} mV "
+                     "of its DC threshold")
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+
+def figures(thresholds, ctle_offsets, table, check):
+    """Printed figures as (name, value) pairs, millivolts where named so.
+
+    check holds the clocked check's comparator, boost code, residual and
+    ramp step; its residual stands for that comparator and code in place
+    of the walk's.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    residuals = np.array([[row["residual"] for row in rows] for rows in table])
+    ranges = np.array([[row["range"] for row in rows] for rows in table])
+    rails = np.array([[row["railed"] for row in rows] for rows in table])
+    comparator, boost = check["comparator"], check["boost"]
+    model = residuals[comparator, boost]
+    residuals[comparator, boost] = check["residual"]
+    raw = -thresholds[:, 0]
+
+    lines = [
+        ("raw_mv", abs(raw[worst(raw)]) * 1e3),
+        ("residual_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
+        ("trim_range_mv", ranges.min() * 1e3),
+        ("rails", int(rails.sum())),
+        ("worst_comparator", comparator),
+        ("worst_boost", boost),
+        ("worst_code", table[comparator][boost]["code"]),
+        ("check_residual_mv", check["residual"] * 1e3),
+        ("check_model_residual_mv", model * 1e3),
+        ("check_step_mv", check["step"] * 1e3),
+        ("ctle_offset_low_mv", min(ctle_offsets) * 1e3),
+        ("ctle_offset_high_mv", max(ctle_offsets) * 1e3),
+    ]
+    for k, name in enumerate(NAMES):
+        mine = worst(residuals[k])
+        lines += [
+            (f"raw_{name}_mv", raw[k] * 1e3),
+            (f"trim_shift_0_{name}_mv", (thresholds[k, 0] - thresholds[k, 1]) * 1e3),
+            (f"trim_shift_63_{name}_mv", (thresholds[k, 0] - thresholds[k, 2]) * 1e3),
+            (f"residual_{name}_mv", residuals[k, mine] * 1e3),
+            (f"residual_boost_{name}", mine),
+            (f"code_{name}", table[k][mine]["code"]),
+            (f"rails_{name}", int(rails[k].sum())),
+            (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
+        ]
+    return lines
+
+
+def main():
+    settings = lane.corner()
+    folder = settings["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    lane.write_spiceinit(folder)
+
+    ctle_offsets, gains = measure_ctle(settings)
+    thresholds = measure_thresholds(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    table = calibrate(thresholds, ctle_offsets)
+
+    residuals = np.array([[row["residual"] for row in rows] for rows in table])
+    comparator, boost = divmod(worst(residuals.ravel()), BOOST_CODES)
+    trims = tuple(rows[boost]["code"] for rows in table)
+    centre = (table[comparator][boost]["threshold"] - ctle_offsets[boost]) / gains[boost]
+    residual, step = clocked_check(settings, boost, trims, comparator, centre, gains[boost])
+    check = {"comparator": comparator, "boost": boost, "residual": residual, "step": step}
+
+    for name, value in figures(thresholds, ctle_offsets, table, check):
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU s in all", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"offset: {error}") from None

@@ -1,0 +1,661 @@
+# ------------------------------------------------------------------
+# threshold.py: speculative threshold of the four comparators
+# ------------------------------------------------------------------
+"""Threshold bench: every h1 code of the four comparators.
+
+The four comparators with their threshold and trim DACs sit behind
+inputs of their own, 50 ohm a side at the CTLE output level, so that each
+can be held at its own threshold. Static thresholds come from DC points
+with the clock held in track. Clocked through clock_rx, each comparator's
+decisions then flip at codes 0 and 63 somewhat away from its static
+threshold, and that shift is carried linearly over the codes between.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockrun  # noqa: E402
+from blockrun import BenchError  # noqa: E402
+import lanemeasure  # noqa: E402
+
+# ------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------
+
+CODES           = 64
+TOP             = CODES - 1
+TRIM            = 32
+INPUT_COMMON    = 0.155       # comparator input common mode below vcc (CTLE output)
+SELECT_HIGH     = 0.9         # select high below vcc, a follower under the latch output
+CLOCK_PERIOD    = 200e-12
+CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
+CLOCK_EDGE      = 25e-12
+
+COARSE_SPAN     = 0.3         # input each way, V
+COARSE_STEP     = 0.01
+WINDOW          = 1e-3        # static points either side of the expected threshold
+WINDOW_REACH    = 4e-3        # crossing accepted this far from its points' centre
+STEP_POINTS     = 24          # points that carry the bits from one code to the next
+REFINES         = 2
+
+RAMP_STEP       = 2e-3        # ramp between two decisions of one comparator
+RAMP_MARGIN     = 6e-3        # each way beyond the static threshold
+SETTLE          = 1e-9
+RAMP_SETTLE     = 0.5e-9      # between windows, after a code or select change
+CODE_EDGE       = 50e-12
+INPUT_EDGE      = 100e-12
+LOW_LEVEL       = 10e-3       # regeneration levels, comparator output
+HIGH_LEVEL      = 40e-3
+HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
+H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
+
+
+# Comparator: its half and the sign of its threshold.
+COMPARATORS = {
+    "even_plus":  ("even", 1),
+    "even_minus": ("even", -1),
+    "odd_plus":   ("odd", 1),
+    "odd_minus":  ("odd", -1),
+}
+
+
+def outputs(name):
+    return f"v({name}_p)", f"v({name}_n)"
+
+
+OUTPUT_VECTORS = [node for name in COMPARATORS for node in outputs(name)]
+
+# ------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------
+
+
+def comparator(name, clock_p, clock_n):
+    """One comparator with its threshold and trim DACs, wired as in dfe_half."""
+    h = " ".join(f"h{bit}" for bit in range(6))
+    trim = " ".join(f"t{bit}" for bit in range(6))
+    side = "inj_p" if COMPARATORS[name][1] > 0 else "inj_n"
+    return "\n".join([
+        f"X{name}      in_{name}_p in_{name}_n {clock_p} {clock_n} {name}_inj_p {name}_inj_n"
+        f" {name}_p {name}_n nbias vcc 0 comparator",
+        f"X{name}_h1   {h} {name}_{side} vcc nbias vcc vdd 0 threshold_dac",
+        f"X{name}_trim {trim} {name}_inj_p {name}_inj_n nbias vcc vdd 0 trim_dac",
+        f"Cw_{name}_p  in_{name}_p 0 10f",
+        f"Cw_{name}_n  in_{name}_n 0 10f",
+    ])
+
+
+def circuit(clocked):
+    """Bias, clock receiver and the four comparators with their DACs.
+
+    Held in track for the static thresholds, all four take clk_p as their
+    ck_p. Clocked, the odd ones take clk_n as in the lane, and the muxes
+    follow as loads, their selects set by the bench. The muxes come last,
+    so that a mismatch sample draws the devices before them alike in both
+    decks.
+    """
+    lines = [
+        "Xbias     iref nbias vcc vdd 0 bias",
+        "Xclock    ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx",
+        "Cw_clk_p  clk_p 0 50f",
+        "Cw_clk_n  clk_n 0 50f",
+    ]
+    for name, (half_name, _) in COMPARATORS.items():
+        odd = clocked and half_name == "odd"
+        lines.append(comparator(name, "clk_n" if odd else "clk_p", "clk_p" if odd else "clk_n"))
+    if clocked:
+        lines += [
+            "Xeven_mux even_plus_p even_plus_n even_minus_p even_minus_n even_select_p even_select_n 0 0"
+            " even_y_p even_y_n nbias vcc vdd 0 mux",
+            "Xodd_mux  odd_plus_p odd_plus_n odd_minus_p odd_minus_n odd_select_p odd_select_n 0 0"
+            " odd_y_p odd_y_n nbias vcc vdd 0 mux",
+        ]
+    return "\n".join(lines)
+
+
+def fixed_sources(settings):
+    """Supplies, bias current, trims and the inputs behind 50 ohm a side."""
+    vdd, vcc = settings["vdd"], settings["vcc"]
+    lines = [f"Vvcc vcc 0 {vcc:g}", f"Vvdd vdd 0 {vdd:g}",
+             f"Vref_supply iref_supply 0 {vcc:g}", "Iref iref_supply iref 100u",
+             f"Vcommon common 0 {vcc - INPUT_COMMON:g}",
+             "Rck_p ck_emf_p ck_p 50",
+             "Rck_n ck_emf_n ck_n 50"]
+    lines += [f"V{name} {name} 0 {level:g}" for name, level in blockrun.code_levels("t", TRIM, 6, vdd).items()]
+    for name in COMPARATORS:
+        lines += [f"E{name}_p src_{name}_p common emf_{name} 0 0.5",
+                  f"E{name}_n src_{name}_n common emf_{name} 0 -0.5",
+                  f"R{name}_p src_{name}_p in_{name}_p 50",
+                  f"R{name}_n src_{name}_n in_{name}_n 50"]
+    return "\n".join(lines)
+
+
+def deck(settings, name, clocked, sources, control):
+    body = circuit(clocked)
+    return "\n".join([
+        f"* {name}: speculative threshold of the four comparators",
+        blockrun.includes(settings, []),
+        fixed_sources(settings),
+        sources,
+        body,
+        blockrun.start_up(settings, body, []),
+        blockrun.OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        "rusage totiter time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def held_clock(settings):
+    """Clock EMFs held with ck_p high, which puts every comparator in track.
+
+    Half the running swing still switches clock_rx fully; with the whole
+    swing its input pair sat in saturation, and under mismatch at
+    slow_cold an operating point of the static sweep did not converge.
+    """
+    common = settings["vcc"] - 0.2
+    return [f"Vck_p ck_emf_p 0 {common + CLOCK_SWING / 4:g}",
+            f"Vck_n ck_emf_n 0 {common - CLOCK_SWING / 4:g}"]
+
+
+def table(values):
+    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
+
+
+INPUT_VECTORS = [f"v(in_{name}_{side})" for name in COMPARATORS for side in "pn"]
+
+# A few code steps still fail Newton; these options make the gmin stepping
+# that follows about twice as cheap.
+NEWTON = ".options noopiter gminfactor=1000"
+
+
+def inputs_of(columns, name):
+    return columns[f"v(in_{name}_p)"] - columns[f"v(in_{name}_n)"]
+
+
+def output_of(columns, name):
+    plus, minus = outputs(name)
+    return columns[plus] - columns[minus]
+
+
+# ------------------------------------------------------------------
+# Static thresholds
+# ------------------------------------------------------------------
+
+
+def code_bits(codes):
+    """Level of each threshold code bit, as a share of vdd, at each point."""
+    codes = np.asarray(codes, dtype=int)
+    return np.array([(codes >> bit) & 1 for bit in range(6)], dtype=float).T
+
+
+def sweep_deck(settings, name, bits, levels, options=""):
+    """One DC sweep over points, each with its code bits and every comparator's input.
+
+    bits[k] holds the six code bits at point k as shares of vdd, and
+    levels[name][k] that comparator's input. Consecutive points must lie
+    close: a far jump sends the solver into gmin stepping, which costs
+    seconds each time.
+    """
+    vdd = settings["vdd"]
+    bits = np.asarray(bits, dtype=float)
+    sources = ["Vsweep sweep 0 0", "Rsweep sweep 0 1meg", options] + held_clock(settings)
+    sources += [f"Bh{bit} h{bit} 0 V = pwl(v(sweep), {table(vdd * bits[:, bit])})" for bit in range(6)]
+    sources += [f"Bemf_{comparator_name} emf_{comparator_name} 0 V = pwl(v(sweep), {table(values)})"
+                for comparator_name, values in levels.items()]
+    vectors = INPUT_VECTORS + OUTPUT_VECTORS
+    control = "\n".join([f"dc vsweep 0 {len(bits) - 1} 1", f"wrdata {name}.dat {' '.join(vectors)}"])
+    return deck(settings, name, False, "\n".join(sources), control), vectors
+
+
+def sweep_crossing(inputs, output):
+    """Input at which output crosses zero, rising, along one sweep.
+
+    Exactly one crossing must lie inside the sweep; it is interpolated
+    linearly between the two points about it.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if inputs.size != output.size or inputs.size < 2:
+        raise BenchError("a crossing needs two or more points of input and output")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(output)):
+        raise BenchError("a sweep holds NaN or infinity")
+    if np.any(np.diff(inputs) <= 0):
+        raise BenchError("the sweep's input does not rise")
+    above = output > 0
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size != 1:
+        raise BenchError(f"{changes.size} crossings in a sweep where one was expected")
+    k = changes[0]
+    if not above[k + 1]:
+        raise BenchError("the output falls through zero where it should rise")
+    return float(inputs[k] - output[k] * (inputs[k + 1] - inputs[k]) / (output[k + 1] - output[k]))
+
+
+def window_crossing(inputs, output, reach):
+    """Crossing of a straight line through a window's points, and whether it is trusted.
+
+    A tracking comparator's output is linear well beyond the window, so the
+    line's crossing is exact near it; one farther than reach from the
+    window's centre only places the next window.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if inputs.size != output.size or inputs.size < 2:
+        raise BenchError("a window needs two or more points")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(output)):
+        raise BenchError("a window holds NaN or infinity")
+    if np.ptp(inputs) <= 0:
+        raise BenchError("a window's points share one input")
+    slope, intercept = np.polyfit(inputs, output, 1)
+    if slope <= 0:
+        raise BenchError("a comparator's output does not rise with its input")
+    crossing = -intercept / slope
+    return float(crossing), bool(abs(crossing - inputs.mean()) <= reach)
+
+
+def static_ends(settings):
+    """Static thresholds at codes 0 and 63.
+
+    The sweep starts with every input at zero, where the operating point
+    converges at every corner; from a saturated input it did not at
+    slow_cold under mismatch. It runs down, up through the code-0
+    thresholds, and back down at code 63.
+    """
+    ramp = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
+    lead = ramp[ramp.size // 2::-1]
+    codes = [0] * (lead.size + ramp.size) + [TOP] * ramp.size
+    levels = {name: np.concatenate([lead, ramp, ramp[::-1]]) for name in COMPARATORS}
+    text, vectors = sweep_deck(settings, "coarse", code_bits(codes), levels)
+    blockrun.run_ngspice(settings, "coarse", text)
+    columns = blockrun.read_table(settings["folder"] / "coarse.dat", vectors)
+    if columns["scale"].size != len(codes):
+        raise BenchError(f"coarse sweep: {columns['scale'].size} points, {len(codes)} expected")
+    ends = {}
+    up = slice(lead.size, lead.size + ramp.size)
+    down = slice(lead.size + ramp.size, None)
+    for name in COMPARATORS:
+        inputs, output = inputs_of(columns, name), output_of(columns, name)
+        ends[name] = {0: sweep_crossing(inputs[up], output[up]),
+                      TOP: sweep_crossing(inputs[down][::-1], output[down][::-1])}
+    return ends
+
+
+def static_points(expected):
+    """Code bits and inputs of the static sweep, and where each code's two points lie.
+
+    Each code gets a point WINDOW below and one WINDOW above its expected
+    threshold. Between codes, STEP_POINTS more points move the changing
+    bits and the inputs across in small steps: with each bit thrown in one
+    step, Newton failed at about one code in three, and the gmin stepping
+    after each failure cost some seconds.
+    """
+    codes = np.arange(CODES)
+    bits, levels, measured = [], {name: [] for name in expected}, []
+    for code in codes:
+        if code:
+            start, stop = code_bits([code - 1])[0], code_bits([code])[0]
+            for k in range(1, STEP_POINTS + 1):
+                share = k / (STEP_POINTS + 1)
+                bits.append(start + share * (stop - start))
+                for name, values in expected.items():
+                    begin, end = values[code - 1] + WINDOW, values[code] - WINDOW
+                    levels[name].append(begin + share * (end - begin))
+        measured.append(len(bits))
+        for offset in (-WINDOW, WINDOW):
+            bits.append(code_bits([code])[0])
+            for name, values in expected.items():
+                levels[name].append(values[code] + offset)
+    return np.array(bits), {name: np.array(values) for name, values in levels.items()}, np.array(measured)
+
+
+def static_thresholds(settings, ends):
+    """Static threshold of every comparator at every code, from two points about each.
+
+    The points sit on the straight line between codes 0 and 63 at first
+    and then on the last crossings found, until every crossing lies within
+    WINDOW_REACH of its points.
+    """
+    codes = np.arange(CODES)
+    expected = {name: ends[name][0] + codes / TOP * (ends[name][TOP] - ends[name][0]) for name in COMPARATORS}
+    for attempt in range(REFINES + 1):
+        name = f"static{attempt}"
+        bits, levels, measured = static_points(expected)
+        text, vectors = sweep_deck(settings, name, bits, levels, NEWTON)
+        blockrun.run_ngspice(settings, name, text)
+        columns = blockrun.read_table(settings["folder"] / f"{name}.dat", vectors)
+        if columns["scale"].size != len(bits):
+            raise BenchError(f"{name}: {columns['scale'].size} points, {len(bits)} expected")
+        trusted = True
+        for comparator_name in COMPARATORS:
+            inputs, output = inputs_of(columns, comparator_name), output_of(columns, comparator_name)
+            found = np.empty(CODES)
+            for code in codes:
+                rows = slice(measured[code], measured[code] + 2)
+                found[code], near = window_crossing(inputs[rows], output[rows], WINDOW_REACH)
+                trusted &= near
+            expected[comparator_name] = found
+        if trusted:
+            return expected
+    raise BenchError(f"static thresholds not within {WINDOW_REACH * 1e3:g} mV of their points "
+                     f"after {REFINES} refinements")
+
+
+# ------------------------------------------------------------------
+# Clocked decisions at codes 0 and 63
+# ------------------------------------------------------------------
+
+
+# Windows of the clocked run: the code, and the comparators that their muxes select.
+WINDOWS = [
+    (0, ("even_plus", "odd_minus")),
+    (0, ("even_minus", "odd_plus")),
+    (TOP, ("even_plus", "odd_minus")),
+    (TOP, ("even_minus", "odd_plus")),
+]
+
+
+def ramp_plan(static):
+    """Times of the clocked run: ramps about every comparator's static threshold.
+
+    Each window holds its code and mux selects while every comparator's
+    input runs from RAMP_MARGIN above its own threshold down to RAMP_MARGIN
+    below, up and down again, one RAMP_STEP between its decisions. The
+    first ramp settles the comparators' history and the last two are
+    measured, for the two comparators that the muxes select then: a mux
+    passes on only the decision of the comparator that it selects.
+    Returns each comparator's input PWL points, each window's start, per
+    window the measured ramps as (start, stop, rising), and the stop time.
+    """
+    ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * CLOCK_PERIOD
+    length = 3 * ramp
+    starts = [SETTLE + number * (length + RAMP_SETTLE) for number in range(len(WINDOWS))]
+    points = {name: [] for name in COMPARATORS}
+    ramps = []
+    for (code, _), start in zip(WINDOWS, starts):
+        for name in COMPARATORS:
+            low, high = static[name][code] - RAMP_MARGIN, static[name][code] + RAMP_MARGIN
+            moved = start - RAMP_SETTLE + CODE_EDGE + INPUT_EDGE if start > SETTLE else 0.0
+            points[name] += [(moved, high), (start, high), (start + ramp, low),
+                             (start + 2 * ramp, high), (start + 3 * ramp, low)]
+        ramps.append([(start + ramp, start + 2 * ramp, True), (start + 2 * ramp, start + 3 * ramp, False)])
+    return points, starts, ramps, starts[-1] + length + CLOCK_PERIOD
+
+
+def window_levels(starts, levels, edge):
+    """PWL points of a level that each window sets, changing in edge before the window's settling."""
+    points = [(0.0, levels[0])]
+    for number in range(1, len(starts)):
+        if levels[number] != levels[number - 1]:
+            change = starts[number] - RAMP_SETTLE + edge
+            points += [(change - edge, levels[number - 1]), (change, levels[number])]
+    points.append((starts[-1] + RAMP_SETTLE, levels[-1]))
+    return points
+
+
+def clocked_deck(settings, static):
+    points, starts, _, stop = ramp_plan(static)
+    vdd, vcc = settings["vdd"], settings["vcc"]
+    common = vcc - 0.2
+    half_swing = CLOCK_SWING / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    begin = CLOCK_PERIOD / 2
+    high, low = vcc - SELECT_HIGH, vcc - SELECT_HIGH - 0.25
+    sources = [f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(line)}" for name, line in points.items()]
+    for bit in range(6):
+        levels = [vdd * ((code >> bit) & 1) for code, _ in WINDOWS]
+        sources.append(f"Vh{bit} h{bit} 0 {lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
+    for half_name in ("even", "odd"):
+        plus = [f"{half_name}_plus" in chosen for _, chosen in WINDOWS]
+        for side, picked in (("p", plus), ("n", [not value for value in plus])):
+            levels = [high if value else low for value in picked]
+            sources.append(f"V{half_name}_select_{side} {half_name}_select_{side} 0 "
+                           f"{lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
+    sources += [
+        f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
+        f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
+        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
+    ]
+    vectors = ["v(clk_p)", "v(clk_n)"] + INPUT_VECTORS + OUTPUT_VECTORS
+    control = "\n".join([
+        f"save {' '.join(vectors)}",
+        f"tran 0.5p {stop:g} 0 4p",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata clocked.dat {' '.join(vectors)}",
+    ])
+    return deck(settings, "clocked", True, "\n".join(sources), control), vectors
+
+
+def crossings(time, clock, falling):
+    """Clock crossings through zero in one direction, interpolated."""
+    if falling:
+        index = np.nonzero((clock[:-1] > 0) & (clock[1:] <= 0))[0]
+    else:
+        index = np.nonzero((clock[:-1] < 0) & (clock[1:] >= 0))[0]
+    return time[index] - clock[index] * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+
+
+def regeneration(time, output, edge, low, high, span):
+    """Sign of one decision and the times after its edge at which it grows through low and high.
+
+    The decision is the output's sign at edge + span; the times are those
+    of the last rise of the output, in that sign, through each level.
+    """
+    delays = np.arange(0.0, span, 0.1e-12)
+    wave = np.interp(edge + delays, time, output)
+    sign = np.sign(wave[-1])
+    if sign == 0 or abs(wave[-1]) < high:
+        raise BenchError(f"a decision at {edge:.4e} s does not regenerate past {high * 1e3:g} mV")
+    signed = sign * wave
+    found = []
+    for level in (low, high):
+        below = np.nonzero(signed < level)[0]
+        if below.size == 0:
+            raise BenchError(f"a decision at {edge:.4e} s starts above {level * 1e3:g} mV")
+        k = below[-1]
+        found.append(delays[k] + (level - signed[k]) * (delays[k + 1] - delays[k]) / (signed[k + 1] - signed[k]))
+    return int(sign), found[0], found[1]
+
+
+def pair_threshold(first, second, low, high):
+    """Input at which two decisions of opposite sign would balance.
+
+    first and second are (input, sign, time to low, time to high). A latch
+    regenerates each input exponentially at one rate, so the time that a
+    decision takes to grow from low to high gives the rate, and the time to
+    reach high gives the size of the input that it resolved, up to a factor
+    common to both. The result lies between the two inputs.
+    """
+    (x_one, s_one, low_one, high_one), (x_two, s_two, low_two, high_two) = first, second
+    if s_one == s_two:
+        raise BenchError("a decision pair does not straddle the threshold")
+    if (x_two - x_one) * (s_two - s_one) <= 0:
+        raise BenchError("a decision pair straddles the threshold the wrong way round")
+    rates = [high_one - low_one, high_two - low_two]
+    if min(rates) <= 0:
+        raise BenchError("a decision does not grow between the two levels")
+    constant = np.mean(rates) / np.log(high / low)
+    ratio = np.exp(np.clip((high_one - high_two) / constant, -50, 50))
+    share = 1.0 / (1.0 + ratio)
+    return float(x_one + share * (x_two - x_one))
+
+
+def ramp_flip(time, output, edges, inputs, rising):
+    """Input at which the decisions along one ramp flip, from the pair about the flip.
+
+    edges are the comparator's clock edges along the ramp and inputs its
+    input at each. The decisions must change exactly once, from 0 to 1 on
+    a rising ramp and from 1 to 0 on a falling one.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if edges.size < 3 or edges.size != inputs.size:
+        raise BenchError("a ramp needs three or more decisions, each with its input")
+    decisions = np.interp(edges + HOLD_SPAN, time, output) > 0
+    changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if changes.size != 1:
+        raise BenchError(f"decisions change {changes.size} times along a ramp, once expected")
+    k = changes[0]
+    if decisions[k + 1] != rising:
+        raise BenchError("decisions flip against the ramp")
+    pair = []
+    for index in (k, k + 1):
+        sign, low, high = regeneration(time, output, edges[index], LOW_LEVEL, HIGH_LEVEL, HOLD_SPAN)
+        pair.append((inputs[index], sign, low, high))
+    return pair_threshold(pair[0], pair[1], LOW_LEVEL, HIGH_LEVEL)
+
+
+def clocked_thresholds(settings, static):
+    """Decision threshold of each comparator, selected, at codes 0 and 63.
+
+    Returns {(name, code): (mean of the flips up and down, half their gap)}.
+    """
+    text, vectors = clocked_deck(settings, static)
+    blockrun.run_ngspice(settings, "clocked", text)
+    columns = blockrun.read_table(settings["folder"] / "clocked.dat", vectors)
+    time = columns["scale"]
+    clock = columns["v(clk_p)"] - columns["v(clk_n)"]
+    _, _, ramps, _ = ramp_plan(static)
+    found = {}
+    for (code, chosen), measured in zip(WINDOWS, ramps):
+        for name in chosen:
+            output, inputs = output_of(columns, name), inputs_of(columns, name)
+            edges = crossings(time, clock, falling=COMPARATORS[name][0] == "even")
+            flips = []
+            for start, stop, rising in measured:
+                inside = edges[(edges > start) & (edges < stop)]
+                flips.append(ramp_flip(time, output, inside, np.interp(inside, time, inputs), rising))
+            up, down = flips
+            found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
+    if len(found) != 2 * len(COMPARATORS):
+        raise BenchError(f"{len(found)} clocked thresholds, {2 * len(COMPARATORS)} expected")
+    return found
+
+
+def carried_shift(static, clocked):
+    """Static thresholds moved by the clocked shift, taken linearly from code 0 to code 63."""
+    codes = np.arange(CODES)
+    moved = {}
+    for name, levels in static.items():
+        levels = np.asarray(levels, dtype=float)
+        low = clocked[(name, 0)][0] - levels[0]
+        high = clocked[(name, TOP)][0] - levels[TOP]
+        moved[name] = levels + low + (high - low) * codes / TOP
+    return moved
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+
+def threshold_figures(thresholds):
+    """Range, floor, steps and reversals, worst of the comparators.
+
+    A plus comparator's threshold rises with the code and a minus one's
+    falls, so steps and range are taken along each one's own direction.
+    """
+    if set(thresholds) != set(COMPARATORS):
+        raise BenchError(f"thresholds of {sorted(thresholds)}, expected {sorted(COMPARATORS)}")
+    ranges, floors, steps, reversals = [], [], [], []
+    for name, levels in thresholds.items():
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+            raise BenchError(f"{name}: {levels.size} thresholds, {CODES} finite ones expected")
+        sign = COMPARATORS[name][1]
+        own = sign * np.diff(levels)
+        ranges.append(sign * levels[TOP])
+        floors.append(abs(levels[0]))
+        steps.append(own)
+        reversals.append(int(np.count_nonzero(own < 0)))
+    steps = np.concatenate(steps)
+    return {"range": min(ranges), "floor": max(floors), "step_max": float(steps.max()),
+            "step_min": float(steps.min()), "reversals": max(reversals)}
+
+
+def gain_mismatch(thresholds, h1):
+    """The DAC's gain mismatch between the comparators, scaled to h1.
+
+    Each comparator's gain is its threshold at one code less its threshold
+    at code 0, so offsets drop out. The code is the one whose mean gain is
+    nearest h1. Returns the largest deviation of a comparator from the
+    mean, the spread between the largest and the smallest, and the code.
+    """
+    if h1 <= 0:
+        raise BenchError("h1 must be positive")
+    gains = []
+    for name, levels in thresholds.items():
+        levels = np.asarray(levels, dtype=float)
+        if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+            raise BenchError(f"{name}: {levels.size} thresholds, {CODES} finite ones expected")
+        gains.append(COMPARATORS[name][1] * (levels - levels[0]))
+    gains = np.array(gains)
+    if gains.shape[0] < 2:
+        raise BenchError("a mismatch between comparators needs two or more")
+    mean = gains.mean(axis=0)
+    code = int(np.argmin(np.abs(mean - h1)))
+    if code == 0 or mean[code] <= 0:
+        raise BenchError("no code reaches a threshold near h1")
+    relative = (gains[:, code] - mean[code]) / mean[code]
+    return float(np.max(np.abs(relative)) * h1), float(np.ptp(relative) * h1), code
+
+
+def main():
+    try:
+        settings = blockrun.corner()
+        settings["folder"].mkdir(parents=True, exist_ok=True)
+        blockrun.write_spiceinit(settings["folder"])
+        ends = static_ends(settings)
+        static = static_thresholds(settings, ends)
+        clocked = clocked_thresholds(settings, static)
+        decided = carried_shift(static, clocked)
+        figures = threshold_figures(decided)
+        still = threshold_figures(static)
+        worst, spread, code = gain_mismatch(decided, H1_BUDGET)
+    except BenchError as error:
+        raise SystemExit(f"threshold: {error}")
+
+    shifts = [abs(centre - static[name][code]) for (name, code), (centre, _) in clocked.items()]
+    gaps = [gap for _, gap in clocked.values()]
+    print(f"range_mv = {figures['range'] * 1e3:.3f}")
+    print(f"floor_mv = {figures['floor'] * 1e3:.3f}")
+    print(f"step_max_mv = {figures['step_max'] * 1e3:.4f}")
+    print(f"step_min_mv = {figures['step_min'] * 1e3:.4f}")
+    print(f"reversals = {figures['reversals']}")
+    print(f"gain_mismatch_mv = {worst * 1e3:.4f}")
+    print(f"gain_spread_mv = {spread * 1e3:.4f}")
+    print(f"gain_code = {code}")
+    print(f"static_range_mv = {still['range'] * 1e3:.3f}")
+    print(f"static_floor_mv = {still['floor'] * 1e3:.4f}")
+    print(f"static_step_max_mv = {still['step_max'] * 1e3:.4f}")
+    print(f"static_reversals = {still['reversals']}")
+    print(f"clocked_shift_mv = {max(shifts) * 1e3:.3f}")
+    print(f"hysteresis_mv = {max(gaps) * 1e3:.3f}")
+    for name in COMPARATORS:
+        sign = COMPARATORS[name][1]
+        levels = decided[name]
+        print(f"{name}_code0_mv = {levels[0] * 1e3:.3f}")
+        print(f"{name}_code{TOP}_mv = {levels[TOP] * 1e3:.3f}")
+        print(f"{name}_step_mean_mv = {sign * (levels[TOP] - levels[0]) / TOP * 1e3:.4f}")
+        for end in (0, TOP):
+            centre, gap = clocked[(name, end)]
+            print(f"{name}_static{end}_mv = {static[name][end] * 1e3:.3f}")
+            print(f"{name}_hysteresis{end}_mv = {gap * 1e3:.3f}")
+    np.savetxt(settings["folder"] / "thresholds.txt",
+               np.column_stack([np.arange(CODES)] + [decided[name] * 1e3 for name in COMPARATORS]
+                               + [static[name] * 1e3 for name in COMPARATORS]),
+               header="code, decided then static thresholds in mV of " + " ".join(COMPARATORS), fmt="%.5f")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,264 @@
+# ------------------------------------------------------------------
+# test_threshold.py: known answers for the threshold bench
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import threshold  # noqa: E402
+from blockrun import BenchError  # noqa: E402
+
+CODES = threshold.CODES
+NAMES = list(threshold.COMPARATORS)
+
+
+# ------------------------------------------------------------------
+# Static crossings
+# ------------------------------------------------------------------
+
+def test_sweep_crossing_known_answer():
+    inputs = np.linspace(-0.05, 0.05, 41)
+    assert threshold.sweep_crossing(inputs, 2.4 * (inputs - 0.0123)) == pytest.approx(0.0123, abs=1e-12)
+
+
+@pytest.mark.parametrize("output", [
+    lambda x: -2.4 * (x - 0.01),          # falls through zero
+    lambda x: x + 1.0,                    # never crosses
+    lambda x: np.sin(300 * x),            # crosses many times
+])
+def test_sweep_crossing_rejects_wrong_sweeps(output):
+    inputs = np.linspace(-0.05, 0.05, 41)
+    with pytest.raises(BenchError):
+        threshold.sweep_crossing(inputs, output(inputs))
+
+
+def test_sweep_crossing_rejects_garbled_input():
+    inputs = np.linspace(-0.05, 0.05, 41)
+    output = inputs.copy()
+    output[3] = np.nan
+    with pytest.raises(BenchError):
+        threshold.sweep_crossing(inputs, output)
+    with pytest.raises(BenchError):
+        threshold.sweep_crossing(inputs[::-1], output[::-1])
+    with pytest.raises(BenchError):
+        threshold.sweep_crossing([0.0], [1.0])
+
+
+def test_window_crossing_exact_on_a_line_and_its_trust():
+    crossing, trusted = threshold.window_crossing([0.040, 0.042], [-2.4e-3, 2.4e-3], 4e-3)
+    assert crossing == pytest.approx(0.041, abs=1e-12)
+    assert trusted
+    crossing, trusted = threshold.window_crossing([0.040, 0.042], [-30e-3, -25e-3], 4e-3)
+    assert crossing == pytest.approx(0.052, abs=1e-9)
+    assert not trusted
+
+
+def test_window_crossing_rejects_falling_or_garbled_windows():
+    with pytest.raises(BenchError):
+        threshold.window_crossing([0.040, 0.042], [2e-3, -2e-3], 4e-3)
+    with pytest.raises(BenchError):
+        threshold.window_crossing([0.040, 0.040], [-2e-3, 2e-3], 4e-3)
+    with pytest.raises(BenchError):
+        threshold.window_crossing([0.040, np.nan], [-2e-3, 2e-3], 4e-3)
+    with pytest.raises(BenchError):
+        threshold.window_crossing([0.040], [-2e-3], 4e-3)
+
+
+# ------------------------------------------------------------------
+# Clocked decisions
+# ------------------------------------------------------------------
+
+RATE = 4e-12            # regeneration time constant of the synthetic latch
+GAIN = 2.4              # input to output at the start of regeneration
+SWING = 0.275
+
+
+def latch_wave(time, edges, resolved):
+    """Output of a synthetic latch: each decision grows as tanh of an exponential from its edge."""
+    output = np.zeros_like(time)
+    for edge, start in zip(edges, resolved):
+        inside = (time >= edge) & (time < edge + 100e-12)
+        grown = start * np.exp((time[inside] - edge) / RATE)
+        output[inside] = SWING * np.tanh(grown / SWING)
+    return output
+
+
+def test_regeneration_times_of_an_exponential():
+    time = np.arange(0, 400e-12, 0.05e-12)
+    wave = latch_wave(time, [100e-12], [-2e-3])
+    sign, low, high = threshold.regeneration(time, wave, 100e-12, 10e-3, 40e-3, 90e-12)
+    assert sign == -1
+    assert low == pytest.approx(RATE * np.log(10e-3 / 2e-3), abs=0.1e-12)
+    assert high - low == pytest.approx(RATE * np.log(4) * 1.0, rel=0.15)
+
+
+def test_regeneration_rejects_a_stalled_or_started_decision():
+    time = np.arange(0, 400e-12, 0.05e-12)
+    stalled = latch_wave(time, [100e-12], [1e-9])
+    with pytest.raises(BenchError):
+        threshold.regeneration(time, stalled, 100e-12, 10e-3, 40e-3, 20e-12)
+    started = np.full_like(time, 0.2)
+    with pytest.raises(BenchError):
+        threshold.regeneration(time, started, 100e-12, 10e-3, 40e-3, 90e-12)
+
+
+@pytest.mark.parametrize("true_threshold", [0.0503, 0.0517])
+def test_pair_threshold_finds_the_balance_in_both_orders(true_threshold):
+    time = np.arange(0, 800e-12, 0.05e-12)
+    edges = [100e-12, 300e-12]
+    inputs = [0.050, 0.052]
+    wave = latch_wave(time, edges, [GAIN * (x - true_threshold) for x in inputs])
+    pair = [(x, *threshold.regeneration(time, wave, edge, 10e-3, 40e-3, 90e-12)) for x, edge in zip(inputs, edges)]
+    found = threshold.pair_threshold(pair[0], pair[1], 10e-3, 40e-3)
+    assert found == pytest.approx(true_threshold, abs=0.05e-3)
+    reverse = threshold.pair_threshold(pair[1], pair[0], 10e-3, 40e-3)
+    assert reverse == pytest.approx(true_threshold, abs=0.05e-3)
+
+
+def test_pair_threshold_rejects_pairs_that_do_not_straddle():
+    with pytest.raises(BenchError):
+        threshold.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
+    with pytest.raises(BenchError):
+        threshold.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, -1, 6e-12, 11e-12), 10e-3, 40e-3)
+    with pytest.raises(BenchError):
+        threshold.pair_threshold((0.050, -1, 5e-12, 4e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
+
+
+def ramp_case(rising, true_threshold):
+    time = np.arange(0, 2000e-12, 0.05e-12)
+    edges = 100e-12 + 200e-12 * np.arange(8)
+    inputs = np.linspace(-0.006, 0.008, 8) if rising else np.linspace(0.008, -0.006, 8)
+    wave = latch_wave(time, edges, GAIN * (inputs - true_threshold))
+    return time, wave, edges, inputs
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_flip_rising_and_falling(rising):
+    time, wave, edges, inputs = ramp_case(rising, 0.0011)
+    assert threshold.ramp_flip(time, wave, edges, inputs, rising) == pytest.approx(0.0011, abs=0.05e-3)
+
+
+def test_ramp_flip_rejects_flips_against_the_ramp_or_none():
+    time, wave, edges, inputs = ramp_case(True, 0.0011)
+    with pytest.raises(BenchError):
+        threshold.ramp_flip(time, wave, edges, inputs, False)
+    time, wave, edges, inputs = ramp_case(True, 0.02)
+    with pytest.raises(BenchError):
+        threshold.ramp_flip(time, wave, edges, inputs, True)
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+def ideal(step=2.5e-3, offsets=(0.0, 0.0, 0.0, 0.0), gains=(1.0, 1.0, 1.0, 1.0)):
+    codes = np.arange(CODES)
+    return {name: offset + threshold.COMPARATORS[name][1] * gain * step * codes
+            for name, offset, gain in zip(NAMES, offsets, gains)}
+
+
+def test_figures_of_ideal_dacs():
+    figures = threshold.threshold_figures(ideal(offsets=(0.5e-3, -1.2e-3, 0.0, 0.2e-3)))
+    assert figures["floor"] == pytest.approx(1.2e-3)
+    assert figures["range"] == pytest.approx(63 * 2.5e-3 - 0.2e-3)
+    assert figures["step_max"] == pytest.approx(2.5e-3)
+    assert figures["step_min"] == pytest.approx(2.5e-3)
+    assert figures["reversals"] == 0
+
+
+@pytest.mark.parametrize("faulty", NAMES)
+def test_figures_pick_the_worst_comparator_whichever_it_is(faulty):
+    levels = ideal()
+    sign = threshold.COMPARATORS[faulty][1]
+    levels[faulty] = levels[faulty].copy()
+    levels[faulty][32:] -= sign * 3e-3           # a major-carry reversal
+    levels[faulty][5:] += sign * 1.5e-3          # one large step earlier
+    figures = threshold.threshold_figures(levels)
+    assert figures["reversals"] == 1
+    assert figures["step_min"] == pytest.approx(-0.5e-3)
+    assert figures["step_max"] == pytest.approx(4.0e-3)
+    assert figures["range"] == pytest.approx(63 * 2.5e-3 - 1.5e-3)
+
+
+def test_figures_reject_missing_or_garbled_comparators():
+    levels = ideal()
+    del levels["odd_minus"]
+    with pytest.raises(BenchError):
+        threshold.threshold_figures(levels)
+    levels = ideal()
+    levels["odd_plus"] = levels["odd_plus"][:40]
+    with pytest.raises(BenchError):
+        threshold.threshold_figures(levels)
+    levels = ideal()
+    levels["even_plus"] = levels["even_plus"].copy()
+    levels["even_plus"][7] = np.nan
+    with pytest.raises(BenchError):
+        threshold.threshold_figures(levels)
+
+
+@pytest.mark.parametrize("gains", [(1.02, 1.0, 0.98, 1.0), (1.0, 0.98, 1.0, 1.02)])
+def test_gain_mismatch_at_h1_in_both_orders(gains):
+    worst, spread, code = threshold.gain_mismatch(ideal(offsets=(1e-3, -2e-3, 0.5e-3, 0.0), gains=gains), 40e-3)
+    assert code == 16
+    assert worst == pytest.approx(0.8e-3, rel=1e-9)
+    assert spread == pytest.approx(1.6e-3, rel=1e-9)
+
+
+def test_gain_mismatch_needs_a_growing_threshold():
+    with pytest.raises(BenchError):
+        threshold.gain_mismatch({"even_plus": np.zeros(CODES), "odd_plus": np.zeros(CODES)}, 40e-3)
+    with pytest.raises(BenchError):
+        threshold.gain_mismatch({"even_plus": ideal()["even_plus"]}, 40e-3)
+
+
+def test_carried_shift_is_linear_between_the_clocked_ends():
+    static = ideal()
+    clocked = {}
+    for name in NAMES:
+        clocked[(name, 0)] = (static[name][0] + 1e-3, 0.5e-3)
+        clocked[(name, threshold.TOP)] = (static[name][threshold.TOP] - 0.26e-3, 0.5e-3)
+    moved = threshold.carried_shift(static, clocked)
+    for name in NAMES:
+        shift = moved[name] - static[name]
+        assert shift[0] == pytest.approx(1e-3)
+        assert shift[threshold.TOP] == pytest.approx(-0.26e-3)
+        assert np.allclose(np.diff(shift), -1.26e-3 / threshold.TOP)
+
+
+# ------------------------------------------------------------------
+# Clocked plan
+# ------------------------------------------------------------------
+
+def test_ramp_plan_places_each_comparator_about_its_own_threshold():
+    static = ideal(offsets=(0.3e-3, -0.4e-3, 0.1e-3, 0.0))
+    points, starts, ramps, stop = threshold.ramp_plan(static)
+    assert len(starts) == len(threshold.WINDOWS) == len(ramps)
+    for (code, _), measured in zip(threshold.WINDOWS, ramps):
+        (up_start, up_stop, up), (down_start, down_stop, down) = measured
+        assert up and not down
+        assert up_stop == pytest.approx(down_start)
+        for name, line in points.items():
+            times = np.array([t for t, _ in line])
+            values = np.array([v for _, v in line])
+            assert np.all(np.diff(times) > 0)
+            middle = 0.5 * (up_start + up_stop)
+            assert np.interp(middle, times, values) == pytest.approx(static[name][code], abs=1e-9)
+    assert stop > ramps[-1][-1][1]
+
+
+def test_static_points_step_the_bits_between_codes():
+    expected = ideal(offsets=(0.2e-3, -0.1e-3, 0.0, 0.3e-3))
+    bits, levels, measured = threshold.static_points(expected)
+    assert measured.size == CODES
+    assert bits.shape == (CODES * 2 + (CODES - 1) * threshold.STEP_POINTS, 6)
+    assert np.max(np.abs(np.diff(bits, axis=0))) <= 1 / (threshold.STEP_POINTS + 1) + 1e-12
+    for code in (0, 31, 32, 63):
+        rows = slice(measured[code], measured[code] + 2)
+        assert np.all(bits[rows] == threshold.code_bits([code])[0])
+        for name in NAMES:
+            assert np.allclose(levels[name][rows], expected[name][code] + np.array([-1, 1]) * threshold.WINDOW)
