@@ -41,14 +41,15 @@ WINDOW_REACH    = 4e-3        # crossing accepted this far from its points' cent
 STEP_POINTS     = 24          # points that carry the bits from one code to the next
 REFINES         = 2
 
-RAMP_STEP       = 2e-3        # ramp between two decisions of one comparator
-RAMP_MARGIN     = 6e-3        # each way beyond the static threshold
+RAMP_STEP       = 3e-3        # ramp between two decisions of one comparator
+RAMP_MARGIN     = 12e-3       # each way beyond the static threshold
 SETTLE          = 1e-9
 RAMP_SETTLE     = 0.5e-9      # between windows, after a code or select change
 CODE_EDGE       = 50e-12
 INPUT_EDGE      = 100e-12
 LOW_LEVEL       = 10e-3       # regeneration levels, comparator output
 HIGH_LEVEL      = 40e-3
+LEVEL_LIMIT     = 150e-3
 HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
 H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
 
@@ -508,11 +509,31 @@ def ramp_flip(time, output, edges, inputs, rising):
     k = changes[0]
     if decisions[k + 1] != rising:
         raise BenchError("decisions flip against the ramp")
+    low, high = pair_levels(time, output, edges[k:k + 2])
     pair = []
     for index in (k, k + 1):
-        sign, low, high = regeneration(time, output, edges[index], LOW_LEVEL, HIGH_LEVEL, HOLD_SPAN)
-        pair.append((inputs[index], sign, low, high))
-    return pair_threshold(pair[0], pair[1], LOW_LEVEL, HIGH_LEVEL)
+        sign, to_low, to_high = regeneration(time, output, edges[index], low, high, HOLD_SPAN)
+        pair.append((inputs[index], sign, to_low, to_high))
+    return pair_threshold(pair[0], pair[1], low, high)
+
+
+def pair_levels(time, output, edges):
+    """Regeneration levels for a pair of decisions, above where either starts.
+
+    With mismatch a comparator can decide against its tracked output, so a
+    decision may start well away from zero in its final sign; both levels
+    then rise together, the upper one four times the lower, and stay below
+    LEVEL_LIMIT, where the growth is still exponential.
+    """
+    starts = []
+    for edge in edges:
+        final = np.sign(np.interp(edge + HOLD_SPAN, time, output))
+        starts.append(max(0.0, final * np.interp(edge, time, output)))
+    low = max(LOW_LEVEL, 1.5 * max(starts))
+    high = HIGH_LEVEL / LOW_LEVEL * low
+    if high > LEVEL_LIMIT:
+        raise BenchError(f"a decision starts at {max(starts) * 1e3:.1f} mV, too near its final level")
+    return low, high
 
 
 def clocked_thresholds(settings, static):

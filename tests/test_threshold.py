@@ -262,3 +262,25 @@ def test_static_points_step_the_bits_between_codes():
         assert np.all(bits[rows] == threshold.code_bits([code])[0])
         for name in NAMES:
             assert np.allclose(levels[name][rows], expected[name][code] + np.array([-1, 1]) * threshold.WINDOW)
+
+
+def test_ramp_flip_with_a_decision_offset_from_the_tracked_output():
+    time, wave, edges, inputs = ramp_case(True, 0.0011)
+    tracked = np.zeros_like(time)
+    for edge in edges:
+        tracked += np.where((time > edge - 20e-12) & (time <= edge), 0.015, 0.0)
+    shifted = wave + tracked
+    assert threshold.ramp_flip(time, shifted, edges, inputs, True) == pytest.approx(0.0011, abs=0.25e-3)
+
+
+def test_pair_levels_rise_above_the_starts():
+    time = np.arange(0, 400e-12, 0.05e-12)
+    wave = latch_wave(time, [100e-12, 300e-12], [2e-3, -1e-3])
+    assert threshold.pair_levels(time, wave, [100e-12, 300e-12]) == (threshold.LOW_LEVEL, threshold.HIGH_LEVEL)
+    wave[(time > 90e-12) & (time <= 100e-12)] = 0.02
+    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    assert low == pytest.approx(0.03)
+    assert high == pytest.approx(0.12)
+    wave[(time > 90e-12) & (time <= 100e-12)] = 0.06
+    with pytest.raises(BenchError):
+        threshold.pair_levels(time, wave, [100e-12, 300e-12])

@@ -1,17 +1,19 @@
 ctle_ac: boost and DC gain of term and ctle over the boost codes
 * ----------------------------------------------------------------
-* ctle_ac.sp: CTLE boost table and large-signal compression
+* ctle_ac.sp: CTLE boost table, compression and cal isolation
 * ----------------------------------------------------------------
 
 * Models, corner, supplies' values and the cells bias, term and ctle come
 * from signoff (bench ctle).
 
+.options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15
+
 * ---------------------------------------------------------------- supplies
-.param bit0=0 bit1=0 bit2=0 bit3=0
+.param bit0=0 bit1=0 bit2=0 bit3=0 calbit=0
 vvcc   vcc   0  {vcc}
 vvdd   vdd   0  {vdd}
 vvtt   vtt   0  {vcc}
-vcal   cal   0  0
+vcal   cal   0  {vdd*calbit}
 iref   vdd   iref  100u
 vb0    b0    0  {vdd*bit0}
 vb1    b1    0  {vdd*bit1}
@@ -35,6 +37,12 @@ xctle  rx_p rx_n b0 b1 b2 b3 out_p out_n nbias vcc vdd 0 ctle
 * comparator load: 4 inputs of 15 fF and 20 fF of wire a side, estimated
 clp    out_p 0  80f
 cln    out_n 0  80f
+
+* HBT thermal nodes held at zero rise for the first iterations; written
+* by benches/netlist.py thermal_nodesets from this deck and its cells
+.nodeset v(xctle.xqcas.t)=0 v(xctle.xqfp0.t)=0 v(xctle.xqfn0.t)=0 v(xctle.xqpp0.t)=0 v(xctle.xqpn0.t)=0 v(xctle.xqfp1.t)=0
+.nodeset v(xctle.xqfn1.t)=0 v(xctle.xqpp1.t)=0 v(xctle.xqpn1.t)=0 v(xctle.xqfp2.t)=0 v(xctle.xqfn2.t)=0 v(xctle.xqpp2.t)=0
+.nodeset v(xctle.xqpn2.t)=0 v(xctle.xqfp3.t)=0 v(xctle.xqfn3.t)=0 v(xctle.xqpp3.t)=0 v(xctle.xqpn3.t)=0
 
 .control
 set num_threads=1
@@ -153,6 +161,46 @@ foreach pick 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 if compression_done eq 16
   echo "compression_db_max = $&compression_max"
+end
+
+* cal isolation for the link model: the far end driving, cal on against
+* cal off, from the source to the CTLE output, least over 100 MHz to
+* 10 GHz. cal acts at the pad ahead of the CTLE, so the lowest and the
+* highest boost code stand for all of them.
+setplot const
+let isolation_min = 1e9
+let isolation_done = 0
+foreach pick 0 15
+  let c0 = $pick % 2
+  let c1 = floor($pick / 2) % 2
+  let c2 = floor($pick / 4) % 2
+  let c3 = floor($pick / 8) % 2
+  alterparam bit0 = $&c0
+  alterparam bit1 = $&c1
+  alterparam bit2 = $&c2
+  alterparam bit3 = $&c3
+  foreach state 0 1
+    alterparam calbit = $state
+    reset
+    ac dec 10 1e8 1e10
+    let through = db((v(out_p) - v(out_n)) / (v(sp) - v(sn)))
+    set calplot_$state = $curplot
+  end
+  setplot const
+  let isolation = 1e9
+  let isolation = {$calplot_0}.through - {$calplot_1}.through
+  let least = minimum(isolation)
+  echo "code $pick  cal_isolation_least_db $&least"
+  if least lt 1e8
+    let isolation_done = isolation_done + 1
+    if least lt isolation_min
+      let isolation_min = least
+    end
+  end
+end
+alterparam calbit = 0
+if isolation_done eq 2
+  echo "cal_isolation_db = $&isolation_min"
 end
 .endc
 .end
