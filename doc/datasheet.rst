@@ -285,40 +285,85 @@ Each comparator is a degenerated HBT preamp whose load nodes take the
 threshold and trim currents, followed by a clocked HBT latch. The DAC unit
 current is a Vbe across an rppd resistor that copies the preamp's
 degeneration, so the input-referred step tracks the resistor corner. The
-table gives the figures of ``comparator_threshold.sp`` as it was run with
-a symmetric input (the committed deck sweeps one input and has not been
-run since).
+table gives the figures of bench threshold (``benches/threshold.py``,
+``signoff sim signoff/lane.toml threshold --corner C``, nominal devices),
+worst of the four comparators. Static thresholds at all 64 codes come from
+DC points with the clock held in track; a clocked run at codes 0 and 63
+finds where the decisions really flip, and that shift is carried over the
+codes between.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Threshold step min / mean / max (mV)
      - Range at code 63 (mV)
-     - Trim step (mV)
-     - Trim at codes 0 and 63 (mV)
+     - Floor at code 0 (mV)
+     - Largest / least step (mV)
+     - Reversals
+     - Clocked shift (mV)
    * - typical
-     - 2.37 / 2.46 / 2.52
-     - 154.9
-     - 2.04
-     - -65.3, +63.1
+     - 155.6
+     - 1.25
+     - 2.54 / 2.37
+     - 0
+     - 1.68
    * - slow
-     - 2.02 / 2.13 / 2.23
-     - 134.2
-     - 1.78
-     - -56.8, +55.0
+     - 134.9
+     - 1.14
+     - 2.24 / 2.02
+     - 0
+     - 1.56
+   * - slow_cold
+     - 146.6
+     - 1.22
+     - 2.48 / 2.17
+     - 0
+     - 1.57
    * - fast
-     - 2.72 / 2.76 / 2.77
-     - 173.6
-     - 2.27
-     - -72.7, +70.3
+     - 174.3
+     - 1.42
+     - 2.80 / 2.73
+     - 0
+     - 1.98
 
-``dfe_loop.sp`` runs both halves on a pattern whose bit after each
-transition lies between the thresholds (h1 of 40 mV): 0 wrong decisions of
-64 at typical and slow, with a worst loop delay of 33.5 ps (typical) and
-44.2 ps (slow) from the clock edge to the other half's select. Its
-operating point does not converge at slow_cold or fast, so those corners
-were not run.
+With mismatch samples (``--samples``; 4 at typical, 2 at slow and at
+fast) the DAC's gain mismatch between comparators comes to 1.6 to 2.8 mV
+at h1 = 40 mV, more than the 1 mV sigma the budget assumed, and one slow
+sample reaches 116 mV at code 63 with its untrimmed offset included. The
+samples at slow_cold found no operating point.
+
+Bench loop (``benches/loop.py``) wires two dfe_half instances as in the
+lane, with the clock through clock_rx. The delay is read on the real mux
+output while the other half's comparators sit either side of zero, so
+the output moves only through the select; the decisions are counted on a
+pattern of 80 bits whose bit after each transition lies 20 mV past the
+threshold. The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock to the other half's mux output, worst / least (ps)
+     - Wrong decisions of 80
+   * - typical
+     - 41.7 / 37.7
+     - 0
+   * - slow
+     - 49.4 / 45.8
+     - 0
+   * - slow_cold
+     - 41.8 / 38.6
+     - 6
+   * - fast
+     - 42.2 / 35.2
+     - 0
+
+The six wrong decisions at slow_cold are odd bits 20 mV past the +h1
+threshold that follow a bit 78 mV away: the odd +h1 comparator has
+tracked only to -9 mV of its +49 mV target when its clock crosses at the
+dfe_half pins. The bench centres each bit on that crossing, while the
+lane samples at each comparator's measured instant; the row stands in
+``signoff/pending``.
 
 4.3 Clocking and CML demultiplexers
 -----------------------------------

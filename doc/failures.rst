@@ -146,9 +146,20 @@ and its fix. Figures are from the schematic at the corner named.
    * - The loop delay could not be read on the real mux output.
      - The select arrived before the tracking comparators had swung the
        output, so the output never crossed on a select change.
-     - The delay is read on a second mux hung on each select net with its
-       data inputs held apart; it loads the select, so the figure errs on
-       the slow side.
+     - The loop bench drives one half with short excursions around its
+       own clock edges and rests the input at zero otherwise, so the other
+       half's comparators sit either side of zero and its mux output moves
+       only through the select.
+   * - The threshold bench's DC sweep failed Newton on about a third of
+       the codes, and took 347 s at slow.
+     - A whole code bit changed in one step.
+     - The code bits move in 24 small steps between codes.
+   * - A comparator's threshold moved by 2.5 mV after it held +50 mV for
+       20 ns, and decayed over about 10 ns.
+     - npn13G2 heats itself; the thresholds keep a thermal memory.
+     - None in the circuit; the benches measure from DC points or after a
+       settled clocked run, and the lane bench's ramp thresholds carry it
+       (section 9).
    * - A forcing pair of the mux floated while force was off.
      - Nothing held its bases.
      - NOR gating holds both forcing bases low when force is off, with a

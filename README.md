@@ -41,6 +41,9 @@ with the corner's kit header from `signoff`.
 | CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow |
 | CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
 | CTLE compression at 750 mVppd | 0.29 dB | 1 (own row) | same run |
+| Speculative threshold at code 63, largest step, reversals | 134.9 to 174.3 mV, 2.80 mV, 0 | 120, 4, 0 | schematic, bench threshold at each corner |
+| DFE loop, clock to the other half's mux output | 49.4 ps worst (slow) | 100 ps | schematic, bench loop at each corner |
+| Wrong decisions on the between-thresholds pattern | 0 of 80 (typical, slow, fast), 6 of 80 (slow_cold) | 0 | schematic, bench loop; pending |
 | Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset |
 | Training on the logic bench's stand-in blocks | boost 8, h1 17, 104,880 words | 200,000 | model, bench logic |
@@ -50,8 +53,12 @@ A 128-bit run proves no low error rate, and ngspice's devices are silent
 in transient. The lane deck costs 3.7 to 5.3 CPU seconds a simulated bit
 (953 CPU s for 256 bits at typical, 1358 s at slow_cold), against the 1 s
 the plan aims at.
-Every row still open stands in `signoff/pending`, which `make check`
-prints.
+`bash .ci/run` on a clean clone took 1937 s on 8 cores before the
+threshold and loop benches joined the configuration, and ended in SIGNOFF
+PASS for `signoff/supplies.toml` and SIGNOFF OPEN for `signoff/lane.toml`
+with 14 of 29 items met. With them, the final run took 1993 s and met 19
+of 29 items (SIGNOFF OPEN; dfe_pattern misses at slow_cold). Every row still open stands in
+`signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, typical](doc/plots/lane_eye_typical.png)
 
