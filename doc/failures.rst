@@ -369,3 +369,26 @@ computed there. The CTLE and the DFE loop deck failed as below.
        small timestep at the CTLE's cascode follower, with the rsil legs.
      - Its 10 ps step ceiling.
      - The 5 ps ceiling of the other decks.
+
+10 Trim sense
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every offset walk ran to a rail in 32 hand runs of the offset bench
+       (four corners, eight mismatch samples): residual 74 to 107 mV, trim
+       range 0 mV.
+     - The trim DAC steers each set bit's current to out_p, which
+       dfe_half wires to inj_p, so a higher code raises the comparator's
+       threshold; the logic walks up for more ones, and the register model
+       and the link model take the same sense.
+     - Open (trim-sense in signoff/pending): swap the DAC's outputs in
+       dfe_half, or invert the code in the logic and the models. Rerun on
+       the same thresholds with the sense swapped, the walk would leave
+       1.7 to 2.3 mV (an estimate, not simulated), but raw offsets of up to
+       35 mV would still leave 15 to 59 mV of trim range.
