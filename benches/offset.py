@@ -39,21 +39,30 @@ ACCEPT_REACH    = 10e-3       # a threshold this far beyond its levels is taken
 ROUNDS          = 4
 SETTLE_LONG     = 80e-9       # a level after a change of code, clock or input
 SETTLE_SHORT    = 20e-9       # a level PROBE_STEP from the last
-SEGMENT_EDGE    = 5e-9        # sources step this slowly, for the integrator
+SEGMENT_EDGE    = 10e-9       # sources step this slowly, for the integrator
 SEGMENT_STEP    = 5e-9        # transient step ceiling while levels hold
 DRIFT_LIMIT     = 100e-6      # input-referred drift over a level's last quarter, V
 
 # The held-level transient stopped on a too small timestep at HBTs of the
-# clock receiver and the CTLE with trap, where a trim code changed with
-# the input; gear runs through. Only the settled end of each level is
-# read, so its damping changes no figure.
-HELD_METHOD     = ".options method=gear"
+# clock receiver, the CTLE and the comparators where a trim code changed
+# with the input: with trap, and with gear at reltol 1e-3 for most samples
+# at slow_cold and fast. Gear with a tighter truncation-error tolerance ran
+# through 125 of 126 decks of all corners' samples; reltol 1e-4 did about
+# as well but lost some operating points. Only the settled end of each
+# level is read, so neither changes a figure.
+HELD_METHOD     = ".options method=gear trtol=1"
 DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
 
 CHECK_START     = 0.8e-9      # ramp start, after the clock's first periods
 CHECK_RAMP      = 3.2e-9      # sixteen decisions of a half
 CHECK_SPAN      = 8e-3        # ramp each side of the DC threshold, V
 CHECK_READ      = 0.7         # decision read this share of a UI after its edge
+
+WINDOW_SPAN     = 12e-3       # clocked window each side of a held-clock threshold, CTLE output, V
+WINDOW_STEP     = 2e-3        # CTLE output change between two decisions of a half, V
+WINDOW_GAP      = 0.4e-9      # hold at a window's start after the jump from the last
+WINDOW_EDGE     = 20e-12      # the jump
+WINDOW_ROUNDS   = 2
 
 # The divider, the even half's clock latches and the demuxes load only the
 # clock and the DFE latches' outputs. They are left out: their latches
@@ -62,8 +71,9 @@ CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 DROPPED         = ("Xdivide1", "Xphase", "Xdelay", "Xdemux1o", "Xdemux1e")
 CTLE_KEPT       = ("Xbias", "Xterm", "Xctle", "Cw_ctle_p", "Cw_ctle_n")
 
-# Held-level and CTLE operating points go straight to gmin stepping: the
-# direct Newton attempt failed on each of them and took half of the time.
+# Operating points go straight to gmin stepping: the direct Newton attempt
+# failed on every deck here, took half of the time, and for some mismatch
+# samples of the clocked check left gmin stepping to fail after it.
 SOLVER          = ".options noopiter"
 CTLE_VECTORS    = ["v(ctle_p)", "v(ctle_n)"]
 
@@ -138,6 +148,11 @@ def bit_levels(settings, prefix, code, bits):
     return {f"v{prefix}{bit}": settings["vdd"] * ((code >> bit) & 1) for bit in range(bits)}
 
 
+# ------------------------------------------------------------------
+# CTLE offset and pad gain at every boost code
+# ------------------------------------------------------------------
+
+
 def sweep_points(start, step, points):
     """dc arguments that give exactly these points: the stop lies a quarter
     step past the last, so rounding neither drops nor adds one."""
@@ -146,7 +161,7 @@ def sweep_points(start, step, points):
     return f"{start:.9g} {start + (points - 0.75) * step:.9g} {step:.9g}"
 
 
-def sweep_deck(title, settings, body, sources, sweeps, vectors):
+def ctle_deck(title, settings, body, sources, sweeps, vectors):
     """One ngspice run of DC sweeps of the transmitter difference.
 
     Each sweep sets its sources by alter, sweeps from a fresh operating
@@ -185,11 +200,6 @@ def read_sweep(path, names, sweep):
     return columns
 
 
-# ------------------------------------------------------------------
-# CTLE offset and pad gain at every boost code
-# ------------------------------------------------------------------
-
-
 def ctle_sweeps(settings):
     return [{"alter": bit_levels(settings, "boost", boost, 4), "start": -GAIN_STEP, "step": GAIN_STEP,
              "points": 3, "data": f"ctle{boost}.dat"} for boost in range(BOOST_CODES)]
@@ -212,7 +222,7 @@ def measure_ctle(settings):
     folder = settings["folder"]
     sweeps = ctle_sweeps(settings)
     sources = lane.code_sources(settings, 0, 0, (TRIM_START,) * 4, cal=1)
-    deck = sweep_deck("offset: CTLE offset and pad gain at every boost code, cal on", settings,
+    deck = ctle_deck("offset: CTLE offset and pad gain at every boost code, cal on", settings,
                       front_end_part(keep=CTLE_KEPT), sources, sweeps, CTLE_VECTORS)
     simulate(folder, "ctle", deck)
     tables = []
@@ -251,12 +261,12 @@ def estimate(inputs, outputs):
 
 
 def placement(level, output, slope, gain):
-    """Where to sweep next for a threshold far from the points.
+    """Where to probe next for a threshold far from the points.
 
     A tracking comparator's output flattens like tanh away from its
     threshold, so a straight line from far off falls short. With the slope
     at the threshold (gain) and at the point (slope), a tanh through the
-    point gives the distance. Only the next sweep's place depends on it.
+    point gives the distance. Only the next levels' place depends on it.
     """
     share = slope / gain
     if not 0 < share < 1:
@@ -284,7 +294,7 @@ def predict(places, k, code):
 
 
 def plan_round(found, places, level):
-    """Sweeps of the next round, one for each half and code with an open
+    """Plans of the next round, one for each half and code with an open
     threshold, centred on where the thresholds are expected; one for each
     comparator where the two of a half lie far apart. Code 32 and the even
     half's code 0 start at the idle level, the other ends from
@@ -316,7 +326,7 @@ def plan_round(found, places, level):
 
 def segments(settings, plans, level, gain):
     """Held levels of one half's plans, after a first level at the idle
-    input and code 32, whose operating point converges at every corner:
+    input and code 32, whose operating point converged for every sample:
     three levels a plan, PROBE_STEP apart about its centre, the first long
     enough to settle the pair's self-heating after the change of code or
     input. Targets at the CTLE output become transmitter differences
@@ -404,17 +414,45 @@ def settled(time, wave, rows):
     return at_end, at_end - np.interp(quarters, time, wave)
 
 
+def read_levels(folder, name, rows, plans, level):
+    """Each plan's comparators read from one run, as {(k, code):
+    (threshold, reach, slope, middle level, output there)}; a level that
+    still drifts, or a CTLE offset other than the CTLE deck's, raises."""
+    vectors = CTLE_VECTORS + comparator_vectors()
+    time, columns = measure.read_wrdata(folder / "segments.dat", vectors)
+    (folder / "segments.dat").rename(folder / f"{name}.dat")
+    output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
+    if abs(output[0] - level) > DRAW_TOLERANCE:
+        raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
+                         "front end: the decks do not share their mismatch draws")
+    results = {}
+    for number, plan in enumerate(plans):
+        picked = [i for i, row in enumerate(rows) if row["plan"] == number]
+        for k in plan["comparators"]:
+            plus, minus = lane.comparator_output(NAMES[k])
+            decision, drift = settled(time, columns[plus] - columns[minus], rows)
+            threshold, reach, slope = estimate(output[picked], decision[picked])
+            worst_drift = np.max(np.abs(drift[picked])) / slope
+            print(f"offset: {NAMES[k]} code {plan['code']}: {threshold * 1e3:.3f} mV, {reach * 1e3:.2f} mV "
+                  f"beyond its levels, drifting {worst_drift * 1e6:.1f} uV at most", file=sys.stderr)
+            if worst_drift > DRIFT_LIMIT:
+                raise ValueError(f"{NAMES[k]} at trim code {plan['code']} still drifts "
+                                 f"{worst_drift * 1e3:.3f} mV at the end of a level")
+            results[(k, plan["code"])] = (threshold, reach, slope, output[picked[1]], decision[picked[1]])
+    return results
+
+
 def measure_thresholds(settings, level, gain):
     """Thresholds of every comparator at trim codes 32, 0 and 63, V.
 
     DC sweeps of the front end fell back to gmin stepping at nearly every
     point once a trim code or the held clock changed, and at times failed
     there, at several seconds a point. A held-clock transient through held
-    levels reaches the same DC state at a fraction of that, one run a half
-    because a transient failed where the held clock changed side: each level is
-    read at its end, after the pair's self-heating has settled, and a level
-    still drifting by more than DRIFT_LIMIT (input-referred) fails. A
-    threshold is taken where it lies within ACCEPT_REACH of its three
+    levels reaches the same DC state at a fraction of that; it runs once a
+    half, because it failed where the held clock changed side. Each level
+    is read at its end, after the pair's self-heating has settled, and a
+    level still drifting by more than DRIFT_LIMIT (input-referred) fails.
+    A threshold is taken where it lies within ACCEPT_REACH of its three
     levels; otherwise the next round moves there. Each run's first level
     is the idle input, which checks the CTLE's draw.
     """
@@ -437,33 +475,14 @@ def measure_thresholds(settings, level, gain):
             rows = segments(settings, mine, level, gain)
             title = f"offset: comparator thresholds, round {round_number}, {half} half tracking, cal on"
             simulate(folder, name, segment_deck(title, settings, body, rows, vectors))
-            time, columns = measure.read_wrdata(folder / "segments.dat", vectors)
-            (folder / "segments.dat").rename(folder / f"{name}.dat")
-            output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
-            if abs(output[0] - level) > DRAW_TOLERANCE:
-                raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
-                                 "front end: the decks do not share their mismatch draws")
-            for number, plan in enumerate(mine):
-                picked = [i for i, row in enumerate(rows) if row["plan"] == number]
-                for k in plan["comparators"]:
-                    plus, minus = lane.comparator_output(NAMES[k])
-                    decision, drift = settled(time, columns[plus] - columns[minus], rows)
-                    threshold, reach, slope = estimate(output[picked], decision[picked])
-                    print(f"offset: {NAMES[k]} code {plan['code']} drifts "
-                          f"{np.max(np.abs(drift[picked])) / slope * 1e6:.1f} uV at most", file=sys.stderr)
-                    if np.max(np.abs(drift[picked])) / slope > DRIFT_LIMIT:
-                        raise ValueError(f"{NAMES[k]} at trim code {plan['code']} still drifts "
-                                         f"{np.max(np.abs(drift[picked])) / slope * 1e3:.3f} mV at the end of a level")
-                    key = (k, plan["code"])
-                    if plan["code"] == TRIM_START:
-                        gains.setdefault(k, slope)
-                    print(f"offset: {NAMES[k]} code {plan['code']}: {threshold * 1e3:.3f} mV, "
-                          f"{reach * 1e3:.2f} mV beyond its levels", file=sys.stderr)
-                    if reach <= ACCEPT_REACH:
-                        found[key] = places[key] = threshold
-                    else:
-                        places[key] = placement(output[picked[1]], decision[picked[1]], slope,
-                                                gains.get(k, max(gains.values())))
+            results = read_levels(folder, name, rows, mine, level)
+            for key, (threshold, reach, slope, middle, decision) in results.items():
+                if key[1] == TRIM_START:
+                    gains.setdefault(key[0], slope)
+                if reach <= ACCEPT_REACH:
+                    found[key] = places[key] = threshold
+                else:
+                    places[key] = placement(middle, decision, slope, gains.get(key[0], max(gains.values())))
     missing = [(NAMES[k], code) for k in range(len(NAMES)) for code in MEASURED_CODES if (k, code) not in found]
     if missing:
         raise ValueError(f"thresholds not within {ACCEPT_REACH * 1e3:g} mV of their levels after "
@@ -516,21 +535,44 @@ def calibrate(thresholds, ctle_offsets):
     decides 1 where that lies at or above its threshold. Per comparator and
     boost code it returns the stored code, the rail flag, the residual (the
     offset less the threshold at the stored code: what is left,
-    input-referred, positive towards ones) and the smaller side of the trim
-    range left from the stored code, in volts.
+    input-referred, positive towards ones), the trim range and the
+    headroom, in volts.
+
+    The trim range is the DAC's reach on each side of code 32, its zero,
+    the smaller side: code 0 must raise the threshold and code 63 lower
+    it, so a reversed DAC has none. The headroom is what is left on each
+    side of the stored code, the smaller side.
     """
     table = []
     for middle, low, high in np.asarray(thresholds, dtype=float):
         by_code = trim_thresholds(middle, low, high)
+        reach = max(min(low - middle, middle - high), 0.0)
         rows = []
         for boost, level in enumerate(ctle_offsets):
             code, railed, _ = walk(level >= by_code)
-            sides = (abs(by_code[code] - by_code[0]), abs(by_code[TRIM_TOP] - by_code[code]))
+            sides = (by_code[0] - by_code[code], by_code[code] - by_code[TRIM_TOP])
             rows.append({"boost": boost, "code": code, "railed": railed,
-                         "residual": float(level - by_code[code]), "range": float(min(sides)),
+                         "residual": float(level - by_code[code]), "range": float(reach),
+                         "headroom": float(max(min(sides), 0.0)),
                          "threshold": float(by_code[code])})
         table.append(rows)
     return table
+
+
+def trim_steps(thresholds):
+    """Input-referred offset that each trim code adds, V, positive towards
+    ones: the threshold at code 32 less that at the code."""
+    return np.array([middle - trim_thresholds(middle, low, high)
+                     for middle, low, high in np.asarray(thresholds, dtype=float)])
+
+
+def trim_table(settings):
+    """Trim steps of the four comparators at every code, from the
+    held-clock thresholds at codes 32, 0 and 63, and the CTLE's offset at
+    every boost code with cal on, as the link model takes them."""
+    ctle_offsets, gains = measure_ctle(settings)
+    thresholds = measure_thresholds(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    return trim_steps(thresholds), ctle_offsets
 
 
 def worst(values):
@@ -555,33 +597,155 @@ def check_difference(low, high):
     return [(0.0, low), (CHECK_START, low), (CHECK_START + CHECK_RAMP, high)]
 
 
-def check_deck(settings, boost, trims, comparator, low, high):
-    """Front end clocked at 5 GHz, cal on, one boost code's stored trims."""
-    select = comparator & 1
+def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=SOLVER):
+    """Front end clocked at 5 GHz, cal on, both muxes forced to select,
+    the transmitter difference along shape (time, V), to its last time."""
     body = front_end_part(drop=DROPPED)
-    vectors = " ".join(CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator])))
-    difference = measure.pwl_text(check_difference(low, high))
+    saved = " ".join(vectors)
     return "\n".join([
-        "* offset: clocked check of one comparator at its stored trim, cal on",
+        f"* offset: {title}",
         lane.includes(settings, lane=False),
         lane.supplies(settings),
-        transmitter(settings, f"Vdifference difference 0 {difference}"),
+        transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(shape)}"),
         lane.clock(settings, lane.CLOCK_PHASE),
         lane.code_sources(settings, boost, 0, trims, cal=1, force=1, force_select=(select, select),
                           release=lane.RELEASE),
         body,
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
+        solver,
         ".control",
         "set num_threads=1",
-        f"save {vectors}",
-        f"tran 1p {CHECK_START + CHECK_RAMP:g} 0 {lane.STEP_LIMIT:g}",
-        f"linearize {vectors}",
-        f"wrdata check.dat {vectors}",
+        f"save {saved}",
+        f"tran 1p {shape[-1][0]:g} 0 {lane.STEP_LIMIT:g}",
+        f"linearize {saved}",
+        f"wrdata clocked.dat {saved}",
         ".endc",
         ".end",
         "",
     ])
+
+
+# Solver options of a clocked deck, tried in turn: gmin stepping first
+# (the held-level decks need it); direct Newton first, which converged
+# where gmin stepping met a NaN in an HBT's thermal limiter (typical,
+# sample 1); a tighter reltol, which ran through where the transient
+# stopped on a too small timestep at the CTLE's cascode follower
+# (typical, sample 2).
+CLOCKED_SOLVERS = (("gmin", SOLVER), ("newton", ""), ("tight", SOLVER + "\n.options reltol=1e-4"))
+
+
+def simulate_clocked(settings, name, deck_of):
+    """A clocked deck with each of CLOCKED_SOLVERS in turn until one runs
+    through; its table is kept as name.dat and every log is kept.
+    deck_of(solver) gives the deck."""
+    folder = settings["folder"]
+    for number, (label, solver) in enumerate(CLOCKED_SOLVERS):
+        run = name if number == 0 else f"{name}_{label}"
+        try:
+            simulate(folder, run, deck_of(solver))
+            break
+        except SystemExit:
+            if number == len(CLOCKED_SOLVERS) - 1:
+                raise
+            print(f"offset: {run} did not run through; {run}.log holds why; "
+                  f"next with {CLOCKED_SOLVERS[number + 1][0]}", file=sys.stderr)
+    (folder / "clocked.dat").rename(folder / f"{name}.dat")
+    return folder / f"{name}.dat"
+
+
+def check_deck(settings, boost, trims, comparator, low, high, solver=SOLVER):
+    """Clocked check of one comparator at one boost code's stored trims."""
+    select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
+    vectors = CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator]))
+    return clocked_deck("clocked check of one comparator at its stored trim, cal on", settings,
+                        boost, trims, select, check_difference(low, high), vectors, solver)
+
+
+# ------------------------------------------------------------------
+# Clocked thresholds at code 32
+# ------------------------------------------------------------------
+
+
+def windows(centres, level, gain):
+    """Transmitter difference through one window a comparator, lowest
+    centre first: held at the window's start for WINDOW_GAP (CHECK_START
+    for the first, from the operating point on), then a ramp of
+    2 WINDOW_SPAN at the CTLE output, WINDOW_STEP a decision of a half.
+    Centres are thresholds at the CTLE output; level and gain are the
+    CTLE's offset and pad gain. Returns the shape and, per comparator,
+    its window's start and end in time."""
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)) or gain <= 0:
+        raise ValueError("windows: finite centres and a positive gain are needed")
+    length = 2 * WINDOW_SPAN / WINDOW_STEP * 2 * lane.UNIT_INTERVAL
+    shape, spans, time = [], {}, 0.0
+    for k in np.argsort(centres, kind="stable"):
+        low = (centres[k] - WINDOW_SPAN - level) / gain
+        high = (centres[k] + WINDOW_SPAN - level) / gain
+        hold = CHECK_START if not shape else WINDOW_GAP
+        shape += [(time + (0.0 if not shape else WINDOW_EDGE), low), (time + hold, low),
+                  (time + hold + length, high)]
+        spans[int(k)] = (time + hold, time + hold + length)
+        time += hold + length
+    return shape, spans
+
+
+def clocked_offsets(settings, held, level, gain):
+    """Threshold of every comparator at trim code 32, clocked, V at the
+    CTLE output.
+
+    The held-clock thresholds leave out what the clocked comparator adds,
+    which the logic's clocked walk trims. One clocked run a comparator
+    ramps through a window about its held-clock threshold and reads where
+    its decisions flip, to WINDOW_STEP. Each run starts from an operating
+    point at its own window, because the pairs' self-heating (about 11 ns
+    in ngspice) keeps the input's history: one run through the four
+    windows in turn read up to 6 mV off for the later comparators. A
+    window that does not flip is followed by the next one, and the two
+    bracket the flip.
+    """
+    held = np.asarray(held, dtype=float)
+    found = []
+    for k, centre in enumerate(held):
+        plus, minus = lane.comparator_output(NAMES[k])
+        rising = lane.COMPARATORS[NAMES[k]]["edge"] == "rising"
+        select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
+        vectors = CHECK_VECTORS + [plus, minus]
+        zero, one, flip = -np.inf, np.inf, None
+        for attempt in range(WINDOW_ROUNDS):
+            shape, spans = windows([centre], level, gain)
+            path = simulate_clocked(settings, f"window_{NAMES[k]}{attempt}", lambda solver: clocked_deck(
+                "clocked threshold of one comparator at trim code 32, cal on", settings, MEASURE_BOOST,
+                (TRIM_START,) * 4, select, shape, vectors, solver))
+            time, columns = measure.read_wrdata(path, vectors)
+            edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
+                                                 columns[plus] - columns[minus], rising, *spans[0])
+            points = np.array(shape)
+            levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
+            flip, other = ramp_threshold(levels, decisions)
+            if flip is not None:
+                break
+            if other > 0:
+                zero = max(zero, levels[-1])
+            else:
+                one = min(one, levels[0])
+            if np.isfinite(zero) and np.isfinite(one):
+                if one <= zero:
+                    raise ValueError(f"{NAMES[k]} decided 1 at {one * 1e3:.3f} mV and 0 at "
+                                     f"{zero * 1e3:.3f} mV in two windows")
+                flip = 0.5 * (zero + one)
+                break
+            centre += other * 2 * WINDOW_SPAN
+            print(f"offset: {NAMES[k]} decided all {int(other < 0)} in its window, which moves",
+                  file=sys.stderr)
+        if flip is None:
+            raise ValueError(f"clocked threshold of {NAMES[k]} not within "
+                             f"{WINDOW_ROUNDS * 2 * WINDOW_SPAN * 1e3:g} mV of the held-clock one")
+        print(f"offset: {NAMES[k]} clocked at code 32: {flip * 1e3:.3f} mV, held {held[k] * 1e3:.3f} mV",
+              file=sys.stderr)
+        found.append(flip)
+    return np.array(found)
 
 
 def sampled_decisions(time, pins, decision_wave, rising, start, stop):
@@ -628,20 +792,23 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
     input leaves. So taken it holds the comparators' kickback onto the
     CTLE output, as calibration sees it. The transmitter is read at the
     sampling edge, not the path's delay earlier: at the ramp's 5 mV/ns at
-    the CTLE output, 40 ps of delay reads the residual 0.2 mV low. A ramp
-    whose decisions do not flip is followed by one beyond it, once; the
-    last 0 of one and the first 1 of the other then bracket the flip.
+    the CTLE output, 40 ps of delay reads the residual 0.2 mV low. The
+    comparators' self-heating does not settle in the 4 ns run, so the
+    figure holds some of the operating point's thermal state: two runs of
+    one sample whose operating points were found by different paths
+    differed by up to 4 mV. A ramp whose decisions do not flip is followed
+    by one beyond it, once; the last 0 of one and the first 1 of the other
+    then bracket the flip.
     """
-    folder = settings["folder"]
     plus, minus = lane.comparator_output(NAMES[comparator])
     rising = lane.COMPARATORS[NAMES[comparator]]["edge"] == "rising"
     zero, one = -np.inf, np.inf
     for attempt in range(2):
         low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
         name = f"check{attempt}"
-        simulate(folder, name, check_deck(settings, boost, trims, comparator, low, high))
-        (folder / "check.dat").rename(folder / f"{name}.dat")
-        time, columns = measure.read_wrdata(folder / f"{name}.dat", CHECK_VECTORS + [plus, minus])
+        path = simulate_clocked(settings, name, lambda solver: check_deck(
+            settings, boost, trims, comparator, low, high, solver))
+        time, columns = measure.read_wrdata(path, CHECK_VECTORS + [plus, minus])
         edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
                                              columns[plus] - columns[minus], rising,
                                              CHECK_START, CHECK_START + CHECK_RAMP)
@@ -679,6 +846,7 @@ def figures(thresholds, ctle_offsets, table, check):
     thresholds = np.asarray(thresholds, dtype=float)
     residuals = np.array([[row["residual"] for row in rows] for rows in table])
     ranges = np.array([[row["range"] for row in rows] for rows in table])
+    headrooms = np.array([[row["headroom"] for row in rows] for rows in table])
     rails = np.array([[row["railed"] for row in rows] for rows in table])
     comparator, boost = check["comparator"], check["boost"]
     model = residuals[comparator, boost]
@@ -689,6 +857,7 @@ def figures(thresholds, ctle_offsets, table, check):
         ("raw_mv", abs(raw[worst(raw)]) * 1e3),
         ("residual_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
         ("trim_range_mv", ranges.min() * 1e3),
+        ("trim_headroom_mv", headrooms.min() * 1e3),
         ("rails", int(rails.sum())),
         ("worst_comparator", comparator),
         ("worst_boost", boost),
@@ -721,7 +890,10 @@ def main():
     lane.write_spiceinit(folder)
 
     ctle_offsets, gains = measure_ctle(settings)
-    thresholds = measure_thresholds(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
+    held = measure_thresholds(settings, level, gain)
+    clocked = clocked_offsets(settings, held[:, 0], level, gain)
+    thresholds = held + (clocked - held[:, 0])[:, None]
     table = calibrate(thresholds, ctle_offsets)
 
     residuals = np.array([[row["residual"] for row in rows] for rows in table])
@@ -733,6 +905,8 @@ def main():
 
     for name, value in figures(thresholds, ctle_offsets, table, check):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for k, name in enumerate(NAMES):
+        print(f"latch_shift_{name}_mv = {(clocked[k] - held[k, 0]) * 1e3:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU s in all", file=sys.stderr)
 

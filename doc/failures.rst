@@ -370,8 +370,8 @@ computed there. The CTLE and the DFE loop deck failed as below.
      - Its 10 ps step ceiling.
      - The 5 ps ceiling of the other decks.
 
-10 Trim sense
-=============
+10 Trim and select senses
+=========================
 
 .. list-table::
    :header-rows: 1
@@ -384,11 +384,52 @@ computed there. The CTLE and the DFE loop deck failed as below.
        (four corners, eight mismatch samples): residual 74 to 107 mV, trim
        range 0 mV.
      - The trim DAC steers each set bit's current to out_p, which
-       dfe_half wires to inj_p, so a higher code raises the comparator's
+       dfe_half wired to inj_p, so a higher code raised the comparator's
        threshold; the logic walks up for more ones, and the register model
        and the link model take the same sense.
-     - Open (trim-sense in signoff/pending): swap the DAC's outputs in
-       dfe_half, or invert the code in the logic and the models. Rerun on
-       the same thresholds with the sense swapped, the walk would leave
-       1.7 to 2.3 mV (an estimate, not simulated), but raw offsets of up to
-       35 mV would still leave 15 to 59 mV of trim range.
+     - dfe_half wires each trim DAC's out_p to inj_n. The offset bench at
+       typical then gave 2.0 to 6.7 mV of residual and 60.5 to 63.0 mV of
+       trim range over its eight samples, no rail. The slip is kept as the
+       fault trim_sense_reversed.
+   * - The mux selected its +h1 comparator with force_sel = 1, while the
+       logic, the register model and the link model drove 0 for +h1.
+     - Two conventions: the mux follows the previous decision, where a 1
+       selects +h1; the model took force_sel as "use -h1".
+     - The logic (map: even half 1, odd half 0; offset: the inverse of the
+       comparator's low bit), the register model, the link model and the
+       offset bench's clocked check now drive 1 for +h1.
+
+11 Offset bench
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clocked check at the worst boost code read up to 9.9 mV of
+       residual at slow (sample 2) where the walk on held-clock thresholds
+       left 1.7 mV; at typical the two differed by up to 5.9 mV.
+     - With the clock held in track, the threshold leaves out the latch's
+       own offset, which a clocked comparator carries and the logic's
+       clocked walk trims: the clocked thresholds at code 32 lie -3 to
+       +15 mV from the held ones at slow.
+     - One clocked run places a 24 mV window about each comparator's
+       held-clock threshold at code 32 and reads where its decisions flip,
+       to 2 mV; the trim curve is moved to that threshold before the walk.
+       A window that does not flip is followed by the next one in a
+       second run, and the two bracket the flip.
+   * - The clocked check of typical sample 1 found no operating point: a
+       NaN in an HBT's thermal limiter during gmin stepping.
+     - Gmin stepping from the start, which the other decks need, led the
+       solve there; direct Newton converged.
+     - A clocked deck that finds no operating point by gmin stepping runs
+       again with direct Newton first, and both logs are kept.
+   * - The clocked window run of typical sample 2 stopped at 0.6 to 1.0 ns
+       on a too small timestep at the CTLE's cascode follower, with gmin
+       stepping first and with direct Newton first.
+     - The trapezoidal step control at reltol 1e-3 there.
+     - A third try at reltol 1e-4 runs through (120 CPU s against about
+       80); gear with trtol 1 ran through too.

@@ -313,7 +313,7 @@ class Lane:
         # mux
         if settings["force"]:
             even_sel, odd_sel = settings["force_sel"]
-            use_minus = np.where(odd_half, odd_sel, even_sel) == 1
+            use_minus = np.where(odd_half, odd_sel, even_sel) == 0
             output = np.where(use_minus, minus_decision, plus_decision).astype(np.uint8)
         else:
             output = select_unrolled(plus_decision, minus_decision, self._previous)

@@ -295,9 +295,9 @@ class Registers:
     def _analog(self):
         if self.state == STATE_MAP:
             return dict(boost=self.boost, h1=H1_TOP, trims=(TRIM_MIDDLE,) * 4, cal=1,
-                        force=1, force_sel=(0, 1), idle=1)
+                        force=1, force_sel=(1, 0), idle=1)
         if self.state == STATE_OFFSET:
-            select = self.comparator & 1
+            select = 1 - (self.comparator & 1)
             return dict(boost=self.boost_index, h1=0, trims=tuple(self.walk), cal=1,
                         force=1, force_sel=(select, select), idle=1)
         return dict(boost=self.boost, h1=self.h1, trims=tuple(self.trims), cal=0,

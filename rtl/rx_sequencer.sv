@@ -307,7 +307,7 @@ module rx_sequencer (
           trims        <= {4{TRIM_MIDDLE}};
           cal          <= 1'b1;
           force_enable <= 1'b1;
-          force_select <= 2'b10;
+          force_select <= 2'b01;
           idle         <= 1'b1;
         end
         // both halves on the comparator walked
@@ -317,7 +317,7 @@ module rx_sequencer (
           trims        <= walked_trims;
           cal          <= 1'b1;
           force_enable <= 1'b1;
-          force_select <= {2{comparator[0]}};
+          force_select <= {2{~comparator[0]}};
           idle         <= 1'b1;
         end
         // registers, and software's force outside calibration

@@ -15,8 +15,11 @@ Xminus       in_p in_n ck_p ck_n minus_inj_p minus_inj_n minus_p minus_n nbias v
 * is returned to vcc.
 Xplus_h1     h0 h1 h2 h3 h4 h5 plus_inj_p vcc nbias vcc vdd vss threshold_dac
 Xminus_h1    h0 h1 h2 h3 h4 h5 minus_inj_n vcc nbias vcc vdd vss threshold_dac
-Xplus_trim   tp0 tp1 tp2 tp3 tp4 tp5 plus_inj_p plus_inj_n nbias vcc vdd vss trim_dac
-Xminus_trim  tn0 tn1 tn2 tn3 tn4 tn5 minus_inj_p minus_inj_n nbias vcc vdd vss trim_dac
+* A trim DAC's out_p carries each set bit's current, so it feeds inj_n:
+* a higher trim code lowers the threshold and gives more ones, the
+* direction of the calibration walk.
+Xplus_trim   tp0 tp1 tp2 tp3 tp4 tp5 plus_inj_n plus_inj_p nbias vcc vdd vss trim_dac
+Xminus_trim  tn0 tn1 tn2 tn3 tn4 tn5 minus_inj_n minus_inj_p nbias vcc vdd vss trim_dac
 
 * ---------------------------------------------------------------- mux and latch
 * The latch runs on the swapped clock: transparent while the comparators hold.

@@ -70,7 +70,7 @@ class StandinLane:
         for half in (0, 1):
             index = np.arange(half, total, 2)
             if settings["force"]:
-                comparator = 2 * half + settings["force_sel"][half]
+                comparator = 2 * half + 1 - settings["force_sel"][half]
                 bits[index] = self.decision(comparator, level[index], index.size)
             elif self.eye_open:
                 bits[index] = sent[index]

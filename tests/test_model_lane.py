@@ -148,7 +148,7 @@ def test_lane_decisions_follow_the_link_superposition():
     blocks = synthetic_blocks(seed=5)
     blocks.instants = np.array([-9e-12, -2e-12, 6e-12, -5e-12])
     boost, h1 = 6, 50
-    lane = running(blocks, noise_v=0, jitter_s=0, boost=boost, h1=h1, force=1, force_sel=(0, 1))
+    lane = running(blocks, noise_v=0, jitter_s=0, boost=boost, h1=h1, force=1, force_sel=(1, 0))
     lane.words(10)
     stream = serial(lane.words(100))
 
@@ -169,7 +169,7 @@ def test_jitter_moves_samples_along_the_pulse_slope():
     # so +0.153 V of offset reads a one while the edge comes under 0.5 ps late
     blocks = hand_blocks([(-0.5, 0.0), (0, 0.3), (0.5, 0.0)], offsets=(0.153, 0, 0.153, 0))
     blocks.clock_phase = PHASE - 25e-12
-    settings = {"idle": 1, "h1": 0, "force": 1, "force_sel": (0, 0)}
+    settings = {"idle": 1, "h1": 0, "force": 1, "force_sel": (1, 1)}
     count = WORDS * 32
     share = serial(running(blocks, noise_v=0, jitter_s=1e-12, **settings).words(WORDS)).mean()
     assert abs(share - ndtr(0.5)) < 4 * np.sqrt(ndtr(0.5) * ndtr(-0.5) / count)
@@ -250,7 +250,7 @@ def test_rotation_is_drawn_from_the_seed_at_each_release():
 # Map and offset states
 # ------------------------------------------------------------------
 
-MAP = {"idle": 1, "cal": 1, "h1": 63, "force": 1, "force_sel": (0, 1)}
+MAP = {"idle": 1, "cal": 1, "h1": 63, "force": 1, "force_sel": (1, 0)}
 
 
 def test_forced_halves_read_all_zero_and_all_one():
@@ -259,7 +259,7 @@ def test_forced_halves_read_all_zero_and_all_one():
     # the odd half samples first after a release at rotation 0, and is forced to -h1
     expected = EVEN if lane.rotation % 2 == 0 else ODD
     assert np.all(words == expected)
-    lane.set(force_sel=(1, 0))
+    lane.set(force_sel=(0, 1))
     assert np.all(lane.words(100) == (expected ^ 0xFFFFFFFF))
 
 

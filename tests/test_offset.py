@@ -210,7 +210,15 @@ def test_calibrate_known_residual_and_range():
     row = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)[0][5]
     assert (row["code"], row["railed"]) == (27, False)
     assert row["residual"] == pytest.approx(0.001)
-    assert row["range"] == pytest.approx(0.054)
+    assert row["range"] == pytest.approx(0.062)
+    assert row["headroom"] == pytest.approx(0.054)
+
+
+def test_calibrate_range_is_the_smaller_side_in_either_order():
+    wide_low = offset.calibrate([[0.0, 0.070, -0.050]], [0.0] * offset.BOOST_CODES)[0][0]
+    wide_high = offset.calibrate([[0.0, 0.050, -0.070]], [0.0] * offset.BOOST_CODES)[0][0]
+    assert wide_low["range"] == pytest.approx(0.050)
+    assert wide_high["range"] == pytest.approx(0.050)
 
 
 def test_calibrate_reversed_trim_rails_with_no_range_left():
@@ -219,6 +227,7 @@ def test_calibrate_reversed_trim_rails_with_no_range_left():
     assert (row["code"], row["railed"]) == (0, True)
     assert row["residual"] == pytest.approx(0.075)
     assert row["range"] == 0.0
+    assert row["headroom"] == 0.0
 
 
 def test_worst_picks_the_largest_magnitude_in_either_order():
@@ -297,3 +306,43 @@ def test_figures_replace_the_checked_code_and_print_magnitudes():
     assert lines["trim_shift_0_even_plus_mv"] == pytest.approx(65.0)
     assert lines["trim_shift_63_even_plus_mv"] == pytest.approx(-64.0)
     assert lines["check_step_mv"] == pytest.approx(1.0)
+
+
+def test_trim_steps_rise_towards_ones_from_zero_at_code_32():
+    steps = offset.trim_steps([[-0.010, 0.054, -0.072], [0.0, 0.064, -0.062]])
+    assert steps.shape == (2, 64)
+    assert steps[0, 32] == 0.0
+    assert steps[0, 0] == pytest.approx(-0.064)
+    assert steps[0, 63] == pytest.approx(0.062)
+    assert steps[1, 48] == pytest.approx(0.062 * 16 / 31)
+    with pytest.raises(ValueError):
+        offset.trim_steps([[0.0, 0.064]])
+
+
+# ------------------------------------------------------------------
+# Clocked windows
+# ------------------------------------------------------------------
+
+def test_windows_lowest_centre_first_and_through_each_span():
+    level, gain = 0.002, 0.5
+    shape, spans = offset.windows([0.010, -0.020, 0.030], level, gain)
+    length = 2 * offset.WINDOW_SPAN / offset.WINDOW_STEP * 2 * 100e-12
+    assert length == pytest.approx(2.4e-9)
+    assert list(spans) == [1, 0, 2]
+    assert spans[1] == pytest.approx((offset.CHECK_START, offset.CHECK_START + length))
+    assert spans[0][0] == pytest.approx(spans[1][1] + offset.WINDOW_GAP)
+    points = np.array(shape)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    for k, centre in ((1, -0.020), (0, 0.010), (2, 0.030)):
+        start, stop = spans[k]
+        ends = level + gain * np.interp([start, stop], points[:, 0], points[:, 1])
+        assert ends == pytest.approx([centre - offset.WINDOW_SPAN, centre + offset.WINDOW_SPAN])
+
+
+def test_windows_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        offset.windows([], 0.0, 0.5)
+    with pytest.raises(ValueError):
+        offset.windows([0.01, np.nan], 0.0, 0.5)
+    with pytest.raises(ValueError):
+        offset.windows([0.01], 0.0, -0.5)
