@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists channel lane check tests signoff pending clean
+.PHONY: all netlists channel lane check tests signoff plots pending clean
 
 all: netlists
 
@@ -56,6 +56,16 @@ signoff: netlists rtl sw
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Plots of the last `signoff run signoff/lane.toml`: the eye at slow
+# (transistors against the model), the model's bathtub and training trace
+# at typical.
+RUNS := build/signoff/lane/spec/lane
+plots:
+	$(PYTHON) benches/plot_eye.py $(RUNS)/slow doc/plots/lane_eye_slow.png \
+	  "Slow corner, trained codes"
+	$(PYTHON) benches/plot_model.py $(RUNS)/typical doc/plots/bathtub_typical.png \
+	  doc/plots/training_typical.png
 
 pending:
 	@echo "---------------- signoff/pending"

@@ -46,6 +46,8 @@ SETUP           = 150e-12     # capture window before clk312 rises
 HOLD            = 150e-12     # and after
 SKIP_WORDS      = 3           # channel flight (3.2 ns), divider start and pipeline fill
 RELEASE         = 0.1e-9      # div_reset falls, as the sequencer would release it
+CODE_STEP       = 20e-12      # trained codes step in, from the operating point's
+CODE_EDGE       = 50e-12
 STEP_LIMIT      = 5e-12       # transient step ceiling
 
 # Trapezoidal integration in every deck: with gear at reltol 1e-3 the HBT
@@ -53,7 +55,11 @@ STEP_LIMIT      = 5e-12       # transient step ceiling
 # timestep at fast, slow_cold and at vcc 2.325 V, where trap runs through.
 OPTIONS         = ".options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15"
 
-# Codes and phase are fixed here until training on the model sets them.
+# Codes and phase of the block decks: the step deck that measures the
+# sampling instants, the pulse sweeps, and the lane deck's operating
+# point, which converged with them at every corner. The lane deck steps
+# to the codes trained on the model before div_reset releases; with the
+# trained codes at its operating point it found none at slow.
 BOOST           = 10
 H1_CODE         = 16
 TRIMS           = (32, 32, 32, 32)
@@ -142,15 +148,8 @@ def start_up(settings, body, lane=True):
     return netlist.thermal_nodesets(body, texts)
 
 
-def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0), release=None):
-    """Static code levels from the bench, as the logic would hold them.
-
-    div_reset is the one code that may move: given a release time it holds
-    every divider until then and falls in 50 ps; without one it stays low.
-    The front-end decks hold their clock still, and there the divider is
-    only a load.
-    """
-    vdd = settings["vdd"]
+def code_levels(boost, h1, trims):
+    """Level, 0 or 1, of every code pin."""
     levels = {}
     for bit in range(4):
         levels[f"boost{bit}"] = (boost >> bit) & 1
@@ -159,10 +158,32 @@ def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0)
     for index, trim in enumerate(trims):
         for bit in range(6):
             levels[f"t{index}_{bit}"] = (trim >> bit) & 1
-    levels["cal"] = cal
-    levels["force"] = force
-    levels["force_sel0"], levels["force_sel1"] = force_select
-    lines = [f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items()]
+    return levels
+
+
+def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0), release=None,
+                 start=None):
+    """Code levels from the bench, as the logic would hold them.
+
+    div_reset may move: given a release time it holds every divider until
+    then and falls in 50 ps; without one it stays low. The front-end decks
+    hold their clock still, and there the divider is only a load. Given
+    start, codes (boost, h1, trims) whose operating point converges, the
+    codes sit there at the operating point and step to their own at
+    CODE_STEP, while div_reset still holds the dividers.
+    """
+    vdd = settings["vdd"]
+    levels = code_levels(boost, h1, trims)
+    initial = code_levels(*start) if start is not None else levels
+    lines = []
+    for name, level in levels.items():
+        if initial[name] == level:
+            lines.append(f"V{name} {name} 0 {vdd * level:g}")
+        else:
+            lines.append(f"V{name} {name} 0 PWL(0 {vdd * initial[name]:g} {CODE_STEP:g} {vdd * initial[name]:g} "
+                         f"{CODE_STEP + CODE_EDGE:g} {vdd * level:g})")
+    extra = {"cal": cal, "force": force, "force_sel0": force_select[0], "force_sel1": force_select[1]}
+    lines += [f"V{name} {name} 0 {vdd * level:g}" for name, level in extra.items()]
     if release is None:
         lines.append("Vdiv_reset div_reset 0 0")
     else:
@@ -233,19 +254,16 @@ LANE_VECTORS = ([f"v(data{bit})" for bit in range(32)]
                    "i(vvcc)", "i(vvdd)", "i(vvtt)"])
 
 
-def lane_deck(settings, bits, phase, circuit=None):
-    """Whole lane; circuit replaces the includes where a stand-in is run."""
+def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None):
+    """Whole lane at codes (boost, h1, trims; the bench's fixed codes by
+    default); circuit replaces the includes where a stand-in is run.
+    nodesets, the text of .nodeset lines from lane_op_deck's operating
+    point, replaces the thermal nodesets."""
+    codes = codes or {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     stop = TX_START + len(bits) * UNIT_INTERVAL
     vectors = " ".join(LANE_VECTORS)
     return "\n".join([
-        "* lane: PRBS7 through pads and channel",
-        circuit or includes(settings),
-        supplies(settings),
-        transmitter(settings, bits),
-        clock(settings, phase),
-        code_sources(settings, BOOST, H1_CODE, TRIMS, release=RELEASE),
-        lane_instance(),
-        "" if circuit else start_up(settings, lane_instance()),
+        *lane_circuit(settings, bits, phase, codes, circuit, nodesets),
         OPTIONS,
         ".control",
         "set num_threads=1",
@@ -257,6 +275,85 @@ def lane_deck(settings, bits, phase, circuit=None):
         ".end",
         "",
     ])
+
+
+def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
+    """Lines of the lane deck up to its options."""
+    if nodesets is None:
+        nodesets = "" if circuit else start_up(settings, lane_instance())
+    return [
+        "* lane: PRBS7 through pads and channel",
+        circuit or includes(settings),
+        supplies(settings),
+        transmitter(settings, bits),
+        clock(settings, phase),
+        code_sources(settings, codes["boost"], codes["h1"], codes["trims"], release=RELEASE,
+                     start=(BOOST, H1_CODE, TRIMS)),
+        lane_instance(),
+        nodesets,
+    ]
+
+
+# The whole lane's operating point at slow failed at reltol 1e-3 after
+# 16 minutes of gmin and source stepping, and converged at 1e-4 in
+# 93 CPU s; the transient at 1e-4 costs about 1.7 times as much. So the
+# operating point is solved apart at 1e-4 and handed to the lane deck as
+# nodesets, from which it converges at 1e-3.
+OP_OPTIONS      = ".options reltol=1e-4"
+
+
+def lane_op_deck(settings, bits, phase, codes):
+    """The lane deck's operating point alone, written as an ASCII raw file."""
+    return "\n".join([
+        *lane_circuit(settings, bits, phase, codes),
+        OPTIONS,
+        OP_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "set filetype=ascii",
+        "write lane_op.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SystemExit(f"lane: {path} is not an ASCII raw file of an operating point") from None
+    if points != 1:
+        raise SystemExit(f"lane: {path} holds {points} points, expected one operating point")
+    names = [line.split() for line in lines[start:start + count]]
+    numbers = [line.split()[-1] for line in lines[values_at:values_at + count]]
+    if len(numbers) != count or any(len(fields) != 3 for fields in names):
+        raise SystemExit(f"lane: {path} lists {len(names)} variables and {len(numbers)} values, expected {count}")
+    voltages = {}
+    for (_, name, kind), number in zip(names, numbers):
+        try:
+            value = float(number)
+        except ValueError:
+            raise SystemExit(f"lane: {path}: {name} holds {number}") from None
+        if not np.isfinite(value):
+            raise SystemExit(f"lane: {path}: {name} is {number}")
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise SystemExit(f"lane: {path} holds no node voltage")
+    return voltages
+
+
+def operating_nodesets(voltages):
+    """.nodeset lines of every named node; device-internal nodes (with #)
+    are left to ngspice."""
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in voltages.items() if "#" not in name)
 
 
 # ------------------------------------------------------------------
@@ -301,92 +398,6 @@ def front_end():
         "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
         "Xdemux1e  even_p even_n ck_even_p ck_even_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
     ])
-
-
-RAMP            = 0.3         # differential pad swing of the threshold ramps, each way
-RAMP_TIME       = 6e-9        # one ramp, slow against the comparator
-SETTLE          = 3e-9        # after a clock change
-
-
-def thresholds_deck(settings):
-    """Slow ramps at the pad with the clock held, each half tracking in turn.
-
-    A tracking comparator's output crosses zero where its preamp's does,
-    so the CTLE output there is that comparator's threshold. Each half sees
-    a rising and a falling ramp, and the two crossings are averaged so that
-    the path delay cancels. A DC sweep would find the same, but must solve
-    the latches' operating points again at every step.
-    """
-    common = settings["vcc"] - 0.4
-    high, low = settings["vcc"] - 0.2 + 0.2, settings["vcc"] - 0.2 - 0.2
-    even = (START_UP, START_UP + 2 * RAMP_TIME)
-    flip = even[1]
-    odd = (flip + SETTLE, flip + SETTLE + 2 * RAMP_TIME)
-    ramp = [(0.0, -RAMP), (even[0], -RAMP), (even[0] + RAMP_TIME, RAMP), (even[1], -RAMP),
-            (odd[0], -RAMP), (odd[0] + RAMP_TIME, RAMP), (odd[1], -RAMP)]
-    clock_p = [(0.0, high), (flip, high), (flip + 1e-9, low), (odd[1], low)]
-    clock_n = [(0.0, low), (flip, low), (flip + 1e-9, high), (odd[1], high)]
-    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
-    vectors = " ".join(["v(ctle_p)", "v(ctle_n)"] + outputs)
-    deck = "\n".join([
-        "* thresholds: comparator thresholds at the lane codes",
-        includes(settings, lane=False),
-        supplies(settings),
-        f"Vcommon common 0 {common:g}",
-        f"Vdifference difference 0 {measure.pwl_text(ramp)}",
-        "Etx_p tx_emf_p common difference 0 0.5",
-        "Etx_n tx_emf_n common difference 0 -0.5",
-        "Rtx_p tx_emf_p rx_p 50",
-        "Rtx_n tx_emf_n rx_n 50",
-        f"Vck_p ck_emf_p 0 {measure.pwl_text(clock_p)}",
-        f"Vck_n ck_emf_n 0 {measure.pwl_text(clock_n)}",
-        "Rck_p ck_emf_p ck_p 50",
-        "Rck_n ck_emf_n ck_n 50",
-        code_sources(settings, BOOST, H1_CODE, TRIMS),
-        front_end(),
-        start_up(settings, front_end(), lane=False),
-        OPTIONS,
-        ".control",
-        "set num_threads=1",
-        f"save {vectors}",
-        f"tran 1p {odd[1]:g} 0 {STEP_LIMIT:g}",
-        f"linearize {vectors}",
-        f"wrdata thresholds.dat {vectors}",
-        ".endc",
-        ".end",
-        "",
-    ])
-    return deck, {"even": even, "odd": odd}
-
-
-def zero_crossing(x, y):
-    """The one x at which y changes sign; raises on none or several."""
-    sign = np.sign(y)
-    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
-    if index.size != 1:
-        raise SystemExit(f"lane: {index.size} zero crossings where one was expected")
-    k = index[0]
-    return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
-
-
-def measure_thresholds(settings):
-    folder = settings["folder"]
-    deck, windows = thresholds_deck(settings)
-    run_ngspice(folder, "thresholds", deck)
-    outputs = [node for name in COMPARATORS for node in comparator_output(name)]
-    time, columns = measure.read_wrdata(folder / "thresholds.dat", ["v(ctle_p)", "v(ctle_n)"] + outputs)
-    ctle = columns["v(ctle_p)"] - columns["v(ctle_n)"]
-    thresholds = {}
-    for name, comparator in COMPARATORS.items():
-        start, stop = windows[comparator["half"]]
-        plus, minus = comparator_output(name)
-        decision = columns[plus] - columns[minus]
-        crossings_found = []
-        for begin, end in ((start + 0.5e-9, start + RAMP_TIME), (start + RAMP_TIME, stop)):
-            inside = (time > begin) & (time < end)
-            crossings_found.append(zero_crossing(ctle[inside], decision[inside]))
-        thresholds[name] = float(np.mean(crossings_found))
-    return thresholds
 
 
 # ------------------------------------------------------------------
@@ -588,35 +599,42 @@ def threshold_table(settings):
     import blockrun
     import threshold
 
-    local = {**settings, "bench": "threshold", "seed": os.environ.get("SIGNOFF_SEED", "")}
     try:
-        static, curve = threshold.static_thresholds(local)
-        clocked = threshold.clocked_thresholds(local, static, curve)
+        ends = threshold.static_ends(settings)
+        static = threshold.static_thresholds(settings, ends)
+        clocked = threshold.clocked_thresholds(settings, static)
         moved = threshold.carried_shift(static, clocked)
     except blockrun.BenchError as error:
-        raise SystemExit(f"lane: threshold table: {error}")
+        raise SystemExit(f"lane: threshold table: {error}") from None
     return np.array([moved[name] for name in ORDER])
 
 
 def measure_blocks(settings):
     """Every block figure the link model takes, measured at this corner.
 
-    Pulses and the CTLE's offsets from AC sweeps and operating points,
-    each comparator's threshold at every h1 code and its trim steps from
-    the threshold and offset benches' methods, and the sampling instants
+    Pulses from AC sweeps; each comparator's threshold at every h1 code,
+    its trim steps and the CTLE's offset at every boost code with cal on,
+    by the threshold and offset benches' methods; the sampling instants
     from the step deck at the bench's phase.
     """
     import offset
 
-    pulses, ctle_offsets, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
+    pulses, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
     table = threshold_table(settings)
-    trim_steps = offset.trim_table(settings)
+    try:
+        trim_steps, ctle_offsets = offset.trim_table(settings)
+    except ValueError as error:
+        raise SystemExit(f"lane: trim table: {error}") from None
     at_code = {name: table[index][H1_CODE] for index, name in enumerate(ORDER)}
     instants = measure_instants(settings, CLOCK_PHASE, at_code)
+    # Each comparator's threshold at h1 code 0 is its offset, taken apart
+    # so that calibration on the model leaves a residual near zero and the
+    # budget's DAC gain term compares the DACs alone.
+    table = np.asarray(table, dtype=float)
     blocks = Blocks(
         ui=UNIT_INTERVAL, dt=lanemodel.PULSE_STEP, pulses=pulses,
-        thresholds=np.array(table), trim_steps=np.array(trim_steps),
-        offsets=np.zeros(4), ctle_offsets=np.asarray(ctle_offsets),
+        thresholds=table - table[:, :1], trim_steps=np.array(trim_steps),
+        offsets=-table[:, 0], ctle_offsets=np.asarray(ctle_offsets),
         instants=np.array([instants[name] for name in ORDER]),
         clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2)
     return blocks, composition
@@ -639,33 +657,91 @@ def bench_phase(blocks, boost, trims):
 # ------------------------------------------------------------------
 
 
-def lane_blocks(pulses, ctle_offsets, thresholds, instants):
-    """Blocks for the agreement eye at the lane's own codes.
+def lane_blocks(blocks, thresholds, h1, phase):
+    """Blocks for the agreement eye at the lane's own codes and phase.
 
     The agreement eye reads the pulses, the sampling instants and each
     comparator's threshold at the lane's h1 code, nothing else; the table
-    holds that measured threshold at every code, and the trim steps are the
-    nominal 2 mV a code, which the agreement eye does not read.
+    is the measured one moved so that it holds the threshold in use, trims
+    included, at that code. The trim steps, which it does not read, are
+    the measured ones.
     """
-    table = np.array([np.full(64, thresholds[name]) for name in ORDER])
-    steps = np.tile((np.arange(64) - 32) * 2e-3, (4, 1))
-    return Blocks(ui=UNIT_INTERVAL, dt=lanemodel.PULSE_STEP, pulses=pulses, thresholds=table,
-                  trim_steps=steps, offsets=np.zeros(4), ctle_offsets=np.asarray(ctle_offsets),
-                  instants=np.array([instants[name] for name in ORDER]),
-                  clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2)
+    measured = blocks.thresholds - blocks.offsets[:, None]
+    table = np.array([measured[k] + thresholds[name] - measured[k, h1] for k, name in enumerate(ORDER)])
+    return Blocks(ui=UNIT_INTERVAL, dt=blocks.dt, pulses=blocks.pulses, thresholds=table,
+                  trim_steps=np.asarray(blocks.trim_steps), offsets=np.zeros(4),
+                  ctle_offsets=np.asarray(blocks.ctle_offsets), instants=np.asarray(blocks.instants),
+                  clock_phase=phase + CLOCK_EDGE / 2)
+
+
+def trained_thresholds(blocks, codes):
+    """Each comparator's threshold at the trained h1 code and trim, V."""
+    return {name: float(blocks.thresholds[k, codes["h1"]] - blocks.offsets[k]
+                        - blocks.trim_steps[k, codes["trims"][k]])
+            for k, name in enumerate(ORDER)}
+
+
+def run_model(settings):
+    """Blocks at every code, bring-up and training of the logic on the
+    model; prints the model's figures and returns blocks, codes and phase,
+    or None for codes and phase where the logic ended in an error."""
+    folder = settings["folder"]
+    blocks, composition = measure_blocks(settings)
+    (folder / "blocks.json").write_text(blocks.to_json())
+    print(f"pulse_composition_pct = {composition * 100:.3f}")
+    try:
+        codes = lanemodel.train_on_model(blocks)
+    except lanemodel.TrainingError as error:
+        # The lane did not train: a figure of the lane, not a bench fault.
+        print(f"lane: {error}", file=sys.stderr)
+        print("training_done = 0")
+        print(f"logic_error = {error.error}")
+        return blocks, None, None
+    phase = bench_phase(blocks, codes["boost"], codes["trims"])
+    (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
+
+    print("training_done = 1")
+    print(f"training_words = {codes['words']}")
+    print(f"boost = {codes['boost']}")
+    print(f"h1_code = {codes['h1']}")
+    for name, trim in zip(ORDER, codes["trims"]):
+        print(f"trim_{name} = {trim}")
+    print(f"clock_phase_ps = {phase * 1e12:.2f}")
+    print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
+    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
+    for index, name in enumerate(ORDER):
+        print(f"sampling_delay_{name}_ps = {blocks.instants[index] * 1e12:.2f}")
+        print(f"raw_offset_{name}_mv = {blocks.offsets[index] * 1e3:.3f}")
+    return blocks, codes, phase
 
 
 def run_lane(settings):
-    """Transistor lane at the bench's codes and phase; prints its figures."""
+    """Transistor lane at the codes and phase trained on the model; prints
+    its figures after the model's."""
     folder = settings["folder"]
-    thresholds = measure_thresholds(settings)
-    instants = measure_instants(settings, CLOCK_PHASE, thresholds)
-    pulses, ctle_offsets, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
+    blocks, codes, phase = run_model(settings)
+    if codes is None:
+        raise SystemExit("lane: no trained codes for the transistor lane")
 
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
-    run_ngspice(folder, "lane", lane_deck(settings, bits, CLOCK_PHASE))
+    run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, phase, codes))
+    nodesets = operating_nodesets(read_operating_point(folder / "lane_op.raw"))
+    run_ngspice(folder, "lane", lane_deck(settings, bits, phase, codes, nodesets=nodesets))
     lane_seconds = child_seconds() - before
+    lane_figures(settings, blocks, codes, phase)
+    print(f"bits_simulated = {bits.size}")
+    print(f"lane_cpu_s = {lane_seconds:.1f}")
+    print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
+
+
+def lane_figures(settings, blocks, codes, phase):
+    """Figures of the lane deck's run in the folder, at the trained codes
+    and phase: bit errors, eye, the model's agreement eye, energy."""
+    folder = settings["folder"]
+    bits = measure.prbs7(BITS_SENT, PRBS_SEED)
+    thresholds = trained_thresholds(blocks, codes)
+    instants = {name: float(blocks.instants[k]) for k, name in enumerate(ORDER)}
     time, waves = measure.read_wrdata(folder / "lane.dat", LANE_VECTORS)
 
     words, unstable = measure.sample_words(
@@ -683,51 +759,21 @@ def run_lane(settings):
     centre = eye_centre(time, waves, bits, thresholds, instants, start, stop)
 
     # agreement eye over the same bits, codes and instants
-    blocks = lane_blocks(pulses, ctle_offsets, thresholds, instants)
-    (folder / "blocks.json").write_text(blocks.to_json())
-    model_eye = link.agreement_eye(blocks, bits, BOOST, H1_CODE, symbols=symbols)
+    agreement = lane_blocks(blocks, thresholds, codes["h1"], phase)
+    (folder / "agreement.json").write_text(agreement.to_json())
+    model_eye = link.agreement_eye(agreement, bits, codes["boost"], codes["h1"], symbols=symbols)
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {eye * 1e3:.2f}")
     print(f"model_eye_mv = {model_eye * 1e3:.2f}")
     print(f"model_eye_error_pct = {abs(model_eye - eye) / abs(eye) * 100:.2f}")
-    print(f"pulse_composition_pct = {composition * 100:.3f}")
     print(f"energy_pj_bit = {energy * 1e12:.3f}")
     print(f"vtt_power_mw = {termination * 1e3:.3f}")
     print(f"latency_bits = {offset}")
     print(f"eye_centre_offset_ps = {centre * 1e12:.1f}")
-    print(f"bits_simulated = {bits.size}")
-    print(f"lane_cpu_s = {lane_seconds:.1f}")
-    print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
-    for name in COMPARATORS:
+    for name in ORDER:
         print(f"threshold_{name}_mv = {thresholds[name] * 1e3:.2f}")
-        print(f"sampling_delay_{name}_ps = {instants[name] * 1e12:.2f}")
-
-
-def run_model(settings):
-    """Blocks at every code, bring-up and training of the logic on the model."""
-    folder = settings["folder"]
-    blocks, composition = measure_blocks(settings)
-    (folder / "blocks.json").write_text(blocks.to_json())
-    try:
-        codes = lanemodel.train_on_model(blocks)
-    except lanemodel.TrainingError as error:
-        raise SystemExit(f"lane: {error}")
-    phase = bench_phase(blocks, codes["boost"], codes["trims"])
-    (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
-
-    print(f"training_words = {codes['words']}")
-    print(f"boost = {codes['boost']}")
-    print(f"h1_code = {codes['h1']}")
-    print("trims = " + " ".join(str(trim) for trim in codes["trims"]))
-    print(f"clock_phase_ps = {phase * 1e12:.2f}")
-    print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
-    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
-    print(f"pulse_composition_pct = {composition * 100:.3f}")
-    for index, name in enumerate(ORDER):
-        print(f"sampling_delay_{name}_ps = {blocks.instants[index] * 1e12:.2f}")
-        print(f"raw_threshold_{name}_mv = {abs(blocks.thresholds[index][0]) * 1e3:.3f}")
 
 
 def main():

@@ -5,9 +5,8 @@
 
 The pulse responses come from AC sweeps of the transmitter, channel, term
 and ctle into the comparators of both DFE halves, the same front end as
-the lane's, with the clock held. The CTLE's offset at each boost code is
-the differential output at the operating point before each sweep, with no
-differential input. The logic trained on the model gives the codes.
+the lane's, with the clock held. The logic trained on the model gives the
+codes.
 """
 
 import sys
@@ -47,17 +46,16 @@ def boost_bits(code):
 
 
 def sweep_control(codes, vdd, reference):
-    """Control block: for each code an operating point, its offset and AC sweeps.
+    """Control block: AC sweeps at each code, each from its own operating
+    point.
 
-    The boost sources are altered in place, so that each operating point
-    starts from the last one. Every code gets a coarse logarithmic sweep;
-    the reference code also gets the fine linear sweep that resolves the
-    channel's delay.
+    The boost sources are altered in place. Every code gets a coarse
+    logarithmic sweep; the reference code also gets the fine linear sweep
+    that resolves the channel's delay.
     """
     lines = [".control", "set num_threads=1"]
     for code in codes:
         lines += [f"alter @vboost{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(boost_bits(code))]
-        lines += ["op", f"let ctle_offset_{code} = v(ctle_p) - v(ctle_n)", f"print ctle_offset_{code}"]
         sweeps = [("coarse", f"ac dec {COARSE_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}")]
         if code == reference:
             sweeps.append(("fine", f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}"))
@@ -111,6 +109,9 @@ def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE):
         body,
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
+        # Every operating point here went to gmin stepping after direct
+        # Newton failed; skipping the attempt takes a third off the run.
+        ".options noopiter",
         sweep_control(codes, vdd, reference),
     ])
 
@@ -119,19 +120,6 @@ def read_sweep(path):
     """Frequencies and complex response of one wrdata file of sweep_control."""
     frequency, columns = measure.read_wrdata(path, ["response_real", "response_imag"])
     return frequency, columns["response_real"] + 1j * columns["response_imag"]
-
-
-def read_offsets(log, codes):
-    """CTLE output offset at each code, from the printed operating points."""
-    offsets = {}
-    for line in log.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0].startswith("ctle_offset_"):
-            offsets[int(words[0].rsplit("_", 1)[1])] = float(words[1])
-    missing = [code for code in codes if code not in offsets]
-    if missing:
-        raise ValueError(f"no CTLE offset printed for codes {missing}")
-    return np.array([offsets[code] for code in codes])
 
 
 def transfers(folder, codes, reference):
@@ -177,27 +165,23 @@ def composed(responses):
 
 
 def measure_pulses(settings, lane, dt=None):
-    """Pulse of one +1 symbol at each boost code, the CTLE offsets, and
-    the largest error of the composed transfer at code 15 against its own
-    sweep, as a share of the largest transfer.
+    """Pulse of one +1 symbol at each boost code, and the largest error of
+    the composed transfer at code 15 against its own sweep, as a share of
+    the largest transfer.
 
     The symbol is the transmitter's: SYMBOL volts of emf with the bench's
     25 ps edges, its 50 % crossings at 0 and one UI.
     """
     dt = PULSE_STEP if dt is None else dt
     folder = settings["folder"]
-    log = lane.run_ngspice(folder, "pulses", pulse_deck(settings, lane, MEASURED))
+    lane.run_ngspice(folder, "pulses", pulse_deck(settings, lane, MEASURED))
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))
     pulses = {code: model_blocks.pulse_from_ac(frequency, every[code], lane.UNIT_INTERVAL, dt,
                                                SYMBOL, lane.EDGE)
               for code in every}
-    offsets = read_offsets(log, MEASURED)
-    composed_offsets = np.array([offsets[0] + sum(offsets[MEASURED.index(1 << bit)] - offsets[0]
-                                                  for bit in range(4) if (code >> bit) & 1)
-                                 for code in range(BOOST_CODES)])
-    return pulses, composed_offsets, float(check)
+    return pulses, float(check)
 
 
 # ------------------------------------------------------------------
@@ -205,7 +189,12 @@ def measure_pulses(settings, lane, dt=None):
 # ------------------------------------------------------------------
 
 class TrainingError(Exception):
-    """Bring-up or training on the model did not end in run."""
+    """Bring-up or training on the model did not end in run; error holds
+    the logic's error code."""
+
+    def __init__(self, message, error):
+        super().__init__(message)
+        self.error = error
 
 
 def train_on_model(blocks, seed=1):
@@ -222,12 +211,12 @@ def train_on_model(blocks, seed=1):
     try:
         if status.state != harness.STATE_TRAIN:
             raise TrainingError(f"bring-up ended in {status.state_name}, error {status.error}, "
-                                f"states {' '.join(seen)}")
+                                f"states {' '.join(seen)}", status.error)
         returned, result = harness.Training().run(system)
         status = system.status()
         if returned != 0 or status.state != harness.STATE_RUN:
             raise TrainingError(f"training returned {returned}, state {status.state_name}, "
-                                f"error {status.error}")
+                                f"error {status.error}", status.error)
         codes = system.read(harness.CODES)
         trims = harness.trims_of(system.read(harness.TRIM))
         table = [harness.trims_of(system.read(harness.TRIM_TABLE + 4 * code)) for code in range(BOOST_CODES)]

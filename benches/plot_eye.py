@@ -5,7 +5,10 @@
 
 Usage: python3 benches/plot_eye.py RUN_FOLDER OUTPUT.png [TITLE]
 RUN_FOLDER is the lane bench's run folder, holding lane.dat and the
-figures it printed in command.log.
+figures it printed in command.log. Where it also holds agreement.json,
+the link model's noiseless waveform over the same bits, codes and phase
+is drawn over the transistor lane's, folded on the odd +h1 comparator's
+sampling instant.
 """
 
 import re
@@ -21,6 +24,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import link  # noqa: E402
+from model.blocks import Blocks  # noqa: E402
+
+MODEL_SHIFTS    = np.arange(-100e-12, 101e-12, 4e-12)
+ODD_PLUS        = lane.ORDER.index("odd_plus")
+
 
 def printed_figures(log):
     figures = {}
@@ -29,6 +39,24 @@ def printed_figures(log):
         if found:
             figures[found.group(1)] = float(found.group(2))
     return figures
+
+
+def model_traces(axes, folder, figures):
+    """The model's waveform at each bit, about the odd +h1 instant."""
+    needed = ["boost", "sampling_delay_odd_plus_ps"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SystemExit(f"plot_eye: {folder / 'command.log'} lacks {' '.join(missing)}")
+    blocks = Blocks.from_json((folder / "agreement.json").read_text())
+    boost = int(figures["boost"])
+    bits = measure.prbs7(lane.BITS_SENT, lane.PRBS_SEED)
+    delay = link.latency(blocks, boost)
+    waves = np.array([link.superpose(blocks, boost, bits, shift=shift, delay=delay)[ODD_PLUS]
+                      for shift in MODEL_SHIFTS])
+    x = (blocks.instants[ODD_PLUS] + MODEL_SHIFTS) * 1e12
+    for n in range(lane.SKIP_WORDS * 32, bits.size - 2):
+        axes.plot(x, waves[:, n] * 1e3, color="tab:orange", alpha=0.15, linewidth=0.8,
+                  label="link model" if n == lane.SKIP_WORDS * 32 else None)
 
 
 def main():
@@ -51,11 +79,14 @@ def main():
     period = 2 * lane.UNIT_INTERVAL
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
-    for edge in edges[(edges > start) & (edges < time[-1] - period)]:
+    for number, edge in enumerate(edges[(edges > start) & (edges < time[-1] - period)]):
         window = (time >= edge - 0.5 * period) & (time <= edge + 0.5 * period)
-        axes.plot((time[window] - edge) * 1e12, ctle[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+        axes.plot((time[window] - edge) * 1e12, ctle[window] * 1e3, color="tab:blue", alpha=0.15,
+                  linewidth=0.8, label="transistor lane" if number == 0 else None)
     odd = np.mean([figures[f"sampling_delay_odd_{sign}_ps"] for sign in ("plus", "minus")])
     even = np.mean([figures[f"sampling_delay_even_{sign}_ps"] for sign in ("plus", "minus")])
+    if (folder / "agreement.json").is_file():
+        model_traces(axes, folder, figures)
     axes.axvline(odd, color="tab:red", linestyle="--", linewidth=1, label="odd sampling instant")
     axes.axvline(even - 100.0, color="tab:green", linestyle="--", linewidth=1, label="even sampling instant")
     axes.axvline(even + 100.0, color="tab:green", linestyle="--", linewidth=1)

@@ -5,8 +5,8 @@
 
 Usage: python3 benches/plot_model.py RUN_FOLDER BATHTUB.png TRACE.png
 RUN_FOLDER holds blocks.json and training.json, which the bench writes.
-The bathtub is the model's estimate over one PRBS7 period, assuming
-1 mVrms input noise and 1 ps rms jitter.
+The bathtub is the model's estimate over one PRBS7 period about the
+trained phase, assuming 1 mVrms input noise and 1 ps rms jitter.
 """
 
 import json
@@ -37,7 +37,7 @@ def bathtub(blocks, codes, output):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=80)
     axes.semilogy(SHIFTS * 1e12, rates, color="tab:blue")
     axes.axhline(1e-12, color="gray", linestyle="--", linewidth=0.8, label="1e-12")
-    axes.set_xlabel("sampling phase from the bench's phase (ps)")
+    axes.set_xlabel("sampling phase from the trained phase (ps)")
     axes.set_ylabel("estimated bit error rate")
     axes.set_title(f"Model bathtub, boost {codes['boost']}, h1 code {codes['h1']} "
                    "(1 mVrms, 1 ps rms assumed)", fontsize=9)

@@ -519,10 +519,9 @@ Training is software's (section 6); a failure there ends in error 8. The
 checker seeds itself from the received bits, so it locks at any rotation,
 and counts one error for every wrong bit.
 
-The mux's force_sel selects the +h1 comparator when 1, while the logic and
-the model drive 0 for +h1. The two senses are not reconciled yet; the
-lane bench does not force the muxes, and the item stands in
-``signoff/pending``.
+The mux's force_sel selects the +h1 comparator when 1, as a previous 1
+selects it in the loop; the logic, the register model and the link model
+drive it in the same sense.
 
 6 Link model and training
 =========================

@@ -31,8 +31,9 @@ pending is a part of the lane not built yet, and its row stands in
      - serious
      - A CML latch after each mux (``dfe_half``), transparent while its own
        comparators hold, drives the other half's select and the demux.
-     - ``lane`` bench at typical (prbs_typical). The pattern bench
-       (dfe_pattern) is pending.
+     - bench lane at every corner (prbs_typical, prbs_corners); bench loop
+       (dfe_pattern), the decisions on that pattern, missed at slow_cold
+       and pending.
    * - R2
      - The clock phase was set at the eye centre on the CTLE output and
        left out the 25 to 45 ps of the clock path.
@@ -40,17 +41,19 @@ pending is a part of the lane not built yet, and its row stands in
      - The ``lane`` bench measures each comparator's sampling instant
        against ck_p/ck_n at the pins, by the data-step arrival at which its
        decision flips, and samples the eye there.
-     - ``lane`` bench prints each comparator's sampling_delay and the
-       eye_centre_offset, the shift from the bench's phase to the eye
-       centre. The phase itself still comes from the bench, not from the
-       model (pending).
+     - bench model measures each comparator's sampling instant and puts
+       the phase at the model's eye centre less that delay; bench lane runs
+       the transistor lane at that phase at every corner (prbs_corners) and
+       prints eye_centre_offset, the shift from the trained phase to the
+       transistor eye's centre.
    * - R3
      - A peak-distortion eye and a 127-bit PRBS7 eye differ by 52 % with no
        design fault.
      - serious
      - The agreement eye superposes pulses over the lane's own bits, codes
        and sampling instant, with nominal comparators and no noise.
-     - pending (model_agreement, link model not built)
+     - bench lane, row model_agreement at every corner;
+       ``tests/test_model_link.py`` on hand-worked pulses.
    * - R4
      - A binary demux tree sends serial bit i to bitrev5(i + s).
      - serious
@@ -63,49 +66,62 @@ pending is a part of the lane not built yet, and its row stands in
      - minor
      - Boosts are scored by a vertical margin with both edges inside the
        range, for example a common shift of the four trims.
-     - pending (training code not built)
+     - ``tests/test_training.py::test_clipped_range_follows_common_shift``
+       (case ``tests/cases/training_clipped.json``).
    * - R6
      - With clk312 stopped no register, time-out or status is reachable.
      - serious
      - Registers, sequencer, time-outs and the lane-clock check run on pclk.
-     - pending (logic not built)
+     - bench logic, cases clk312_stopped and clk312_fast (row
+       logic_bench); ``tests/test_logic_bench.py::test_clock_check``.
    * - R7
      - Data leaking through cal stops the offset walk short or runs it to a
        rail.
      - serious
      - The far end idles during map and offset, and cal shorts rx_p to rx_n
        behind the termination (``term``).
-     - pending (offset bench not built)
+     - bench offset at every corner with 8 mismatch samples (rows
+       offset_residual, trim_range): cal on and the far end idle, as the
+       logic calibrates.
    * - R8
      - The locked corners never set vcc and vdd apart, so a level shifter
        sized there may not flip.
      - serious
      - Cells that cross supplies also run with the supplies set apart.
-     - pending (``signoff/supplies.toml`` not built)
+     - ``signoff/supplies.toml``: cml2cmos, both DACs, the CTLE's
+       steering, the cal driver and both reset cells at ss with vcc high
+       and vdd low and the reverse, at -20 and 105 C.
    * - R9
      - A rail or a closed eye still ends the sequence as done with error 0.
      - serious
      - A rail ends the sequence in an error before training, and training
        fails under 3 error-free codes.
-     - pending (logic not built)
+     - bench logic, cases untrimmable_even, untrimmable_odd (row
+       logic_untrimmable) and closed_eye (error 8);
+       ``tests/test_training.py::test_closed_eye_fails``.
    * - R10
      - The CI budget counted only the lane, and no model bench saw mismatch.
      - serious
      - A CPU table, AC pulse responses and 8 fixed-seed model samples.
-     - pending (model not built)
+     - bench model: AC pulse responses at every corner and 8 fixed-seed
+       mismatch samples at typical (rows timing_margin, budget_eye); the
+       CPU seconds of every bench in the datasheet's section 7.
    * - R11
      - A 1.5 mV trim step leaves 35.7 to 40.2 mV of range against 40 mV.
      - serious
      - A 2 mV trim step, made like the threshold current so that it tracks
        the comparator's load (``trim_dac``).
-     - pending (offset bench not built)
+     - bench offset, row trim_range at every corner with 8 mismatch
+       samples.
    * - R12
      - The CTLE's offset and the threshold DAC's gain mismatch go
        untrimmed.
      - minor
      - The input short sits behind the termination, so the trims take the
        CTLE's offset too. The DAC's gain mismatch is a term of the budget.
-     - pending (offset and threshold benches not built)
+     - bench offset (the CTLE's offset at every boost code enters each
+       walk); bench threshold prints gain_mismatch_mv, which the budget
+       eye carries.
 
 2 Second review
 ===============
@@ -131,7 +147,9 @@ cases. Each is entered below in the same form.
      - Offsets are calibrated at every boost code before training, a trim
        set is stored for each code and loaded when boost changes, and the
        offset bench reports the worst residual over the boost codes.
-     - pending (calibration logic and offset bench not built)
+     - bench offset: the walk at all sixteen boost codes, the worst
+       residual over them, and the clocked check at the worst code; the
+       logic's trim table, ``tests/test_training.py::test_codes_write_loads_trims``.
    * - S2
      - Steering one tail between a flat and a degenerated pair cannot hold
        DC gain flat and stay linear. At 105 C the DC gain rises 4.6 dB at
@@ -152,4 +170,56 @@ cases. Each is entered below in the same form.
      - minor
      - Where code 0 is error-free, h1 is chosen by the widest error-free
        common trim shift instead of the centre of the clipped range.
-     - pending (training code not built)
+     - ``tests/test_training.py::test_clipped_range_follows_common_shift``.
+
+3 Review after the first lane
+=============================
+
+The review of the changes after the first lane gave four cases that bear
+on this lane. Each is entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - rsil peaked legs against rppd flat legs spread the CTLE's DC gain
+       by about 2 dB at slow.
+     - serious
+     - Every leg of both pairs is 420 ohm of rppd and 420 ohm of rsil.
+     - bench ctle at slow, row ctle_dc_spread.
+   * - L2
+     - RTL that never releases div_reset, or drives it inverted, passes
+       the logic, reset and lane benches.
+     - serious
+     - The sequencer alone drives div_reset; the model holds clk312 and
+       data while it is high; the reset switches cross supplies.
+     - bench logic (row logic_bench); fault div_reset_held;
+       ``tests/test_logic_bench.py::test_div_reset_after_start``;
+       ``signoff/supplies.toml`` (cml_reset, tspc_reset).
+   * - L3
+     - The common trim shift reaches a rail before the eye's edge, and a
+       first-found tie picks a poor h1.
+     - serious
+     - Training scores only edges that did not reach a trim rail and
+       takes the centre of a tied plateau.
+     - ``tests/test_training.py::test_wide_eye_takes_plateau_centre``
+       (case ``tests/cases/training_wide.json``, a half eye wider than the
+       trim reach).
+   * - L4
+     - Calibration at every boost code by ramps would take about 850 CPU
+       minutes in the offset bench.
+     - serious
+     - Comparator thresholds and trim steps are measured once, the CTLE's
+       offset at every boost code from DC points, the walk runs on those
+       figures and one clocked ramp checks the worst code.
+     - bench offset. The held-clock thresholds left out each latch's
+       offset (up to 15 mV at slow), so a clocked run now places a window
+       about each comparator's threshold at code 32; the bench costs about
+       three CPU minutes a run, more than the plan's one (datasheet
+       section 7).

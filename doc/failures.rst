@@ -416,11 +416,24 @@ computed there. The CTLE and the DFE loop deck failed as below.
        own offset, which a clocked comparator carries and the logic's
        clocked walk trims: the clocked thresholds at code 32 lie -3 to
        +15 mV from the held ones at slow.
-     - One clocked run places a 24 mV window about each comparator's
+     - One clocked run a comparator ramps through a 24 mV window about its
        held-clock threshold at code 32 and reads where its decisions flip,
        to 2 mV; the trim curve is moved to that threshold before the walk.
-       A window that does not flip is followed by the next one in a
-       second run, and the two bracket the flip.
+       A window that does not flip is followed by the next one, and the
+       two bracket the flip. Worst residual after the fix: 4.9 mV at slow
+       against 9.9 mV. A first version put the four windows in one run;
+       its later windows read up to 6 mV off, because the pairs'
+       self-heating keeps the history of inputs far from their threshold,
+       so each comparator now starts from its own window.
+   * - After that fix the clocked check still reads up to 4.6 mV more
+       residual than the walk predicts for some samples (fast, sample 4:
+       6.9 against 2.2 mV, at boost 11 with the trim near 32).
+     - Not found. The check runs at the worst boost code, the windows at
+       boost 0, and both start from an operating point with the clock
+       held; the comparators' thermal state differs from a calibration
+       that runs for microseconds.
+     - Open; the row offset_residual is met at every corner with the
+       check's figure, the stretch row of 4 mV is not.
    * - The clocked check of typical sample 1 found no operating point: a
        NaN in an HBT's thermal limiter during gmin stepping.
      - Gmin stepping from the start, which the other decks need, led the
@@ -433,3 +446,46 @@ computed there. The CTLE and the DFE loop deck failed as below.
      - The trapezoidal step control at reltol 1e-3 there.
      - A third try at reltol 1e-4 runs through (120 CPU s against about
        80); gear with trtol 1 ran through too.
+
+12 Trained lane
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole lane found no operating point at slow with the codes
+       trained there (boost 14, h1 code 17), after 16 minutes of gmin and
+       source stepping. With boost 10, h1 code 16 and trims 32 at the
+       operating point it failed the same way, where it had converged
+       before the trim DACs' outputs were swapped.
+     - Dynamic and true gmin stepping and source stepping all failed at
+       reltol 1e-3; at reltol 1e-4 direct Newton converges in about
+       90 CPU s, but the whole transient there costs about 1.7 times as
+       much (3 ns at typical: 248 against 172 CPU s).
+     - The lane bench solves the operating point alone at reltol 1e-4 and
+       hands every node voltage to the lane deck as a nodeset; from there
+       the deck's own solve converges at 1e-3 (slow, hand run). The
+       operating point is also solved at boost 10, h1 code 16 and trims
+       32, and the trained codes step in at 20 ps, before div_reset
+       releases at 0.1 ns and three words before any bit is compared.
+   * - The lane bench stopped after its 23-minute deck, building the
+       agreement eye's blocks with trim steps of zero.
+     - The model's blocks refuse trim steps that do not rise from code 0
+       to code 63.
+     - The agreement eye's blocks carry the measured trim steps, which it
+       does not read. The blocks now take a trim DAC of either sense, so
+       that a reversed one reaches the logic, whose calibration reports it
+       (fault trim_sense_reversed: error 6).
+   * - The model bench took 7 CPU minutes, 170 s of it in the pulse
+       sweeps.
+     - Every AC sweep and the operating point before it went to gmin
+       stepping after a failed direct Newton solve.
+     - The sweeps skip direct Newton and the separate operating points;
+       the CTLE's offsets come from the offset bench's DC points with cal
+       on, as calibration sees them. In hand runs of the typical deck, 131
+       CPU s fell to 86 s without direct Newton and to 72 s without the
+       operating points, each alone; both together were not timed apart.

@@ -138,14 +138,14 @@ class Blocks:
         self.ctle_offsets = _array(self.ctle_offsets, "ctle_offsets", (BOOST_CODES,))
         self.instants = _array(self.instants, "instants", (COMPARATORS,))
 
-        # signs that catch swapped comparators or DACs
+        # signs that catch swapped comparators; a trim DAC of either sense is
+        # taken, since a reversed one is a fault of the lane that the
+        # logic's calibration must meet and report
         top = self.thresholds[:, -1]
         if np.any(top[list(PLUS_H1)] <= 0) or np.any(top[list(MINUS_H1)] >= 0):
             raise ValueError(f"thresholds at the top h1 code {top} do not have the signs +, -, +, -")
         if np.any(self.trim_steps[:, TRIM_ZERO] != 0):
             raise ValueError("trim_steps: not zero at code 32")
-        if np.any(self.trim_steps[:, -1] <= 0) or np.any(self.trim_steps[:, 0] >= 0):
-            raise ValueError("trim_steps: do not rise from code 0 to code 63")
 
     def residual_offsets(self, boost, trims):
         """Input-referred offset left on each comparator at these trims, V."""

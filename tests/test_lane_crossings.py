@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_lane_crossings.py: threshold and edge finding of the bench
+# test_lane_crossings.py: edge finding of the lane bench
 # ------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -10,21 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
-
-
-def test_zero_crossing_known_answer():
-    ramp = np.linspace(-0.3, 0.3, 601)
-    output = 5.0 * (ramp - 0.042)
-    assert lane.zero_crossing(ramp, output) == pytest.approx(0.042, abs=1e-9)
-    assert lane.zero_crossing(ramp, -output) == pytest.approx(0.042, abs=1e-9)
-
-
-def test_zero_crossing_needs_exactly_one():
-    ramp = np.linspace(-0.3, 0.3, 601)
-    with pytest.raises(SystemExit):
-        lane.zero_crossing(ramp, ramp + 1.0)
-    with pytest.raises(SystemExit):
-        lane.zero_crossing(ramp, np.sin(40 * ramp))
 
 
 def test_crossings_direction_and_time():

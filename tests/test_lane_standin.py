@@ -90,7 +90,7 @@ def run_standin(tmp_path, order):
     settings = {"vdd": 1.2, "vcc": 2.5, "folder": tmp_path}
     bits = measure.prbs7(lane.BITS_SENT, lane.PRBS_SEED)
     circuit = "\n".join([f'.include "{ROOT / "channel" / "channel.spice"}"', standin_lane(order)])
-    deck = lane.lane_deck(settings, bits, lane.CLOCK_PHASE, circuit)
+    deck = lane.lane_deck(settings, bits, lane.CLOCK_PHASE, circuit=circuit)
     lane.run_ngspice(tmp_path, "standin", deck)
     time, waves = measure.read_wrdata(tmp_path / "lane.dat", lane.LANE_VECTORS)
     words, unstable = measure.sample_words(

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_lanemodel.py: pulse sweeps and offsets of the lane bench
+# test_lanemodel.py: pulse sweeps of the lane bench
 # ------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -53,18 +53,9 @@ def test_transfers_refuse_another_grid(tmp_path):
         lanemodel.transfers(tmp_path, [0, 8], 8)
 
 
-def test_offsets_in_code_order():
-    log = "ctle_offset_1 = -2.5e-03\nnoise\nctle_offset_0 = 1.0e-03\n"
-    assert np.allclose(lanemodel.read_offsets(log, [0, 1]), [1e-3, -2.5e-3])
-
-
-def test_missing_offset_fails():
-    with pytest.raises(ValueError, match="codes \\[4\\]"):
-        lanemodel.read_offsets("ctle_offset_0 = 1e-3\n", [0, 4])
-
-
 def test_sweep_control_alters_codes_in_place():
     text = lanemodel.sweep_control([0, 5], 1.2, reference=5)
     assert "alter @vboost0[dc] = 1.2" in text and "alter @vboost2[dc] = 1.2" in text
     assert text.count("ac lin") == 1 and text.count("ac dec") == 2
     assert "reset" not in text.split()
+    assert "op" not in text.split()

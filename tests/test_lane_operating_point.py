@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------
+# test_lane_operating_point.py: operating point handed to the lane deck
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_voltages_by_node_name():
+    voltages = lane.read_operating_point(CASES / "operating_point.raw")
+    assert voltages == {"in": 2.0, "x1.m": 1.0, "x1.q1#base": 0.75}
+
+
+def test_nodesets_leave_device_internal_nodes():
+    text = lane.operating_nodesets({"in": 2.0, "x1.m": 1.0, "x1.q1#base": 0.75})
+    assert text.splitlines() == [".nodeset v(in)=2", ".nodeset v(x1.m)=1"]
+
+
+@pytest.mark.parametrize("case", ["nan", "truncated", "sweep"])
+def test_garbled_operating_point_fails(case):
+    with pytest.raises(SystemExit):
+        lane.read_operating_point(CASES / f"operating_point_{case}.raw")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lane.read_operating_point(tmp_path / "lane_op.raw")
