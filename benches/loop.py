@@ -5,9 +5,9 @@
 
 The clock comes through clock_rx from 50 ohm sources, and the data from
 a 50 ohm source a side onto the CTLE output net. Each bit is centred on
-the clock crossing at the dfe_half pins that decides it, and its level
-is set against the threshold that each run first finds with the clock
-held.
+its half's sampling instant, which a step deck measures against the
+clock crossing at the dfe_half pins that decides it, and its level is set
+against the threshold that each run first finds with the clock held.
 """
 
 import sys
@@ -46,6 +46,10 @@ CENTRING        = 25e-12      # largest distance of a clock edge from its bit's 
 SWEEP_SPAN      = 0.12        # held-clock sweep each way, V
 SWEEP_STEP      = 4e-3
 PRBS_SEED       = 0x7F
+STEP_OFFSETS    = np.arange(-48e-12, 16e-12, 4e-12)   # data step against a decision's clock edge
+STEP_BLOCK      = 4 * UNIT_INTERVAL
+STEP_LEVEL      = 0.1         # data each way in the step deck, V
+COMPARATOR_READ = 70e-12      # a comparator's decision read this long after its clock edge
 
 LEVELS          = ["dfe_half"]
 
@@ -219,8 +223,8 @@ def pattern_levels(bits, threshold, overdrive):
     return overdrive * signs + threshold * previous
 
 
-def stimulus(threshold):
-    """Data PWL points, the intended bits, each bit's nominal centre, and the loop segments.
+def stimulus(threshold, leads=(0.0, 0.0)):
+    """Data PWL points, the intended bits, each bit's nominal clock edge, and the loop segments.
 
     The pattern's bits come first, each at pattern_levels. Then two loop
     segments, the even half driving in one and the odd half in the other:
@@ -228,8 +232,10 @@ def stimulus(threshold):
     threshold + OVERDRIVE beyond zero around its clock edges only, and the
     input rests at zero between them, so that the other half's comparators
     sit on either side of zero and its mux output changes only through its
-    select. A resting bit opens each segment. Returns (points, bits,
-    centres, segments), a segment being (first bit, bit count, driving parity).
+    select. A resting bit opens each segment. Each bit is centred
+    leads[k % 2] after its nominal clock edge at the dfe_half pins: its
+    half's sampling instant there. Returns (points, bits, edges, segments),
+    a segment being (first bit, bit count, driving parity).
     """
     pattern = lanemeasure.prbs7(PATTERN_BITS, PRBS_SEED).astype(int)
     levels = pattern_levels(pattern, threshold, OVERDRIVE)
@@ -239,7 +245,8 @@ def stimulus(threshold):
         segments.append((first, LOOP_BITS, (first + 1) % 2))
         first += LOOP_BITS + (1 if LOOP_BITS % 2 == 0 else 0)
     total = first
-    centres = FIRST_BIT + RECEIVER_DELAY + np.arange(total) * UNIT_INTERVAL
+    edges = FIRST_BIT + RECEIVER_DELAY + np.arange(total) * UNIT_INTERVAL
+    centres = edges + np.where(np.arange(total) % 2 == 0, leads[0], leads[1])
     half_edge = DATA_EDGE / 2
     points = [(0.0, levels[0])]
     for k in range(1, PATTERN_BITS):
@@ -265,24 +272,28 @@ def stimulus(threshold):
         else:
             bits.append(1 - bits[-1])
     points.append((centres[-1] + UNIT_INTERVAL, 0.0))
-    return points, bits, centres, segments
+    return points, bits, edges, segments
 
 
-def data_deck(settings, threshold):
-    points, _, centres, _ = stimulus(threshold)
+def clock_sources(settings):
+    """5 GHz clock behind 50 ohm a side; ck_p falls through its crossing at
+    FIRST_BIT, where the even half decides bit 0."""
     common = settings["vcc"] - 0.2
     half_swing = CLOCK_SWING / 2
     width = UNIT_INTERVAL - CLOCK_EDGE
-    # ck_p falls through its crossing at FIRST_BIT, where the even half decides bit 0.
     rise = CLOCK_EDGE + width + CLOCK_EDGE / 2
     begin = FIRST_BIT - rise - np.floor((FIRST_BIT - rise) / CLOCK_PERIOD) * CLOCK_PERIOD
-    sources = [
-        f"Vdata data 0 {lanemeasure.pwl_text(points)}",
+    return [
         f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
         f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
         f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
         f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
     ]
+
+
+def data_deck(settings, threshold, leads):
+    points, _, centres, _ = stimulus(threshold, leads)
+    sources = [f"Vdata data 0 {lanemeasure.pwl_text(points)}", *clock_sources(settings)]
     vectors = ["v(clk_p)", "v(clk_n)", "v(even_p)", "v(even_n)", "v(odd_p)", "v(odd_n)",
                "v(xeven.y_p)", "v(xeven.y_n)", "v(xodd.y_p)", "v(xodd.y_n)"]
     stop = centres[-1] + 2 * CLOCK_PERIOD
@@ -293,6 +304,87 @@ def data_deck(settings, threshold):
         f"wrdata data.dat {' '.join(vectors)}",
     ])
     return deck(settings, "data", "\n".join(sources), control), vectors
+
+
+# ------------------------------------------------------------------
+# Sampling instants
+# ------------------------------------------------------------------
+
+
+def step_stimulus():
+    """Data steps swept across the decision edges.
+
+    In block j the data steps up STEP_OFFSETS[j] after an even bit's
+    nominal clock edge and down by the same offset after the next, odd,
+    one. Returns the PWL points, the nominal even edges and the stop time.
+    """
+    first = FIRST_BIT + RECEIVER_DELAY + 2 * STEP_BLOCK
+    half_edge = DATA_EDGE / 2
+    points, edges = [(0.0, -STEP_LEVEL)], []
+    for block, offset in enumerate(STEP_OFFSETS):
+        edge = first + block * STEP_BLOCK
+        up, down = edge + offset, edge + UNIT_INTERVAL + offset
+        points += [(up - half_edge, -STEP_LEVEL), (up + half_edge, STEP_LEVEL),
+                   (down - half_edge, STEP_LEVEL), (down + half_edge, -STEP_LEVEL)]
+        edges.append(edge)
+    return points, np.array(edges), edges[-1] + STEP_BLOCK
+
+
+STEP_VECTORS = ["v(clk_p)", "v(clk_n)", "v(ctle_p)", "v(ctle_n)"] + [node for name in COMPARATORS
+                                                                      for node in outputs(name)]
+
+
+def step_deck(settings):
+    points, _, stop = step_stimulus()
+    sources = [f"Vdata data 0 {lanemeasure.pwl_text(points)}", *clock_sources(settings)]
+    control = "\n".join([
+        f"save {' '.join(STEP_VECTORS)}",
+        f"tran 0.5p {stop:g} 0 4p",
+        f"linearize {' '.join(STEP_VECTORS)}",
+        f"wrdata steps.dat {' '.join(STEP_VECTORS)}",
+    ])
+    return deck(settings, "steps", "\n".join(sources), control)
+
+
+def sampling_instants(time, columns, threshold):
+    """Each comparator's sampling instant against its clock crossing at
+    the dfe_half pins: the arrival of a data step at its threshold, on
+    the CTLE output net, at which its decision flips. The even ones see
+    rising steps after falling crossings, the odd ones falling steps after
+    rising crossings."""
+    _, nominal, _ = step_stimulus()
+    clock = columns["v(clk_p)"] - columns["v(clk_n)"]
+    data = columns["v(ctle_p)"] - columns["v(ctle_n)"]
+    instants = {}
+    for name, (instance, _, sign) in COMPARATORS.items():
+        odd = instance == "xodd"
+        edges = crossings(time, clock, 1 if odd else -1)
+        arrivals = crossings(time, data - sign * threshold, -1 if odd else 1)
+        plus, minus = outputs(name)
+        decision = columns[plus] - columns[minus]
+        steps, decided = [], []
+        for expected in nominal + (UNIT_INTERVAL if odd else 0.0):
+            edge = edges[np.argmin(np.abs(edges - expected))]
+            near = arrivals[np.abs(arrivals - expected) < 0.8 * UNIT_INTERVAL]
+            if abs(edge - expected) > CENTRING or near.size != 1:
+                raise BenchError(f"{name}: no single step or clock edge near {expected * 1e12:.1f} ps")
+            steps.append(near[0] - edge)
+            decided.append(1 if np.interp(edge + COMPARATOR_READ, time, decision) > 0 else 0)
+        try:
+            instants[name] = lanemeasure.sampling_instant(steps, decided, new_value=0 if odd else 1)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return instants
+
+
+def measure_leads(settings, threshold):
+    """Sampling instant of each half, the mean of its two comparators'."""
+    blockrun.run_ngspice(settings, "steps", step_deck(settings))
+    columns = blockrun.read_table(settings["folder"] / "steps.dat", STEP_VECTORS)
+    instants = sampling_instants(columns["scale"], columns, threshold)
+    leads = tuple(float(np.mean([instants[f"{half}_{sign}"] for sign in ("plus", "minus")]))
+                  for half in ("even", "odd"))
+    return leads, instants
 
 
 # ------------------------------------------------------------------
@@ -381,11 +473,12 @@ def main():
         settings["folder"].mkdir(parents=True, exist_ok=True)
         blockrun.write_spiceinit(settings["folder"])
         threshold = held_threshold(settings)
-        text, vectors = data_deck(settings, threshold)
+        leads, instants = measure_leads(settings, threshold)
+        text, vectors = data_deck(settings, threshold, leads)
         blockrun.run_ngspice(settings, "data", text)
         columns = blockrun.read_table(settings["folder"] / "data.dat", vectors)
         time = columns["scale"]
-        _, intended, centres, segments = stimulus(threshold)
+        _, intended, centres, segments = stimulus(threshold, leads)
         edges = bit_edges(time, columns["v(clk_p)"] - columns["v(clk_n)"], centres)
         latches = {half: columns[f"v({half}_p)"] - columns[f"v({half}_n)"] for half in ("even", "odd")}
         muxes = {half: columns[f"v(x{half}.y_p)"] - columns[f"v(x{half}.y_n)"] for half in ("even", "odd")}
@@ -404,6 +497,10 @@ def main():
     print(f"bits_compared = {compared}")
     print(f"threshold_mv = {threshold * 1e3:.2f}")
     print(f"sampling_offset_ps = {np.max(np.abs(edges - centres)) * 1e12:.2f}")
+    print(f"sampling_lead_even_ps = {leads[0] * 1e12:.2f}")
+    print(f"sampling_lead_odd_ps = {leads[1] * 1e12:.2f}")
+    for name, instant in instants.items():
+        print(f"sampling_instant_{name}_ps = {instant * 1e12:.2f}")
 
 
 if __name__ == "__main__":

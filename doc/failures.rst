@@ -489,3 +489,27 @@ computed there. The CTLE and the DFE loop deck failed as below.
        on, as calibration sees them. In hand runs of the typical deck, 131
        CPU s fell to 86 s without direct Newton and to 72 s without the
        operating points, each alone; both together were not timed apart.
+
+13 DFE pattern
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bench loop made 6 wrong decisions of 80 at slow_cold on the pattern
+       whose bit after each transition lies 20 mV past the threshold: odd
+       bits after a 78 mV step.
+     - The bench centred each bit on the clock crossing at the dfe_half
+       pins, while the comparators sample about 24 ps before that
+       crossing (their preamp's delay): the lane, whose phase is trained
+       at the eye centre less each comparator's measured sampling delay,
+       gives them 24 ps more to track.
+     - The bench measures each half's sampling instant with a step deck
+       (the mean of its two comparators') and centres every bit there:
+       0 wrong decisions at slow_cold, leads -25.2 ps (even) and -23.6 ps
+       (odd) (``signoff sim signoff/lane.toml loop --corner slow_cold``,
+       schematic).

@@ -157,3 +157,68 @@ def test_rising_crossing_of_a_held_sweep():
         loop.rising_crossing(inputs, -2.4 * (inputs - 0.0402))
     with pytest.raises(BenchError):
         loop.rising_crossing(inputs, np.ones_like(inputs))
+
+
+# ------------------------------------------------------------------
+# Sampling instants
+# ------------------------------------------------------------------
+
+def test_step_stimulus_crosses_zero_at_each_offset():
+    points, edges, stop = loop.step_stimulus()
+    times, values = np.array(points).T
+    assert np.all(np.diff(times) > 0)
+    for edge, offset in zip(edges, loop.STEP_OFFSETS):
+        for moment, sign in ((edge + offset, 1), (edge + UI + offset, -1)):
+            assert np.interp(moment, times, values) == pytest.approx(0.0, abs=1e-12)
+            assert sign * np.interp(moment + 20e-12, times, values) == pytest.approx(loop.STEP_LEVEL)
+    assert stop > edges[-1] + UI + loop.STEP_OFFSETS[-1]
+
+
+def test_stimulus_centres_each_half_on_its_lead():
+    leads = (-20e-12, -8e-12)
+    points, bits, edges, _ = loop.stimulus(0.040, leads)
+    times, values = np.array(points).T
+    levels = loop.pattern_levels(bits[:loop.PATTERN_BITS], 0.040, 0.020)
+    centres = edges[:loop.PATTERN_BITS] + np.where(np.arange(loop.PATTERN_BITS) % 2 == 0, *leads)
+    assert np.allclose(np.interp(centres, times, values), levels)
+    _, _, same, _ = loop.stimulus(0.040)
+    assert np.allclose(same, edges)
+
+
+def synthetic_steps(delays):
+    """Clock, data and comparator outputs of the step deck; comparator k
+    catches a step that reaches its threshold delays[k] before its edge."""
+    threshold = 0.040
+    points, nominal, stop = loop.step_stimulus()
+    time = np.arange(0, stop, 0.5e-12)
+    times, values = np.array(points).T
+    data = np.interp(time, times, values)
+    clock = np.cos(np.pi * (time - nominal[0]) / UI + np.pi / 2)
+    columns = {"v(clk_p)": clock, "v(clk_n)": np.zeros_like(time),
+               "v(ctle_p)": data, "v(ctle_n)": np.zeros_like(time)}
+    for name, (instance, sign_name, sign) in loop.COMPARATORS.items():
+        odd = instance == "xodd"
+        edges = loop.crossings(time, clock, 1 if odd else -1)
+        wave = np.full(time.size, -1.0 if not odd else 1.0)
+        for edge in edges:
+            sample = np.interp(edge + delays[name], time, data) - sign * threshold
+            inside = (time >= edge) & (time < edge + UI)
+            wave[inside] = 1.0 if sample > 0 else -1.0
+        plus, minus = loop.outputs(name)
+        columns[plus], columns[minus] = wave, np.zeros_like(time)
+    return time, columns, threshold
+
+
+def test_sampling_instants_known_delays_in_either_half():
+    delays = {"even_plus": -20e-12, "even_minus": -14e-12, "odd_plus": -6e-12, "odd_minus": -26e-12}
+    time, columns, threshold = synthetic_steps(delays)
+    found = loop.sampling_instants(time, columns, threshold)
+    for name, delay in delays.items():
+        assert found[name] == pytest.approx(delay, abs=2.5e-12)
+
+
+def test_sampling_instants_fail_without_a_flip():
+    delays = {"even_plus": -80e-12, "even_minus": -14e-12, "odd_plus": -6e-12, "odd_minus": -26e-12}
+    time, columns, threshold = synthetic_steps(delays)
+    with pytest.raises(BenchError):
+        loop.sampling_instants(time, columns, threshold)
