@@ -49,20 +49,30 @@ def bathtub(blocks, codes, output):
 
 
 def trace(codes, output):
-    rows = [row for row in codes["trace"] if row[3] >= 0]
+    """Each boost's error-free h1 range, and where a common trim shift was
+    searched, the h1 codes of its widest error-free shift (the second row
+    of that boost in the C library's trace)."""
+    rows = [row for row in codes["trace"] if row[1] >= 0]
     if not rows:
-        raise SystemExit("plot_model: the training trace has no scored row")
+        raise SystemExit("plot_model: the training trace has no searched row")
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=80)
+    seen, labelled = set(), set()
     for boost, low, high, score in rows:
-        axes.plot([boost, boost], [low, high], color="tab:blue", linewidth=4, alpha=0.6)
+        second = boost in seen
+        seen.add(boost)
+        label = "h1 codes of the widest trim shift" if second else "error-free h1 codes"
+        axes.plot([boost, boost], [low, high], linewidth=6 if second else 4,
+                  color="tab:orange" if second else "tab:blue", alpha=0.9 if second else 0.5,
+                  label=None if label in labelled else label)
+        labelled.add(label)
     axes.plot([codes["boost"]], [codes["h1"]], marker="*", color="tab:red", markersize=12,
               linestyle="none", label=f"chosen: boost {codes['boost']}, h1 {codes['h1']}")
     axes.set_xlabel("boost code")
-    axes.set_ylabel("error-free h1 codes")
+    axes.set_ylabel("h1 code")
     axes.set_title(f"Training on the model, {codes['words']} words", fontsize=10)
     axes.set_xlim(-0.5, 15.5)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(output)
 
