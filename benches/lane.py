@@ -433,7 +433,7 @@ def step_pattern(settings, phase):
     return plus, minus, np.array(edges), stop
 
 
-def instants_deck(settings, phase):
+def instants_deck(settings, phase, tight=False):
     plus, minus, _, stop = step_pattern(settings, phase)
     outputs = [node for name in COMPARATORS for node in comparator_output(name)]
     vectors = " ".join(["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs)
@@ -450,6 +450,7 @@ def instants_deck(settings, phase):
         front_end(),
         start_up(settings, front_end(), lane=False),
         OPTIONS,
+        OP_OPTIONS if tight else "",
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -479,7 +480,14 @@ def measure_instants(settings, phase, thresholds):
     early step is caught as a 1 by the even ones and as a 0 by the odd ones.
     """
     folder = settings["folder"]
-    run_ngspice(folder, "instants", instants_deck(settings, phase))
+    # The step deck of five typical mismatch samples stopped on a too small
+    # timestep at the CTLE's cascode follower; at reltol 1e-4 it runs.
+    try:
+        run_ngspice(folder, "instants", instants_deck(settings, phase))
+    except SystemExit:
+        print("lane: instants did not run through; instants.log holds why; again at reltol 1e-4",
+              file=sys.stderr)
+        run_ngspice(folder, "instants_tight", instants_deck(settings, phase, tight=True))
     outputs = [node for name in COMPARATORS for node in comparator_output(name)]
     names = ["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs
     time, columns = measure.read_wrdata(folder / "instants.dat", names)
