@@ -712,7 +712,7 @@ def clocked_offsets(settings, held, level, gain):
         rising = lane.COMPARATORS[NAMES[k]]["edge"] == "rising"
         select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
         vectors = CHECK_VECTORS + [plus, minus]
-        zero, one, flip = -np.inf, np.inf, None
+        bounds, flip = [-np.inf, np.inf], None
         for attempt in range(WINDOW_ROUNDS):
             shape, spans = windows([centre], level, gain)
             path = simulate_clocked(settings, f"window_{NAMES[k]}{attempt}", lambda solver: clocked_deck(
@@ -723,21 +723,11 @@ def clocked_offsets(settings, held, level, gain):
                                                  columns[plus] - columns[minus], rising, *spans[0])
             points = np.array(shape)
             levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
-            flip, other = ramp_threshold(levels, decisions)
+            flip, _, side = bracket(levels, decisions, bounds, NAMES[k])
             if flip is not None:
                 break
-            if other > 0:
-                zero = max(zero, levels[-1])
-            else:
-                one = min(one, levels[0])
-            if np.isfinite(zero) and np.isfinite(one):
-                if one <= zero:
-                    raise ValueError(f"{NAMES[k]} decided 1 at {one * 1e3:.3f} mV and 0 at "
-                                     f"{zero * 1e3:.3f} mV in two windows")
-                flip = 0.5 * (zero + one)
-                break
-            centre += other * 2 * WINDOW_SPAN
-            print(f"offset: {NAMES[k]} decided all {int(other < 0)} in its window, which moves",
+            centre += side * 2 * WINDOW_SPAN
+            print(f"offset: {NAMES[k]} decided all {int(side < 0)} in its window, which moves",
                   file=sys.stderr)
         if flip is None:
             raise ValueError(f"clocked threshold of {NAMES[k]} not within "
@@ -783,6 +773,29 @@ def ramp_threshold(levels, decisions):
     return float(0.5 * (levels[i] + levels[i + 1])), float(levels[i + 1] - levels[i])
 
 
+def bracket(levels, decisions, bounds, name):
+    """Flip of one rising ramp's decisions, or of two ramps that bracket it.
+
+    bounds is [last level decided 0, first level decided 1] over the
+    ramps so far and is updated. Returns (flip, step, 0) where found,
+    else (None, None, side), side +1 where the ramp must move up and -1
+    down. A 1 decided at or below a 0 raises.
+    """
+    flip, other = ramp_threshold(levels, decisions)
+    if flip is not None:
+        return flip, other, 0
+    if other > 0:
+        bounds[0] = max(bounds[0], float(levels[-1]))
+    else:
+        bounds[1] = min(bounds[1], float(levels[0]))
+    zero, one = bounds
+    if np.isfinite(zero) and np.isfinite(one):
+        if one <= zero:
+            raise ValueError(f"{name} decided 1 at {one:.6g} and 0 at {zero:.6g} in two ramps")
+        return 0.5 * (zero + one), one - zero, 0
+    return None, None, other
+
+
 def clocked_check(settings, boost, trims, comparator, centre, gain):
     """Residual of one comparator from clocked decisions and the ramp's
     step there, both input-referred at the CTLE output, V.
@@ -802,7 +815,7 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
     """
     plus, minus = lane.comparator_output(NAMES[comparator])
     rising = lane.COMPARATORS[NAMES[comparator]]["edge"] == "rising"
-    zero, one = -np.inf, np.inf
+    bounds = [-np.inf, np.inf]
     for attempt in range(2):
         low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
         name = f"check{attempt}"
@@ -814,19 +827,11 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
                                              CHECK_START, CHECK_START + CHECK_RAMP)
         shape = np.array(check_difference(low, high))
         levels = np.interp(edges, shape[:, 0], shape[:, 1])
-        flip, other = ramp_threshold(levels, decisions)
+        flip, step, side = bracket(levels, decisions, bounds, f"check: {NAMES[comparator]}")
         if flip is not None:
-            return -gain * flip, gain * other
-        if other > 0:
-            zero = max(zero, levels[-1])
-        else:
-            one = min(one, levels[0])
-        if np.isfinite(zero) and np.isfinite(one):
-            if one <= zero:
-                raise ValueError(f"check: {NAMES[comparator]} decided 1 at {one:.4g} V and 0 at {zero:.4g} V")
-            return -gain * 0.5 * (zero + one), gain * (one - zero)
-        print(f"offset: {name} decisions all {int(other < 0)}, the ramp moves", file=sys.stderr)
-        centre += other * 2 * CHECK_SPAN / gain
+            return -gain * flip, gain * step
+        print(f"offset: {name} decisions all {int(side < 0)}, the ramp moves", file=sys.stderr)
+        centre += side * 2 * CHECK_SPAN / gain
     raise ValueError(f"check: {NAMES[comparator]} did not flip within {3 * CHECK_SPAN * 1e3:g} mV "
                      "of its DC threshold")
 

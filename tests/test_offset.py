@@ -346,3 +346,25 @@ def test_windows_refuse_garbled_input():
         offset.windows([0.01, np.nan], 0.0, 0.5)
     with pytest.raises(ValueError):
         offset.windows([0.01], 0.0, -0.5)
+
+
+def test_bracket_one_ramp_or_two_in_either_order():
+    levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
+    bounds = [-np.inf, np.inf]
+    assert offset.bracket(levels, np.array([False, False, True, True]), bounds, "k") == (-0.5e-3, 1e-3, 0)
+    bounds = [-np.inf, np.inf]
+    assert offset.bracket(levels, np.array([False] * 4), bounds, "k") == (None, None, 1)
+    flip, step, side = offset.bracket(levels + 5e-3, np.array([True] * 4), bounds, "k")
+    assert (flip, step, side) == (pytest.approx(2e-3), pytest.approx(2e-3), 0)
+    bounds = [-np.inf, np.inf]
+    assert offset.bracket(levels + 5e-3, np.array([True] * 4), bounds, "k")[2] == -1
+    flip, step, _ = offset.bracket(levels, np.array([False] * 4), bounds, "k")
+    assert (flip, step) == (pytest.approx(2e-3), pytest.approx(2e-3))
+
+
+def test_bracket_refuses_a_one_below_a_zero():
+    levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
+    bounds = [-np.inf, np.inf]
+    offset.bracket(levels, np.array([False] * 4), bounds, "k")
+    with pytest.raises(ValueError):
+        offset.bracket(levels - 5e-3, np.array([True] * 4), bounds, "k")
