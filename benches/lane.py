@@ -121,6 +121,32 @@ def run_ngspice(folder, name, deck):
     return text
 
 
+def run_tries(folder, name, deck_of, solvers, run=None):
+    """A deck with each (label, options) of solvers in turn until one runs
+    through; every log is kept, the first try's as name.log and the others'
+    as name_label.log. deck_of(options) gives the deck; run(folder, name,
+    deck) runs it, run_ngspice by default."""
+    run = run or run_ngspice
+    for number, (label, options) in enumerate(solvers):
+        tried = name if number == 0 else f"{name}_{label}"
+        try:
+            return run(folder, tried, deck_of(options))
+        except SystemExit:
+            if number == len(solvers) - 1:
+                raise
+            print(f"lane: {tried} did not run through; {tried}.log holds why; "
+                  f"next with {solvers[number + 1][0]}", file=sys.stderr)
+
+
+# Options tried in turn where a deck can fail to run through: first as it
+# stands; then direct Newton first, which converged where gmin stepping met
+# a NaN in an HBT's thermal limiter; then reltol 1e-4, which ran through
+# where the transient or its operating point stopped on a too small
+# timestep at the CTLE's cascode follower.
+NOOPITER        = ".options noopiter"
+TIGHT           = ".options reltol=1e-4"
+
+
 # ------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------
@@ -299,15 +325,12 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
 # 93 CPU s; the transient at 1e-4 costs about 1.7 times as much. So the
 # operating point is solved apart at 1e-4 and handed to the lane deck as
 # nodesets, from which it converges at 1e-3.
-OP_OPTIONS      = ".options reltol=1e-4"
-
-
 def lane_op_deck(settings, bits, phase, codes):
     """The lane deck's operating point alone, written as an ASCII raw file."""
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
-        OP_OPTIONS,
+        TIGHT,
         ".control",
         "set num_threads=1",
         "op",
@@ -433,7 +456,7 @@ def step_pattern(settings, phase):
     return plus, minus, np.array(edges), stop
 
 
-def instants_deck(settings, phase, tight=False):
+def instants_deck(settings, phase, options=""):
     plus, minus, _, stop = step_pattern(settings, phase)
     outputs = [node for name in COMPARATORS for node in comparator_output(name)]
     vectors = " ".join(["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs)
@@ -450,7 +473,7 @@ def instants_deck(settings, phase, tight=False):
         front_end(),
         start_up(settings, front_end(), lane=False),
         OPTIONS,
-        OP_OPTIONS if tight else "",
+        options,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -482,12 +505,8 @@ def measure_instants(settings, phase, thresholds):
     folder = settings["folder"]
     # The step deck of five typical mismatch samples stopped on a too small
     # timestep at the CTLE's cascode follower; at reltol 1e-4 it runs.
-    try:
-        run_ngspice(folder, "instants", instants_deck(settings, phase))
-    except SystemExit:
-        print("lane: instants did not run through; instants.log holds why; again at reltol 1e-4",
-              file=sys.stderr)
-        run_ngspice(folder, "instants_tight", instants_deck(settings, phase, tight=True))
+    run_tries(folder, "instants", lambda options: instants_deck(settings, phase, options),
+              [("default", ""), ("tight", TIGHT)])
     outputs = [node for name in COMPARATORS for node in comparator_output(name)]
     names = ["v(ctle_p)", "v(ctle_n)", "v(ck_p)", "v(ck_n)"] + outputs
     time, columns = measure.read_wrdata(folder / "instants.dat", names)

@@ -72,7 +72,7 @@ def sweep_control(codes, vdd, reference):
     return "\n".join(lines)
 
 
-def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE):
+def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, options=None):
     """AC sweeps from the transmitter emf to the comparator inputs.
 
     lane is the lane bench module, whose deck parts build the front end.
@@ -109,9 +109,7 @@ def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE):
         body,
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
-        # Every operating point here went to gmin stepping after direct
-        # Newton failed; skipping the attempt takes a third off the run.
-        ".options noopiter",
+        lane.NOOPITER if options is None else options,
         sweep_control(codes, vdd, reference),
     ])
 
@@ -174,7 +172,12 @@ def measure_pulses(settings, lane, dt=None):
     """
     dt = PULSE_STEP if dt is None else dt
     folder = settings["folder"]
-    lane.run_ngspice(folder, "pulses", pulse_deck(settings, lane, MEASURED))
+    # Every operating point here went to gmin stepping after direct Newton
+    # failed, so the first try skips it, which takes a third off the run.
+    # With a reversed trim DAC one failed at fast (the fault
+    # trim_sense_reversed) and ran through at reltol 1e-4.
+    lane.run_tries(folder, "pulses", lambda options: pulse_deck(settings, lane, MEASURED, options=options),
+                   [("gmin", lane.NOOPITER), ("tight", lane.NOOPITER + "\n" + lane.TIGHT), ("newton", "")])
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))

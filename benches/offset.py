@@ -632,7 +632,7 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=S
 # sample 1); a tighter reltol, which ran through where the transient
 # stopped on a too small timestep at the CTLE's cascode follower
 # (typical, sample 2).
-CLOCKED_SOLVERS = (("gmin", SOLVER), ("newton", ""), ("tight", SOLVER + "\n.options reltol=1e-4"))
+CLOCKED_SOLVERS = (("gmin", SOLVER), ("newton", ""), ("tight", SOLVER + "\n" + lane.TIGHT))
 
 
 def simulate_clocked(settings, name, deck_of):
@@ -640,16 +640,7 @@ def simulate_clocked(settings, name, deck_of):
     through; its table is kept as name.dat and every log is kept.
     deck_of(solver) gives the deck."""
     folder = settings["folder"]
-    for number, (label, solver) in enumerate(CLOCKED_SOLVERS):
-        run = name if number == 0 else f"{name}_{label}"
-        try:
-            simulate(folder, run, deck_of(solver))
-            break
-        except SystemExit:
-            if number == len(CLOCKED_SOLVERS) - 1:
-                raise
-            print(f"offset: {run} did not run through; {run}.log holds why; "
-                  f"next with {CLOCKED_SOLVERS[number + 1][0]}", file=sys.stderr)
+    lane.run_tries(folder, name, deck_of, CLOCKED_SOLVERS, run=simulate)
     (folder / "clocked.dat").rename(folder / f"{name}.dat")
     return folder / f"{name}.dat"
 
