@@ -61,7 +61,7 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
      - in
      - CMOS
      - trims of the even +h1, even -h1, odd +h1 and odd -h1 comparators;
-       code 32 is no offset
+       code 32 is no offset, and a higher code lowers the threshold
    * - cal
      - in
      - CMOS
@@ -91,13 +91,13 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
 =========
 
 The lane's figures come from the lane bench (``benches/lane.py lane``) on
-the schematic with estimated wire loads and no mismatch, with boost 10, h1
-code 16, every trim at 32 and the clock's rising edge 60 ps after a
-transmitter bit edge. These codes are still fixed in the bench; they do
-not come from training yet. The runs named are the bench's code run with
-each corner's kit header from ``signoff``, one corner a run, on the
-committed cells. The table lists the figures with the specification's
-limits.
+the schematic with estimated wire loads and no mismatch. At each corner
+the bench first measures the blocks, trains the logic on the link model
+(section 6) and then runs the whole transistor lane with the boost, h1,
+trims and clock phase that the logic found there. The runs named are the
+bench's runs in a clean-clone CI run of ``signoff run signoff/lane.toml``
+on commit b5fd811, one corner a run. The table lists the figures with the
+specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,24 @@ limits.
      - slow_cold
      - fast
      - Limit
+   * - Trained boost code, h1 code
+     - 14, 12
+     - 14, 17
+     - 15, 17
+     - 14, 8
+     -
+   * - Trained trims (even +h1, even -h1, odd +h1, odd -h1)
+     - 33, 32, 32, 32
+     - 33, 32, 33, 32
+     - 33, 32, 32, 32
+     - 33, 32, 32, 32
+     -
+   * - Trained clock phase, ck_p rising after a transmitter bit edge (ps)
+     - 39.9
+     - 37.1
+     - 38.1
+     - 40.4
+     -
    * - PRBS7 errors, pads and channel, of 128 bits
      - 0
      - 0
@@ -115,28 +133,28 @@ limits.
      - 0
      - 0, 127 bits or more
    * - Eye height at the selected comparator's input (mVppd)
-     - 180.8
-     - 193.1
-     - 214.8
-     - 166.9
+     - 257.8
+     - 263.4
+     - 291.8
+     - 197.7
      - 60 at slow, extracted
    * - Agreement eye of the model (mVppd)
-     - 182.4
-     - 194.7
-     - 216.2
-     - 168.1
+     - 257.3
+     - 269.0
+     - 298.0
+     - 197.3
      -
    * - Model against transistors (%)
-     - 0.87
-     - 0.88
-     - 0.65
-     - 0.71
+     - 0.19
+     - 2.14
+     - 2.13
+     - 0.21
      - 20
    * - Energy, vcc and vdd (pJ/bit)
      - 16.47
      - 14.24
      - 14.24
-     - 19.10
+     - 19.09
      - 20 at typical
    * - Termination power, vtt (mW)
      - 19.0
@@ -144,38 +162,39 @@ limits.
      - 17.3
      - 20.9
      -
-   * - Shift from the bench's phase to the eye centre (ps)
-     - -14
-     - -18
-     - -13
-     - -13
+   * - Shift from the trained phase to the transistor eye's centre (ps)
+     - 2
+     - -5
+     - -4
+     - 9
      -
-   * - CPU seconds of the lane deck (256 bits)
-     - 953
-     - 965
-     - 1358
+   * - CPU seconds of the lane decks (operating point and 256 bits)
+     - 1468
+     - 1467
      - 1200
+     - 1306
      -
 
-The sampling instants, of the even +h1, even -h1, odd +h1 and odd -h1
-comparators, are -5.8, -4.5, -5.1 and -6.5 ps at typical and -4.9, -3.5,
--2.4 and -3.9 ps at slow. A negative instant means that the data step
-must reach the comparator input that long before the clock crosses at the
-pins. The eye's 128 bits compared prove no low error rate, and ngspice's
-devices are silent in transient.
+The eye is measured against each comparator's threshold at the trained
+h1 code and trim, taken from the threshold bench's table (DC points with
+the clock held, moved by the clocked shift at codes 0 and 63) and the
+offset bench's trim steps, all measured in the same run. The sampling
+instants, of the even +h1, even -h1, odd +h1 and odd -h1 comparators, are
+-6.0, -4.6, -5.0 and -6.5 ps at typical and -5.0, -3.5, -2.3 and -3.9 ps
+at slow; a negative instant means that the data step must reach the
+comparator input that long before the clock crosses at the lane's pins.
+With the fixed codes of the first lane (boost 10, h1 code 16, trims 32,
+phase 60 ps) the eyes were 180.8, 193.1, 214.8 and 166.9 mVppd in the same
+order (schematic, CI run of commit b5810a3). The eye's 128 bits compared
+prove no low error rate, and ngspice's devices are silent in transient.
 
-The thresholds that the bench measures by 6 ns ramps at the pad (45.2,
--38.5, 42.0 and -40.6 mV at typical) are not centred on zero, but the
-comparators have no systematic offset of note. DC points with the clock
-held give -0.03 mV at typical, -0.02 mV at slow and -0.06 mV at fast
-(schematic), all from the trim DACs' imbalance at code 32 and far below
-one trim step. The ramps read 3.4 mV (even half) and 0.7 mV (odd half)
-high because the comparators' track and input pairs heat themselves with
-a thermal time constant of about 11 ns in simulation. The reading
-disappears with DC points, with slower ramps or with self-heating turned
-off, and calibration, which counts clocked decisions, does not see it.
-The eye figures above are measured against the ramp thresholds, so they
-carry up to 5 mV of that error.
+The comparators have no systematic offset of note: with nominal devices
+the threshold bench's thresholds at h1 code 0 lie within 1.5 mV of zero
+at every corner (raw offsets of the model bench: -0.27, 0.67, 0.08 and
+1.25 mV at typical). Thresholds read from 6 ns ramps, which the first
+lane bench used, were up to 5 mV off through the comparators'
+self-heating (Design failures, section 9); the bench no longer uses
+them.
 
 4 Blocks
 ========
@@ -333,11 +352,14 @@ sample reaches 116 mV at code 63 with its untrimmed offset included. The
 samples at slow_cold found no operating point.
 
 Bench loop (``benches/loop.py``) wires two dfe_half instances as in the
-lane, with the clock through clock_rx. The delay is read on the real mux
-output while the other half's comparators sit either side of zero, so
-the output moves only through the select; the decisions are counted on a
-pattern of 80 bits whose bit after each transition lies 20 mV past the
-threshold. The table gives its figures.
+lane, with the clock through clock_rx. A step deck first measures each
+comparator's sampling instant against its clock crossing at the dfe_half
+pins, and every bit of the data is centred on its half's instant, as the
+trained lane samples it. The delay is read on the real mux output while
+the other half's comparators sit either side of zero, so the output moves
+only through the select; the decisions are counted on a pattern of 80
+bits whose bit after each transition lies 20 mV past the threshold. The
+table gives its figures (schematic, CI run of commit b5fd811).
 
 .. list-table::
    :header-rows: 1
@@ -345,25 +367,28 @@ threshold. The table gives its figures.
    * - Corner
      - Clock to the other half's mux output, worst / least (ps)
      - Wrong decisions of 80
+     - Sampling instant, even / odd half (ps)
    * - typical
-     - 41.7 / 37.7
+     - 31.3 / 29.9
      - 0
+     - -23.2 / -19.5
    * - slow
-     - 49.4 / 45.8
+     - 43.2 / 40.6
      - 0
+     - -26.8 / -23.1
    * - slow_cold
-     - 41.8 / 38.6
-     - 6
-   * - fast
-     - 42.2 / 35.2
+     - 34.6 / 33.1
      - 0
+     - -25.2 / -23.6
+   * - fast
+     - 24.4 / 23.2
+     - 0
+     - -20.7 / -17.1
 
-The six wrong decisions at slow_cold are odd bits 20 mV past the +h1
-threshold that follow a bit 78 mV away: the odd +h1 comparator has
-tracked only to -9 mV of its +49 mV target when its clock crosses at the
-dfe_half pins. The bench centres each bit on that crossing, while the
-lane samples at each comparator's measured instant; the row stands in
-``signoff/pending``.
+With bits centred on the clock crossing at the dfe_half pins, as the bench
+first placed them, six odd bits after a 78 mV step were decided wrongly at
+slow_cold (CI run of commit b5810a3), and the delays were 35.2 to 49.4 ps:
+the comparators sample some 20 to 27 ps before that crossing.
 
 4.3 Clocking and CML demultiplexers
 -----------------------------------
@@ -459,6 +484,74 @@ cell over those four corners (``signoff sim signoff/supplies.toml BENCH
      - master node within 0.9 % of vss
      - 10 %
 
+4.7 Offsets and calibration
+---------------------------
+
+Bench offset (``benches/offset.py``) runs term, CTLE and both DFE halves
+with cal on, h1 at code 0 and the far end idle, as the logic calibrates,
+with 8 fixed-seed mismatch samples at every corner. It measures the
+CTLE's offset and pad gain at all sixteen boost codes from DC points,
+each comparator's threshold at trim codes 32, 0 and 63 with the clock held
+in track, and each comparator's threshold at code 32 clocked, in one run a
+comparator through a 24 mV window at 2 mV a decision. The held-clock
+thresholds miss what the clocked comparator adds (-12 to +15 mV at slow),
+so the trim curve is moved to the clocked threshold. The logic's walk then
+runs at every boost code on those figures, and one clocked ramp at 1 mV a
+decision checks the worst comparator at its worst boost code; its
+residual stands for that code. The raw offset is the clocked threshold at
+code 32, the trim range the smaller of the DAC's two sides from code 32,
+and the headroom what is left on the smaller side of the stored code. The
+table gives the worst of the 8 samples (least for range and headroom),
+from the clean-clone CI run on commit b5fd811.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Raw offset (mV)
+     - Residual after trim (mV)
+     - Trim range (mV)
+     - Headroom (mV)
+     - Rails
+   * - typical
+     - 37.0
+     - 6.6
+     - 60.5
+     - 20.9
+     - 0
+   * - slow
+     - 46.6
+     - 3.4
+     - 52.9
+     - 3.6
+     - 0
+   * - slow_cold
+     - 34.0
+     - 6.6
+     - 56.2
+     - 19.5
+     - 0
+   * - fast
+     - 30.5
+     - 6.9
+     - 66.9
+     - 35.0
+     - 0
+   * - Limit
+     - 
+     - 8 (4 as a stretch)
+     - 40
+     -
+     - 
+
+The walk alone leaves 1.7 to 2.3 mV, one trim step at most. The clocked
+check reads up to 4.6 mV more for some samples (fast, sample 4: 6.9
+against 2.2 mV), and its cause is not found (Design failures, section 11).
+The raw offsets, 5.5 to 46.6 mV over the 32 samples, are far above the 5
+mV sigma the plan aimed at, and one slow sample is left 3.6 mV of headroom
+on one side. The bench took 149 to 363 CPU s a run, 108 CPU minutes for
+the 32 runs, against the plan's 32.
+
 5 Logic
 =======
 
@@ -528,15 +621,19 @@ drive it in the same sense.
 
 The link model (``model/``) superposes the pulse response of term,
 channel and CTLE at each comparator's sampling instant. The pulses come
-from AC sweeps in the lane bench's own run: a fine sweep at boost 8 and
-coarse sweeps of codes 0, 1, 2, 4 and 8, composed for every code because
-each CTLE slice adds its own transfer into the shared loads; code 15 is
-swept as a check (0.73 % at typical, 1.03 % at slow). The agreement eye
-uses the lane's own bits, codes and instants with nominal comparators and
-no noise. The budget eye is the peak-distortion eye less each
-comparator's residual offset, half a threshold step, the threshold DAC's
-gain mismatch and 14 mV for noise; its error rates are estimates that
-assume 1 mVrms input noise and 1 ps rms jitter.
+from AC sweeps in the bench's own run: a fine sweep at boost 8 and coarse
+sweeps of codes 0, 1, 2, 4 and 8, composed for every code because each
+CTLE slice adds its own transfer into the shared loads; code 15 is swept
+as a check. The model takes each comparator's threshold at every h1 code
+from the threshold bench's method, its offset as the threshold at code 0,
+its trim steps and the CTLE's offset at every boost code (cal on) from the
+offset bench's method, and the sampling instants from a step deck, all at
+the bench's corner. The agreement eye uses the lane's own bits, codes,
+trims and instants with nominal comparators and no noise. The budget eye
+is the peak-distortion eye less each comparator's residual offset, half a
+threshold step, the threshold DAC's gain mismatch and 14 mV for noise; it
+and the timing margin are estimates that assume 1 mVrms input noise and
+1 ps rms jitter.
 
 The C training code (``sw/``) trains boost and h1 by PRBS error counts in
 64-word windows through a register HAL, within 200,000 words. Where the
@@ -546,27 +643,82 @@ not reach a trim rail, and takes the centre of a tied plateau. A boost
 with fewer than 3 error-free codes does not count, and training with none
 ends in an error. It runs through ctypes against a register model of the
 link model and against the Verilator-built logic with the model answering
-for the analog. On the logic bench's stand-in blocks (14 dB channel, not
-a corner's measurement) it trains to boost 8 and h1 code 17 in 104,880
-words (bench logic).
+for the analog.
+
+Bench model (``benches/lane.py model``) measures the blocks, brings the
+Verilated logic up on the model (clock check, map, calibration at all
+sixteen boost codes) and trains it, and puts the clock phase at the
+model's eye centre less each comparator's sampling delay. The table gives
+its figures at each corner, which the lane bench reproduces before its
+deck (model, from schematic block measurements; CI run of commit
+b5fd811).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Training words
+     - Boost, h1 code
+     - Budget eye (mVppd)
+     - Timing margin (UI)
+     - Code 15 composition error (%)
+   * - typical
+     - 111,568
+     - 14, 12
+     - 138.6
+     - 0.764
+     - 0.73
+   * - slow
+     - 95,760
+     - 14, 17
+     - 171.7
+     - 0.881
+     - 1.03
+   * - slow_cold
+     - 100,700
+     - 15, 17
+     - 179.9
+     - 0.820
+     - 0.88
+   * - fast
+     - 123,500
+     - 14, 8
+     - 94.0
+     - 0.652
+     - 0.50
+   * - Limit
+     - 200,000
+     -
+     -
+     - 0.3 (stretch)
+     -
+
+With 8 fixed-seed mismatch samples at typical, which the stretch rows
+timing_margin and budget_eye take, six runs trained: budget eye 95.3 to
+141.4 mVppd, timing margin 0.651 to 0.780 UI, training 93,024 to 103,208
+words (model, CI run of commit b5fd811). Samples 5 and 8 stopped in the
+threshold table: the clocked ramp that finds a comparator's threshold at
+h1 code 0 or 63 within 12 mV of its held-clock threshold saw no flip.
+The stretch rows gate nothing; the two samples stand in
+``signoff/pending`` (model-samples).
 
 7 Verification
 ==============
 
-The lane bench (``benches/lane.py``, run by ``signoff`` as bench lane) first
-measures, on the same cells and at the same corner, the threshold of each
-comparator at the lane's codes (slow ramps at the pad with the clock held)
-and each comparator's sampling instant (data steps swept across the clock
-edges). It then runs the whole transistor lane with PRBS7 from the bench
-transmitter through the channel, captures data[31:0] on clk312 and
-compares the bits in natural order only. The eye is sampled on the CTLE
-output at each comparator's sampling instant, against the selected
-comparator's threshold. Energy is the mean power of vcc and vdd over the
-compared words divided by the bit rate; vtt is printed apart. The same
-run sweeps the pulses for the model and prints the model's agreement eye
-over the compared bits beside the transistor eye. Every deck holds the
-HBT thermal nodes at zero rise for its nodeset iterations and integrates
-by the trapezoidal rule.
+The lane bench (``benches/lane.py lane``, run by ``signoff`` as bench
+lane) first does all that bench model does at its corner, then runs the
+whole transistor lane with PRBS7 from the bench transmitter through the
+channel at the trained codes and phase, captures data[31:0] on clk312 and
+compares the bits in natural order only. The lane's operating point is
+solved alone at reltol 1e-4 and handed to the deck as nodesets, at boost
+10, h1 code 16 and trims 32; the trained codes step in at 20 ps, before
+div_reset releases at 0.1 ns. The eye is sampled on the CTLE output at
+each comparator's sampling instant, against the selected comparator's
+threshold at the trained codes. Energy is the mean power of vcc and vdd
+over the compared words divided by the bit rate; vtt is printed apart.
+The bench prints the model's agreement eye over the compared bits beside
+the transistor eye. Every deck holds the HBT thermal nodes at zero rise
+for its nodeset iterations and integrates by the trapezoidal rule.
 
 The logic bench (``tb/logic.py``) closes the logic's loops around the
 model and the C training; its cases are a nominal bring-up with training,
@@ -577,9 +729,91 @@ before start and released before the clock state. The Icarus reset test
 (``tb/reset_test.sv``) finds no unknown output after reset, with clk312
 running and held.
 
+Three faults, each a patch that ``signoff`` applies to a copy, stand in
+``signoff/lane.toml``; each first line says that it is a deliberate test
+bug. They are listed below with the row that catches each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - div_reset_held
+     - the sequencer leaves div_reset asserted
+     - logic_bench
+   * - threshold_bit4_short
+     - bit 4 of the threshold DAC gets the eight units of bit 3
+     - threshold_monotonic (2 reversals, a 22 mV step at typical, hand
+       run)
+   * - trim_sense_reversed
+     - both trim DACs of each half drive inj_p with out_p
+     - training_done, a row of the model: bring-up ends in error 6 (a
+       trim rail) at calibration (typical, hand run)
+
+The CPU cost of each bench a run, from the CI run of commit b5fd811 (one
+ngspice thread a run, eight cores loaded), is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+   * - lane
+     - 4
+     - 25 to 31
+   * - model
+     - 12 (4 corners, 8 samples at typical)
+     - 4 to 16
+   * - offset
+     - 32 (8 samples at each corner)
+     - 2.5 to 6.0
+   * - threshold, loop, ctle
+     - 4 each
+     - under 5 wall minutes a run each (run folders' times in the CI
+       run, loop from its hand run at fast)
+
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.
 
 The rows of the specification that are not met or not built yet are
 listed in ``signoff/pending`` with their reasons, and every run of
 ``make check`` prints that list.
+
+8 Plots
+=======
+
+The plots below are drawn by committed scripts from the runs named; each
+is a small PNG in ``doc/plots/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Drawn by
+     - From
+   * - ``channel_loss.png``: SDD21 of the board channel
+     - ``channel/generate.py --plot``
+     - the channel model and its netlist in ngspice
+   * - ``lane_eye_slow.png``: CTLE output at the comparators folded on the
+       clock, transistor lane against the link model's noiseless
+       waveform, trained codes
+     - ``make plots`` (``benches/plot_eye.py``)
+     - bench lane at slow, CI run of commit b5fd811 (schematic and model)
+   * - ``bathtub_typical.png``: the model's estimated error rate against
+       the sampling phase about the trained phase, 1 mVrms noise and 1 ps
+       rms jitter assumed
+     - ``make plots`` (``benches/plot_model.py``)
+     - bench lane at typical, CI run of commit b5fd811 (model)
+   * - ``training_typical.png``: each boost's error-free h1 range and the
+       h1 codes of its widest error-free trim shift, and the codes chosen
+     - ``make plots`` (``benches/plot_model.py``)
+     - bench lane at typical, CI run of commit b5fd811 (model)
+
+.. image:: plots/lane_eye_slow.png
+
+.. image:: plots/bathtub_typical.png
+
+.. image:: plots/training_typical.png
+

@@ -218,8 +218,9 @@ on this lane. Each is entered below in the same form.
      - Comparator thresholds and trim steps are measured once, the CTLE's
        offset at every boost code from DC points, the walk runs on those
        figures and one clocked ramp checks the worst code.
-     - bench offset. The held-clock thresholds left out each latch's
-       offset (up to 15 mV at slow), so a clocked run now places a window
-       about each comparator's threshold at code 32; the bench costs about
-       three CPU minutes a run, more than the plan's one (datasheet
-       section 7).
+     - bench offset at every corner with 8 samples (CI run of commit
+       b5fd811: residual 6.9 mV at most). The held-clock thresholds left
+       out up to 15 mV of what the clocked comparator adds, so one clocked
+       run a comparator now measures its threshold at code 32; the bench
+       took 108 CPU minutes for its 32 runs, against the plan's 32
+       (offset-cost in the pending list).

@@ -303,6 +303,40 @@ the item stands in ``signoff/pending`` with the best one.
      - 266 s against 251 s: no gain.
      - Both take steps of about a picosecond on the 5 GHz clock edges.
 
+With the model's block measurements and training before its deck, and
+the operating point solved apart, the lane bench took 25 to 31 CPU
+minutes a corner in the CI run of commit b5fd811 (lane decks 4.7 to 5.7
+CPU s a simulated bit), and that CI run as a whole far more than 30
+minutes on 8 cores.
+
+The offset bench is held by the plan to 32 CPU minutes for its 32 runs.
+The attempts below ran at every corner with 8 samples; the item stands
+in ``signoff/pending`` as offset-cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Why it was left
+   * - 1. The plan's method: held-clock thresholds, the walk on them, one
+       clocked check at the worst code.
+     - 39 to 111 CPU s a run (32 hand runs, with the trim sense still
+       reversed).
+     - The check read 9.9 mV of residual at slow against the walk's
+       1.7 mV: the held clock leaves out what the clocked comparator adds.
+   * - 2. One clocked run through a window about each comparator's
+       held-clock threshold, in turn.
+     - 155 to 242 CPU s a run at slow (8 hand runs).
+     - The later windows read up to 6 mV off through the pairs'
+       self-heating history.
+   * - 3. One clocked run a comparator, each from its own window's
+       operating point.
+     - 149 to 363 CPU s a run, 108 CPU minutes in all (CI run of commit
+       b5fd811); residual 6.9 mV at most, met.
+     - Taken; the cost stays pending.
+
 8 Supplies apart and crossed corners
 ====================================
 
@@ -414,8 +448,8 @@ computed there. The CTLE and the DFE loop deck failed as below.
        left 1.7 mV; at typical the two differed by up to 5.9 mV.
      - With the clock held in track, the threshold leaves out the latch's
        own offset, which a clocked comparator carries and the logic's
-       clocked walk trims: the clocked thresholds at code 32 lie -3 to
-       +15 mV from the held ones at slow.
+       clocked walk trims: the clocked thresholds at code 32 lie -12 to
+       +15 mV from the held ones at slow (CI run of commit 8b9ea64).
      - One clocked run a comparator ramps through a 24 mV window about its
        held-clock threshold at code 32 and reads where its decisions flip,
        to 2 mV; the trim curve is moved to that threshold before the walk.
@@ -480,6 +514,35 @@ computed there. The CTLE and the DFE loop deck failed as below.
        does not read. The blocks now take a trim DAC of either sense, so
        that a reversed one reaches the logic, whose calibration reports it
        (fault trim_sense_reversed: error 6).
+   * - Five of the model bench's eight mismatch samples at typical
+       stopped in the step deck that measures the sampling instants, on a
+       too small timestep at the CTLE's cascode follower, 4.3 ns in (CI
+       run of commit 8b9ea64), so the stretch rows timing_margin and
+       budget_eye had three samples.
+     - The trapezoidal step control at reltol 1e-3 there, as in the
+       offset bench's clocked decks.
+     - A step deck that does not run through runs again at reltol 1e-4:
+       sample 3's ran through (190 CPU s, hand run).
+   * - The fault trim_sense_reversed was not caught at fast in the CI run
+       of commit 8b9ea64: the model bench stopped in its pulse sweeps,
+       where an operating point failed gmin stepping, source stepping and
+       the transient operating point, before the logic could report the
+       rail.
+     - The pulse sweeps skip direct Newton (below), and with the trim
+       DACs reversed the operating point at boost 8 at fast had no other
+       way in.
+     - The pulse sweeps, the step deck and the offset bench's clocked
+       decks share one set of solver tries; the sweeps try reltol 1e-4
+       after gmin stepping. The failing deck ran through at reltol 1e-4
+       (58 CPU s) and with direct Newton first (99 CPU s), hand runs.
+   * - Two of the model bench's eight mismatch samples at typical (5 and
+       8) stopped in the threshold table (CI run of commit b5fd811).
+     - The threshold bench's clocked ramp runs 12 mV each way about the
+       held-clock threshold at h1 codes 0 and 63, and those samples'
+       clocked thresholds lie beyond it, as the offset bench found up to
+       15 mV between the two.
+     - Open (model-samples in ``signoff/pending``): the ramp should move,
+       as the offset bench's windows do.
    * - The model bench took 7 CPU minutes, 170 s of it in the pulse
        sweeps.
      - Every AC sweep and the operating point before it went to gmin
@@ -511,5 +574,4 @@ computed there. The CTLE and the DFE loop deck failed as below.
      - The bench measures each half's sampling instant with a step deck
        (the mean of its two comparators') and centres every bit there:
        0 wrong decisions at slow_cold, leads -25.2 ps (even) and -23.6 ps
-       (odd) (``signoff sim signoff/lane.toml loop --corner slow_cold``,
-       schematic).
+       (odd) (schematic, CI run of commit b5fd811).

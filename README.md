@@ -24,43 +24,47 @@ own threshold and trim DAC.
 ## 2 Results
 
 The figures below come from the runs named. Every one is from the
-schematic (leaf cells netlisted from xschem, estimated wire loads, no
-mismatch) or from the link model, as marked; none is from an extracted
-layout. The lane ran with fixed codes (boost 10, h1 code 16, trims 32) and
-a fixed clock phase (60 ps after a transmitter bit edge); training on the
-model does not set them yet. "lane bench" means `benches/lane.py lane`
-with the corner's kit header from `signoff`.
+schematic (leaf cells netlisted from xschem, estimated wire loads) or from
+the link model fed by schematic block measurements, as marked; none is
+from an extracted layout. At each corner the lane bench measures the
+blocks, trains the logic on the link model and runs the transistor lane
+at the boost, h1, trims and clock phase that the logic found there. "CI
+run" means the clean-clone run of `bash .ci/run` on commit b5fd811, whose
+`signoff run signoff/lane.toml` ran every bench at every corner.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, lane bench at each corner |
-| Eye height at the selected comparator's input | 180.8 (typical), 193.1 (slow), 214.8 (slow_cold), 166.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
-| Model agreement eye against the transistor eye | 0.87, 0.88, 0.65, 0.71 % (same order) | 20 % | model and schematic, same runs |
-| Energy from vcc and vdd | 16.47 pJ/bit | 20 | schematic, lane bench at typical |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, bench lane, CI run |
+| Eye height at the selected comparator's input | 257.8 (typical), 263.4 (slow), 291.8 (slow_cold), 197.7 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
+| Model agreement eye against the transistor eye | 0.19, 2.14, 2.13, 0.21 % (same order) | 20 % | model and schematic, same runs |
+| Training on the model | 111,568, 95,760, 100,700, 123,500 words (same order) | 200,000 | model, bench model, CI run |
+| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 94.0 to 179.9 mVppd, 0.65 to 0.88 UI over the corners | 0.3 UI (stretch) | model, bench model, CI run |
+| Energy from vcc and vdd | 16.47 pJ/bit | 20 | schematic, bench lane at typical, CI run |
 | Termination power from vtt, apart | 19.0 mW | | same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow |
+| Residual offset after trim, worst of 8 samples | 6.6, 3.4, 6.6, 6.9 mV (same order) | 8 (4 stretch) | schematic, bench offset, CI run |
+| Trim range, least of 8 samples | 60.5, 52.9, 56.2, 66.9 mV | 40 | same runs |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, CI run |
 | CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
 | CTLE compression at 750 mVppd | 0.29 dB | 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals | 134.9 to 174.3 mV, 2.80 mV, 0 | 120, 4, 0 | schematic, bench threshold at each corner |
-| DFE loop, clock to the other half's mux output | 49.4 ps worst (slow) | 100 ps | schematic, bench loop at each corner |
-| Wrong decisions on the between-thresholds pattern | 0 of 80 (typical, slow, fast), 6 of 80 (slow_cold) | 0 | schematic, bench loop; pending |
-| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset |
-| Training on the logic bench's stand-in blocks | boost 8, h1 17, 104,880 words | 200,000 | model, bench logic |
+| Speculative threshold at code 63, largest step, reversals | 134.9 to 174.3 mV, 2.80 mV, 0 | 120, 4, 0 | schematic, bench threshold at each corner, CI run |
+| DFE loop, clock to the other half's mux output | 43.2 ps worst (slow) | 100 ps | schematic, bench loop at each corner, CI run |
+| Wrong decisions on the between-thresholds pattern | 0 of 80 at every corner | 0 | same runs |
+| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
-in transient. The lane deck costs 3.7 to 5.3 CPU seconds a simulated bit
-(953 CPU s for 256 bits at typical, 1358 s at slow_cold), against the 1 s
-the plan aims at.
-`bash .ci/run` on a clean clone took 1937 s on 8 cores before the
-threshold and loop benches joined the configuration, and ended in SIGNOFF
-PASS for `signoff/supplies.toml` and SIGNOFF OPEN for `signoff/lane.toml`
-with 14 of 29 items met. With them, the final run took 1993 s and met 19
-of 29 items (SIGNOFF OPEN; dfe_pattern misses at slow_cold). Every row still open stands in
-`signoff/pending`, which `make check` prints.
+in transient. The lane deck costs 4.7 to 5.7 CPU seconds a simulated bit
+with its operating point, against the 1 s the plan aims at, and the lane
+bench 25 to 31 CPU minutes a corner against 10. The CI run took 5047 s
+of `make check` on 8 cores (84 minutes for `bash .ci/run`), far over the
+30 minutes aimed at, with 382 tests passed. It ended in SIGNOFF PASS for
+`signoff/supplies.toml` (25 of 25 items) and SIGNOFF OPEN for
+`signoff/lane.toml`: 24 of 30 spec items met, the six flow rows open, and
+3 of 3 faults caught. Every row still open stands in `signoff/pending`,
+which `make check` prints.
 
-![Eye at the comparator inputs, typical](doc/plots/lane_eye_typical.png)
+![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
 ## 3 Sign-off
 
@@ -82,12 +86,13 @@ Verilator, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the test command,
 `make check`.
 
-Two commands do the work on a fresh machine:
+Three commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the schematics and runs the whole transistor lane at typical, printing its figures |
+| `make lane` | netlists the schematics, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures |
 | `make check` | the test command: netlists, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml` and `signoff/lane.toml`, the pending list and the wall time |
+| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs into `doc/plots/` |
 
 ## 5 Contents
 
@@ -99,7 +104,7 @@ The sources are laid out as below.
 | `spice/` | levels above the leaf cells (dfe_half, cml_div2, cml_demux, tspc_div2, tspc_demux, lane) |
 | `tests/faults/` | deliberate test bugs that `signoff` plants in a copy |
 | `channel/` | board trace generator and its generated netlist |
-| `benches/` | the lane testbench, its measurements, the model's block measurements, block decks and the supplies decks |
+| `benches/` | the lane, model, offset, threshold and loop benches, their measurements, block decks, the supplies decks and the plot scripts |
 | `rtl/`, `tb/` | logic (SystemVerilog), its Verilator harness, logic bench and Icarus reset test |
 | `sw/` | C training of boost and h1 against a register HAL, built by `make sw` |
 | `model/` | link model, the lane word by word, the register model and the training library's ctypes front |
