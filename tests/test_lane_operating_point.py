@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def test_voltages_by_node_name():
-    voltages = lane.read_operating_point(CASES / "operating_point.raw")
+    voltages = lane.read_operating_point(CASES / "operating_point.txt")
     assert voltages == {"in": 2.0, "x1.m": 1.0, "x1.q1#base": 0.75}
 
 
@@ -26,7 +26,7 @@ def test_nodesets_leave_device_internal_nodes():
 @pytest.mark.parametrize("case", ["nan", "truncated", "sweep"])
 def test_garbled_operating_point_fails(case):
     with pytest.raises(SystemExit):
-        lane.read_operating_point(CASES / f"operating_point_{case}.raw")
+        lane.read_operating_point(CASES / f"operating_point_{case}.txt")
 
 
 def test_missing_operating_point_fails(tmp_path):
