@@ -684,28 +684,32 @@ def bench_phase(blocks, boost, trims):
 # ------------------------------------------------------------------
 
 
-def lane_blocks(blocks, thresholds, h1, phase):
-    """Blocks for the agreement eye at the lane's own codes and phase.
-
-    The agreement eye reads the pulses, the sampling instants and each
-    comparator's threshold at the lane's h1 code, nothing else; the table
-    is the measured one moved so that it holds the threshold in use, trims
-    included, at that code. The trim steps, which it does not read, are
-    the measured ones.
-    """
-    measured = blocks.thresholds - blocks.offsets[:, None]
-    table = np.array([measured[k] + thresholds[name] - measured[k, h1] for k, name in enumerate(ORDER)])
-    return Blocks(ui=UNIT_INTERVAL, dt=blocks.dt, pulses=blocks.pulses, thresholds=table,
-                  trim_steps=np.asarray(blocks.trim_steps), offsets=np.zeros(4),
-                  ctle_offsets=np.asarray(blocks.ctle_offsets), instants=np.asarray(blocks.instants),
-                  clock_phase=phase + CLOCK_EDGE / 2)
+def in_use(blocks, codes):
+    """Each comparator's threshold at every h1 code with its offset and its
+    trained trim taken in, V, (4, 64)."""
+    trims = np.asarray(codes["trims"], dtype=int)
+    shift = blocks.offsets + blocks.trim_steps[np.arange(len(ORDER)), trims]
+    return blocks.thresholds - shift[:, None]
 
 
 def trained_thresholds(blocks, codes):
     """Each comparator's threshold at the trained h1 code and trim, V."""
-    return {name: float(blocks.thresholds[k, codes["h1"]] - blocks.offsets[k]
-                        - blocks.trim_steps[k, codes["trims"][k]])
-            for k, name in enumerate(ORDER)}
+    table = in_use(blocks, codes)
+    return {name: float(table[k, codes["h1"]]) for k, name in enumerate(ORDER)}
+
+
+def lane_blocks(blocks, codes, phase):
+    """Blocks for the agreement eye at the lane's own codes and phase.
+
+    The agreement eye reads the pulses, the sampling instants and each
+    comparator's threshold at the lane's h1 code, nothing else; the table
+    holds the thresholds in use, offsets and trims taken in. The trim
+    steps, which it does not read, are the measured ones.
+    """
+    return Blocks(ui=UNIT_INTERVAL, dt=blocks.dt, pulses=blocks.pulses, thresholds=in_use(blocks, codes),
+                  trim_steps=np.asarray(blocks.trim_steps), offsets=np.zeros(4),
+                  ctle_offsets=np.asarray(blocks.ctle_offsets), instants=np.asarray(blocks.instants),
+                  clock_phase=phase + CLOCK_EDGE / 2)
 
 
 def run_model(settings):
@@ -786,7 +790,7 @@ def lane_figures(settings, blocks, codes, phase):
     centre = eye_centre(time, waves, bits, thresholds, instants, start, stop)
 
     # agreement eye over the same bits, codes and instants
-    agreement = lane_blocks(blocks, thresholds, codes["h1"], phase)
+    agreement = lane_blocks(blocks, codes, phase)
     (folder / "agreement.json").write_text(agreement.to_json())
     model_eye = link.agreement_eye(agreement, bits, codes["boost"], codes["h1"], symbols=symbols)
 

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import lane  # noqa: E402
 
 SETTINGS = {"vdd": 1.2}
@@ -40,3 +41,21 @@ def test_start_codes_step_only_the_bits_that_differ():
 def test_start_codes_falling_bit():
     lines = sources(lane.code_sources(SETTINGS, 2, 16, (32,) * 4, start=(10, 16, (32,) * 4)))
     assert lines["boost3"].startswith("PWL(0 1.2 ") and lines["boost3"].endswith(" 0)")
+
+
+def test_thresholds_in_use_take_in_offset_and_trained_trim():
+    import numpy as np
+    from model.blocks import Blocks
+    thresholds = np.array([sign * 2.5e-3 * np.arange(64) for sign in (1, -1, 1, -1)])
+    steps = np.tile(2e-3 * (np.arange(64) - 32), (4, 1))
+    blocks = Blocks(ui=100e-12, dt=1e-12, pulses={code: np.ones(4) for code in range(16)},
+                    thresholds=thresholds, trim_steps=steps, offsets=np.array([1e-3, -2e-3, 0.0, 3e-3]),
+                    ctle_offsets=np.zeros(16), instants=np.zeros(4), clock_phase=0.0)
+    codes = {"boost": 3, "h1": 10, "trims": (33, 30, 32, 40)}
+    found = lane.trained_thresholds(blocks, codes)
+    assert found["even_plus"] == pytest.approx(25e-3 - 1e-3 - 2e-3)
+    assert found["even_minus"] == pytest.approx(-25e-3 + 2e-3 + 4e-3)
+    assert found["odd_plus"] == pytest.approx(25e-3)
+    assert found["odd_minus"] == pytest.approx(-25e-3 - 3e-3 - 16e-3)
+    table = lane.lane_blocks(blocks, codes, 40e-12).thresholds
+    assert [table[k, 10] for k in range(4)] == pytest.approx(list(found.values()))
