@@ -75,7 +75,10 @@ OUTPUT_VECTORS = [node for name in COMPARATORS for node in outputs(name)]
 
 
 def comparator(name, clock_p, clock_n):
-    """One comparator with its threshold and trim DACs, wired as in dfe_half."""
+    """One comparator with its threshold and trim DACs, wired as in dfe_half
+    but for the trim DAC's outputs, which still run out_p to inj_p as
+    dfe_half did before its trim sense was swapped (threshold-trim-wiring
+    in signoff/pending)."""
     h = " ".join(f"h{bit}" for bit in range(6))
     trim = " ".join(f"t{bit}" for bit in range(6))
     side = "inj_p" if COMPARATORS[name][1] > 0 else "inj_n"

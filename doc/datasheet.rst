@@ -309,7 +309,9 @@ table gives the figures of bench threshold (``benches/threshold.py``,
 worst of the four comparators. Static thresholds at all 64 codes come from
 DC points with the clock held in track; a clocked run at codes 0 and 63
 finds where the decisions really flip, and that shift is carried over the
-codes between.
+codes between. The bench's own copy of the comparator's wiring still
+runs the trim DAC's out_p to inj_p, unlike dfe_half; at trim code 32 the
+two differ by under 1 mV (Design failures, section 10).
 
 .. list-table::
    :header-rows: 1

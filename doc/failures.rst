@@ -432,6 +432,17 @@ computed there. The CTLE and the DFE loop deck failed as below.
      - The logic (map: even half 1, odd half 0; offset: the inverse of the
        comparator's low bit), the register model, the link model and the
        offset bench's clocked check now drive 1 for +h1.
+   * - The threshold bench keeps its own copy of the comparator's wiring,
+       which still runs each trim DAC's out_p to inj_p. Swapped to the
+       lane's wiring, it stopped at slow: a clocked decision did not
+       regenerate past 55.7 mV; the floor at slow_cold rose from 1.22 to
+       1.92 mV (hand runs at the four corners).
+     - At code 32 the DAC's outputs are not quite balanced, so the swap
+       moves each threshold by under 1 mV, and the clocked run at slow
+       then placed a decision near the comparator's threshold.
+     - Open (threshold-trim-wiring in ``signoff/pending``): the copy stays
+       as it was until the bench's clocked run is made robust or one SPICE
+       level serves the lane and the benches.
 
 11 Offset bench
 ===============
