@@ -153,7 +153,7 @@ TIGHT           = ".options reltol=1e-4"
 
 
 def levels(lane=True):
-    names = ["dfe_half", "cml_div2", "cml_demux"]
+    names = ["slicer", "dfe_half", "input_stage", "front_end", "cml_div2", "cml_demux", "first_demux"]
     if lane:
         names += ["tspc_div2", "tspc_demux", "lane"]
     return [ROOT / "spice" / (name + ".spice") for name in names]
@@ -395,32 +395,31 @@ COMPARATORS = {
 def comparator_output(name):
     """Output nets of a comparator inside its dfe_half instance."""
     half, sign = name.split("_")
-    return f"v(x{half}.{sign}_p)", f"v(x{half}.{sign}_n)"
+    return f"v(xfront.x{half}.{sign}_p)", f"v(xfront.x{half}.{sign}_n)"
 
 
-def front_end():
-    """Bias, term, CTLE, clock and both DFE halves, wired as in the lane."""
+def input_stage():
+    """Bias, term and CTLE of the lane, driving ctle_p and ctle_n."""
+    return ("Xinput    rx_p rx_n iref cal boost0 boost1 boost2 boost3 ctle_p ctle_n"
+            " nbias vcc vdd vtt 0 input_stage")
+
+
+def front_end(loads=True):
+    """The lane's front end, and with loads its first demux level, which
+    loads the clock and the DFE latches' outputs as in the lane."""
     h = " ".join(f"h{bit}" for bit in range(6))
-    trims = [" ".join(f"t{index}_{bit}" for bit in range(6)) for index in range(4)]
-    return "\n".join([
-        "Xbias     iref nbias vcc vdd 0 bias",
-        "Xterm     rx_p rx_n cal vtt vcc vdd 0 term",
-        "Xctle     rx_p rx_n boost0 boost1 boost2 boost3 ctle_p ctle_n nbias vcc vdd 0 ctle",
-        "Cw_ctle_p ctle_p 0 20f",
-        "Cw_ctle_n ctle_n 0 20f",
-        "Xclock    ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx",
-        "Cw_clk_p  clk_p 0 50f",
-        "Cw_clk_n  clk_n 0 50f",
-        f"Xeven     ctle_p ctle_n clk_p clk_n {h} {trims[0]} {trims[1]}",
-        "+         force force_sel0 odd_s_p odd_s_n even_p even_n even_s_p even_s_n nbias vcc vdd 0 dfe_half",
-        f"Xodd      ctle_p ctle_n clk_n clk_p {h} {trims[2]} {trims[3]}",
-        "+         force force_sel1 even_s_p even_s_n odd_p odd_n odd_s_p odd_s_n nbias vcc vdd 0 dfe_half",
-        "Xdivide1  clk_p clk_n div_reset c25_p c25_n c25s_p c25s_n nbias vcc 0 cml_div2",
-        "Xphase    c25_p c25_n clk_p clk_n phase_p phase_n phase_s_p phase_s_n nbias vcc 0 cml_latch",
-        "Xdelay    phase_p phase_n clk_p clk_n delay_p delay_n ck_even_p ck_even_n nbias vcc 0 cml_latch",
-        "Xdemux1o  odd_p odd_n c25s_p c25s_n s4_0_p s4_0_n s4_2_p s4_2_n nbias vcc 0 cml_demux",
-        "Xdemux1e  even_p even_n ck_even_p ck_even_n s4_1_p s4_1_n s4_3_p s4_3_n nbias vcc 0 cml_demux",
-    ])
+    trims = " ".join(f"t{index}_{bit}" for index in range(4) for bit in range(6))
+    lines = [
+        "Xfront    rx_p rx_n ck_p ck_n iref cal force force_sel0 force_sel1 boost0 boost1 boost2 boost3",
+        f"+         {h} {trims}",
+        "+         ctle_p ctle_n clk_p clk_n even_p even_n odd_p odd_n nbias vcc vdd vtt 0 front_end",
+    ]
+    if loads:
+        lines += [
+            "Xfirst    clk_p clk_n div_reset even_p even_n odd_p odd_n s4_0_p s4_0_n s4_1_p s4_1_n",
+            "+         s4_2_p s4_2_n s4_3_p s4_3_n c25s_p c25s_n nbias vcc 0 first_demux",
+        ]
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------

@@ -32,10 +32,6 @@ CHECK           = 15
 SYMBOL          = 0.8         # transmitter emf of one symbol, V differential
 PULSE_STEP      = 1e-12       # time step of the pulses
 
-# Instances of the front end that load neither the CTLE nor the comparators'
-# inputs; the sweeps leave them out, which roughly halves each operating point.
-LANE_ONLY       = ("Xdivide", "Xphase", "Xdelay", "Xdemux")
-
 
 # ------------------------------------------------------------------
 # Pulse responses
@@ -84,8 +80,9 @@ def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, op
     vdd = settings["vdd"]
     sources = [line for line in lane.code_sources(settings, 0, lane.H1_CODE, lane.TRIMS).splitlines()
                if not line.startswith("Vboost")]
-    body = "\n".join(line for line in lane.front_end().splitlines()
-                     if not line.split()[0].startswith(LANE_ONLY))
+    # The first demux loads neither the CTLE nor the comparators' inputs;
+    # the sweeps leave it out, which roughly halves each operating point.
+    body = lane.front_end(loads=False)
     return "\n".join([
         "* pulses: AC from the transmitter emf to the comparator inputs",
         lane.includes(settings, lane=False),

@@ -51,7 +51,7 @@ STEP_BLOCK      = 4 * UNIT_INTERVAL
 STEP_LEVEL      = 0.1         # data each way in the step deck, V
 COMPARATOR_READ = 70e-12      # a comparator's decision read this long after its clock edge
 
-LEVELS          = ["dfe_half"]
+LEVELS          = ["slicer", "dfe_half"]
 
 # Comparator nets inside a dfe_half instance, and the sign of their thresholds.
 COMPARATORS = {

@@ -64,12 +64,11 @@ WINDOW_GAP      = 0.4e-9      # hold at a window's start after the jump from the
 WINDOW_EDGE     = 20e-12      # the jump
 WINDOW_ROUNDS   = 2
 
-# The divider, the even half's clock latches and the demuxes load only the
-# clock and the DFE latches' outputs. They are left out: their latches
-# made operating points fail or take twice as long, and the clocked
-# check's decisions were the same without them (typical, sample 3).
-DROPPED         = ("Xdivide1", "Xphase", "Xdelay", "Xdemux1o", "Xdemux1e")
-CTLE_KEPT       = ("Xbias", "Xterm", "Xctle", "Cw_ctle_p", "Cw_ctle_n")
+# The first demux level loads only the clock and the DFE latches'
+# outputs. The offset bench's decks leave it out: its latches made
+# operating points fail or take twice as long, and the clocked check's
+# decisions were the same without them (typical, sample 3).
+FIRST_DEMUX     = False
 
 # Operating points go straight to gmin stepping: the direct Newton attempt
 # failed on every deck here, took half of the time, and for some mismatch
@@ -90,37 +89,6 @@ def simulate(folder, name, deck):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"offset: {name} took {spent:.1f} CPU s", file=sys.stderr)
-
-
-def instances(text):
-    """Instance blocks of a netlist text, each a line and its continuations."""
-    blocks = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        if line.startswith("+"):
-            if not blocks:
-                raise ValueError("continuation line before any instance")
-            blocks[-1].append(line)
-        else:
-            blocks.append([line])
-    return blocks
-
-
-def front_end_part(keep=None, drop=()):
-    """The lane's front end with some instances left out, in its own order.
-
-    Mismatch is drawn instance by instance, so decks that share the front
-    end's first instances share their draws.
-    """
-    blocks = instances(lane.front_end())
-    names = [block[0].split()[0] for block in blocks]
-    for name in list(keep or ()) + list(drop):
-        if name not in names:
-            raise ValueError(f"front end has no instance {name}")
-    chosen = [block for name, block in zip(names, blocks)
-              if (keep is None or name in keep) and name not in drop]
-    return "\n".join(line for block in chosen for line in block)
 
 
 def transmitter(settings, difference):
@@ -223,7 +191,7 @@ def measure_ctle(settings):
     sweeps = ctle_sweeps(settings)
     sources = lane.code_sources(settings, 0, 0, (TRIM_START,) * 4, cal=1)
     deck = ctle_deck("offset: CTLE offset and pad gain at every boost code, cal on", settings,
-                      front_end_part(keep=CTLE_KEPT), sources, sweeps, CTLE_VECTORS)
+                      lane.input_stage(), sources, sweeps, CTLE_VECTORS)
     simulate(folder, "ctle", deck)
     tables = []
     for sweep in sweeps:
@@ -457,7 +425,7 @@ def measure_thresholds(settings, level, gain):
     is the idle input, which checks the CTLE's draw.
     """
     folder = settings["folder"]
-    body = front_end_part(drop=DROPPED)
+    body = lane.front_end(loads=FIRST_DEMUX)
     vectors = CTLE_VECTORS + comparator_vectors()
     found, places, gains = {}, {}, {}
     for round_number in range(ROUNDS):
@@ -600,7 +568,7 @@ def check_difference(low, high):
 def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=SOLVER):
     """Front end clocked at 5 GHz, cal on, both muxes forced to select,
     the transmitter difference along shape (time, V), to its last time."""
-    body = front_end_part(drop=DROPPED)
+    body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
     return "\n".join([
         f"* offset: {title}",

@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 """Threshold bench: every h1 code of the four comparators.
 
-The four comparators with their threshold and trim DACs sit behind
-inputs of their own, 50 ohm a side at the CTLE output level, so that each
-can be held at its own threshold. Static thresholds come from DC points
+The four slicers of dfe_half, each a comparator with its threshold and
+trim DACs, sit behind inputs of their own, 50 ohm a side at the CTLE
+output level, so that each can be held at its own threshold. Static thresholds come from DC points
 with the clock held in track. Clocked through clock_rx, each comparator's
 decisions then flip at codes 0 and 63 somewhat away from its static
 threshold, and that shift is carried linearly over the codes between.
@@ -42,7 +42,9 @@ STEP_POINTS     = 24          # points that carry the bits from one code to the 
 REFINES         = 2
 
 RAMP_STEP       = 3e-3        # ramp between two decisions of one comparator
-RAMP_MARGIN     = 12e-3       # each way beyond the static threshold
+RAMP_MARGIN     = 12e-3       # each way beyond the ramp's centre
+RAMP_MOVE       = 12e-3       # centre moved where a ramp sees no flip: to the ramp's end
+RAMP_ROUNDS     = 3
 SETTLE          = 1e-9
 RAMP_SETTLE     = 0.5e-9      # between windows, after a code or select change
 CODE_EDGE       = 50e-12
@@ -52,6 +54,8 @@ HIGH_LEVEL      = 40e-3
 LEVEL_LIMIT     = 150e-3
 HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
 H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
+
+LEVELS          = ["slicer"]
 
 
 # Comparator: its half and the sign of its threshold.
@@ -75,18 +79,13 @@ OUTPUT_VECTORS = [node for name in COMPARATORS for node in outputs(name)]
 
 
 def comparator(name, clock_p, clock_n):
-    """One comparator with its threshold and trim DACs, wired as in dfe_half
-    but for the trim DAC's outputs, which still run out_p to inj_p as
-    dfe_half did before its trim sense was swapped (threshold-trim-wiring
-    in signoff/pending)."""
+    """One comparator with its threshold and trim DACs: the slicer of dfe_half."""
     h = " ".join(f"h{bit}" for bit in range(6))
     trim = " ".join(f"t{bit}" for bit in range(6))
-    side = "inj_p" if COMPARATORS[name][1] > 0 else "inj_n"
+    slicer = "slicer_plus" if COMPARATORS[name][1] > 0 else "slicer_minus"
     return "\n".join([
-        f"X{name}      in_{name}_p in_{name}_n {clock_p} {clock_n} {name}_inj_p {name}_inj_n"
-        f" {name}_p {name}_n nbias vcc 0 comparator",
-        f"X{name}_h1   {h} {name}_{side} vcc nbias vcc vdd 0 threshold_dac",
-        f"X{name}_trim {trim} {name}_inj_p {name}_inj_n nbias vcc vdd 0 trim_dac",
+        f"X{name}      in_{name}_p in_{name}_n {clock_p} {clock_n} {h} {trim}"
+        f" {name}_p {name}_n nbias vcc vdd 0 {slicer}",
         f"Cw_{name}_p  in_{name}_p 0 10f",
         f"Cw_{name}_n  in_{name}_n 0 10f",
     ])
@@ -141,11 +140,11 @@ def deck(settings, name, clocked, sources, control):
     body = circuit(clocked)
     return "\n".join([
         f"* {name}: speculative threshold of the four comparators",
-        blockrun.includes(settings, []),
+        blockrun.includes(settings, LEVELS),
         fixed_sources(settings),
         sources,
         body,
-        blockrun.start_up(settings, body, []),
+        blockrun.start_up(settings, body, LEVELS),
         blockrun.OPTIONS,
         ".control",
         "set num_threads=1",
@@ -369,11 +368,12 @@ WINDOWS = [
 
 
 def ramp_plan(static):
-    """Times of the clocked run: ramps about every comparator's static threshold.
+    """Times of the clocked run: ramps about every comparator's centre.
 
-    Each window holds its code and mux selects while every comparator's
-    input runs from RAMP_MARGIN above its own threshold down to RAMP_MARGIN
-    below, up and down again, one RAMP_STEP between its decisions. The
+    static gives each comparator's centre at codes 0 and 63, its static
+    threshold in the first round. Each window holds its code and mux
+    selects while every comparator's input runs from RAMP_MARGIN above its
+    own centre down to RAMP_MARGIN below, up and down again, one RAMP_STEP between its decisions. The
     first ramp settles the comparators' history and the last two are
     measured, for the two comparators that the muxes select then: a mux
     passes on only the decision of the comparator that it selects.
@@ -406,7 +406,7 @@ def window_levels(starts, levels, edge):
     return points
 
 
-def clocked_deck(settings, static):
+def clocked_deck(settings, static, name="clocked"):
     points, starts, _, stop = ramp_plan(static)
     vdd, vcc = settings["vdd"], settings["vcc"]
     common = vcc - 0.2
@@ -435,9 +435,9 @@ def clocked_deck(settings, static):
         f"save {' '.join(vectors)}",
         f"tran 0.5p {stop:g} 0 4p",
         f"linearize {' '.join(vectors)}",
-        f"wrdata clocked.dat {' '.join(vectors)}",
+        f"wrdata {name}.dat {' '.join(vectors)}",
     ])
-    return deck(settings, "clocked", True, "\n".join(sources), control), vectors
+    return deck(settings, name, True, "\n".join(sources), control), vectors
 
 
 def crossings(time, clock, falling):
@@ -454,12 +454,14 @@ def regeneration(time, output, edge, low, high, span):
 
     The decision is the output's sign at edge + span; the times are those
     of the last rise of the output, in that sign, through each level.
+    Returns None for a decision that has not grown past high at edge +
+    span: its input lay nearer the threshold than the pair's other one.
     """
     delays = np.arange(0.0, span, 0.1e-12)
     wave = np.interp(edge + delays, time, output)
     sign = np.sign(wave[-1])
     if sign == 0 or abs(wave[-1]) < high:
-        raise BenchError(f"a decision at {edge:.4e} s does not regenerate past {high * 1e3:g} mV")
+        return None
     signed = sign * wave
     found = []
     for level in (low, high):
@@ -494,12 +496,23 @@ def pair_threshold(first, second, low, high):
     return float(x_one + share * (x_two - x_one))
 
 
+class NoFlip(BenchError):
+    """Decisions along a ramp that do not change: the threshold lies
+    beyond its end, below it for all ones and above it for all zeros."""
+
+    def __init__(self, direction):
+        super().__init__("decisions change 0 times along a ramp, once expected")
+        self.direction = direction
+
+
 def ramp_flip(time, output, edges, inputs, rising):
     """Input at which the decisions along one ramp flip, from the pair about the flip.
 
     edges are the comparator's clock edges along the ramp and inputs its
     input at each. The decisions must change exactly once, from 0 to 1 on
-    a rising ramp and from 1 to 0 on a falling one.
+    a rising ramp and from 1 to 0 on a falling one. A decision that does
+    not regenerate within its hold lay so near the threshold that the
+    threshold is taken at its input.
     """
     edges = np.asarray(edges, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
@@ -507,17 +520,20 @@ def ramp_flip(time, output, edges, inputs, rising):
         raise BenchError("a ramp needs three or more decisions, each with its input")
     decisions = np.interp(edges + HOLD_SPAN, time, output) > 0
     changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if changes.size == 0:
+        raise NoFlip(-1 if decisions[0] else 1)
     if changes.size != 1:
         raise BenchError(f"decisions change {changes.size} times along a ramp, once expected")
     k = changes[0]
     if decisions[k + 1] != rising:
         raise BenchError("decisions flip against the ramp")
     low, high = pair_levels(time, output, edges[k:k + 2])
-    pair = []
-    for index in (k, k + 1):
-        sign, to_low, to_high = regeneration(time, output, edges[index], low, high, HOLD_SPAN)
-        pair.append((inputs[index], sign, to_low, to_high))
-    return pair_threshold(pair[0], pair[1], low, high)
+    pair = [regeneration(time, output, edges[index], low, high, HOLD_SPAN) for index in (k, k + 1)]
+    if pair[0] is None and pair[1] is None:
+        raise BenchError(f"neither decision about a flip at {edges[k]:.4e} s regenerates past {high * 1e3:g} mV")
+    if pair[0] is None or pair[1] is None:
+        return float(inputs[k] if pair[0] is None else inputs[k + 1])
+    return pair_threshold((inputs[k], *pair[0]), (inputs[k + 1], *pair[1]), low, high)
 
 
 def pair_levels(time, output, edges):
@@ -542,15 +558,35 @@ def pair_levels(time, output, edges):
 def clocked_thresholds(settings, static):
     """Decision threshold of each comparator, selected, at codes 0 and 63.
 
+    The first round ramps about the static thresholds. Where a ramp sees
+    no flip, the comparator's centre at that code moves RAMP_MOVE towards
+    its threshold and the next round runs, up to RAMP_ROUNDS rounds.
     Returns {(name, code): (mean of the flips up and down, half their gap)}.
     """
-    text, vectors = clocked_deck(settings, static)
-    blockrun.run_ngspice(settings, "clocked", text)
-    columns = blockrun.read_table(settings["folder"] / "clocked.dat", vectors)
+    centres = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
+    for round_number in range(RAMP_ROUNDS):
+        name_of_run = "clocked" if round_number == 0 else f"clocked{round_number}"
+        found, moves = clocked_round(settings, centres, name_of_run)
+        if not moves:
+            return found
+        for (name, code), direction in moves.items():
+            centres[name][code] += direction * RAMP_MOVE
+            print(f"threshold: {name_of_run}: {name} at code {code} sees no flip; centre moved to "
+                  f"{centres[name][code] * 1e3:.1f} mV", file=sys.stderr)
+    raise BenchError(f"clocked ramps see no flip after {RAMP_ROUNDS} rounds: "
+                     + ", ".join(f"{name} at code {code}" for name, code in moves))
+
+
+def clocked_round(settings, centres, name_of_run):
+    """One clocked run about the centres: the thresholds found, and the
+    direction to move each centre whose ramps saw no flip."""
+    text, vectors = clocked_deck(settings, centres, name_of_run)
+    blockrun.run_ngspice(settings, name_of_run, text)
+    columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]
     clock = columns["v(clk_p)"] - columns["v(clk_n)"]
-    _, _, ramps, _ = ramp_plan(static)
-    found = {}
+    _, _, ramps, _ = ramp_plan(centres)
+    found, moves = {}, {}
     for (code, chosen), measured in zip(WINDOWS, ramps):
         for name in chosen:
             output, inputs = output_of(columns, name), inputs_of(columns, name)
@@ -558,12 +594,17 @@ def clocked_thresholds(settings, static):
             flips = []
             for start, stop, rising in measured:
                 inside = edges[(edges > start) & (edges < stop)]
-                flips.append(ramp_flip(time, output, inside, np.interp(inside, time, inputs), rising))
-            up, down = flips
-            found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
-    if len(found) != 2 * len(COMPARATORS):
+                try:
+                    flips.append(ramp_flip(time, output, inside, np.interp(inside, time, inputs), rising))
+                except NoFlip as missed:
+                    moves[(name, code)] = missed.direction
+                    break
+            if len(flips) == 2:
+                up, down = flips
+                found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
+    if not moves and len(found) != 2 * len(COMPARATORS):
         raise BenchError(f"{len(found)} clocked thresholds, {2 * len(COMPARATORS)} expected")
-    return found
+    return found, moves
 
 
 def carried_shift(static, clocked):

@@ -24,6 +24,41 @@ The four comparators carry four offsets, and the one in use changes with
 every previous bit, so each comparator is trimmed alone and the eye is
 measured at the selected comparator's input against its own threshold.
 
+The levels above the leaf cells are hand-written SPICE in ``spice/``. The
+lane and the bench decks instantiate the same levels, so a deck of part of
+the lane has the lane's wiring and wire loads. The table lists each level
+and the decks that use it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Holds
+     - Instantiated by
+   * - slicer_plus, slicer_minus
+     - a comparator with its threshold and trim DACs
+     - dfe_half; bench threshold; design decks comparator_threshold.sp and
+       comparator_sampling.sp
+   * - dfe_half
+     - two slicers, the mux and the latch of one half
+     - front_end; bench loop
+   * - input_stage
+     - bias, pad termination, CTLE and its wire load
+     - front_end; the offset bench's CTLE deck
+   * - front_end
+     - input stage, clock receiver and wire load, both DFE halves
+     - lane; the pulse sweeps of the model bench; the offset bench's
+       held-clock and clocked decks; the step deck of the lane bench
+   * - first_demux
+     - 2.5 GHz divider and wire load, the even half's clock latches, the
+       first CML demux level
+     - lane; the step deck of the lane bench, as the load of the clock
+       and the DFE latches
+   * - lane
+     - front_end, first_demux, the second CML level, cml2cmos, TSPC
+       dividers and demuxes
+     - the lane deck
+
 2 Ports
 =======
 
@@ -188,13 +223,16 @@ phase 60 ps) the eyes were 180.8, 193.1, 214.8 and 166.9 mVppd in the same
 order (schematic, CI run of commit b5810a3). The eye's 128 bits compared
 prove no low error rate, and ngspice's devices are silent in transient.
 
-The comparators have no systematic offset of note: with nominal devices
-the threshold bench's thresholds at h1 code 0 lie within 1.5 mV of zero
-at every corner (raw offsets of the model bench: -0.27, 0.67, 0.08 and
-1.25 mV at typical). Thresholds read from 6 ns ramps, which the first
-lane bench used, were up to 5 mV off through the comparators'
-self-heating (Design failures, section 9); the bench no longer uses
-them.
+Clocked, the comparators had 1 to 3 mV of offset with nominal devices,
+while their held-clock thresholds lie within 0.06 mV of zero. Its source
+is the threshold DAC's output cascode, which loads only one of the
+preamp's two load nodes, so the latch's common-mode kick moved the two
+apart. Each slicer now loads the other node with a cascode of the same
+size, held off, and the clocked thresholds at h1 code 0 lie within 1 mV
+of zero at every corner (Design failures, section 14). Thresholds read
+from 6 ns ramps, which the first lane bench used, were up to 5 mV off
+through the comparators' self-heating (Design failures, section 9); no
+bench uses them.
 
 4 Blocks
 ========
@@ -309,9 +347,10 @@ table gives the figures of bench threshold (``benches/threshold.py``,
 worst of the four comparators. Static thresholds at all 64 codes come from
 DC points with the clock held in track; a clocked run at codes 0 and 63
 finds where the decisions really flip, and that shift is carried over the
-codes between. The bench's own copy of the comparator's wiring still
-runs the trim DAC's out_p to inj_p, unlike dfe_half; at trim code 32 the
-two differ by under 1 mV (Design failures, section 10).
+codes between. The bench instantiates the slicers of dfe_half, each
+behind an input of its own. Where a clocked ramp sees no flip, its
+centre moves to its end, 12 mV towards the threshold, and the run is
+repeated, up to three rounds.
 
 .. list-table::
    :header-rows: 1

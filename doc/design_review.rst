@@ -32,8 +32,7 @@ pending is a part of the lane not built yet, and its row stands in
      - A CML latch after each mux (``dfe_half``), transparent while its own
        comparators hold, drives the other half's select and the demux.
      - bench lane at every corner (prbs_typical, prbs_corners); bench loop
-       (dfe_pattern), the decisions on that pattern, missed at slow_cold
-       and pending.
+       (dfe_pattern), the decisions on that pattern, at every corner.
    * - R2
      - The clock phase was set at the eye centre on the CTLE output and
        left out the 25 to 45 ps of the clock path.
@@ -224,3 +223,40 @@ on this lane. Each is entered below in the same form.
        run a comparator now measures its threshold at code 32; the bench
        took 108 CPU minutes for its 32 runs, against the plan's 32
        (offset-cost in the pending list).
+
+4 Repairs after the first lane
+==============================
+
+The same review asked for four repairs of the first lane. Each is entered
+below with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Repair
+     - Fix
+     - Cover
+   * - The CTLE's peaked and flat legs of different resistors.
+     - Every leg of both pairs is 420 ohm of rppd and 420 ohm of rsil.
+     - case L1 above.
+   * - The cal switch added 76 fF to each pad.
+     - A 32 um hv PMOS, sized for the idle far end: 211 to 217 fF a side
+       with it, 198 fF without.
+     - ``term_cal.sp`` at every corner and at the crossed supplies; the
+       datasheet, section 4.1.
+   * - The lane bench's block decks kept their own copy of the lane's
+       front-end wiring, without its 2.5 GHz wire load.
+     - The levels slicer_plus, slicer_minus, input_stage, front_end and
+       first_demux, which the lane and every bench deck instantiate.
+     - ``tests/test_levels.py`` (every instance of a level has its ports;
+       the front end draws its input stage first); benches lane, model,
+       offset, threshold and loop at every corner.
+   * - With nominal devices the thresholds at h1 code 16 were 3.4 and
+       0.7 mV off centre.
+     - Of the 6 ns ramps' error, self-heating; of the clocked offset left
+       after it, the threshold DAC's cascode on one of the preamp's load
+       nodes, now balanced by a dummy cascode on the other.
+     - bench threshold at every corner, row threshold_floor; the
+       datasheet, section 3.
+

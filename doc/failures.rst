@@ -349,7 +349,7 @@ ff MOS and hbt_bcs at 27 C, and bcs passives with ss MOS and hbt_wcs at
 27 C. The clock receiver and dividers, cml2cmos, the TSPC chain (120 bits,
 no error) and term met their needs at every crossing. The first CML
 demultiplexer's deck found every sampling instant, but its margin was not
-computed there. The CTLE and the DFE loop deck failed as below.
+computed there. The CTLE and the first DFE loop deck failed as below.
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +375,13 @@ computed there. The CTLE and the DFE loop deck failed as below.
    * - dfe_loop.sp has no operating point at ff with bcs passives, 105 C
        and both supplies low.
      - It depends on the rppd sheet at bcs and on the clock's start; no
-       change of the deck's start worked at every corner.
-     - Open, listed in ``signoff/pending``.
+       change of the deck's start worked at every corner. The deck stood
+       in for clock_rx with a buffer of its own and had no thermal
+       nodesets.
+     - The deck is removed: bench loop wires the DFE halves behind
+       clock_rx with the thermal nodesets of every deck. Run by hand at
+       that crossing it found an operating point, a loop delay of
+       32.85 ps and 0 wrong decisions of 80 on the loop pattern.
 
 9 Thresholds by ramps
 =====================
@@ -396,9 +401,10 @@ computed there. The CTLE and the DFE loop deck failed as below.
        ramps read that lag. A reversed ramp flips the sign, 24 ns ramps
        give 0.9 and 0.04 mV, self-heating off gives -0.04 mV, and DC
        points with the clock held give -0.03 mV in both halves.
-     - Open for the lane bench's eye, which is measured against the ramp
-       thresholds and so carries up to 5 mV of error. DC points with the
-       clock held, as the offset bench takes them, would remove it.
+     - The lane bench no longer reads ramps: its eye is measured against
+       the threshold bench's tables (section 12). Clocked, the thresholds
+       still held 1 to 3 mV of offset with nominal devices, whose source
+       section 14 gives.
    * - The lane bench's threshold deck stopped at 120 ps at fast on a too
        small timestep at the CTLE's cascode follower, with the rsil legs.
      - Its 10 ps step ceiling.
@@ -437,12 +443,12 @@ computed there. The CTLE and the DFE loop deck failed as below.
        lane's wiring, it stopped at slow: a clocked decision did not
        regenerate past 55.7 mV; the floor at slow_cold rose from 1.22 to
        1.92 mV (hand runs at the four corners).
-     - At code 32 the DAC's outputs are not quite balanced, so the swap
-       moves each threshold by under 1 mV, and the clocked run at slow
-       then placed a decision near the comparator's threshold.
-     - Open (threshold-trim-wiring in ``signoff/pending``): the copy stays
-       as it was until the bench's clocked run is made robust or one SPICE
-       level serves the lane and the benches.
+     - The held-clock thresholds moved by under 0.1 mV, but the clocked
+       ones of the even half by up to 2.1 mV (section 14), and at slow a
+       decision near the threshold had not regenerated at its read.
+     - The bench now instantiates the slicers of dfe_half (section 14),
+       and a decision that has not regenerated at its read is taken as
+       lying at the threshold.
 
 11 Offset bench
 ===============
@@ -552,8 +558,14 @@ computed there. The CTLE and the DFE loop deck failed as below.
        held-clock threshold at h1 codes 0 and 63, and those samples'
        clocked thresholds lie beyond it, as the offset bench found up to
        15 mV between the two.
-     - Open (model-samples in ``signoff/pending``): the ramp should move,
-       as the offset bench's windows do.
+     - A ramp that sees no flip moves its centre to its end, 12 mV
+       towards the threshold, and the clocked run is repeated, up to three
+       rounds. Sample 5's -h1 even comparator decided 1 all along its
+       ramp at code 63, down to -180.3 mV. A first move of 18 mV
+       overshot: the comparator flips about 2 mV above its threshold on a
+       rising ramp and 2 mV below on a falling one, and the moved ramp,
+       up to -176.6 mV, saw no flip either (hand run of bench model at
+       typical, 8 samples).
    * - The model bench took 7 CPU minutes, 170 s of it in the pulse
        sweeps.
      - Every AC sweep and the operating point before it went to gmin
@@ -586,3 +598,36 @@ computed there. The CTLE and the DFE loop deck failed as below.
        (the mean of its two comparators') and centres every bit there:
        0 wrong decisions at slow_cold, leads -25.2 ps (even) and -23.6 ps
        (odd) (schematic, CI run of commit b5fd811).
+
+14 Shared levels and comparator balance
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane bench's step deck, the model bench's pulse sweeps and the
+       offset bench's decks each built the front end from their own copy
+       of its wiring, which lacked the 2.5 GHz divider's wire load, and
+       the threshold bench its own copy of the comparator with its DACs.
+     - The levels of the lane were one netlist, lane.spice, which no bench
+       deck could take in part.
+     - The levels slicer_plus and slicer_minus, input_stage, front_end and
+       first_demux, which the lane and every bench deck instantiate.
+   * - On the lane's own slicer wiring, the threshold bench's floor at
+       slow was 2.26 mV against 2 mV: clocked thresholds at code 0 of
+       -1.67, -2.26, +0.27 and -1.11 mV with nominal devices (hand run of
+       bench threshold at slow). The offset bench read 0.8 to 2.8 mV at
+       trim code 32, nominal, at typical.
+     - The threshold DAC's output cascode loads one of the preamp's two
+       load nodes (inj_p of the +h1 comparator, inj_n of the -h1 one),
+       the trim DAC's cascodes load both. The latch's common-mode kick
+       then moves the two nodes apart. The held-clock thresholds, which
+       see no kick, lie within 0.06 mV of zero.
+     - A cascode of the same size, held off, loads the other node. The
+       floor fell to 0.72, 0.52, 0.70 and 0.99 mV at typical, slow,
+       slow_cold and fast, and no code-0 threshold lies beyond 1 mV (hand
+       runs of bench threshold, nominal devices).

@@ -4,22 +4,11 @@
 .subckt dfe_half in_p in_n ck_p ck_n h0 h1 h2 h3 h4 h5 tp0 tp1 tp2 tp3 tp4 tp5
 + tn0 tn1 tn2 tn3 tn4 tn5 force force_sel sel_p sel_n q_p q_n qs_p qs_n nbias vcc vdd vss
 
-* ---------------------------------------------------------------- comparators
-* The +h1 comparator takes the threshold current from inj_p, so it needs
-* in_p - in_n above +h1 to decide 1; the -h1 one takes it from inj_n.
-Xplus        in_p in_n ck_p ck_n plus_inj_p plus_inj_n plus_p plus_n nbias vcc vss comparator
-Xminus       in_p in_n ck_p ck_n minus_inj_p minus_inj_n minus_p minus_n nbias vcc vss comparator
-
-* ---------------------------------------------------------------- DACs
-* out_n of a threshold DAC carries the unused share of its current and
-* is returned to vcc.
-Xplus_h1     h0 h1 h2 h3 h4 h5 plus_inj_p vcc nbias vcc vdd vss threshold_dac
-Xminus_h1    h0 h1 h2 h3 h4 h5 minus_inj_n vcc nbias vcc vdd vss threshold_dac
-* A trim DAC's out_p carries each set bit's current, so it feeds inj_n:
-* a higher trim code lowers the threshold and gives more ones, the
-* direction of the calibration walk.
-Xplus_trim   tp0 tp1 tp2 tp3 tp4 tp5 plus_inj_n plus_inj_p nbias vcc vdd vss trim_dac
-Xminus_trim  tn0 tn1 tn2 tn3 tn4 tn5 minus_inj_n minus_inj_p nbias vcc vdd vss trim_dac
+* ---------------------------------------------------------------- slicers
+Xplus        in_p in_n ck_p ck_n h0 h1 h2 h3 h4 h5 tp0 tp1 tp2 tp3 tp4 tp5 plus_p plus_n
++            nbias vcc vdd vss slicer_plus
+Xminus       in_p in_n ck_p ck_n h0 h1 h2 h3 h4 h5 tn0 tn1 tn2 tn3 tn4 tn5 minus_p minus_n
++            nbias vcc vdd vss slicer_minus
 
 * ---------------------------------------------------------------- mux and latch
 * The latch runs on the swapped clock: transparent while the comparators hold.

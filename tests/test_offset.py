@@ -11,6 +11,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 import offset  # noqa: E402
 
 SETTINGS = {"vdd": 1.2, "vcc": 2.5}
@@ -150,15 +151,11 @@ def test_sweep_points_give_the_count():
 # Deck parts
 # ------------------------------------------------------------------
 
-def test_front_end_part_keeps_the_lane_order():
-    body = offset.front_end_part(drop=offset.DROPPED)
-    names = [line.split()[0] for line in body.splitlines() if not line.startswith("+")]
-    assert names[:3] == ["Xbias", "Xterm", "Xctle"]
-    assert names.index("Xeven") < names.index("Xodd")
-    assert "Xdivide1" not in names and "Xdemux1o" not in names
-    assert offset.front_end_part(keep=offset.CTLE_KEPT).splitlines()[2].startswith("Xctle")
-    with pytest.raises(ValueError):
-        offset.front_end_part(drop=("Xnothing",))
+def test_decks_share_the_lane_front_end():
+    body = lane.front_end(loads=False)
+    assert "front_end" in body.split() and "first_demux" not in body.split()
+    assert "first_demux" in lane.front_end().split()
+    assert lane.input_stage().split()[-1] == "input_stage"
 
 
 def test_bit_levels_of_a_code():

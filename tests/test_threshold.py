@@ -14,6 +14,7 @@ import threshold  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
 CODES = threshold.CODES
+TOP = threshold.TOP
 NAMES = list(threshold.COMPARATORS)
 
 
@@ -97,11 +98,10 @@ def test_regeneration_times_of_an_exponential():
     assert high - low == pytest.approx(RATE * np.log(4) * 1.0, rel=0.15)
 
 
-def test_regeneration_rejects_a_stalled_or_started_decision():
+def test_regeneration_marks_a_stalled_decision_and_rejects_a_started_one():
     time = np.arange(0, 400e-12, 0.05e-12)
     stalled = latch_wave(time, [100e-12], [1e-9])
-    with pytest.raises(BenchError):
-        threshold.regeneration(time, stalled, 100e-12, 10e-3, 40e-3, 20e-12)
+    assert threshold.regeneration(time, stalled, 100e-12, 10e-3, 40e-3, 20e-12) is None
     started = np.full_like(time, 0.2)
     with pytest.raises(BenchError):
         threshold.regeneration(time, started, 100e-12, 10e-3, 40e-3, 90e-12)
@@ -143,13 +143,78 @@ def test_ramp_flip_rising_and_falling(rising):
     assert threshold.ramp_flip(time, wave, edges, inputs, rising) == pytest.approx(0.0011, abs=0.05e-3)
 
 
-def test_ramp_flip_rejects_flips_against_the_ramp_or_none():
+def test_ramp_flip_rejects_flips_against_the_ramp():
     time, wave, edges, inputs = ramp_case(True, 0.0011)
     with pytest.raises(BenchError):
         threshold.ramp_flip(time, wave, edges, inputs, False)
-    time, wave, edges, inputs = ramp_case(True, 0.02)
-    with pytest.raises(BenchError):
-        threshold.ramp_flip(time, wave, edges, inputs, True)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("beyond, direction", [(0.02, 1), (-0.02, -1)])
+def test_ramp_flip_gives_the_way_to_a_threshold_beyond_the_ramp(rising, beyond, direction):
+    time, wave, edges, inputs = ramp_case(rising, beyond)
+    with pytest.raises(threshold.NoFlip) as missed:
+        threshold.ramp_flip(time, wave, edges, inputs, rising)
+    assert missed.value.direction == direction
+
+
+def test_ramp_flip_takes_a_stalled_decision_as_the_threshold():
+    time, wave, edges, inputs = ramp_case(True, 0.0)
+    at = inputs[3] + 1e-12
+    wave = latch_wave(time, edges, GAIN * (inputs - at))
+    assert threshold.ramp_flip(time, wave, edges, inputs, True) == pytest.approx(at, abs=1e-9)
+
+
+def fake_rounds(truth, runs, hysteresis=0.0):
+    """A clocked round whose comparators flip hysteresis above their
+    threshold on a rising ramp and as far below it on a falling one; a
+    ramp sees a flip within RAMP_MARGIN of its centre."""
+    def clocked_round(settings, centres, name_of_run):
+        runs.append(name_of_run)
+        found, moves = {}, {}
+        for code, chosen in threshold.WINDOWS:
+            for name in chosen:
+                gaps = [truth[name][code] + side * hysteresis - centres[name][code] for side in (1, -1)]
+                beyond = [gap for gap in gaps if abs(gap) > threshold.RAMP_MARGIN]
+                if beyond:
+                    moves[(name, code)] = 1 if beyond[0] > 0 else -1
+                else:
+                    found[(name, code)] = (truth[name][code], hysteresis)
+        return found, moves
+    return clocked_round
+
+
+@pytest.mark.parametrize("shift", [0.015, -0.015, 0.034])
+def test_clocked_rounds_move_towards_a_far_threshold(monkeypatch, shift):
+    static = ideal()
+    truth = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
+    truth["even_minus"][TOP] += shift
+    runs = []
+    monkeypatch.setattr(threshold, "clocked_round", fake_rounds(truth, runs))
+    found = threshold.clocked_thresholds({}, static)
+    assert found[("even_minus", TOP)][0] == pytest.approx(truth["even_minus"][TOP])
+    assert found[("odd_plus", 0)][0] == pytest.approx(truth["odd_plus"][0])
+    assert len(runs) == (2 if abs(shift) < threshold.RAMP_MARGIN + threshold.RAMP_MOVE else 3)
+
+
+def test_clocked_rounds_reach_a_comparator_with_hysteresis(monkeypatch):
+    static = ideal()
+    truth = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
+    truth["even_minus"][TOP] -= 0.011
+    runs = []
+    monkeypatch.setattr(threshold, "clocked_round", fake_rounds(truth, runs, hysteresis=0.0021))
+    found = threshold.clocked_thresholds({}, static)
+    assert found[("even_minus", TOP)] == pytest.approx((truth["even_minus"][TOP], 0.0021))
+    assert len(runs) == 2
+
+
+def test_clocked_rounds_end_in_an_error_when_no_flip_is_reached(monkeypatch):
+    static = ideal()
+    truth = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
+    truth["odd_minus"][0] -= 0.1
+    monkeypatch.setattr(threshold, "clocked_round", fake_rounds(truth, []))
+    with pytest.raises(BenchError, match="odd_minus at code 0"):
+        threshold.clocked_thresholds({}, static)
 
 
 # ------------------------------------------------------------------

@@ -18,6 +18,7 @@ comparator_sampling: sampling instant and clock-to-output delay of one comparato
 .include ../../build/xschem/comparator.spice
 .include ../../build/xschem/threshold_dac.spice
 .include ../../build/xschem/trim_dac.spice
+.include ../../spice/slicer.spice
 .include ../../build/xschem/mux.spice
 
 .param vdd=1.2 vcc=2.5
@@ -66,9 +67,7 @@ Cin_p     in_p     0  40f   $ three more comparators and 100 um Metal2, estimate
 Cin_n     in_n     0  40f
 
 * ---------------------------------------------------------------- comparator, DACs, load
-Xcomparator in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc 0 comparator
-Xthreshold 0 0 0 0 0 0 inj_p vcc nbias vcc vdd 0 threshold_dac
-Xtrim     0 0 0 0 0 vdd inj_p inj_n nbias vcc vdd 0 trim_dac
+Xslicer   in_p in_n ck_p ck_n 0 0 0 0 0 0 0 0 0 0 0 vdd q_p q_n nbias vcc vdd 0 slicer_plus   $ trim at 32
 Xload     q_p q_n vcc vcc sel_p sel_n 0 0 y_p y_n nbias vcc vdd 0 mux
 Vsel_p    sel_p    0  {vcc-1.0}
 Vsel_n    sel_n    0  {vcc-1.25}

@@ -9,9 +9,9 @@ comparator_threshold: input-referred threshold against DAC codes
 *
 * The threshold is the input at which q_p crosses q_n, the level the
 * latch resolves when it samples. The transparent latch is monotonic, so
-* the crossing lies after the last point below zero. The threshold DAC
-* sinks from inj_p, as on the +h1 comparator, so a positive code raises
-* the threshold. Codes 0 to 63 are swept with the trim at 32, then the
+* the crossing lies after the last point below zero. The slicer is the
+* +h1 one of dfe_half: a positive threshold code raises the threshold,
+* and a higher trim code lowers it. Codes 0 to 63 are swept with the trim at 32, then the
 * trim at 0, 32 and 63 with the threshold at 0.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -23,6 +23,7 @@ comparator_threshold: input-referred threshold against DAC codes
 .include ../../build/xschem/comparator.spice
 .include ../../build/xschem/threshold_dac.spice
 .include ../../build/xschem/trim_dac.spice
+.include ../../spice/slicer.spice
 
 .param vdd=1.2 vcc=2.5
 
@@ -39,12 +40,9 @@ Vck_p     ck_p     0     {vcc-0.95}
 Vck_n     ck_n     0     {vcc-1.20}
 
 * ---------------------------------------------------------------- comparator and DACs
-Xcomparator in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc 0 comparator
+Xslicer   in_p in_n ck_p ck_n h0 h1 h2 h3 h4 h5 t0 t1 t2 t3 t4 t5 q_p q_n nbias vcc vdd 0 slicer_plus
 Cq_p      q_p      0     20f   $ mux input and 30 um Metal2, estimated
 Cq_n      q_n      0     20f
-Xthreshold h0 h1 h2 h3 h4 h5 inj_p dump nbias vcc vdd 0 threshold_dac
-Xtrim     t0 t1 t2 t3 t4 t5 inj_p inj_n nbias vcc vdd 0 trim_dac
-Vdump     dump     vcc   0
 
 * ---------------------------------------------------------------- codes
 Vh0       h0       0     0

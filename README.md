@@ -101,7 +101,7 @@ The sources are laid out as below.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells (term, ctle, bias, comparator, threshold_dac, trim_dac, mux, cml_latch, clock_rx, cml2cmos, tspc_latch, cml_reset, tspc_reset) |
-| `spice/` | levels above the leaf cells (dfe_half, cml_div2, cml_demux, tspc_div2, tspc_demux, lane) |
+| `spice/` | levels above the leaf cells (slicer, dfe_half, input_stage, front_end, first_demux, cml_div2, cml_demux, tspc_div2, tspc_demux, lane); the lane and every bench deck of its front end instantiate the same levels |
 | `tests/faults/` | deliberate test bugs that `signoff` plants in a copy |
 | `channel/` | board trace generator and its generated netlist |
 | `benches/` | the lane, model, offset, threshold and loop benches, their measurements, block decks, the supplies decks and the plot scripts |
