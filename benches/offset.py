@@ -322,7 +322,7 @@ def segments(settings, plans, level, gain):
     return rows
 
 
-def segment_deck(title, settings, body, rows, vectors):
+def segment_deck(title, settings, body, rows, vectors, solver=SOLVER, step=SEGMENT_STEP):
     """Held-clock transient through the rows: every source steps at the
     start of a row and holds. The first row is the operating point."""
     names = list(rows[0]["sources"])
@@ -356,16 +356,26 @@ def segment_deck(title, settings, body, rows, vectors):
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
         HELD_METHOD,
-        SOLVER,
+        solver,
         ".control",
         "set num_threads=1",
         f"save {' '.join(vectors)}",
-        f"tran 10p {rows[-1]['end']:g} 0 {SEGMENT_STEP:g}",
+        f"tran 10p {rows[-1]['end']:g} 0 {step:g}",
         f"wrdata segments.dat {' '.join(vectors)}",
         ".endc",
         ".end",
         "",
     ])
+
+
+# Solver options and step ceiling of a held-clock deck, tried in turn:
+# gmin stepping; a tighter reltol, which ran through where the transient
+# stopped on a too small timestep at the clock receiver; and a 1 ns step
+# ceiling besides, which ran through where the tighter reltol stopped at
+# the CTLE's cascode follower (slow, one mismatch sample each).
+HELD_SOLVERS    = (("gmin", (SOLVER, SEGMENT_STEP)),
+                   ("tight", (SOLVER + "\n" + lane.TIGHT, SEGMENT_STEP)),
+                   ("short", (SOLVER + "\n" + lane.TIGHT, 1e-9)))
 
 
 def comparator_vectors():
@@ -442,7 +452,8 @@ def measure_thresholds(settings, level, gain):
                       + " ".join(NAMES[k] for k in plan["comparators"]), file=sys.stderr)
             rows = segments(settings, mine, level, gain)
             title = f"offset: comparator thresholds, round {round_number}, {half} half tracking, cal on"
-            simulate(folder, name, segment_deck(title, settings, body, rows, vectors))
+            lane.run_tries(folder, name, lambda tried: segment_deck(title, settings, body, rows, vectors, *tried),
+                           HELD_SOLVERS, run=simulate)
             results = read_levels(folder, name, rows, mine, level)
             for key, (threshold, reach, slope, middle, decision) in results.items():
                 if key[1] == TRIM_START:
@@ -558,11 +569,11 @@ def worst(values):
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
 
 
-def check_difference(low, high):
+def check_difference(low, high, ramp=CHECK_RAMP):
     """Transmitter difference of the check: held at the ramp's start from
     the operating point on, so that the comparator's pair starts at its
     thermal state near the threshold, then the ramp."""
-    return [(0.0, low), (CHECK_START, low), (CHECK_START + CHECK_RAMP, high)]
+    return [(0.0, low), (CHECK_START, low), (CHECK_START + ramp, high)]
 
 
 def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=SOLVER):
@@ -613,12 +624,12 @@ def simulate_clocked(settings, name, deck_of):
     return folder / f"{name}.dat"
 
 
-def check_deck(settings, boost, trims, comparator, low, high, solver=SOLVER):
+def check_deck(settings, boost, trims, comparator, low, high, solver=SOLVER, ramp=CHECK_RAMP):
     """Clocked check of one comparator at one boost code's stored trims."""
     select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
     vectors = CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator]))
     return clocked_deck("clocked check of one comparator at its stored trim, cal on", settings,
-                        boost, trims, select, check_difference(low, high), vectors, solver)
+                        boost, trims, select, check_difference(low, high, ramp), vectors, solver)
 
 
 # ------------------------------------------------------------------
@@ -755,6 +766,20 @@ def bracket(levels, decisions, bounds, name):
     return None, None, other
 
 
+def check_span(centre, gain, side=0):
+    """Transmitter difference at the ends of a check's ramp, and the ramp's
+    time. side 0 gives CHECK_SPAN at the CTLE output each way about centre;
+    side -1 starts the ramp 2 CHECK_SPAN lower and side +1 ends it 2
+    CHECK_SPAN higher, over twice the time, so that every decision steps
+    the input alike."""
+    low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
+    if side < 0:
+        low -= 2 * CHECK_SPAN / gain
+    elif side > 0:
+        high += 2 * CHECK_SPAN / gain
+    return low, high, CHECK_RAMP * (1 if side == 0 else 2)
+
+
 def clocked_check(settings, boost, trims, comparator, centre, gain):
     """Residual of one comparator from clocked decisions and the ramp's
     step there, both input-referred at the CTLE output, V.
@@ -764,35 +789,39 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
     input leaves. So taken it holds the comparators' kickback onto the
     CTLE output, as calibration sees it. The transmitter is read at the
     sampling edge, not the path's delay earlier: at the ramp's 5 mV/ns at
-    the CTLE output, 40 ps of delay reads the residual 0.2 mV low. The
-    comparators' self-heating does not settle in the 4 ns run, so the
-    figure holds some of the operating point's thermal state: two runs of
-    one sample whose operating points were found by different paths
-    differed by up to 4 mV. A ramp whose decisions do not flip is followed
-    by one beyond it, once; the last 0 of one and the first 1 of the other
-    then bracket the flip.
+    the CTLE output, 40 ps of delay reads the residual 0.2 mV low.
+
+    The comparators' self-heating (about 11 ns in ngspice) does not settle
+    in the run, so its first decisions hold the operating point's state.
+    One comparator decided 1 from the first decision of a ramp that
+    started 3.2 mV below the flip that a run from 24 mV lower found, and
+    0 all along a second run up to that start, so that the two bracketed
+    a flip 5 mV from either (slow, one mismatch sample). A ramp whose
+    decisions do not flip is therefore followed by one run that starts
+    2 CHECK_SPAN lower (or ends 2 CHECK_SPAN higher) and crosses the first
+    ramp's range too.
     """
     plus, minus = lane.comparator_output(NAMES[comparator])
     rising = lane.COMPARATORS[NAMES[comparator]]["edge"] == "rising"
-    bounds = [-np.inf, np.inf]
+    side = 0
     for attempt in range(2):
-        low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
+        low, high, ramp = check_span(centre, gain, side)
         name = f"check{attempt}"
         path = simulate_clocked(settings, name, lambda solver: check_deck(
-            settings, boost, trims, comparator, low, high, solver))
+            settings, boost, trims, comparator, low, high, solver, ramp))
         time, columns = measure.read_wrdata(path, CHECK_VECTORS + [plus, minus])
         edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
                                              columns[plus] - columns[minus], rising,
-                                             CHECK_START, CHECK_START + CHECK_RAMP)
-        shape = np.array(check_difference(low, high))
+                                             CHECK_START, CHECK_START + ramp)
+        shape = np.array(check_difference(low, high, ramp))
         levels = np.interp(edges, shape[:, 0], shape[:, 1])
-        flip, step, side = bracket(levels, decisions, bounds, f"check: {NAMES[comparator]}")
+        flip, step = ramp_threshold(levels, decisions)
         if flip is not None:
             return -gain * flip, gain * step
-        print(f"offset: {name} decisions all {int(side < 0)}, the ramp moves", file=sys.stderr)
-        centre += side * 2 * CHECK_SPAN / gain
+        side = step
+        print(f"offset: {name} decisions all {int(side < 0)}, the ramp is extended", file=sys.stderr)
     raise ValueError(f"check: {NAMES[comparator]} did not flip within {3 * CHECK_SPAN * 1e3:g} mV "
-                     "of its DC threshold")
+                     "of its predicted threshold")
 
 
 # ------------------------------------------------------------------

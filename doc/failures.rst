@@ -485,6 +485,26 @@ computed there. The CTLE and the first DFE loop deck failed as below.
        that runs for microseconds.
      - Open; the row offset_residual is met at every corner with the
        check's figure, the stretch row of 4 mV is not.
+   * - With the shared levels and the balance cascodes, whose devices
+       take mismatch draws of their own, the clocked check read 9.87 and
+       9.98 mV at slow (samples 2 and 5) where the walk predicted 1.7 and
+       1.8 mV, and 9.88 and 9.89 mV in two other draws of the netlist:
+       offset_residual missed (hand runs of bench offset at slow).
+     - The check's first ramp decided 1 from its first decision and the
+       moved ramp 0 all along, up to the first one's start: each run's
+       first decisions hold the comparator's state at its operating point,
+       and the two runs bracketed a flip that lies in neither. One run from
+       24 mV lower found the flip 4.8 mV below the prediction, and its
+       reverse ramp 3.8 mV lower again.
+     - A ramp that does not flip is followed by one run that starts 16 mV
+       lower (or ends 16 mV higher) and crosses the first ramp's range at
+       the same step; no two runs are combined.
+   * - One draw's held-clock decks stopped on a too small timestep at
+       slow: at 35 ps in the clock receiver, and at 20 ns at the CTLE's
+       cascode follower, there also at reltol 1e-4.
+     - The step control of the gear integrator at its 5 ns step ceiling.
+     - The held-clock decks try reltol 1e-4 after a failure, and then a
+       1 ns step ceiling besides, which ran that deck through (hand runs).
    * - The clocked check of typical sample 1 found no operating point: a
        NaN in an HBT's thermal limiter during gmin stepping.
      - Gmin stepping from the start, which the other decks need, led the

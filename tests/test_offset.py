@@ -365,3 +365,13 @@ def test_bracket_refuses_a_one_below_a_zero():
     offset.bracket(levels, np.array([False] * 4), bounds, "k")
     with pytest.raises(ValueError):
         offset.bracket(levels - 5e-3, np.array([True] * 4), bounds, "k")
+
+
+def test_check_span_extends_the_ramp_on_the_side_of_the_flip():
+    low, high, ramp = offset.check_span(0.01, 0.25)
+    assert (low, high, ramp) == pytest.approx((0.01 - 0.032, 0.01 + 0.032, offset.CHECK_RAMP))
+    low, high, ramp = offset.check_span(0.01, 0.25, side=-1)
+    assert (low, high, ramp) == pytest.approx((0.01 - 0.096, 0.01 + 0.032, 2 * offset.CHECK_RAMP))
+    low, high, ramp = offset.check_span(0.01, 0.25, side=1)
+    assert (low, high, ramp) == pytest.approx((0.01 - 0.032, 0.01 + 0.096, 2 * offset.CHECK_RAMP))
+    assert (high - low) / ramp == pytest.approx(0.064 / offset.CHECK_RAMP)
