@@ -244,10 +244,12 @@ def transmitter(settings, bits):
     ])
 
 
-def clock(settings, phase):
-    """5 GHz differential clock through 50 ohm per side, real edges."""
+def clock(settings, phase, inverted=False):
+    """5 GHz differential clock through 50 ohm per side, real edges; ck_p
+    starts low, or high where inverted, which moves every edge by half a
+    period."""
     common = settings["vcc"] - 0.2
-    half = CLOCK_SWING / 2
+    half = CLOCK_SWING / 2 * (-1 if inverted else 1)
     period = 2 * UNIT_INTERVAL
     width = UNIT_INTERVAL - CLOCK_EDGE
     delay = TX_START + phase

@@ -576,9 +576,11 @@ def check_difference(low, high, ramp=CHECK_RAMP):
     return [(0.0, low), (CHECK_START, low), (CHECK_START + ramp, high)]
 
 
-def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=SOLVER):
+def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False)):
     """Front end clocked at 5 GHz, cal on, both muxes forced to select,
-    the transmitter difference along shape (time, V), to its last time."""
+    the transmitter difference along shape (time, V), to its last time.
+    solver holds the options and whether the clock starts inverted."""
+    options, inverted = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
     return "\n".join([
@@ -586,13 +588,13 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=S
         lane.includes(settings, lane=False),
         lane.supplies(settings),
         transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(shape)}"),
-        lane.clock(settings, lane.CLOCK_PHASE),
+        lane.clock(settings, lane.CLOCK_PHASE, inverted),
         lane.code_sources(settings, boost, 0, trims, cal=1, force=1, force_select=(select, select),
                           release=lane.RELEASE),
         body,
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
-        solver,
+        options,
         ".control",
         "set num_threads=1",
         f"save {saved}",
@@ -610,8 +612,13 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=S
 # where gmin stepping met a NaN in an HBT's thermal limiter (typical,
 # sample 1); a tighter reltol, which ran through where the transient
 # stopped on a too small timestep at the CTLE's cascode follower
-# (typical, sample 2).
-CLOCKED_SOLVERS = (("gmin", SOLVER), ("newton", ""), ("tight", SOLVER + "\n" + lane.TIGHT))
+# (typical, sample 2); and the clock started inverted, whose operating
+# point holds the other half's comparators, which converged where every
+# other try found none (typical, sample 7). Each entry holds the options
+# and whether the clock starts inverted.
+CLOCKED_SOLVERS = (("gmin", (SOLVER, False)), ("newton", ("", False)),
+                   ("tight", (SOLVER + "\n" + lane.TIGHT, False)),
+                   ("inverted", (SOLVER + "\n" + lane.TIGHT, True)))
 
 
 def simulate_clocked(settings, name, deck_of):
@@ -624,7 +631,7 @@ def simulate_clocked(settings, name, deck_of):
     return folder / f"{name}.dat"
 
 
-def check_deck(settings, boost, trims, comparator, low, high, solver=SOLVER, ramp=CHECK_RAMP):
+def check_deck(settings, boost, trims, comparator, low, high, solver=(SOLVER, False), ramp=CHECK_RAMP):
     """Clocked check of one comparator at one boost code's stored trims."""
     select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
     vectors = CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator]))

@@ -539,7 +539,10 @@ thresholds miss what the clocked comparator adds (-12 to +15 mV at slow),
 so the trim curve is moved to the clocked threshold. The logic's walk then
 runs at every boost code on those figures, and one clocked ramp at 1 mV a
 decision checks the worst comparator at its worst boost code; its
-residual stands for that code. The raw offset is the clocked threshold at
+residual stands for that code. A check ramp that does not flip is
+followed by one run that reaches 16 mV further and crosses the first
+ramp's range, because a run's first decisions hold the comparator's
+state at its operating point (Design failures, section 11). The raw offset is the clocked threshold at
 code 32, the trim range the smaller of the DAC's two sides from code 32,
 and the headroom what is left on the smaller side of the stored code. The
 table gives the worst of the 8 samples (least for range and headroom),

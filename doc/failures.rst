@@ -505,6 +505,17 @@ computed there. The CTLE and the first DFE loop deck failed as below.
      - The step control of the gear integrator at its 5 ns step ceiling.
      - The held-clock decks try reltol 1e-4 after a failure, and then a
        1 ns step ceiling besides, which ran that deck through (hand runs).
+   * - With the shared levels' draws, the clocked window runs of three
+       samples (typical 7, slow_cold 2 and 6) found no operating point with
+       any of the three tries: gmin and source stepping and the transient
+       operating point failed at the CTLE's cascode follower (CI run of
+       commit c689575).
+     - Not found beyond the starting state: at the operating point ck_p
+       is low, which latches the even half's comparators and tracks the
+       odd half's, and the same decks converge with those roles swapped.
+     - A fourth try starts the clock inverted, which moves every edge by
+       half a period and holds the other half; all three decks then ran
+       through (hand runs).
    * - The clocked check of typical sample 1 found no operating point: a
        NaN in an HBT's thermal limiter during gmin stepping.
      - Gmin stepping from the start, which the other decks need, led the

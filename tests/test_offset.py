@@ -375,3 +375,19 @@ def test_check_span_extends_the_ramp_on_the_side_of_the_flip():
     low, high, ramp = offset.check_span(0.01, 0.25, side=1)
     assert (low, high, ramp) == pytest.approx((0.01 - 0.032, 0.01 + 0.096, 2 * offset.CHECK_RAMP))
     assert (high - low) / ramp == pytest.approx(0.064 / offset.CHECK_RAMP)
+
+
+def test_inverted_clock_starts_ck_p_high():
+    normal = lane.clock(SETTINGS, lane.CLOCK_PHASE).splitlines()
+    inverted = lane.clock(SETTINGS, lane.CLOCK_PHASE, inverted=True).splitlines()
+    first = [float(line.split("PULSE(")[1].split()[0]) for line in normal[:2]]
+    swapped = [float(line.split("PULSE(")[1].split()[0]) for line in inverted[:2]]
+    assert first[0] < first[1] and swapped[0] > swapped[1]
+    assert swapped == first[::-1]
+    assert normal[2:] == inverted[2:]
+
+
+def test_clocked_decks_try_the_inverted_clock_last():
+    labels = [label for label, _ in offset.CLOCKED_SOLVERS]
+    assert labels[-1] == "inverted" and offset.CLOCKED_SOLVERS[-1][1][1] is True
+    assert all(not inverted for _, (_, inverted) in offset.CLOCKED_SOLVERS[:-1])
