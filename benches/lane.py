@@ -282,17 +282,18 @@ LANE_VECTORS = ([f"v(data{bit})" for bit in range(32)]
                    "i(vvcc)", "i(vvdd)", "i(vvtt)"])
 
 
-def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None):
+def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None, options=""):
     """Whole lane at codes (boost, h1, trims; the bench's fixed codes by
     default); circuit replaces the includes where a stand-in is run.
     nodesets, the text of .nodeset lines from lane_op_deck's operating
-    point, replaces the thermal nodesets."""
+    point, replaces the thermal nodesets; options follow the deck's own."""
     codes = codes or {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     stop = TX_START + len(bits) * UNIT_INTERVAL
     vectors = " ".join(LANE_VECTORS)
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes, circuit, nodesets),
         OPTIONS,
+        options,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -327,6 +328,11 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
 # 93 CPU s; the transient at 1e-4 costs about 1.7 times as much. So the
 # operating point is solved apart at 1e-4 and handed to the lane deck as
 # nodesets, from which it converges at 1e-3.
+# The lane deck as set, and then at reltol 1e-4 throughout, which also
+# converged where the operating point at 1e-3 failed (slow, hand run).
+LANE_SOLVERS    = (("plain", ""), ("tight", TIGHT))
+
+
 def lane_op_deck(settings, bits, phase, codes):
     """The lane deck's operating point alone, written as an ASCII raw file."""
     return "\n".join([
@@ -376,9 +382,15 @@ def read_operating_point(path):
 
 
 def operating_nodesets(voltages):
-    """.nodeset lines of every named node; device-internal nodes (with #)
-    are left to ngspice."""
-    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in voltages.items() if "#" not in name)
+    """.nodeset lines of every named node but the HBTs' thermal nodes
+    (named t); device-internal nodes (with #) are left to ngspice.
+
+    The thermal nodes are held at zero rise by start_up's nodesets, as in
+    every deck: set to their operating-point rise, the slow lane's
+    operating point failed after 30 minutes of gmin and source stepping,
+    and converged from zero rise (hand run)."""
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in voltages.items()
+                     if "#" not in name and not name.endswith(".t"))
 
 
 # ------------------------------------------------------------------
@@ -758,8 +770,10 @@ def run_lane(settings):
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
     run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, phase, codes))
-    nodesets = operating_nodesets(read_operating_point(folder / "lane_op.raw"))
-    run_ngspice(folder, "lane", lane_deck(settings, bits, phase, codes, nodesets=nodesets))
+    nodesets = "\n".join([operating_nodesets(read_operating_point(folder / "lane_op.raw")),
+                          start_up(settings, lane_instance())])
+    run_tries(folder, "lane", lambda options: lane_deck(settings, bits, phase, codes, nodesets=nodesets,
+                                                         options=options), LANE_SOLVERS)
     lane_seconds = child_seconds() - before
     lane_figures(settings, blocks, codes, phase)
     print(f"bits_simulated = {bits.size}")

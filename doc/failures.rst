@@ -554,6 +554,17 @@ computed there. The CTLE and the first DFE loop deck failed as below.
        operating point is also solved at boost 10, h1 code 16 and trims
        32, and the trained codes step in at 20 ps, before div_reset
        releases at 0.1 ns and three words before any bit is compared.
+   * - With the shared levels and the balance cascodes, the lane deck at
+       slow failed its operating point after 30 minutes of gmin and source
+       stepping, from the nodesets of an operating point that had
+       converged at reltol 1e-4 (CI run of commit c689575).
+     - The nodesets held every HBT's thermal node at its operating-point
+       rise. With those nodes at zero rise, as every other deck starts
+       them, the same deck converged at reltol 1e-3 by gmin stepping
+       (hand run, 0.5 ns of it).
+     - The nodesets leave the thermal nodes to the start-up's zero rise,
+       and a lane deck that still fails runs again at reltol 1e-4
+       throughout.
    * - The lane bench stopped after its 23-minute deck, building the
        agreement eye's blocks with trim steps of zero.
      - The model's blocks refuse trim steps that do not rise from code 0
