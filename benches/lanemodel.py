@@ -68,7 +68,7 @@ def sweep_control(codes, vdd, reference):
     return "\n".join(lines)
 
 
-def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, options=None):
+def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, options=None, swapped=False):
     """AC sweeps from the transmitter emf to the comparator inputs.
 
     lane is the lane bench module, whose deck parts build the front end.
@@ -99,8 +99,8 @@ def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, op
         f"Ctx_p tx_p 0 {lane.TX_PAD:g}",
         f"Ctx_n tx_n 0 {lane.TX_PAD:g}",
         "Xchannel tx_p tx_n rx_p rx_n channel",
-        f"Vck_p ck_emf_p 0 {high:g}",
-        f"Vck_n ck_emf_n 0 {low:g}",
+        f"Vck_p ck_emf_p 0 {low if swapped else high:g}",
+        f"Vck_n ck_emf_n 0 {high if swapped else low:g}",
         "Rck_p ck_emf_p ck_p 50",
         "Rck_n ck_emf_n ck_n 50",
         body,
@@ -172,9 +172,14 @@ def measure_pulses(settings, lane, dt=None):
     # Every operating point here went to gmin stepping after direct Newton
     # failed, so the first try skips it, which takes a third off the run.
     # With a reversed trim DAC one failed at fast (the fault
-    # trim_sense_reversed) and ran through at reltol 1e-4.
-    lane.run_tries(folder, "pulses", lambda options: pulse_deck(settings, lane, MEASURED, options=options),
-                   [("gmin", lane.NOOPITER), ("tight", lane.NOOPITER + "\n" + lane.TIGHT), ("newton", "")])
+    # trim_sense_reversed) and ran through at reltol 1e-4. At slow_cold,
+    # with the same fault, every one of those failed and the clock held
+    # the other way round, which swaps the halves' track and hold loads,
+    # ran through.
+    lane.run_tries(folder, "pulses", lambda tried: pulse_deck(settings, lane, MEASURED, options=tried[0],
+                                                              swapped=tried[1]),
+                   [("gmin", (lane.NOOPITER, False)), ("tight", (lane.NOOPITER + "\n" + lane.TIGHT, False)),
+                    ("newton", ("", False)), ("swapped", (lane.NOOPITER, True))])
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))

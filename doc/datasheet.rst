@@ -131,7 +131,7 @@ the bench first measures the blocks, trains the logic on the link model
 (section 6) and then runs the whole transistor lane with the boost, h1,
 trims and clock phase that the logic found there. The runs named are the
 bench's runs in a clean-clone CI run of ``signoff run signoff/lane.toml``
-on commit b5fd811, one corner a run. The table lists the figures with the
+on commit fe7ea64, one corner a run. The table lists the figures with the
 specification's limits.
 
 .. list-table::
@@ -144,22 +144,22 @@ specification's limits.
      - fast
      - Limit
    * - Trained boost code, h1 code
-     - 14, 12
+     - 13, 12
      - 14, 17
-     - 15, 17
-     - 14, 8
+     - 14, 18
+     - 15, 8
      -
    * - Trained trims (even +h1, even -h1, odd +h1, odd -h1)
-     - 33, 32, 32, 32
-     - 33, 32, 33, 32
-     - 33, 32, 32, 32
-     - 33, 32, 32, 32
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
      -
    * - Trained clock phase, ck_p rising after a transmitter bit edge (ps)
-     - 39.9
-     - 37.1
-     - 38.1
-     - 40.4
+     - 41.2
+     - 37.0
+     - 41.2
+     - 38.5
      -
    * - PRBS7 errors, pads and channel, of 128 bits
      - 0
@@ -168,22 +168,22 @@ specification's limits.
      - 0
      - 0, 127 bits or more
    * - Eye height at the selected comparator's input (mVppd)
-     - 257.8
-     - 263.4
-     - 291.8
-     - 197.7
+     - 240.7
+     - 262.9
+     - 275.2
+     - 211.9
      - 60 at slow, extracted
    * - Agreement eye of the model (mVppd)
-     - 257.3
-     - 269.0
-     - 298.0
-     - 197.3
+     - 240.4
+     - 268.5
+     - 280.9
+     - 210.1
      -
    * - Model against transistors (%)
-     - 0.19
-     - 2.14
-     - 2.13
-     - 0.21
+     - 0.13
+     - 2.15
+     - 2.07
+     - 0.83
      - 20
    * - Energy, vcc and vdd (pJ/bit)
      - 16.47
@@ -198,16 +198,16 @@ specification's limits.
      - 20.9
      -
    * - Shift from the trained phase to the transistor eye's centre (ps)
-     - 2
+     - 5
      - -5
-     - -4
+     - -1
      - 9
      -
    * - CPU seconds of the lane decks (operating point and 256 bits)
-     - 1468
-     - 1467
-     - 1200
-     - 1306
+     - 1358
+     - 1319
+     - 1099
+     - 1141
      -
 
 The eye is measured against each comparator's threshold at the trained
@@ -216,20 +216,22 @@ the clock held, moved by the clocked shift at codes 0 and 63) and the
 offset bench's trim steps, all measured in the same run. The sampling
 instants, of the even +h1, even -h1, odd +h1 and odd -h1 comparators, are
 -6.0, -4.6, -5.0 and -6.5 ps at typical and -5.0, -3.5, -2.3 and -3.9 ps
-at slow; a negative instant means that the data step must reach the
+at slow (same runs); a negative instant means that the data step must reach the
 comparator input that long before the clock crosses at the lane's pins.
 With the fixed codes of the first lane (boost 10, h1 code 16, trims 32,
 phase 60 ps) the eyes were 180.8, 193.1, 214.8 and 166.9 mVppd in the same
 order (schematic, CI run of commit b5810a3). The eye's 128 bits compared
 prove no low error rate, and ngspice's devices are silent in transient.
 
-Clocked, the comparators had 1 to 3 mV of offset with nominal devices,
-while their held-clock thresholds lie within 0.06 mV of zero. Its source
+Clocked, the comparators had 1 to 3 mV of offset with nominal devices
+(hand runs of bench threshold and bench offset), while their held-clock
+thresholds lie within 0.06 mV of zero. Its source
 is the threshold DAC's output cascode, which loads only one of the
 preamp's two load nodes, so the latch's common-mode kick moved the two
 apart. Each slicer now loads the other node with a cascode of the same
-size, held off, and the clocked thresholds at h1 code 0 lie within 1 mV
-of zero at every corner (Design failures, section 14). Thresholds read
+size, held off, and the clocked thresholds at h1 code 0 lie between
+-0.99 and -0.09 mV at the four corners (bench threshold, nominal devices,
+schematic, CI run of commit fe7ea64; Design failures, section 14). Thresholds read
 from 6 ns ramps, which the first lane bench used, were up to 5 mV off
 through the comparators' self-heating (Design failures, section 9); no
 bench uses them.
@@ -343,8 +345,8 @@ threshold and trim currents, followed by a clocked HBT latch. The DAC unit
 current is a Vbe across an rppd resistor that copies the preamp's
 degeneration, so the input-referred step tracks the resistor corner. The
 table gives the figures of bench threshold (``benches/threshold.py``,
-``signoff sim signoff/lane.toml threshold --corner C``, nominal devices),
-worst of the four comparators. Static thresholds at all 64 codes come from
+``signoff sim signoff/lane.toml threshold --corner C``, nominal devices;
+schematic, CI run of commit fe7ea64), worst of the four comparators. Static thresholds at all 64 codes come from
 DC points with the clock held in track; a clocked run at codes 0 and 63
 finds where the decisions really flip, and that shift is carried over the
 codes between. The bench instantiates the slicers of dfe_half, each
@@ -362,35 +364,44 @@ repeated, up to three rounds.
      - Reversals
      - Clocked shift (mV)
    * - typical
-     - 155.6
-     - 1.25
+     - 155.1
+     - 0.72
      - 2.54 / 2.37
      - 0
-     - 1.68
+     - 1.20
    * - slow
-     - 134.9
-     - 1.14
+     - 134.3
+     - 0.52
      - 2.24 / 2.02
      - 0
-     - 1.56
+     - 0.85
    * - slow_cold
-     - 146.6
-     - 1.22
+     - 146.1
+     - 0.70
      - 2.48 / 2.17
      - 0
-     - 1.57
+     - 0.98
    * - fast
-     - 174.3
-     - 1.42
+     - 174.0
+     - 0.99
      - 2.80 / 2.73
      - 0
-     - 1.98
+     - 1.62
+   * - Limit
+     - 120
+     - 2
+     - 4
+     - 0
+     -
 
-With mismatch samples (``--samples``; 4 at typical, 2 at slow and at
-fast) the DAC's gain mismatch between comparators comes to 1.6 to 2.8 mV
-at h1 = 40 mV, more than the 1 mV sigma the budget assumed, and one slow
-sample reaches 116 mV at code 63 with its untrimmed offset included. The
-samples at slow_cold found no operating point.
+Hand runs with mismatch samples (``--samples``; 4 at typical, 2 at slow
+and at fast), made on the slicers before their balance cascodes and not
+repeated since, put the DAC's gain mismatch between comparators at 1.6
+to 2.8 mV at h1 = 40 mV, more than the 1 mV sigma the budget assumed;
+one slow sample reached 116 mV at code 63 with its untrimmed offset
+included, and the samples at slow_cold found no operating point. The
+model bench's 8 samples at typical carry each sample's own threshold
+tables (section 6).
 
 Bench loop (``benches/loop.py``) wires two dfe_half instances as in the
 lane, with the clock through clock_rx. A step deck first measures each
@@ -400,7 +411,7 @@ trained lane samples it. The delay is read on the real mux output while
 the other half's comparators sit either side of zero, so the output moves
 only through the select; the decisions are counted on a pattern of 80
 bits whose bit after each transition lies 20 mV past the threshold. The
-table gives its figures (schematic, CI run of commit b5fd811).
+table gives its figures (schematic, CI run of commit fe7ea64).
 
 .. list-table::
    :header-rows: 1
@@ -410,11 +421,11 @@ table gives its figures (schematic, CI run of commit b5fd811).
      - Wrong decisions of 80
      - Sampling instant, even / odd half (ps)
    * - typical
-     - 31.3 / 29.9
+     - 31.4 / 29.9
      - 0
      - -23.2 / -19.5
    * - slow
-     - 43.2 / 40.6
+     - 43.2 / 40.5
      - 0
      - -26.8 / -23.1
    * - slow_cold
@@ -422,7 +433,7 @@ table gives its figures (schematic, CI run of commit b5fd811).
      - 0
      - -25.2 / -23.6
    * - fast
-     - 24.4 / 23.2
+     - 24.7 / 22.9
      - 0
      - -20.7 / -17.1
 
@@ -546,7 +557,7 @@ state at its operating point (Design failures, section 11). The raw offset is th
 code 32, the trim range the smaller of the DAC's two sides from code 32,
 and the headroom what is left on the smaller side of the stored code. The
 table gives the worst of the 8 samples (least for range and headroom),
-from the clean-clone CI run on commit b5fd811.
+from the clean-clone CI run on commit fe7ea64.
 
 .. list-table::
    :header-rows: 1
@@ -558,28 +569,28 @@ from the clean-clone CI run on commit b5fd811.
      - Headroom (mV)
      - Rails
    * - typical
-     - 37.0
-     - 6.6
-     - 60.5
-     - 20.9
+     - 37.2
+     - 7.7
+     - 59.7
+     - 20.7
      - 0
    * - slow
-     - 46.6
-     - 3.4
-     - 52.9
+     - 46.7
+     - 7.4
+     - 52.2
      - 3.6
      - 0
    * - slow_cold
-     - 34.0
-     - 6.6
-     - 56.2
-     - 19.5
+     - 34.2
+     - 7.5
+     - 55.4
+     - 18.4
      - 0
    * - fast
-     - 30.5
-     - 6.9
-     - 66.9
-     - 35.0
+     - 30.7
+     - 6.8
+     - 66.1
+     - 34.6
      - 0
    * - Limit
      - 
@@ -588,13 +599,15 @@ from the clean-clone CI run on commit b5fd811.
      -
      - 
 
-The walk alone leaves 1.7 to 2.3 mV, one trim step at most. The clocked
-check reads up to 4.6 mV more for some samples (fast, sample 4: 6.9
-against 2.2 mV), and its cause is not found (Design failures, section 11).
-The raw offsets, 5.5 to 46.6 mV over the 32 samples, are far above the 5
-mV sigma the plan aimed at, and one slow sample is left 3.6 mV of headroom
-on one side. The bench took 149 to 363 CPU s a run, 108 CPU minutes for
-the 32 runs, against the plan's 32.
+The walk alone leaves 1.7 to 2.4 mV, one trim step at most. The clocked
+check reads up to 5.6 mV more for some samples (slow_cold, sample 7: 7.5
+against 1.9 mV), and its cause is not found (Design failures, section
+11): the residual row is met at every corner with the check's figure,
+the 4 mV stretch row at none. The raw offsets, 9.5 to 46.7 mV over the
+32 samples, are far above the 5 mV sigma the plan aimed at, and one slow
+sample is left 3.6 mV of headroom on one side. The bench took 113 to
+340 CPU s a run in the same CI run, against the plan's 32 CPU minutes
+for all 32.
 
 5 Logic
 =======
@@ -695,7 +708,7 @@ sixteen boost codes) and trains it, and puts the clock phase at the
 model's eye centre less each comparator's sampling delay. The table gives
 its figures at each corner, which the lane bench reproduces before its
 deck (model, from schematic block measurements; CI run of commit
-b5fd811).
+fe7ea64).
 
 .. list-table::
    :header-rows: 1
@@ -707,28 +720,28 @@ b5fd811).
      - Timing margin (UI)
      - Code 15 composition error (%)
    * - typical
-     - 111,568
-     - 14, 12
-     - 138.6
-     - 0.764
+     - 112,100
+     - 13, 12
+     - 132.3
+     - 0.745
      - 0.73
    * - slow
-     - 95,760
+     - 98,192
      - 14, 17
-     - 171.7
-     - 0.881
+     - 173.8
+     - 0.887
      - 1.03
    * - slow_cold
-     - 100,700
-     - 15, 17
-     - 179.9
-     - 0.820
-     - 0.88
+     - 101,536
+     - 14, 18
+     - 166.2
+     - 0.762
+     - 5.72
    * - fast
-     - 123,500
-     - 14, 8
-     - 94.0
-     - 0.652
+     - 126,464
+     - 15, 8
+     - 96.1
+     - 0.679
      - 0.50
    * - Limit
      - 200,000
@@ -738,13 +751,15 @@ b5fd811).
      -
 
 With 8 fixed-seed mismatch samples at typical, which the stretch rows
-timing_margin and budget_eye take, six runs trained: budget eye 95.3 to
-141.4 mVppd, timing margin 0.651 to 0.780 UI, training 93,024 to 103,208
-words (model, CI run of commit b5fd811). Samples 5 and 8 stopped in the
-threshold table: the clocked ramp that finds a comparator's threshold at
-h1 code 0 or 63 within 12 mV of its held-clock threshold saw no flip.
-The stretch rows gate nothing; the two samples stand in
-``signoff/pending`` (model-samples).
+timing_margin and budget_eye take, all eight trained: budget eye 91.2 to
+139.4 mVppd, timing margin 0.590 to 0.754 UI, training 86,336 to 103,968
+words (model, CI run of commit fe7ea64). Two samples of the CI run of
+commit b5fd811 (5 and 8), whose netlist drew other mismatch, had stopped
+in the threshold table before its clocked ramps could move (Design
+failures, section 12). At slow_cold the pulse sweeps ran only at their
+third try (direct Newton), and the composed code-15 pulse there differs
+from the simulated one by 5.72 %, against 0.5 to 1.0 % at the other
+corners; the lane's eye agrees with the model's within 2.07 % there.
 
 7 Verification
 ==============
@@ -792,11 +807,21 @@ bug. They are listed below with the row that catches each.
      - threshold_monotonic (2 reversals, a 22 mV step at typical, hand
        run)
    * - trim_sense_reversed
-     - both trim DACs of each half drive inj_p with out_p
+     - each slicer's trim DAC drives inj_p with out_p
      - training_done, a row of the model: bring-up ends in error 6 (a
-       trim rail) at calibration (typical, hand run)
+       trim rail) at calibration at typical, slow and fast (CI run of
+       commit fe7ea64); at slow_cold the pulse sweeps under the fault
+       found no operating point there, so that run did not count the
+       fault (below)
 
-The CPU cost of each bench a run, from the CI run of commit b5fd811 (one
+In the CI run of commit fe7ea64 the faults div_reset_held and
+threshold_bit4_short were caught and trim_sense_reversed was not counted,
+which ended the lane's sign-off in SIGNOFF FAIL. The pulse sweeps now try
+the held clock the other way round after their three tries (Design
+failures, section 12). The full CI run was not repeated after that
+change.
+
+The CPU cost of each bench a run, from the CI run of commit fe7ea64 (one
 ngspice thread a run, eight cores loaded), is given below.
 
 .. list-table::
@@ -807,17 +832,17 @@ ngspice thread a run, eight cores loaded), is given below.
      - CPU minutes a run
    * - lane
      - 4
-     - 25 to 31
+     - 27 to 37
    * - model
      - 12 (4 corners, 8 samples at typical)
-     - 4 to 16
+     - 4 to 19
    * - offset
      - 32 (8 samples at each corner)
-     - 2.5 to 6.0
+     - 1.9 to 5.7
    * - threshold, loop, ctle
      - 4 each
      - under 5 wall minutes a run each (run folders' times in the CI
-       run, loop from its hand run at fast)
+       run of commit b5fd811, loop from its hand run at fast)
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.
@@ -845,16 +870,16 @@ is a small PNG in ``doc/plots/``.
        clock, transistor lane against the link model's noiseless
        waveform, trained codes
      - ``make plots`` (``benches/plot_eye.py``)
-     - bench lane at slow, CI run of commit b5fd811 (schematic and model)
+     - bench lane at slow, CI run of commit fe7ea64 (schematic and model)
    * - ``bathtub_typical.png``: the model's estimated error rate against
        the sampling phase about the trained phase, 1 mVrms noise and 1 ps
        rms jitter assumed
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, CI run of commit b5fd811 (model)
+     - bench lane at typical, CI run of commit fe7ea64 (model)
    * - ``training_typical.png``: each boost's error-free h1 range and the
        h1 codes of its widest error-free trim shift, and the codes chosen
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, CI run of commit b5fd811 (model)
+     - bench lane at typical, CI run of commit fe7ea64 (model)
 
 .. image:: plots/lane_eye_slow.png
 

@@ -218,10 +218,10 @@ on this lane. Each is entered below in the same form.
        offset at every boost code from DC points, the walk runs on those
        figures and one clocked ramp checks the worst code.
      - bench offset at every corner with 8 samples (CI run of commit
-       b5fd811: residual 6.9 mV at most). The held-clock thresholds left
+       fe7ea64: residual 7.7 mV at most). The held-clock thresholds left
        out up to 15 mV of what the clocked comparator adds, so one clocked
        run a comparator now measures its threshold at code 32; the bench
-       took 108 CPU minutes for its 32 runs, against the plan's 32
+       took 105 CPU minutes for its 32 runs, against the plan's 32
        (offset-cost in the pending list).
 
 4 Repairs after the first lane

@@ -307,7 +307,9 @@ With the model's block measurements and training before its deck, and
 the operating point solved apart, the lane bench took 25 to 31 CPU
 minutes a corner in the CI run of commit b5fd811 (lane decks 4.7 to 5.7
 CPU s a simulated bit), and that CI run as a whole far more than 30
-minutes on 8 cores.
+minutes on 8 cores. In the CI run of commit fe7ea64 the lane bench took
+27 to 37 CPU minutes a corner (lane decks 4.3 to 5.3 CPU s a simulated
+bit).
 
 The offset bench is held by the plan to 32 CPU minutes for its 32 runs.
 The attempts below ran at every corner with 8 samples; the item stands
@@ -349,7 +351,8 @@ ff MOS and hbt_bcs at 27 C, and bcs passives with ss MOS and hbt_wcs at
 27 C. The clock receiver and dividers, cml2cmos, the TSPC chain (120 bits,
 no error) and term met their needs at every crossing. The first CML
 demultiplexer's deck found every sampling instant, but its margin was not
-computed there. The CTLE and the first DFE loop deck failed as below.
+computed there. The CTLE, the first DFE loop deck and, on the balanced
+slicers, the threshold bench failed as below.
 
 .. list-table::
    :header-rows: 1
@@ -372,6 +375,16 @@ computed there. The CTLE and the first DFE loop deck failed as below.
      - Open. A larger peaking capacitor moves every code and the slow
        corner's rows; the boost row binds at slow, where it is met. The
        case is listed in ``signoff/pending``.
+   * - Bench threshold on the balanced slicers, run by hand at the
+       crossings, met its rows at ff with bcs passives, 105 C and both
+       supplies low (floor 0.70 mV) and with wcs passives, ff MOS and
+       hbt_bcs at 27 C (0.72 mV), but with bcs passives, ss MOS and hbt_wcs
+       at 27 C the floor at h1 code 0 is 2.34 mV against 2 mV: the even
+       +h1 comparator flips at +3.6 mV rising and +1.1 mV falling.
+     - Not found. There the even half's comparators sit at +2.34 and
+       -1.92 mV and the odd half's at -0.51 and -0.76 mV; at the locked
+       corners all four lie within 1 mV (CI run of commit fe7ea64).
+     - Open, listed in ``signoff/pending`` (crossed-threshold-floor).
    * - dfe_loop.sp has no operating point at ff with bcs passives, 105 C
        and both supplies low.
      - It depends on the rppd sheet at bcs and on the clock's start; no
@@ -478,7 +491,9 @@ computed there. The CTLE and the first DFE loop deck failed as below.
        so each comparator now starts from its own window.
    * - After that fix the clocked check still reads up to 4.6 mV more
        residual than the walk predicts for some samples (fast, sample 4:
-       6.9 against 2.2 mV, at boost 11 with the trim near 32).
+       6.9 against 2.2 mV, at boost 11 with the trim near 32), and up to
+       5.6 mV more with the shared levels' draws (slow_cold, sample 7: 7.5
+       against 1.9 mV; CI run of commit fe7ea64).
      - Not found. The check runs at the worst boost code, the windows at
        boost 0, and both start from an operating point with the clock
        held; the comparators' thermal state differs from a calibration
@@ -565,6 +580,17 @@ computed there. The CTLE and the first DFE loop deck failed as below.
      - The nodesets leave the thermal nodes to the start-up's zero rise,
        and a lane deck that still fails runs again at reltol 1e-4
        throughout.
+   * - The fault trim_sense_reversed was not counted in the CI run of
+       commit fe7ea64: at slow_cold the model bench's pulse sweeps under
+       the fault found no operating point with any of their three tries,
+       though at typical, slow and fast the bench ended in
+       training_done = 0 (error 6). Without the fault the same sweeps ran
+       only at their third try there.
+     - Not found beyond the starting state: the held clock puts the even
+       half's comparators in track and the odd half's in hold.
+     - A fourth try holds the clock the other way round, which swaps the
+       halves' loads on the CTLE; all three failing decks then ran through
+       (hand runs).
    * - The lane bench stopped after its 23-minute deck, building the
        agreement eye's blocks with trim steps of zero.
      - The model's blocks refuse trim steps that do not rise from code 0

@@ -29,24 +29,24 @@ the link model fed by schematic block measurements, as marked; none is
 from an extracted layout. At each corner the lane bench measures the
 blocks, trains the logic on the link model and runs the transistor lane
 at the boost, h1, trims and clock phase that the logic found there. "CI
-run" means the clean-clone run of `bash .ci/run` on commit b5fd811, whose
+run" means the clean-clone run of `bash .ci/run` on commit fe7ea64, whose
 `signoff run signoff/lane.toml` ran every bench at every corner.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, bench lane, CI run |
-| Eye height at the selected comparator's input | 257.8 (typical), 263.4 (slow), 291.8 (slow_cold), 197.7 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
-| Model agreement eye against the transistor eye | 0.19, 2.14, 2.13, 0.21 % (same order) | 20 % | model and schematic, same runs |
-| Training on the model | 111,568, 95,760, 100,700, 123,500 words (same order) | 200,000 | model, bench model, CI run |
-| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 94.0 to 179.9 mVppd, 0.65 to 0.88 UI over the corners | 0.3 UI (stretch) | model, bench model, CI run |
+| Eye height at the selected comparator's input | 240.7 (typical), 262.9 (slow), 275.2 (slow_cold), 211.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
+| Model agreement eye against the transistor eye | 0.13, 2.15, 2.07, 0.83 % (same order) | 20 % | model and schematic, same runs |
+| Training on the model | 112,100, 98,192, 101,536, 126,464 words (same order) | 200,000 | model, bench model, CI run |
+| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 96.1 to 173.8 mVppd, 0.68 to 0.89 UI over the corners; 91.2 to 139.4 mVppd, 0.59 to 0.75 UI over 8 mismatch samples at typical | 0.3 UI (stretch) | model, bench model, CI run |
 | Energy from vcc and vdd | 16.47 pJ/bit | 20 | schematic, bench lane at typical, CI run |
 | Termination power from vtt, apart | 19.0 mW | | same run |
-| Residual offset after trim, worst of 8 samples | 6.6, 3.4, 6.6, 6.9 mV (same order) | 8 (4 stretch) | schematic, bench offset, CI run |
-| Trim range, least of 8 samples | 60.5, 52.9, 56.2, 66.9 mV | 40 | same runs |
+| Residual offset after trim, worst of 8 samples | 7.7, 7.4, 7.5, 6.8 mV (same order) | 8 (4 stretch) | schematic, bench offset, CI run |
+| Trim range, least of 8 samples | 59.7, 52.2, 55.4, 66.1 mV | 40 | same runs |
 | CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, CI run |
 | CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
 | CTLE compression at 750 mVppd | 0.29 dB | 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals | 134.9 to 174.3 mV, 2.80 mV, 0 | 120, 4, 0 | schematic, bench threshold at each corner, CI run |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 | 134.3 to 174.0 mV, 2.80 mV, 0; 0.52 to 0.99 mV | 120, 4, 0; 2 | schematic, bench threshold at each corner, CI run |
 | DFE loop, clock to the other half's mux output | 43.2 ps worst (slow) | 100 ps | schematic, bench loop at each corner, CI run |
 | Wrong decisions on the between-thresholds pattern | 0 of 80 at every corner | 0 | same runs |
 | Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run |
@@ -54,15 +54,20 @@ run" means the clean-clone run of `bash .ci/run` on commit b5fd811, whose
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
-in transient. The lane deck costs 4.7 to 5.7 CPU seconds a simulated bit
+in transient. The lane deck costs 4.3 to 5.3 CPU seconds a simulated bit
 with its operating point, against the 1 s the plan aims at, and the lane
-bench 25 to 31 CPU minutes a corner against 10. The CI run took 5047 s
-of `make check` on 8 cores (84 minutes for `bash .ci/run`), far over the
-30 minutes aimed at, with 382 tests passed. It ended in SIGNOFF PASS for
-`signoff/supplies.toml` (25 of 25 items) and SIGNOFF OPEN for
-`signoff/lane.toml`: 24 of 30 spec items met, the six flow rows open, and
-3 of 3 faults caught. Every row still open stands in `signoff/pending`,
-which `make check` prints.
+bench 27 to 37 CPU minutes a corner against 10. The CI run took 4544 s
+of `make check` on 8 cores (76 minutes for `bash .ci/run`), far over the
+30 minutes aimed at, with 401 tests passed. It ended in SIGNOFF PASS for
+`signoff/supplies.toml` (25 of 25 items) and in SIGNOFF FAIL for
+`signoff/lane.toml`, with exit 2: its spec items stood OPEN (24 of 30
+met, the six flow rows open), but the fault trim_sense_reversed was not
+counted. Under it the model bench ended in training_done = 0 (error 6)
+at typical, slow and fast, and at slow_cold its pulse sweeps found no
+operating point. The sweeps now have a fourth try with the held clock
+the other way round; the full CI run was not repeated after that change.
+Every row still open stands in `signoff/pending`, which `make check`
+prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
