@@ -803,7 +803,7 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
     One comparator decided 1 from the first decision of a ramp that
     started 3.2 mV below the flip that a run from 24 mV lower found, and
     0 all along a second run up to that start, so that the two bracketed
-    a flip 5 mV from either (slow, one mismatch sample). A ramp whose
+    a flip 3.2 mV below that one (slow, one mismatch sample). A ramp whose
     decisions do not flip is therefore followed by one run that starts
     2 CHECK_SPAN lower (or ends 2 CHECK_SPAN higher) and crosses the first
     ramp's range too.
