@@ -818,8 +818,11 @@ In the CI run of commit fe7ea64 the faults div_reset_held and
 threshold_bit4_short were caught and trim_sense_reversed was not counted,
 which ended the lane's sign-off in SIGNOFF FAIL. The pulse sweeps now try
 the held clock the other way round after their three tries (Design
-failures, section 12). The full CI run was not repeated after that
-change.
+failures, section 12); with that try the model bench under the fault at
+slow_cold ran through and ended in training_done = 0, error 6 (hand run
+of ``signoff sim signoff/lane.toml model --corner slow_cold --samples 0``
+on a patched copy of commit 297f6d4). The full CI run was not repeated
+after that change.
 
 The CPU cost of each bench a run, from the CI run of commit fe7ea64 (one
 ngspice thread a run, eight cores loaded), is given below.

@@ -589,8 +589,9 @@ slicers, the threshold bench failed as below.
      - Not found beyond the starting state: the held clock puts the even
        half's comparators in track and the odd half's in hold.
      - A fourth try holds the clock the other way round, which swaps the
-       halves' loads on the CTLE; all three failing decks then ran through
-       (hand runs).
+       halves' loads on the CTLE; all three failing decks then ran through,
+       and the model bench under the fault at slow_cold ended in
+       training_done = 0, error 6 (hand runs).
    * - The lane bench stopped after its 23-minute deck, building the
        agreement eye's blocks with trim steps of zero.
      - The model's blocks refuse trim steps that do not rise from code 0

@@ -65,7 +65,9 @@ met, the six flow rows open), but the fault trim_sense_reversed was not
 counted. Under it the model bench ended in training_done = 0 (error 6)
 at typical, slow and fast, and at slow_cold its pulse sweeps found no
 operating point. The sweeps now have a fourth try with the held clock
-the other way round; the full CI run was not repeated after that change.
+the other way round, with which a hand run under the fault at slow_cold
+ended in training_done = 0 as well; the full CI run was not repeated
+after that change.
 Every row still open stands in `signoff/pending`, which `make check`
 prints.
 
