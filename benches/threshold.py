@@ -5,10 +5,11 @@
 
 The four slicers of dfe_half, each a comparator with its threshold and
 trim DACs, sit behind inputs of their own, 50 ohm a side at the CTLE
-output level, so that each can be held at its own threshold. Static thresholds come from DC points
-with the clock held in track. Clocked through clock_rx, each comparator's
-decisions then flip at codes 0 and 63 somewhat away from its static
-threshold, and that shift is carried linearly over the codes between.
+output level, so that each can be held at its own threshold. Static
+thresholds come from DC points with the clock held in track. Clocked
+through clock_rx, each comparator's decisions then flip at codes 0 and
+63 somewhat away from its static threshold, and that shift is carried
+linearly over the codes between.
 """
 
 import sys
@@ -372,13 +373,14 @@ def ramp_plan(static):
 
     static gives each comparator's centre at codes 0 and 63, its static
     threshold in the first round. Each window holds its code and mux
-    selects while every comparator's input runs from RAMP_MARGIN above its
-    own centre down to RAMP_MARGIN below, up and down again, one RAMP_STEP between its decisions. The
-    first ramp settles the comparators' history and the last two are
-    measured, for the two comparators that the muxes select then: a mux
-    passes on only the decision of the comparator that it selects.
-    Returns each comparator's input PWL points, each window's start, per
-    window the measured ramps as (start, stop, rising), and the stop time.
+    selects while every comparator's input runs from RAMP_MARGIN above
+    its own centre down to RAMP_MARGIN below, up and down again, one
+    RAMP_STEP between its decisions. The first ramp settles the
+    comparators' history and the last two are measured, for the two
+    comparators that the muxes select then: a mux passes on only the
+    decision of the comparator that it selects. Returns each
+    comparator's input PWL points, each window's start, per window the
+    measured ramps as (start, stop, rising), and the stop time.
     """
     ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * CLOCK_PERIOD
     length = 3 * ramp
