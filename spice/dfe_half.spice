@@ -22,4 +22,6 @@ Cw_ck_p      ck_p  vss 10f    $ clock to two comparators and the latch, 60 um Me
 Cw_ck_n      ck_n  vss 10f
 Cw_in_p      in_p  vss 5f     $ input to two comparators, 30 um Metal2, estimated
 Cw_in_n      in_n  vss 5f
+Cw_y_p       y_p   vss 5f     $ mux output to the latch, 30 um Metal2, estimated
+Cw_y_n       y_n   vss 5f
 .ends dfe_half

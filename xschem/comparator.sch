@@ -106,22 +106,6 @@ C {sg13g2_pr/rppd.sym} 1420 540 0 0 {name=R7 w=2u l=2.95u model=rppd body=vss sp
 C {lab_pin.sym} 1420 510 0 0 {name=l53 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1420 570 0 0 {name=l54 sig_type=std_logic lab=q_n}
 T {matches R6} 1320 590 0 0 0.2 0.2 {}
-C {capa.sym} 1760 540 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 510 0 0 {name=l55 sig_type=std_logic lab=q_p}
-C {lab_pin.sym} 1760 570 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {q_p: 30 um Metal2 to the mux, estimated} 1660 590 0 0 0.2 0.2 {}
-C {capa.sym} 60 780 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 60 750 0 0 {name=l57 sig_type=std_logic lab=q_n}
-C {lab_pin.sym} 60 810 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {q_n: 30 um Metal2 to the mux, estimated} -40 830 0 0 0.2 0.2 {}
-C {capa.sym} 400 780 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 750 0 0 {name=l59 sig_type=std_logic lab=inj_p}
-C {lab_pin.sym} 400 810 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {inj_p: 20 um Metal2 to the DACs, estimated} 300 830 0 0 0.2 0.2 {}
-C {capa.sym} 740 780 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 740 750 0 0 {name=l61 sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 740 810 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {inj_n: 20 um Metal2 to the DACs, estimated} 640 830 0 0 0.2 0.2 {}
 C {capa.sym} 1080 780 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1080 750 0 0 {name=l63 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1080 810 0 0 {name=l64 sig_type=std_logic lab=vss}

@@ -199,14 +199,6 @@ C {lab_pin.sym} 40 1260 0 1 {name=l114 sig_type=std_logic lab=normal}
 C {lab_pin.sym} 80 1290 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1260 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {holds the idle forcing emitters at vss} -40 1310 0 0 0.2 0.2 {}
-C {capa.sym} 400 1260 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1230 0 0 {name=l117 sig_type=std_logic lab=y_p}
-C {lab_pin.sym} 400 1290 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {y_p: 30 um Metal2 to the latch, estimated} 300 1310 0 0 0.2 0.2 {}
-C {capa.sym} 740 1260 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 740 1230 0 0 {name=l119 sig_type=std_logic lab=y_n}
-C {lab_pin.sym} 740 1290 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {y_n: 30 um Metal2 to the latch, estimated} 640 1310 0 0 0.2 0.2 {}
 C {capa.sym} 1080 1260 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1080 1230 0 0 {name=l121 sig_type=std_logic lab=emit_a}
 C {lab_pin.sym} 1080 1290 0 0 {name=l122 sig_type=std_logic lab=vss}
