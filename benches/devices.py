@@ -21,6 +21,13 @@ NPN             = "npn13g2"
 LV_MOS          = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND          = ("0", "gnd")
 
+# Kit devices that the rules leave alone; any other subcircuit must be
+# defined in the texts, so that a cell missing from them cannot hide its
+# devices.
+OTHER_KIT       = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "sg13_hv_nmos", "sg13_hv_pmos",
+                   "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv", "ntap1", "ptap1",
+                   "dantenna", "dpantenna", "schottky_nbl1")
+
 
 # ------------------------------------------------------------------
 # Hierarchy
@@ -95,6 +102,8 @@ def flatten(top_lines, texts):
             inner = dict(zip(ports, nodes))
             for child in body:
                 walk(path, child, inner, depth + 1)
+        elif model not in OTHER_KIT:
+            raise ValueError(f"{path} is an instance of {model}, which is defined nowhere")
 
     for line in top_lines:
         if line.split()[0].lower().startswith("x"):

@@ -122,3 +122,8 @@ def test_ports_that_do_not_match_fail():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(ValueError, match="subcircuit"):
         devices.flatten(TOP, [library()[0].replace(".ends stage", "")])
+
+
+def test_undefined_subcircuit_fails():
+    with pytest.raises(ValueError, match="cml_nowhere"):
+        devices.flatten(TOP + ["Xlost a b vcc 0 cml_nowhere"], library())
