@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 import lanemodel  # noqa: E402
 import netlist  # noqa: E402
@@ -306,7 +307,8 @@ def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None, op
     ])
 
 
-def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
+def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None, release=RELEASE, force=0,
+                 force_select=(0, 0)):
     """Lines of the lane deck up to its options."""
     if nodesets is None:
         nodesets = "" if circuit else start_up(settings, lane_instance())
@@ -316,8 +318,8 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
         supplies(settings),
         transmitter(settings, bits),
         clock(settings, phase),
-        code_sources(settings, codes["boost"], codes["h1"], codes["trims"], release=RELEASE,
-                     start=(BOOST, H1_CODE, TRIMS)),
+        code_sources(settings, codes["boost"], codes["h1"], codes["trims"], release=release,
+                     start=(BOOST, H1_CODE, TRIMS), force=force, force_select=force_select),
         lane_instance(),
         nodesets,
     ]
@@ -333,17 +335,19 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
 LANE_SOLVERS    = (("plain", ""), ("tight", TIGHT))
 
 
-def lane_op_deck(settings, bits, phase, codes):
-    """The lane deck's operating point alone, written as an ASCII raw file."""
+def lane_op_deck(settings, bits, phase, codes, name="lane_op", **state):
+    """The lane deck's operating point alone, written as an ASCII raw file
+    name.raw; state (release, force, force_select, nodesets) goes to
+    lane_circuit."""
     return "\n".join([
-        *lane_circuit(settings, bits, phase, codes),
+        *lane_circuit(settings, bits, phase, codes, **state),
         OPTIONS,
         TIGHT,
         ".control",
         "set num_threads=1",
         "op",
         "set filetype=ascii",
-        "write lane_op.raw",
+        f"write {name}.raw",
         ".endc",
         ".end",
         "",
@@ -776,9 +780,52 @@ def run_lane(settings):
                                                          options=options), LANE_SOLVERS)
     lane_seconds = child_seconds() - before
     lane_figures(settings, blocks, codes, phase)
+    device_figures(settings, bits, phase, codes, nodesets)
     print(f"bits_simulated = {bits.size}")
     print(f"lane_cpu_s = {lane_seconds:.1f}")
     print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
+
+
+# ------------------------------------------------------------------
+# Device voltages
+# ------------------------------------------------------------------
+
+# The second operating point releases div_reset and forces the even
+# half's mux to its second comparator (force_sel0 low) and the odd half's
+# to its first, so that both kinds of forcing transistor conduct. The
+# dividers and the muxes share no device, so the two points cover div_reset
+# held and released and force on and off.
+FORCED_SELECT   = (0, 1)
+
+
+def device_figures(settings, bits, phase, codes, nodesets):
+    """Worst device voltages at lane_op (div_reset held, force off) and at
+    an operating point with div_reset released and force on, started from
+    lane_op's nodesets."""
+    folder = settings["folder"]
+    run_ngspice(folder, "lane_op_forced",
+                lane_op_deck(settings, bits, phase, codes, name="lane_op_forced", release=None, force=1,
+                             force_select=FORCED_SELECT, nodesets=nodesets))
+    texts = [settings["netlist"].read_text()] + [path.read_text() for path in levels()]
+    body = lane_instance()
+    try:
+        lines = (devices.report(folder / "lane_op.raw", body, texts, prefix="reset_")
+                 + devices.report(folder / "lane_op_forced.raw", body, texts, prefix="forced_"))
+    except ValueError as error:
+        raise SystemExit(f"lane: device voltages: {error}") from None
+    print("\n".join(lines))
+
+
+def run_devices(settings):
+    """Only the two operating points of the device voltages, at the block
+    decks' codes and phase."""
+    codes = {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
+    bits = measure.prbs7(BITS_SENT, PRBS_SEED)
+    folder = settings["folder"]
+    run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, CLOCK_PHASE, codes))
+    nodesets = "\n".join([operating_nodesets(read_operating_point(folder / "lane_op.raw")),
+                          start_up(settings, lane_instance())])
+    device_figures(settings, bits, CLOCK_PHASE, codes, nodesets)
 
 
 def lane_figures(settings, blocks, codes, phase):
@@ -824,13 +871,15 @@ def lane_figures(settings, blocks, codes, phase):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
-    if mode not in ("model", "lane"):
-        raise SystemExit(f"lane: mode {mode} is neither model nor lane")
+    if mode not in ("model", "lane", "devices"):
+        raise SystemExit(f"lane: mode {mode} is none of model, lane and devices")
     settings = corner()
     settings["folder"].mkdir(parents=True, exist_ok=True)
     write_spiceinit(settings["folder"])
     if mode == "model":
         run_model(settings)
+    elif mode == "devices":
+        run_devices(settings)
     else:
         run_lane(settings)
     print(f"cpu_s = {child_seconds():.1f}")
