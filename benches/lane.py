@@ -307,8 +307,7 @@ def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None, op
     ])
 
 
-def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None, release=RELEASE, force=0,
-                 force_select=(0, 0)):
+def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
     """Lines of the lane deck up to its options."""
     if nodesets is None:
         nodesets = "" if circuit else start_up(settings, lane_instance())
@@ -318,12 +317,21 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None, rele
         supplies(settings),
         transmitter(settings, bits),
         clock(settings, phase),
-        code_sources(settings, codes["boost"], codes["h1"], codes["trims"], release=release,
-                     start=(BOOST, H1_CODE, TRIMS), force=force, force_select=force_select),
+        code_sources(settings, codes["boost"], codes["h1"], codes["trims"], release=RELEASE,
+                     start=(BOOST, H1_CODE, TRIMS)),
         lane_instance(),
         nodesets,
     ]
 
+
+# The operating-point deck solves a second point with force on, for the
+# device voltages: the even half's mux forced to its second comparator
+# (force_sel0 low) and the odd half's to its first, so that both kinds of
+# forcing transistor conduct. It costs about as much as the first (3.7
+# against 3.0 minutes at fast, hand run). div_reset stays held, because a
+# point with it released took 4.4 minutes at fast and over 15 at typical
+# (hand runs). The released state is the lane deck's own.
+FORCED_SELECT   = (0, 1)
 
 # The whole lane's operating point at slow failed at reltol 1e-3 after
 # 16 minutes of gmin and source stepping, and converged at 1e-4 in
@@ -335,19 +343,24 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None, rele
 LANE_SOLVERS    = (("plain", ""), ("tight", TIGHT))
 
 
-def lane_op_deck(settings, bits, phase, codes, name="lane_op", **state):
-    """The lane deck's operating point alone, written as an ASCII raw file
-    name.raw; state (release, force, force_select, nodesets) goes to
-    lane_circuit."""
+def lane_op_deck(settings, bits, phase, codes):
+    """The lane deck's operating point alone, written as an ASCII raw file,
+    lane_op.raw, and then the same point with force on, started from the
+    first, as lane_op_forced.raw."""
+    vdd = settings["vdd"]
     return "\n".join([
-        *lane_circuit(settings, bits, phase, codes, **state),
+        *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
         TIGHT,
         ".control",
         "set num_threads=1",
         "op",
         "set filetype=ascii",
-        f"write {name}.raw",
+        "write lane_op.raw",
+        f"alter vforce dc = {vdd:g}",
+        *[f"alter vforce_sel{half} dc = {vdd * level:g}" for half, level in enumerate(FORCED_SELECT)],
+        "op",
+        "write lane_op_forced.raw",
         ".endc",
         ".end",
         "",
@@ -780,7 +793,7 @@ def run_lane(settings):
                                                          options=options), LANE_SOLVERS)
     lane_seconds = child_seconds() - before
     lane_figures(settings, blocks, codes, phase)
-    device_figures(settings, bits, phase, codes, nodesets)
+    device_figures(settings)
     print(f"bits_simulated = {bits.size}")
     print(f"lane_cpu_s = {lane_seconds:.1f}")
     print(f"lane_cpu_s_per_bit = {lane_seconds / bits.size:.2f}")
@@ -790,22 +803,11 @@ def run_lane(settings):
 # Device voltages
 # ------------------------------------------------------------------
 
-# The second operating point releases div_reset and forces the even
-# half's mux to its second comparator (force_sel0 low) and the odd half's
-# to its first, so that both kinds of forcing transistor conduct. The
-# dividers and the muxes share no device, so the two points cover div_reset
-# held and released and force on and off.
-FORCED_SELECT   = (0, 1)
 
-
-def device_figures(settings, bits, phase, codes, nodesets):
-    """Worst device voltages at lane_op (div_reset held, force off) and at
-    an operating point with div_reset released and force on, started from
-    lane_op's nodesets."""
+def device_figures(settings):
+    """Worst device voltages at lane_op (div_reset held, force off) and
+    lane_op_forced (div_reset held, force on), from the run folder."""
     folder = settings["folder"]
-    run_ngspice(folder, "lane_op_forced",
-                lane_op_deck(settings, bits, phase, codes, name="lane_op_forced", release=None, force=1,
-                             force_select=FORCED_SELECT, nodesets=nodesets))
     texts = [settings["netlist"].read_text()] + [path.read_text() for path in levels()]
     body = lane_instance()
     try:
@@ -817,15 +819,12 @@ def device_figures(settings, bits, phase, codes, nodesets):
 
 
 def run_devices(settings):
-    """Only the two operating points of the device voltages, at the block
-    decks' codes and phase."""
+    """The lane deck's operating points alone, at the block decks' codes
+    and phase, and their device voltages."""
     codes = {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
-    folder = settings["folder"]
-    run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, CLOCK_PHASE, codes))
-    nodesets = "\n".join([operating_nodesets(read_operating_point(folder / "lane_op.raw")),
-                          start_up(settings, lane_instance())])
-    device_figures(settings, bits, CLOCK_PHASE, codes, nodesets)
+    run_ngspice(settings["folder"], "lane_op", lane_op_deck(settings, bits, CLOCK_PHASE, codes))
+    device_figures(settings)
 
 
 def lane_figures(settings, blocks, codes, phase):
