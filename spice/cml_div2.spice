@@ -3,23 +3,18 @@
 * ------------------------------------------------------------------
 * Master transparent while ck_p > ck_n, slave while ck_p < ck_n, so q and
 * qs change after each falling crossing of (ck_p - ck_n). While reset is
-* high the master's master_p is held low, the slave copies it to q_p, and
-* the divider rests in one state with its clock running.
-*
-* The reset pulls on the master, whose q drives only the slave's data pair.
-* The pulled node drops about 0.9 V at fast, which would put more than
-* 1.4 V across any follower or converter input whose base sat on it, so the
-* master has no followers, and q and qs keep their normal levels.
+* high the slave's q_p is held low, the master follows the slave, and the
+* divider rests in one state with its clock running.
 .subckt cml_div2 ck_p ck_n reset q_p q_n qs_p qs_n nbias vcc vss
 
 * master, fed back inverted from the slave
-xmaster q_n q_p ck_p ck_n master_p master_n nbias vcc vss cml_div_master
+xmaster q_n q_p ck_p ck_n master_p master_n master_s_p master_s_n nbias vcc vss cml_latch
 
 * slave
 xslave master_p master_n ck_n ck_p q_p q_n qs_p qs_n nbias vcc vss cml_latch
 
 * reset
-xreset  master_p reset vss cml_reset
+xreset  q_p reset vss cml_reset
 
 * wire loads
 cmaster_p master_p vss 3f  $ 20 um Metal2 master to slave, estimated

@@ -17,7 +17,6 @@ clocking_demux: first CML demux level, both DFE halves, PRBS7 data
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
 .include ../../build/xschem/cml_reset.spice
-.include ../../build/xschem/cml_div_master.spice
 .include ../../spice/cml_div2.spice
 .include ../../spice/cml_demux.spice
 

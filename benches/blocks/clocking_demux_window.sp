@@ -18,7 +18,6 @@ clocking_demux_window: sampling instants of the first CML demux level
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
 .include ../../build/xschem/cml_reset.spice
-.include ../../build/xschem/cml_div_master.spice
 .include ../../spice/cml_div2.spice
 .include ../../spice/cml_demux.spice
 

@@ -13,7 +13,6 @@ clocking_dividers: clock_rx and two cml_div2 down to 1.25 GHz
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
 .include ../../build/xschem/cml_reset.spice
-.include ../../build/xschem/cml_div_master.spice
 .include ../../spice/cml_div2.spice
 .include ../../spice/cml_demux.spice
 

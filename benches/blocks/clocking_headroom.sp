@@ -13,7 +13,6 @@ clocking_headroom: HBT Vce, reverse Vbe and tail Vds in clock_rx and cml_div2
 .include ../../build/xschem/clock_rx.spice
 .include ../../build/xschem/cml_latch.spice
 .include ../../build/xschem/cml_reset.spice
-.include ../../build/xschem/cml_div_master.spice
 .include ../../spice/cml_div2.spice
 
 vcc      vcc      0 {vcc}
@@ -37,14 +36,14 @@ chalfs_n halfs_n 0 100f
 set num_threads=1
 tran 0.5p 2n 1n
 
-* latch: data pair, hold pair and clock pair of the divider's master, followers of its slave
+* latch: data pair, hold pair, clock pair, followers (the divider's master)
 let vce_data1  = v(xdiv.master_n) - v(xdiv.xmaster.track)
 let vce_data2  = v(xdiv.master_p) - v(xdiv.xmaster.track)
 let vce_hold1  = v(xdiv.master_n) - v(xdiv.xmaster.hold)
 let vce_hold2  = v(xdiv.master_p) - v(xdiv.xmaster.hold)
 let vce_clock1 = v(xdiv.xmaster.track) - v(xdiv.xmaster.tail)
 let vce_clock2 = v(xdiv.xmaster.hold) - v(xdiv.xmaster.tail)
-let vce_follow = v(vcc) - v(halfs_n)
+let vce_follow = v(vcc) - v(xdiv.master_s_n)
 let vbe_data   = v(half_n) - v(xdiv.xmaster.track)
 let vbe_clock  = v(clk_p) - v(xdiv.xmaster.tail)
 let vbe_hold   = v(xdiv.master_p) - v(xdiv.xmaster.hold)

@@ -39,7 +39,7 @@ cw_ck625  ck625 0 30f
 
 * ---------------------------------------------------------------- HBT start-up
 .nodeset v(xdivide.xmaster.xq1.t)=0 v(xdivide.xmaster.xq2.t)=0 v(xdivide.xmaster.xq3.t)=0 v(xdivide.xmaster.xq4.t)=0
-.nodeset v(xdivide.xmaster.xq5.t)=0 v(xdivide.xmaster.xq6.t)=0
+.nodeset v(xdivide.xmaster.xq5.t)=0 v(xdivide.xmaster.xq6.t)=0 v(xdivide.xmaster.xq7.t)=0 v(xdivide.xmaster.xq8.t)=0
 .nodeset v(xdivide.xslave.xq1.t)=0 v(xdivide.xslave.xq2.t)=0 v(xdivide.xslave.xq3.t)=0 v(xdivide.xslave.xq4.t)=0
 .nodeset v(xdivide.xslave.xq5.t)=0 v(xdivide.xslave.xq6.t)=0 v(xdivide.xslave.xq7.t)=0 v(xdivide.xslave.xq8.t)=0
 .nodeset v(xconvert.xq1.t)=0 v(xconvert.xq2.t)=0

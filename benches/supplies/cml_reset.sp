@@ -72,11 +72,11 @@ cw_ck125  ck125 0 10f
 .nodeset v(xlatch2.xq3.t)=0 v(xlatch2.xq4.t)=0 v(xlatch2.xq5.t)=0 v(xlatch2.xq6.t)=0
 .nodeset v(xlatch2.xq7.t)=0 v(xlatch2.xq8.t)=0 v(xdivide1.xmaster.xq1.t)=0 v(xdivide1.xmaster.xq2.t)=0
 .nodeset v(xdivide1.xmaster.xq3.t)=0 v(xdivide1.xmaster.xq4.t)=0 v(xdivide1.xmaster.xq5.t)=0 v(xdivide1.xmaster.xq6.t)=0
-.nodeset v(xdivide1.xslave.xq1.t)=0 v(xdivide1.xslave.xq2.t)=0
+.nodeset v(xdivide1.xmaster.xq7.t)=0 v(xdivide1.xmaster.xq8.t)=0 v(xdivide1.xslave.xq1.t)=0 v(xdivide1.xslave.xq2.t)=0
 .nodeset v(xdivide1.xslave.xq3.t)=0 v(xdivide1.xslave.xq4.t)=0 v(xdivide1.xslave.xq5.t)=0 v(xdivide1.xslave.xq6.t)=0
 .nodeset v(xdivide1.xslave.xq7.t)=0 v(xdivide1.xslave.xq8.t)=0 v(xdivide2.xmaster.xq1.t)=0 v(xdivide2.xmaster.xq2.t)=0
 .nodeset v(xdivide2.xmaster.xq3.t)=0 v(xdivide2.xmaster.xq4.t)=0 v(xdivide2.xmaster.xq5.t)=0 v(xdivide2.xmaster.xq6.t)=0
-.nodeset v(xdivide2.xslave.xq1.t)=0 v(xdivide2.xslave.xq2.t)=0
+.nodeset v(xdivide2.xmaster.xq7.t)=0 v(xdivide2.xmaster.xq8.t)=0 v(xdivide2.xslave.xq1.t)=0 v(xdivide2.xslave.xq2.t)=0
 .nodeset v(xdivide2.xslave.xq3.t)=0 v(xdivide2.xslave.xq4.t)=0 v(xdivide2.xslave.xq5.t)=0 v(xdivide2.xslave.xq6.t)=0
 .nodeset v(xdivide2.xslave.xq7.t)=0 v(xdivide2.xslave.xq8.t)=0 v(xphase.xq1.t)=0 v(xphase.xq2.t)=0
 .nodeset v(xphase.xq3.t)=0 v(xphase.xq4.t)=0 v(xphase.xq5.t)=0 v(xphase.xq6.t)=0
@@ -102,16 +102,10 @@ let held2 = v(c12_p) - v(c12_n)
 let toggle = v(c12s_p) - v(c12s_n)
 
 * ---------------------------------------------------------------- hold
-* Both slaves' q_p must sit below q_n while div_reset is high, and so
-* must both masters' master_p, which the reset pulls against the tail.
+* Both slaves' q_p must sit below q_n while div_reset is high.
 meas tran held1_max max held1 from=1n to=3n
 meas tran held2_max max held2 from=1n to=3n
 let hold_margin_mv = -1000 * (held1_max + held2_max + abs(held1_max - held2_max)) / 2
-let pulled1 = v(xdivide1.master_p) - v(xdivide1.master_n)
-let pulled2 = v(xdivide2.master_p) - v(xdivide2.master_n)
-meas tran pulled1_max max pulled1 from=1n to=3n
-meas tran pulled2_max max pulled2 from=1n to=3n
-let master_margin_mv = -1000 * (pulled1_max + pulled2_max + abs(pulled1_max - pulled2_max)) / 2
 
 * ---------------------------------------------------------------- release
 meas tran first when toggle=0 cross=1 from=4n
@@ -119,7 +113,6 @@ meas tran last  when toggle=0 cross=3 from=4n
 let period_ps = 1e12 * (last - first)
 
 echo "hold_margin_mv = $&hold_margin_mv"
-echo "master_margin_mv = $&master_margin_mv"
 echo "released_period_ps = $&period_ps"
 .endc
 .end

@@ -49,7 +49,7 @@ cload312  clk312 0 187.5f
 
 * ---------------------------------------------------------------- HBT start-up
 .nodeset v(xdivide2.xmaster.xq1.t)=0 v(xdivide2.xmaster.xq2.t)=0 v(xdivide2.xmaster.xq3.t)=0 v(xdivide2.xmaster.xq4.t)=0
-.nodeset v(xdivide2.xmaster.xq5.t)=0 v(xdivide2.xmaster.xq6.t)=0
+.nodeset v(xdivide2.xmaster.xq5.t)=0 v(xdivide2.xmaster.xq6.t)=0 v(xdivide2.xmaster.xq7.t)=0 v(xdivide2.xmaster.xq8.t)=0
 .nodeset v(xdivide2.xslave.xq1.t)=0 v(xdivide2.xslave.xq2.t)=0 v(xdivide2.xslave.xq3.t)=0 v(xdivide2.xslave.xq4.t)=0
 .nodeset v(xdivide2.xslave.xq5.t)=0 v(xdivide2.xslave.xq6.t)=0 v(xdivide2.xslave.xq7.t)=0 v(xdivide2.xslave.xq8.t)=0
 .nodeset v(xconvert.xq1.t)=0 v(xconvert.xq2.t)=0
