@@ -26,7 +26,6 @@ BOOST_CODES     = 16
 TRIM_CODES      = 64
 TRIM_START      = 32          # the offset state starts every walk here
 TRIM_TOP        = TRIM_CODES - 1
-MEASURED_CODES  = (TRIM_START, 0, TRIM_TOP)
 MEASURE_BOOST   = 0           # boost code of the comparator decks
 
 NAMES           = list(lane.COMPARATORS)      # comparator k = 0..3
@@ -34,14 +33,15 @@ HALVES          = {"even": (0, 1), "odd": (2, 3)}
 
 GAIN_STEP       = 0.02        # transmitter difference for the CTLE's pad gain, V
 CLOCK_HIGH      = 0.2         # held clock emf vcc - 0.2 +- 0.2 V, per side
-PROBE_STEP      = 2e-3        # CTLE output step of the comparator levels, V
-ACCEPT_REACH    = 10e-3       # a threshold this far beyond its levels is taken
-ROUNDS          = 4
-SETTLE_LONG     = 80e-9       # a level after a change of code, clock or input
-SETTLE_SHORT    = 20e-9       # a level PROBE_STEP from the last
-SEGMENT_EDGE    = 10e-9       # sources step this slowly, for the integrator
 SEGMENT_STEP    = 5e-9        # transient step ceiling while levels hold
-DRIFT_LIMIT     = 100e-6      # input-referred drift over a level's last quarter, V
+
+MAP_START       = 5e-9        # code 32 from the operating point on
+MAP_FIRST       = 30e-9       # code 0, after the jump from code 32
+MAP_LEVEL       = 3e-9        # every other code, one above the last
+MAP_EDGE        = 0.5e-9      # code pins step in this time
+MAP_INPUTS      = (-90e-3, -45e-3, 45e-3, 90e-3)    # preamp curve at code 32, CTLE output about its offset, V
+MAP_SETTLE      = 40e-9       # each of them, for the pairs' self-heating
+MAP_DRIFT       = 100e-6      # input-referred drift over a level's last quarter, V
 
 # The held-level transient stopped on a too small timestep at HBTs of the
 # clock receiver, the CTLE and the comparators where a trim code changed
@@ -54,11 +54,9 @@ HELD_METHOD     = ".options method=gear trtol=1"
 DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
 
 CHECK_START     = 0.8e-9      # ramp start, after the clock's first periods
-CHECK_RAMP      = 3.2e-9      # sixteen decisions of a half
-CHECK_SPAN      = 8e-3        # ramp each side of the DC threshold, V
 CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 
-WINDOW_SPAN     = 12e-3       # clocked window each side of a held-clock threshold, CTLE output, V
+WINDOW_SPAN     = 12e-3       # clocked window each side of an expected threshold, CTLE output, V
 WINDOW_STEP     = 2e-3        # CTLE output change between two decisions of a half, V
 WINDOW_GAP      = 0.4e-9      # hold at a window's start after the jump from the last
 WINDOW_EDGE     = 20e-12      # the jump
@@ -201,156 +199,85 @@ def measure_ctle(settings):
 
 
 # ------------------------------------------------------------------
-# Comparator thresholds, clock held
+# Trim DAC map, clock held
 # ------------------------------------------------------------------
 
 
-def estimate(inputs, outputs):
-    """Input at which a rising output crosses zero, from the line through
-    the points, and how far beyond the points it lies (0 inside them).
-    An output that does not rise from point to point, or a non-number,
-    raises."""
-    x = np.asarray(inputs, dtype=float)
-    y = np.asarray(outputs, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise ValueError("estimate: two equal rows of two points or more are needed")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("estimate: NaN or infinity in the points")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    if np.any(np.diff(x) <= 0):
-        raise ValueError("estimate: two points at one input")
-    if np.any(np.diff(y) <= 0):
-        raise ValueError(f"estimate: output {y.tolist()} does not rise with the input")
-    slope, intercept = np.polyfit(x, y, 1)
-    threshold = float(-intercept / slope)
-    reach = max(x[0] - threshold, threshold - x[-1], 0.0)
-    return threshold, float(reach), float(slope)
+def map_level(code):
+    """Length of a code's level in the map transient.
 
-
-def placement(level, output, slope, gain):
-    """Where to probe next for a threshold far from the points.
-
-    A tracking comparator's output flattens like tanh away from its
-    threshold, so a straight line from far off falls short. With the slope
-    at the threshold (gain) and at the point (slope), a tanh through the
-    point gives the distance. Only the next levels' place depends on it.
+    Near either end one side of the DAC carries a few units, and its
+    cascode settles slowly: with 3 ns a code, the drift over the last
+    quarter of the level was 195 uV (input-referred) at code 1 and 56 uV
+    at code 63, against 27 uV at code 3 (typical, sample 1). A code whose
+    smaller side carries n units of 8 or fewer holds 8/n times as long.
     """
-    share = slope / gain
-    if not 0 < share < 1:
-        return level - output / gain
-    amplitude = abs(output) / np.sqrt(1 - share)
-    ratio = min(abs(output) / amplitude, 0.999)
-    return level - np.sign(output) * np.arctanh(ratio) * amplitude / gain
+    units = min(code, TRIM_CODES - code)
+    return MAP_LEVEL * max(1, int(np.ceil(8 / units)))
 
 
-def predict(places, k, code):
-    """Threshold of comparator k at code 0 or 63: its own at code 32 plus
-    the mean shift to that code of the comparators measured there, or
-    failing that the shift to the other end, mirrored. None while nothing
-    fits."""
-    if (k, TRIM_START) not in places:
-        return None
-    mirrored = {0: (TRIM_TOP, -TRIM_START / (TRIM_TOP - TRIM_START)),
-                TRIM_TOP: (0, -(TRIM_TOP - TRIM_START) / TRIM_START)}
-    for source, scale in ((code, 1.0), mirrored[code]):
-        shifts = [places[(j, source)] - places[(j, TRIM_START)] for j in range(len(NAMES))
-                  if (j, source) in places and (j, TRIM_START) in places]
-        if shifts:
-            return places[(k, TRIM_START)] + scale * float(np.mean(shifts))
-    return None
-
-
-def plan_round(found, places, level):
-    """Plans of the next round, one for each half and code with an open
-    threshold, centred on where the thresholds are expected; one for each
-    comparator where the two of a half lie far apart. Code 32 and the even
-    half's code 0 start at the idle level, the other ends from
-    predictions."""
-    plans = []
-    for code in MEASURED_CODES:
-        for half, pair in HALVES.items():
-            centres = []
-            for k in pair:
-                if (k, code) in found:
-                    continue
-                if (k, code) in places:
-                    centre = places[(k, code)]
-                elif code == TRIM_START or (code == 0 and half == "even"):
-                    centre = level
-                else:
-                    centre = predict(places, k, code)
-                if centre is not None:
-                    centres.append((centre, k))
-            if not centres:
-                continue
-            values = [centre for centre, _ in centres]
-            groups = [centres] if max(values) - min(values) <= ACCEPT_REACH else [[c] for c in centres]
-            for group in groups:
-                plans.append({"half": half, "code": code, "comparators": [k for _, k in group],
-                              "centre": float(np.mean([centre for centre, _ in group]))})
-    return plans
-
-
-def segments(settings, plans, level, gain):
-    """Held levels of one half's plans, after a first level at the idle
-    input and code 32, whose operating point converged for every sample:
-    three levels a plan, PROBE_STEP apart about its centre, the first long
-    enough to settle the pair's self-heating after the change of code or
-    input. Targets at the CTLE output become transmitter differences
-    through the CTLE's offset and gain."""
-    half = plans[0]["half"]
-    if any(plan["half"] != half for plan in plans):
-        raise ValueError("segments: plans of both halves in one run")
-    clock_p, clock_n = held_clock(settings, half)
-    idle = {"vck_p": clock_p, "vck_n": clock_n, "vdifference": 0.0}
-    for k in range(len(NAMES)):
-        idle.update(bit_levels(settings, f"t{k}_", TRIM_START, 6))
-    rows = [{"plan": None, "length": SETTLE_SHORT, "sources": idle}]
-    for number, plan in enumerate(plans):
-        sources = dict(idle)
-        for k in HALVES[half]:
-            sources.update(bit_levels(settings, f"t{k}_", plan["code"], 6))
-        for step in (-1, 0, 1):
-            difference = (plan["centre"] + step * PROBE_STEP - level) / gain
-            rows.append({"plan": number, "length": SETTLE_LONG if step == -1 else SETTLE_SHORT,
-                         "sources": dict(sources, vdifference=difference)})
-    start = 0.0
-    for row in rows:
-        row["start"], row["end"] = start, start + row["length"]
-        start = row["end"]
+def map_rows():
+    """Levels of the map transient in turn, each a code and an input (CTLE
+    output less its offset, V): code 32 at the operating point, a long
+    level at code 0 after the jump, one code up a level to 63, then code
+    32 at each of MAP_INPUTS."""
+    plan = [(TRIM_START, 0.0, MAP_START), (0, 0.0, MAP_FIRST)]
+    plan += [(code, 0.0, map_level(code)) for code in range(1, TRIM_CODES)]
+    plan += [(TRIM_START, move, MAP_SETTLE) for move in MAP_INPUTS]
+    rows, start = [], 0.0
+    for code, move, length in plan:
+        rows.append({"code": code, "input": move, "start": start, "end": start + length, "length": length})
+        start += length
     return rows
 
 
-def segment_deck(title, settings, body, rows, vectors, solver=SOLVER, step=SEGMENT_STEP):
-    """Held-clock transient through the rows: every source steps at the
-    start of a row and holds. The first row is the operating point."""
-    names = list(rows[0]["sources"])
-    waves = {name: [] for name in names}
+def stepped(rows, value_of):
+    """PWL points that hold value_of(row) through each row and step in
+    MAP_EDGE at its start."""
+    points, value = [], None
     for row in rows:
-        for name in names:
-            value = row["sources"][name]
-            if row["start"] > 0:
-                waves[name].append((row["start"] + SEGMENT_EDGE, value))
-            else:
-                waves[name].append((0.0, value))
-            waves[name].append((row["end"], value))
-    lines = []
-    for name in names:
-        node = {"vdifference": "difference", "vck_p": "ck_emf_p", "vck_n": "ck_emf_n"}.get(name, name[1:])
-        lines.append(f"{name} {node} 0 {measure.pwl_text(waves[name])}")
-    replaced = {name[1:] for name in names if name.startswith("vt")}
+        level = value_of(row)
+        if value is None:
+            points.append((0.0, level))
+        else:
+            points += [(row["start"], value), (row["start"] + MAP_EDGE, level)]
+        value = level
+    points.append((rows[-1]["end"], value))
+    return points
+
+
+def code_waves(settings, rows):
+    """PWL points of every trim pin, all four DACs at the rows' codes."""
+    return {f"vt{k}_{bit}": stepped(rows, lambda row, bit=bit: settings["vdd"] * ((row["code"] >> bit) & 1))
+            for k in range(len(NAMES)) for bit in range(6)}
+
+
+def steered_vectors():
+    return [f"v(xfront.x{half}.x{sign}.inj_{side})" for half, sign in (name.split("_") for name in NAMES)
+            for side in ("p", "n")]
+
+
+def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
+    """Front end with the clock held, the even half tracking, through the
+    map's levels; gain is the CTLE's pad gain at boost code 0."""
+    body = lane.front_end(loads=FIRST_DEMUX)
+    high, low = held_clock(settings, "even")
+    waves = code_waves(settings, rows)
+    difference = stepped(rows, lambda row: row["input"] / gain)
     codes = [line for line in lane.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
                                                 cal=1, force=1).splitlines()
-             if line.split()[1] not in replaced]
+             if line.split()[0].lower() not in waves]
+    vectors = " ".join(CTLE_VECTORS + steered_vectors())
     return "\n".join([
-        f"* {title}",
+        "* offset: trim DAC map at every code and preamp curve, clock held, cal on",
         lane.includes(settings, lane=False),
         lane.supplies(settings),
-        transmitter(settings, lines[names.index("vdifference")]),
-        *[line for name, line in zip(names, lines) if name != "vdifference"],
+        transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(difference)}"),
+        f"Vck_p ck_emf_p 0 {high:g}",
+        f"Vck_n ck_emf_n 0 {low:g}",
         "Rck_p ck_emf_p ck_p 50",
         "Rck_n ck_emf_n ck_n 50",
+        *[f"{name} {name[1:]} 0 {measure.pwl_text(points)}" for name, points in waves.items()],
         *codes,
         body,
         lane.start_up(settings, body, lane=False),
@@ -359,9 +286,9 @@ def segment_deck(title, settings, body, rows, vectors, solver=SOLVER, step=SEGME
         solver,
         ".control",
         "set num_threads=1",
-        f"save {' '.join(vectors)}",
+        f"save {vectors}",
         f"tran 10p {rows[-1]['end']:g} 0 {step:g}",
-        f"wrdata segments.dat {' '.join(vectors)}",
+        f"wrdata map.dat {vectors}",
         ".endc",
         ".end",
         "",
@@ -392,94 +319,120 @@ def settled(time, wave, rows):
     return at_end, at_end - np.interp(quarters, time, wave)
 
 
-def read_levels(folder, name, rows, plans, level):
-    """Each plan's comparators read from one run, as {(k, code):
-    (threshold, reach, slope, middle level, output there)}; a level that
-    still drifts, or a CTLE offset other than the CTLE deck's, raises."""
-    vectors = CTLE_VECTORS + comparator_vectors()
-    time, columns = measure.read_wrdata(folder / "segments.dat", vectors)
-    (folder / "segments.dat").rename(folder / f"{name}.dat")
+def balance(inputs, steered):
+    """Input at which the preamp's load nodes balance, by linear
+    interpolation between the points; the points must rise and reach
+    both sides of zero."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(steered, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("balance: two equal rows of two points or more are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("balance: NaN or infinity in the points")
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(y) <= 0):
+        raise ValueError("balance: the load nodes do not part with the input")
+    if not y[0] <= 0 <= y[-1]:
+        raise ValueError(f"balance: the load nodes do not balance between {x[0] * 1e3:.1f} and "
+                         f"{x[-1] * 1e3:.1f} mV")
+    return float(np.interp(0.0, y, x))
+
+
+def trim_map(inputs, steered, by_code, reference):
+    """Threshold shift from code 32 at every trim code, input-referred, V.
+
+    inputs and steered are points at code 32: the comparator's input and
+    the difference of its preamp's load nodes (inj_p less inj_n). by_code
+    is that difference at each code with the input held. What a code adds
+    to the load nodes is taken back through the preamp's own curve, from
+    the point where the comparator balances at code 32 (reference): the
+    threshold at code c is the input at which the curve lies
+    by_code[c] - by_code[32] lower. Beyond the points the curve goes on
+    along its end segments.
+    """
+    x = np.asarray(inputs, dtype=float)
+    curve = np.asarray(steered, dtype=float)
+    codes = np.asarray(by_code, dtype=float)
+    if x.ndim != 1 or x.shape != curve.shape or x.size < 2 or codes.shape != (TRIM_CODES,):
+        raise ValueError(f"trim map: equal rows of points and {TRIM_CODES} codes are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(curve)) and np.all(np.isfinite(codes))
+            and np.isfinite(reference)):
+        raise ValueError("trim map: NaN or infinity in the points")
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(curve) <= 0):
+        raise ValueError("trim map: the preamp's load nodes do not part with the input")
+    if not x[0] <= reference <= x[-1]:
+        raise ValueError(f"trim map: balance at {reference * 1e3:.1f} mV lies beyond the points")
+    targets = np.interp(reference, x, curve) - (codes - codes[TRIM_START])
+    found = np.interp(targets, curve, x)
+    below, above = targets < curve[0], targets > curve[-1]
+    found[below] = x[0] + (targets[below] - curve[0]) * (x[1] - x[0]) / (curve[1] - curve[0])
+    found[above] = x[-1] + (targets[above] - curve[-1]) * (x[-1] - x[-2]) / (curve[-1] - curve[-2])
+    return found - reference
+
+
+def dac_figures(thresholds):
+    """Largest step between neighbouring codes (V) and the count of steps
+    that move the threshold against the trim's sense (up with the code)."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (TRIM_CODES,) or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"DAC figures: {TRIM_CODES} finite thresholds are needed")
+    steps = thresholds[:-1] - thresholds[1:]
+    return float(steps.max()), int(np.sum(steps < 0))
+
+
+def read_map(folder, rows, level):
+    """Balance of every comparator's preamp at code 32 (V at the CTLE
+    output) and its map of threshold shifts from code 32, (4, 64)."""
+    steered = steered_vectors()
+    time, columns = measure.read_wrdata(folder / "map.dat", CTLE_VECTORS + steered)
     output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
     if abs(output[0] - level) > DRAW_TOLERANCE:
         raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
                          "front end: the decks do not share their mismatch draws")
-    results = {}
-    for number, plan in enumerate(plans):
-        picked = [i for i, row in enumerate(rows) if row["plan"] == number]
-        for k in plan["comparators"]:
-            plus, minus = lane.comparator_output(NAMES[k])
-            decision, drift = settled(time, columns[plus] - columns[minus], rows)
-            threshold, reach, slope = estimate(output[picked], decision[picked])
-            worst_drift = np.max(np.abs(drift[picked])) / slope
-            print(f"offset: {NAMES[k]} code {plan['code']}: {threshold * 1e3:.3f} mV, {reach * 1e3:.2f} mV "
-                  f"beyond its levels, drifting {worst_drift * 1e6:.1f} uV at most", file=sys.stderr)
-            if worst_drift > DRIFT_LIMIT:
-                raise ValueError(f"{NAMES[k]} at trim code {plan['code']} still drifts "
-                                 f"{worst_drift * 1e3:.3f} mV at the end of a level")
-            results[(k, plan["code"])] = (threshold, reach, slope, output[picked[1]], decision[picked[1]])
-    return results
+    codes = [i for i, row in enumerate(rows) if row["input"] == 0.0][1:]
+    if [rows[i]["code"] for i in codes] != list(range(TRIM_CODES)):
+        raise ValueError("map rows do not run through every code in order")
+    curve = sorted([codes[TRIM_START]] + [i for i, row in enumerate(rows) if row["input"] != 0.0],
+                   key=lambda i: rows[i]["input"])
+    balances, shifts = [], []
+    for k, name in enumerate(NAMES):
+        load, drift = settled(time, columns[steered[2 * k]] - columns[steered[2 * k + 1]], rows)
+        slope = np.polyfit(output[curve], load[curve], 1)[0]
+        creep = np.max(np.abs(drift[1:])) / slope
+        balances.append(balance(output[curve], load[curve]))
+        print(f"offset: {name} balances at {balances[-1] * 1e3:.3f} mV at code 32, preamp gain {slope:.4f}, "
+              f"levels drifting {creep * 1e6:.1f} uV at most", file=sys.stderr)
+        if creep > MAP_DRIFT:
+            raise ValueError(f"{name}'s trim map still drifts {creep * 1e3:.3f} mV at the end of a level")
+        shifts.append(trim_map(output[curve], load[curve], load[codes], balances[-1]))
+    return np.array(balances), np.array(shifts)
 
 
-def measure_thresholds(settings, level, gain):
-    """Thresholds of every comparator at trim codes 32, 0 and 63, V.
+def measure_map(settings, level, gain):
+    """Preamp balance at code 32 and each trim DAC's threshold shifts, by
+    one held-clock run of the front end.
 
-    DC sweeps of the front end fell back to gmin stepping at nearly every
-    point once a trim code or the held clock changed, and at times failed
-    there, at several seconds a point. A held-clock transient through held
-    levels reaches the same DC state at a fraction of that; it runs once a
-    half, because it failed where the held clock changed side. Each level
-    is read at its end, after the pair's self-heating has settled, and a
-    level still drifting by more than DRIFT_LIMIT (input-referred) fails.
-    A threshold is taken where it lies within ACCEPT_REACH of its three
-    levels; otherwise the next round moves there. Each run's first level
-    is the idle input, which checks the CTLE's draw.
+    DC sweeps through the codes fell back to gmin stepping at most codes
+    (several seconds each), where the code's switches changed over, and
+    did so with the code pins ramped between codes as well; DC sweeps of
+    the input at code 32 failed every fallback at some points and went on
+    to a transient operating point, minutes long (typical, sample 1). A
+    held-clock transient that steps the four DACs one code a level
+    settles within a few ns a code instead; each code is read at its
+    level's end, where what it steers between the preamp's load nodes has
+    settled. The same run holds code 32 at inputs about the offset for
+    the preamp's curve, through which a code's share is referred to the
+    input.
     """
     folder = settings["folder"]
-    body = lane.front_end(loads=FIRST_DEMUX)
-    vectors = CTLE_VECTORS + comparator_vectors()
-    found, places, gains = {}, {}, {}
-    for round_number in range(ROUNDS):
-        plans = plan_round(found, places, level)
-        if not plans:
-            break
-        for half in HALVES:
-            mine = sorted((plan for plan in plans if plan["half"] == half), key=lambda plan: plan["centre"])
-            if not mine:
-                continue
-            name = f"thresholds{round_number}_{half}"
-            for plan in mine:
-                print(f"offset: {name} code {plan['code']} at {plan['centre'] * 1e3:.2f} mV for "
-                      + " ".join(NAMES[k] for k in plan["comparators"]), file=sys.stderr)
-            rows = segments(settings, mine, level, gain)
-            title = f"offset: comparator thresholds, round {round_number}, {half} half tracking, cal on"
-            lane.run_tries(folder, name, lambda tried: segment_deck(title, settings, body, rows, vectors, *tried),
-                           HELD_SOLVERS, run=simulate)
-            results = read_levels(folder, name, rows, mine, level)
-            for key, (threshold, reach, slope, middle, decision) in results.items():
-                if key[1] == TRIM_START:
-                    gains.setdefault(key[0], slope)
-                if reach <= ACCEPT_REACH:
-                    found[key] = places[key] = threshold
-                else:
-                    places[key] = placement(middle, decision, slope, gains.get(key[0], max(gains.values())))
-    missing = [(NAMES[k], code) for k in range(len(NAMES)) for code in MEASURED_CODES if (k, code) not in found]
-    if missing:
-        raise ValueError(f"thresholds not within {ACCEPT_REACH * 1e3:g} mV of their levels after "
-                         f"{ROUNDS} rounds: {missing}")
-    return np.array([[found[(k, code)] for code in MEASURED_CODES] for k in range(len(NAMES))])
+    rows = map_rows()
+    lane.run_tries(folder, "map", lambda tried: map_deck(settings, rows, gain, *tried), HELD_SOLVERS,
+                   run=simulate)
+    return read_map(folder, rows, level)
 
 
 # ------------------------------------------------------------------
 # Trim walk of the logic
 # ------------------------------------------------------------------
-
-
-def trim_thresholds(middle, low, high):
-    """Threshold at every trim code, straight between codes 0, 32 and 63."""
-    codes = np.arange(TRIM_CODES)
-    lower = middle + (low - middle) * (TRIM_START - codes) / TRIM_START
-    upper = middle + (high - middle) * (codes - TRIM_START) / (TRIM_TOP - TRIM_START)
-    return np.where(codes <= TRIM_START, lower, upper)
 
 
 def walk(majority):
@@ -509,23 +462,26 @@ def walk(majority):
 def calibrate(thresholds, ctle_offsets):
     """The walk of every comparator at every boost code.
 
-    thresholds[k] holds comparator k's threshold at codes 32, 0 and 63.
-    With the input shorted the comparator sees the CTLE's offset, and
-    decides 1 where that lies at or above its threshold. Per comparator and
-    boost code it returns the stored code, the rail flag, the residual (the
-    offset less the threshold at the stored code: what is left,
-    input-referred, positive towards ones), the trim range and the
-    headroom, in volts.
+    thresholds[k] holds comparator k's threshold at each of the 64 trim
+    codes. With the input shorted the comparator sees the CTLE's offset,
+    and decides 1 where that lies at or above its threshold. Per
+    comparator and boost code it returns the stored code, the rail flag,
+    the residual (the offset less the threshold at the stored code: what
+    is left, input-referred, positive towards ones), the trim range and
+    the headroom, in volts.
 
     The trim range is the DAC's reach on each side of code 32, its zero,
     the smaller side: code 0 must raise the threshold and code 63 lower
     it, so a reversed DAC has none. The headroom is what is left on each
     side of the stored code, the smaller side.
     """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.ndim != 2 or thresholds.shape[1] != TRIM_CODES or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"calibrate: finite thresholds at {TRIM_CODES} codes a comparator are needed")
     table = []
-    for middle, low, high in np.asarray(thresholds, dtype=float):
-        by_code = trim_thresholds(middle, low, high)
-        reach = max(min(low - middle, middle - high), 0.0)
+    for by_code in thresholds:
+        middle = by_code[TRIM_START]
+        reach = max(min(by_code[0] - middle, middle - by_code[TRIM_TOP]), 0.0)
         rows = []
         for boost, level in enumerate(ctle_offsets):
             code, railed, _ = walk(level >= by_code)
@@ -538,20 +494,22 @@ def calibrate(thresholds, ctle_offsets):
     return table
 
 
-def trim_steps(thresholds):
+def trim_steps(shifts):
     """Input-referred offset that each trim code adds, V, positive towards
     ones: the threshold at code 32 less that at the code."""
-    return np.array([middle - trim_thresholds(middle, low, high)
-                     for middle, low, high in np.asarray(thresholds, dtype=float)])
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 2 or shifts.shape[1] != TRIM_CODES:
+        raise ValueError(f"trim steps: shifts at {TRIM_CODES} codes a comparator are needed")
+    return shifts[:, TRIM_START:TRIM_START + 1] - shifts
 
 
 def trim_table(settings):
-    """Trim steps of the four comparators at every code, from the
-    held-clock thresholds at codes 32, 0 and 63, and the CTLE's offset at
-    every boost code with cal on, as the link model takes them."""
+    """Trim steps of the four comparators at every code, from the trim DAC
+    map, and the CTLE's offset at every boost code with cal on, as the
+    link model takes them."""
     ctle_offsets, gains = measure_ctle(settings)
-    thresholds = measure_thresholds(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
-    return trim_steps(thresholds), ctle_offsets
+    _, shifts = measure_map(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    return trim_steps(shifts), ctle_offsets
 
 
 def worst(values):
@@ -567,13 +525,6 @@ def worst(values):
 # ------------------------------------------------------------------
 
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
-
-
-def check_difference(low, high, ramp=CHECK_RAMP):
-    """Transmitter difference of the check: held at the ramp's start from
-    the operating point on, so that the comparator's pair starts at its
-    thermal state near the threshold, then the ramp."""
-    return [(0.0, low), (CHECK_START, low), (CHECK_START + ramp, high)]
 
 
 def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False)):
@@ -631,14 +582,6 @@ def simulate_clocked(settings, name, deck_of):
     return folder / f"{name}.dat"
 
 
-def check_deck(settings, boost, trims, comparator, low, high, solver=(SOLVER, False), ramp=CHECK_RAMP):
-    """Clocked check of one comparator at one boost code's stored trims."""
-    select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
-    vectors = CHECK_VECTORS + list(lane.comparator_output(NAMES[comparator]))
-    return clocked_deck("clocked check of one comparator at its stored trim, cal on", settings,
-                        boost, trims, select, check_difference(low, high, ramp), vectors, solver)
-
-
 # ------------------------------------------------------------------
 # Clocked thresholds at code 32
 # ------------------------------------------------------------------
@@ -668,50 +611,58 @@ def windows(centres, level, gain):
     return shape, spans
 
 
-def clocked_offsets(settings, held, level, gain):
-    """Threshold of every comparator at trim code 32, clocked, V at the
-    CTLE output.
+def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, trims=(TRIM_START,) * 4,
+                      label="code 32"):
+    """Threshold of comparator k, clocked, V at the CTLE output, at a boost
+    code and trims; centre is where it is expected, level and gain are
+    the CTLE's offset and pad gain at that boost code.
 
-    The held-clock thresholds leave out what the clocked comparator adds,
-    which the logic's clocked walk trims. One clocked run a comparator
-    ramps through a window about its held-clock threshold and reads where
-    its decisions flip, to WINDOW_STEP. Each run starts from an operating
+    One clocked run ramps through a window about centre and reads where
+    the decisions flip, to WINDOW_STEP. The run starts from an operating
     point at its own window, because the pairs' self-heating (about 11 ns
     in ngspice) keeps the input's history: one run through the four
-    windows in turn read up to 6 mV off for the later comparators. A
-    window that does not flip is followed by the next one, and the two
+    comparators' windows in turn read up to 6 mV off for the later ones.
+    A window that does not flip is followed by the next one, and the two
     bracket the flip.
     """
-    held = np.asarray(held, dtype=float)
+    name = NAMES[k]
+    plus, minus = lane.comparator_output(name)
+    rising = lane.COMPARATORS[name]["edge"] == "rising"
+    select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
+    vectors = CHECK_VECTORS + [plus, minus]
+    bounds, flip = [-np.inf, np.inf], None
+    for attempt in range(WINDOW_ROUNDS):
+        shape, spans = windows([centre], level, gain)
+        path = simulate_clocked(settings, f"window_{name}{attempt}", lambda solver: clocked_deck(
+            f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
+            shape, vectors, solver))
+        time, columns = measure.read_wrdata(path, vectors)
+        edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
+                                             columns[plus] - columns[minus], rising, *spans[0])
+        points = np.array(shape)
+        levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
+        flip, _, side = bracket(levels, decisions, bounds, name)
+        if flip is not None:
+            return flip
+        centre += side * 2 * WINDOW_SPAN
+        print(f"offset: {name} decided all {int(side < 0)} in its window, which moves", file=sys.stderr)
+    raise ValueError(f"clocked threshold of {name} not within {WINDOW_ROUNDS * 2 * WINDOW_SPAN * 1e3:g} mV "
+                     "of where it was expected")
+
+
+def clocked_offsets(settings, balances, level, gain):
+    """Threshold of every comparator at trim code 32, boost code 0,
+    clocked, V at the CTLE output, each from a window about the input at
+    which its preamp balances.
+
+    The preamp's balance leaves out the latch's own offset and what the
+    clocked comparator adds, which the logic's clocked walk trims.
+    """
     found = []
-    for k, centre in enumerate(held):
-        plus, minus = lane.comparator_output(NAMES[k])
-        rising = lane.COMPARATORS[NAMES[k]]["edge"] == "rising"
-        select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
-        vectors = CHECK_VECTORS + [plus, minus]
-        bounds, flip = [-np.inf, np.inf], None
-        for attempt in range(WINDOW_ROUNDS):
-            shape, spans = windows([centre], level, gain)
-            path = simulate_clocked(settings, f"window_{NAMES[k]}{attempt}", lambda solver: clocked_deck(
-                "clocked threshold of one comparator at trim code 32, cal on", settings, MEASURE_BOOST,
-                (TRIM_START,) * 4, select, shape, vectors, solver))
-            time, columns = measure.read_wrdata(path, vectors)
-            edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
-                                                 columns[plus] - columns[minus], rising, *spans[0])
-            points = np.array(shape)
-            levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
-            flip, _, side = bracket(levels, decisions, bounds, NAMES[k])
-            if flip is not None:
-                break
-            centre += side * 2 * WINDOW_SPAN
-            print(f"offset: {NAMES[k]} decided all {int(side < 0)} in its window, which moves",
-                  file=sys.stderr)
-        if flip is None:
-            raise ValueError(f"clocked threshold of {NAMES[k]} not within "
-                             f"{WINDOW_ROUNDS * 2 * WINDOW_SPAN * 1e3:g} mV of the held-clock one")
-        print(f"offset: {NAMES[k]} clocked at code 32: {flip * 1e3:.3f} mV, held {held[k] * 1e3:.3f} mV",
-              file=sys.stderr)
-        found.append(flip)
+    for k, centre in enumerate(np.asarray(balances, dtype=float)):
+        found.append(clocked_threshold(settings, k, centre, level, gain))
+        print(f"offset: {NAMES[k]} clocked at code 32: {found[-1] * 1e3:.3f} mV, preamp balance "
+              f"{centre * 1e3:.3f} mV", file=sys.stderr)
     return np.array(found)
 
 
@@ -773,62 +724,67 @@ def bracket(levels, decisions, bounds, name):
     return None, None, other
 
 
-def check_span(centre, gain, side=0):
-    """Transmitter difference at the ends of a check's ramp, and the ramp's
-    time. side 0 gives CHECK_SPAN at the CTLE output each way about centre;
-    side -1 starts the ramp 2 CHECK_SPAN lower and side +1 ends it 2
-    CHECK_SPAN higher, over twice the time, so that every decision steps
-    the input alike."""
-    low, high = centre - CHECK_SPAN / gain, centre + CHECK_SPAN / gain
-    if side < 0:
-        low -= 2 * CHECK_SPAN / gain
-    elif side > 0:
-        high += 2 * CHECK_SPAN / gain
-    return low, high, CHECK_RAMP * (1 if side == 0 else 2)
+def check_window(centre, level, gain, side=0):
+    """Transmitter difference of a check (time, V) and the ramp's start
+    and end in time: held from the operating point on, then a ramp at
+    WINDOW_STEP a decision of a half, as the windows at code 32 ramp.
+    side 0 runs WINDOW_SPAN each way about centre at the CTLE output;
+    side -1 starts 2 WINDOW_SPAN lower and side +1 ends 2 WINDOW_SPAN
+    higher, over a longer ramp at the same rate."""
+    low = centre - WINDOW_SPAN - (2 * WINDOW_SPAN if side < 0 else 0.0)
+    high = centre + WINDOW_SPAN + (2 * WINDOW_SPAN if side > 0 else 0.0)
+    length = (high - low) / WINDOW_STEP * 2 * lane.UNIT_INTERVAL
+    shape = [(0.0, (low - level) / gain), (CHECK_START, (low - level) / gain),
+             (CHECK_START + length, (high - level) / gain)]
+    return shape, (CHECK_START, CHECK_START + length)
 
 
-def clocked_check(settings, boost, trims, comparator, centre, gain):
-    """Residual of one comparator from clocked decisions and the ramp's
-    step there, both input-referred at the CTLE output, V.
+def clocked_check(settings, boost, trims, comparator, centre, level, gain):
+    """Residual of one comparator at a boost code and its stored trims,
+    from clocked decisions, and the ramp's step there, both
+    input-referred at the CTLE output, V.
 
-    The residual is the transmitter difference at which the decisions
-    flip, through the CTLE's DC gain and of opposite sign: what the idle
+    centre is the threshold that the map gives, level and gain the CTLE's
+    offset and pad gain at the boost code. The residual is the CTLE's
+    offset less the level at which the decisions flip: what the idle
     input leaves. So taken it holds the comparators' kickback onto the
-    CTLE output, as calibration sees it. The transmitter is read at the
-    sampling edge, not the path's delay earlier: at the ramp's 5 mV/ns at
-    the CTLE output, 40 ps of delay reads the residual 0.2 mV low.
+    CTLE output, as calibration sees it.
 
-    The comparators' self-heating (about 11 ns in ngspice) does not settle
-    in the run, so its first decisions hold the operating point's state.
-    One comparator decided 1 from the first decision of a ramp that
-    started 3.2 mV below the flip that a run from 24 mV lower found, and
-    0 all along a second run up to that start, so that the two bracketed
-    a flip 3.2 mV below that one (slow, one mismatch sample). A ramp whose
-    decisions do not flip is therefore followed by one run that starts
-    2 CHECK_SPAN lower (or ends 2 CHECK_SPAN higher) and crosses the first
-    ramp's range too.
+    The check ramps as the windows at code 32 do, from WINDOW_SPAN below
+    the expected flip and at WINDOW_STEP a decision: each clocked run
+    starts from an operating point with the clock held, and the
+    comparators' self-heating (about 11 ns in ngspice) moves the
+    threshold over the run's first nanoseconds. A check ramp of 1 mV a
+    decision from 8 mV below read a flip 5.9 mV below the one that the
+    same ramp from 24 mV below read, and 5.4 mV below a window's
+    (typical, sample 7, boost 9, stored trims). A ramp whose decisions do
+    not flip is followed by one run that starts 2 WINDOW_SPAN lower (or
+    ends 2 WINDOW_SPAN higher) and crosses the first ramp's range too;
+    no two runs are combined.
     """
-    plus, minus = lane.comparator_output(NAMES[comparator])
-    rising = lane.COMPARATORS[NAMES[comparator]]["edge"] == "rising"
+    name = NAMES[comparator]
+    plus, minus = lane.comparator_output(name)
+    rising = lane.COMPARATORS[name]["edge"] == "rising"
+    select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
+    vectors = CHECK_VECTORS + [plus, minus]
     side = 0
     for attempt in range(2):
-        low, high, ramp = check_span(centre, gain, side)
-        name = f"check{attempt}"
-        path = simulate_clocked(settings, name, lambda solver: check_deck(
-            settings, boost, trims, comparator, low, high, solver, ramp))
-        time, columns = measure.read_wrdata(path, CHECK_VECTORS + [plus, minus])
+        shape, span = check_window(centre, level, gain, side)
+        run = f"check_{name}{attempt}"
+        path = simulate_clocked(settings, run, lambda solver: clocked_deck(
+            "clocked check of one comparator at its stored trims, cal on", settings, boost, trims, select,
+            shape, vectors, solver))
+        time, columns = measure.read_wrdata(path, vectors)
         edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
-                                             columns[plus] - columns[minus], rising,
-                                             CHECK_START, CHECK_START + ramp)
-        shape = np.array(check_difference(low, high, ramp))
-        levels = np.interp(edges, shape[:, 0], shape[:, 1])
+                                             columns[plus] - columns[minus], rising, *span)
+        points = np.array(shape)
+        levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
         flip, step = ramp_threshold(levels, decisions)
         if flip is not None:
-            return -gain * flip, gain * step
+            return level - flip, step
         side = step
-        print(f"offset: {name} decisions all {int(side < 0)}, the ramp is extended", file=sys.stderr)
-    raise ValueError(f"check: {NAMES[comparator]} did not flip within {3 * CHECK_SPAN * 1e3:g} mV "
-                     "of its predicted threshold")
+        print(f"offset: {run} decisions all {int(side < 0)}, the ramp is extended", file=sys.stderr)
+    raise ValueError(f"check: {name} did not flip within {3 * WINDOW_SPAN * 1e3:g} mV of the map's threshold")
 
 
 # ------------------------------------------------------------------
@@ -836,47 +792,63 @@ def clocked_check(settings, boost, trims, comparator, centre, gain):
 # ------------------------------------------------------------------
 
 
-def figures(thresholds, ctle_offsets, table, check):
+def worst_boosts(table):
+    """Boost code of each comparator's largest walk residual."""
+    return [worst([row["residual"] for row in rows]) for rows in table]
+
+
+def check_codes(table, boost):
+    """The four trims that the walk stores for one boost code."""
+    return tuple(rows[boost]["code"] for rows in table)
+
+
+def figures(thresholds, ctle_offsets, table, checks):
     """Printed figures as (name, value) pairs, millivolts where named so.
 
-    check holds the clocked check's comparator, boost code, residual and
-    ramp step; its residual stands for that comparator and code in place
-    of the walk's.
+    thresholds holds each comparator's clocked threshold at every trim
+    code, from the map; checks holds, per comparator, the clocked check's
+    boost code, residual and ramp step. The residual row takes the worst
+    check, never the map.
     """
     thresholds = np.asarray(thresholds, dtype=float)
+    if len(checks) != len(NAMES):
+        raise ValueError(f"figures: {len(checks)} checks, expected {len(NAMES)}")
     residuals = np.array([[row["residual"] for row in rows] for rows in table])
     ranges = np.array([[row["range"] for row in rows] for rows in table])
     headrooms = np.array([[row["headroom"] for row in rows] for rows in table])
     rails = np.array([[row["railed"] for row in rows] for rows in table])
-    comparator, boost = check["comparator"], check["boost"]
-    model = residuals[comparator, boost]
-    residuals[comparator, boost] = check["residual"]
-    raw = -thresholds[:, 0]
+    checked = np.array([check["residual"] for check in checks])
+    dacs = [dac_figures(by_code) for by_code in thresholds]
+    steps = np.array([step for step, _ in dacs])
+    reversals = np.array([count for _, count in dacs])
+    raw = -thresholds[:, TRIM_START]
 
     lines = [
         ("raw_mv", abs(raw[worst(raw)]) * 1e3),
-        ("residual_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
+        ("residual_mv", abs(checked[worst(checked)]) * 1e3),
+        ("residual_map_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
         ("trim_range_mv", ranges.min() * 1e3),
         ("trim_headroom_mv", headrooms.min() * 1e3),
+        ("trim_step_max_mv", steps.max() * 1e3),
+        ("trim_reversals", int(reversals.max())),
         ("rails", int(rails.sum())),
-        ("worst_comparator", comparator),
-        ("worst_boost", boost),
-        ("worst_code", table[comparator][boost]["code"]),
-        ("check_residual_mv", check["residual"] * 1e3),
-        ("check_model_residual_mv", model * 1e3),
-        ("check_step_mv", check["step"] * 1e3),
+        ("worst_comparator", worst(checked)),
         ("ctle_offset_low_mv", min(ctle_offsets) * 1e3),
         ("ctle_offset_high_mv", max(ctle_offsets) * 1e3),
     ]
     for k, name in enumerate(NAMES):
-        mine = worst(residuals[k])
+        boost = checks[k]["boost"]
         lines += [
             (f"raw_{name}_mv", raw[k] * 1e3),
-            (f"trim_shift_0_{name}_mv", (thresholds[k, 0] - thresholds[k, 1]) * 1e3),
-            (f"trim_shift_63_{name}_mv", (thresholds[k, 0] - thresholds[k, 2]) * 1e3),
-            (f"residual_{name}_mv", residuals[k, mine] * 1e3),
-            (f"residual_boost_{name}", mine),
-            (f"code_{name}", table[k][mine]["code"]),
+            (f"trim_shift_0_{name}_mv", (thresholds[k, TRIM_START] - thresholds[k, 0]) * 1e3),
+            (f"trim_shift_63_{name}_mv", (thresholds[k, TRIM_START] - thresholds[k, TRIM_TOP]) * 1e3),
+            (f"trim_step_max_{name}_mv", steps[k] * 1e3),
+            (f"trim_reversals_{name}", int(reversals[k])),
+            (f"residual_map_{name}_mv", residuals[k, boost] * 1e3),
+            (f"residual_check_{name}_mv", checked[k] * 1e3),
+            (f"check_step_{name}_mv", checks[k]["step"] * 1e3),
+            (f"residual_boost_{name}", boost),
+            (f"code_{name}", table[k][boost]["code"]),
             (f"rails_{name}", int(rails[k].sum())),
             (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
         ]
@@ -891,22 +863,24 @@ def main():
 
     ctle_offsets, gains = measure_ctle(settings)
     level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
-    held = measure_thresholds(settings, level, gain)
-    clocked = clocked_offsets(settings, held[:, 0], level, gain)
-    thresholds = held + (clocked - held[:, 0])[:, None]
+    balances, shifts = measure_map(settings, level, gain)
+    clocked = clocked_offsets(settings, balances, level, gain)
+    thresholds = clocked[:, None] + shifts
     table = calibrate(thresholds, ctle_offsets)
 
-    residuals = np.array([[row["residual"] for row in rows] for rows in table])
-    comparator, boost = divmod(worst(residuals.ravel()), BOOST_CODES)
-    trims = tuple(rows[boost]["code"] for rows in table)
-    centre = (table[comparator][boost]["threshold"] - ctle_offsets[boost]) / gains[boost]
-    residual, step = clocked_check(settings, boost, trims, comparator, centre, gains[boost])
-    check = {"comparator": comparator, "boost": boost, "residual": residual, "step": step}
+    checks = []
+    for k, boost in enumerate(worst_boosts(table)):
+        trims = check_codes(table, boost)
+        residual, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"],
+                                       ctle_offsets[boost], gains[boost])
+        print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {residual * 1e3:.3f} mV, "
+              f"map {table[k][boost]['residual'] * 1e3:.3f} mV", file=sys.stderr)
+        checks.append({"boost": boost, "residual": residual, "step": step})
 
-    for name, value in figures(thresholds, ctle_offsets, table, check):
+    for name, value in figures(thresholds, ctle_offsets, table, checks):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for k, name in enumerate(NAMES):
-        print(f"latch_shift_{name}_mv = {(clocked[k] - held[k, 0]) * 1e3:.3f}")
+        print(f"latch_shift_{name}_mv = {(clocked[k] - balances[k]) * 1e3:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU s in all", file=sys.stderr)
 

@@ -17,85 +17,6 @@ import offset  # noqa: E402
 SETTINGS = {"vdd": 1.2, "vcc": 2.5}
 
 
-# ------------------------------------------------------------------
-# Thresholds from held levels
-# ------------------------------------------------------------------
-
-def test_estimate_inside_and_beyond():
-    line = lambda x: 2.5 * (np.asarray(x) - 4e-3)
-    inside = [1e-3, 3e-3, 5e-3]
-    threshold, reach, slope = offset.estimate(inside, line(inside))
-    assert threshold == pytest.approx(4e-3, abs=1e-12)
-    assert reach == 0.0
-    assert slope == pytest.approx(2.5)
-    beyond = [10e-3, 12e-3, 14e-3]
-    threshold, reach, _ = offset.estimate(beyond[::-1], line(beyond)[::-1])
-    assert threshold == pytest.approx(4e-3, abs=1e-12)
-    assert reach == pytest.approx(6e-3)
-
-
-def test_estimate_refuses_falling_and_garbled_points():
-    with pytest.raises(ValueError):
-        offset.estimate([1e-3, 2e-3, 3e-3], [3.0, 2.0, 1.0])
-    with pytest.raises(ValueError):
-        offset.estimate([1e-3, 2e-3, 3e-3], [1.0, np.nan, 3.0])
-    with pytest.raises(ValueError):
-        offset.estimate([1e-3, 1e-3, 3e-3], [1.0, 2.0, 3.0])
-    with pytest.raises(ValueError):
-        offset.estimate([1e-3], [1.0])
-
-
-def test_placement_follows_a_tanh_from_either_side():
-    amplitude, width, threshold = 0.3, 0.12, -0.07
-    gain = amplitude / width
-    for level in (0.003, -0.15):
-        output = amplitude * np.tanh((level - threshold) / width)
-        slope = gain / np.cosh((level - threshold) / width) ** 2
-        assert offset.placement(level, output, slope, gain) == pytest.approx(threshold, abs=1e-9)
-    assert offset.placement(0.01, 0.025, 2.5, 2.5) == pytest.approx(0.0)
-
-
-def test_predict_from_shifts_and_mirrored():
-    places = {(0, 32): -0.003, (0, 0): -0.069, (1, 32): -0.022, (1, 0): -0.090, (2, 32): -0.014}
-    assert offset.predict(places, 2, 0) == pytest.approx(-0.014 - 0.067)
-    assert offset.predict(places, 2, 63) == pytest.approx(-0.014 + 0.067 * 31 / 32)
-    assert offset.predict(places, 3, 0) is None
-    assert offset.predict({(2, 32): 0.0}, 2, 63) is None
-
-
-def test_plan_round_starts_at_idle_and_splits_far_pairs():
-    plans = offset.plan_round({}, {}, 0.002)
-    assert [(plan["half"], plan["code"]) for plan in plans] == [("even", 32), ("odd", 32), ("even", 0)]
-    assert all(plan["centre"] == 0.002 for plan in plans)
-    places = {(0, 0): -0.069, (1, 0): -0.092}
-    plans = offset.plan_round({}, places, 0.002)
-    even = [plan for plan in plans if plan["code"] == 0 and plan["half"] == "even"]
-    assert sorted(plan["comparators"] for plan in even) == [[0], [1]]
-    found = {(k, code): 0.0 for k in range(4) for code in offset.MEASURED_CODES}
-    assert offset.plan_round(found, found, 0.002) == []
-
-
-def test_segments_start_idle_and_hold_three_levels_a_plan():
-    plans = [{"half": "odd", "code": 63, "comparators": [2, 3], "centre": 0.05},
-             {"half": "odd", "code": 0, "comparators": [2], "centre": -0.06}]
-    rows = offset.segments(SETTINGS, plans, 0.002, 0.16)
-    assert [row["plan"] for row in rows] == [None, 0, 0, 0, 1, 1, 1]
-    long, short = offset.SETTLE_LONG, offset.SETTLE_SHORT
-    assert [row["length"] for row in rows] == [short, long, short, short, long, short, short]
-    assert rows[0]["sources"]["vdifference"] == 0.0
-    assert [rows[0]["sources"][f"vt2_{bit}"] for bit in range(6)] == [0.0] * 5 + [1.2]
-    assert rows[2]["sources"]["vdifference"] == pytest.approx((0.05 - 0.002) / 0.16)
-    assert rows[3]["sources"]["vdifference"] - rows[1]["sources"]["vdifference"] == pytest.approx(
-        2 * offset.PROBE_STEP / 0.16)
-    assert rows[1]["sources"]["vck_p"] < rows[1]["sources"]["vck_n"]
-    assert [rows[1]["sources"][f"vt2_{bit}"] for bit in range(6)] == [1.2] * 6
-    assert [rows[4]["sources"][f"vt2_{bit}"] for bit in range(6)] == [0.0] * 6
-    assert rows[4]["sources"]["vt0_5"] == 1.2 and rows[4]["sources"]["vt0_0"] == 0.0
-    assert rows[5]["start"] == pytest.approx(3 * short + 2 * long)
-    with pytest.raises(ValueError):
-        offset.segments(SETTINGS, plans + [dict(plans[0], half="even")], 0.002, 0.16)
-
-
 def test_settled_reads_level_ends_and_drift():
     rows = [{"end": 10e-9, "length": 10e-9}, {"end": 40e-9, "length": 30e-9}]
     time = np.linspace(0, 40e-9, 4001)
@@ -166,6 +87,143 @@ def test_bit_levels_of_a_code():
 
 
 # ------------------------------------------------------------------
+# Trim DAC map
+# ------------------------------------------------------------------
+
+GAIN   = 0.7
+SWEEP  = np.arange(-0.120, 0.1205, 0.001)
+
+
+def carried(step_at_carry):
+    """Thresholds (V) of a DAC of 2 mV steps whose step from code 31 to
+    code 32 is step_at_carry, with code 32 at 0."""
+    steps = np.full(63, 2e-3)
+    steps[31] = step_at_carry
+    shifts = np.concatenate([[0.0], -np.cumsum(steps)])
+    return shifts - shifts[32]
+
+
+def loads_of(shifts, gain=GAIN, base=0.013):
+    """Load-node difference at each code that a linear preamp turns into
+    these threshold shifts."""
+    return base - gain * np.asarray(shifts)
+
+
+def test_map_rows_run_every_code_upward_then_the_inputs():
+    rows = offset.map_rows()
+    assert [row["code"] for row in rows] == [32] + list(range(64)) + [32] * 4
+    assert [row["input"] for row in rows[-4:]] == list(offset.MAP_INPUTS)
+    assert all(row["input"] == 0.0 for row in rows[:-4])
+    assert rows[1]["length"] == offset.MAP_FIRST and rows[10]["length"] == offset.MAP_LEVEL
+    assert [rows[1 + code]["length"] / offset.MAP_LEVEL for code in (1, 2, 3, 4, 8, 60, 61, 62, 63)] == \
+        pytest.approx([8, 4, 3, 2, 1, 2, 3, 4, 8])
+    assert all(later["start"] == pytest.approx(earlier["end"]) for earlier, later in zip(rows, rows[1:]))
+
+
+def test_code_waves_hold_each_code_at_its_level_end():
+    rows = offset.map_rows()
+    waves = offset.code_waves(SETTINGS, rows)
+    assert len(waves) == 24
+    for row in rows:
+        for k in (0, 3):
+            levels = [np.interp(row["end"], *np.array(waves[f"vt{k}_{bit}"]).T) for bit in range(6)]
+            assert sum(2 ** bit for bit, level in enumerate(levels) if level > 0.6) == row["code"]
+    times = np.array(waves["vt2_5"])[:, 0]
+    assert np.all(np.diff(times) > 0)
+    inputs = offset.stepped(rows, lambda row: row["input"] / 0.25)
+    assert np.interp(rows[-1]["end"], *np.array(inputs).T) == pytest.approx(offset.MAP_INPUTS[-1] / 0.25)
+    assert np.interp(rows[40]["end"], *np.array(inputs).T) == 0.0
+
+
+def test_trim_map_takes_codes_back_through_a_linear_preamp():
+    shifts = carried(2e-3)
+    found = offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(shifts), 0.004)
+    assert found == pytest.approx(shifts, abs=1e-9)
+    assert found[0] == pytest.approx(0.064) and found[63] == pytest.approx(-0.062)
+
+
+def test_trim_map_follows_a_compressing_preamp():
+    curve = 0.3 * np.tanh(SWEEP / 0.3)
+    reference = 0.010
+    wanted = np.array([0.030, -0.050])
+    loads = np.full(64, 0.3 * np.tanh(reference / 0.3))
+    loads[[0, 63]] = 2 * loads[0] - 0.3 * np.tanh((reference + wanted) / 0.3)
+    found = offset.trim_map(SWEEP, curve, loads, reference)
+    assert found[[0, 63]] == pytest.approx(wanted, abs=2e-6)
+    assert found[32] == 0.0
+    linear = offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(wanted[0] * np.ones(64)), reference)
+    assert linear[5] == pytest.approx(0.0)
+
+
+def test_trim_map_refuses_garbled_input():
+    loads = loads_of(carried(2e-3))
+    with pytest.raises(ValueError):
+        offset.trim_map(SWEEP, GAIN * SWEEP, loads[:63], 0.0)
+    with pytest.raises(ValueError):
+        offset.trim_map(SWEEP, GAIN * SWEEP, np.where(np.arange(64) == 7, np.nan, loads), 0.0)
+    with pytest.raises(ValueError):
+        offset.trim_map(SWEEP, -GAIN * SWEEP, loads, 0.0)
+    with pytest.raises(ValueError):
+        offset.trim_map(SWEEP[::-1], GAIN * SWEEP[::-1], loads, 0.0)
+    with pytest.raises(ValueError):
+        offset.trim_map(SWEEP, GAIN * SWEEP, loads, 0.200)
+
+
+def test_trim_map_goes_on_along_the_end_segments():
+    shifts = carried(2e-3)
+    points = np.array([-0.090, -0.045, 0.0, 0.045, 0.090])
+    found = offset.trim_map(points, GAIN * points, loads_of(shifts), 0.060)
+    assert found == pytest.approx(shifts, abs=1e-9)
+
+
+def test_carry_error_gives_code_residual_step_and_reversal():
+    anchor = 0.005
+    shifts = offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(-1e-3)), 0.0)
+    thresholds = anchor + shifts
+    assert thresholds[31] == pytest.approx(0.004) and thresholds[30] == pytest.approx(0.006)
+    row = offset.calibrate([thresholds], [0.0055] * offset.BOOST_CODES)[0][3]
+    assert (row["code"], row["railed"]) == (31, False)
+    assert row["residual"] == pytest.approx(0.0015)
+    assert offset.dac_figures(thresholds) == (pytest.approx(2e-3), 1)
+    row = offset.calibrate([thresholds], [0.0045] * offset.BOOST_CODES)[0][3]
+    assert (row["code"], row["residual"]) == (33, pytest.approx(0.0015))
+
+
+def test_carry_error_that_jumps_gives_the_largest_step():
+    thresholds = 0.005 + offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(6e-3)), 0.0)
+    assert offset.dac_figures(thresholds) == (pytest.approx(6e-3), 0)
+    row = offset.calibrate([thresholds], [0.010] * offset.BOOST_CODES)[0][0]
+    assert (row["code"], row["residual"]) == (32, pytest.approx(0.005))
+    assert row["range"] == pytest.approx(0.062)
+
+
+def test_dac_figures_refuse_a_short_or_garbled_map():
+    with pytest.raises(ValueError):
+        offset.dac_figures(carried(2e-3)[:63])
+    with pytest.raises(ValueError):
+        offset.dac_figures(np.where(np.arange(64) == 40, np.inf, carried(2e-3)))
+
+
+def test_balance_interpolates_the_crossing_of_the_load_nodes():
+    x = np.array([-0.090, -0.045, 0.0, 0.045, 0.090])
+    assert offset.balance(x, 0.7 * (x - 0.0125)) == pytest.approx(0.0125)
+    assert offset.balance(x, 0.7 * (x + 0.060)) == pytest.approx(-0.060)
+    with pytest.raises(ValueError):
+        offset.balance(x, -0.7 * x)
+    with pytest.raises(ValueError):
+        offset.balance(x, 0.7 * (x + 0.1))
+    with pytest.raises(ValueError):
+        offset.balance(x, np.where(x > 0.05, np.nan, x))
+    with pytest.raises(ValueError):
+        offset.balance(x[:1], x[:1])
+
+
+def test_read_map_refuses_a_missing_table(tmp_path):
+    with pytest.raises(OSError):
+        offset.read_map(tmp_path, offset.map_rows(), 0.0)
+
+
+# ------------------------------------------------------------------
 # Trim walk
 # ------------------------------------------------------------------
 
@@ -193,17 +251,8 @@ def test_walk_refuses_a_short_table():
         offset.walk([True] * 63)
 
 
-def test_trim_thresholds_straight_between_ends():
-    by_code = offset.trim_thresholds(-0.010, 0.054, -0.072)
-    assert by_code[32] == pytest.approx(-0.010)
-    assert by_code[0] == pytest.approx(0.054)
-    assert by_code[16] == pytest.approx(0.022)
-    assert by_code[63] == pytest.approx(-0.072)
-    assert by_code[47] == pytest.approx(-0.010 - 0.062 * 15 / 31)
-
-
 def test_calibrate_known_residual_and_range():
-    thresholds = [[-0.010, -0.010 + 0.064, -0.010 - 0.062]]
+    thresholds = [-0.010 + offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(2e-3)), 0.0)]
     row = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)[0][5]
     assert (row["code"], row["railed"]) == (27, False)
     assert row["residual"] == pytest.approx(0.001)
@@ -212,19 +261,46 @@ def test_calibrate_known_residual_and_range():
 
 
 def test_calibrate_range_is_the_smaller_side_in_either_order():
-    wide_low = offset.calibrate([[0.0, 0.070, -0.050]], [0.0] * offset.BOOST_CODES)[0][0]
-    wide_high = offset.calibrate([[0.0, 0.050, -0.070]], [0.0] * offset.BOOST_CODES)[0][0]
-    assert wide_low["range"] == pytest.approx(0.050)
-    assert wide_high["range"] == pytest.approx(0.050)
+    wide_low = np.concatenate([np.linspace(0.070, 0.0, 33), np.linspace(0.0, -0.050, 32)[1:]])
+    wide_high = np.concatenate([np.linspace(0.050, 0.0, 33), np.linspace(0.0, -0.070, 32)[1:]])
+    assert offset.calibrate([wide_low], [0.0] * offset.BOOST_CODES)[0][0]["range"] == pytest.approx(0.050)
+    assert offset.calibrate([wide_high], [0.0] * offset.BOOST_CODES)[0][0]["range"] == pytest.approx(0.050)
 
 
 def test_calibrate_reversed_trim_rails_with_no_range_left():
-    thresholds = [[-0.010, -0.010 - 0.064, -0.010 + 0.062]]
+    thresholds = [-0.010 - offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(2e-3)), 0.0)]
     row = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)[0][0]
     assert (row["code"], row["railed"]) == (0, True)
     assert row["residual"] == pytest.approx(0.075)
     assert row["range"] == 0.0
     assert row["headroom"] == 0.0
+
+
+def test_calibrate_refuses_a_short_map():
+    with pytest.raises(ValueError):
+        offset.calibrate([carried(2e-3)[:63]], [0.0] * offset.BOOST_CODES)
+    with pytest.raises(ValueError):
+        offset.calibrate([np.full(64, np.nan)], [0.0] * offset.BOOST_CODES)
+
+
+def test_trim_steps_rise_towards_ones_from_zero_at_code_32():
+    steps = offset.trim_steps([carried(2e-3), carried(5e-3)])
+    assert steps.shape == (2, 64)
+    assert steps[0, 32] == 0.0
+    assert steps[0, 0] == pytest.approx(-0.064)
+    assert steps[0, 63] == pytest.approx(0.062)
+    assert steps[1, 31] == pytest.approx(-0.005)
+    with pytest.raises(ValueError):
+        offset.trim_steps([carried(2e-3)[:63]])
+
+
+def test_worst_boosts_pick_each_comparators_own_in_either_order():
+    residuals = [0.001, -0.004, 0.003] + [0.0] * 13
+    table = [[{"residual": value} for value in residuals],
+             [{"residual": value} for value in residuals[:3][::-1] + [0.0] * 13]]
+    assert offset.worst_boosts(table) == [1, 1]
+    table[1][0]["residual"] = -0.005
+    assert offset.worst_boosts(table) == [1, 0]
 
 
 def test_worst_picks_the_largest_magnitude_in_either_order():
@@ -282,40 +358,6 @@ def test_sampled_decisions_read_each_half_on_its_edge():
 # Figures
 # ------------------------------------------------------------------
 
-def test_figures_replace_the_checked_code_and_print_magnitudes():
-    thresholds = np.array([[-0.003, -0.068, 0.061], [-0.022, -0.088, 0.043],
-                           [-0.014, -0.080, 0.050], [0.005, -0.058, 0.066]])
-    offsets = np.full(offset.BOOST_CODES, 0.002)
-    table = offset.calibrate(thresholds, offsets)
-    check = {"comparator": 1, "boost": 4, "residual": -0.0915, "step": 0.001}
-    lines = dict(offset.figures(thresholds, offsets, table, check))
-    assert lines["raw_mv"] == pytest.approx(22.0)
-    assert lines["raw_even_minus_mv"] == pytest.approx(22.0)
-    assert lines["raw_odd_minus_mv"] == pytest.approx(-5.0)
-    assert lines["residual_mv"] == pytest.approx(91.5)
-    assert lines["check_model_residual_mv"] == pytest.approx(90.0)
-    assert lines["residual_odd_minus_mv"] == pytest.approx(-64.0)
-    assert lines["code_odd_minus"] == 63
-    assert lines["residual_even_minus_mv"] == pytest.approx(-91.5)
-    assert lines["residual_boost_even_minus"] == 4
-    assert lines["trim_range_mv"] == 0.0
-    assert lines["rails"] == 64
-    assert lines["trim_shift_0_even_plus_mv"] == pytest.approx(65.0)
-    assert lines["trim_shift_63_even_plus_mv"] == pytest.approx(-64.0)
-    assert lines["check_step_mv"] == pytest.approx(1.0)
-
-
-def test_trim_steps_rise_towards_ones_from_zero_at_code_32():
-    steps = offset.trim_steps([[-0.010, 0.054, -0.072], [0.0, 0.064, -0.062]])
-    assert steps.shape == (2, 64)
-    assert steps[0, 32] == 0.0
-    assert steps[0, 0] == pytest.approx(-0.064)
-    assert steps[0, 63] == pytest.approx(0.062)
-    assert steps[1, 48] == pytest.approx(0.062 * 16 / 31)
-    with pytest.raises(ValueError):
-        offset.trim_steps([[0.0, 0.064]])
-
-
 # ------------------------------------------------------------------
 # Clocked windows
 # ------------------------------------------------------------------
@@ -367,14 +409,17 @@ def test_bracket_refuses_a_one_below_a_zero():
         offset.bracket(levels - 5e-3, np.array([True] * 4), bounds, "k")
 
 
-def test_check_span_extends_the_ramp_on_the_side_of_the_flip():
-    low, high, ramp = offset.check_span(0.01, 0.25)
-    assert (low, high, ramp) == pytest.approx((0.01 - 0.032, 0.01 + 0.032, offset.CHECK_RAMP))
-    low, high, ramp = offset.check_span(0.01, 0.25, side=-1)
-    assert (low, high, ramp) == pytest.approx((0.01 - 0.096, 0.01 + 0.032, 2 * offset.CHECK_RAMP))
-    low, high, ramp = offset.check_span(0.01, 0.25, side=1)
-    assert (low, high, ramp) == pytest.approx((0.01 - 0.032, 0.01 + 0.096, 2 * offset.CHECK_RAMP))
-    assert (high - low) / ramp == pytest.approx(0.064 / offset.CHECK_RAMP)
+def test_check_window_ramps_as_the_windows_and_extends_on_the_side_of_the_flip():
+    level, gain = 0.002, 0.25
+    shape, span = offset.check_window(0.010, level, gain)
+    window, spans = offset.windows([0.010], level, gain)
+    assert np.array(shape) == pytest.approx(np.array(window)) and span == pytest.approx(spans[0])
+    for side, ends in ((-1, (0.010 - 0.036, 0.010 + 0.012)), (1, (0.010 - 0.012, 0.010 + 0.036))):
+        shape, span = offset.check_window(0.010, level, gain, side)
+        points = np.array(shape)
+        assert level + gain * np.interp(span, points[:, 0], points[:, 1]) == pytest.approx(ends)
+        rate = (ends[1] - ends[0]) / (span[1] - span[0])
+        assert rate == pytest.approx(offset.WINDOW_STEP / (2 * 100e-12))
 
 
 def test_inverted_clock_starts_ck_p_high():
