@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
@@ -525,15 +526,20 @@ def worst(values):
 # ------------------------------------------------------------------
 
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
+OP_RAW        = "clocked_op.raw"
 
 
-def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False)):
+def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False),
+                 operating_point=False):
     """Front end clocked at 5 GHz, cal on, both muxes forced to select,
     the transmitter difference along shape (time, V), to its last time.
-    solver holds the options and whether the clock starts inverted."""
+    solver holds the options and whether the clock starts inverted. With
+    operating_point the deck first writes its operating point (force on,
+    div_reset held) as OP_RAW, an ASCII raw file."""
     options, inverted = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
+    point = ["op", "set filetype=ascii", f"write {OP_RAW}"] if operating_point else []
     return "\n".join([
         f"* offset: {title}",
         lane.includes(settings, lane=False),
@@ -548,6 +554,7 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
         options,
         ".control",
         "set num_threads=1",
+        *point,
         f"save {saved}",
         f"tran 1p {shape[-1][0]:g} 0 {lane.STEP_LIMIT:g}",
         f"linearize {saved}",
@@ -612,7 +619,7 @@ def windows(centres, level, gain):
 
 
 def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, trims=(TRIM_START,) * 4,
-                      label="code 32"):
+                      label="code 32", others=()):
     """Threshold of comparator k, clocked, V at the CTLE output, at a boost
     code and trims; centre is where it is expected, level and gain are
     the CTLE's offset and pad gain at that boost code.
@@ -624,12 +631,17 @@ def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, tri
     comparators' windows in turn read up to 6 mV off for the later ones.
     A window that does not flip is followed by the next one, and the two
     bracket the flip.
+
+    The runs read the decisions of the comparators in others as well.
+    Returns the flip and, per comparator of others, a list of its levels
+    and decisions along each run's ramp.
     """
     name = NAMES[k]
     plus, minus = lane.comparator_output(name)
-    rising = lane.COMPARATORS[name]["edge"] == "rising"
     select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
     vectors = CHECK_VECTORS + [plus, minus]
+    vectors += [node for j in others for node in lane.comparator_output(NAMES[j])]
+    seen = {j: [] for j in others}
     bounds, flip = [-np.inf, np.inf], None
     for attempt in range(WINDOW_ROUNDS):
         shape, spans = windows([centre], level, gain)
@@ -637,13 +649,20 @@ def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, tri
             f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
             shape, vectors, solver))
         time, columns = measure.read_wrdata(path, vectors)
-        edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
-                                             columns[plus] - columns[minus], rising, *spans[0])
         points = np.array(shape)
-        levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
-        flip, _, side = bracket(levels, decisions, bounds, name)
+        pins = columns["v(ck_p)"] - columns["v(ck_n)"]
+        for j in [k, *others]:
+            other_plus, other_minus = lane.comparator_output(NAMES[j])
+            edges, decisions = sampled_decisions(time, pins, columns[other_plus] - columns[other_minus],
+                                                 lane.COMPARATORS[NAMES[j]]["edge"] == "rising", *spans[0])
+            levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
+            if j != k:
+                seen[j].append((levels, decisions))
+            else:
+                own = (levels, decisions)
+        flip, _, side = bracket(*own, bounds, name)
         if flip is not None:
-            return flip
+            return flip, seen
         centre += side * 2 * WINDOW_SPAN
         print(f"offset: {name} decided all {int(side < 0)} in its window, which moves", file=sys.stderr)
     raise ValueError(f"clocked threshold of {name} not within {WINDOW_ROUNDS * 2 * WINDOW_SPAN * 1e3:g} mV "
@@ -652,18 +671,65 @@ def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, tri
 
 def clocked_offsets(settings, balances, level, gain):
     """Threshold of every comparator at trim code 32, boost code 0,
-    clocked, V at the CTLE output, each from a window about the input at
-    which its preamp balances.
+    clocked, V at the CTLE output, each from a window of its own.
 
     The preamp's balance leaves out the latch's own offset and what the
-    clocked comparator adds, which the logic's clocked walk trims.
+    clocked comparator adds, which the logic's clocked walk trims; with
+    the balance as centre, a window often saw no flip and a second run
+    followed. So every run reads the comparators still to come as well,
+    and their windows are centred by what was seen (window_centre), the
+    first on its balance.
     """
+    balances = np.asarray(balances, dtype=float)
     found = []
-    for k, centre in enumerate(np.asarray(balances, dtype=float)):
-        found.append(clocked_threshold(settings, k, centre, level, gain))
-        print(f"offset: {NAMES[k]} clocked at code 32: {found[-1] * 1e3:.3f} mV, preamp balance "
-              f"{centre * 1e3:.3f} mV", file=sys.stderr)
+    seen = {k: [] for k in range(len(NAMES))}
+    for k, balance in enumerate(balances):
+        centre = window_centre(balance, seen[k])
+        later = tuple(range(k + 1, len(NAMES)))
+        flip, readings = clocked_threshold(settings, k, centre, level, gain, others=later)
+        for j, runs in readings.items():
+            seen[j] += runs
+        found.append(flip)
+        print(f"offset: {NAMES[k]} clocked at code 32: {flip * 1e3:.3f} mV, window centre "
+              f"{centre * 1e3:.3f} mV, preamp balance {balance * 1e3:.3f} mV", file=sys.stderr)
     return np.array(found)
+
+
+def window_centre(balance, seen):
+    """Centre of a comparator's first window at code 32, from its
+    decisions in other comparators' runs, each (levels, decisions) along
+    a rising ramp.
+
+    A flip seen gives the centre. Otherwise the last level decided 0 and
+    the first decided 1 over the ramps bound the threshold: both give
+    their midpoint, one alone moves the centre half a span beyond it
+    where the balance lies nearer, and none leaves the balance. Decisions
+    that bounce give nothing. Another run's ramp started at another
+    distance from the flip, so its reading is taken only as a centre.
+    """
+    low, high = -np.inf, np.inf
+    for levels, decisions in seen:
+        levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
+        if (levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2 or decisions.dtype != bool
+                or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0)):
+            raise ValueError("window centre: rising levels and as many decisions are needed")
+        try:
+            flip, side = ramp_threshold(levels, decisions)
+        except ValueError:
+            continue
+        if flip is not None:
+            return flip
+        if side > 0:
+            low = max(low, float(levels[-1]))
+        else:
+            high = min(high, float(levels[0]))
+    if np.isfinite(low) and np.isfinite(high):
+        return 0.5 * (low + high) if low < high else balance
+    if np.isfinite(low):
+        return max(balance, low + 0.5 * WINDOW_SPAN)
+    if np.isfinite(high):
+        return min(balance, high - 0.5 * WINDOW_SPAN)
+    return balance
 
 
 def sampled_decisions(time, pins, decision_wave, rising, start, stop):
@@ -739,7 +805,7 @@ def check_window(centre, level, gain, side=0):
     return shape, (CHECK_START, CHECK_START + length)
 
 
-def clocked_check(settings, boost, trims, comparator, centre, level, gain):
+def clocked_check(settings, boost, trims, comparator, centre, level, gain, operating_point=False, tag=""):
     """Residual of one comparator at a boost code and its stored trims,
     from clocked decisions, and the ramp's step there, both
     input-referred at the CTLE output, V.
@@ -760,7 +826,8 @@ def clocked_check(settings, boost, trims, comparator, centre, level, gain):
     (typical, sample 7, boost 9, stored trims). A ramp whose decisions do
     not flip is followed by one run that starts 2 WINDOW_SPAN lower (or
     ends 2 WINDOW_SPAN higher) and crosses the first ramp's range too;
-    no two runs are combined.
+    no two runs are combined. With operating_point the first run writes
+    its operating point (see clocked_deck); tag goes into the runs' names.
     """
     name = NAMES[comparator]
     plus, minus = lane.comparator_output(name)
@@ -770,10 +837,10 @@ def clocked_check(settings, boost, trims, comparator, centre, level, gain):
     side = 0
     for attempt in range(2):
         shape, span = check_window(centre, level, gain, side)
-        run = f"check_{name}{attempt}"
+        run = f"check_{name}{tag}{attempt}"
         path = simulate_clocked(settings, run, lambda solver: clocked_deck(
             "clocked check of one comparator at its stored trims, cal on", settings, boost, trims, select,
-            shape, vectors, solver))
+            shape, vectors, solver, operating_point and attempt == 0))
         time, columns = measure.read_wrdata(path, vectors)
         edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
                                              columns[plus] - columns[minus], rising, *span)
@@ -785,6 +852,37 @@ def clocked_check(settings, boost, trims, comparator, centre, level, gain):
         side = step
         print(f"offset: {run} decisions all {int(side < 0)}, the ramp is extended", file=sys.stderr)
     raise ValueError(f"check: {name} did not flip within {3 * WINDOW_SPAN * 1e3:g} mV of the map's threshold")
+
+
+def rewalk(by_code, code, level, residual):
+    """Walk of one comparator at one boost code again, on its map moved by
+    what the clocked check found there.
+
+    by_code is the map's threshold at every trim code, code the stored
+    code, level the CTLE's offset at that boost code and residual the
+    check's. Where the residual lies further from zero than the map's step
+    from the stored code towards the residual's side, the walk on the
+    true threshold would have stored another code: the map is moved so
+    that the stored code's threshold is level less the residual, and
+    walked again. Returns the new code and the moved map, or None where
+    the residual lies within a step or the walk keeps its code at a rail.
+    """
+    by_code = np.asarray(by_code, dtype=float)
+    if by_code.shape != (TRIM_CODES,) or not np.all(np.isfinite(by_code)):
+        raise ValueError(f"re-walk: {TRIM_CODES} finite thresholds are needed")
+    if not (isinstance(code, (int, np.integer)) and 0 <= code <= TRIM_TOP):
+        raise ValueError(f"re-walk: code {code} is not a trim code")
+    if not (np.isfinite(level) and np.isfinite(residual)):
+        raise ValueError("re-walk: the level and the residual must be finite")
+    lower = by_code[code - 1] - by_code[code] if code > 0 else by_code[code] - by_code[code + 1]
+    upper = by_code[code] - by_code[code + 1] if code < TRIM_TOP else by_code[code - 1] - by_code[code]
+    if abs(residual) <= (lower if residual > 0 else upper):
+        return None
+    moved = by_code + (level - residual - by_code[code])
+    found, _, _ = walk(level >= moved)
+    if found == code:
+        return None
+    return found, moved
 
 
 # ------------------------------------------------------------------
@@ -806,9 +904,10 @@ def figures(thresholds, ctle_offsets, table, checks):
     """Printed figures as (name, value) pairs, millivolts where named so.
 
     thresholds holds each comparator's clocked threshold at every trim
-    code, from the map; checks holds, per comparator, the clocked check's
-    boost code, residual and ramp step. The residual row takes the worst
-    check, never the map.
+    code, from the map; checks holds, per comparator, the clocked checks'
+    boost code, the first check's residual (first) and the walk's code
+    there, and the last check's code, residual and ramp step. The residual
+    row takes the worst last check, never the map.
     """
     thresholds = np.asarray(thresholds, dtype=float)
     if len(checks) != len(NAMES):
@@ -818,6 +917,9 @@ def figures(thresholds, ctle_offsets, table, checks):
     headrooms = np.array([[row["headroom"] for row in rows] for rows in table])
     rails = np.array([[row["railed"] for row in rows] for rows in table])
     checked = np.array([check["residual"] for check in checks])
+    firsts = np.array([check["first"] for check in checks])
+    if not (np.all(np.isfinite(checked)) and np.all(np.isfinite(firsts))):
+        raise ValueError("figures: a check is not a finite number")
     dacs = [dac_figures(by_code) for by_code in thresholds]
     steps = np.array([step for step, _ in dacs])
     reversals = np.array([count for _, count in dacs])
@@ -845,14 +947,25 @@ def figures(thresholds, ctle_offsets, table, checks):
             (f"trim_step_max_{name}_mv", steps[k] * 1e3),
             (f"trim_reversals_{name}", int(reversals[k])),
             (f"residual_map_{name}_mv", residuals[k, boost] * 1e3),
+            (f"residual_first_{name}_mv", firsts[k] * 1e3),
             (f"residual_check_{name}_mv", checked[k] * 1e3),
             (f"check_step_{name}_mv", checks[k]["step"] * 1e3),
             (f"residual_boost_{name}", boost),
-            (f"code_{name}", table[k][boost]["code"]),
+            (f"code_first_{name}", table[k][boost]["code"]),
+            (f"code_{name}", int(checks[k]["code"])),
             (f"rails_{name}", int(rails[k].sum())),
             (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
         ]
     return lines
+
+
+def forced_devices(settings):
+    """Worst device voltages at the first check's operating point: cal on,
+    force on, div_reset held."""
+    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
+    body = lane.front_end(loads=FIRST_DEMUX)
+    for line in devices.report(settings["folder"] / OP_RAW, body, texts, prefix="forced_"):
+        print(line)
 
 
 def main():
@@ -869,13 +982,28 @@ def main():
     table = calibrate(thresholds, ctle_offsets)
 
     checks = []
+    (folder / OP_RAW).unlink(missing_ok=True)
     for k, boost in enumerate(worst_boosts(table)):
         trims = check_codes(table, boost)
-        residual, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"],
-                                       ctle_offsets[boost], gains[boost])
-        print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {residual * 1e3:.3f} mV, "
+        level, gain = ctle_offsets[boost], gains[boost]
+        first, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"], level, gain,
+                                    operating_point=not checks)
+        if not checks:
+            forced_devices(settings)
+        print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {first * 1e3:.3f} mV, "
               f"map {table[k][boost]['residual'] * 1e3:.3f} mV", file=sys.stderr)
-        checks.append({"boost": boost, "residual": residual, "step": step})
+        check = {"boost": boost, "first": first, "code": trims[k], "residual": first, "step": step}
+        moved = rewalk(thresholds[k], trims[k], level, first)
+        if moved is not None:
+            code, by_code = moved
+            trims = trims[:k] + (code,) + trims[k + 1:]
+            residual, step = clocked_check(settings, boost, trims, k, by_code[code], level, gain,
+                                           tag="_again")
+            print(f"offset: {NAMES[k]} walked again at boost {boost} to code {code}: "
+                  f"{residual * 1e3:.3f} mV, moved map {(level - by_code[code]) * 1e3:.3f} mV",
+                  file=sys.stderr)
+            check.update(code=code, residual=residual, step=step)
+        checks.append(check)
 
     for name, value in figures(thresholds, ctle_offsets, table, checks):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

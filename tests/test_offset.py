@@ -354,13 +354,157 @@ def test_sampled_decisions_read_each_half_on_its_edge():
     assert falling[0] == pytest.approx(0.1e-9, abs=1e-13)
 
 
+def test_clocked_deck_writes_its_operating_point_only_when_asked(monkeypatch):
+    monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
+    monkeypatch.setattr(lane, "start_up", lambda settings, body, lane=True: "* nodesets")
+    shape = [(0.0, -0.01), (1e-9, 0.01)]
+    settings = dict(SETTINGS)
+    lines = offset.clocked_deck("t", settings, 3, (32,) * 4, 1, shape, ["v(ck_p)"],
+                                operating_point=True).splitlines()
+    point = [lines.index(line) for line in ("op", "set filetype=ascii", f"write {offset.OP_RAW}")]
+    assert point == sorted(point)
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
+    assert point[-1] < lines.index("save v(ck_p)") < tran
+    plain = offset.clocked_deck("t", settings, 3, (32,) * 4, 1, shape, ["v(ck_p)"]).splitlines()
+    assert "op" not in plain and not any(line.startswith("write") for line in plain)
+    extra = ("op", "set filetype=ascii", f"write {offset.OP_RAW}")
+    assert [line for line in lines if line not in extra] == plain
+
+
+# ------------------------------------------------------------------
+# Walk again on a moved map
+# ------------------------------------------------------------------
+
+def linear_map(step_low=2e-3, step_high=2e-3, code=35, at_code=-0.001):
+    """Thresholds (V) falling step_low a code below code and step_high a
+    code above it, at_code at code."""
+    codes = np.arange(64)
+    return at_code - np.where(codes < code, step_low, step_high) * (codes - code)
+
+
+def test_rewalk_moves_the_map_by_a_check_beyond_a_step():
+    thresholds = linear_map()
+    assert offset.calibrate([thresholds], [0.0] * offset.BOOST_CODES)[0][0]["code"] == 35
+    code, moved = offset.rewalk(thresholds, 35, 0.0, 0.007)
+    assert code == 32
+    assert moved[35] == pytest.approx(-0.007)
+    assert moved - thresholds == pytest.approx(np.full(64, -0.006))
+    assert 0.0 - moved[code] == pytest.approx(0.001)
+    code, moved = offset.rewalk(thresholds, 35, 0.0, -0.005)
+    assert code == 38
+    assert 0.0 - moved[code] == pytest.approx(0.001)
+
+
+def test_rewalk_keeps_a_check_within_a_step():
+    thresholds = linear_map()
+    assert offset.rewalk(thresholds, 35, 0.0, 0.0015) is None
+    assert offset.rewalk(thresholds, 35, 0.0, -0.0015) is None
+    assert offset.rewalk(thresholds, 35, 0.0, 0.0) is None
+
+
+def test_rewalk_takes_the_step_on_the_residuals_side_in_either_order():
+    wide_below = linear_map(step_low=3e-3, step_high=1e-3)
+    assert offset.rewalk(wide_below, 35, 0.0, 0.0025) is None
+    assert offset.rewalk(wide_below, 35, 0.0, -0.0025)[0] == 38
+    wide_above = linear_map(step_low=1e-3, step_high=3e-3)
+    assert offset.rewalk(wide_above, 35, 0.0, -0.0025) is None
+    assert offset.rewalk(wide_above, 35, 0.0, 0.0025)[0] == 33
+
+
+def test_rewalk_at_a_rail_keeps_the_code():
+    thresholds = linear_map(code=63, at_code=0.0)
+    assert offset.rewalk(thresholds, 63, 0.0, -0.010) is None
+    assert offset.rewalk(thresholds, 63, 0.0, 0.005)[0] == 61
+
+
+def test_rewalk_refuses_garbled_input():
+    thresholds = linear_map()
+    holed = np.where(np.arange(64) == 3, np.nan, thresholds)
+    for args in ((thresholds[:63], 35, 0.0, 0.007), (holed, 35, 0.0, 0.007),
+                 (thresholds, 64, 0.0, 0.007), (thresholds, -1, 0.0, 0.007), (thresholds, 35.0, 0.0, 0.007),
+                 (thresholds, 35, 0.0, np.nan), (thresholds, 35, np.inf, 0.007)):
+        with pytest.raises(ValueError):
+            offset.rewalk(*args)
+
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
 
+def figure_inputs(lasts, firsts):
+    thresholds = [linear_map(code=32, at_code=0.0)] * 4
+    table = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)
+    checks = [{"boost": 2, "first": first, "code": 30 + k, "residual": last, "step": 0.002}
+              for k, (first, last) in enumerate(zip(firsts, lasts))]
+    return dict(offset.figures(thresholds, [0.001] * offset.BOOST_CODES, table, checks))
+
+
+def test_figures_take_the_worst_last_check_and_print_the_first_beside_it():
+    values = figure_inputs([0.001, -0.003, 0.002, 0.0], [0.009, 0.001, 0.0, 0.0])
+    assert values["residual_mv"] == pytest.approx(3.0)
+    assert values["worst_comparator"] == 1
+    assert values["residual_first_even_plus_mv"] == pytest.approx(9.0)
+    assert values["residual_check_even_plus_mv"] == pytest.approx(1.0)
+    assert values["residual_check_even_minus_mv"] == pytest.approx(-3.0)
+    assert values["code_first_even_plus"] == 32 and values["code_even_plus"] == 30
+    assert values["code_odd_minus"] == 33
+    assert values["residual_map_even_plus_mv"] == pytest.approx(1.0)
+
+
+def test_figures_take_the_worst_last_check_in_either_order():
+    assert figure_inputs([0.0, 0.002, -0.005, 0.001], [0.0] * 4)["residual_mv"] == pytest.approx(5.0)
+    assert figure_inputs([0.001, -0.005, 0.002, 0.0], [0.0] * 4)["residual_mv"] == pytest.approx(5.0)
+    assert figure_inputs([0.001, -0.005, 0.002, 0.0], [0.0] * 4)["worst_comparator"] == 1
+
+
+def test_figures_refuse_a_missing_or_garbled_check():
+    with pytest.raises(ValueError):
+        figure_inputs([0.001, 0.002, 0.003], [0.0] * 3)
+    with pytest.raises(ValueError):
+        figure_inputs([0.001, np.nan, 0.002, 0.0], [0.0] * 4)
+    with pytest.raises(ValueError):
+        figure_inputs([0.001, 0.002, 0.002, 0.0], [0.0, 0.0, np.nan, 0.0])
+
+
 # ------------------------------------------------------------------
 # Clocked windows
 # ------------------------------------------------------------------
+
+RAMP = np.arange(-0.012, 0.0121, 0.002)
+
+
+def test_window_centre_takes_a_flip_seen_in_another_run():
+    seen = [(RAMP, RAMP > 0.0031)]
+    assert offset.window_centre(-0.010, seen) == pytest.approx(0.003)
+    ones = (RAMP - 0.030, np.ones(RAMP.size, bool))
+    assert offset.window_centre(-0.010, [ones] + seen) == pytest.approx(0.003)
+
+
+def test_window_centre_moves_beyond_a_bound_in_either_direction():
+    zeros = [(RAMP, np.zeros(RAMP.size, bool))]
+    ones = [(RAMP, np.ones(RAMP.size, bool))]
+    assert offset.window_centre(-0.001, zeros) == pytest.approx(0.012 + 0.5 * offset.WINDOW_SPAN)
+    assert offset.window_centre(-0.001, ones) == pytest.approx(-0.012 - 0.5 * offset.WINDOW_SPAN)
+    assert offset.window_centre(0.030, zeros) == pytest.approx(0.030)
+    assert offset.window_centre(-0.030, ones) == pytest.approx(-0.030)
+
+
+def test_window_centre_takes_the_midpoint_of_two_bounds_in_either_order():
+    zeros = (RAMP - 0.020, np.zeros(RAMP.size, bool))
+    ones = (RAMP + 0.020, np.ones(RAMP.size, bool))
+    assert offset.window_centre(0.050, [zeros, ones]) == pytest.approx(0.0)
+    assert offset.window_centre(0.050, [ones, zeros]) == pytest.approx(0.0)
+    crossed = [(RAMP + 0.020, np.zeros(RAMP.size, bool)), (RAMP - 0.020, np.ones(RAMP.size, bool))]
+    assert offset.window_centre(0.004, crossed) == pytest.approx(0.004)
+
+
+def test_window_centre_leaves_the_balance_without_a_reading_or_on_a_bounce():
+    assert offset.window_centre(0.004, []) == 0.004
+    bounce = np.array([False, True, False] + [True] * (RAMP.size - 3))
+    assert offset.window_centre(0.004, [(RAMP, bounce)]) == 0.004
+    with pytest.raises(ValueError):
+        offset.window_centre(0.004, [(RAMP[::-1], RAMP > 0)])
+
 
 def test_windows_lowest_centre_first_and_through_each_span():
     level, gain = 0.002, 0.5
