@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists channel lane check tests signoff plots pending clean
+.PHONY: all netlists channel lane shares check tests signoff plots pending clean
 
 all: netlists
 
@@ -34,6 +34,16 @@ channel:
 # ---------------------------------------------------------------- lane at typical
 lane: netlists
 	signoff sim signoff/lane.toml lane --corner typical
+
+# ---------------------------------------------------------------- offset shares
+# Offset sigma of each device group at one corner, outside CI. Each group
+# costs SHARES_SEEDS held runs; none, all, the latch pair and the clock
+# pair cost 1 to 4 clocked runs more a seed.
+SHARES_CORNER ?= slow
+SHARES_SEEDS  ?= 8
+shares: netlists
+	$(PYTHON) benches/mismatch_shares.py --corner $(SHARES_CORNER) --seeds $(SHARES_SEEDS) \
+	  -j 3 --out build/shares
 
 # ---------------------------------------------------------------- tests and sign-off
 check:
