@@ -55,7 +55,7 @@ WINDOW_STEP     = 1e-3        # ramp between two decisions
 SETTLE          = 1.0e-9      # before the ramp, from the operating point
 READ_DELAY      = 90e-12      # decision read after the sampling edge
 WINDOW_TRIES    = 4           # a window without a flip moves by its width
-LATCH_SHIFT     = 2.2e-3      # clocked less held threshold of nominal devices (slow), V
+LATCH_SHIFT     = 0.5e-3      # clocked less held threshold of nominal devices (slow), V
 BOOST_CODES     = 16
 BOOST_STEPS     = 4           # sweep points from one boost code to the next
 

@@ -23,36 +23,36 @@ C {lab_pin.sym} 80 30 0 0 {name=l1 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 40 60 0 1 {name=l2 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 80 90 0 0 {name=l3 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 80 60 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, Nx=1 at 0.2 mA: least input load} -40 110 0 0 0.2 0.2 {}
+T {input pair, three Nx=1 a side at 0.13 mA each: area mismatch is drawn per instance, so it averages} -40 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=inj_p}
 C {lab_pin.sym} 380 60 0 1 {name=l6 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 420 90 0 0 {name=l7 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 420 60 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {matches Q1} 300 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=R1 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {matches Q1; Q1B, Q1C, Q2B and Q2C below} 300 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=R1 w=3u l=4.09u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 30 0 0 {name=l9 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 740 90 0 0 {name=l10 sig_type=std_logic lab=degen}
-T {750 ohm degeneration: linear past 250 mV} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=1u l=2.63u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {375 ohm degeneration at 0.4 mA: linear past 250 mV as at 750 ohm and half the current; 3 um wide for matching} 640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=3u l=4.09u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 30 0 0 {name=l11 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 1080 90 0 0 {name=l12 sig_type=std_logic lab=degen}
 T {matches R1} 980 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1420 60 0 0 {name=R3 w=2u l=5.52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 60 0 0 {name=R3 w=2u l=2.64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 30 0 0 {name=l13 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 1420 90 0 0 {name=l14 sig_type=std_logic lab=pre_tail}
 T {0.3 V drop keeps the lv tail under 1.32 V at fast} 1320 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=36u l=1u ng=4 m=1 as=11.16p ad=11.16p ps=74.48u pd=74.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=72u l=1u ng=8 m=1 as=22.32p ad=22.32p ps=148.96u pd=148.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 30 0 0 {name=l15 sig_type=std_logic lab=pre_tail}
 C {lab_pin.sym} 1740 60 0 1 {name=l16 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1780 90 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 60 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {0.4 mA preamp tail at 11 uA/um} 1660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 300 0 0 {name=R4 w=1u l=2.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.8 mA preamp tail at 11 uA/um: twice the current at half the resistance, so the load node is fast enough for three track devices a side} 1660 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 300 0 0 {name=R4 w=3u l=3.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 270 0 0 {name=l19 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 60 330 0 0 {name=l20 sig_type=std_logic lab=inj_p}
-T {600 ohm load: CM 0.12 V below vcc} -40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=1u l=2.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {300 ohm load, 3 um wide for matching: CM and full-scale threshold drop as at 600 ohm and half the current; half the resistance carries the extra track devices} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=3u l=3.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 400 330 0 0 {name=l22 sig_type=std_logic lab=inj_n}
 T {matches R4} 300 350 0 0 0.2 0.2 {}
@@ -61,25 +61,25 @@ C {lab_pin.sym} 760 270 0 0 {name=l23 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 720 300 0 1 {name=l24 sig_type=std_logic lab=inj_p}
 C {lab_pin.sym} 760 330 0 0 {name=l25 sig_type=std_logic lab=track}
 C {lab_pin.sym} 760 300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {track pair, Nx=1 at 0.6 mA near peak fT} 640 350 0 0 0.2 0.2 {}
+T {track pair, three Nx=1 a side: its offset is divided by the preamp gain of 0.65 only} 640 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1080 300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1100 270 0 0 {name=l27 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1060 300 0 1 {name=l28 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 1100 330 0 0 {name=l29 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1100 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {matches Q3} 980 350 0 0 0.2 0.2 {}
+T {matches Q3; Q3B, Q3C, Q4B and Q4C below} 980 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1420 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1440 270 0 0 {name=l31 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1400 300 0 1 {name=l32 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1440 330 0 0 {name=l33 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1440 300 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {cross-coupled pair, Nx=1: least load on q} 1320 350 0 0 0.2 0.2 {}
+T {cross-coupled pair, two Nx=1 a side: its mismatch sets the clocked shift} 1320 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1760 300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1780 270 0 0 {name=l35 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1740 300 0 1 {name=l36 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1780 330 0 0 {name=l37 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1780 300 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {matches Q5} 1660 350 0 0 0.2 0.2 {}
+T {matches Q5; Q5B and Q6B below} 1660 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 60 540 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 80 510 0 0 {name=l39 sig_type=std_logic lab=track}
 C {lab_pin.sym} 40 540 0 1 {name=l40 sig_type=std_logic lab=ck_p}
@@ -118,3 +118,63 @@ C {capa.sym} 1760 780 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1760 750 0 0 {name=l67 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1760 810 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {tail: 15 um Metal1, estimated} 1660 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 60 1020 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 990 0 0 {name=lQ1Bc sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 40 1020 0 1 {name=lQ1Bb sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 80 1050 0 0 {name=lQ1Be sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 80 1020 0 0 {name=lQ1Bs sig_type=std_logic lab=vss}
+T {second input device of Q1} -40 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1020 0 0 {name=Q2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 990 0 0 {name=lQ2Bc sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 380 1020 0 1 {name=lQ2Bb sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 420 1050 0 0 {name=lQ2Be sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 420 1020 0 0 {name=lQ2Bs sig_type=std_logic lab=vss}
+T {second input device of Q2} 300 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 740 1020 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 990 0 0 {name=lQ1Cc sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 720 1020 0 1 {name=lQ1Cb sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 760 1050 0 0 {name=lQ1Ce sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 760 1020 0 0 {name=lQ1Cs sig_type=std_logic lab=vss}
+T {third input device of Q1} 640 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1080 1020 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 990 0 0 {name=lQ2Cc sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 1060 1020 0 1 {name=lQ2Cb sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 1100 1050 0 0 {name=lQ2Ce sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 1100 1020 0 0 {name=lQ2Cs sig_type=std_logic lab=vss}
+T {third input device of Q2} 980 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1420 1020 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1440 990 0 0 {name=lQ5Bc sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1400 1020 0 1 {name=lQ5Bb sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1440 1050 0 0 {name=lQ5Be sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1440 1020 0 0 {name=lQ5Bs sig_type=std_logic lab=vss}
+T {second latch device of Q5} 1320 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1760 1020 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1780 990 0 0 {name=lQ6Bc sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1740 1020 0 1 {name=lQ6Bb sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1780 1050 0 0 {name=lQ6Be sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1780 1020 0 0 {name=lQ6Bs sig_type=std_logic lab=vss}
+T {second latch device of Q6} 1660 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 60 1260 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 1230 0 0 {name=lQ3Bc sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 40 1260 0 1 {name=lQ3Bb sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 80 1290 0 0 {name=lQ3Be sig_type=std_logic lab=track}
+C {lab_pin.sym} 80 1260 0 0 {name=lQ3Bs sig_type=std_logic lab=vss}
+T {second track device of Q3} -40 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1260 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 1230 0 0 {name=lQ4Bc sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 380 1260 0 1 {name=lQ4Bb sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 420 1290 0 0 {name=lQ4Be sig_type=std_logic lab=track}
+C {lab_pin.sym} 420 1260 0 0 {name=lQ4Bs sig_type=std_logic lab=vss}
+T {second track device of Q4} 300 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 740 1260 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 1230 0 0 {name=lQ3Cc sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 720 1260 0 1 {name=lQ3Cb sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 760 1290 0 0 {name=lQ3Ce sig_type=std_logic lab=track}
+C {lab_pin.sym} 760 1260 0 0 {name=lQ3Cs sig_type=std_logic lab=vss}
+T {third track device of Q3} 640 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1080 1260 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 1230 0 0 {name=lQ4Cc sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 1060 1260 0 1 {name=lQ4Cb sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 1100 1290 0 0 {name=lQ4Ce sig_type=std_logic lab=track}
+C {lab_pin.sym} 1100 1260 0 0 {name=lQ4Cs sig_type=std_logic lab=vss}
+T {third track device of Q4} 980 1310 0 0 0.2 0.2 {}

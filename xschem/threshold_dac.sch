@@ -35,10 +35,10 @@ C {lab_pin.sym} 720 60 0 1 {name=l8 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 760 90 0 0 {name=l9 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 760 60 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {carries Vbe/R2 into the mirror} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=0.5u l=70.18u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=0.5u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 30 0 0 {name=l11 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 1080 90 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {rppd like the degeneration: step tracks R} 980 110 0 0 0.2 0.2 {}
+T {17 kohm: twice the unit current of a 36 kohm R2 and 8 % more, against the comparator's halved degeneration; rppd like it, so the step tracks R} 980 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 60 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1440 90 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1400 60 0 1 {name=l14 sig_type=std_logic lab=mirror}
@@ -237,13 +237,13 @@ C {lab_pin.sym} 40 1500 0 1 {name=l142 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 80 1530 0 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1500 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {minimum inverter} -40 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.24p ad=1.24p ps=8.62u pd=8.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 1470 0 0 {name=l145 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 380 1500 0 1 {name=l146 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 420 1530 0 0 {name=l147 sig_type=std_logic lab=steer_p}
 C {lab_pin.sym} 420 1500 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {cascode, hv: out_p sits near vcc} 300 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 1500 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.24p ad=1.24p ps=8.62u pd=8.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode, hv, 16 um: holds its source above the sinks at twice the unit current; out_p sits near vcc} 300 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1500 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 1470 0 0 {name=l149 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 720 1500 0 1 {name=l150 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 760 1530 0 0 {name=l151 sig_type=std_logic lab=steer_n}
