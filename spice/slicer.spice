@@ -17,7 +17,7 @@
 Xcomparator  in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc vss comparator
 Xthreshold   h0 h1 h2 h3 h4 h5 inj_p vcc nbias vcc vdd vss threshold_dac   $ sinks from inj_p: raises
 Xtrim        t0 t1 t2 t3 t4 t5 inj_n inj_p nbias vcc vdd vss trim_dac
-XMbalance    inj_n vss vss vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u   $ DAC cascode's drain
+XMbalance    inj_n vss vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u   $ DAC cascode's drain
 
 * wire loads
 Cw_q_p       q_p   vss 5f     $ output to the mux, 30 um Metal2, estimated
@@ -30,7 +30,7 @@ Cw_inj_n     inj_n vss 3f
 Xcomparator  in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc vss comparator
 Xthreshold   h0 h1 h2 h3 h4 h5 inj_n vcc nbias vcc vdd vss threshold_dac   $ sinks from inj_n: lowers
 Xtrim        t0 t1 t2 t3 t4 t5 inj_n inj_p nbias vcc vdd vss trim_dac
-XMbalance    inj_p vss vss vss sg13_hv_nmos w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u   $ DAC cascode's drain
+XMbalance    inj_p vss vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u   $ DAC cascode's drain
 
 * wire loads
 Cw_q_p       q_p   vss 5f     $ output to the mux, 30 um Metal2, estimated

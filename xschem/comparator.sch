@@ -47,7 +47,7 @@ C {lab_pin.sym} 1780 30 0 0 {name=l15 sig_type=std_logic lab=pre_tail}
 C {lab_pin.sym} 1740 60 0 1 {name=l16 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1780 90 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 60 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {0.8 mA preamp tail at 11 uA/um: twice the current at half the resistance, so the load node is fast enough for three track devices a side} 1660 110 0 0 0.2 0.2 {}
+T {0.8 mA preamp tail at 11 uA/um: twice the current at half the resistance, so the load node carries two track devices a side} 1660 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 300 0 0 {name=R4 w=3u l=3.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 270 0 0 {name=l19 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 60 330 0 0 {name=l20 sig_type=std_logic lab=inj_p}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 760 270 0 0 {name=l23 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 720 300 0 1 {name=l24 sig_type=std_logic lab=inj_p}
 C {lab_pin.sym} 760 330 0 0 {name=l25 sig_type=std_logic lab=track}
 C {lab_pin.sym} 760 300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {track pair, three Nx=1 a side: its offset is divided by the preamp gain of 0.65 only} 640 350 0 0 0.2 0.2 {}
+T {track pair, two Nx=1 a side: its offset is divided by the preamp gain of 0.65 only; a third a side slowed the load node past the sampling window} 640 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1080 300 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1100 270 0 0 {name=l27 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1060 300 0 1 {name=l28 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 1100 330 0 0 {name=l29 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1100 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {matches Q3; Q3B, Q3C, Q4B and Q4C below} 980 350 0 0 0.2 0.2 {}
+T {matches Q3; Q3B and Q4B below} 980 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1420 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1440 270 0 0 {name=l31 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1400 300 0 1 {name=l32 sig_type=std_logic lab=q_p}
@@ -166,15 +166,3 @@ C {lab_pin.sym} 380 1260 0 1 {name=lQ4Bb sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 420 1290 0 0 {name=lQ4Be sig_type=std_logic lab=track}
 C {lab_pin.sym} 420 1260 0 0 {name=lQ4Bs sig_type=std_logic lab=vss}
 T {second track device of Q4} 300 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 740 1260 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 760 1230 0 0 {name=lQ3Cc sig_type=std_logic lab=q_n}
-C {lab_pin.sym} 720 1260 0 1 {name=lQ3Cb sig_type=std_logic lab=inj_p}
-C {lab_pin.sym} 760 1290 0 0 {name=lQ3Ce sig_type=std_logic lab=track}
-C {lab_pin.sym} 760 1260 0 0 {name=lQ3Cs sig_type=std_logic lab=vss}
-T {third track device of Q3} 640 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1080 1260 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1100 1230 0 0 {name=lQ4Cc sig_type=std_logic lab=q_p}
-C {lab_pin.sym} 1060 1260 0 1 {name=lQ4Cb sig_type=std_logic lab=inj_n}
-C {lab_pin.sym} 1100 1290 0 0 {name=lQ4Ce sig_type=std_logic lab=track}
-C {lab_pin.sym} 1100 1260 0 0 {name=lQ4Cs sig_type=std_logic lab=vss}
-T {third track device of Q4} 980 1310 0 0 0.2 0.2 {}

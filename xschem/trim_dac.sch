@@ -243,13 +243,13 @@ C {lab_pin.sym} 380 1500 0 1 {name=l146 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 420 1530 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {one unit on out_n: code 32 balances 32 units} 300 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 1500 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1500 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 1470 0 0 {name=l149 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 720 1500 0 1 {name=l150 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 760 1530 0 0 {name=l151 sig_type=std_logic lab=steer_p}
 C {lab_pin.sym} 760 1500 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {cascode, hv, 16 um: holds its source above the sinks at twice the unit current; out_p sits near vcc} 640 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1500 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {cascode, hv, 10 um: holds its source above the sinks at twice the unit current; out_p sits near vcc} 640 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1500 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1100 1470 0 0 {name=l153 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1060 1500 0 1 {name=l154 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1100 1530 0 0 {name=l155 sig_type=std_logic lab=steer_n}
