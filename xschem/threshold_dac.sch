@@ -24,7 +24,7 @@ C {lab_pin.sym} 60 30 0 0 {name=l1 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 60 90 0 0 {name=l2 sig_type=std_logic lab=stack}
 T {80 kohm: about 10 uA into Q1} -40 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=stack_collector}
 C {lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 420 90 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 60 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -249,3 +249,7 @@ C {lab_pin.sym} 720 1500 0 1 {name=l150 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 760 1530 0 0 {name=l151 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 760 1500 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {matches M34} 640 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 60 1800 0 0 {name=R3 w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 1770 0 0 {name=l201 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 60 1830 0 0 {name=l202 sig_type=std_logic lab=stack_collector}
+T {30 kohm: drops about 0.35 V at Q1's 10 uA, so Q1's Vce stays under 1.4 V while stack sits two Vbe up} -40 1850 0 0 0.2 0.2 {}
