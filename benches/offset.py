@@ -258,6 +258,12 @@ def steered_vectors():
             for side in ("p", "n")]
 
 
+def tracking_vectors():
+    """Outputs of the comparators of the half that tracks in the map."""
+    return [node for name in NAMES if lane.COMPARATORS[name]["half"] == "even"
+            for node in lane.comparator_output(name)]
+
+
 def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
     """Front end with the clock held, the even half tracking, through the
     map's levels; gain is the CTLE's pad gain at boost code 0."""
@@ -268,7 +274,7 @@ def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
     codes = [line for line in lane.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
                                                 cal=1, force=1).splitlines()
              if line.split()[0].lower() not in waves]
-    vectors = " ".join(CTLE_VECTORS + steered_vectors())
+    vectors = " ".join(CTLE_VECTORS + steered_vectors() + tracking_vectors())
     return "\n".join([
         "* offset: trim DAC map at every code and preamp curve, clock held, cal on",
         lane.includes(settings, lane=False),
@@ -382,9 +388,12 @@ def dac_figures(thresholds):
 
 def read_map(folder, rows, level):
     """Balance of every comparator's preamp at code 32 (V at the CTLE
-    output) and its map of threshold shifts from code 32, (4, 64)."""
+    output), its map of threshold shifts from code 32, (4, 64), and the
+    tracking comparators' held-clock thresholds at code 32 (NaN for the
+    other half, or where the outputs do not cross once)."""
     steered = steered_vectors()
-    time, columns = measure.read_wrdata(folder / "map.dat", CTLE_VECTORS + steered)
+    tracking = tracking_vectors()
+    time, columns = measure.read_wrdata(folder / "map.dat", CTLE_VECTORS + steered + tracking)
     output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
     if abs(output[0] - level) > DRAW_TOLERANCE:
         raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
@@ -405,12 +414,41 @@ def read_map(folder, rows, level):
         if creep > MAP_DRIFT:
             raise ValueError(f"{name}'s trim map still drifts {creep * 1e3:.3f} mV at the end of a level")
         shifts.append(trim_map(output[curve], load[curve], load[codes], balances[-1]))
-    return np.array(balances), np.array(shifts)
+    held = np.full(len(NAMES), np.nan)
+    for k, name in enumerate(NAMES):
+        plus, minus = lane.comparator_output(name)
+        if plus in tracking:
+            decision, _ = settled(time, columns[plus] - columns[minus], rows)
+            held[k] = held_threshold(decision[codes], shifts[k], level)
+            print(f"offset: {name} tracking, held-clock threshold at code 32 {held[k] * 1e3:.3f} mV",
+                  file=sys.stderr)
+    return np.array(balances), np.array(shifts), held
+
+
+def held_threshold(outputs, shifts, level):
+    """Threshold at code 32 of a tracking comparator, V at the CTLE output,
+    from its output difference at every trim code with the CTLE output at
+    level: where the outputs cross zero the code's threshold equals level.
+    Linear between the two codes about the crossing; NaN where the outputs
+    do not cross exactly once."""
+    outputs = np.asarray(outputs, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if outputs.shape != (TRIM_CODES,) or shifts.shape != (TRIM_CODES,):
+        raise ValueError(f"held threshold: {TRIM_CODES} outputs and shifts are needed")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(shifts)) and np.isfinite(level)):
+        raise ValueError("held threshold: NaN or infinity in the outputs or shifts")
+    changes = np.nonzero((outputs[1:] > 0) != (outputs[:-1] > 0))[0]
+    if changes.size != 1:
+        return np.nan
+    i = changes[0]
+    share = outputs[i] / (outputs[i] - outputs[i + 1])
+    return float(level - (shifts[i] + share * (shifts[i + 1] - shifts[i])))
 
 
 def measure_map(settings, level, gain):
-    """Preamp balance at code 32 and each trim DAC's threshold shifts, by
-    one held-clock run of the front end.
+    """Preamp balance at code 32, each trim DAC's threshold shifts and the
+    tracking half's held-clock thresholds (read_map), by one held-clock
+    run of the front end.
 
     DC sweeps through the codes fell back to gmin stepping at most codes
     (several seconds each), where the code's switches changed over, and
@@ -509,7 +547,7 @@ def trim_table(settings):
     map, and the CTLE's offset at every boost code with cal on, as the
     link model takes them."""
     ctle_offsets, gains = measure_ctle(settings)
-    _, shifts = measure_map(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    _, shifts, _ = measure_map(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
     return trim_steps(shifts), ctle_offsets
 
 
@@ -669,22 +707,24 @@ def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, tri
                      "of where it was expected")
 
 
-def clocked_offsets(settings, balances, level, gain):
+def clocked_offsets(settings, balances, level, gain, held=None):
     """Threshold of every comparator at trim code 32, boost code 0,
     clocked, V at the CTLE output, each from a window of its own.
 
     The preamp's balance leaves out the latch's own offset and what the
     clocked comparator adds, which the logic's clocked walk trims; with
     the balance as centre, a window often saw no flip and a second run
-    followed. So every run reads the comparators still to come as well,
-    and their windows are centred by what was seen (window_centre), the
-    first on its balance.
+    followed. So a window is centred on the held-clock threshold where
+    the map gave one (held, NaN where not), and every run reads the
+    comparators still to come as well, whose windows are centred by what
+    was seen (window_centre).
     """
     balances = np.asarray(balances, dtype=float)
+    held = np.full(len(NAMES), np.nan) if held is None else np.asarray(held, dtype=float)
     found = []
     seen = {k: [] for k in range(len(NAMES))}
     for k, balance in enumerate(balances):
-        centre = window_centre(balance, seen[k])
+        centre = window_centre(held[k] if np.isfinite(held[k]) else balance, seen[k])
         later = tuple(range(k + 1, len(NAMES)))
         flip, readings = clocked_threshold(settings, k, centre, level, gain, others=later)
         for j, runs in readings.items():
@@ -695,15 +735,15 @@ def clocked_offsets(settings, balances, level, gain):
     return np.array(found)
 
 
-def window_centre(balance, seen):
-    """Centre of a comparator's first window at code 32, from its
-    decisions in other comparators' runs, each (levels, decisions) along
-    a rising ramp.
+def window_centre(expected, seen):
+    """Centre of a comparator's first window at code 32, from where it is
+    expected and its decisions in other comparators' runs, each (levels,
+    decisions) along a rising ramp.
 
     A flip seen gives the centre. Otherwise the last level decided 0 and
     the first decided 1 over the ramps bound the threshold: both give
     their midpoint, one alone moves the centre half a span beyond it
-    where the balance lies nearer, and none leaves the balance. Decisions
+    where expected lies nearer, and none leaves expected. Decisions
     that bounce give nothing. Another run's ramp started at another
     distance from the flip, so its reading is taken only as a centre.
     """
@@ -724,12 +764,12 @@ def window_centre(balance, seen):
         else:
             high = min(high, float(levels[0]))
     if np.isfinite(low) and np.isfinite(high):
-        return 0.5 * (low + high) if low < high else balance
+        return 0.5 * (low + high) if low < high else expected
     if np.isfinite(low):
-        return max(balance, low + 0.5 * WINDOW_SPAN)
+        return max(expected, low + 0.5 * WINDOW_SPAN)
     if np.isfinite(high):
-        return min(balance, high - 0.5 * WINDOW_SPAN)
-    return balance
+        return min(expected, high - 0.5 * WINDOW_SPAN)
+    return expected
 
 
 def sampled_decisions(time, pins, decision_wave, rising, start, stop):
@@ -976,8 +1016,8 @@ def main():
 
     ctle_offsets, gains = measure_ctle(settings)
     level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
-    balances, shifts = measure_map(settings, level, gain)
-    clocked = clocked_offsets(settings, balances, level, gain)
+    balances, shifts, held = measure_map(settings, level, gain)
+    clocked = clocked_offsets(settings, balances, level, gain, held)
     thresholds = clocked[:, None] + shifts
     table = calibrate(thresholds, ctle_offsets)
 

@@ -218,6 +218,38 @@ def test_balance_interpolates_the_crossing_of_the_load_nodes():
         offset.balance(x[:1], x[:1])
 
 
+def test_held_threshold_where_the_tracking_outputs_cross_in_either_polarity():
+    shifts = carried(2e-3)
+    for threshold in (0.010, 0.011, -0.0234):
+        outputs = 0.4 * (0.001 - (threshold + shifts))
+        assert offset.held_threshold(outputs, shifts, 0.001) == pytest.approx(threshold)
+        assert offset.held_threshold(-outputs, shifts, 0.001) == pytest.approx(threshold)
+
+
+def test_held_threshold_without_a_single_crossing_is_nan():
+    shifts = carried(2e-3)
+    assert np.isnan(offset.held_threshold(np.full(64, 0.3), shifts, 0.0))
+    outputs = 0.4 * (0.0 - (0.010 + shifts))
+    outputs[5] = 0.2
+    assert np.isnan(offset.held_threshold(outputs, shifts, 0.0))
+
+
+def test_held_threshold_refuses_garbled_input():
+    shifts = carried(2e-3)
+    outputs = 0.4 * (0.0 - (0.010 + shifts))
+    with pytest.raises(ValueError):
+        offset.held_threshold(outputs[:63], shifts, 0.0)
+    with pytest.raises(ValueError):
+        offset.held_threshold(np.where(np.arange(64) == 9, np.nan, outputs), shifts, 0.0)
+    with pytest.raises(ValueError):
+        offset.held_threshold(outputs, shifts[:63], 0.0)
+
+
+def test_map_saves_the_tracking_half_only():
+    even = [*lane.comparator_output("even_plus"), *lane.comparator_output("even_minus")]
+    assert offset.tracking_vectors() == even
+
+
 def test_read_map_refuses_a_missing_table(tmp_path):
     with pytest.raises(OSError):
         offset.read_map(tmp_path, offset.map_rows(), 0.0)
