@@ -715,16 +715,18 @@ def clocked_offsets(settings, balances, level, gain, held=None):
     clocked comparator adds, which the logic's clocked walk trims; with
     the balance as centre, a window often saw no flip and a second run
     followed. So a window is centred on the held-clock threshold where
-    the map gave one (held, NaN where not), and every run reads the
-    comparators still to come as well, whose windows are centred by what
-    was seen (window_centre).
+    the map gave one (held, NaN where not). Otherwise it is centred by
+    what the earlier runs saw of it (window_centre), because every run
+    reads the comparators still to come as well. The held-clock threshold
+    goes first: a comparator not selected read 7 mV and more off in
+    another's run (slow, sample 1).
     """
     balances = np.asarray(balances, dtype=float)
     held = np.full(len(NAMES), np.nan) if held is None else np.asarray(held, dtype=float)
     found = []
     seen = {k: [] for k in range(len(NAMES))}
     for k, balance in enumerate(balances):
-        centre = window_centre(held[k] if np.isfinite(held[k]) else balance, seen[k])
+        centre = held[k] if np.isfinite(held[k]) else window_centre(balance, seen[k])
         later = tuple(range(k + 1, len(NAMES)))
         flip, readings = clocked_threshold(settings, k, centre, level, gain, others=later)
         for j, runs in readings.items():
