@@ -718,8 +718,8 @@ def clocked_offsets(settings, balances, level, gain, held=None):
     the map gave one (held, NaN where not). Otherwise it is centred by
     what the earlier runs saw of it (window_centre), because every run
     reads the comparators still to come as well. The held-clock threshold
-    goes first: a comparator not selected read 7 mV and more off in
-    another's run (slow, sample 1).
+    goes first: read in even_plus's runs, even_minus decided 1 at levels
+    more than 7 mV below its own window's flip (slow, sample 1).
     """
     balances = np.asarray(balances, dtype=float)
     held = np.full(len(NAMES), np.nan) if held is None else np.asarray(held, dtype=float)
