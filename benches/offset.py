@@ -41,7 +41,7 @@ MAP_FIRST       = 30e-9       # code 0, after the jump from code 32
 MAP_LEVEL       = 3e-9        # every other code, one above the last
 MAP_EDGE        = 0.5e-9      # code pins step in this time
 MAP_INPUTS      = (-90e-3, -45e-3, 45e-3, 90e-3)    # preamp curve at code 32, CTLE output about its offset, V
-MAP_SETTLE      = 40e-9       # each of them, for the pairs' self-heating
+MAP_SETTLE      = 50e-9       # each of them, for the pairs' self-heating
 MAP_DRIFT       = 100e-6      # input-referred drift over a level's last quarter, V
 
 # The held-level transient stopped on a too small timestep at HBTs of the
