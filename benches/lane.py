@@ -324,15 +324,6 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
     ]
 
 
-# The operating-point deck solves a second point with force on, for the
-# device voltages: the even half's mux forced to its second comparator
-# (force_sel0 low) and the odd half's to its first, so that both kinds of
-# forcing transistor conduct. It costs about as much as the first (3.7
-# against 3.0 minutes at fast, hand run). div_reset stays held, because a
-# point with it released took 4.4 minutes at fast and over 15 at typical
-# (hand runs). The released state is the lane deck's own.
-FORCED_SELECT   = (0, 1)
-
 # The whole lane's operating point at slow failed at reltol 1e-3 after
 # 16 minutes of gmin and source stepping, and converged at 1e-4 in
 # 93 CPU s; the transient at 1e-4 costs about 1.7 times as much. So the
@@ -344,10 +335,7 @@ LANE_SOLVERS    = (("plain", ""), ("tight", TIGHT))
 
 
 def lane_op_deck(settings, bits, phase, codes):
-    """The lane deck's operating point alone, written as an ASCII raw file,
-    lane_op.raw, and then the same point with force on, started from the
-    first, as lane_op_forced.raw."""
-    vdd = settings["vdd"]
+    """The lane deck's operating point alone, written as an ASCII raw file."""
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
@@ -357,10 +345,6 @@ def lane_op_deck(settings, bits, phase, codes):
         "op",
         "set filetype=ascii",
         "write lane_op.raw",
-        f"alter vforce dc = {vdd:g}",
-        *[f"alter vforce_sel{half} dc = {vdd * level:g}" for half, level in enumerate(FORCED_SELECT)],
-        "op",
-        "write lane_op_forced.raw",
         ".endc",
         ".end",
         "",
@@ -805,14 +789,13 @@ def run_lane(settings):
 
 
 def device_figures(settings):
-    """Worst device voltages at lane_op (div_reset held, force off) and
-    lane_op_forced (div_reset held, force on), from the run folder."""
+    """Worst device voltages at lane_op (div_reset held, force off), from
+    the run folder. The offset bench prints them with force on."""
     folder = settings["folder"]
     texts = [settings["netlist"].read_text()] + [path.read_text() for path in levels()]
     body = lane_instance()
     try:
-        lines = (devices.report(folder / "lane_op.raw", body, texts, prefix="reset_")
-                 + devices.report(folder / "lane_op_forced.raw", body, texts, prefix="forced_"))
+        lines = devices.report(folder / "lane_op.raw", body, texts, prefix="reset_")
     except ValueError as error:
         raise SystemExit(f"lane: device voltages: {error}") from None
     print("\n".join(lines))

@@ -683,9 +683,21 @@ def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, tri
     bounds, flip = [-np.inf, np.inf], None
     for attempt in range(WINDOW_ROUNDS):
         shape, spans = windows([centre], level, gain)
-        path = simulate_clocked(settings, f"window_{name}{attempt}", lambda solver: clocked_deck(
-            f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
-            shape, vectors, solver))
+        try:
+            path = simulate_clocked(settings, f"window_{name}{attempt}", lambda solver: clocked_deck(
+                f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
+                shape, vectors, solver))
+        except SystemExit:
+            # Every solver try failed at the CTLE's cascode from a window
+            # that started at the held-clock threshold (typical, sample 2),
+            # so the window starts half a span lower once and ramps as far.
+            centre -= WINDOW_SPAN / 2
+            shape, spans = windows([centre], level, gain)
+            print(f"offset: window_{name}{attempt} found no operating point; it starts "
+                  f"{WINDOW_SPAN / 2 * 1e3:g} mV lower", file=sys.stderr)
+            path = simulate_clocked(settings, f"window_{name}{attempt}_lower", lambda solver: clocked_deck(
+                f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
+                shape, vectors, solver))
         time, columns = measure.read_wrdata(path, vectors)
         points = np.array(shape)
         pins = columns["v(ck_p)"] - columns["v(ck_n)"]
@@ -979,6 +991,7 @@ def figures(thresholds, ctle_offsets, table, checks):
         ("worst_comparator", worst(checked)),
         ("ctle_offset_low_mv", min(ctle_offsets) * 1e3),
         ("ctle_offset_high_mv", max(ctle_offsets) * 1e3),
+        ("trim_cover_mv", (ranges.min() - (max(ctle_offsets) - min(ctle_offsets))) * 1e3),
     ]
     for k, name in enumerate(NAMES):
         boost = checks[k]["boost"]

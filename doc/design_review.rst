@@ -260,3 +260,75 @@ below with its fix and the run or test that covers it.
      - bench threshold at every corner, row threshold_floor; the
        datasheet, section 3.
 
+
+5 Review after the trained lane
+===============================
+
+The review of the trained lane read its netlists, benches and first
+clean-clone CI run, and gave seven cases. Four of them must be settled
+before the comparator and the mux are drawn, because drawing fixes their
+sizes, and are entered below. T3 (the CPU table), T6 (the phase found
+with boost) and T7 (the far end's swing in the model) are not covered
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - The residual row rested on one clocked check and a straight-line
+       trim map through codes 0, 32 and 63; the check read 7.72 mV where
+       the map gave 2.09 mV, and three comparators of each sample were
+       never measured.
+     - serious
+     - Each trim DAC is mapped at all 64 codes in a held-clock run, the
+       walk and the model take that map, every comparator is checked
+       clocked at its own worst boost code with the stored trims, and
+       the row takes the worst check. The gap came from the self-heating
+       drift at each clocked run's start, read at different moments by
+       the anchor and the check; both now ramp alike. A check more than
+       a step off its map moves the map at that boost and the walk runs
+       again (Design failures, section 15).
+     - bench offset at every corner with 8 samples (offset_residual,
+       trim_range); ``tests/test_offset.py`` (a DAC with a carry error,
+       the worst pick in both orders, garbled maps and checks).
+   * - T2
+     - Raw offset sigma of 16.7 mV at slow against a least trim reach of
+       52.2 mV less 11.3 mV of CTLE movement: about 2.4 sigma.
+     - serious
+     - The groups' shares were measured and the comparator resized
+       (preamp at twice the current, half the degeneration and load,
+       parallel input, track and latch devices); the CTLE's largest slice
+       has two devices a side.
+     - ``make shares`` (``benches/mismatch_shares.py``); own rows
+       offset_raw_sigma_* (sigma of each comparator's signed raw offset
+       over 8 samples, 9 mV at most) and trim_cover (least reach less the
+       CTLE's movement, 40.5 mV at least) at every corner; the datasheet,
+       section 4.7.
+   * - T4
+     - With force on the mux's forcing transistors sit at a Vce of up to
+       1.485 V with the supplies apart; the dividers' slave followers
+       conduct at 1.61 V with div_reset held at fast.
+     - serious
+     - 200 ohm collector resistors on the forcing pair; a 30 kohm
+       collector resistor on the DAC references' Vbe transistor, found
+       by the new measurement. The divider followers are not fixed.
+     - bench mux_force in ``signoff/supplies.toml``; own rows
+       lane_vce_held and lane_vce_forced (``benches/devices.py``, its
+       tests in ``tests/test_devices.py``), pending for the dividers; the
+       offset bench prints the worst device voltages with force on; the
+       datasheet, section 4.8.
+   * - T5
+     - Dropping a drawn cell's capacitors would drop its wires to other
+       cells, about 2 and 1.3 ps of the loop.
+     - minor
+     - The comparator's outputs and DAC wires live in
+       ``spice/slicer.spice``, the mux's outputs in
+       ``spice/dfe_half.spice``; only wires inside a cell stay in its
+       schematic.
+     - bench loop at every corner (dfe_loop); ``tests/test_levels.py``.

@@ -700,3 +700,154 @@ slicers, the threshold bench failed as below.
        floor fell to 0.72, 0.52, 0.70 and 0.99 mV at typical, slow,
        slow_cold and fast, and no code-0 threshold lies beyond 1 mV (hand
        runs of bench threshold, nominal devices).
+
+15 Trim map and the four checks
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The residual row rested on one clocked check and a trim curve drawn
+       straight through codes 0, 32 and 63. The check read 7.72 mV at
+       typical sample 7 against the curve's 2.09 mV, and the other three
+       comparators of each sample were never measured.
+     - The straight line leaves out the DAC's steps under mismatch, and
+       one check covers one comparator.
+     - Each trim DAC is mapped at all 64 codes, and every comparator is
+       checked clocked at its own worst boost code with the stored trims.
+       The row takes the worst of the four checks.
+   * - A DC sweep through the 64 trim codes fell back to gmin stepping at
+       most codes, about 9 s each, and DC sweeps of the input at code 32
+       went on to transient operating points that ran for minutes
+       (typical samples 1 and 2, hand runs).
+     - Newton from the last point does not converge where a code's
+       switches change over; not found further.
+     - The map is one held-clock transient that steps all four trim DACs
+       a code a level, then holds code 32 at four inputs for the
+       preamps' curves, and reads the load-node difference at each
+       level's end.
+   * - With 3 ns a code the map still drifted by 195 uV input-referred at
+       code 1 (typical sample 1).
+     - Near either rail one side of the DAC carries a few units, and its
+       cascode settles slowly.
+     - A code whose smaller side carries n units (n of 8 or fewer) holds
+       8/n times as long; the drift is then 22 to 84 uV against the
+       bench's 100 uV limit.
+   * - The check read up to 5.6 mV more than the walk predicted, and
+       4.6 mV more at code 32, the map's own anchor (CI run of commit
+       fe7ea64). At typical sample 7 the even +h1 comparator read 7.72 mV
+       with a ramp from 8 mV below the expected flip, and 2.73 mV with
+       the same ramp from 24 mV below.
+     - Neither the boost code nor the other comparators' trims: at the
+       stored boost and trims a window ramp read 1.83 mV, and the other
+       three trims moved nothing that a 2 mV ramp resolves. Every clocked
+       run starts from an operating point with the clock held, where one
+       half is latched, and the pairs' self-heating (about 11 ns in
+       ngspice) moves the threshold by some 5 mV over the first
+       nanoseconds. The anchor and the check read different moments of
+       that drift.
+     - The check ramps exactly as the anchor windows do, from the same
+       distance below the expected flip at the same rate, so both read
+       the same moment. Neither reading is settled; that would take about
+       30 ns of clocking a run.
+   * - With all four comparators checked, the residual row missed at slow
+       sample 1: 9.03 mV for the even +h1 comparator at boost 15, where
+       the map, anchored at boost 0, gave 1.76 mV (hand run of bench
+       offset on commit 9e0cf4e).
+     - The clocked threshold moves with the boost code by a dynamic
+       effect of a few millivolts; the CTLE's held-clock offset inside
+       the front end equals the input stage's alone within 2 uV at boost
+       0 to 13, so it is not DC loading.
+     - A check that lies further from zero than one step of its map moves
+       that comparator's map at that boost by what it found, the walk runs
+       again there, and a second check at the new code is the figure, as
+       the logic's walk on the clocked comparator would store it.
+
+16 Comparator offset against the trim reach
+===========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Over a corner's 32 comparators the raw offset had a sigma of
+       16.7 mV at slow against a least trim reach of 52.2 mV, less the
+       CTLE's movement of up to 11.3 mV across boost codes: about 2.4
+       sigma, and slow sample 5 stored code 61 of 63 (CI run of commit
+       fe7ea64).
+     - The kit draws each npn13G2's emitter area with a 10 % sigma per
+       instance whatever its Nx, so every single-device pair carries about
+       4.7 mV at 105 C. The latch's track pair, behind a preamp gain of
+       0.67, carried 62 % of the held-clock sigma, and the latch pair most
+       of the clocked part (shares in the datasheet). In the CTLE the
+       largest slice's two pairs, one device a side, carried the movement.
+     - The preamp runs at twice the current with half the degeneration
+       and half the load (same linear range, a faster load node), with
+       three input devices, two track devices and two latch devices a
+       side, and wider matched resistors; the DAC units double to keep
+       their steps, and the CTLE's largest slice has two devices a side.
+   * - A first resize with 900 ohm loads moved the sampling instants about
+       20 ps earlier, past the loop bench's step sweep, and the loop bench
+       failed (hand run at slow).
+     - A higher load resistance raises the gain to the load node but
+       slows it.
+     - Half the load at twice the current instead.
+   * - At twice the unit current the threshold range compressed to
+       105 mV with 4 um DAC cascodes (hand run of bench threshold at
+       slow).
+     - The cascode pulled its source onto the sinks at full scale.
+     - 10 um cascodes in both DACs and in the slicers' balance devices;
+       range 134.9 mV at slow.
+   * - Three track devices a side moved the even +h1 comparator's
+       sampling instant outside the loop bench's sweep (hand run at slow).
+     - Each device adds to the load node's capacitance.
+     - Two track devices a side.
+
+17 Device voltages
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With force on, each mux's forcing transistor conducted 1 mA at a
+       Vce of 1.448 V with vcc at 2.625 V and vdd at 1.14 V, -20 C,
+       against the 1.4 V least BVceo (bench mux_force of the supplies
+       configuration).
+     - Its base sits at vdd and its collector a Vbe below a comparator
+       output that rests at vcc.
+     - 200 ohm of rppd in each forcing transistor's collector drops 0.2 V
+       at 1 mA: 1.259 V at worst. The select pair keeps its collectors on
+       the data pairs' emitters, so the loop gains no element.
+   * - The Vbe transistor of every threshold and trim DAC reference
+       conducted at 1.476 V at typical, 1.582 V at slow_cold and 1.580 V
+       at fast (lane operating points, hand runs).
+     - Its collector carries the stack of two Vbe that feeds the mirror.
+     - 30 kohm of rhigh in its collector drops about 0.35 V at its 10 uA:
+       1.213 V at fast, 1.313 V with vcc low and vdd high at -20 C (hand
+       runs of the trim DAC alone at its corners).
+   * - With div_reset held, the CML dividers' slave followers conduct at
+       1.608 V at fast and 1.463 V at typical, and the 1.25 GHz clock's
+       cml2cmos input follower, on the same pulled node, at 1.607 V at
+       fast (lane operating points, hand runs).
+     - The sink must beat the latch's tail to set its state, so the held
+       node sits at least twice the CML swing below vcc, and the
+       follower's Vce is that drop plus a Vbe.
+     - Open. The pull moved to a master latch without followers cleared
+       every divider device, but the cml2cmos supplies deck then stopped
+       on a too small timestep at its first point with vcc at 2.375 V,
+       vdd at 1.26 V and -20 C, and with the clock started inverted the
+       held slave would have two DC solutions, so that change was taken
+       back. A slave whose tail div_reset turns off, so that a small sink
+       sets the state with no fight, is the next try. Listed in
+       ``signoff/pending`` and in the datasheet.

@@ -612,3 +612,16 @@ def test_clocked_decks_try_the_inverted_clock_last():
     labels = [label for label, _ in offset.CLOCKED_SOLVERS]
     assert labels[-1] == "inverted" and offset.CLOCKED_SOLVERS[-1][1][1] is True
     assert all(not inverted for _, (_, inverted) in offset.CLOCKED_SOLVERS[:-1])
+
+
+def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
+    thresholds = [linear_map(code=32, at_code=0.0)] * 4
+    ctle = [0.001] * offset.BOOST_CODES
+    ctle[3], ctle[9] = -0.002, 0.004
+    table = offset.calibrate(thresholds, ctle)
+    checks = [{"boost": 2, "first": 0.0, "code": 32, "residual": 0.0, "step": 0.002}] * 4
+    values = dict(offset.figures(thresholds, ctle, table, checks))
+    assert values["trim_cover_mv"] == pytest.approx(values["trim_range_mv"] - 6.0)
+    ctle[3], ctle[9] = 0.004, -0.002
+    swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, ctle), checks))
+    assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
