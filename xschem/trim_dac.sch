@@ -23,22 +23,22 @@ C {sg13g2_pr/rhigh.sym} 60 60 0 0 {name=R1 w=0.5u l=26.95u model=rhigh body=vss 
 C {lab_pin.sym} 60 30 0 0 {name=l1 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 60 90 0 0 {name=l2 sig_type=std_logic lab=stack}
 T {80 kohm: about 10 uA into Q1} -40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=stack_collector}
+C {sg13g2_pr/npn13G2v.sym} 400 60 0 0 {name=Q1 model=npn13G2v spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 420 90 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 60 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {sets Vbe across R2} 300 110 0 0 0.2 0.2 {}
+T {sets Vbe across R2; npn13G2v, because its collector sits two Vbe up, over the 1.4 V BVceo of npn13G2} 300 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 740 60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 760 30 0 0 {name=l7 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 720 60 0 1 {name=l8 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 760 90 0 0 {name=l9 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 760 60 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {carries Vbe/R2 into the mirror} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=0.5u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 60 0 0 {name=R2 w=0.5u l=31.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 30 0 0 {name=l11 sig_type=std_logic lab=vbe}
 C {lab_pin.sym} 1080 90 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {17 kohm: twice the unit current of a 36 kohm R2 and 8 % more, against the comparator's halved degeneration; rppd like it, so the step tracks R} 980 110 0 0 0.2 0.2 {}
+T {16.6 kohm: twice the unit current of a 36 kohm R2 and 8 % more, against the comparator's halved degeneration, and 3.5 % for npn13G2v's lower Vbe; rppd like it, so the step tracks R} 980 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 60 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=16u l=0.5u ng=1 m=1 as=4.96p ad=4.96p ps=32.62u pd=32.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1440 90 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1400 60 0 1 {name=l14 sig_type=std_logic lab=mirror}
@@ -255,7 +255,3 @@ C {lab_pin.sym} 1060 1500 0 1 {name=l154 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1100 1530 0 0 {name=l155 sig_type=std_logic lab=steer_n}
 C {lab_pin.sym} 1100 1500 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {matches M34} 980 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 60 1800 0 0 {name=R3 w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 1770 0 0 {name=l201 sig_type=std_logic lab=stack}
-C {lab_pin.sym} 60 1830 0 0 {name=l202 sig_type=std_logic lab=stack_collector}
-T {30 kohm: drops about 0.35 V at Q1's 10 uA, so Q1's Vce stays under 1.4 V while stack sits two Vbe up} -40 1850 0 0 0.2 0.2 {}
