@@ -136,11 +136,14 @@ def read_voltages(path):
         raise ValueError(f"{path} lists {len(names)} variables and {len(numbers)} values, expected {count}")
     voltages = {}
     for (_, name, kind), number in zip(names, numbers):
-        value = float(number)
+        try:
+            value = float(number)
+        except ValueError:
+            raise ValueError(f"{path}: {name} holds {number}") from None
         if not np.isfinite(value):
             raise ValueError(f"{path}: {name} is {number}")
         if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
-            voltages[name[2:-1].lower()] = value
+            voltages[name[2:-1]] = value
     if not voltages:
         raise ValueError(f"{path} holds no node voltage")
     return voltages
@@ -191,7 +194,8 @@ def report(raw, deck_body, texts, prefix=""):
     """Lines that a bench prints for one operating point: each figure as
     name = number, and its device on a line of its own."""
     top = [line for line in netlist.logical_lines(deck_body) if line.split()[0].lower().startswith("x")]
-    figures = worst(flatten(top, texts), read_voltages(raw))
+    voltages = {node.lower(): value for node, value in read_voltages(raw).items()}
+    figures = worst(flatten(top, texts), voltages)
     lines = []
     for name in ("vce_max", "vbe_reverse_max", "lv_mos_max"):
         lines.append(f"{prefix}{name}_v = {figures[name + '_v']:.4f}")

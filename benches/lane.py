@@ -353,33 +353,10 @@ def lane_op_deck(settings, bits, phase, codes):
 
 def read_operating_point(path):
     """Node voltages of an ASCII raw file of one operating point, by name."""
-    lines = Path(path).read_text().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise SystemExit(f"lane: {path} is not an ASCII raw file of an operating point") from None
-    if points != 1:
-        raise SystemExit(f"lane: {path} holds {points} points, expected one operating point")
-    names = [line.split() for line in lines[start:start + count]]
-    numbers = [line.split()[-1] for line in lines[values_at:values_at + count]]
-    if len(numbers) != count or any(len(fields) != 3 for fields in names):
-        raise SystemExit(f"lane: {path} lists {len(names)} variables and {len(numbers)} values, expected {count}")
-    voltages = {}
-    for (_, name, kind), number in zip(names, numbers):
-        try:
-            value = float(number)
-        except ValueError:
-            raise SystemExit(f"lane: {path}: {name} holds {number}") from None
-        if not np.isfinite(value):
-            raise SystemExit(f"lane: {path}: {name} is {number}")
-        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
-            voltages[name[2:-1]] = value
-    if not voltages:
-        raise SystemExit(f"lane: {path} holds no node voltage")
-    return voltages
+        return devices.read_voltages(path)
+    except ValueError as error:
+        raise SystemExit(f"lane: {error}") from None
 
 
 def operating_nodesets(voltages):

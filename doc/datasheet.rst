@@ -341,9 +341,16 @@ relies on the far end being idle.
 -------------
 
 Each comparator is a degenerated HBT preamp whose load nodes take the
-threshold and trim currents, followed by a clocked HBT latch. The DAC unit
+threshold and trim currents, followed by a clocked HBT latch. The preamp
+runs at 0.8 mA with 375 Ohm of degeneration and 300 Ohm loads a side, and
+its input pair has three npn13G2 a side, the latch's track and
+regeneration pairs two a side. The kit draws each npn13G2's emitter area
+with a 10 % sigma per instance whatever its Nx, so parallel instances, not
+a wider Nx, average the pairs' offsets (section 4.7). The DAC unit
 current is a Vbe across an rppd resistor that copies the preamp's
-degeneration, so the input-referred step tracks the resistor corner. The
+degeneration, so the input-referred step tracks the resistor corner; the
+Vbe transistor is an npn13G2v, because its collector sits two Vbe up
+(section 4.8). The
 table gives the figures of bench threshold (``benches/threshold.py``,
 ``signoff sim signoff/lane.toml threshold --corner C``, nominal devices;
 schematic, CI run of commit fe7ea64), worst of the four comparators. Static thresholds at all 64 codes come from
@@ -506,7 +513,11 @@ The cells that cross between vcc and vdd run in ``signoff/supplies.toml``
 at ss with vcc 2.625 V and vdd 1.14 V, and with vcc 2.375 V and vdd
 1.26 V, each at -20 C and 105 C. The table gives the least margin of each
 cell over those four corners (``signoff sim signoff/supplies.toml BENCH
---corner C``, schematic).
+--corner C``, schematic; the DAC and mux rows from hand runs on the
+resized comparator, before the DAC references' npn13G2v). The threshold
+DAC sinks 263 to 331 uA at code 63 against the cell's 0.3 mA budget,
+because the resized preamp needs 2.16 times the unit current for the same
+step; that row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -518,10 +529,10 @@ cell over those four corners (``signoff sim signoff/supplies.toml BENCH
      - duty cycle 49.9 to 51.3 %, within 1.13 % of the rails
      - 40 to 60 %, 10 %
    * - threshold_dac
-     - full scale 134.4 mV, step 2.55 mV at most, monotonic
+     - full scale 135.2 mV, step 2.55 mV at most, monotonic
      - 120 mV, 4 mV
    * - trim_dac
-     - range +/- 55.3 mV at least, step 2.00 mV at most, monotonic
+     - range +/- 54.4 mV at least, step 1.99 mV at most, monotonic
      - 40 mV, 4 mV
    * - ctle steering
      - boost 8.00 dB or more at code 15, 0.06 dB or less at code 0
@@ -535,6 +546,10 @@ cell over those four corners (``signoff sim signoff/supplies.toml BENCH
    * - tspc_reset
      - master node within 0.9 % of vss
      - 10 %
+   * - mux with force on
+     - forced output 250.5 mV toward the forced comparator, forcing
+       transistor's Vce 1.259 V (vcc high, cold)
+     - 200 mV, 1.4 V
 
 4.7 Offsets and calibration
 ---------------------------
@@ -542,72 +557,205 @@ cell over those four corners (``signoff sim signoff/supplies.toml BENCH
 Bench offset (``benches/offset.py``) runs term, CTLE and both DFE halves
 with cal on, h1 at code 0 and the far end idle, as the logic calibrates,
 with 8 fixed-seed mismatch samples at every corner. It measures the
-CTLE's offset and pad gain at all sixteen boost codes from DC points,
-each comparator's threshold at trim codes 32, 0 and 63 with the clock held
-in track, and each comparator's threshold at code 32 clocked, in one run a
-comparator through a 24 mV window at 2 mV a decision. The held-clock
-thresholds miss what the clocked comparator adds (-12 to +15 mV at slow),
-so the trim curve is moved to the clocked threshold. The logic's walk then
-runs at every boost code on those figures, and one clocked ramp at 1 mV a
-decision checks the worst comparator at its worst boost code; its
-residual stands for that code. A check ramp that does not flip is
-followed by one run that reaches 16 mV further and crosses the first
-ramp's range, because a run's first decisions hold the comparator's
-state at its operating point (Design failures, section 11). The raw offset is the clocked threshold at
-code 32, the trim range the smaller of the DAC's two sides from code 32,
-and the headroom what is left on the smaller side of the stored code. The
-table gives the worst of the 8 samples (least for range and headroom),
-from the clean-clone CI run on commit fe7ea64.
+CTLE's offset and pad gain at all sixteen boost codes from DC points, and
+maps each comparator's trim DAC at all 64 codes in one held-clock run of
+the same front end: the four DACs step a code a level, and each code's
+load-node difference is taken back to the input through that comparator's
+own preamp curve, measured in the same run at code 32. The map is anchored
+on each comparator's clocked threshold at code 32 and boost 0, read in one
+run a comparator through a 24 mV window at 2 mV a decision, centred on the
+held-clock threshold that the map run reads. The logic's walk then runs
+at every boost code on the map, and every comparator is checked clocked
+at its own worst boost code with the four trims stored there. A check
+that lies further from zero than one step of the map moves that map at
+that boost by what it found, the walk runs again, and a second check at
+the new code is the figure, as the logic's walk on the clocked comparator
+would store it. The residual row takes the worst of the four last checks.
+The raw offset is the clocked threshold at code 32, the trim range the
+smaller of the DAC's two sides from code 32, and the trim cover the least
+range less the CTLE offset's movement across boost codes. The bench also
+prints each DAC's largest step and its reversals, each comparator's first
+check, map residual and last check, and the worst device voltages of the
+front end with force on (section 4.8).
+
+The checks and the anchor windows ramp alike, from the same distance below
+the expected flip at the same rate, because every clocked run starts from
+an operating point with the clock held and the pairs' self-heating moves
+the threshold by some 5 mV over its first nanoseconds; two ramps that
+started 8 and 24 mV below one flip read 7.72 and 2.73 mV (Design
+failures, section 15). Neither reading is settled, which would take about
+30 ns of clocking a run. The table gives the figures of the hand runs
+named, on the resized comparator (schematic, ``signoff sim
+signoff/lane.toml offset --corner C --samples N``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Raw offset (mV)
-     - Residual after trim (mV)
+   * - Run
+     - Residual, worst last check (mV)
+     - Raw offset, worst (mV)
      - Trim range (mV)
-     - Headroom (mV)
-     - Rails
-   * - typical
-     - 37.2
-     - 7.7
-     - 59.7
-     - 20.7
-     - 0
-   * - slow
-     - 46.7
-     - 7.4
-     - 52.2
-     - 3.6
-     - 0
-   * - slow_cold
-     - 34.2
-     - 7.5
-     - 55.4
-     - 18.4
-     - 0
-   * - fast
-     - 30.7
-     - 6.8
-     - 66.1
-     - 34.6
-     - 0
+     - CTLE offset, low / high (mV)
+     - Re-walks of 4
+   * - slow, sample 1
+     - 0.52
+     - 18.3
+     - 53.9
+     - -5.72 / -0.98
+     - 4
+   * - slow, sample 2
+     - 2.57
+     - 11.1
+     - 53.1
+     - -1.29 / 3.19
+     - 4
+   * - slow, sample 3
+     - 1.45
+     - 14.7
+     - 52.4
+     - -2.03 / 2.74
+     - 3
+   * - typical, sample 1
+     - 1.68
+     - 11.6
+     - 61.4
+     - -5.57 / -0.95
+     - 3
    * - Limit
-     - 
      - 8 (4 as a stretch)
+     -
      - 40
      -
-     - 
+     -
 
-The walk alone leaves 1.7 to 2.4 mV, one trim step at most. The clocked
-check reads up to 5.6 mV more for some samples (slow_cold, sample 7: 7.5
-against 1.9 mV), and its cause is not found (Design failures, section
-11): the residual row is met at every corner with the check's figure,
-the 4 mV stretch row at none. The raw offsets, 9.5 to 46.7 mV over the
-32 samples, are far above the 5 mV sigma the plan aimed at, and one slow
-sample is left 3.6 mV of headroom on one side. The bench took 113 to
-340 CPU s a run in the same CI run, against the plan's 32 CPU minutes
-for all 32.
+The DACs' largest steps were 1.86 to 3.25 mV with no reversal in the
+hand runs on the comparator before its resize (two samples at each
+corner). With all four comparators checked but no re-walk, that bench
+missed the residual row at slow sample 1: 9.03 mV for the even +h1
+comparator at boost 15, where the map anchored at boost 0 gave 1.76 mV.
+The clocked threshold moves with the boost code by a few millivolts; the
+re-walk takes that in. The bench took 613 to 956 CPU s a run in the hand
+runs, against the plan's 225.
+
+The comparator was resized against its offset. Over a corner's 32
+comparators the raw offset had a sigma of 16.7 mV at slow (CI run of
+commit fe7ea64), against a least trim reach of 52.2 mV less up to
+11.3 mV of CTLE movement. Each device group's share was found with
+mismatch on that group alone (``make shares``, ``benches/mismatch_shares.py``:
+four slicers behind a 50 Ohm source with the clock held for the held
+part, and clocked at 5 GHz through clock_rx for the clocked part; slow,
+8 seeds before and 4 after, 4 comparators a seed). The table gives the
+sigma of each group, input-referred at the comparator inputs, and the
+arithmetic from the kit's mismatch parameters (npn13G2 area 10 % a
+device, rppd about 1.8 %/sqrt(W L in um^2), lv MOS 3.9 mV um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arithmetic, before (mV)
+     - Before, held (mV)
+     - After, held (mV)
+   * - input pair
+     - 4.7
+     - 5.58
+     - 2.66 (three devices a side)
+   * - degeneration
+     - 2.6
+     - 2.39
+     - 1.29
+   * - preamp loads
+     - 3.2
+     - 3.40
+     - 1.61
+   * - latch track pair
+     - 7.0
+     - 9.53
+     - 4.98 (two devices a side)
+   * - latch loads
+     - 0.7
+     - 0.57
+     - 0.51
+   * - trim DAC at code 32
+     - 0.35
+     - 0.26
+     - 0.25
+   * - latch regeneration pair, clocked part only
+     -
+     - 6.61
+     - 2.12
+   * - whole comparator, held / clocked
+     -
+     - 12.1 / 14.3
+     - 6.5 to 7.9 / 8.5
+   * - CTLE at boost 0, and its greatest movement over codes
+     -
+     - 4.38, 11.3
+     - 3.20, 6.8
+
+The tails, the clock pair and the threshold DAC at code 0 carry no
+offset. The whole's clocked sigma after the resize lies above the root
+sum of its parts' (6.4 mV), so about 40 % of it is not assigned to a
+group. In the offset bench at slow, samples 1 to 3 (12 comparators), the
+raw offset has a sigma of 9.9 mV about a mean of -10.0 mV; the least
+reach is 51.7 mV and the CTLE moves 4.5 to 4.8 mV, a cover of 47 mV or
+4.7 sigma about the mean, 3.7 sigma on the side of the mean (hand runs on
+the comparator before its DAC references' npn13G2v). The own rows
+offset_raw_sigma (each comparator's sigma over 8 samples at most 9 mV) and
+trim_cover (at least 40.5 mV, 4.5 times that) hold the coverage at every
+corner; the sigma rows stand in ``signoff/pending``. The mean offset is
+not explained.
+
+4.8 Device voltages
+-------------------
+
+No npn13G2 may conduct at a Vce above 1.4 V, its least BVceo, and no
+sg13_lv device may see more than vdd between its terminals. The lane
+bench reads its operating point (div_reset held, force off) and the
+offset bench the operating point of its first clocked check (div_reset
+held, force and cal on) through ``benches/devices.py``, which flattens
+the deck's hierarchy and prints the greatest Vce of a conducting npn13G2
+(Vbe of 0.6 V or more), the greatest reverse base-emitter voltage and the
+greatest difference between an lv MOS device's terminals, each with its
+device. npn13G2v devices are left out of the Vce figure. A point with
+div_reset released is not solved: as a deck of its own it took 4.4 CPU
+minutes at fast and was stopped after 15 at typical, and the released
+dividers swing at their normal CML levels in the lane deck.
+
+Two cases broke the limit before this lane and are fixed: each mux's
+forcing transistor has 200 Ohm of rppd in its collector (Vce 1.259 V at
+worst in bench mux_force, against 1.448 V before), and the Vbe transistor
+of each DAC reference is an npn13G2v (1.476 V at typical and 1.58 V at
+fast and slow_cold before). The exceptions that remain are listed below
+with their reasons (schematic, hand runs of the lane's and the offset
+bench's operating points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Figure
+     - Reason
+   * - slave followers of both CML dividers (cml_latch Q7), and the
+       1.25 GHz clock's cml2cmos input follower on the same node
+     - Vce 1.608 V at fast and 1.463 V at typical, conducting, while
+       div_reset is held; 1.184 V at slow and 1.342 V at slow_cold
+     - the reset's sink must beat the latch's tail, so the held node sits
+       at least twice the CML swing below vcc; a pull on a follower-free
+       master cleared it but broke the cml2cmos supplies deck and was
+       taken back (Design failures, section 17). Open, in
+       ``signoff/pending`` as lane_vce_held.
+   * - threshold DAC switch M10 (sg13_lv_nmos)
+     - 1.151 to 1.154 V between its terminals at slow with force on,
+       against vdd at 1.14 V
+     - its drain follows the output cascode's source, a little above vdd
+       at the slow corner. Open.
+   * - forcing transistor that is off (mux Q7 or Q8)
+     - Vce 1.79 V at fast, base held at 0 V by its gate
+     - not conducting, so the BVceo rule does not judge it; its base is
+       driven, and no BVces or BVcer figure of the kit was checked.
+
+The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V.
 
 5 Logic
 =======

@@ -766,6 +766,27 @@ slicers, the threshold bench failed as below.
        that comparator's map at that boost by what it found, the walk runs
        again there, and a second check at the new code is the figure, as
        the logic's walk on the clocked comparator would store it.
+   * - On the resized comparator the map failed at fast, samples 1 and
+       2: its preamp-curve levels still drifted by 102 uV against the
+       bench's 100 uV limit (hand runs of bench offset).
+     - The resized preamp's pairs settle more slowly at the +45 and
+       -90 mV inputs.
+     - Each preamp-curve level holds 50 ns instead of 40 ns; 53 uV in
+       the one fast map run after the change.
+   * - At typical sample 2 on the resized comparator the first window of
+       the even +h1 comparator, started at its held-clock threshold, found
+       no operating point with any of the four solver tries (trouble at
+       the CTLE's cascode).
+     - Not found beyond the starting level of the input.
+     - A window whose every try fails starts half a span lower once and
+       ramps as far, so the flip stays inside it or is bracketed as
+       before. Not yet seen to run through.
+   * - Each trim map and clocked check needs one run a comparator, and
+       most first checks needed a re-walk: 613 to 956 CPU s a run against
+       the plan's 225 (hand runs).
+     - About half of each clocked run is its operating point, solved by
+       gmin stepping from the start; the map is 500 ns of transient.
+     - Open, as offset-cost in ``signoff/pending``.
 
 16 Comparator offset against the trim reach
 ===========================================
@@ -809,6 +830,13 @@ slicers, the threshold bench failed as below.
        sampling instant outside the loop bench's sweep (hand run at slow).
      - Each device adds to the load node's capacitance.
      - Two track devices a side.
+   * - On the resized comparator the loop bench at slow_cold and fast did
+       not finish within its 10 minutes on a loaded machine; its held
+       deck's DC sweep took 389 s at slow_cold, where dynamic gmin
+       stepping failed and source stepping followed (hand runs).
+     - The sweep's continuation through the slicers' larger netlist.
+     - The bench is given 30 minutes; it then ran through at slow_cold
+       with 34.3 ps and no wrong decision.
 
 17 Device voltages
 ==================
@@ -833,9 +861,14 @@ slicers, the threshold bench failed as below.
        conducted at 1.476 V at typical, 1.582 V at slow_cold and 1.580 V
        at fast (lane operating points, hand runs).
      - Its collector carries the stack of two Vbe that feeds the mirror.
-     - 30 kohm of rhigh in its collector drops about 0.35 V at its 10 uA:
-       1.213 V at fast, 1.313 V with vcc low and vdd high at -20 C (hand
-       runs of the trim DAC alone at its corners).
+     - The transistor is an npn13G2v (2.2 V BVceo), with R2 3.5 % shorter
+       for its 24 to 29 mV lower Vbe, so the unit current stays within
+       1 % of the npn13G2's at the four corners (hand runs of the trim
+       DAC alone). A first fix, 30 kohm of rhigh in its collector, held
+       the Vce to 1.21 V at fast, but the lane's operating point at slow
+       then failed dynamic gmin stepping and ran on in true gmin stepping
+       for over 25 minutes, where the same deck without the resistor
+       converged (hand runs of the lane's operating-point deck).
    * - With div_reset held, the CML dividers' slave followers conduct at
        1.608 V at fast and 1.463 V at typical, and the 1.25 GHz clock's
        cml2cmos input follower, on the same pulled node, at 1.607 V at
