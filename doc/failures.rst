@@ -838,6 +838,39 @@ slicers, the threshold bench failed as below.
      - The bench is given 30 minutes; it then ran through at slow_cold
        with 34.3 ps and no wrong decision.
 
+The attempts at the coverage, at slow on the schematic (hand runs of the
+threshold, loop and offset benches and ``make shares``), are listed below;
+the sigma rows stand pending with the last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Try
+     - Change
+     - Result
+   * - 1
+     - loads 900 Ohm, degeneration doubled in area, three input and two
+       track devices a side
+     - sampling instants 20 ps earlier, loop bench failed; CTLE rows met
+   * - 2
+     - preamp at 0.8 mA with 375 and 470 Ohm, one track device a side,
+       DAC units x1.95
+     - threshold range 103.8 mV against 120
+   * - 3
+     - DAC units x2.6
+     - range 105.7 mV: the DAC's cascode, not the preamp, compressed
+   * - 4
+     - loads 300 Ohm, three track devices a side, DAC units x2.16
+     - range 105.3 mV; held sigma 6.45 mV over 32 comparators
+   * - 5
+     - DAC cascodes 16 um
+     - threshold rows met, loop bench failed on a sampling instant
+   * - 6
+     - two track devices a side, DAC cascodes 10 um (the design)
+     - threshold 134.9 mV, loop 44.0 ps; raw offset sigma 9.9 mV about a
+       mean of -10.0 mV over 12 comparators, against 9 mV
+
 17 Device voltages
 ==================
 
