@@ -547,9 +547,9 @@ step; that row stands in ``signoff/pending``.
      - master node within 0.9 % of vss
      - 10 %
    * - mux with force on
-     - forced output 250.5 mV toward the forced comparator, forcing
-       transistor's Vce 1.259 V (vcc high, cold)
-     - 200 mV, 1.4 V
+     - forced output toward the forced comparator and the forcing
+       transistor's Vce (an npn13G2v), figures in section 4.8
+     - 200 mV, 2.2 V
 
 4.7 Offsets and calibration
 ---------------------------
@@ -722,11 +722,16 @@ div_reset released is not solved: as a deck of its own it took 4.4 CPU
 minutes at fast and was stopped after 15 at typical, and the released
 dividers swing at their normal CML levels in the lane deck.
 
-Two cases broke the limit before this lane and are fixed: each mux's
-forcing transistor has 200 Ohm of rppd in its collector (Vce 1.259 V at
-worst in bench mux_force, against 1.448 V before), and the Vbe transistor
-of each DAC reference is an npn13G2v (1.476 V at typical and 1.58 V at
-fast and slow_cold before). The exceptions that remain are listed below
+Two cases broke the limit before this lane and are fixed with npn13G2v,
+which stands 2.2 V: each mux's forcing pair (1.448 V with vcc at 2.625 V
+and vdd at 1.14 V, -20 C, before), and the Vbe transistor of each DAC
+reference (1.476 V at typical and 1.58 V at fast and slow_cold before).
+Collector resistors held both under 1.4 V as well, but slowed the lane's
+operating point at slow past its bench's time (Design failures, section
+17). With force on and the supplies apart, bench mux_force gives a forced
+output of 249.6 to 259.8 mV toward the forced comparator and a forcing
+Vce of 1.108 to 1.476 V (``signoff sim signoff/supplies.toml mux_force``,
+schematic, hand run). The exceptions that remain are listed below
 with their reasons (schematic, hand runs of the lane's and the offset
 bench's operating points).
 
@@ -750,10 +755,6 @@ bench's operating points).
        against vdd at 1.14 V
      - its drain follows the output cascode's source, a little above vdd
        at the slow corner. Open.
-   * - forcing transistor that is off (mux Q7 or Q8)
-     - Vce 1.79 V at fast, base held at 0 V by its gate
-     - not conducting, so the BVceo rule does not judge it; its base is
-       driven, and no BVces or BVcer figure of the kit was checked.
 
 The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V.
 

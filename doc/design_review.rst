@@ -315,9 +315,9 @@ yet.
        1.485 V with the supplies apart; the dividers' slave followers
        conduct at 1.61 V with div_reset held at fast.
      - serious
-     - 200 ohm collector resistors on the forcing pair; an npn13G2v for
-       the DAC references' Vbe transistor, found by the new measurement.
-       The divider followers are not fixed.
+     - npn13G2v for the mux's forcing pair and for the DAC references'
+       Vbe transistor, which the new measurement found. The divider
+       followers are not fixed.
      - bench mux_force in ``signoff/supplies.toml``; own rows
        lane_vce_held and lane_vce_forced (``benches/devices.py``, its
        tests in ``tests/test_devices.py``), pending for the dividers; the

@@ -887,9 +887,18 @@ the sigma rows stand pending with the last.
        configuration).
      - Its base sits at vdd and its collector a Vbe below a comparator
        output that rests at vcc.
-     - 200 ohm of rppd in each forcing transistor's collector drops 0.2 V
-       at 1 mA: 1.259 V at worst. The select pair keeps its collectors on
-       the data pairs' emitters, so the loop gains no element.
+     - The forcing pair is npn13G2v (2.2 V BVceo); it only conducts while
+       the logic forces the mux, so its lower fT costs nothing. The select
+       pair is untouched, so the loop gains no element. A first fix, 200 ohm
+       of rppd in each forcing collector, held the Vce to 1.259 V at
+       worst, but the lane's operating point at slow then failed dynamic
+       gmin stepping at reltol 1e-4 and ran on in true gmin stepping for
+       over 30 minutes, at the block decks' codes and at trained codes; the
+       same deck with the resistors taken out converged (hand runs), and
+       the offset bench's clocked decks needed their second and third
+       solver tries far more often (up to 1168 CPU s a run at typical,
+       clean-clone run of commit a31a2c8, stopped after the typical
+       samples).
    * - The Vbe transistor of every threshold and trim DAC reference
        conducted at 1.476 V at typical, 1.582 V at slow_cold and 1.580 V
        at fast (lane operating points, hand runs).

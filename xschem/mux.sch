@@ -71,14 +71,14 @@ C {lab_pin.sym} 720 300 0 1 {name=l30 sig_type=std_logic lab=gate_select}
 C {lab_pin.sym} 760 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 300 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {1 mA select tail at 11 uA/um} 640 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1080 300 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1100 270 0 0 {name=l33 sig_type=std_logic lab=force_a}
+C {sg13g2_pr/npn13G2v.sym} 1080 300 0 0 {name=Q7 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 1100 270 0 0 {name=l33 sig_type=std_logic lab=emit_a}
 C {lab_pin.sym} 1060 300 0 1 {name=l34 sig_type=std_logic lab=pick_a}
 C {lab_pin.sym} 1100 330 0 0 {name=l35 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 1100 300 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {forcing pair, Nx=1: least load on emit_a} 980 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1420 300 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1440 270 0 0 {name=l37 sig_type=std_logic lab=force_b}
+T {forcing pair, npn13G2v: with force on its Vce is about vcc less vdd, up to 1.49 V, over npn13G2's 1.4 V BVceo; no collector resistor, which slowed the lane's operating point} 980 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2v.sym} 1420 300 0 0 {name=Q8 model=npn13G2v spiceprefix=X Nx=1 El=1.0}
+C {lab_pin.sym} 1440 270 0 0 {name=l37 sig_type=std_logic lab=emit_b}
 C {lab_pin.sym} 1400 300 0 1 {name=l38 sig_type=std_logic lab=pick_b}
 C {lab_pin.sym} 1440 330 0 0 {name=l39 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 1440 300 0 0 {name=l40 sig_type=std_logic lab=vss}
@@ -211,11 +211,3 @@ C {capa.sym} 1760 1260 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1760 1230 0 0 {name=l125 sig_type=std_logic lab=select}
 C {lab_pin.sym} 1760 1290 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {select: 15 um Metal1, estimated} 1660 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 1500 0 0 {name=R3 w=4u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 1470 0 0 {name=l127 sig_type=std_logic lab=emit_a}
-C {lab_pin.sym} 60 1530 0 0 {name=l128 sig_type=std_logic lab=force_a}
-T {200 ohm: 0.2 V at the 1 mA forcing current keeps Q7's Vce near 1.25 V at vcc 2.625 V and vdd 1.14 V, under npn13G2's 1.4 V} -40 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R4 w=4u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1470 0 0 {name=l129 sig_type=std_logic lab=emit_b}
-C {lab_pin.sym} 400 1530 0 0 {name=l130 sig_type=std_logic lab=force_b}
-T {matches R3} 300 1550 0 0 0.2 0.2 {}

@@ -70,7 +70,7 @@ let sel_low = 0
 * force_sel high picks a (plus); sel picks b.
 op
 let const.plus_mv  = 1000 * (v(y_p) - v(y_n))
-let const.vce_plus = v(xmux.force_a) - v(xmux.forced)
+let const.vce_plus = v(xmux.emit_a) - v(xmux.forced)
 let const.vbe_plus = v(xmux.pick_a) - v(xmux.forced)
 let const.sel_high = v(vcc) - 0.85
 let const.sel_low  = v(vcc) - 1.1
@@ -82,7 +82,7 @@ alter vsel_p dc = $&sel_high
 alter vsel_n dc = $&sel_low
 op
 let const.minus_mv  = 1000 * (v(y_n) - v(y_p))
-let const.vce_minus = v(xmux.force_b) - v(xmux.forced)
+let const.vce_minus = v(xmux.emit_b) - v(xmux.forced)
 let const.vbe_minus = v(xmux.pick_b) - v(xmux.forced)
 setplot const
 
