@@ -132,7 +132,10 @@ the bench first measures the blocks, trains the logic on the link model
 trims and clock phase that the logic found there. The runs named are the
 bench's runs in a clean-clone CI run of ``signoff run signoff/lane.toml``
 on commit fe7ea64, one corner a run. The table lists the figures with the
-specification's limits.
+specification's limits. That run predates the comparator's resize and the
+npn13G2v changes of sections 4.2, 4.7 and 4.8, and the whole lane has not
+been run on the resized design at any corner; the block figures of the
+resized design are in section 4.
 
 .. list-table::
    :header-rows: 1

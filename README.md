@@ -28,48 +28,48 @@ schematic (leaf cells netlisted from xschem, estimated wire loads) or from
 the link model fed by schematic block measurements, as marked; none is
 from an extracted layout. At each corner the lane bench measures the
 blocks, trains the logic on the link model and runs the transistor lane
-at the boost, h1, trims and clock phase that the logic found there. "CI
-run" means the clean-clone run of `bash .ci/run` on commit fe7ea64, whose
-`signoff run signoff/lane.toml` ran every bench at every corner.
+at the boost, h1, trims and clock phase that the logic found there.
+
+The comparator was resized against its offset after the last full CI run
+(commit fe7ea64): three input, two track and two latch devices a side,
+the preamp at twice the current with half the degeneration and load, DAC
+units doubled, and the CTLE's largest slice split into two devices a
+side. The mux's forcing pair and the DAC references' Vbe transistor are
+now npn13G2v. No full clean-clone CI run has been made of this design:
+one was stopped after its typical offset samples (commit a31a2c8, which
+still had collector resistors on the forcing pair), and the rest are hand
+runs of single benches. Each row says which.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, bench lane, CI run |
-| Eye height at the selected comparator's input | 240.7 (typical), 262.9 (slow), 275.2 (slow_cold), 211.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs |
-| Model agreement eye against the transistor eye | 0.13, 2.15, 2.07, 0.83 % (same order) | 20 % | model and schematic, same runs |
-| Training on the model | 112,100, 98,192, 101,536, 126,464 words (same order) | 200,000 | model, bench model, CI run |
-| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 96.1 to 173.8 mVppd, 0.68 to 0.89 UI over the corners; 91.2 to 139.4 mVppd, 0.59 to 0.75 UI over 8 mismatch samples at typical | 0.3 UI (stretch) | model, bench model, CI run |
-| Energy from vcc and vdd | 16.47 pJ/bit | 20 | schematic, bench lane at typical, CI run |
-| Termination power from vtt, apart | 19.0 mW | | same run |
-| Residual offset after trim, worst of 8 samples | 7.7, 7.4, 7.5, 6.8 mV (same order) | 8 (4 stretch) | schematic, bench offset, CI run |
-| Trim range, least of 8 samples | 59.7, 52.2, 55.4, 66.1 mV | 40 | same runs |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.06 to 8.81 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, CI run |
-| CTLE DC gain spread over codes | < 0.001 dB | 1.5 | same run |
-| CTLE compression at 750 mVppd | 0.29 dB | 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 | 134.3 to 174.0 mV, 2.80 mV, 0; 0.52 to 0.99 mV | 120, 4, 0; 2 | schematic, bench threshold at each corner, CI run |
-| DFE loop, clock to the other half's mux output | 43.2 ps worst (slow) | 100 ps | schematic, bench loop at each corner, CI run |
-| Wrong decisions on the between-thresholds pattern | 0 of 80 at every corner | 0 | same runs |
-| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, bench lane, CI run of fe7ea64, before the resize |
+| Eye height at the selected comparator's input | 240.7 (typical), 262.9 (slow), 275.2 (slow_cold), 211.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs, before the resize |
+| Model agreement eye against the transistor eye | 0.13, 2.15, 2.07, 0.83 % (same order) | 20 % | model and schematic, same runs, before the resize |
+| Training on the model | 95,304 words at slow | 200,000 | model, bench lane at slow, hand run on the resized comparator before the npn13G2v changes |
+| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 159.6 mVppd, 0.77 UI at slow | 0.3 UI (stretch) | model, same hand run |
+| Energy from vcc and vdd | 16.47 pJ/bit; about 17.3 by arithmetic after the resize | 20 | schematic, bench lane at typical, CI run of fe7ea64 |
+| Residual offset after trim, worst of four clocked checks | 1.05 to 2.41 mV over 8 samples at typical; 0.52 to 2.57 mV over slow samples 1 to 3 | 8 (4 stretch) | schematic, bench offset, stopped CI run of a31a2c8 and hand runs |
+| Trim range, least of the four comparators | 58.2 mV at typical, 52.4 mV at slow | 40 | same runs |
+| Trim cover, least range less the CTLE's movement | 53.4 mV at least at typical | 40.5 (own row) | same runs |
+| Raw offset sigma at slow | about 9.9 mV (12 comparators), 16.7 mV before the resize | 9 (own row, pending) | schematic, hand runs of bench offset |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, hand run on the resized comparator |
+| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB, 0.29 dB | 1.5, 1 (own row) | same run |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 | 134.9 to 172.1 mV, 2.76 mV, 0; 0.41 to 0.83 mV (slow, typical, fast) | 120, 4, 0; 2 | schematic, bench threshold, hand runs on the resized comparator |
+| DFE loop, clock to the other half's mux output | 44.0 ps (slow), 34.4 ps (slow_cold), 30.5 ps (typical) | 100 ps | schematic, bench loop, hand runs on the resized comparator |
+| Wrong decisions on the between-thresholds pattern | 0 of 80 at those corners | 0 | same runs |
+| Greatest Vce of a conducting npn13G2 | 1.608 V at fast (divider followers with div_reset held); mux forcing pair now npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, operating points, hand runs |
+| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of fe7ea64 |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of fe7ea64 |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
-in transient. The lane deck costs 4.3 to 5.3 CPU seconds a simulated bit
-with its operating point, against the 1 s the plan aims at, and the lane
-bench 27 to 37 CPU minutes a corner against 10. The CI run took 4544 s
-of `make check` on 8 cores (76 minutes for `bash .ci/run`), far over the
-30 minutes aimed at, with 401 tests passed. It ended in SIGNOFF PASS for
-`signoff/supplies.toml` (25 of 25 items) and in SIGNOFF FAIL for
-`signoff/lane.toml`, with exit 2: its spec items stood OPEN (24 of 30
-met, the six flow rows open), but the fault trim_sense_reversed was not
-counted. Under it the model bench ended in training_done = 0 (error 6)
-at typical, slow and fast, and at slow_cold its pulse sweeps found no
-operating point. The sweeps now have a fourth try with the held clock
-the other way round, with which a hand run under the fault at slow_cold
-ended in training_done = 0 as well; the full CI run was not repeated
-after that change.
-Every row still open stands in `signoff/pending`, which `make check`
-prints.
+in transient. The lane deck cost 4.3 to 5.3 CPU seconds a simulated bit
+with its operating point in the CI run of fe7ea64, against the 1 s the
+plan aims at. The offset bench now maps every trim DAC at all 64 codes and
+checks all four comparators, and costs 540 to 1170 CPU s a run against the
+plan's 225, so a full CI run is expected to last well over the 76 minutes
+of the run of fe7ea64. Every row still open stands in `signoff/pending`,
+which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
