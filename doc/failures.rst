@@ -926,3 +926,27 @@ the sigma rows stand pending with the last.
        back. A slave whose tail div_reset turns off, so that a small sink
        sets the state with no fight, is the next try. Listed in
        ``signoff/pending`` and in the datasheet.
+
+18 Trained lane on the resized comparator
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At slow, with the codes trained on the model (boost 9, h1 code 17,
+       trims 32) and the operating point of its own deck as nodesets, the
+       lane deck's dynamic gmin stepping met a NaN in the thermal limiter
+       and failed, and true gmin stepping then ran for over 25 minutes
+       (hand run of bench lane at slow on the resized comparator). Its
+       operating-point deck had converged at reltol 1e-4 from the same
+       circuit.
+     - Not found. The deck solves its operating point a second time, at
+       reltol 1e-3, although the separate operating-point deck has just
+       found it.
+     - Open. The plan's cut, a transient that starts from the
+       operating-point deck's solution without solving it again, would
+       remove the second solve.
