@@ -943,7 +943,9 @@ the sigma rows stand pending with the last.
        and failed, and true gmin stepping then ran for over 25 minutes
        (hand run of bench lane at slow on the resized comparator). Its
        operating-point deck had converged at reltol 1e-4 from the same
-       circuit.
+       circuit. The same deck's operating point alone, from the same
+       nodesets, went to gmin stepping after 9 minutes of Newton
+       iterations at reltol 1e-3 and at 1e-4 alike (hand runs, stopped).
      - Not found. The deck solves its operating point a second time, at
        reltol 1e-3, although the separate operating-point deck has just
        found it.
