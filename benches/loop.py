@@ -180,6 +180,8 @@ def rising_crossing(inputs, output):
     output = np.asarray(output, dtype=float)
     if inputs.size != output.size or inputs.size < 2 or not np.all(np.isfinite(output)):
         raise BenchError("a sweep needs two or more finite points")
+    if np.any(np.diff(inputs) <= 0):
+        raise BenchError("the sweep's input does not rise")
     above = output > 0
     changes = np.nonzero(above[1:] != above[:-1])[0]
     if changes.size != 1 or not above[changes[0] + 1]:

@@ -30,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
+import loop  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 import netlist  # noqa: E402
 
@@ -356,23 +357,6 @@ def ctle_deck(entry, folder, files):
 # ------------------------------------------------------------------
 
 
-def crossing(inputs, output):
-    """Input at which a rising output crosses zero, between the two
-    points about its one crossing."""
-    inputs = np.asarray(inputs, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if inputs.size != output.size or inputs.size < 2:
-        raise BenchError("a crossing needs two or more points")
-    if np.any(np.diff(inputs) <= 0):
-        raise BenchError("the sweep's input does not rise")
-    above = output > 0
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    if changes.size != 1 or not above[changes[0] + 1]:
-        raise BenchError(f"{changes.size} crossings, one rising crossing expected")
-    k = changes[0]
-    return float(inputs[k] - output[k] * (inputs[k + 1] - inputs[k]) / (output[k + 1] - output[k]))
-
-
 def ramp_flip(levels, decisions):
     """Flip of a rising ramp's decisions: its start plus the count of 0s
     in steps, which a single step from 0 to 1 gives exactly and which one
@@ -405,7 +389,7 @@ def held_thresholds(folder, vectors):
     found = {}
     for name in COMPARATORS:
         difference = columns[f"v(in_{name}_p)"] - columns[f"v(in_{name}_n)"]
-        found[name] = crossing(difference, columns[f"v({name}_p)"] - columns[f"v({name}_n)"])
+        found[name] = loop.rising_crossing(difference, columns[f"v({name}_p)"] - columns[f"v({name}_n)"])
     return found
 
 

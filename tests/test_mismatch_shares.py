@@ -64,7 +64,7 @@ def test_header_takes_the_mismatch_libraries():
 
 def test_crossing_known_answer():
     inputs = np.linspace(-0.1, 0.1, 101)
-    assert shares.crossing(inputs, 1.9 * (inputs + 0.0137)) == pytest.approx(-0.0137, abs=1e-12)
+    assert shares.loop.rising_crossing(inputs, 1.9 * (inputs + 0.0137)) == pytest.approx(-0.0137, abs=1e-12)
 
 
 @pytest.mark.parametrize("output", [
@@ -75,7 +75,7 @@ def test_crossing_known_answer():
 def test_crossing_rejects_wrong_sweeps(output):
     inputs = np.linspace(-0.1, 0.1, 101)
     with pytest.raises(BenchError):
-        shares.crossing(inputs, output(inputs))
+        shares.loop.rising_crossing(inputs, output(inputs))
 
 
 def test_ramp_flip_known_answer():
@@ -114,3 +114,9 @@ def test_report_sigma_and_failures():
     row = next(line for line in text.splitlines() if line.startswith("input_pair held"))
     assert float(row.split()[4]) == pytest.approx(1e3 * expected, abs=0.01)
     assert failures == 1 and "input_pair seed 3: no operating point" in text
+
+
+def test_crossing_rejects_an_input_that_does_not_rise():
+    inputs = np.linspace(0.1, -0.1, 101)
+    with pytest.raises(BenchError):
+        shares.loop.rising_crossing(inputs, 1.9 * (inputs + 0.0137))
