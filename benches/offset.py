@@ -603,17 +603,18 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
     ])
 
 
-# Solver options of a clocked deck, tried in turn: gmin stepping first
-# (the held-level decks need it); direct Newton first, which converged
-# where gmin stepping met a NaN in an HBT's thermal limiter (typical,
-# sample 1); a tighter reltol, which ran through where the transient
-# stopped on a too small timestep at the CTLE's cascode follower
-# (typical, sample 2); and the clock started inverted, whose operating
-# point holds the other half's comparators, which converged where every
-# other try found none (typical, sample 7). Each entry holds the options
-# and whether the clock starts inverted.
-CLOCKED_SOLVERS = (("gmin", (SOLVER, False)), ("newton", ("", False)),
-                   ("tight", (SOLVER + "\n" + lane.TIGHT, False)),
+# Solver options of a clocked deck, tried in turn: a tighter reltol
+# with gmin stepping, first because at reltol 1e-3 half of the decks
+# stopped on a too small timestep at the clock's first edge, 0.49 ns in
+# (typical, samples 1 and 2: 10 of 21 decks, 10 CPU s lost each); gmin
+# stepping at 1e-3; direct Newton first, which converged where gmin
+# stepping met a NaN in an HBT's thermal limiter (typical, sample 1); and
+# the clock started inverted, whose operating point holds the other
+# half's comparators, which converged where every other try found none
+# (typical, sample 7). Each entry holds the options and whether the clock
+# starts inverted.
+CLOCKED_SOLVERS = (("tight", (SOLVER + "\n" + lane.TIGHT, False)),
+                   ("gmin", (SOLVER, False)), ("newton", ("", False)),
                    ("inverted", (SOLVER + "\n" + lane.TIGHT, True)))
 
 
