@@ -283,16 +283,15 @@ LANE_VECTORS = ([f"v(data{bit})" for bit in range(32)]
                    "i(vvcc)", "i(vvdd)", "i(vvtt)"])
 
 
-def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None, options=""):
+def lane_deck(settings, bits, phase, codes=None, circuit=None, options=""):
     """Whole lane at codes (boost, h1, trims; the bench's fixed codes by
-    default); circuit replaces the includes where a stand-in is run.
-    nodesets, the text of .nodeset lines from lane_op_deck's operating
-    point, replaces the thermal nodesets; options follow the deck's own."""
+    default); circuit replaces the includes and the thermal nodesets where
+    a stand-in is run; options follow the deck's own."""
     codes = codes or {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     stop = TX_START + len(bits) * UNIT_INTERVAL
     vectors = " ".join(LANE_VECTORS)
     return "\n".join([
-        *lane_circuit(settings, bits, phase, codes, circuit, nodesets),
+        *lane_circuit(settings, bits, phase, codes, circuit),
         OPTIONS,
         options,
         ".control",
@@ -307,10 +306,9 @@ def lane_deck(settings, bits, phase, codes=None, circuit=None, nodesets=None, op
     ])
 
 
-def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
+def lane_circuit(settings, bits, phase, codes, circuit=None):
     """Lines of the lane deck up to its options."""
-    if nodesets is None:
-        nodesets = "" if circuit else start_up(settings, lane_instance())
+    nodesets = "" if circuit else start_up(settings, lane_instance())
     return [
         "* lane: PRBS7 through pads and channel",
         circuit or includes(settings),
@@ -324,18 +322,20 @@ def lane_circuit(settings, bits, phase, codes, circuit=None, nodesets=None):
     ]
 
 
-# The whole lane's operating point at slow failed at reltol 1e-3 after
-# 16 minutes of gmin and source stepping, and converged at 1e-4 in
-# 93 CPU s; the transient at 1e-4 costs about 1.7 times as much. So the
-# operating point is solved apart at 1e-4 and handed to the lane deck as
-# nodesets, from which it converges at 1e-3.
-# The lane deck as set, and then at reltol 1e-4 throughout, which also
-# converged where the operating point at 1e-3 failed (slow, hand run).
-LANE_SOLVERS    = (("plain", ""), ("tight", TIGHT))
+# The whole lane's operating point at slow fails at reltol 1e-3: by
+# gmin and source stepping from the thermal nodesets, from every node of
+# the operating-point deck's solution as nodesets, and with those nodes
+# held as initial conditions. At reltol 1e-4 dynamic gmin stepping
+# converges from the thermal nodesets alone, in the operating-point deck
+# and in the lane deck alike. So the lane deck runs at 1e-4 throughout,
+# and then as set, which ran through where 1e-4 stopped on a too small
+# timestep.
+LANE_SOLVERS    = (("tight", TIGHT), ("plain", ""))
 
 
 def lane_op_deck(settings, bits, phase, codes):
-    """The lane deck's operating point alone, written as an ASCII raw file."""
+    """The lane deck's operating point alone, written as an ASCII raw file,
+    from which the device voltages are read."""
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
@@ -357,18 +357,6 @@ def read_operating_point(path):
         return devices.read_voltages(path)
     except ValueError as error:
         raise SystemExit(f"lane: {error}") from None
-
-
-def operating_nodesets(voltages):
-    """.nodeset lines of every named node but the HBTs' thermal nodes
-    (named t); device-internal nodes (with #) are left to ngspice.
-
-    The thermal nodes are held at zero rise by start_up's nodesets, as in
-    every deck: set to their operating-point rise, the slow lane's
-    operating point failed after 30 minutes of gmin and source stepping,
-    and converged from zero rise (hand run)."""
-    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in voltages.items()
-                     if "#" not in name and not name.endswith(".t"))
 
 
 # ------------------------------------------------------------------
@@ -748,10 +736,8 @@ def run_lane(settings):
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
     run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, phase, codes))
-    nodesets = "\n".join([operating_nodesets(read_operating_point(folder / "lane_op.raw")),
-                          start_up(settings, lane_instance())])
-    run_tries(folder, "lane", lambda options: lane_deck(settings, bits, phase, codes, nodesets=nodesets,
-                                                         options=options), LANE_SOLVERS)
+    run_tries(folder, "lane", lambda options: lane_deck(settings, bits, phase, codes, options=options),
+              LANE_SOLVERS)
     lane_seconds = child_seconds() - before
     lane_figures(settings, blocks, codes, phase)
     device_figures(settings)

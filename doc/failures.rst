@@ -946,9 +946,27 @@ the sigma rows stand pending with the last.
        circuit. The same deck's operating point alone, from the same
        nodesets, went to gmin stepping after 9 minutes of Newton
        iterations at reltol 1e-3 and at 1e-4 alike (hand runs, stopped).
-     - Not found. The deck solves its operating point a second time, at
-       reltol 1e-3, although the separate operating-point deck has just
-       found it.
-     - Open. The plan's cut, a transient that starts from the
-       operating-point deck's solution without solving it again, would
-       remove the second solve.
+     - The deck solves its operating point a second time, at reltol
+       1e-3, although the separate operating-point deck has just found it
+       at 1e-4. At 1e-3 the whole lane at slow has no way in, whatever
+       the start; at 1e-4 dynamic gmin stepping converges from the
+       thermal nodesets alone.
+     - The lane deck runs at reltol 1e-4 throughout, from the thermal
+       nodesets as the operating-point deck does; its dynamic gmin
+       stepping then converged (slow, hand run). The plan's cut, a
+       transient that starts from the operating-point deck's solution,
+       was tried and failed (next row).
+   * - Handed the operating-point deck's 3000 named node voltages as
+       initial conditions (held during the operating point, freed at the
+       transient's start), the lane deck at slow still failed direct
+       Newton, dynamic and true gmin stepping and source stepping, at
+       reltol 1e-3 and at 1e-4 alike, and ran on into the transient
+       operating point (hand runs, stopped after 10 and 4 CPU minutes).
+       On an offset bench clocked deck at typical the same start ran
+       through and matched the plain start within 9 uV.
+     - Not found. With uic, which would skip the solve, ngspice sets each
+       HBT's junctions and thermal state from the instance's own initial
+       conditions, zero here, and not from the node voltages, so the
+       transient would start from unbiased junctions and cold devices.
+     - Not used. The lane deck starts as the operating-point deck does
+       (row above), and the pending row lane-cost carries its cost.

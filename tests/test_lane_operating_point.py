@@ -18,16 +18,6 @@ def test_voltages_by_node_name():
     assert voltages == {"in": 2.0, "x1.m": 1.0, "x1.q1#base": 0.75}
 
 
-def test_nodesets_leave_device_internal_nodes():
-    text = lane.operating_nodesets({"in": 2.0, "x1.m": 1.0, "x1.q1#base": 0.75})
-    assert text.splitlines() == [".nodeset v(in)=2", ".nodeset v(x1.m)=1"]
-
-
-def test_nodesets_leave_thermal_nodes_to_the_start_up():
-    text = lane.operating_nodesets({"x1.xq1.t": 4.2, "x1.xq1.c": 2.1, "t": 1.0, "x1.tail": 0.5})
-    assert text.splitlines() == [".nodeset v(x1.xq1.c)=2.1", ".nodeset v(t)=1", ".nodeset v(x1.tail)=0.5"]
-
-
 @pytest.mark.parametrize("case", ["nan", "truncated", "sweep"])
 def test_garbled_operating_point_fails(case):
     with pytest.raises(SystemExit):
