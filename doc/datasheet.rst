@@ -920,11 +920,13 @@ The lane bench (``benches/lane.py lane``, run by ``signoff`` as bench
 lane) first does all that bench model does at its corner, then runs the
 whole transistor lane with PRBS7 from the bench transmitter through the
 channel at the trained codes and phase, captures data[31:0] on clk312 and
-compares the bits in natural order only. The lane's operating point is
-solved alone at reltol 1e-4 and handed to the deck as nodesets, all but
-the thermal nodes, at boost 10, h1 code 16 and trims 32; a deck that
-still fails runs again at reltol 1e-4. The trained codes step in at 20 ps, before
-div_reset releases at 0.1 ns. The eye is sampled on the CTLE output at
+compares the bits in natural order only. The lane deck runs at reltol
+1e-4 from the thermal nodesets, at boost 10, h1 code 16 and trims 32,
+as the separate operating-point deck does; at 1e-3 the slow lane finds
+no operating point (Design failures, section 18). A deck that still fails
+runs again at reltol 1e-3. The same operating point is also solved
+alone, and its device voltages are read from it (section 4.8). The
+trained codes step in at 20 ps, before div_reset releases at 0.1 ns. The eye is sampled on the CTLE output at
 each comparator's sampling instant, against the selected comparator's
 threshold at the trained codes. Energy is the mean power of vcc and vdd
 over the compared words divided by the bit rate; vtt is printed apart.

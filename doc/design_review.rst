@@ -318,11 +318,11 @@ yet.
      - npn13G2v for the mux's forcing pair and for the DAC references'
        Vbe transistor, which the new measurement found. The divider
        followers are not fixed.
-     - bench mux_force in ``signoff/supplies.toml``; own rows
-       lane_vce_held and lane_vce_forced (``benches/devices.py``, its
-       tests in ``tests/test_devices.py``), pending for the dividers; the
-       offset bench prints the worst device voltages with force on; the
-       datasheet, section 4.8.
+     - bench mux_force in ``signoff/supplies.toml``; own row
+       lane_vce_held (``benches/devices.py``, its tests in
+       ``tests/test_devices.py``), pending for the dividers; the offset
+       bench prints the worst device voltages with force on (figures
+       forced_*, no row); the datasheet, section 4.8.
    * - T5
      - Dropping a drawn cell's capacitors would drop its wires to other
        cells, about 2 and 1.3 ps of the loop.
