@@ -1015,9 +1015,30 @@ def figures(thresholds, ctle_offsets, table, checks):
     return lines
 
 
-def forced_devices(settings):
-    """Worst device voltages at the first check's operating point: cal on,
-    force on, div_reset held."""
+def forced_deck(settings, boost, trims):
+    """Operating point alone of a clocked deck at the first check's codes,
+    cal on, force on, div_reset held, written as OP_RAW."""
+    deck = clocked_deck("operating point at the first check's codes", settings, boost, trims, 1,
+                        [(0.0, 0.0), (1e-9, 0.0)], CHECK_VECTORS, CLOCKED_SOLVERS[0][1], operating_point=True)
+    return "\n".join(line for line in deck.splitlines()
+                     if not line.startswith(("save ", "tran ", "linearize ", "wrdata ")))
+
+
+def forced_devices(settings, boost, trims):
+    """Worst device voltages at the operating point of forced_deck.
+
+    The operating point is solved apart from the checks: at fast sample 6
+    this op analysis failed every solver try while the check's transient,
+    run after it in the same deck, ran through (CI run of commit
+    1f7ae25). Where it fails, forced_operating_point is 0 and no device
+    figure is printed."""
+    try:
+        simulate(settings["folder"], "forced_op", forced_deck(settings, boost, trims))
+    except SystemExit as error:
+        print(f"offset: {error}", file=sys.stderr)
+        print("forced_operating_point = 0")
+        return
+    print("forced_operating_point = 1")
     texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
     body = lane.front_end(loads=FIRST_DEMUX)
     for line in devices.report(settings["folder"] / OP_RAW, body, texts, prefix="forced_"):
@@ -1042,10 +1063,9 @@ def main():
     for k, boost in enumerate(worst_boosts(table)):
         trims = check_codes(table, boost)
         level, gain = ctle_offsets[boost], gains[boost]
-        first, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"], level, gain,
-                                    operating_point=not checks)
+        first, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"], level, gain)
         if not checks:
-            forced_devices(settings)
+            forced_devices(settings, boost, trims)
         print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {first * 1e3:.3f} mV, "
               f"map {table[k][boost]['residual'] * 1e3:.3f} mV", file=sys.stderr)
         check = {"boost": boost, "first": first, "code": trims[k], "residual": first, "step": step}

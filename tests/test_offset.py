@@ -625,3 +625,23 @@ def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
     ctle[3], ctle[9] = 0.004, -0.002
     swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, ctle), checks))
     assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
+
+
+def test_forced_deck_solves_the_operating_point_alone(monkeypatch):
+    monkeypatch.setattr(offset.lane, "start_up", lambda settings, body, lane=True: "")
+    settings = {"header": "h.spice", "netlist": "n.spice", "vcc": 2.5, "vdd": 1.2}
+    lines = offset.forced_deck(settings, 5, (40, 30, 32, 33)).splitlines()
+    assert "op" in lines and f"write {offset.OP_RAW}" in lines
+    assert not any(line.startswith(("tran ", "wrdata ")) for line in lines)
+    assert "Vcal cal 0 1.2" in lines and "Vforce force 0 1.2" in lines
+
+
+def test_failed_forced_operating_point_is_printed_not_hidden(monkeypatch, capsys, tmp_path):
+    def fail(folder, name, deck):
+        raise SystemExit("lane: ngspice failed on forced_op")
+    monkeypatch.setattr(offset, "simulate", fail)
+    monkeypatch.setattr(offset, "forced_deck", lambda settings, boost, trims: "")
+    offset.forced_devices({"folder": tmp_path}, 5, (32,) * 4)
+    out = capsys.readouterr()
+    assert out.out.splitlines() == ["forced_operating_point = 0"]
+    assert "forced_op" in out.err
