@@ -34,7 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 UNIT_INTERVAL   = 100e-12     # 10 Gb/s
 EDGE            = 25e-12      # transmitter edges, 0 to 100 %
-TX_SWING        = 1.6         # Vppd behind 50 ohm per side
+TX_SWING        = 1.6         # emf, Vppd behind 50 ohm per side; the model's symbol is half
 TX_PAD          = 200e-15     # far-end pad, per side
 PRBS_SEED       = 0x7F
 BITS_SENT       = 256         # bits in the lane deck
@@ -646,7 +646,7 @@ def measure_blocks(settings):
     return blocks, composition
 
 
-def bench_phase(blocks, boost, trims):
+def bench_phase(centre):
     """Bench clock phase at the model's eye centre.
 
     The model's centre is a rising clock crossing at the pins on the
@@ -654,7 +654,6 @@ def bench_phase(blocks, boost, trims):
     the bench's phase is the PULSE delay before that crossing, folded into
     one clock period.
     """
-    centre = link.eye_centre_phase(blocks, boost, trims)
     return float((centre - CLOCK_EDGE / 2) % (2 * UNIT_INTERVAL))
 
 
@@ -707,21 +706,31 @@ def run_model(settings):
         print("training_done = 0")
         print(f"logic_error = {error.error}")
         return blocks, None, None
-    phase = bench_phase(blocks, codes["boost"], codes["trims"])
-    (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
-
     print("training_done = 1")
     print(f"training_words = {codes['words']}")
     print(f"boost = {codes['boost']}")
     print(f"h1_code = {codes['h1']}")
     for name, trim in zip(ORDER, codes["trims"]):
         print(f"trim_{name} = {trim}")
-    print(f"clock_phase_ps = {phase * 1e12:.2f}")
-    print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
-    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
     for index, name in enumerate(ORDER):
         print(f"sampling_delay_{name}_ps = {blocks.instants[index] * 1e12:.2f}")
         print(f"raw_offset_{name}_mv = {blocks.offsets[index] * 1e3:.3f}")
+    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
+    try:
+        centre = link.eye_centre_phase(blocks, codes["boost"], codes["trims"])
+    except ValueError as error:
+        # Trained on a code whose eye never opens: a figure of the lane.
+        print(f"lane: {error}", file=sys.stderr)
+        print("eye_centre_found = 0")
+        print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
+        return blocks, None, None
+    phase = bench_phase(centre)
+    (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
+    shift = centre - blocks.clock_phase
+    print("eye_centre_found = 1")
+    print(f"clock_phase_ps = {phase * 1e12:.2f}")
+    print(f"eye_centre_shift_ps = {shift * 1e12:.2f}")
+    print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims'], shift) * 1e3:.2f}")
     return blocks, codes, phase
 
 

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import lanemeasure as measure  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
+from model import link  # noqa: E402
 
 BOOST_CODES     = 16
 SWEEP_START     = 60e6        # under 1 / (4 delay) for the 3.2 ns channel and the lane
@@ -29,7 +30,6 @@ COARSE_PER_DECADE = 20
 REFERENCE       = 8           # boost code of the fine sweep
 MEASURED        = [0, 1, 2, 4, 8, 15]   # the slices one by one, and a check
 CHECK           = 15
-SYMBOL          = 0.8         # transmitter emf of one symbol, V differential
 PULSE_STEP      = 1e-12       # time step of the pulses
 
 
@@ -164,8 +164,10 @@ def measure_pulses(settings, lane, dt=None):
     the composed transfer at code 15 against its own sweep, as a share of
     the largest transfer.
 
-    The symbol is the transmitter's: SYMBOL volts of emf with the bench's
-    25 ps edges, its 50 % crossings at 0 and one UI.
+    The symbol is the lane bench's transmitter's: half its swing
+    (lane.TX_SWING) of differential emf, the one setting of the far end
+    for the model and the transistor lane alike, with the bench's 25 ps
+    edges and its 50 % crossings at 0 and one UI.
     """
     dt = PULSE_STEP if dt is None else dt
     folder = settings["folder"]
@@ -183,8 +185,9 @@ def measure_pulses(settings, lane, dt=None):
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))
+    symbol = lane.TX_SWING / 2
     pulses = {code: model_blocks.pulse_from_ac(frequency, every[code], lane.UNIT_INTERVAL, dt,
-                                               SYMBOL, lane.EDGE)
+                                               symbol, lane.EDGE)
               for code in every}
     return pulses, float(check)
 
@@ -205,14 +208,17 @@ class TrainingError(Exception):
 def train_on_model(blocks, seed=1):
     """Bring-up and training of the Verilated logic with the model as analog.
 
-    Returns the codes the logic holds in run: boost, h1, the four trims in
-    use, the words that training took, and the C library's trace.
+    The model's clock moves to each boost code's own eye centre
+    (link.boost_phases), so that training scores every code at its
+    centre. Returns the codes the logic holds in run: boost, h1, the four
+    trims in use, the words that training took, and the C library's trace.
     """
     import harness
     import logic
 
     record = logic.Record("lane")
-    system, status, seen = logic.bring_up(blocks, record, lane=logic.model_lane(blocks, seed))
+    lane = logic.model_lane(blocks, seed, phases=link.boost_phases(blocks))
+    system, status, seen = logic.bring_up(blocks, record, lane=lane)
     try:
         if status.state != harness.STATE_TRAIN:
             raise TrainingError(f"bring-up ended in {status.state_name}, error {status.error}, "

@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------
 """The analog lane from the far end to data[31:0], word by word.
 
-Sample j is taken at clock_phase + j ui + instants[k] on the pulses' time
-axis: by the odd half (comparators 2, 3) at the clock's rising crossings,
+Sample j is taken at the boost code's clock phase + j ui + instants[k] on
+the pulses' time axis, the phase being the blocks' clock_phase unless each
+code is given its own: by the odd half (comparators 2, 3) at the clock's rising crossings,
 j even, and by the even half (0, 1) at its falling ones, j odd. Each
 comparator's input is the superposition of the pulses over the far end's
 symbols, moved along the pulse's slope by the jitter of the sample's clock
@@ -125,11 +126,23 @@ class Lane:
     shorted behind the termination, so the comparators see only the CTLE
     offset, their own offsets, trims and noise. rotation holds the last
     rotation drawn, None before the first release.
+
+    phases, one clock phase a boost code (s, on the pulses' time axis,
+    within one ui of the blocks' clock_phase), moves the clock with the
+    boost code, as a phase found at each code would; the same symbols
+    stay in each sample.
     """
 
-    def __init__(self, blocks, seed=1, noise_v=1e-3, jitter_s=1e-12):
+    def __init__(self, blocks, seed=1, noise_v=1e-3, jitter_s=1e-12, phases=None):
         if not isinstance(blocks, Blocks):
             raise ValueError("blocks: expected a Blocks")
+        self.shifts = np.zeros(BOOST_CODES)
+        if phases is not None:
+            shifts = np.asarray(phases, dtype=float) - blocks.clock_phase
+            if (shifts.shape != (BOOST_CODES,) or not np.all(np.isfinite(shifts))
+                    or np.any(np.abs(shifts) >= blocks.ui)):
+                raise ValueError(f"phases: {BOOST_CODES} finite phases within one ui of clock_phase")
+            self.shifts = shifts
         if int(seed) != seed:
             raise ValueError(f"seed must be a whole number, got {seed}")
         self.blocks = blocks
@@ -161,21 +174,21 @@ class Lane:
     def _kernels(self):
         """Pulse and slope taps of every boost code and comparator, (16, 4, taps).
 
-        Tap m of comparator k is the pulse at clock_phase + instants[k] +
-        (m + first) ui, with one first for all codes, so that a change of
-        boost keeps the symbols in place.
+        Tap m of comparator k at code b is the pulse at clock_phase +
+        shifts[b] + instants[k] + (m + first) ui, with one first for all
+        codes, so that a change of boost keeps the symbols in place.
         """
         blocks = self.blocks
         ui = blocks.ui
         base = blocks.clock_phase + blocks.instants
         longest = max(pulse.size for pulse in blocks.pulses.values()) * blocks.dt
-        first = int(np.floor(-base.max() / ui))
-        m = np.arange(first, int(np.ceil((longest - base.min()) / ui)) + 1)
-        times = base[:, None] + m[None, :] * ui
+        first = int(np.floor(-(base.max() + self.shifts.max()) / ui))
+        m = np.arange(first, int(np.ceil((longest - base.min() - self.shifts.min()) / ui)) + 1)
 
         values = np.zeros((BOOST_CODES, COMPARATORS, m.size))
         slopes = np.zeros_like(values)
         for code, pulse in blocks.pulses.items():
+            times = base[:, None] + self.shifts[code] + m[None, :] * ui
             axis = np.arange(pulse.size) * blocks.dt
             values[code] = np.interp(times, axis, pulse, left=0.0, right=0.0)
             slopes[code] = np.interp(times, axis, np.gradient(pulse, blocks.dt), left=0.0, right=0.0)

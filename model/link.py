@@ -346,6 +346,24 @@ def eye_centre_phase(blocks, boost, trims=None, noise_v=NOISE_V, jitter_s=JITTER
     return float(blocks.clock_phase + 0.5 * (edges[0] + edges[1]))
 
 
+def boost_phases(blocks, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER, step=SCAN_STEP):
+    """Clock phase of every boost code at the centre of its open budget
+    eye with the calibrated trims, s, on the pulses' time axis; the
+    blocks' own phase where that code's eye is closed at every phase.
+
+    What a scan of the error-free phase range at each boost code would
+    find. An estimate assuming Gaussian noise of noise_v rms (1 mV) and
+    jitter of jitter_s rms (1 ps).
+    """
+    blocks = _blocks(blocks)
+    phases = np.full(len(blocks.pulses), blocks.clock_phase)
+    for boost in range(len(blocks.pulses)):
+        edges = open_phases(blocks, boost, None, noise_v, jitter_s, ber, step)
+        if edges is not None:
+            phases[boost] = blocks.clock_phase + 0.5 * (edges[0] + edges[1])
+    return phases
+
+
 # ------------------------------------------------------------------
 # Error rate
 # ------------------------------------------------------------------

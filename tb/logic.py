@@ -60,9 +60,9 @@ class Record:
 # Lane and system
 # ------------------------------------------------------------------
 
-def model_lane(blocks, seed=LANE_SEED):
+def model_lane(blocks, seed=LANE_SEED, phases=None):
     from model.lane import Lane
-    return Lane(blocks, seed=seed, noise_v=NOISE_V, jitter_s=JITTER_S)
+    return Lane(blocks, seed=seed, noise_v=NOISE_V, jitter_s=JITTER_S, phases=phases)
 
 
 def model_blocks(**settings):

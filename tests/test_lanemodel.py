@@ -59,3 +59,30 @@ def test_sweep_control_alters_codes_in_place():
     assert text.count("ac lin") == 1 and text.count("ac dec") == 2
     assert "reset" not in text.split()
     assert "op" not in text.split()
+
+
+def test_far_end_swing_moves_the_transmitter_and_the_model_together(monkeypatch, tmp_path):
+    # a 200 ps delay with a 20 GHz pole: the pulse's peak follows the symbol, the PWL the swing
+    import lane
+    frequency = np.linspace(lanemodel.SWEEP_START, lanemodel.SWEEP_STOP, lanemodel.SWEEP_POINTS)
+    transfer = np.exp(-2j * np.pi * frequency * 200e-12) / (1 + 1j * frequency / 20e9)
+    monkeypatch.setattr(lane, "run_tries", lambda *args, **keywords: None)
+    monkeypatch.setattr(lanemodel, "transfers",
+                        lambda folder, codes, reference: (frequency, {code: transfer for code in codes}))
+    settings = {"folder": tmp_path, "vcc": 2.5}
+
+    def peak():
+        pulses, _ = lanemodel.measure_pulses(settings, lane)
+        return max(pulses[0])
+
+    def span():
+        deck = lane.transmitter(settings, [0, 1, 0, 1])
+        plus = deck[deck.index("PWL(") + 4:deck.index(")")].replace("\n+", " ")
+        levels = [float(word) for word in plus.split()[1::2]]
+        return max(levels) - min(levels)
+
+    peak_before, span_before = peak(), span()
+    assert span_before == pytest.approx(lane.TX_SWING / 2)
+    monkeypatch.setattr(lane, "TX_SWING", 1.2)
+    assert peak() / peak_before == pytest.approx(0.75, rel=1e-9)
+    assert span() / span_before == pytest.approx(0.75, rel=1e-9)

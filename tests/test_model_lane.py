@@ -164,6 +164,47 @@ def test_lane_decisions_follow_the_link_superposition():
     assert sum(matches) == 1
 
 
+@pytest.mark.parametrize("shift", [15e-12, -15e-12])
+def test_lane_samples_each_boost_code_at_its_own_phase(shift):
+    # boost 6 moved by shift, every other code left: decisions follow the link shifted as much
+    blocks = synthetic_blocks(seed=5)
+    boost, h1 = 6, 50
+    phases = np.full(16, blocks.clock_phase)
+    phases[boost] += shift
+    lane = Lane(blocks, seed=1, noise_v=0, jitter_s=0, phases=phases)
+    lane.set(div_reset=0, boost=boost, h1=h1, force=1, force_sel=(1, 0))
+    lane.words(10)
+    stream = serial(lane.words(100))
+
+    bits = lm.prbs7(127)
+    delay = link.latency(blocks, boost)
+    samples = np.arange(254)
+    k = np.where((samples + delay) % 2 == 0, 3, 0)
+    effective = blocks.thresholds[:, h1] - blocks.residual_offsets(boost, (32,) * 4)
+
+    def predicted(moved):
+        values = link.superpose(blocks, boost, bits, shift=moved, delay=delay, periodic=True)
+        return (values[k, samples % 127] > effective[k]).astype(np.uint8)
+
+    def matches(moved):
+        pattern = predicted(moved)
+        return sum(np.array_equal(stream, np.resize(np.roll(pattern, -start), stream.size))
+                   for start in range(254))
+
+    assert matches(shift) == 1
+    assert not np.array_equal(predicted(shift), predicted(-shift))
+    assert matches(-shift) == 0
+
+
+@pytest.mark.parametrize("phases", [np.zeros(15), np.full(16, np.nan), "far"])
+def test_lane_refuses_phases_it_cannot_use(phases):
+    blocks = synthetic_blocks(seed=5)
+    if isinstance(phases, str):
+        phases = np.full(16, blocks.clock_phase + 1.5 * blocks.ui)
+    with pytest.raises(ValueError):
+        Lane(blocks, phases=phases)
+
+
 def test_jitter_moves_samples_along_the_pulse_slope():
     # a triangle of half-width UI / 2 sampled a quarter UI early: -0.15 V at -6 mV/ps from the held 0,
     # so +0.153 V of offset reads a one while the edge comes under 0.5 ps late

@@ -214,6 +214,32 @@ def test_closed_eye_has_no_margin_and_no_centre():
         link.eye_centre_phase(blocks, 0, trims=(32,) * 4)
 
 
+def test_boost_phases_follow_each_code_to_its_centre():
+    # code 3's pulse 20 ps late, code 9's 12 ps early: their centres move with them
+    blocks = hand_blocks(offsets=(3e-3, -1e-3, 2e-3, 0))
+    pulse = blocks.pulses[0]
+    blocks.pulses[3] = np.concatenate((np.zeros(20), pulse[:-20]))
+    blocks.pulses[9] = np.concatenate((pulse[12:], np.zeros(12)))
+    centre = link.eye_centre_phase(blocks, 0)
+    phases = link.boost_phases(blocks)
+    assert phases.shape == (16,)
+    assert phases[0] == pytest.approx(centre, abs=0.01e-12)
+    assert phases[3] - phases[0] == pytest.approx(20e-12, abs=0.05e-12)
+    assert phases[9] - phases[0] == pytest.approx(-12e-12, abs=0.05e-12)
+    assert np.allclose(np.delete(phases, [3, 9]), centre, atol=0.01e-12)
+
+
+def test_boost_phases_keep_the_blocks_phase_where_the_eye_never_opens():
+    # code 5 closed by a CTLE offset past the trim reach; the others open
+    blocks = hand_blocks()
+    blocks.ctle_offsets[5] = 0.4
+    phases = link.boost_phases(blocks)
+    assert phases[5] == PHASE
+    assert phases[4] != PHASE and phases[6] != PHASE
+    closed = hand_blocks(offsets=(0.4, 0.4, 0.4, 0.4))
+    assert np.all(link.boost_phases(closed) == PHASE)
+
+
 # ------------------------------------------------------------------
 # Error rate estimate
 # ------------------------------------------------------------------
