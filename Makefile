@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists channel lane shares check tests signoff plots pending clean
+.PHONY: all netlists channel lane lane-loss shares check tests signoff plots pending clean
 
 all: netlists
 
@@ -34,6 +34,17 @@ channel:
 # ---------------------------------------------------------------- lane at typical
 lane: netlists
 	signoff sim signoff/lane.toml lane --corner typical
+
+# ---------------------------------------------------------------- lane on other losses
+# The lane at typical on channels 3 dB either side of the specification's
+# 14 dB at 5 GHz, outside CI: make -j2 lane-loss.
+LOSSES := 11 17
+lane-loss: $(LOSSES:%=lane-loss-%)
+
+lane-loss-%: netlists rtl sw
+	$(PYTHON) channel/generate.py --loss-db -$* --output-dir build/channel/loss_$*
+	CHANNEL_NETLIST=build/channel/loss_$*/channel.spice \
+	  signoff sim signoff/lane.toml lane --corner typical --out build/lane_loss_$*
 
 # ---------------------------------------------------------------- offset shares
 # Offset sigma of each device group at one corner, outside CI. Each group

@@ -165,8 +165,14 @@ def includes(settings, lane=True):
     lines = [f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"']
     lines += [f'.include "{path}"' for path in levels(lane)]
     if lane:
-        lines.append(f'.include "{ROOT / "channel" / "channel.spice"}"')
+        lines.append(f'.include "{channel_netlist()}"')
     return "\n".join(lines)
+
+
+def channel_netlist():
+    """The channel's netlist: channel/channel.spice, or the one that
+    CHANNEL_NETLIST names for a run on another loss outside sign-off."""
+    return Path(os.environ.get("CHANNEL_NETLIST", ROOT / "channel" / "channel.spice")).resolve()
 
 
 def start_up(settings, body, lane=True):

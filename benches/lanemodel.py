@@ -86,7 +86,7 @@ def pulse_deck(settings, lane, codes=range(BOOST_CODES), reference=REFERENCE, op
     return "\n".join([
         "* pulses: AC from the transmitter emf to the comparator inputs",
         lane.includes(settings, lane=False),
-        f'.include "{ROOT / "channel" / "channel.spice"}"',
+        f'.include "{lane.channel_netlist()}"',
         lane.supplies(settings),
         *[f"Vboost{bit} boost{bit} 0 0" for bit in range(4)],
         *sources,

@@ -65,6 +65,14 @@ def test_model_length_gives_specified_loss(length):
     assert loss == pytest.approx(SPECIFIED_LOSS_DB, abs=1e-6)
 
 
+@pytest.mark.parametrize("loss_db", [-11.0, -17.0])
+def test_other_loss_solves_its_own_length(loss_db, length):
+    other = generate.solve_length(loss_db)
+    assert 20 * np.log10(abs(generate.model_sdd21([5e9], other)[0])) == pytest.approx(loss_db, abs=1e-6)
+    assert (other - length) * (loss_db + 14.0) < 0
+    assert f"board trace, {-loss_db:g} dB at 5 GHz" in generate.netlist_text(other, loss_db)
+
+
 def line_s21(frequency, z_mode, length):
     gamma, z_characteristic = generate.mode_line(frequency, z_mode)
     ratio = z_characteristic / 50.0

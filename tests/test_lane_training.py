@@ -53,3 +53,11 @@ def test_trained_code_is_scored_at_its_own_centre(monkeypatch, tmp_path, capsys)
     assert float(printed["budget_eye_mv"]) > 0
     assert phase == pytest.approx(lane.bench_phase(blocks.clock_phase + float(printed["eye_centre_shift_ps"])
                                                    * 1e-12), abs=0.01e-12)
+
+
+def test_channel_netlist_is_the_committed_one_unless_named(monkeypatch, tmp_path):
+    monkeypatch.delenv("CHANNEL_NETLIST", raising=False)
+    assert lane.channel_netlist() == ROOT / "channel" / "channel.spice"
+    monkeypatch.setenv("CHANNEL_NETLIST", str(tmp_path / "loss_17" / "channel.spice"))
+    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    assert f'.include "{tmp_path / "loss_17" / "channel.spice"}"' in lane.includes(settings).splitlines()
