@@ -854,10 +854,23 @@ ends in an error. It runs through ctypes against a register model of the
 link model and against the Verilator-built logic with the model answering
 for the analog.
 
+The model's clock moves with the boost code during training: each code
+is sampled at the centre of its own open budget eye with its calibrated
+trims, as a scan of the error-free phase range at that code would find,
+and a code whose eye is closed at every phase keeps the block decks'
+phase. Training so scores every code at its own centre. Where no code
+opens at any phase, training ends in its closed-eye error (error 8), and
+the bench prints training_done = 0 and logic_error as figures; a trained
+code whose eye never opens gives eye_centre_found = 0. The model's symbol
+is half the bench transmitter's swing (1.6 Vppd of emf), one setting for
+the model and the transistor lane.
+
 Bench model (``benches/lane.py model``) measures the blocks, brings the
 Verilated logic up on the model (clock check, map, calibration at all
 sixteen boost codes) and trains it, and puts the clock phase at the
-model's eye centre less each comparator's sampling delay. The table gives
+trained code's eye centre less each comparator's sampling delay; it
+prints that centre's distance from the block decks' phase
+(eye_centre_shift_ps) and the budget eye there. The table gives
 its figures at each corner, which the lane bench reproduces before its
 deck (model, from schematic block measurements; CI run of commit
 fe7ea64).
@@ -912,6 +925,45 @@ failures, section 12). At slow_cold the pulse sweeps ran only at their
 third try (direct Newton), and the composed code-15 pulse there differs
 from the simulated one by 5.72 %, against 0.5 to 1.0 % at the other
 corners; the lane's eye agrees with the model's within 2.07 % there.
+
+The lane was also run at typical on channels of 11 and 17 dB at 5 GHz,
+3 dB either side of the specification's, with nothing else changed
+(``make -j2 lane-loss``, hand runs on commit dadf638, outside CI;
+training on the model, then the transistor lane on the schematic with
+256 bits simulated and 128 compared). The table gives what each trained
+to and what the lane then did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Boost, h1 code
+     - Centre from the decks' phase (ps)
+     - Budget eye (mVppd)
+     - Timing margin (UI)
+     - Errors, bits compared
+     - Lane eye (mVppd)
+     - Model agreement (%)
+   * - 11 dB
+     - 5, 18
+     - -11.62
+     - 149.55
+     - 0.699
+     - 0, 128
+     - 220.04
+     - 1.23
+   * - 17 dB
+     - 15, 15
+     - -4.17
+     - 101.23
+     - 0.584
+     - 0, 128
+     - 186.11
+     - 0.05
+
+Both trained to a code whose eye centre lies within 12 ps of the block
+decks' phase, so these runs do not exercise the moved clock; the cases
+of ``tests/test_training_phase.py`` do. Energy was 17.26 pJ/bit in both.
 
 7 Verification
 ==============

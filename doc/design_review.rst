@@ -265,11 +265,10 @@ below with its fix and the run or test that covers it.
 ===============================
 
 The review of the trained lane read its netlists, benches and first
-clean-clone CI run, and gave seven cases. Four of them must be settled
-before the comparator and the mux are drawn, because drawing fixes their
-sizes, and are entered below. T3 (the CPU table), T6 (the phase found
-with boost) and T7 (the far end's swing in the model) are not covered
-yet.
+clean-clone CI run, and gave seven cases. Four of them (T1, T2, T4, T5)
+had to be settled before the comparator and the mux are drawn, because
+drawing fixes their sizes. T6 and T7 followed. All six are entered
+below; T3 (the CPU table) is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +331,30 @@ yet.
        ``spice/dfe_half.spice``; only wires inside a cell stay in its
        schematic.
      - bench loop at every corner (dfe_loop); ``tests/test_levels.py``.
+   * - T6
+     - Training scored every boost code at the block decks' fixed phase;
+       on a lossier channel the higher codes' eye centres lay far from it,
+       training chose boost 0, closed at every phase, and the bench
+       stopped in an exception looking for its centre.
+     - serious
+     - The model's clock moves to each boost code's own eye centre
+       (``link.boost_phases``), so training scores each code there; a
+       closed eye everywhere ends in the logic's closed-eye error, and a
+       trained code that never opens is printed as eye_centre_found = 0.
+     - ``tests/test_training_phase.py`` on the cases
+       ``tests/cases/training_phase_*.json`` (centre 54 ps early and 36 ps
+       late at code 8, a 20 dB channel, a closed eye);
+       ``tests/test_model_lane.py`` (a code sampled at its own phase,
+       both signs); ``tests/test_model_link.py`` (phases that follow moved
+       pulses, a closed code); ``tests/test_lane_training.py`` (the
+       bench's figures); the lane at typical on 11 and 17 dB channels
+       (datasheet, section 6).
+   * - T7
+     - The model's symbol was its own constant, apart from the bench
+       transmitter's swing, so a weaker far end trained and compared the
+       model for the wrong signal.
+     - moderate
+     - The model's symbol is half the bench transmitter's swing
+       (lane.TX_SWING), read where the pulses are made.
+     - ``tests/test_lanemodel.py`` (a changed swing moves the
+       transmitter's levels and the model's pulse by the same 0.75).

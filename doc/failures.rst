@@ -970,3 +970,26 @@ the sigma rows stand pending with the last.
        transient would start from unbiased junctions and cold devices.
      - Not used. The lane deck starts as the operating-point deck does
        (row above), and the pending row lane-cost carries its cost.
+
+19 Training phase and the far end's swing
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On synthetic blocks of a 14 dB channel whose clock phase lies 45 ps
+       after the eye centres, training at the fixed phase chose boost 15,
+       h1 code 34, with a budget eye of 44.6 mVppd there; at 45 ps before
+       them, boost 11 with 32.7 mVppd (model, hand runs of the case
+       ``tests/cases/training_phase_early.json`` and its mirror).
+     - Every boost code was scored at the block decks' phase, wherever
+       its own eye centre lay.
+     - The model's clock moves to each code's own centre during training.
+       The same two cases then train to boost 8, h1 code 20, with a budget
+       eye of 112.1 mVppd at that code's centre (model, hand runs; the
+       cases stand in ``tests/test_training_phase.py``).
+
