@@ -15,7 +15,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import devices  # noqa: E402
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
@@ -564,20 +563,15 @@ def worst(values):
 # ------------------------------------------------------------------
 
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
-OP_RAW        = "clocked_op.raw"
 
 
-def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False),
-                 operating_point=False):
+def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False)):
     """Front end clocked at 5 GHz, cal on, both muxes forced to select,
     the transmitter difference along shape (time, V), to its last time.
-    solver holds the options and whether the clock starts inverted. With
-    operating_point the deck first writes its operating point (force on,
-    div_reset held) as OP_RAW, an ASCII raw file."""
+    solver holds the options and whether the clock starts inverted."""
     options, inverted = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
-    point = ["op", "set filetype=ascii", f"write {OP_RAW}"] if operating_point else []
     return "\n".join([
         f"* offset: {title}",
         lane.includes(settings, lane=False),
@@ -592,7 +586,6 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
         options,
         ".control",
         "set num_threads=1",
-        *point,
         f"save {saved}",
         f"tran 1p {shape[-1][0]:g} 0 {lane.STEP_LIMIT:g}",
         f"linearize {saved}",
@@ -860,7 +853,7 @@ def check_window(centre, level, gain, side=0):
     return shape, (CHECK_START, CHECK_START + length)
 
 
-def clocked_check(settings, boost, trims, comparator, centre, level, gain, operating_point=False, tag=""):
+def clocked_check(settings, boost, trims, comparator, centre, level, gain, tag=""):
     """Residual of one comparator at a boost code and its stored trims,
     from clocked decisions, and the ramp's step there, both
     input-referred at the CTLE output, V.
@@ -881,8 +874,7 @@ def clocked_check(settings, boost, trims, comparator, centre, level, gain, opera
     (typical, sample 7, boost 9, stored trims). A ramp whose decisions do
     not flip is followed by one run that starts 2 WINDOW_SPAN lower (or
     ends 2 WINDOW_SPAN higher) and crosses the first ramp's range too;
-    no two runs are combined. With operating_point the first run writes
-    its operating point (see clocked_deck); tag goes into the runs' names.
+    no two runs are combined. tag goes into the runs' names.
     """
     name = NAMES[comparator]
     plus, minus = lane.comparator_output(name)
@@ -895,7 +887,7 @@ def clocked_check(settings, boost, trims, comparator, centre, level, gain, opera
         run = f"check_{name}{tag}{attempt}"
         path = simulate_clocked(settings, run, lambda solver: clocked_deck(
             "clocked check of one comparator at its stored trims, cal on", settings, boost, trims, select,
-            shape, vectors, solver, operating_point and attempt == 0))
+            shape, vectors, solver))
         time, columns = measure.read_wrdata(path, vectors)
         edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
                                              columns[plus] - columns[minus], rising, *span)
@@ -1015,36 +1007,6 @@ def figures(thresholds, ctle_offsets, table, checks):
     return lines
 
 
-def forced_deck(settings, boost, trims):
-    """Operating point alone of a clocked deck at the first check's codes,
-    cal on, force on, div_reset held, written as OP_RAW."""
-    deck = clocked_deck("operating point at the first check's codes", settings, boost, trims, 1,
-                        [(0.0, 0.0), (1e-9, 0.0)], CHECK_VECTORS, CLOCKED_SOLVERS[0][1], operating_point=True)
-    return "\n".join(line for line in deck.splitlines()
-                     if not line.startswith(("save ", "tran ", "linearize ", "wrdata ")))
-
-
-def forced_devices(settings, boost, trims):
-    """Worst device voltages at the operating point of forced_deck.
-
-    The operating point is solved apart from the checks: at fast sample 6
-    this op analysis failed every solver try while the check's transient,
-    run after it in the same deck, ran through (CI run of commit
-    1f7ae25). Where it fails, forced_operating_point is 0 and no device
-    figure is printed."""
-    try:
-        simulate(settings["folder"], "forced_op", forced_deck(settings, boost, trims))
-    except SystemExit as error:
-        print(f"offset: {error}", file=sys.stderr)
-        print("forced_operating_point = 0")
-        return
-    print("forced_operating_point = 1")
-    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
-    body = lane.front_end(loads=FIRST_DEMUX)
-    for line in devices.report(settings["folder"] / OP_RAW, body, texts, prefix="forced_"):
-        print(line)
-
-
 def main():
     settings = lane.corner()
     folder = settings["folder"]
@@ -1059,13 +1021,10 @@ def main():
     table = calibrate(thresholds, ctle_offsets)
 
     checks = []
-    (folder / OP_RAW).unlink(missing_ok=True)
     for k, boost in enumerate(worst_boosts(table)):
         trims = check_codes(table, boost)
         level, gain = ctle_offsets[boost], gains[boost]
         first, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"], level, gain)
-        if not checks:
-            forced_devices(settings, boost, trims)
         print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {first * 1e3:.3f} mV, "
               f"map {table[k][boost]['residual'] * 1e3:.3f} mV", file=sys.stderr)
         check = {"boost": boost, "first": first, "code": trims[k], "residual": first, "step": step}

@@ -131,11 +131,10 @@ the bench first measures the blocks, trains the logic on the link model
 (section 6) and then runs the whole transistor lane with the boost, h1,
 trims and clock phase that the logic found there. The runs named are the
 bench's runs in a clean-clone CI run of ``signoff run signoff/lane.toml``
-on commit fe7ea64, one corner a run. The table lists the figures with the
-specification's limits. That run predates the comparator's resize and the
-npn13G2v changes of sections 4.2, 4.7 and 4.8, and the whole lane has not
-been run on the resized design at any corner; the block figures of the
-resized design are in section 4.
+on commit 024145f, one corner a run, on the resized comparator with the
+npn13G2v changes of sections 4.2, 4.7 and 4.8, the lane deck at reltol
+1e-4 and training at each boost code's own eye centre (section 6). The
+table lists the figures with the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +146,10 @@ resized design are in section 4.
      - fast
      - Limit
    * - Trained boost code, h1 code
-     - 13, 12
-     - 14, 17
-     - 14, 18
-     - 15, 8
+     - 13, 17
+     - 8, 17
+     - 9, 19
+     - 15, 14
      -
    * - Trained trims (even +h1, even -h1, odd +h1, odd -h1)
      - 32, 32, 32, 32
@@ -159,10 +158,10 @@ resized design are in section 4.
      - 32, 32, 32, 32
      -
    * - Trained clock phase, ck_p rising after a transmitter bit edge (ps)
-     - 41.2
-     - 37.0
-     - 41.2
-     - 38.5
+     - 47.7
+     - 55.5
+     - 55.9
+     - 43.0
      -
    * - PRBS7 errors, pads and channel, of 128 bits
      - 0
@@ -171,28 +170,28 @@ resized design are in section 4.
      - 0
      - 0, 127 bits or more
    * - Eye height at the selected comparator's input (mVppd)
-     - 240.7
-     - 262.9
-     - 275.2
-     - 211.9
+     - 223.3
+     - 196.8
+     - 222.2
+     - 232.9
      - 60 at slow, extracted
    * - Agreement eye of the model (mVppd)
-     - 240.4
-     - 268.5
-     - 280.9
-     - 210.1
+     - 226.9
+     - 199.9
+     - 225.6
+     - 236.3
      -
    * - Model against transistors (%)
-     - 0.13
-     - 2.15
-     - 2.07
-     - 0.83
+     - 1.61
+     - 1.61
+     - 1.54
+     - 1.44
      - 20
    * - Energy, vcc and vdd (pJ/bit)
-     - 16.47
-     - 14.24
-     - 14.24
-     - 19.09
+     - 17.26
+     - 14.89
+     - 14.96
+     - 20.03
      - 20 at typical
    * - Termination power, vtt (mW)
      - 19.0
@@ -201,16 +200,16 @@ resized design are in section 4.
      - 20.9
      -
    * - Shift from the trained phase to the transistor eye's centre (ps)
-     - 5
-     - -5
-     - -1
-     - 9
+     - 2
+     - 1
+     - 0
+     - 4
      -
-   * - CPU seconds of the lane decks (operating point and 256 bits)
-     - 1358
-     - 1319
-     - 1099
-     - 1141
+   * - CPU seconds of the lane bench's decks (operating points and 256 bits)
+     - 2000
+     - 1984
+     - 2239
+     - 2332
      -
 
 The eye is measured against each comparator's threshold at the trained
@@ -218,8 +217,8 @@ h1 code and trim, taken from the threshold bench's table (DC points with
 the clock held, moved by the clocked shift at codes 0 and 63) and the
 offset bench's trim steps, all measured in the same run. The sampling
 instants, of the even +h1, even -h1, odd +h1 and odd -h1 comparators, are
--6.0, -4.6, -5.0 and -6.5 ps at typical and -5.0, -3.5, -2.3 and -3.9 ps
-at slow (same runs); a negative instant means that the data step must reach the
+-13.1, -11.9, -8.4 and -9.7 ps at typical and -11.9, -10.6, -9.5 and
+-10.8 ps at slow (same runs); a negative instant means that the data step must reach the
 comparator input that long before the clock crosses at the lane's pins.
 With the fixed codes of the first lane (boost 10, h1 code 16, trims 32,
 phase 60 ps) the eyes were 180.8, 193.1, 214.8 and 166.9 mVppd in the same
@@ -714,9 +713,8 @@ not explained.
 
 No npn13G2 may conduct at a Vce above 1.4 V, its least BVceo, and no
 sg13_lv device may see more than vdd between its terminals. The lane
-bench reads its operating point (div_reset held, force off) and the
-offset bench the operating point of its first clocked check (div_reset
-held, force and cal on) through ``benches/devices.py``, which flattens
+bench reads its operating point (div_reset held, force off) through
+``benches/devices.py``, which flattens
 the deck's hierarchy and prints the greatest Vce of a conducting npn13G2
 (Vbe of 0.6 V or more), the greatest reverse base-emitter voltage and the
 greatest difference between an lv MOS device's terminals, each with its
@@ -759,7 +757,14 @@ bench's operating points).
      - its drain follows the output cascode's source, a little above vdd
        at the slow corner. Open.
 
-The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V.
+The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V. In
+the CI run of commit 024145f the lane's figures above held at every
+corner (1.608, 1.463, 1.342 and 1.184 V). With force and cal on, an
+operating point at the first check's codes gave a greatest conducting
+Vce of 1.098 to 1.226 V over 30 of the offset bench's 32 runs in that
+CI run; at typical sample 4 and slow_cold sample 3 it was not solved,
+and the offset bench no longer prints those figures (Design failures,
+section 18; pending as offset-forced-devices).
 
 5 Logic
 =======
@@ -873,7 +878,7 @@ prints that centre's distance from the block decks' phase
 (eye_centre_shift_ps) and the budget eye there. The table gives
 its figures at each corner, which the lane bench reproduces before its
 deck (model, from schematic block measurements; CI run of commit
-fe7ea64).
+024145f).
 
 .. list-table::
    :header-rows: 1
@@ -881,50 +886,53 @@ fe7ea64).
    * - Corner
      - Training words
      - Boost, h1 code
+     - Centre from the decks' phase (ps)
      - Budget eye (mVppd)
      - Timing margin (UI)
      - Code 15 composition error (%)
    * - typical
-     - 112,100
-     - 13, 12
-     - 132.3
-     - 0.745
-     - 0.73
+     - 97,584
+     - 13, 17
+     - -12.31
+     - 156.0
+     - 0.711
+     - 0.69
    * - slow
-     - 98,192
-     - 14, 17
-     - 173.8
-     - 0.887
-     - 1.03
+     - 91,732
+     - 8, 17
+     - -4.51
+     - 122.7
+     - 0.697
+     - 0.98
    * - slow_cold
-     - 101,536
-     - 14, 18
-     - 166.2
-     - 0.762
-     - 5.72
+     - 103,436
+     - 9, 19
+     - -4.11
+     - 137.2
+     - 0.649
+     - 1.62
    * - fast
-     - 126,464
-     - 15, 8
-     - 96.1
-     - 0.679
-     - 0.50
+     - 104,804
+     - 15, 14
+     - -17.05
+     - 149.3
+     - 0.676
+     - 0.48
    * - Limit
      - 200,000
+     -
      -
      -
      - 0.3 (stretch)
      -
 
 With 8 fixed-seed mismatch samples at typical, which the stretch rows
-timing_margin and budget_eye take, all eight trained: budget eye 91.2 to
-139.4 mVppd, timing margin 0.590 to 0.754 UI, training 86,336 to 103,968
-words (model, CI run of commit fe7ea64). Two samples of the CI run of
-commit b5fd811 (5 and 8), whose netlist drew other mismatch, had stopped
-in the threshold table before its clocked ramps could move (Design
-failures, section 12). At slow_cold the pulse sweeps ran only at their
-third try (direct Newton), and the composed code-15 pulse there differs
-from the simulated one by 5.72 %, against 0.5 to 1.0 % at the other
-corners; the lane's eye agrees with the model's within 2.07 % there.
+timing_margin and budget_eye take, samples 1 to 7 trained: budget eye
+151.7 to 182.3 mVppd at each trained code's own centre, timing margin
+0.697 to 0.776 UI, training 90,744 to 111,568 words (model, CI run of
+commit 024145f). Sample 8 stopped in its step deck at both tries, as in the CI run of commit 1f7ae25 (Design failures, section 18), so those rows had seven samples. At slow_cold the composed
+code-15 pulse differs from the simulated one by 1.62 %, against 0.5 to
+1.0 % at the other corners.
 
 The lane was also run at typical on channels of 11 and 17 dB at 5 GHz,
 3 dB either side of the specification's, with nothing else changed

@@ -319,9 +319,10 @@ below; T3 (the CPU table) is not covered yet.
        followers are not fixed.
      - bench mux_force in ``signoff/supplies.toml``; own row
        lane_vce_held (``benches/devices.py``, its tests in
-       ``tests/test_devices.py``), pending for the dividers; the offset
-       bench prints the worst device voltages with force on (figures
-       forced_*, no row); the datasheet, section 4.8.
+       ``tests/test_devices.py``), pending for the dividers; with force
+       on the offset bench prints no device voltages, whose operating
+       point failed at three samples (pending as offset-forced-devices);
+       the datasheet, section 4.8.
    * - T5
      - Dropping a drawn cell's capacitors would drop its wires to other
        cells, about 2 and 1.3 ps of the loop.

@@ -971,6 +971,30 @@ the sigma rows stand pending with the last.
      - Not used. The lane deck starts as the operating-point deck does
        (row above), and the pending row lane-cost carries its cost.
 
+   * - In the CI run of commit 1f7ae25 the offset bench stopped at fast
+       sample 6: the first check deck's op analysis, which wrote the
+       forced device voltages, failed dynamic and true gmin stepping,
+       source stepping and the transient operating point with every solver
+       try, and its timestep ran too small at the CTLE's cascode follower.
+     - Not found. The same deck's transient, run after the failed op
+       analysis, ran through, and so did every window at that sample.
+       Holding the codes at boost 0 and trims 32 for the operating point
+       did not help (hand run, 5 CPU minutes).
+     - The checks carry no op analysis. A deck of its own at the first
+       check's codes failed its op analysis at typical sample 4 and
+       slow_cold sample 3 (CI run of commit 024145f), and run as a
+       one-picosecond transient it failed there too (hand run). Open: the
+       offset bench prints no forced device voltages, listed in
+       ``signoff/pending`` as offset-forced-devices.
+   * - In the same run the model bench at typical sample 8 stopped in its
+       step deck (sampling instants) at both tries, reltol 1e-3 and 1e-4,
+       on a too small timestep at the CTLE's cascode follower at the
+       initial timepoint; its pulse sweeps had taken 15 minutes of gmin
+       stepping. The stretch rows timing_margin and budget_eye had seven
+       samples.
+     - Not found.
+     - Open.
+
 19 Training phase and the far end's swing
 ========================================
 

@@ -386,21 +386,14 @@ def test_sampled_decisions_read_each_half_on_its_edge():
     assert falling[0] == pytest.approx(0.1e-9, abs=1e-13)
 
 
-def test_clocked_deck_writes_its_operating_point_only_when_asked(monkeypatch):
+def test_clocked_deck_carries_no_op_analysis(monkeypatch):
+    # an op analysis failed where the deck's own transient ran through (fast sample 6)
     monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
     monkeypatch.setattr(lane, "start_up", lambda settings, body, lane=True: "* nodesets")
     shape = [(0.0, -0.01), (1e-9, 0.01)]
-    settings = dict(SETTINGS)
-    lines = offset.clocked_deck("t", settings, 3, (32,) * 4, 1, shape, ["v(ck_p)"],
-                                operating_point=True).splitlines()
-    point = [lines.index(line) for line in ("op", "set filetype=ascii", f"write {offset.OP_RAW}")]
-    assert point == sorted(point)
-    tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
-    assert point[-1] < lines.index("save v(ck_p)") < tran
-    plain = offset.clocked_deck("t", settings, 3, (32,) * 4, 1, shape, ["v(ck_p)"]).splitlines()
-    assert "op" not in plain and not any(line.startswith("write") for line in plain)
-    extra = ("op", "set filetype=ascii", f"write {offset.OP_RAW}")
-    assert [line for line in lines if line not in extra] == plain
+    lines = offset.clocked_deck("t", dict(SETTINGS), 3, (32,) * 4, 1, shape, ["v(ck_p)"]).splitlines()
+    assert "op" not in lines and not any(line.startswith("write") for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 1
 
 
 # ------------------------------------------------------------------
@@ -626,22 +619,3 @@ def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
     swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, ctle), checks))
     assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
 
-
-def test_forced_deck_solves_the_operating_point_alone(monkeypatch):
-    monkeypatch.setattr(offset.lane, "start_up", lambda settings, body, lane=True: "")
-    settings = {"header": "h.spice", "netlist": "n.spice", "vcc": 2.5, "vdd": 1.2}
-    lines = offset.forced_deck(settings, 5, (40, 30, 32, 33)).splitlines()
-    assert "op" in lines and f"write {offset.OP_RAW}" in lines
-    assert not any(line.startswith(("tran ", "wrdata ")) for line in lines)
-    assert "Vcal cal 0 1.2" in lines and "Vforce force 0 1.2" in lines
-
-
-def test_failed_forced_operating_point_is_printed_not_hidden(monkeypatch, capsys, tmp_path):
-    def fail(folder, name, deck):
-        raise SystemExit("lane: ngspice failed on forced_op")
-    monkeypatch.setattr(offset, "simulate", fail)
-    monkeypatch.setattr(offset, "forced_deck", lambda settings, boost, trims: "")
-    offset.forced_devices({"folder": tmp_path}, 5, (32,) * 4)
-    out = capsys.readouterr()
-    assert out.out.splitlines() == ["forced_operating_point = 0"]
-    assert "forced_op" in out.err

@@ -30,46 +30,47 @@ from an extracted layout. At each corner the lane bench measures the
 blocks, trains the logic on the link model and runs the transistor lane
 at the boost, h1, trims and clock phase that the logic found there.
 
-The comparator was resized against its offset after the last full CI run
-(commit fe7ea64): three input, two track and two latch devices a side,
-the preamp at twice the current with half the degeneration and load, DAC
-units doubled, and the CTLE's largest slice split into two devices a
-side. The mux's forcing pair and the DAC references' Vbe transistor are
-now npn13G2v. No full clean-clone CI run has been made of this design:
-one was stopped after its typical offset samples (commit a31a2c8, which
-still had collector resistors on the forcing pair), and the rest are hand
-runs of single benches. Each row says which.
+The comparator was resized against its offset after the CI run of
+fe7ea64: three input, two track and two latch devices a side, the preamp
+at twice the current with half the degeneration and load, DAC units
+doubled, and the CTLE's largest slice split into two devices a side. The
+mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
+The figures below marked "CI run of 024145f" come from the clean-clone
+`.ci/run` of that commit, the first full run of this design; the others
+name their hand runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast | 0, 127 bits or more | schematic, bench lane, CI run of fe7ea64, before the resize |
-| Eye height at the selected comparator's input | 240.7 (typical), 262.9 (slow), 275.2 (slow_cold), 211.9 (fast) mVppd | 60 (slow, extracted) | schematic, same runs, before the resize |
-| Model agreement eye against the transistor eye | 0.13, 2.15, 2.07, 0.83 % (same order) | 20 % | model and schematic, same runs, before the resize |
-| Training on the model | 95,304 words at slow | 200,000 | model, bench lane at slow, hand run on the resized comparator before the npn13G2v changes |
-| Budget eye, timing margin at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 159.6 mVppd, 0.77 UI at slow | 0.3 UI (stretch) | model, same hand run |
-| Energy from vcc and vdd | 16.47 pJ/bit; about 17.3 by arithmetic after the resize | 20 | schematic, bench lane at typical, CI run of fe7ea64 |
-| Residual offset after trim, worst of four clocked checks | 1.05 to 2.41 mV over 8 samples at typical; 0.52 to 2.57 mV over slow samples 1 to 3 | 8 (4 stretch) | schematic, bench offset, stopped CI run of a31a2c8 and hand runs |
-| Trim range, least of the four comparators | 58.2 mV at typical, 52.4 mV at slow | 40 | same runs |
-| Trim cover, least range less the CTLE's movement | 53.4 mV at least at typical | 40.5 (own row) | same runs |
-| Raw offset sigma at slow | about 9.9 mV (12 comparators), 16.7 mV before the resize | 9 (own row, pending) | schematic, hand runs of bench offset |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (256 simulated) | 0, 127 bits or more | schematic, bench lane, CI run of 024145f |
+| Eye height at the selected comparator's input | 223.3 (typical), 196.8 (slow), 222.2 (slow_cold), 232.9 (fast) mVppd | 60 (slow, extracted) | schematic, same run |
+| Model agreement eye against the transistor eye | 1.61, 1.61, 1.54, 1.44 % (same order) | 20 % | model and schematic, same run |
+| Training on the model; boost, h1 code | 97,584 words (13, 17) typical; 91,732 (8, 17) slow; 103,436 (9, 19) slow_cold; 104,804 (15, 14) fast | 200,000 | model, bench lane, same run |
+| Budget eye at the trained code's own eye centre, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 156.0 mVppd, 0.71 UI typical; 122.7, 0.70 slow; 137.2, 0.65 slow_cold; 149.3, 0.68 fast | 0.3 UI (stretch) | model, same run |
+| Energy from vcc and vdd | 17.26 pJ/bit at typical (14.89 slow, 14.96 slow_cold, 20.03 fast) | 20 at typical | schematic, bench lane, same run |
+| Residual offset after trim, worst of four clocked checks | 0.45 to 2.50 mV over 32 runs (8 samples at each corner) | 8 (4 stretch) | schematic, bench offset, CI run of 024145f |
+| Trim range, least of the four comparators | 51.3 mV at least (slow); 55.5 slow_cold, 58.9 typical, 65.4 fast | 40 | same run |
+| Trim cover, least range less the CTLE's movement | 45.1 mV at least (slow); 50.1 slow_cold, 53.4 typical, 60.5 fast | 40.5 (own row) | same run |
+| Raw offset sigma of each comparator over 8 samples | 5.7 to 10.9 mV at slow (10.85 and 9.89 on the even half), 4.7 to 8.0 typical, 3.8 to 6.7 slow_cold, 3.5 to 6.4 fast | 9 (own rows, pending) | same run |
 | CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, hand run on the resized comparator |
 | CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB, 0.29 dB | 1.5, 1 (own row) | same run |
 | Speculative threshold at code 63, largest step, reversals; floor at code 0 | 134.9 to 172.1 mV, 2.76 mV, 0; 0.41 to 0.83 mV (slow, typical, fast) | 120, 4, 0; 2 | schematic, bench threshold, hand runs on the resized comparator |
 | DFE loop, clock to the other half's mux output | 44.0 ps (slow), 34.4 ps (slow_cold), 30.5 ps (typical) | 100 ps | schematic, bench loop, hand runs on the resized comparator |
 | Wrong decisions on the between-thresholds pattern | 0 of 80 at those corners | 0 | same runs |
-| Greatest Vce of a conducting npn13G2 | 1.608 V at fast (divider followers with div_reset held); mux forcing pair now npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, operating points, hand runs |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.608 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, lane operating points, same run; forcing pair, supplies bench mux_force, same run |
 | Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of fe7ea64 |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of fe7ea64 |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
-in transient. The lane deck cost 4.3 to 5.3 CPU seconds a simulated bit
-with its operating point in the CI run of fe7ea64, against the 1 s the
-plan aims at. The offset bench now maps every trim DAC at all 64 codes and
-checks all four comparators, and costs 540 to 1170 CPU s a run against the
-plan's 225, so a full CI run is expected to last well over the 76 minutes
-of the run of fe7ea64. Every row still open stands in `signoff/pending`,
-which `make check` prints.
+in transient. The lane deck now runs at reltol 1e-4, because at 1e-3 the
+slow lane finds no operating point, and the lane bench cost 1984 to 2332
+CPU s a corner with its operating points (7.8 to 9.1 CPU s a simulated
+bit), against the plan's 1 s a bit. The offset bench maps every trim DAC
+at all 64 codes and checks all four comparators. The CI run of 024145f
+took 5582 s (93 minutes) on 8 cores, against the plan's 60 minutes, and
+ended in SIGNOFF FAIL only because a forced operating point, now left
+out of the offset bench, failed at two offset samples. Every row still
+open stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
