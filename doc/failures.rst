@@ -991,7 +991,7 @@ the sigma rows stand pending with the last.
        on a too small timestep at the CTLE's cascode follower at the
        initial timepoint; its pulse sweeps had taken 15 minutes of gmin
        stepping. The stretch rows timing_margin and budget_eye had seven
-       samples.
+       samples. The CI run of commit 024145f stopped there the same way.
      - Not found.
      - Open.
 
