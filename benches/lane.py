@@ -334,8 +334,7 @@ def lane_circuit(settings, bits, phase, codes, circuit=None):
 # held as initial conditions. At reltol 1e-4 dynamic gmin stepping
 # converges from the thermal nodesets alone, in the operating-point deck
 # and in the lane deck alike. So the lane deck runs at 1e-4 throughout,
-# and then as set, which ran through where 1e-4 stopped on a too small
-# timestep.
+# and then at 1e-3, the deck's setting before the resize.
 LANE_SOLVERS    = (("tight", TIGHT), ("plain", ""))
 
 

@@ -599,7 +599,7 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
 # Solver options of a clocked deck, tried in turn: a tighter reltol
 # with gmin stepping, first because at reltol 1e-3 half of the decks
 # stopped on a too small timestep at the clock's first edge, 0.49 ns in
-# (typical, samples 1 and 2: 10 of 21 decks, 10 CPU s lost each); gmin
+# (typical, samples 1 and 2: 8 of 20 decks, 10 CPU s lost each); gmin
 # stepping at 1e-3; direct Newton first, which converged where gmin
 # stepping met a NaN in an HBT's thermal limiter (typical, sample 1); and
 # the clock started inverted, whose operating point holds the other
