@@ -51,14 +51,14 @@ name their hand runs.
 | Trim range, least of the four comparators | 51.3 mV at least (slow); 55.5 slow_cold, 58.9 typical, 65.4 fast | 40 | same run |
 | Trim cover, least range less the CTLE's movement | 45.1 mV at least (slow); 50.1 slow_cold, 53.4 typical, 60.5 fast | 40.5 (own row) | same run |
 | Raw offset sigma of each comparator over 8 samples | 5.7 to 10.9 mV at slow (10.85 and 9.89 on the even half), 4.7 to 8.0 typical, 3.8 to 6.7 slow_cold, 3.5 to 6.4 fast | 9 (own rows, pending) | same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB | 2 or less, 6.5 or more | schematic, bench ctle at slow, hand run on the resized comparator |
-| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB, 0.29 dB | 1.5, 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 | 134.9 to 172.1 mV, 2.76 mV, 0; 0.41 to 0.83 mV (slow, typical, fast) | 120, 4, 0; 2 | schematic, bench threshold, hand runs on the resized comparator |
-| DFE loop, clock to the other half's mux output | 44.0 ps (slow), 34.4 ps (slow_cold), 30.5 ps (typical) | 100 ps | schematic, bench loop, hand runs on the resized comparator |
-| Wrong decisions on the between-thresholds pattern | 0 of 80 at those corners | 0 | same runs |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, CI run of 024145f |
+| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.8 mV, 2.77 mV, 0; 0.83 mV | 120, 4, 0; 2 | schematic, bench threshold, CI run of 024145f |
+| DFE loop, clock to the other half's mux output | 44.85 ps, worst corner | 100 ps | schematic, bench loop, CI run of 024145f |
+| Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
 | Greatest Vce of a conducting npn13G2, div_reset held | 1.608 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, lane operating points, same run; forcing pair, supplies bench mux_force, same run |
-| Logic bench failures, untrimmable cases reported | 0 of 9 cases, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of fe7ea64 |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of fe7ea64 |
+| Logic bench failures, untrimmable cases reported | 0, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of 024145f |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of 024145f |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
