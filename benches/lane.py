@@ -104,6 +104,21 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def paused(lines):
+    """Log lines less each interruption that a stop condition asked for
+    (a deck's pause, which resume ends)."""
+    kept, asked = [], False
+    for line in lines:
+        low = line.lower()
+        if "condition met: stop" in low:
+            asked = True
+        elif asked and "simulation interrupted" in low:
+            asked = False
+            continue
+        kept.append(line)
+    return kept
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in batch mode; any ngspice error stops the bench."""
     path = folder / f"{name}.sp"
@@ -113,7 +128,7 @@ def run_ngspice(folder, name, deck):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
+    fatal = [line for line in paused(text.splitlines())
              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
              or "timestep too small" in line.lower()]
     if result.returncode != 0 or fatal:
@@ -146,6 +161,14 @@ def run_tries(folder, name, deck_of, solvers, run=None):
 # timestep at the CTLE's cascode follower.
 NOOPITER        = ".options noopiter"
 TIGHT           = ".options reltol=1e-4"
+
+# A transient that solves its operating point at one reltol and runs at
+# another pauses at its first picosecond and resumes with the option
+# changed. ngspice takes an option given while paused into a run started
+# by run (a .tran line), and ignores it in one started by the tran
+# command.
+PAUSE           = 1e-12       # transient time of the pause
+RELAXED         = "option reltol=1e-3"
 
 
 # ------------------------------------------------------------------
@@ -289,27 +312,42 @@ LANE_VECTORS = ([f"v(data{bit})" for bit in range(32)]
                    "i(vvcc)", "i(vvdd)", "i(vvtt)"])
 
 
-def lane_deck(settings, bits, phase, codes=None, circuit=None, options=""):
+def lane_deck(settings, bits, phase, codes=None, circuit=None, options=("", "")):
     """Whole lane at codes (boost, h1, trims; the bench's fixed codes by
     default); circuit replaces the includes and the thermal nodesets where
-    a stand-in is run; options follow the deck's own."""
+    a stand-in is run. options holds the lines that follow the deck's own
+    options and an option command for the transient after its first
+    picosecond (empty to run on as it started)."""
     codes = codes or {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
+    start, after = options
     stop = TX_START + len(bits) * UNIT_INTERVAL
     vectors = " ".join(LANE_VECTORS)
+    line, run = transient(stop, after)
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes, circuit),
         OPTIONS,
-        options,
+        start,
+        line,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
-        f"tran 1p {stop:g} 0 {STEP_LIMIT:g}",
+        *run,
         f"linearize {vectors}",
         f"wrdata lane.dat {vectors}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def transient(stop, after=""):
+    """The .tran line of a deck to stop, and the control lines that run it.
+    Given after, an option command, the run pauses at PAUSE and resumes
+    with that option in force."""
+    line = f".tran 1p {stop:g} 0 {STEP_LIMIT:g}"
+    if not after:
+        return line, ["run"]
+    return line, [f"stop when time > {PAUSE:g}", "run", "delete all", after, "resume"]
 
 
 def lane_circuit(settings, bits, phase, codes, circuit=None):
@@ -334,8 +372,12 @@ def lane_circuit(settings, bits, phase, codes, circuit=None):
 # held as initial conditions. At reltol 1e-4 dynamic gmin stepping
 # converges from the thermal nodesets alone, in the operating-point deck
 # and in the lane deck alike. So the lane deck runs at 1e-4 throughout,
-# and then at 1e-3, the deck's setting before the resize.
-LANE_SOLVERS    = (("tight", TIGHT), ("plain", ""))
+# and then at 1e-3, the deck's setting before the resize. Its operating
+# point at 1e-4 with the transient at 1e-3 after the pause stopped on a
+# too small timestep at the CTLE's cascode follower 24.68 ns in (typical,
+# hand run), so the lane takes no pause. Each entry holds the deck's
+# options and the command given at the pause.
+LANE_SOLVERS    = (("tight", (TIGHT, "")), ("plain", ("", "")))
 
 
 def lane_op_deck(settings, bits, phase, codes):

@@ -565,13 +565,15 @@ def worst(values):
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
 
 
-def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False)):
+def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False, "")):
     """Front end clocked at 5 GHz, cal on, both muxes forced to select,
     the transmitter difference along shape (time, V), to its last time.
-    solver holds the options and whether the clock starts inverted."""
-    options, inverted = solver
+    solver holds the options, whether the clock starts inverted and the
+    option command given at the transient's pause (empty for none)."""
+    options, inverted, after = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
+    line, run = lane.transient(shape[-1][0], after)
     return "\n".join([
         f"* offset: {title}",
         lane.includes(settings, lane=False),
@@ -584,10 +586,11 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
         lane.start_up(settings, body, lane=False),
         lane.OPTIONS,
         options,
+        line,
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran 1p {shape[-1][0]:g} 0 {lane.STEP_LIMIT:g}",
+        *run,
         f"linearize {saved}",
         f"wrdata clocked.dat {saved}",
         ".endc",
@@ -596,19 +599,24 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
     ])
 
 
-# Solver options of a clocked deck, tried in turn: a tighter reltol
-# with gmin stepping, first because at reltol 1e-3 half of the decks
-# stopped on a too small timestep at the clock's first edge, 0.49 ns in
-# (typical, samples 1 and 2: 8 of 20 decks, 10 CPU s lost each); gmin
-# stepping at 1e-3; direct Newton first, which converged where gmin
-# stepping met a NaN in an HBT's thermal limiter (typical, sample 1); and
-# the clock started inverted, whose operating point holds the other
-# half's comparators, which converged where every other try found none
-# (typical, sample 7). Each entry holds the options and whether the clock
-# starts inverted.
-CLOCKED_SOLVERS = (("tight", (SOLVER + "\n" + lane.TIGHT, False)),
-                   ("gmin", (SOLVER, False)), ("newton", ("", False)),
-                   ("inverted", (SOLVER + "\n" + lane.TIGHT, True)))
+# Solver options of a clocked deck, tried in turn: the operating point
+# at reltol 1e-4 with gmin stepping and the transient at 1e-3 after the
+# pause, which ran 17 of 20 decks through at three quarters of the
+# cost of the next try (two samples a corner, hand runs on the decks of
+# the CI run of commit 024145f); reltol 1e-4 throughout, because with
+# both at 1e-3 half of the decks stopped on a too small timestep at the
+# clock's first edge, 0.49 ns in (typical, samples 1 and 2: 8 of 20
+# decks, 10 CPU s lost each); gmin stepping at 1e-3; direct Newton first,
+# which converged where gmin stepping met a NaN in an HBT's thermal
+# limiter (typical, sample 1); and the clock started inverted, whose
+# operating point holds the other half's comparators, which converged
+# where every other try found none (typical, sample 7). Each entry holds
+# the options, whether the clock starts inverted and the command given
+# at the pause.
+CLOCKED_SOLVERS = (("relaxed", (SOLVER + "\n" + lane.TIGHT, False, lane.RELAXED)),
+                   ("tight", (SOLVER + "\n" + lane.TIGHT, False, "")),
+                   ("gmin", (SOLVER, False, "")), ("newton", ("", False, "")),
+                   ("inverted", (SOLVER + "\n" + lane.TIGHT, True, "")))
 
 
 def simulate_clocked(settings, name, deck_of):

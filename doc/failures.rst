@@ -1017,3 +1017,53 @@ the sigma rows stand pending with the last.
        eye of 112.1 mVppd at that code's centre (model, hand runs; the
        cases stand in ``tests/test_training_phase.py``).
 
+
+20 Verification cost
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane deck ran its whole transient at reltol 1e-4, 7.8 to 9.1
+       CPU s a simulated bit with its operating points (CI run of commit
+       024145f), because only there does the slow lane find an operating
+       point (section 18).
+     - ngspice solves a transient's operating point with the transient's
+       own tolerances.
+     - Not used in the lane. The deck was made to solve its operating
+       point at 1e-4, pause at its first picosecond and resume at 1e-3:
+       ngspice takes an option given while paused into a run started by
+       a .tran line, and ignores it in one started by the tran command
+       (hand runs on an offset check deck: 1503 timepoints with tran, 831
+       with .tran and run, against 827 for a deck at 1e-3 throughout,
+       whose outputs it matched within 4.5 uV). At typical the lane's
+       transient at 1e-3 then stopped on a too small timestep at the
+       CTLE's cascode follower 24.68 ns in (hand run of bench lane), and
+       the lane deck runs at 1e-4 throughout again; lane-cost stays in
+       ``signoff/pending``.
+   * - The offset bench's clocked decks spend about half their time in an
+       operating point found by gmin stepping (15 of 45 CPU s at slow
+       sample 1, op-only deck against the whole deck, hand runs).
+     - Direct Newton fails from the thermal nodesets, and dynamic gmin
+       stepping mostly meets a NaN in an HBT's thermal limiter before
+       true gmin stepping converges.
+     - Not found. Four starts were tried on the decks of the CI run of
+       commit 024145f (hand runs): every named node of the deck's own
+       solution as nodesets, which still fell to gmin stepping and took
+       23 s against 15 s; spice3 gmin stepping with 5, 10 and 20 steps and
+       source stepping alone, which all failed; gminfactor 3 and 30 over
+       20 decks (two samples a corner), 2.6 % and 4.7 % less CPU in all,
+       faster on some decks and slower on others; and the KLU solver,
+       22 % less CPU where it ran but 5 of 20 decks found no operating
+       point or stopped in the transient where Sparse ran through, and a
+       lane pulse deck lost its operating point. None is used.
+   * - Of the same 20 clocked decks, the operating point at 1e-4 with the
+       transient at 1e-3 after the pause ran 17 through with 25 % less CPU
+       than at 1e-4 throughout; the other three stopped on a too small
+       timestep at the clock's first edge, as at 1e-3 throughout.
+     - The transient at 1e-3 meets the clock's first edge unevenly.
+     - That try comes first, and 1e-4 throughout follows it. OFFSET_RESULT

@@ -84,13 +84,13 @@ def natural(bit):
     return f"e{15 - bit // 2}" if bit % 2 == 0 else f"o{15 - bit // 2}"
 
 
-def run_standin(tmp_path, order):
+def run_standin(tmp_path, order, options=("", "")):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed by the lane testbench"
     settings = {"vdd": 1.2, "vcc": 2.5, "folder": tmp_path}
     bits = measure.prbs7(lane.BITS_SENT, lane.PRBS_SEED)
     circuit = "\n".join([f'.include "{ROOT / "channel" / "channel.spice"}"', standin_lane(order)])
-    deck = lane.lane_deck(settings, bits, lane.CLOCK_PHASE, circuit=circuit)
+    deck = lane.lane_deck(settings, bits, lane.CLOCK_PHASE, circuit=circuit, options=options)
     lane.run_ngspice(tmp_path, "standin", deck)
     time, waves = measure.read_wrdata(tmp_path / "lane.dat", lane.LANE_VECTORS)
     words, unstable = measure.sample_words(
@@ -110,6 +110,17 @@ def test_standin_carries_prbs7(tmp_path):
     assert errors == 0
 
 
+def test_standin_resumes_after_pause(tmp_path):
+    """A deck that pauses and relaxes reltol runs on to the stop time with
+    the same bits."""
+    bits, time, _, errors, compared = run_standin(tmp_path, natural, (lane.TIGHT, lane.RELAXED))
+    stop = lane.TX_START + bits.size * lane.UNIT_INTERVAL
+    assert "resume" in (tmp_path / "standin.sp").read_text().splitlines()
+    assert time[-1] == pytest.approx(stop, rel=1e-6)
+    assert compared >= 127
+    assert errors == 0
+
+
 def test_bit_reversed_order_fails(tmp_path):
     def reversed_tree(bit):
         swapped = int(f"{bit:05b}"[::-1], 2)
@@ -125,3 +136,14 @@ def test_eye_at_ideal_samplers(tmp_path):
     eye = lane.lane_eye(time, waves, bits, zero, zero, edges[lane.SKIP_WORDS - 1], edges[-1])
     # The pad sees 800 mVppd less the channel's ISI, so the open eye lies between.
     assert 0.05 < eye < 0.8
+
+
+def test_pause_is_no_failure_but_interruptions_are():
+    """An interruption after a stop condition is the deck's pause; one
+    without, or a second after one condition, stays in the log."""
+    pause = ["41: condition met: stop  when time > 1e-12", "doAnalyses: pause requested", "",
+             "run simulation interrupted"]
+    assert lane.paused(pause + ["Note: done"]) == pause[:3] + ["Note: done"]
+    assert lane.paused(["run simulation interrupted"]) == ["run simulation interrupted"]
+    assert lane.paused(pause + ["run simulation interrupted"]) == pause[:3] + ["run simulation interrupted"]
+    assert lane.paused([]) == []

@@ -393,7 +393,20 @@ def test_clocked_deck_carries_no_op_analysis(monkeypatch):
     shape = [(0.0, -0.01), (1e-9, 0.01)]
     lines = offset.clocked_deck("t", dict(SETTINGS), 3, (32,) * 4, 1, shape, ["v(ck_p)"]).splitlines()
     assert "op" not in lines and not any(line.startswith("write") for line in lines)
-    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert sum(line.startswith(".tran ") for line in lines) == 1 and lines.count("run") == 1
+    assert not any(line.startswith(("tran ", "stop", "resume")) for line in lines)
+
+
+def test_first_clocked_try_relaxes_its_transient_at_the_pause(monkeypatch):
+    monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
+    monkeypatch.setattr(lane, "start_up", lambda settings, body, lane=True: "* nodesets")
+    shape = [(0.0, -0.01), (1e-9, 0.01)]
+    label, solver = offset.CLOCKED_SOLVERS[0]
+    lines = offset.clocked_deck("t", dict(SETTINGS), 3, (32,) * 4, 1, shape, ["v(ck_p)"], solver).splitlines()
+    assert label == "relaxed" and lane.TIGHT in lines
+    assert lines.index("run") < lines.index(lane.RELAXED) < lines.index("resume")
+    assert lines[lines.index("run") - 1] == f"stop when time > {lane.PAUSE:g}"
+    assert all(after == "" for _, (_, _, after) in offset.CLOCKED_SOLVERS[1:])
 
 
 # ------------------------------------------------------------------
@@ -604,7 +617,7 @@ def test_inverted_clock_starts_ck_p_high():
 def test_clocked_decks_try_the_inverted_clock_last():
     labels = [label for label, _ in offset.CLOCKED_SOLVERS]
     assert labels[-1] == "inverted" and offset.CLOCKED_SOLVERS[-1][1][1] is True
-    assert all(not inverted for _, (_, inverted) in offset.CLOCKED_SOLVERS[:-1])
+    assert all(not inverted for _, (_, inverted, _) in offset.CLOCKED_SOLVERS[:-1])
 
 
 def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
