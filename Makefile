@@ -17,7 +17,7 @@ all: netlists
 
 # ---------------------------------------------------------------- parts
 # Logic, training code and model keep their rules beside their sources.
-include $(wildcard rtl/*.mk sw/*.mk model/*.mk)
+include $(wildcard rtl/*.mk sw/*.mk model/*.mk layout/*.mk)
 
 # ---------------------------------------------------------------- schematics
 netlists: $(NETLISTS)
