@@ -4,6 +4,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 PYTHON          ?= python3
+PYTHON_EXE      ?= /opt/eda/bin/python3
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists channel lane lane-loss shares check tests signoff plots pending clean
+.PHONY: all netlists layouts channel lane lane-loss shares check tests signoff plots pending clean
 
 all: netlists
 
@@ -26,6 +27,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- layouts
+layouts: build/layout/comparator.gds build/layout/mux.gds
 
 # ---------------------------------------------------------------- channel
 channel:
@@ -61,6 +65,7 @@ check:
 	@start=$$(date +%s); \
 	status=0; \
 	$(MAKE) --no-print-directory netlists && \
+	$(MAKE) --no-print-directory layouts && \
 	$(MAKE) --no-print-directory tests && \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -71,9 +76,9 @@ tests: netlists rtl sw
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, whatever the one before it gave.
-signoff: netlists rtl sw
+signoff: netlists layouts rtl sw
 	@status=0; \
-	for config in signoff/supplies.toml signoff/lane.toml; do \
+	for config in signoff/supplies.toml signoff/comparator.toml signoff/mux.toml signoff/lane.toml; do \
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
@@ -82,11 +87,13 @@ signoff: netlists rtl sw
 # (transistors against the model), the model's bathtub and training trace
 # at typical.
 RUNS := build/signoff/lane/spec/lane
-plots:
+plots: layouts
 	$(PYTHON) benches/plot_eye.py $(RUNS)/slow doc/plots/lane_eye_slow.png \
 	  "Slow corner, trained codes"
 	$(PYTHON) benches/plot_model.py $(RUNS)/typical doc/plots/bathtub_typical.png \
 	  doc/plots/training_typical.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds comparator doc/plots/comparator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/mux.gds mux doc/plots/mux_layout.png
 
 pending:
 	@echo "---------------- signoff/pending"
