@@ -106,18 +106,6 @@ C {sg13g2_pr/rppd.sym} 1420 540 0 0 {name=R7 w=2u l=2.95u model=rppd body=vss sp
 C {lab_pin.sym} 1420 510 0 0 {name=l53 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1420 570 0 0 {name=l54 sig_type=std_logic lab=q_n}
 T {matches R6} 1320 590 0 0 0.2 0.2 {}
-C {capa.sym} 1080 780 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 750 0 0 {name=l63 sig_type=std_logic lab=track}
-C {lab_pin.sym} 1080 810 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {track: 10 um Metal1, estimated} 980 830 0 0 0.2 0.2 {}
-C {capa.sym} 1420 780 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1420 750 0 0 {name=l65 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1420 810 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {hold: 10 um Metal1, estimated} 1320 830 0 0 0.2 0.2 {}
-C {capa.sym} 1760 780 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 750 0 0 {name=l67 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1760 810 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {tail: 15 um Metal1, estimated} 1660 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 60 1020 0 0 {name=Q1B model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 80 990 0 0 {name=lQ1Bc sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 40 1020 0 1 {name=lQ1Bb sig_type=std_logic lab=in_p}
