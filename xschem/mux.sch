@@ -199,15 +199,3 @@ C {lab_pin.sym} 40 1260 0 1 {name=l114 sig_type=std_logic lab=normal}
 C {lab_pin.sym} 80 1290 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1260 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {holds the idle forcing emitters at vss} -40 1310 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1260 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 1230 0 0 {name=l121 sig_type=std_logic lab=emit_a}
-C {lab_pin.sym} 1080 1290 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {emit_a: 10 um Metal1, estimated} 980 1310 0 0 0.2 0.2 {}
-C {capa.sym} 1420 1260 0 0 {name=C6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1420 1230 0 0 {name=l123 sig_type=std_logic lab=emit_b}
-C {lab_pin.sym} 1420 1290 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {emit_b: 10 um Metal1, estimated} 1320 1310 0 0 0.2 0.2 {}
-C {capa.sym} 1760 1260 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1230 0 0 {name=l125 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1760 1290 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {select: 15 um Metal1, estimated} 1660 1310 0 0 0.2 0.2 {}
