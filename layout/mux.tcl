@@ -22,7 +22,7 @@ proc place {name cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent $x $y
     identify $name
 }
-proc mos {name type x y args} {
+proc device {name type x y args} {
     place $name [magic::gencell_makecell sg13g2::$type {*}$args] $x $y
 }
 
@@ -64,8 +64,8 @@ set xc2 31.5
 # ---------------------------------------------------------------- data pairs and loads
 # Q1..Q4 share one orientation (base up); loads R1 and R2 side by side.
 foreach name {Q1 Q2 Q3 Q4} x $xq { place $name npn13G2 $x $yd 180 }
-mos R1 rppd $xr1 $yd w 4 l 3.58 bar 0
-mos R2 rppd $xr2 $yd w 4 l 3.58 bar 0
+device R1 rppd $xr1 $yd w 4 l 3.58 bar 0
+device R2 rppd $xr2 $yd w 4 l 3.58 bar 0
 
 set y_yp [expr {$yd-5.2}]
 set y_yn [expr {$yd-4.6}]
@@ -98,7 +98,7 @@ place Q8 npn13G2V [expr {$x8-3.87}] [expr {$ys-3.6}]
 
 set y_selp   [expr {$ys-4.4}]
 set y_seln   [expr {$ys-5.0}]
-set y_forced [expr {$ys-5.6}]
+set y_forced [expr {$ys-6.6}]
 
 # collectors to emit_a and emit_b
 foreach x [list $x7 $x5 $x6 $x8] from {1.6 1.1 1.1 1.6} {
@@ -136,10 +136,10 @@ foreach x [list $x7 $x8] {
 
 # ---------------------------------------------------------------- tails and gate capacitors
 set finger {w 11 l 1 nf 8 conn_gates 1 viagate 0}
-mos M1 sg13_lv_nmos $xm1 $yt {*}$finger
-mos M2 sg13_lv_nmos $xm2 $yt {*}$finger
-mos C1 cap_cmim $xc1 $yt w 10 l 10
-mos C2 cap_cmim $xc2 $yt w 10 l 10
+device M1 sg13_lv_nmos $xm1 $yt {*}$finger
+device M2 sg13_lv_nmos $xm2 $yt {*}$finger
+device C1 cap_cmim $xc1 $yt w 10 l 10
+device C2 cap_cmim $xc2 $yt w 10 l 10
 
 set y_rail 19.7
 set y_gstack [expr {$yt-7.2}]
@@ -173,6 +173,12 @@ foreach xcap [list $xc1 $xc2] xm [list $xm1 $xm2] {
 }
 hwire metal4 $y_rail 0 $xedge 0.5
 
+# load guard rings to vss
+set xg [expr {($xr1+$xr2)/2}]
+hwire metal1 $yd [expr {$xg-0.6}] [expr {$xg+0.6}] 0.4
+stack $xg $yd 1 4
+vwire metal4 $xg $y_rail $yd 0.6
+
 # ---------------------------------------------------------------- logic
 # Gates meet in the middle channel; sources and drains run out to the
 # channels above the PMOS row and below the NMOS row.
@@ -180,6 +186,7 @@ set yn 7.0
 set yp 12.4
 set n_track {vss 1.5 gate_force 2.1 gate_select 2.7 nbias 3.3 forced 3.9 pick_b 4.5 pick_a 5.1 other 5.7 normal 6.3}
 set g_track {normal 9.3 other 9.9 force 10.5 force_sel 11.1}
+# stack_a and stack_b share one track in two pieces
 set p_track {stack_a 15.3 stack_b 15.3 normal 15.9 other 16.5 pick_a 17.1 pick_b 17.7 vdd 18.3}
 
 # name x w gate left right
@@ -210,7 +217,7 @@ set links {
     gate_select 10.0  gate_select {}     {}      21.8
     normal      11.2  normal      normal normal  {}
     other       16.0  other       other  other   {}
-    forced      28.0  forced      {}     {}      36.0
+    forced      28.0  forced      {}     {}      35.0
     pick_b      30.02 pick_b      {}     pick_b  37.6
     gate_force  34.9  gate_force  {}     {}      21.8
 }
@@ -232,7 +239,7 @@ foreach {type devices tracks dir} [list sg13_lv_nmos $nmos_list $n_track 1 sg13_
     set ybase [expr {$dir > 0 ? $yn : $yp}]
     foreach {name x w gate_net left right} $devices {
         set y [expr {$ybase+$w/2}]
-        mos $name $type $x $y w $w l 0.13 nf 1 topc 0 botc 0 viagate 0
+        device $name $type $x $y w $w l 0.13 nf 1 topc 0 botc 0 viagate 0
         foreach dx {-0.255 0.255} net [list $left $right] {
             set yt_net [dict get $tracks $net]
             vwire metal2 [expr {$x+$dx}] $y [expr {$yt_net-$dir*0.15}] 0.2
@@ -250,6 +257,9 @@ foreach {name x n g p reach} $links {
         if {$net ne {}} { stack $x [dict get $tracks $net] 2 3 0.3 }
     }
 }
+
+# forced link onto the forced bus
+stack 28.0 $y_forced 2 3 0.3
 
 # tracks between the leftmost and rightmost contact of each net
 proc span {tracks devices side} {
@@ -275,28 +285,31 @@ foreach {tracks side devices} [list $n_track sd $nmos_list $p_track sd $pmos_lis
         hwire metal3 [dict get $tracks $net] [lindex $xs 0] [lindex $xs end]
     }
 }
-stack 28.0 $y_forced 2 3 0.3
 
 # ---------------------------------------------------------------- wells and taps
 rect nwell 0.6 11.9 24.2 14.9
+set y_vdd [dict get $p_track vdd]
+set y_vss [dict get $n_track vss]
 foreach x {1.4 23.4} {
     rect nsd [expr {$x-0.4}] 12.6 [expr {$x+0.4}] 14.2
     rect nsc [expr {$x-0.2}] 12.8 [expr {$x+0.2}] 14.0
-    vwire metal1 $x 12.8 18.3 0.4
-    stack $x 18.3 1 3
+    vwire metal1 $x 12.8 $y_vdd 0.4
+    stack $x $y_vdd 1 3
 }
-hwire metal3 18.3 1.4 23.4
+hwire metal3 $y_vdd 1.4 23.4
 
 rect psd 0.5 0.3 37.0 1.0
 rect psc 0.6 0.45 36.9 0.85
 rect metal1 0.5 0.4 37.0 0.9
 foreach x {1.2 16.0 28.0 35.5} {
-    vwire metal1 $x 0.6 1.5 0.4
-    stack $x 1.5 1 3
+    vwire metal1 $x 0.6 $y_vss 0.4
+    stack $x $y_vss 1 3
 }
-hwire metal3 1.5 0 35.7
-vwire metal4 0.5 1.3 $y_rail 0.4
-stack 0.5 1.5 3 4
+hwire metal3 $y_vss 0 35.7
+
+# vss track up to the rail
+vwire metal4 0.5 [expr {$y_vss-0.2}] $y_rail 0.4
+stack 0.5 $y_vss 3 4
 
 # ---------------------------------------------------------------- ports
 foreach name {a_p a_n b_p b_n} x $xq {
@@ -312,7 +325,7 @@ pin y_p metal3 [expr {$xedge-0.6}] [expr {$y_yp-0.15}] $xedge [expr {$y_yp+0.15}
 pin y_n metal3 [expr {$xedge-0.6}] [expr {$y_yn-0.15}] $xedge [expr {$y_yn+0.15}]
 pin nbias metal3 0 [expr {[dict get $n_track nbias]-0.15}] 0.6 [expr {[dict get $n_track nbias]+0.15}]
 pin vcc metal2 [expr {$xr1-2.0}] [expr {$top-0.4}] [expr {$xr2+2.0}] $top
-pin vdd metal3 0 [expr {[dict get $p_track vdd]-0.15}] 0.6 [expr {[dict get $p_track vdd]+0.15}]
+pin vdd metal3 0 [expr {$y_vdd-0.15}] 0.6 [expr {$y_vdd+0.15}]
 pin vss metal4 0 [expr {$y_rail-0.25}] 0.6 [expr {$y_rail+0.25}]
 
 # ---------------------------------------------------------------- output
