@@ -79,9 +79,9 @@ array set y [list \
     inj_n     [expr {$row1 + 1.9}] \
     inj_p     [expr {$row1 + 2.7}] \
     q_p_base  [expr {$row1 + 3.5}] \
-    q_n_base  [expr {$row1 + 4.3}] \
+    q_n_base  [expr {$row1 + 4.9}] \
     q_n       [expr {$row2 + 1.7}] \
-    q_p       [expr {$row2 + 3.1}] \
+    q_p       [expr {$row2 + 3.5}] \
 ]
 array set collector_line [list \
     1,inj_n $y(inj_n) 1,inj_p $y(inj_p) 1,track $y(landing) 1,hold $y(landing) \
@@ -254,8 +254,8 @@ foreach {x yline} [list [expr {$center - 1.15}] $y(inj_p) \
 }
 
 # latch cross-coupling: base lines up to the collector lines
-foreach {x ylow yhigh} [list 31.4 $y(q_p_base) $y(q_p) \
-                             32.4 $y(q_n_base) $y(q_n)] {
+foreach {x ylow yhigh} [list 30.9 $y(q_p_base) $y(q_p) \
+                             32.9 $y(q_n_base) $y(q_n)] {
     stack $x $ylow 2 4
     vwire metal4 $x $ylow $yhigh 0.4
     stack $x $yhigh 2 4
