@@ -3,8 +3,10 @@ comparator_delay: clock-to-output delay of the comparator in its lane loads
 * comparator_delay.sp: comparator clock-to-output delay, both directions
 * ------------------------------------------------------------------
 
-* Models, corner, supplies' values and the cells bias, clock_rx,
-* cml_latch, comparator and mux come from signoff (bench comparator_delay).
+* Models, corner, supplies' values and the cell comparator come from
+* signoff (bench comparator_delay). Sign-off of this row simulates only
+* drawn cells, so bench sources and kit devices stand in for the bias,
+* clock receiver and mux cells around the comparator.
 *
 * A +20 mV bit between -20 mV bits reaches the comparator, each bit
 * centred 25 ps ahead of the crossing that latches it, where the DFE
@@ -22,34 +24,21 @@ comparator_delay: clock-to-output delay of the comparator in its lane loads
 .param rise_at=850p fall_at=1050p
 
 * ---------------------------------------------------------------- supplies and bias
+* nbias from a diode of the bias cell's mirror size at its 100 uA.
 vvcc       vcc        0  {vcc}
 vvdd       vdd        0  {vdd}
-iref       vdd        iref  100u
-xbias      iref nbias vcc vdd 0 bias
+iref       vdd        nbias  100u
+xmirror    nbias      nbias  0  0  sg13_lv_nmos w=10u l=1u ng=2
 
 * ---------------------------------------------------------------- clock
-* 5 GHz, 1.6 Vppd behind 50 ohm a side into clock_rx, as the lane drives
-* it. clock_rx drives ten latch clock pairs in the lane: this comparator,
-* and nine cml_latch loads stand for the other nine.
-vck_p      ck_emf_p   0  pulse({vcc-0.6} {vcc+0.2} 200p 25p 25p 75p 200p)
-vck_n      ck_emf_n   0  pulse({vcc+0.2} {vcc-0.6} 200p 25p 25p 75p 200p)
-rck_p      ck_emf_p   pin_p  50
-rck_n      ck_emf_n   pin_n  50
-xclock     pin_p pin_n ck_p ck_n nbias vcc 0 clock_rx
-cw_ck_p    ck_p       0  50f     $ clock wire to the ten pairs, estimated
-cw_ck_n    ck_n       0  50f
-
-vload_high load_high  0  {vcc}
-vload_low  load_low   0  {vcc-0.25}
-xload1     load_high load_low ck_p ck_n l1_p l1_n s1_p s1_n nbias vcc 0 cml_latch
-xload2     load_high load_low ck_p ck_n l2_p l2_n s2_p s2_n nbias vcc 0 cml_latch
-xload3     load_high load_low ck_p ck_n l3_p l3_n s3_p s3_n nbias vcc 0 cml_latch
-xload4     load_high load_low ck_p ck_n l4_p l4_n s4_p s4_n nbias vcc 0 cml_latch
-xload5     load_high load_low ck_n ck_p l5_p l5_n s5_p s5_n nbias vcc 0 cml_latch
-xload6     load_high load_low ck_n ck_p l6_p l6_n s6_p s6_n nbias vcc 0 cml_latch
-xload7     load_high load_low ck_n ck_p l7_p l7_n s7_p s7_n nbias vcc 0 cml_latch
-xload8     load_high load_low ck_n ck_p l8_p l8_n s8_p s8_n nbias vcc 0 cml_latch
-xload9     load_high load_low ck_n ck_p l9_p l9_n s9_p s9_n nbias vcc 0 cml_latch
+* 5 GHz at the clock receiver's output as it drove ten latch clock pairs
+* at the slow corner: common mode vcc - 0.947 V, 598 mVppd (0.3 V a side
+* here), 15.7 ps from 20 to 80 %, hence 26 ps linear edges. The levels
+* follow vcc at every corner; over the four corners the receiver gave 591
+* to 626 mVppd and 9.2 to 15.7 ps, so the slow edge is the longest.
+.param ck_high={vcc-0.797} ck_low={vcc-1.097} ck_edge=26p
+vck_p      ck_p       0  pulse({ck_low} {ck_high} 200p {ck_edge} {ck_edge} {100p-ck_edge} 200p)
+vck_n      ck_n       0  pulse({ck_high} {ck_low} 200p {ck_edge} {ck_edge} {100p-ck_edge} 200p)
 
 * ---------------------------------------------------------------- data
 * 50 ohm a side at the CTLE output level, as the loop bench drives it.
@@ -69,18 +58,18 @@ cw_in_p    in_p       0  20f     $ CTLE output wire, estimated
 cw_in_n    in_n       0  20f
 
 * ---------------------------------------------------------------- comparator and loads
-* Wire estimates of the slicer; the mux's a pair is selected.
 xdut       in_p in_n ck_p ck_n inj_p inj_n q_p q_n nbias vcc 0 comparator
 cw_q_p     q_p        0  5f      $ output to the mux, 30 um Metal2, estimated
 cw_q_n     q_n        0  5f
 cw_inj_p   inj_p      0  3f      $ load node to the DACs, 20 um Metal2, estimated
 cw_inj_n   inj_n      0  3f
 
-xmux       q_p q_n load_high load_low sel_p sel_n 0 0 y_p y_n nbias vcc vdd 0 mux
-vsel_p     sel_p      0  {vcc-1.0}
-vsel_n     sel_n      0  {vcc-1.25}
-cw_y_p     y_p        0  5f      $ mux output to the latch, estimated
-cw_y_n     y_n        0  5f
+* The mux's selected a pair with its loads and a tail of its size.
+xmux_a_p   mux_n      q_p  mux_emit  0  npn13G2 Nx=1
+xmux_a_n   mux_p      q_n  mux_emit  0  npn13G2 Nx=1
+xmux_rp    vcc        mux_p  0  rppd w=4u l=3.58u b=0
+xmux_rn    vcc        mux_n  0  rppd w=4u l=3.58u b=0
+xmux_tail  mux_emit   nbias  0  0  sg13_lv_nmos w=88u l=1u ng=8
 
 .control
 set num_threads=1
