@@ -52,7 +52,10 @@ proc label_at {name layer x y} {
 # ---------------------------------------------------------------- floorplan
 # Two rows of npn13G2 at 5.8 um by 6.21 um share their substrate rings.
 # Below, between and above the rows run Metal2 channels, one line a net;
-# emitters take Metal3 lines, risers across a row take Metal4.
+# emitters take Metal3 lines, risers across a row take Metal4. The q_p
+# collector line runs on Metal4 over the q_n line's channel, since the two
+# side by side on Metal2 coupled 2.7 fF; the latch base lines span only
+# their own bases, as q_n's ran along the hold emitters.
 set pitch   5.8
 set row1    19.0
 set row2    [expr {$row1 + 6.21}]
@@ -78,9 +81,9 @@ array set y [list \
     landing   [expr {$row1 + 1.3}] \
     inj_n     [expr {$row1 + 1.9}] \
     inj_p     [expr {$row1 + 2.7}] \
-    q_p_base  [expr {$row1 + 3.5}] \
+    q_p_base  [expr {$row1 + 3.8}] \
     q_n_base  [expr {$row1 + 4.9}] \
-    q_n       [expr {$row2 + 1.7}] \
+    q_n       [expr {$row2 + 2.1}] \
     q_p       [expr {$row2 + 3.5}] \
 ]
 array set collector_line [list \
@@ -116,6 +119,9 @@ foreach {name i row c b e} $hbts {
     vwire metal1 [expr {$x - 0.765}] [expr {$yrow + 1.01}] [expr {$yc + 0.15}]
     if {$c eq "track" || $c eq "hold"} {
         stack [expr {$x - 0.765}] $yc 1 3
+    } elseif {$c eq "q_p"} {
+        stack [expr {$x - 0.765}] $yc 1 4
+        lappend ends($c,$yc) [expr {$x - 0.765}]
     } else {
         stack [expr {$x - 0.765}] $yc 1 2
         lappend ends($c,$yc) [expr {$x - 0.765}]
@@ -187,6 +193,7 @@ proc lines_of {net} {
 }
 foreach {a b} {in_p in_n inj_p inj_n q_p q_n} {
     foreach ka [lines_of $a] kb [lines_of $b] {
+        if {$ka eq "q_p,$::y(q_p_base)"} continue
         set x1 [expr {min([lindex $span($ka) 0], [lindex $span($kb) 0])}]
         set x2 [expr {max([lindex $span($ka) 1], [lindex $span($kb) 1])}]
         set span($ka) [list $x1 $x2]
@@ -195,7 +202,7 @@ foreach {a b} {in_p in_n inj_p inj_n q_p q_n} {
 }
 foreach key [array names span] {
     lassign [split $key ,] net yline
-    hwire metal2 $yline {*}$span($key)
+    hwire [expr {$key eq "q_p,$y(q_p)" ? "metal4" : "metal2"}] $yline {*}$span($key)
 }
 
 # ports on the edges
@@ -204,7 +211,7 @@ hwire metal2 $y(in_n)  $left [expr {[col 1] + 0.9}]
 hwire metal2 $y(inj_n) $left [col 1]
 hwire metal2 $y(inj_p) $left [col 1]
 hwire metal2 $y(q_n)   [expr {[col 7] - 1.0}] $right
-hwire metal2 $y(q_p)   [expr {[col 7] - 1.0}] $right
+hwire metal4 $y(q_p)   [expr {[col 7] - 1.0}] $right
 
 # Clock lines of equal length: ck_n runs on past its base stub as far
 # as ck_p's stub lies from the left edge.
@@ -246,11 +253,13 @@ hwire metal3 $ypre_tail [expr {$xr3 - 0.3}] [expr {$xm1 + 4.3}] 0.55
 
 # ---------------------------------------------------------------- risers to loads
 set ybottom_load [expr {$yres - 1.89}]
+# Metal3 under the q_p line on Metal4; the inj_n riser keeps clear of
+# the hold line's end.
 foreach {x yline} [list [expr {$center - 1.15}] $y(inj_p) \
-                        [expr {$center + 2.75}] $y(inj_n)] {
-    stack $x $yline 2 4
-    vwire metal4 $x $yline $ybottom_load 0.4
-    stack $x $ybottom_load 2 4
+                        [expr {$center + 0.9}]  $y(inj_n)] {
+    stack $x $yline 2 3
+    vwire metal3 $x $yline $ybottom_load 0.4
+    stack $x $ybottom_load 2 3
 }
 
 # latch cross-coupling: base lines up to the collector lines
@@ -258,12 +267,13 @@ foreach {x ylow yhigh} [list 30.9 $y(q_p_base) $y(q_p) \
                              32.9 $y(q_n_base) $y(q_n)] {
     stack $x $ylow 2 4
     vwire metal4 $x $ylow $yhigh 0.4
-    stack $x $yhigh 2 4
+    if {$yhigh != $y(q_p)} { stack $x $yhigh 2 4 }
 }
 
 # latch loads: R6 straight down to q_p, R7 over q_p to q_n
 set ybottom_latch [expr {$yres - 1.755}]
 vwire metal2 [expr {$center - 5.55}] $y(q_p) $ybottom_latch 0.6
+stack [expr {$center - 5.55}] $y(q_p) 2 4
 stack [expr {$center + 5.55}] $ybottom_latch 2 3
 stack [expr {$center + 5.55}] $y(q_n) 2 3
 vwire metal3 [expr {$center + 5.55}] $y(q_n) $ybottom_latch 0.4
@@ -315,7 +325,7 @@ foreach {name layer x yline} [list \
     in_p  metal2 $left  $y(in_p)   in_n  metal2 $left  $y(in_n) \
     ck_p  metal2 $left  $y(ck)     ck_n  metal2 $right $y(ck) \
     inj_p metal2 $left  $y(inj_p)  inj_n metal2 $left  $y(inj_n) \
-    q_p   metal2 $right $y(q_p)    q_n   metal2 $right $y(q_n) \
+    q_p   metal4 $right $y(q_p)    q_n   metal2 $right $y(q_n) \
     nbias metal2 $left  $ybias     vcc   metal2 $left  $yvcc \
     vss   metal3 $left  $yrail] {
     label_at $name $layer [expr {$x == $left ? $x + 0.15 : $x - 0.15}] $yline
