@@ -54,8 +54,9 @@ proc label_at {name layer x y} {
 # Below, between and above the rows run Metal2 channels, one line a net;
 # emitters take Metal3 lines, risers across a row take Metal4. The q_p
 # collector line runs on Metal4 over the q_n line's channel, since the two
-# side by side on Metal2 coupled 2.7 fF; the latch base lines span only
-# their own bases, as q_n's ran along the hold emitters.
+# side by side on Metal2 coupled 2.7 fF. Each latch base rises on its own
+# Metal4 line beside its device: shared base lines between the rows ran
+# along the hold emitters and loaded q_p and q_n unequally.
 set pitch   5.8
 set row1    19.0
 set row2    [expr {$row1 + 6.21}]
@@ -81,17 +82,15 @@ array set y [list \
     landing   [expr {$row1 + 1.3}] \
     inj_n     [expr {$row1 + 1.9}] \
     inj_p     [expr {$row1 + 2.7}] \
-    q_p_base  [expr {$row1 + 3.8}] \
-    q_n_base  [expr {$row1 + 4.9}] \
-    q_n       [expr {$row2 + 2.1}] \
-    q_p       [expr {$row2 + 3.5}] \
+    q_n       [expr {$row2 + 2.5}] \
+    q_p       [expr {$row2 + 4.0}] \
 ]
 array set collector_line [list \
     1,inj_n $y(inj_n) 1,inj_p $y(inj_p) 1,track $y(landing) 1,hold $y(landing) \
     2,q_n $y(q_n) 2,q_p $y(q_p)]
 array set base_line [list \
     1,ck_p $y(ck) 1,ck_n $y(ck) 1,in_p $y(in_p) 1,in_n $y(in_n) \
-    2,inj_n $y(inj_n) 2,inj_p $y(inj_p) 2,q_p $y(q_p_base) 2,q_n $y(q_n_base)]
+    2,inj_n $y(inj_n) 2,inj_p $y(inj_p)]
 array set emitter_line {emit_p 0.33 emit_n -0.33 tail 0 track 0 hold 0}
 
 # ---------------------------------------------------------------- HBT rows
@@ -126,10 +125,22 @@ foreach {name i row c b e} $hbts {
         stack [expr {$x - 0.765}] $yc 1 2
         lappend ends($c,$yc) [expr {$x - 0.765}]
     }
-    set yb $base_line($row,$b)
-    vwire metal1 [expr {$x + 0.825}] [expr {$yb - 0.15}] [expr {$yrow - 1.02}]
-    stack [expr {$x + 0.825}] $yb 1 2
-    lappend ends($b,$yb) [expr {$x + 0.825}]
+    if {[info exists base_line($row,$b)]} {
+        set yb $base_line($row,$b)
+        vwire metal1 [expr {$x + 0.825}] [expr {$yb - 0.15}] [expr {$yrow - 1.02}]
+        stack [expr {$x + 0.825}] $yb 1 2
+        lappend ends($b,$yb) [expr {$x + 0.825}]
+    } else {
+        # latch base: beside its own device on Metal4 up to the other
+        # collector line
+        set xr [expr {$x + 1.4}]
+        set yj [expr {$yrow - 1.6}]
+        vwire metal1 [expr {$x + 0.825}] [expr {$yj - 0.15}] [expr {$yrow - 1.02}]
+        hwire metal1 $yj [expr {$x + 0.675}] [expr {$xr + 0.15}]
+        stack $xr $yj 1 4
+        vwire metal4 $xr $yj $y($b) 0.4
+        if {$b eq "q_n"} { stack $xr $y($b) 2 4 }
+    }
 
     stack $x [expr {$yrow + $emitter_line($e)}] 2 3
 }
@@ -193,7 +204,6 @@ proc lines_of {net} {
 }
 foreach {a b} {in_p in_n inj_p inj_n q_p q_n} {
     foreach ka [lines_of $a] kb [lines_of $b] {
-        if {$ka eq "q_p,$::y(q_p_base)"} continue
         set x1 [expr {min([lindex $span($ka) 0], [lindex $span($kb) 0])}]
         set x2 [expr {max([lindex $span($ka) 1], [lindex $span($kb) 1])}]
         set span($ka) [list $x1 $x2]
@@ -260,14 +270,6 @@ foreach {x yline} [list [expr {$center - 1.15}] $y(inj_p) \
     stack $x $yline 2 3
     vwire metal3 $x $yline $ybottom_load 0.4
     stack $x $ybottom_load 2 3
-}
-
-# latch cross-coupling: base lines up to the collector lines
-foreach {x ylow yhigh} [list 30.9 $y(q_p_base) $y(q_p) \
-                             32.9 $y(q_n_base) $y(q_n)] {
-    stack $x $ylow 2 4
-    vwire metal4 $x $ylow $yhigh 0.4
-    if {$yhigh != $y(q_p)} { stack $x $yhigh 2 4 }
 }
 
 # latch loads: R6 straight down to q_p, R7 over q_p to q_n
