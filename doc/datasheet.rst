@@ -766,6 +766,84 @@ CI run; at typical sample 4 and slow_cold sample 3 it was not solved,
 and the offset bench no longer prints those figures (Design failures,
 section 18; pending as offset-forced-devices).
 
+4.9 Comparator and mux layout
+-----------------------------
+
+The comparator and the mux are drawn by one Magic Tcl script each,
+``layout/comparator.tcl`` and ``layout/mux.tcl``, which place the kit's
+npn13G2 and npn13G2V cells (read from sg13g2_pr.gds), the resistors,
+MIM capacitors and MOS of the kit's Magic device procedures, and draw
+their wires. ``layout/gds_fixes.py`` then adds the EXTBlock layer that
+Magic leaves off rppd. ``make layouts`` builds both. The comparator's six
+input devices sit in one row, interleaved as Q1 Q2 Q2B Q1B Q1C Q2C; its
+track and latch pairs are placed ABBA in one row, its load and
+degeneration resistors are matched neighbours, and ck_p and ck_n run the
+same length with the same neighbours to both sides. The mux's data pairs
+share one orientation in one row, its loads sit side by side, and sel_p
+and sel_n run the same length to both bases. Every port is labelled on
+metal at the cell's edge.
+
+Each cell has a configuration of kind analog (``signoff/comparator.toml``
+and ``signoff/mux.toml``) with the lane's four corners and one row from
+the loop budget of section 4.2, measured on that cell alone with its
+output wires: the comparator's clock-to-output delay, from the latching
+clock crossing to half the latched output, with a 20 mV input that flips
+the decision, and the mux's select-to-output delay. Their benches
+(``benches/blocks/comparator_delay.sp`` and
+``benches/blocks/mux_delay.sp``) drive the cell from bench sources at the
+clock receiver's and the latch's levels, with nbias from one kit MOS at
+the bias cell's mirror size. The comparator's outputs carry 5 fF of wire
+and the mux's a pair as kit devices; the mux's outputs carry their 5 fF of
+wire. In ``signoff/lane.toml`` both cells carry their layout, so every
+lane, offset, threshold, loop and model bench simulates their extracted
+netlists (capacitance only). The table gives each cell's figures
+(LAYOUT_RUN).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - comparator
+     - mux
+     - Limit
+   * - Area (um2)
+     - 1767.5 (49.2 x 35.9 um)
+     - 2819.9 (50.6 x 55.7 um)
+     -
+   * - Drawn wiring capacitance (fF)
+     - COMPARATOR_WIRING
+     - MUX_WIRING
+     -
+   * - Delay at typical, schematic and extracted (ps)
+     - COMPARATOR_TYPICAL
+     - MUX_TYPICAL
+     -
+   * - Delay at slow, schematic and extracted (ps)
+     - COMPARATOR_SLOW
+     - MUX_SLOW
+     - 40, 25
+   * - Delay at slow_cold and fast, extracted (ps)
+     - COMPARATOR_OTHER
+     - MUX_OTHER
+     -
+
+The wires that the schematics estimated inside the cells were light.
+The comparator's track, hold and tail nets extract at 4.6, 4.7 and
+12.8 fF against the 2, 2 and 3 fF estimated, and the mux's emit_a,
+emit_b and select at 4.7, 4.7 and 13.4 fF against 2, 2 and 3 fF. The
+comparator's first drawing read 44.9 ps at slow against 27 ps on the
+schematic, mostly from 2.7 fF between q_p and q_n and an uneven coupling
+of hold to the two outputs; moving the q_p line to Metal4 and giving
+each latch base its own riser brought it to 36.7 ps (Design failures,
+section 21). The estimates of wires between cells stay in
+``spice/slicer.spice`` and ``spice/dfe_half.spice``. The layout fault
+``mux_b_pair_crossed`` crosses the b pair's collectors onto the output
+buses in the script, and LVS catches it.
+
+.. image:: plots/comparator_layout.png
+
+.. image:: plots/mux_layout.png
+
 5 Logic
 =======
 
