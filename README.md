@@ -79,8 +79,10 @@ open stands in `signoff/pending`, which `make check` prints.
 `signoff` is the project's sign-off command, and the project needs it: it
 judges every row of the specification from the configuration
 `signoff/lane.toml`, which includes the locked limits
-`signoff/lane.limits.toml`, and judges the cells that cross between the
-supplies from `signoff/supplies.toml`, whose rows are the project's own.
+`signoff/lane.limits.toml`, judges the cells that cross between the
+supplies from `signoff/supplies.toml`, whose rows are the project's own,
+and the drawn comparator and mux (DRC, LVS, extraction and one delay row
+each) from `signoff/comparator.toml` and `signoff/mux.toml`.
 Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending
 list, `signoff/pending`, which names each unmet row and each part not built
@@ -89,7 +91,8 @@ yet with its reason; `make check` prints it.
 ## 4 Use
 
 The project needs the tools of its machine image: ngspice, xschem,
-Verilator, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT` and
+Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
+module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and
 `signoff`. `bash .ci/run` installs make, gcc, g++ and the Python packages
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the test command,
 `make check`.
@@ -99,8 +102,8 @@ Three commands do the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | netlists the schematics, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures |
-| `make check` | the test command: netlists, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml` and `signoff/lane.toml`, the pending list and the wall time |
-| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs into `doc/plots/` |
+| `make check` | the test command: netlists, layouts, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml`, `signoff/comparator.toml`, `signoff/mux.toml` and `signoff/lane.toml`, the pending list and the wall time |
+| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs, and both layouts, into `doc/plots/` |
 
 ## 5 Contents
 
@@ -110,6 +113,7 @@ The sources are laid out as below.
 |---|---|
 | `xschem/` | leaf cells (term, ctle, bias, comparator, threshold_dac, trim_dac, mux, cml_latch, clock_rx, cml2cmos, tspc_latch, cml_reset, tspc_reset) |
 | `spice/` | levels above the leaf cells (slicer, dfe_half, input_stage, front_end, first_demux, cml_div2, cml_demux, tspc_div2, tspc_demux, lane); the lane and every bench deck of its front end instantiate the same levels |
+| `layout/` | Magic Tcl scripts of the comparator and the mux, their make rules, the EXTBlock step and the layout plot script |
 | `tests/faults/` | deliberate test bugs that `signoff` plants in a copy |
 | `channel/` | board trace generator and its generated netlist |
 | `benches/` | the lane, model, offset, threshold and loop benches, their measurements, block decks, the supplies decks and the plot scripts |
