@@ -797,7 +797,7 @@ and the mux's a pair as kit devices; the mux's outputs carry their 5 fF of
 wire. In ``signoff/lane.toml`` both cells carry their layout, so every
 lane, offset, threshold, loop and model bench simulates their extracted
 netlists (capacitance only). The table gives each cell's figures
-(LAYOUT_RUN).
+(``signoff run`` of each configuration and ``signoff sim --schematic`` of its bench at each corner, hand runs on commit 6bf3e50).
 
 .. list-table::
    :header-rows: 1
@@ -811,20 +811,20 @@ netlists (capacitance only). The table gives each cell's figures
      - 2819.9 (50.6 x 55.7 um)
      -
    * - Drawn wiring capacitance (fF)
-     - COMPARATOR_WIRING
-     - MUX_WIRING
+     - 135.0
+     - 168.5
      -
    * - Delay at typical, schematic and extracted (ps)
-     - COMPARATOR_TYPICAL
-     - MUX_TYPICAL
+     - 14.1, 18.0
+     - 6.4, 9.8
      -
    * - Delay at slow, schematic and extracted (ps)
-     - COMPARATOR_SLOW
-     - MUX_SLOW
+     - 26.3, 36.7
+     - 7.8, 11.7
      - 40, 25
    * - Delay at slow_cold and fast, extracted (ps)
-     - COMPARATOR_OTHER
-     - MUX_OTHER
+     - 20.8, 11.9
+     - 10.7, 8.3
      -
 
 The wires that the schematics estimated inside the cells were light.
