@@ -1081,9 +1081,10 @@ before start and released before the clock state. The Icarus reset test
 (``tb/reset_test.sv``) finds no unknown output after reset, with clk312
 running and held.
 
-Three faults, each a patch that ``signoff`` applies to a copy, stand in
-``signoff/lane.toml``; each first line says that it is a deliberate test
-bug. They are listed below with the row that catches each.
+Four faults, each a patch that ``signoff`` applies to a copy, stand in
+``signoff/lane.toml`` and ``signoff/mux.toml``; each first line says that
+it is a deliberate test bug. They are listed below with the check that
+catches each.
 
 .. list-table::
    :header-rows: 1
@@ -1105,36 +1106,66 @@ bug. They are listed below with the row that catches each.
        ends in error 6 (hand run of bench model at typical on a patched copy
        of commit 87fffdb: training_done = 0, error 6); training_done holds the same
        figure at every corner without the fault
+   * - mux_b_pair_crossed
+     - the mux script crosses the b pair's collectors onto the output
+       buses
+     - LVS of ``signoff/mux.toml``
 
-The trim fault reruns its row's bench, the model bench, at each corner of
-the row, so it aims at an own row at typical to keep CI short. In the CI
-run of commit fe7ea64 it was caught at typical, slow and fast on the row
-training_done, and the model bench at slow_cold found no operating point
-for its pulse sweeps under it; those sweeps now try the held clock the
-other way round.
+The trim fault reruns its row's bench, the model bench, so it aims at an
+own row at typical alone (training_done_typical), while training_done
+holds every corner. The layout fault ``mux_b_pair_crossed`` stands in
+``signoff/mux.toml`` (section 4.9).
 
-The CPU cost of each bench a run, from the CI run of commit fe7ea64 (one
-ngspice thread a run, eight cores loaded), is given below.
+The table below gives each bench's CPU minutes in all beside the plan's
+budget, one ngspice thread a run, from the wall time of each run folder
+with eight runs on eight cores (CI_RUN_CPU). CI_TOTAL_SENTENCE
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes a run
-   * - lane
+     - CPU minutes, budget
+     - CPU minutes, measured
+   * - lane (blocks, training, 256-bit deck)
      - 4
-     - 27 to 37
-   * - model
-     - 12 (4 corners, 8 samples at typical)
-     - 4 to 19
-   * - offset
-     - 32 (8 samples at each corner)
-     - 1.9 to 5.7
-   * - threshold, loop, ctle
-     - 4 each
-     - under 5 wall minutes a run each (run folders' times in the CI
-       run of commit b5fd811, loop from its hand run at fast)
+     - 100
+     - CPU_LANE
+   * - model, plain and 8 mismatch samples
+     - 12
+     - 65
+     - CPU_MODEL
+   * - offset, 8 samples
+     - 32
+     - 120
+     - CPU_OFFSET
+   * - threshold, ctle, loop, supplies
+     - 44
+     - 30
+     - CPU_SMALL
+   * - comparator and mux (DRC, LVS, extraction, one row at 4 corners)
+     - 10
+     - 10
+     - CPU_CELLS
+   * - faults
+     - 4
+     - 20
+     - CPU_FAULTS
+   * - total
+     -
+     - 360
+     - CPU_TOTAL
+
+The lane deck runs at reltol 1e-4 throughout, about 1.7 times its cost
+at 1e-3, because the slow lane finds no operating point at 1e-3 and its
+transient at 1e-3 stopped at typical (Design failures, sections 18 and
+20). About half of each clocked offset deck is its operating point, by
+gmin stepping; no start that skips it held (section 20). The offset
+bench's clocked decks solve their operating point at 1e-4 and run their
+transient at 1e-3 after a pause, falling back to 1e-4 throughout where
+that stops. The plan's DAC maps from DC points failed as DC sweeps
+(section 15), so the maps stay held-clock transients. These rows stand
+in ``signoff/pending`` as lane-cost, offset-cost and ci-time.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.
