@@ -453,7 +453,10 @@ def front_end(loads=True):
 # Sampling instants
 # ------------------------------------------------------------------
 
-STEP_OFFSETS    = np.arange(-28e-12, 32e-12, 4e-12)
+# The drawn comparator at slow and slow_cold needs its data step more
+# than 28 ps before the clock crossing at the pins, past the schematic's
+# sweep, so the sweep starts at -52 ps.
+STEP_OFFSETS    = np.arange(-52e-12, 32e-12, 4e-12)
 BLOCK           = 4 * UNIT_INTERVAL
 
 
