@@ -267,8 +267,8 @@ below with its fix and the run or test that covers it.
 The review of the trained lane read its netlists, benches and first
 clean-clone CI run, and gave seven cases. Four of them (T1, T2, T4, T5)
 had to be settled before the comparator and the mux are drawn, because
-drawing fixes their sizes. T6 and T7 followed. All six are entered
-below; T3 (the CPU table) is not covered yet.
+drawing fixes their sizes. T6 and T7 followed, and T3 last. All seven
+are entered below.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,22 @@ below; T3 (the CPU table) is not covered yet.
        over 8 samples, 9 mV at most) and trim_cover (least reach less the
        CTLE's movement, 40.5 mV at least) at every corner; the datasheet,
        section 4.7.
+   * - T3
+     - The CPU table could not close: about 380 CPU minutes against a
+       45-minute ceiling on 8 cores, with no cut named for the model
+       bench.
+     - serious
+     - Each bench's CPU minutes stand in the datasheet, section 7, beside
+       the plan's budget. The offset bench's clocked decks solve their
+       operating point at reltol 1e-4 and run the transient at 1e-3 after
+       a pause. The lane deck, a start without gmin stepping, DAC maps
+       from DC points and four other solver starts were tried and did not
+       hold (Design failures, sections 15, 18 and 20). CI stays above 60
+       minutes, listed in ``signoff/pending`` as ci-time with lane-cost
+       and offset-cost.
+     - CI_RUN_T3; ``tests/test_offset.py`` and
+       ``tests/test_lane_standin.py`` (the paused deck, the pause that is
+       no failure).
    * - T4
      - With force on the mux's forcing transistors sit at a Vce of up to
        1.485 V with the supplies apart; the dividers' slave followers
