@@ -1028,35 +1028,61 @@ bug. They are listed below with the row that catches each.
        of commit 87fffdb: training_done = 0, error 6); training_done holds the same
        figure at every corner without the fault
 
-The trim fault reruns its row's bench, the model bench, at each corner of
-the row, so it aims at an own row at typical to keep CI short. In the CI
-run of commit fe7ea64 it was caught at typical, slow and fast on the row
-training_done, and the model bench at slow_cold found no operating point
-for its pulse sweeps under it; those sweeps now try the held clock the
-other way round.
+The trim fault reruns its row's bench, the model bench, so it aims at an
+own row at typical alone (training_done_typical), while training_done
+holds every corner.
 
-The CPU cost of each bench a run, from the CI run of commit fe7ea64 (one
-ngspice thread a run, eight cores loaded), is given below.
+The table below gives each bench's CPU minutes in all beside the plan's
+budget, one ngspice thread a run, from the wall time of each run folder
+with eight runs on eight cores. The clean-clone CI run of commit 024145f
+had the machine to itself; in the CI run of commit fa4d7a9 hand runs
+shared it, so its figures run high. That run took 6177 s in all, and the
+one of 024145f 5582 s, against the plan's 60 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes a run
-   * - lane
+     - CPU minutes, budget
+     - CPU minutes, CI run of 024145f
+     - CPU minutes, CI run of fa4d7a9
+   * - lane (blocks, training, 256-bit deck)
      - 4
-     - 27 to 37
-   * - model
-     - 12 (4 corners, 8 samples at typical)
-     - 4 to 19
-   * - offset
-     - 32 (8 samples at each corner)
-     - 1.9 to 5.7
-   * - threshold, loop, ctle
-     - 4 each
-     - under 5 wall minutes a run each (run folders' times in the CI
-       run of commit b5fd811, loop from its hand run at fast)
+     - 100
+     - 167.5
+     - 200.9
+   * - model, plain and 8 mismatch samples
+     - 12
+     - 65
+     - 85.1
+     - 110.4
+   * - offset, 8 samples
+     - 32
+     - 120
+     - 287.6
+     - 281.4
+   * - threshold, ctle, loop, supplies
+     - 44
+     - 30
+     - 45.3
+     - 55.6
+   * - faults
+     - 3
+     - 20
+     - not read; 352 s of wall time
+     - not read; 450 s of wall time
+
+The lane deck runs at reltol 1e-4 throughout, about 1.7 times its cost
+at 1e-3, because the slow lane finds no operating point at 1e-3 and its
+transient at 1e-3 stopped at typical (Design failures, sections 18 and
+20). About half of each clocked offset deck is its operating point, by
+gmin stepping, and no start that skips it held (section 20). The offset
+bench's clocked decks solve their operating point at 1e-4 and run their
+transient at 1e-3 after a pause, falling back to 1e-4 throughout where
+that stops. The plan's DAC maps from DC points failed as DC sweeps
+(section 15), so the maps stay held-clock transients. These rows stand in
+``signoff/pending`` as lane-cost, offset-cost and ci-time.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.

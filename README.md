@@ -65,11 +65,15 @@ A 128-bit run proves no low error rate, and ngspice's devices are silent
 in transient. The lane deck now runs at reltol 1e-4, because at 1e-3 the
 slow lane finds no operating point, and the lane bench cost 1984 to 2332
 CPU s a corner with its operating points (7.8 to 9.1 CPU s a simulated
-bit), against the plan's 1 s a bit. The offset bench maps every trim DAC
-at all 64 codes and checks all four comparators. The CI run of 024145f
-took 5582 s (93 minutes) on 8 cores, against the plan's 60 minutes, and
-ended in SIGNOFF FAIL only because a forced operating point, now left
-out of the offset bench, failed at two offset samples. Every row still
+bit), against the plan's 25 CPU minutes a corner. The offset bench maps
+every trim DAC at all 64 codes and checks all four comparators. The CI
+run of 024145f took 5582 s (93 minutes) on 8 cores, against the plan's
+60 minutes, and ended in SIGNOFF FAIL only because a forced operating
+point, now left out of the offset bench, failed at two offset samples.
+The clean-clone CI run of fa4d7a9, whose offset decks run their
+transient at reltol 1e-3 after the operating point, ended in SIGNOFF
+OPEN after 6177 s on a machine shared with hand runs; its lane, offset,
+threshold, loop, CTLE and logic figures equal those above. Every row still
 open stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
