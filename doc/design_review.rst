@@ -322,7 +322,8 @@ are entered below.
        hold (Design failures, sections 15, 18 and 20). CI stays above 60
        minutes, listed in ``signoff/pending`` as ci-time with lane-cost
        and offset-cost.
-     - CI_RUN_T3; ``tests/test_offset.py`` and
+     - the CPU table of the datasheet, section 7, from the clean-clone CI
+       runs of commits 024145f and fa4d7a9; ``tests/test_offset.py`` and
        ``tests/test_lane_standin.py`` (the paused deck, the pause that is
        no failure).
    * - T4

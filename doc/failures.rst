@@ -1066,4 +1066,9 @@ the sigma rows stand pending with the last.
        than at 1e-4 throughout; the other three stopped on a too small
        timestep at the clock's first edge, as at 1e-3 throughout.
      - The transient at 1e-3 meets the clock's first edge unevenly.
-     - That try comes first, and 1e-4 throughout follows it. OFFSET_RESULT
+     - That try comes first, and 1e-4 throughout follows it. The bench
+       then took 281.4 CPU minutes for its 32 runs against 287.6 before
+       (CI runs of commits fa4d7a9, on a machine shared with hand runs, and
+       024145f). Two typical samples read the same raw offsets and stored
+       codes as before, and residuals within one 2 mV ramp step (hand run
+       of bench offset).
