@@ -1118,7 +1118,10 @@ holds every corner. The layout fault ``mux_b_pair_crossed`` stands in
 
 The table below gives each bench's CPU minutes in all beside the plan's
 budget, one ngspice thread a run, from the wall time of each run folder
-with eight runs on eight cores (CI_RUN_CPU). CI_TOTAL_SENTENCE
+with eight runs on eight cores. The clean-clone CI run of commit 024145f
+had the machine to itself; in the CI run of commit fa4d7a9 hand runs
+shared it, so its figures run high. That run took 6177 s in all, and the
+one of 024145f 5582 s, against the plan's 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1126,46 +1129,44 @@ with eight runs on eight cores (CI_RUN_CPU). CI_TOTAL_SENTENCE
    * - Bench
      - Runs
      - CPU minutes, budget
-     - CPU minutes, measured
+     - CPU minutes, CI run of 024145f
+     - CPU minutes, CI run of fa4d7a9
    * - lane (blocks, training, 256-bit deck)
      - 4
      - 100
-     - CPU_LANE
+     - 167.5
+     - 200.9
    * - model, plain and 8 mismatch samples
      - 12
      - 65
-     - CPU_MODEL
+     - 85.1
+     - 110.4
    * - offset, 8 samples
      - 32
      - 120
-     - CPU_OFFSET
+     - 287.6
+     - 281.4
    * - threshold, ctle, loop, supplies
      - 44
      - 30
-     - CPU_SMALL
-   * - comparator and mux (DRC, LVS, extraction, one row at 4 corners)
-     - 10
-     - 10
-     - CPU_CELLS
+     - 45.3
+     - 55.6
    * - faults
-     - 4
+     - 3
      - 20
-     - CPU_FAULTS
-   * - total
-     -
-     - 360
-     - CPU_TOTAL
+     - not read; 352 s of wall time
+     - not read; 450 s of wall time
 
 The lane deck runs at reltol 1e-4 throughout, about 1.7 times its cost
 at 1e-3, because the slow lane finds no operating point at 1e-3 and its
 transient at 1e-3 stopped at typical (Design failures, sections 18 and
 20). About half of each clocked offset deck is its operating point, by
-gmin stepping; no start that skips it held (section 20). The offset
+gmin stepping, and no start that skips it held (section 20). The offset
 bench's clocked decks solve their operating point at 1e-4 and run their
 transient at 1e-3 after a pause, falling back to 1e-4 throughout where
 that stops. The plan's DAC maps from DC points failed as DC sweeps
-(section 15), so the maps stay held-clock transients. These rows stand
-in ``signoff/pending`` as lane-cost, offset-cost and ci-time.
+(section 15), so the maps stay held-clock transients. These rows stand in
+``signoff/pending`` as lane-cost, offset-cost and ci-time.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.
