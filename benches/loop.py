@@ -46,7 +46,9 @@ CENTRING        = 25e-12      # largest distance of a clock edge from its bit's 
 SWEEP_SPAN      = 0.12        # held-clock sweep each way, V
 SWEEP_STEP      = 4e-3
 PRBS_SEED       = 0x7F
-STEP_OFFSETS    = np.arange(-48e-12, 16e-12, 4e-12)   # data step against a decision's clock edge
+# The drawn even +h1 comparator at typical needs its data step more than
+# 37 ps before its clock edge, so the sweep starts at -72 ps.
+STEP_OFFSETS    = np.arange(-72e-12, 16e-12, 4e-12)   # data step against a decision's clock edge
 STEP_BLOCK      = 4 * UNIT_INTERVAL
 STEP_LEVEL      = 0.1         # data each way in the step deck, V
 COMPARATOR_READ = 70e-12      # a comparator's decision read this long after its clock edge
