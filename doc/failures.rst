@@ -1131,4 +1131,22 @@ the sigma rows stand pending with the last.
        of bench offset).
 
 21 Comparator and mux layout
-=====================
+=====================   * - With the drawn cells in the lane, bench lane at slow and slow_cold
+       stopped in its sampling-instant measurement ("the decision never
+       flips over the sweep"), and bench loop at typical and slow the same
+       way (clean-clone CI run of the layout branch, commit 3ba48a6).
+     - The drawn comparator needs its data step earlier than the schematic
+       did: at slow the lane's odd -h1 comparator flipped between -32 and
+       -28 ps at the pad, and at typical the loop's even +h1 comparator
+       before -37 ps, the sweeps' first steps.
+     - The lane's sweep starts at -52 ps and the loop's at -72 ps. Bench
+       model at slow then trained to boost 9 with sampling delays of -11.1
+       to -17.2 ps, and bench loop at typical read 37.54 ps with no wrong
+       decision (hand runs).
+   * - With the drawn cells, the whole lane's operating point at slow
+       failed at reltol 1e-4: dynamic and true gmin stepping, source
+       stepping and then the transient operating point, on a too small
+       timestep at the CTLE's cascode follower, after 36 minutes (hand run
+       of bench lane at slow, operating-point deck).
+     - Not found.
+     - Open: the lane at slow has no figure on the extracted cells yet.
