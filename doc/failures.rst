@@ -1150,3 +1150,10 @@ the sigma rows stand pending with the last.
        of bench lane at slow, operating-point deck).
      - Not found.
      - Open: the lane at slow has no figure on the extracted cells yet.
+   * - With the drawn cells, the model bench at typical sample 8 ran past
+       its 30 minutes in its pulse sweeps' gmin stepping (CI run of the
+       layout branch on commit 3ba48a6, on a machine shared with hand
+       runs); on the schematic the same sample took 15 minutes there and
+       then lost its step deck (section 18).
+     - Not found.
+     - Open.
