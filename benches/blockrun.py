@@ -19,8 +19,9 @@ import netlist
 ROOT = Path(__file__).resolve().parent.parent
 
 # Trapezoidal integration: with gear at reltol 1e-3 the HBT followers
-# stopped on a too small timestep at fast and slow_cold.
-OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15"
+# stopped on a too small timestep at fast and slow_cold. Tolerances of
+# 1 nA and 10 uV, as in the lane's decks (benches/lane.py).
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15"
 
 FATAL = ("error", "fatal")
 FATAL_ANYWHERE = ("simulation interrupted", "timestep too small", "aborted",

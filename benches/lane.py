@@ -54,7 +54,11 @@ STEP_LIMIT      = 5e-12       # transient step ceiling
 # Trapezoidal integration in every deck: with gear at reltol 1e-3 the HBT
 # followers of the clock receiver and the CTLE stopped on a too small
 # timestep at fast, slow_cold and at vcc 2.325 V, where trap runs through.
-OPTIONS         = ".options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-15"
+# Tolerances of 1 nA and 10 uV: the self-heated npn13G2s' base currents
+# of 0.1 uA and their thermal nodes near zero rise stalled Newton at 0.1
+# nA and 1 uV, in gmin stepping and in quiet CTLE followers alike (design
+# failures, section 20).
+OPTIONS         = ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15"
 
 # Codes and phase of the block decks: the step deck that measures the
 # sampling instants, the pulse sweeps, and the lane deck's operating
@@ -366,27 +370,27 @@ def lane_circuit(settings, bits, phase, codes, circuit=None):
     ]
 
 
-# The whole lane's operating point at slow fails at reltol 1e-3: by
-# gmin and source stepping from the thermal nodesets, from every node of
-# the operating-point deck's solution as nodesets, and with those nodes
-# held as initial conditions. At reltol 1e-4 dynamic gmin stepping
-# converges from the thermal nodesets alone, in the operating-point deck
-# and in the lane deck alike. So the lane deck runs at 1e-4 throughout,
-# and then at 1e-3, the deck's setting before the resize. Its operating
-# point at 1e-4 with the transient at 1e-3 after the pause stopped on a
-# too small timestep at the CTLE's cascode follower 24.68 ns in (typical,
-# hand run), so the lane takes no pause. Each entry holds the deck's
-# options and the command given at the pause.
-LANE_SOLVERS    = (("tight", (TIGHT, "")), ("plain", ("", "")))
+# The lane's decks run at reltol 1e-3 with a current tolerance of 10 nA
+# and, where one does not run through, at 1e-4. With 0.1 nA and 1 uV the
+# whole lane at slow found no operating point at 1e-3 from any start tried
+# and ran at 1e-4 throughout, about three times the cost. At 1 nA and
+# 10 uV it converged at every corner, but the typical lane stopped 10.4 ns
+# in at a CTLE input transistor; at 10 nA it ran through at all four
+# corners with the bits of the runs at 1e-4 and the CTLE's output within
+# 0.7 mV of theirs (design failures, section 20). Each entry holds the
+# deck's options and the command given at the pause.
+LOOSE           = ".options abstol=1e-8"
+LANE_SOLVERS    = (("plain", (LOOSE, "")), ("tight", (TIGHT, "")))
 
 
-def lane_op_deck(settings, bits, phase, codes):
+def lane_op_deck(settings, bits, phase, codes, options=("", "")):
     """The lane deck's operating point alone, written as an ASCII raw file,
-    from which the device voltages are read."""
+    from which the device voltages are read; options as the lane deck's,
+    of which the pause has no use here."""
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
-        TIGHT,
+        options[0],
         ".control",
         "set num_threads=1",
         "op",
@@ -791,7 +795,8 @@ def run_lane(settings):
 
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
-    run_ngspice(folder, "lane_op", lane_op_deck(settings, bits, phase, codes))
+    run_tries(folder, "lane_op", lambda options: lane_op_deck(settings, bits, phase, codes, options),
+              LANE_SOLVERS)
     run_tries(folder, "lane", lambda options: lane_deck(settings, bits, phase, codes, options=options),
               LANE_SOLVERS)
     lane_seconds = child_seconds() - before
@@ -825,7 +830,8 @@ def run_devices(settings):
     and phase, and their device voltages."""
     codes = {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
-    run_ngspice(settings["folder"], "lane_op", lane_op_deck(settings, bits, CLOCK_PHASE, codes))
+    run_tries(settings["folder"], "lane_op",
+              lambda options: lane_op_deck(settings, bits, CLOCK_PHASE, codes, options), LANE_SOLVERS)
     device_figures(settings)
 
 

@@ -137,7 +137,7 @@ def fixed_sources(settings):
     return "\n".join(lines)
 
 
-def deck(settings, name, clocked, sources, control):
+def deck(settings, name, clocked, sources, control, options=""):
     body = circuit(clocked)
     return "\n".join([
         f"* {name}: speculative threshold of the four comparators",
@@ -147,6 +147,7 @@ def deck(settings, name, clocked, sources, control):
         body,
         blockrun.start_up(settings, body, LEVELS),
         blockrun.OPTIONS,
+        options,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -180,6 +181,11 @@ INPUT_VECTORS = [f"v(in_{name}_{side})" for name in COMPARATORS for side in "pn"
 # A few code steps still fail Newton; these options make the gmin stepping
 # that follows about twice as cheap.
 NEWTON = ".options noopiter gminfactor=1000"
+
+# The clocked deck again at reltol 1e-4 where it stops on a too small
+# timestep: with the tolerances of 1 nA and 10 uV one mismatch sample's
+# clock receiver stopped 0.13 ns in at reltol 1e-3 (typical, sample 7).
+TIGHT = ".options reltol=1e-4"
 
 
 def inputs_of(columns, name):
@@ -408,7 +414,7 @@ def window_levels(starts, levels, edge):
     return points
 
 
-def clocked_deck(settings, static, name="clocked"):
+def clocked_deck(settings, static, name="clocked", options=""):
     points, starts, _, stop = ramp_plan(static)
     vdd, vcc = settings["vdd"], settings["vcc"]
     common = vcc - 0.2
@@ -439,7 +445,7 @@ def clocked_deck(settings, static, name="clocked"):
         f"linearize {' '.join(vectors)}",
         f"wrdata {name}.dat {' '.join(vectors)}",
     ])
-    return deck(settings, name, True, "\n".join(sources), control), vectors
+    return deck(settings, name, True, "\n".join(sources), control, options), vectors
 
 
 def crossings(time, clock, falling):
@@ -583,7 +589,12 @@ def clocked_round(settings, centres, name_of_run):
     """One clocked run about the centres: the thresholds found, and the
     direction to move each centre whose ramps saw no flip."""
     text, vectors = clocked_deck(settings, centres, name_of_run)
-    blockrun.run_ngspice(settings, name_of_run, text)
+    try:
+        blockrun.run_ngspice(settings, name_of_run, text)
+    except BenchError as error:
+        print(f"threshold: {error}; next at reltol 1e-4", file=sys.stderr)
+        text, vectors = clocked_deck(settings, centres, name_of_run, TIGHT)
+        blockrun.run_ngspice(settings, f"{name_of_run}_tight", text)
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]
     clock = columns["v(clk_p)"] - columns["v(clk_n)"]

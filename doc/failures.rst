@@ -1072,3 +1072,56 @@ the sigma rows stand pending with the last.
        024145f). Two typical samples read the same raw offsets and stored
        codes as before, and residuals within one 2 mV ramp step (hand run
        of bench offset).
+   * - The whole lane at slow found no operating point at reltol 1e-3,
+       and a transient at 1e-3 after an operating point at 1e-4 stopped on
+       a too small timestep at the CTLE's cascode follower, 24.68 ns in at
+       typical, while that follower carried a steady 103.9 uA (hand run
+       of a clocked offset deck that stopped the same way, its follower
+       probed).
+     - The deck's tolerances were 0.1 nA and 1 uV. A self-heated
+       npn13G2's base current of about 0.1 uA moves by a few nA between
+       Newton iterations at reltol 1e-3, above 0.1 nA, and its thermal
+       node near zero rise is held to 1 uV; the device test of ngspice's
+       VBIC does not follow the thermal node, so Newton stalls in a quiet
+       device and in gmin stepping alike.
+     - Every deck takes 1 nA and 10 uV. The lane's operating point at
+       slow converged at 1e-3 by dynamic gmin stepping in 78 CPU s, its
+       node voltages within 0.32 mV of the run at 1e-4 outside the
+       channel's internal nodes. The typical lane at 1 nA still stopped
+       10.4 ns in at a CTLE input transistor; at 10 nA it ran through at
+       all four corners in 620 to 740 CPU s, against 1921 to 2363 s at
+       1e-4 (CI run of commit fa4d7a9, on a shared machine), with no bit
+       error of 128 and the CTLE's output within 0.64 mV and the vcc
+       current within 0.01 % of those runs (hand runs on their decks).
+       The lane's decks start at 1e-3 with 10 nA, and fall back to 1e-4.
+       Bench lane at typical then read an eye of 223.22 mVppd against
+       223.27, an agreement of 1.63 % against 1.61, and 712.7 CPU s for
+       the lane's two decks, 2.78 CPU s a bit against 7.50 (hand run).
+   * - With 1 nA and 10 uV, clocked offset decks with the operating point
+       also at 1e-3 ran 23 of 24 decks through at 381 CPU s against 613
+       (three decks a run, samples 1 and 2 of every corner, from the CI run
+       of commit fa4d7a9), but at slow sample 1 the even +h1 comparator's
+       check decided 1 at every level of its ramp, where that run's
+       decisions stepped from 0 to 1.
+     - That operating point holds the comparator latched the other way,
+       with its latch pair 1.6 to 2 K apart in temperature, and the check
+       starts 0.8 ns after it.
+     - Not used: the clocked decks keep their operating point at 1e-4 and
+       the transient at 1e-3 after the pause. With 1 nA and 10 uV those
+       24 decks ran 23 through at 334 CPU s against 611, every decision
+       but one (slow sample 2, 1.97 ns) equal to that run's. Bench offset
+       at typical then took 233 to 420 CPU s of ngspice a run against 483
+       to 858, with residuals of 0.52 to 1.92 mV against 1.05 to 2.50 and
+       one raw offset one 2 mV step apart (sample 7, 7.22 against 5.22 mV)
+       (hand run).
+   * - Bench model at typical with 1 nA and 10 uV: the threshold table's
+       clocked deck of sample 7 stopped on a too small timestep at the
+       clock receiver 0.13 ns in, with no other try.
+     - The threshold bench's clocked deck ran at reltol 1e-3 alone.
+     - It runs again at 1e-4 where it stops. Samples 1 to 6 and the plain
+       run took 216 to 334 CPU s against 388 to 590, with the same codes and
+       figures within 0.1 ps and 0.03 mV, except sample 5, whose odd -h1
+       sampling delay moved one 4 ps step (-13.36 against -9.36 ps) and
+       whose training chose boost 14 against 15. Sample 8, whose step deck
+       had stopped in both earlier CI runs, ran through in 571.9 CPU s,
+       its pulse sweep at 1e-4 (hand runs).

@@ -217,6 +217,34 @@ def test_clocked_rounds_end_in_an_error_when_no_flip_is_reached(monkeypatch):
         threshold.clocked_thresholds({}, static)
 
 
+def test_clocked_round_runs_again_at_reltol_1e_4_after_a_failed_run(monkeypatch, tmp_path):
+    """A clocked deck that stops is run once more at reltol 1e-4; a
+    second failure stops the bench."""
+    runs = []
+
+    def run_ngspice(settings, name, text):
+        runs.append((name, threshold.TIGHT in text.splitlines()))
+        if len(runs) == 1 or name == "clocked_tight" and fail_again:
+            raise BenchError(f"ngspice failed on {name}")
+
+    def read_table(path, names):
+        raise RuntimeError(f"read {path.name}")
+
+    monkeypatch.setattr(threshold, "deck", lambda settings, name, clocked, sources, control, options="":
+                        "\n".join([name, options]))
+    monkeypatch.setattr(threshold.blockrun, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(threshold.blockrun, "read_table", read_table)
+    centres = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in ideal().items()}
+    fail_again = False
+    with pytest.raises(RuntimeError, match="read clocked.dat"):
+        threshold.clocked_round({"folder": tmp_path, "vdd": 1.2, "vcc": 2.5}, centres, "clocked")
+    assert runs == [("clocked", False), ("clocked_tight", True)]
+    runs.clear()
+    fail_again = True
+    with pytest.raises(BenchError, match="clocked_tight"):
+        threshold.clocked_round({"folder": tmp_path, "vdd": 1.2, "vcc": 2.5}, centres, "clocked")
+
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
