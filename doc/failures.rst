@@ -1118,10 +1118,12 @@ the sigma rows stand pending with the last.
        clocked deck of sample 7 stopped on a too small timestep at the
        clock receiver 0.13 ns in, with no other try.
      - The threshold bench's clocked deck ran at reltol 1e-3 alone.
-     - It runs again at 1e-4 where it stops. Samples 1 to 6 and the plain
-       run took 216 to 334 CPU s against 388 to 590, with the same codes and
-       figures within 0.1 ps and 0.03 mV, except sample 5, whose odd -h1
-       sampling delay moved one 4 ps step (-13.36 against -9.36 ps) and
-       whose training chose boost 14 against 15. Sample 8, whose step deck
-       had stopped in both earlier CI runs, ran through in 571.9 CPU s,
-       its pulse sweep at 1e-4 (hand runs).
+     - It runs again at 1e-4 where it stops. Sample 7 then ran through,
+       its raw offsets within 0.71 mV and its budget eye 152.46 against
+       152.91 mVppd of the CI run of commit fa4d7a9. Samples 1 to 6 and
+       the plain run took 216 to 334 CPU s against 388 to 590, with the
+       same codes and figures within 0.1 ps and 0.03 mV, except sample 5,
+       whose odd -h1 sampling delay moved one 4 ps step (-13.36 against
+       -9.36 ps) and whose training chose boost 14 against 15. Sample 8,
+       whose step deck had stopped in both earlier CI runs, ran through in
+       571.9 CPU s, its pulse sweep at 1e-4 (hand runs).
