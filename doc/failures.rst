@@ -1128,8 +1128,66 @@ the sigma rows stand pending with the last.
        whose step deck had stopped in both earlier CI runs, ran through in
        571.9 CPU s, its pulse sweep at 1e-4 (hand runs).
 
+
 21 Comparator and mux layout
-=====================   * - With the drawn cells in the lane, bench lane at slow and slow_cold
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The kit's MOS procedure put the gate via of small single-finger
+       devices 0.055 to 0.105 um from their source and drain Metal2 (M2.b,
+       V1.b), and its Metal1 pads on the 0.3 um NMOS broke M1.b and M1.d
+       (mux, first DRC run).
+     - The procedure's gate contact sits too close on short devices.
+     - Those devices get no kit gate contact; each has its own poly
+       contact 0.38 um beyond the active area, with the via further out.
+   * - The NMOS tails' guard ring came too close to the gate end (pSD.j),
+       and the gate's Metal2 bar within 0.105 um of the drain strips (M2.b)
+       (comparator).
+     - The procedure's ring and via defaults at one gate contact.
+     - Gate contacts at both ends and 90 % via coverage on source and
+       drain.
+   * - The load resistors' EXTBlock lay 0.31 um from the HBT rings' pSD
+       (EXTB.c), and a wide vss rail merged into a guard ring 0.185 um
+       from a gate bar (M1.e) (comparator).
+     - Placement.
+     - The load row moved up 0.4 um; the rail stands apart and is joined
+       by short straps.
+   * - Port stubs stopped short of their lines: in_p, in_n, inj_p, q_p and
+       q_n opened in LVS (comparator), and force_sel's stub missed its
+       track (mux).
+     - Stubs drawn to a fixed length.
+     - Port tracks run from the cell's edge onto the line they label.
+   * - On the first drawing the comparator's clock-to-output delay at slow
+       read 44.9 ps extracted against 27.1 ps on the schematic, and
+       44.0 ps with the latch lines spaced (hand runs of the row).
+     - 2.7 fF between the q_p and q_n collector lines, and hold coupled
+       2.03 fF to q_n against 0.82 fF to q_p, so the falling decision was
+       slower; zeroing groups of the extracted capacitors in scratch runs
+       found both.
+     - The q_p line runs on Metal4 over the q_n channel, the load risers on
+       Metal3, and each latch base rises on its own Metal4 line beside its
+       device: q_p to q_n 0.87 fF, hold 0.85 and 1.10 fF to q_p and q_n,
+       36.7 ps at slow.
+   * - The first delay benches loaded the cells with the bias cell, the
+       clock receiver, the mux and a CML latch, and signoff failed the rows
+       because those cells have no layout.
+     - A row of kind analog must hold on drawn cells alone.
+     - Bench sources at the clock receiver's and the latch's measured
+       levels and edges, nbias from one kit MOS at the bias mirror's size,
+       and the next stage's input pair as kit devices. With the clock
+       receiver driving, the comparator read 43.96 ps at slow on the first
+       drawing against 44.07 ps from the sources.
+   * - The mux's select line loaded sel_n with 7.48 fF against 5.08 fF on
+       sel_p.
+     - The forced bus ran 0.6 um beside sel_n.
+     - The bus moved 1.6 um away: 5.25 against 5.08 fF.
+   * - With the drawn cells in the lane, bench lane at slow and slow_cold
        stopped in its sampling-instant measurement ("the decision never
        flips over the sweep"), and bench loop at typical and slow the same
        way (clean-clone CI run of the layout branch, commit 3ba48a6).
