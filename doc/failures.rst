@@ -996,7 +996,7 @@ the sigma rows stand pending with the last.
      - Open.
 
 19 Training phase and the far end's swing
-========================================
+=========================================
 
 .. list-table::
    :header-rows: 1
