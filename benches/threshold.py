@@ -591,8 +591,9 @@ def clocked_round(settings, centres, name_of_run):
     text, vectors = clocked_deck(settings, centres, name_of_run)
     try:
         blockrun.run_ngspice(settings, name_of_run, text)
-    except BenchError as error:
-        print(f"threshold: {error}; next at reltol 1e-4", file=sys.stderr)
+    except BenchError:
+        print(f"threshold: {name_of_run} did not run through; {name_of_run}.log holds why; "
+              "next at reltol 1e-4", file=sys.stderr)
         text, vectors = clocked_deck(settings, centres, name_of_run, TIGHT)
         blockrun.run_ngspice(settings, f"{name_of_run}_tight", text)
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
