@@ -981,12 +981,12 @@ lane) first does all that bench model does at its corner, then runs the
 whole transistor lane with PRBS7 from the bench transmitter through the
 channel at the trained codes and phase, captures data[31:0] on clk312 and
 compares the bits in natural order only. The lane deck runs at reltol
-1e-4 from the thermal nodesets, at boost 10, h1 code 16 and trims 32,
-as the separate operating-point deck does; at 1e-3 the slow lane finds
-no operating point (Design failures, section 18). A deck that still fails
-runs again at reltol 1e-3. The same operating point is also solved
-alone, and its device voltages are read from it (section 4.8). The
-trained codes step in at 20 ps, before div_reset releases at 0.1 ns. The eye is sampled on the CTLE output at
+1e-3 with a current tolerance of 10 nA from the thermal nodesets, at
+boost 10, h1 code 16 and trims 32, as the separate operating-point deck
+does, and a deck that does not run through runs again at reltol 1e-4
+(Design failures, section 20). The device voltages are read from the
+operating-point deck (section 4.8). The trained codes step in at 20 ps,
+before div_reset releases at 0.1 ns. The eye is sampled on the CTLE output at
 each comparator's sampling instant, against the selected comparator's
 threshold at the trained codes. Energy is the mean power of vcc and vdd
 over the compared words divided by the bit rate; vtt is printed apart.
@@ -1034,10 +1034,10 @@ holds every corner.
 
 The table below gives each bench's CPU minutes in all beside the plan's
 budget, one ngspice thread a run, from the wall time of each run folder
-with eight runs on eight cores. The clean-clone CI run of commit 024145f
-had the machine to itself; in the CI run of commit fa4d7a9 hand runs
-shared it, so its figures run high. That run took 6177 s in all, and the
-one of 024145f 5582 s, against the plan's 60 minutes.
+with eight runs on eight cores. The clean-clone CI runs of commits
+024145f and 2fbfa17 each had the machine to themselves. The run of
+2fbfa17 took 2880 s in all (48 minutes; ``make check`` prints it), that
+of 024145f 5582 s, against the plan's 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1046,43 +1046,48 @@ one of 024145f 5582 s, against the plan's 60 minutes.
      - Runs
      - CPU minutes, budget
      - CPU minutes, CI run of 024145f
-     - CPU minutes, CI run of fa4d7a9
+     - CPU minutes, CI run of 2fbfa17
    * - lane (blocks, training, 256-bit deck)
      - 4
      - 100
      - 167.5
-     - 200.9
+     - 66.4
    * - model, plain and 8 mismatch samples
      - 12
      - 65
      - 85.1
-     - 110.4
+     - 58.6
    * - offset, 8 samples
      - 32
      - 120
      - 287.6
-     - 281.4
+     - 138.6
    * - threshold, ctle, loop, supplies
      - 44
      - 30
      - 45.3
-     - 55.6
+     - 28.3
    * - faults
      - 3
      - 20
      - not read; 352 s of wall time
-     - not read; 450 s of wall time
+     - not read; 214 s of wall time
 
-The lane deck runs at reltol 1e-4 throughout, about 1.7 times its cost
-at 1e-3, because the slow lane finds no operating point at 1e-3 and its
-transient at 1e-3 stopped at typical (Design failures, sections 18 and
-20). About half of each clocked offset deck is its operating point, by
-gmin stepping, and no start that skips it held (section 20). The offset
+Every deck takes a current tolerance of 1 nA and a voltage tolerance of
+10 uV; at 0.1 nA and 1 uV a self-heated npn13G2's base current and
+thermal node stalled Newton, so the slow lane found no operating point at
+reltol 1e-3 and half of each clocked offset deck went to gmin stepping
+(Design failures, section 20). The lane's operating-point deck and lane
+deck run at reltol 1e-3 with 10 nA, falling back to 1e-4: 733 to 824 CPU
+s a corner for both, 2.86 to 3.22 CPU s a simulated bit, against 1984 to
+2332 s at 1e-4 before, with the same bits at every corner. The offset
 bench's clocked decks solve their operating point at 1e-4 and run their
 transient at 1e-3 after a pause, falling back to 1e-4 throughout where
-that stops. The plan's DAC maps from DC points failed as DC sweeps
-(section 15), so the maps stay held-clock transients. These rows stand in
-``signoff/pending`` as lane-cost, offset-cost and ci-time.
+that stops: 30 of 89 at typical and 0 to 2 of 84 to 93 at the other
+corners in the CI run of 2fbfa17. The plan's DAC
+maps from DC points failed as DC sweeps (section 15), so the maps stay
+held-clock transients. The offset bench, 138.6 CPU minutes against 120,
+stands in ``signoff/pending`` as offset-cost.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.

@@ -315,17 +315,19 @@ are entered below.
        bench.
      - serious
      - Each bench's CPU minutes stand in the datasheet, section 7, beside
-       the plan's budget. The offset bench's clocked decks solve their
-       operating point at reltol 1e-4 and run the transient at 1e-3 after
-       a pause. The lane deck, a start without gmin stepping, DAC maps
-       from DC points and four other solver starts were tried and did not
-       hold (Design failures, sections 15, 18 and 20). CI stays above 60
-       minutes, listed in ``signoff/pending`` as ci-time with lane-cost
-       and offset-cost.
-     - the CPU table of the datasheet, section 7, from the clean-clone CI
-       runs of commits 024145f and fa4d7a9; ``tests/test_offset.py`` and
-       ``tests/test_lane_standin.py`` (the paused deck, the pause that is
-       no failure).
+       the plan's budget. Every deck takes tolerances of 1 nA and 10 uV,
+       at which the slow lane finds its operating point at reltol 1e-3,
+       and the lane's decks run at 1e-3 with 10 nA, falling back to 1e-4;
+       the offset bench's clocked decks solve their operating point at
+       1e-4 and run the transient at 1e-3 after a pause. A start without
+       gmin stepping, DAC maps from DC points and four other solver starts
+       were tried and did not hold (Design failures, sections 15, 18 and
+       20). CI took 48 minutes; the offset bench, 138.6 CPU minutes
+       against 120, stays in ``signoff/pending`` as offset-cost.
+     - the clean-clone CI run of commit 2fbfa17 (2880 s, SIGNOFF OPEN) and
+       the CPU table of the datasheet, section 7, from it and the run of
+       024145f; ``tests/test_offset.py`` (the paused deck),
+       ``tests/test_threshold.py`` (the clocked deck's second try).
    * - T4
      - With force on the mux's forcing transistors sit at a Vce of up to
        1.485 V with the supplies apart; the dividers' slave followers

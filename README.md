@@ -41,40 +41,40 @@ name their hand runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (256 simulated) | 0, 127 bits or more | schematic, bench lane, CI run of 024145f |
-| Eye height at the selected comparator's input | 223.3 (typical), 196.8 (slow), 222.2 (slow_cold), 232.9 (fast) mVppd | 60 (slow, extracted) | schematic, same run |
-| Model agreement eye against the transistor eye | 1.61, 1.61, 1.54, 1.44 % (same order) | 20 % | model and schematic, same run |
-| Training on the model; boost, h1 code | 97,584 words (13, 17) typical; 91,732 (8, 17) slow; 103,436 (9, 19) slow_cold; 104,804 (15, 14) fast | 200,000 | model, bench lane, same run |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (256 simulated) | 0, 127 bits or more | schematic, bench lane, CI run of 2fbfa17 |
+| Eye height at the selected comparator's input | 223.2 (typical), 196.6 (slow), 226.6 (slow_cold), 232.8 (fast) mVppd | 60 (slow, extracted) | schematic, same run |
+| Model agreement eye against the transistor eye | 1.63, 1.67, 1.66, 1.47 % (same order) | 20 % | model and schematic, same run |
+| Training on the model; boost, h1 code | 97,584 words (13, 17) typical; 91,732 (8, 17) slow; 102,100 (9, 18) slow_cold; 104,804 (15, 14) fast | 200,000 | model, bench lane, same run |
 | Budget eye at the trained code's own eye centre, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 156.0 mVppd, 0.71 UI typical; 122.7, 0.70 slow; 137.2, 0.65 slow_cold; 149.3, 0.68 fast | 0.3 UI (stretch) | model, same run |
 | Energy from vcc and vdd | 17.26 pJ/bit at typical (14.89 slow, 14.96 slow_cold, 20.03 fast) | 20 at typical | schematic, bench lane, same run |
-| Residual offset after trim, worst of four clocked checks | 0.45 to 2.50 mV over 32 runs (8 samples at each corner) | 8 (4 stretch) | schematic, bench offset, CI run of 024145f |
+| Residual offset after trim, worst of four clocked checks | 0.52 to 2.47 mV over 32 runs (8 samples at each corner) | 8 (4 stretch) | schematic, bench offset, CI run of 2fbfa17 |
 | Trim range, least of the four comparators | 51.3 mV at least (slow); 55.5 slow_cold, 58.9 typical, 65.4 fast | 40 | same run |
 | Trim cover, least range less the CTLE's movement | 45.1 mV at least (slow); 50.1 slow_cold, 53.4 typical, 60.5 fast | 40.5 (own row) | same run |
-| Raw offset sigma of each comparator over 8 samples | 5.7 to 10.9 mV at slow (10.85 and 9.89 on the even half), 4.7 to 8.0 typical, 3.8 to 6.7 slow_cold, 3.5 to 6.4 fast | 9 (own rows, pending) | same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, CI run of 024145f |
+| Raw offset sigma of each comparator over 8 samples | 5.7 to 10.4 mV at slow (10.37 and 10.08 on the even half), 4.7 to 7.9 typical, 3.8 to 7.2 slow_cold, 3.5 to 6.4 fast | 9 (own rows, pending) | same run |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, CI run of 2fbfa17 |
 | CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.8 mV, 2.77 mV, 0; 0.83 mV | 120, 4, 0; 2 | schematic, bench threshold, CI run of 024145f |
-| DFE loop, clock to the other half's mux output | 44.85 ps, worst corner | 100 ps | schematic, bench loop, CI run of 024145f |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.8 mV, 2.77 mV, 0; 0.83 mV | 120, 4, 0; 2 | schematic, bench threshold, CI run of 2fbfa17 |
+| DFE loop, clock to the other half's mux output | 44.85 ps, worst corner | 100 ps | schematic, bench loop, CI run of 2fbfa17 |
 | Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
-| Greatest Vce of a conducting npn13G2, div_reset held | 1.608 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, lane operating points, same run; forcing pair, supplies bench mux_force, same run |
-| Logic bench failures, untrimmable cases reported | 0, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of 024145f |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of 024145f |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.609 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, lane operating points, same run; forcing pair, supplies bench mux_force, same run |
+| Logic bench failures, untrimmable cases reported | 0, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of 2fbfa17 |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of 2fbfa17 |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
-in transient. The lane deck now runs at reltol 1e-4, because at 1e-3 the
-slow lane finds no operating point, and the lane bench cost 1984 to 2332
-CPU s a corner with its operating points (7.8 to 9.1 CPU s a simulated
-bit), against the plan's 25 CPU minutes a corner. The offset bench maps
-every trim DAC at all 64 codes and checks all four comparators. The CI
-run of 024145f took 5582 s (93 minutes) on 8 cores, against the plan's
-60 minutes, and ended in SIGNOFF FAIL only because a forced operating
-point, now left out of the offset bench, failed at two offset samples.
-The clean-clone CI run of fa4d7a9, whose offset decks run their
-transient at reltol 1e-3 after the operating point, ended in SIGNOFF
-OPEN after 6177 s on a machine shared with hand runs; its lane, offset,
-threshold, loop, CTLE and logic figures equal those above. Every row still
-open stands in `signoff/pending`, which `make check` prints.
+in transient. Every deck takes tolerances of 1 nA and 10 uV, and the lane
+deck runs at reltol 1e-3 with 10 nA: the lane bench's two decks cost 733
+to 824 CPU s a corner (2.86 to 3.22 CPU s a simulated bit), against 1984
+to 2332 s at reltol 1e-4 before. The offset bench maps every trim DAC at
+all 64 codes and checks all four comparators, in 138.6 CPU minutes
+against the plan's 120 (pending as offset-cost). The clean-clone CI run
+of 2fbfa17 took 2880 s (48 minutes) on 8 cores, against the plan's 60
+minutes, and ended in SIGNOFF OPEN with every open item on the list. Its
+stretch rows timing_margin and budget_eye read no value, because one
+mismatch sample's run announced its clocked deck's second try in words
+that `signoff` reads as a failure; the message has been reworded since,
+and the model figures of that sample were printed. Every row still open
+stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
