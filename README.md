@@ -72,8 +72,10 @@ of 2fbfa17 took 2880 s (48 minutes) on 8 cores, against the plan's 60
 minutes, and ended in SIGNOFF OPEN with every open item on the list. Its
 stretch rows timing_margin and budget_eye read no value, because one
 mismatch sample's run announced its clocked deck's second try in words
-that `signoff` reads as a failure; the message has been reworded since,
-and the model figures of that sample were printed. Every row still open
+that `signoff` reads as a failure. With the message reworded (commit
+aaf1884), a hand run of bench model at typical read a timing margin of
+0.696 to 0.776 UI and a budget eye of 151.7 to 182.2 mVppd over the 8
+samples (model). Every row still open
 stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
