@@ -171,17 +171,20 @@ def measure_pulses(settings, lane, dt=None):
     """
     dt = PULSE_STEP if dt is None else dt
     folder = settings["folder"]
-    # Every operating point here went to gmin stepping after direct Newton
-    # failed, so the first try skips it, which takes a third off the run.
-    # With a reversed trim DAC one failed at fast (the fault
-    # trim_sense_reversed) and ran through at reltol 1e-4. At slow_cold,
-    # with the same fault, every one of those failed and the clock held
-    # the other way round, which swaps the halves' track and hold loads,
-    # ran through.
+    # Direct Newton first: with the drawn cells at typical sample 8 gmin
+    # stepping from the start failed one of the seven operating points
+    # after 12 CPU minutes, where direct Newton with gmin stepping behind it
+    # ran all seven in 81 s; elsewhere it costs 15 to 28 s more a deck,
+    # with responses within 1e-5 (hand runs on the decks of the CI run of
+    # the layout branch on commit 914bcfe). With a reversed trim DAC one
+    # failed at fast (the fault trim_sense_reversed) and ran through at
+    # reltol 1e-4. At slow_cold, with the same fault, every one of those
+    # failed and the clock held the other way round, which swaps the
+    # halves' track and hold loads, ran through.
     lane.run_tries(folder, "pulses", lambda tried: pulse_deck(settings, lane, MEASURED, options=tried[0],
                                                               swapped=tried[1]),
-                   [("gmin", (lane.NOOPITER, False)), ("tight", (lane.NOOPITER + "\n" + lane.TIGHT, False)),
-                    ("newton", ("", False)), ("swapped", (lane.NOOPITER, True))])
+                   [("newton", ("", False)), ("gmin", (lane.NOOPITER, False)),
+                    ("tight", (lane.NOOPITER + "\n" + lane.TIGHT, False)), ("swapped", (lane.NOOPITER, True))])
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))
