@@ -796,8 +796,11 @@ the bias cell's mirror size. The comparator's outputs carry 5 fF of wire
 and the mux's a pair as kit devices; the mux's outputs carry their 5 fF of
 wire. In ``signoff/lane.toml`` both cells carry their layout, so every
 lane, offset, threshold, loop and model bench simulates their extracted
-netlists (capacitance only). The table gives each cell's figures
-(``signoff run`` of each configuration and ``signoff sim --schematic`` of its bench at each corner, hand runs on commit 6bf3e50).
+netlists (capacitance only). The table gives each cell's figures: the
+extracted ones from ``signoff run`` of each configuration in the
+clean-clone CI run of the layout branch on commit a4ea981, which equal the
+hand runs on commit 6bf3e50, and the schematic ones from ``signoff sim
+--schematic`` of its bench at each corner (hand runs on commit 6bf3e50).
 
 .. list-table::
    :header-rows: 1
@@ -839,6 +842,56 @@ section 21). The estimates of wires between cells stay in
 ``spice/slicer.spice`` and ``spice/dfe_half.spice``. The layout fault
 ``mux_b_pair_crossed`` crosses the b pair's collectors onto the output
 buses in the script, and LVS catches it.
+
+With both cells drawn, the lane's rows were run again on their extracted
+netlists at every corner. The table below sets the schematic figures of
+the clean-clone CI run of commit 2fbfa17 beside the extracted ones of the
+CI run of the layout branch on commit a4ea981; each corner trains its own
+codes on the model, so the two columns may train differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Limit
+   * - PRBS7 bit errors, typical, slow, slow_cold, fast
+     - 0, 0, 0, 0 of 128
+     - 0, 0, 0, 0 of 128
+     - 0
+   * - Eye height (mVppd), same order
+     - 223.2, 196.6, 226.6, 232.8
+     - 226.2, 203.1, 219.5, 232.4
+     - 60 at slow, extracted
+   * - Model agreement (%), worst corner
+     - 1.67
+     - 1.92
+     - 20
+   * - Energy at typical (pJ/bit)
+     - 17.26
+     - 17.25
+     - 20
+   * - Residual offset after trim (mV), worst of 32 runs
+     - 2.47
+     - 2.54
+     - 8
+   * - Trim cover (mV), least of 32 runs
+     - 45.1
+     - 45.4
+     - 40.5
+   * - Raw offset sigma at slow (mV), worst comparator
+     - 10.37
+     - 8.54
+     - 9
+   * - Threshold floor at code 0 (mV), worst corner
+     - 0.83
+     - 1.24
+     - 2
+   * - DFE loop delay (ps), worst corner
+     - 44.85
+     - 65.04
+     - 100
 
 .. image:: plots/comparator_layout.png
 
@@ -1171,7 +1224,10 @@ that stops: 30 of 89 at typical and 0 to 2 of 84 to 93 at the other
 corners in the CI run of 2fbfa17. The plan's DAC
 maps from DC points failed as DC sweeps (section 15), so the maps stay
 held-clock transients. The offset bench, 138.6 CPU minutes against 120,
-stands in ``signoff/pending`` as offset-cost.
+stands in ``signoff/pending`` as offset-cost. The clean-clone CI run of
+the layout branch on commit a4ea981, with both cells drawn and their
+configurations run, took 3279 s in all: lane 82.8, model 63.6, offset
+182.8 and threshold, ctle and loop 26.1 CPU minutes on the extracted cells.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.

@@ -1204,12 +1204,26 @@ the sigma rows stand pending with the last.
        stepping and then the transient operating point, on a too small
        timestep at the CTLE's cascode follower, after 36 minutes (hand run
        of bench lane at slow, operating-point deck).
-     - Not found.
-     - Open: the lane at slow has no figure on the extracted cells yet.
+     - The tolerances of 0.1 nA and 1 uV (section 20).
+     - At 1 nA and 10 uV the same deck converged at reltol 1e-3 in 85 CPU
+       s (hand run), and the lane on the drawn cells ran at every corner
+       with no bit error of 128 and eyes of 226.2, 203.1, 219.5 and 232.4
+       mVppd at typical, slow, slow_cold and fast (CI run of the layout
+       branch on commit a4ea981).
    * - With the drawn cells, the model bench at typical sample 8 ran past
        its 30 minutes in its pulse sweeps' gmin stepping (CI run of the
        layout branch on commit 3ba48a6, on a machine shared with hand
        runs); on the schematic the same sample took 15 minutes there and
-       then lost its step deck (section 18).
-     - Not found.
-     - Open.
+       then lost its step deck (section 18). At 1 nA and 10 uV, gmin
+       stepping from the start still failed one of the seven operating
+       points after 12 CPU minutes (CI run of commit 914bcfe of the layout
+       branch, stopped), and the run's tail held CI past 60 minutes.
+     - Gmin stepping from the start misses this sample's operating point;
+       direct Newton, with gmin stepping behind it, found all seven in
+       81 CPU s (hand run on that deck).
+     - The pulse sweeps try direct Newton first. It costs 15 to 28 CPU s
+       more a deck where gmin stepping alone converges, with responses
+       within 1e-5 of its own (the plain typical run and sample 1), and it
+       ran sample 5, whose gmin stepping failed too, in 62 CPU s (hand
+       runs on the decks of that run). In the CI run of
+       commit a4ea981 sample 8 took 299.6 CPU s, and CI 3279 s.

@@ -23,10 +23,10 @@ own threshold and trim DAC.
 
 ## 2 Results
 
-The figures below come from the runs named. Every one is from the
-schematic (leaf cells netlisted from xschem, estimated wire loads) or from
-the link model fed by schematic block measurements, as marked; none is
-from an extracted layout. At each corner the lane bench measures the
+The figures below come from the runs named. The comparator and the mux
+are extracted from their drawn layouts (capacitance only); every other
+leaf cell is the schematic (netlisted from xschem, estimated wire loads),
+and the link model is fed by those block measurements, as marked. At each corner the lane bench measures the
 blocks, trains the logic on the link model and runs the transistor lane
 at the boost, h1, trims and clock phase that the logic found there.
 
@@ -41,42 +41,37 @@ name their hand runs.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (256 simulated) | 0, 127 bits or more | schematic, bench lane, CI run of 2fbfa17 |
-| Eye height at the selected comparator's input | 223.2 (typical), 196.6 (slow), 226.6 (slow_cold), 232.8 (fast) mVppd | 60 (slow, extracted) | schematic, same run |
-| Model agreement eye against the transistor eye | 1.63, 1.67, 1.66, 1.47 % (same order) | 20 % | model and schematic, same run |
-| Training on the model; boost, h1 code | 97,584 words (13, 17) typical; 91,732 (8, 17) slow; 102,100 (9, 18) slow_cold; 104,804 (15, 14) fast | 200,000 | model, bench lane, same run |
-| Budget eye at the trained code's own eye centre, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 156.0 mVppd, 0.71 UI typical; 122.7, 0.70 slow; 137.2, 0.65 slow_cold; 149.3, 0.68 fast | 0.3 UI (stretch) | model, same run |
-| Energy from vcc and vdd | 17.26 pJ/bit at typical (14.89 slow, 14.96 slow_cold, 20.03 fast) | 20 at typical | schematic, bench lane, same run |
-| Residual offset after trim, worst of four clocked checks | 0.52 to 2.47 mV over 32 runs (8 samples at each corner) | 8 (4 stretch) | schematic, bench offset, CI run of 2fbfa17 |
-| Trim range, least of the four comparators | 51.3 mV at least (slow); 55.5 slow_cold, 58.9 typical, 65.4 fast | 40 | same run |
-| Trim cover, least range less the CTLE's movement | 45.1 mV at least (slow); 50.1 slow_cold, 53.4 typical, 60.5 fast | 40.5 (own row) | same run |
-| Raw offset sigma of each comparator over 8 samples | 5.7 to 10.4 mV at slow (10.37 and 10.08 on the even half), 4.7 to 7.9 typical, 3.8 to 7.2 slow_cold, 3.5 to 6.4 fast | 9 (own rows, pending) | same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, CI run of 2fbfa17 |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (256 simulated) | 0, 127 bits or more | extracted comparator and mux, bench lane, CI run of a4ea981 |
+| Eye height at the selected comparator's input | 226.2 (typical), 203.1 (slow), 219.5 (slow_cold), 232.4 (fast) mVppd | 60 (slow, extracted) | extracted comparator and mux, same run |
+| Model agreement eye against the transistor eye | 1.79, 1.92, 1.91, 0.41 % (same order) | 20 % | model and extracted comparator and mux, same run |
+| Training on the model; boost, h1 code | 98,724 (14, 18) typical; 95,532 (9, 18) slow; 100,396 (9, 19) slow_cold; 115,824 (15, 14) fast | 200,000 | model, bench lane, same run |
+| Budget eye at the trained code's own eye centre, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 163.9 mVppd, 0.73 UI typical; 129.7, 0.69 slow; 134.3, 0.65 slow_cold; 143.9, 0.66 fast | 0.3 UI (stretch) | model, same run |
+| Energy from vcc and vdd | 17.25 pJ/bit at typical (14.89 slow, 14.86 slow_cold, 20.02 fast) | 20 at typical | extracted comparator and mux, bench lane, same run |
+| Residual offset after trim, worst of four clocked checks | 0.47 to 2.54 mV over 32 runs (8 samples at each corner) | 8 (4 stretch) | extracted comparator and mux, bench offset, CI run of a4ea981 |
+| Trim range, least of the four comparators | 52.0 mV at least (slow); 56.6 slow_cold, 59.9 typical, 66.5 fast | 40 | same run |
+| Trim cover, least range less the CTLE's movement | 45.4 mV at least (slow); 49.9 slow_cold, 53.5 typical, 60.6 fast | 40.5 (own row) | same run |
+| Raw offset sigma of each comparator over 8 samples | 5.3 to 7.1 mV typical; 6.2 to 8.5 mV slow; 4.6 to 6.5 mV slow_cold; 3.0 to 5.9 mV fast | 9 (own rows) | same run |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, CI run of a4ea981 |
 | CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.8 mV, 2.77 mV, 0; 0.83 mV | 120, 4, 0; 2 | schematic, bench threshold, CI run of 2fbfa17 |
-| DFE loop, clock to the other half's mux output | 44.85 ps, worst corner | 100 ps | schematic, bench loop, CI run of 2fbfa17 |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.3 mV, 2.78 mV, 0; 1.24 mV | 120, 4, 0; 2 | extracted comparator, bench threshold, CI run of a4ea981 |
+| DFE loop, clock to the other half's mux output | 65.04 ps at slow | 100 ps | extracted comparator and mux, bench loop, CI run of a4ea981 |
 | Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
-| Greatest Vce of a conducting npn13G2, div_reset held | 1.609 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | schematic, lane operating points, same run; forcing pair, supplies bench mux_force, same run |
-| Logic bench failures, untrimmable cases reported | 0, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of 2fbfa17 |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of 2fbfa17 |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.609 V fast, 1.463 V typical, 1.450 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | lane operating points, same run; forcing pair, supplies bench mux_force, same run |
+| Logic bench failures, untrimmable cases reported | 0, 2 | 0, 1 or more | RTL with the model, bench logic, CI run of a4ea981 |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, CI run of a4ea981 |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
 in transient. Every deck takes tolerances of 1 nA and 10 uV, and the lane
-deck runs at reltol 1e-3 with 10 nA: the lane bench's two decks cost 733
-to 824 CPU s a corner (2.86 to 3.22 CPU s a simulated bit), against 1984
-to 2332 s at reltol 1e-4 before. The offset bench maps every trim DAC at
-all 64 codes and checks all four comparators, in 138.6 CPU minutes
-against the plan's 120 (pending as offset-cost). The clean-clone CI run
-of 2fbfa17 took 2880 s (48 minutes) on 8 cores, against the plan's 60
-minutes, and ended in SIGNOFF OPEN with every open item on the list. Its
-stretch rows timing_margin and budget_eye read no value, because one
-mismatch sample's run announced its clocked deck's second try in words
-that `signoff` reads as a failure. With the message reworded (commit
-aaf1884), a hand run of bench model at typical read a timing margin of
-0.696 to 0.776 UI and a budget eye of 151.7 to 182.2 mVppd over the 8
-samples (model). Every row still open
-stands in `signoff/pending`, which `make check` prints.
+deck runs at reltol 1e-3 with 10 nA, falling back to 1e-4. The clean-clone
+CI run of the layout branch on commit a4ea981 built both layouts, passed
+`signoff/comparator.toml` and `signoff/mux.toml` (DRC, LVS, extraction,
+the delay row), and ended `signoff/lane.toml` in SIGNOFF OPEN with every
+open item on the list, in 3279 s (55 minutes) on 8 cores. Its offset bench
+took 182.8 CPU minutes against the plan's 120 (pending as offset-cost).
+The schematic figures of the same design stand beside the extracted ones
+in the datasheet, section 4.9. Every row still open stands in
+`signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
