@@ -1085,7 +1085,8 @@ the sigma rows stand pending with the last.
        VBIC does not follow the thermal node, so Newton stalls in a quiet
        device and in gmin stepping alike.
      - Every deck takes 1 nA and 10 uV. The lane's operating point at
-       slow converged at 1e-3 by dynamic gmin stepping in 78 CPU s, its
+       slow converged at 1e-3 by dynamic gmin stepping in 78 CPU s at 1 nA
+       with the voltage tolerance still at 1 uV, its
        node voltages within 0.32 mV of the run at 1e-4 outside the
        channel's internal nodes. The typical lane at 1 nA still stopped
        10.4 ns in at a CTLE input transistor; at 10 nA it ran through at
