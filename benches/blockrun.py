@@ -20,8 +20,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Trapezoidal integration: with gear at reltol 1e-3 the HBT followers
 # stopped on a too small timestep at fast and slow_cold. Tolerances of
-# 1 nA and 10 uV, as in the lane's decks (benches/lane.py).
+# 1 nA and 10 uV: the self-heated npn13G2s' base currents of 0.1 uA and
+# their thermal nodes near zero rise stalled Newton at 0.1 nA and 1 uV, in
+# gmin stepping and in quiet CTLE followers alike (design failures,
+# section 20). Every bench's decks, the lane's too, take these options.
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15"
+
+# A deck's second try where it stops on a too small timestep at 1e-3.
+TIGHT = ".options reltol=1e-4"
 
 FATAL = ("error", "fatal")
 FATAL_ANYWHERE = ("simulation interrupted", "timestep too small", "aborted",

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockrun  # noqa: E402
 import devices  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 import lanemodel  # noqa: E402
@@ -54,11 +55,8 @@ STEP_LIMIT      = 5e-12       # transient step ceiling
 # Trapezoidal integration in every deck: with gear at reltol 1e-3 the HBT
 # followers of the clock receiver and the CTLE stopped on a too small
 # timestep at fast, slow_cold and at vcc 2.325 V, where trap runs through.
-# Tolerances of 1 nA and 10 uV: the self-heated npn13G2s' base currents
-# of 0.1 uA and their thermal nodes near zero rise stalled Newton at 0.1
-# nA and 1 uV, in gmin stepping and in quiet CTLE followers alike (design
-# failures, section 20).
-OPTIONS         = ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15"
+# The tolerances are the block benches' (benches/blockrun.py).
+OPTIONS         = blockrun.OPTIONS
 
 # Codes and phase of the block decks: the step deck that measures the
 # sampling instants, the pulse sweeps, and the lane deck's operating
@@ -164,7 +162,7 @@ def run_tries(folder, name, deck_of, solvers, run=None):
 # where the transient or its operating point stopped on a too small
 # timestep at the CTLE's cascode follower.
 NOOPITER        = ".options noopiter"
-TIGHT           = ".options reltol=1e-4"
+TIGHT           = blockrun.TIGHT
 
 # A transient that solves its operating point at one reltol and runs at
 # another pauses at its first picosecond and resumes with the option
@@ -383,14 +381,14 @@ LOOSE           = ".options abstol=1e-8"
 LANE_SOLVERS    = (("plain", (LOOSE, "")), ("tight", (TIGHT, "")))
 
 
-def lane_op_deck(settings, bits, phase, codes, options=("", "")):
+def lane_op_deck(settings, bits, phase, codes, options=""):
     """The lane deck's operating point alone, written as an ASCII raw file,
-    from which the device voltages are read; options as the lane deck's,
-    of which the pause has no use here."""
+    from which the device voltages are read; options follow the deck's
+    own."""
     return "\n".join([
         *lane_circuit(settings, bits, phase, codes),
         OPTIONS,
-        options[0],
+        options,
         ".control",
         "set num_threads=1",
         "op",
@@ -798,7 +796,7 @@ def run_lane(settings):
 
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     before = child_seconds()
-    run_tries(folder, "lane_op", lambda options: lane_op_deck(settings, bits, phase, codes, options),
+    run_tries(folder, "lane_op", lambda tried: lane_op_deck(settings, bits, phase, codes, tried[0]),
               LANE_SOLVERS)
     run_tries(folder, "lane", lambda options: lane_deck(settings, bits, phase, codes, options=options),
               LANE_SOLVERS)
@@ -834,7 +832,7 @@ def run_devices(settings):
     codes = {"boost": BOOST, "h1": H1_CODE, "trims": TRIMS}
     bits = measure.prbs7(BITS_SENT, PRBS_SEED)
     run_tries(settings["folder"], "lane_op",
-              lambda options: lane_op_deck(settings, bits, CLOCK_PHASE, codes, options), LANE_SOLVERS)
+              lambda tried: lane_op_deck(settings, bits, CLOCK_PHASE, codes, tried[0]), LANE_SOLVERS)
     device_figures(settings)
 
 

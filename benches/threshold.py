@@ -182,11 +182,6 @@ INPUT_VECTORS = [f"v(in_{name}_{side})" for name in COMPARATORS for side in "pn"
 # that follows about twice as cheap.
 NEWTON = ".options noopiter gminfactor=1000"
 
-# The clocked deck again at reltol 1e-4 where it stops on a too small
-# timestep: with the tolerances of 1 nA and 10 uV one mismatch sample's
-# clock receiver stopped 0.13 ns in at reltol 1e-3 (typical, sample 7).
-TIGHT = ".options reltol=1e-4"
-
 
 def inputs_of(columns, name):
     return columns[f"v(in_{name}_p)"] - columns[f"v(in_{name}_n)"]
@@ -589,12 +584,15 @@ def clocked_round(settings, centres, name_of_run):
     """One clocked run about the centres: the thresholds found, and the
     direction to move each centre whose ramps saw no flip."""
     text, vectors = clocked_deck(settings, centres, name_of_run)
+    # Again at reltol 1e-4 where it stops: with the tolerances of 1 nA and
+    # 10 uV one mismatch sample's clock receiver stopped 0.13 ns in at
+    # reltol 1e-3 (typical, sample 7).
     try:
         blockrun.run_ngspice(settings, name_of_run, text)
     except BenchError:
         print(f"threshold: {name_of_run} did not run through; {name_of_run}.log holds why; "
               "next at reltol 1e-4", file=sys.stderr)
-        text, vectors = clocked_deck(settings, centres, name_of_run, TIGHT)
+        text, vectors = clocked_deck(settings, centres, name_of_run, blockrun.TIGHT)
         blockrun.run_ngspice(settings, f"{name_of_run}_tight", text)
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]

@@ -223,7 +223,7 @@ def test_clocked_round_runs_again_at_reltol_1e_4_after_a_failed_run(monkeypatch,
     runs = []
 
     def run_ngspice(settings, name, text):
-        runs.append((name, threshold.TIGHT in text.splitlines()))
+        runs.append((name, threshold.blockrun.TIGHT in text.splitlines()))
         if len(runs) == 1 or name == "clocked_tight" and fail_again:
             raise BenchError(f"ngspice failed on {name}")
 
