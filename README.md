@@ -26,18 +26,20 @@ own threshold and trim DAC.
 The figures below come from the runs named. The comparator and the mux
 are extracted from their drawn layouts (capacitance only); every other
 leaf cell is the schematic (netlisted from xschem, estimated wire loads),
-and the link model is fed by those block measurements, as marked. At each corner the lane bench measures the
-blocks, trains the logic on the link model and runs the transistor lane
-at the boost, h1, trims and clock phase that the logic found there.
+and the link model is fed by those block measurements, as marked. At
+each corner the lane bench measures the blocks, trains the logic on the
+link model and runs the transistor lane at the boost, h1, trims and clock
+phase that the logic found there.
 
 The comparator was resized against its offset after the CI run of
 fe7ea64: three input, two track and two latch devices a side, the preamp
 at twice the current with half the degeneration and load, DAC units
 doubled, and the CTLE's largest slice split into two devices a side. The
 mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
-The figures below marked "CI run of 024145f" come from the clean-clone
-`.ci/run` of that commit, the first full run of this design; the others
-name their hand runs.
+The figures below come from the clean-clone `.ci/run` of the layout
+branch on commit a4ea981 (main's later commits leave every deck's text as it was); the schematic figures
+of the same design, from the clean-clone run of commit 2fbfa17, stand
+beside them in the datasheet, section 4.9.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
