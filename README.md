@@ -37,9 +37,10 @@ at twice the current with half the degeneration and load, DAC units
 doubled, and the CTLE's largest slice split into two devices a side. The
 mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
 The figures below come from the clean-clone `.ci/run` of the layout
-branch on commit a4ea981 (main's later commits leave every deck's text as it was); the schematic figures
-of the same design, from the clean-clone run of commit 2fbfa17, stand
-beside them in the datasheet, section 4.9.
+branch on commit a4ea981; main's later commits leave every deck's text
+as it was. The schematic figures of the same design, from the
+clean-clone run of commit 2fbfa17, stand beside them in the datasheet,
+section 4.9.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
