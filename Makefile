@@ -70,6 +70,8 @@ check:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	times > build/times.txt; tail -n 1 build/times.txt | awk '{ for (i = 1; i <= 2; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } \
+	  printf "CPU time: %.0f s, %.1f min\n", total, total / 60 }'; \
 	exit $$status
 
 tests: netlists rtl sw

@@ -93,13 +93,27 @@ def hbt_paths(top_lines, table):
     return paths
 
 
-def thermal_nodesets(deck_body, library_texts, per_line=8):
-    """.nodeset lines holding every HBT thermal node at zero rise."""
+def thermal_paths(deck_body, library_texts):
+    """Dotted paths of every HBT below the deck's top-level X lines."""
     table = subcircuits(library_texts)
     top = [line for line in logical_lines(deck_body) if line.split()[0].lower().startswith("x")]
     paths = hbt_paths(top, table)
     if not paths:
         raise ValueError("no HBT found below the deck's instances")
-    nodes = [f"v({path}.t)=0" for path in paths]
-    return "\n".join(".nodeset " + " ".join(nodes[i:i + per_line])
-                     for i in range(0, len(nodes), per_line))
+    return paths
+
+
+def thermal_nodesets(deck_body, library_texts, held=None, per_line=8):
+    """.nodeset lines holding every HBT thermal node at zero rise, and .ic
+    lines holding each one of held (path to rise) at its rise through the
+    operating point instead."""
+    held = held or {}
+    paths = thermal_paths(deck_body, library_texts)
+    unknown = sorted(set(held) - set(paths))
+    if unknown:
+        raise ValueError(f"held thermal nodes not in the deck: {', '.join(unknown[:3])}")
+    lines = []
+    for keyword, nodes in ((".nodeset", [f"v({path}.t)=0" for path in paths if path not in held]),
+                           (".ic", [f"v({path}.t)={held[path]:.6g}" for path in paths if path in held])):
+        lines += [f"{keyword} " + " ".join(nodes[i:i + per_line]) for i in range(0, len(nodes), per_line)]
+    return "\n".join(lines)

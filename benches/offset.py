@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
+import netlist  # noqa: E402
 
 # ------------------------------------------------------------------
 # Bench settings
@@ -53,14 +54,32 @@ MAP_DRIFT       = 100e-6      # input-referred drift over a level's last quarter
 HELD_METHOD     = ".options method=gear trtol=1"
 DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
 
-CHECK_START     = 0.8e-9      # ramp start, after the clock's first periods
 CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 
-WINDOW_SPAN     = 12e-3       # clocked window each side of an expected threshold, CTLE output, V
-WINDOW_STEP     = 2e-3        # CTLE output change between two decisions of a half, V
-WINDOW_GAP      = 0.4e-9      # hold at a window's start after the jump from the last
+# Every clocked deck starts from an operating point with the clock held,
+# and the clock pairs' self-heating then moved each threshold by about
+# 5 mV over the first nanoseconds, with a time constant of about 11 ns.
+# One deck a run therefore clocks the front end with alternating
+# decisions, and the later decks hold each thermal node that moved at its
+# settled rise through their operating point. Every window ramps up
+# through its thresholds and down again: the centre of the two flips is
+# the threshold with the comparator's memory balanced.
+SETTLE_RUN      = 12e-9       # alternating decisions in the settling deck
+SETTLE_READS    = 3           # thermal nodes read at equal steps to its end
+SETTLE_MOVE     = 0.2         # a thermal node that moved less, K, is left to the operating point
+SETTLE_TIME     = 1e-9        # alternating before a deck's first window
+REBALANCE       = 1e-9        # alternating between two windows
+ALTERNATE_SWING = 50e-3       # CTLE output each way of zero while alternating, V
+ALTERNATE_LEVEL = 0.4e-9      # each level: two decisions of each half
+
+WINDOW_SPAN     = 16e-3       # window at code 32 each way of its expected threshold, CTLE output, V
+WINDOW_STEP     = 2e-3        # its CTLE output change between two decisions of a half, V
+WINDOW_GAP      = 0.4e-9      # hold at a window's start after the jump from alternating
 WINDOW_EDGE     = 20e-12      # the jump
-WINDOW_ROUNDS   = 2
+WINDOW_ROUNDS   = 3
+COARSE_STEP     = 4e-3        # check ramp away from its expected flips, V a decision
+FINE_STEP       = 1e-3        # within FINE_SPAN of them
+FINE_SPAN       = 4e-3
 
 # The first demux level loads only the clock and the DFE latches'
 # outputs. The offset bench's decks leave it out: its latches made
@@ -611,17 +630,207 @@ def worst(values):
 
 
 # ------------------------------------------------------------------
-# Clocked check at the worst boost code
+# Settled thermal state
+# ------------------------------------------------------------------
+
+
+def start_up(settings, body, thermal=None):
+    """Thermal nodes of every HBT below the deck's instances: each one of
+    thermal (path to rise, K) held at its rise, the rest at zero rise for
+    the nodeset iterations."""
+    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
+    return netlist.thermal_nodesets(body, texts, thermal)
+
+
+def clocked_paths(settings):
+    """HBTs of the clock receiver and both DFE halves, whose thermal state
+    differs between the held clock and the running one."""
+    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
+    paths = netlist.thermal_paths(lane.front_end(loads=FIRST_DEMUX), texts)
+    return [path for path in paths if path.split(".")[1] in ("xclock", "xeven", "xodd")]
+
+
+def settled_rise(start, reads):
+    """Settled rise of a thermal node from its start and reads at equal
+    steps along an exponential approach (Aitken's extrapolation), or its
+    last read where the steps do not shrink in one sense."""
+    first, second, third = reads
+    early, late = second - first, third - second
+    if early == 0 or late * early <= 0 or abs(late) >= abs(early):
+        return float(third)
+    ratio = late / early
+    return float(third + late * ratio / (1 - ratio))
+
+
+def settled_thermal(time, columns, paths, stop):
+    """Thermal nodes (path to rise, K) that moved by SETTLE_MOVE or more
+    in the settling deck, at their settled rise: each read is the time
+    average over the last alternating period before it."""
+    held = {}
+    period = 2 * ALTERNATE_LEVEL
+    for path in paths:
+        wave = columns[f"v({path}.t)"]
+        reads = []
+        for index in range(1, SETTLE_READS + 1):
+            end = stop * index / SETTLE_READS
+            inside = (time >= end - period) & (time <= end * (1 + 1e-9))
+            if np.count_nonzero(inside) < 2 or time[inside][-1] < end * (1 - 1e-6):
+                raise ValueError(f"settling deck: {path} is not read up to {end:.3g} s")
+            span = time[inside]
+            reads.append(float(np.trapezoid(wave[inside], span) / (span[-1] - span[0])))
+        rise = settled_rise(wave[0], reads)
+        if abs(rise - wave[0]) >= SETTLE_MOVE:
+            held[path] = rise
+    return held
+
+
+def measure_settled(settings, ctle_offsets, gains):
+    """Settled rise of every thermal node of the clocked blocks that moves
+    when the clock runs, from one deck of alternating decisions at boost
+    code MEASURE_BOOST and trims 32."""
+    paths = clocked_paths(settings)
+    vectors = [f"v({path}.t)" for path in paths]
+    level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
+    shape = alternating(0.0, SETTLE_RUN, level, gain)
+    changes = [(0.0, MEASURE_BOOST, (TRIM_START,) * 4, 1)]
+    table = simulate_clocked(settings, "settle", lambda solver: windows_deck(
+        "settling deck, alternating decisions, cal on", settings, shape, changes, vectors, None, solver,
+        linear=False))
+    time, columns = measure.read_wrdata(table, vectors)
+    held = settled_thermal(time, columns, paths, SETTLE_RUN)
+    largest = max(held.items(), key=lambda item: abs(item[1] - columns[f"v({item[0]}.t)"][0]), default=None)
+    if largest:
+        print(f"offset: {len(held)} of {len(paths)} thermal nodes settle apart from the operating point, "
+              f"{largest[0]} most ({columns[f'v({largest[0]}.t)'][0]:.2f} to {largest[1]:.2f} K)",
+              file=sys.stderr)
+    return held
+
+
+# ------------------------------------------------------------------
+# Clocked windows from a settled start
 # ------------------------------------------------------------------
 
 CHECK_VECTORS = ["v(ck_p)", "v(ck_n)"]
 
 
-def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(SOLVER, False, "")):
-    """Front end clocked at 5 GHz, cal on, both muxes forced to select,
-    the transmitter difference along shape (time, V), to its last time.
-    solver holds the options, whether the clock starts inverted and the
-    option command given at the transient's pause (empty for none)."""
+def alternating(start, stop, level, gain):
+    """Transmitter difference (time, V) from start to stop that holds the
+    CTLE output ALTERNATE_SWING above and below zero in turn, each level
+    for ALTERNATE_LEVEL, starting above; level and gain are the CTLE's
+    offset and pad gain. A pattern that starts after time zero jumps to
+    its first level in WINDOW_EDGE."""
+    if not stop > start or gain <= 0:
+        raise ValueError("alternating: a positive span and gain are needed")
+    levels = max(1, int(round((stop - start) / ALTERNATE_LEVEL)))
+    points = []
+    for index in range(levels):
+        time = start + index * ALTERNATE_LEVEL
+        end = stop if index == levels - 1 else time + ALTERNATE_LEVEL
+        value = ((-1) ** index * ALTERNATE_SWING - level) / gain
+        points += [(time + (WINDOW_EDGE if index or start > 0 else 0.0), value), (end, value)]
+    return points
+
+
+def ramp_length(low, high, step):
+    """Time of a ramp between two CTLE output levels at step a decision
+    of a half."""
+    return abs(high - low) / step * 2 * lane.UNIT_INTERVAL
+
+
+def raw_path(centres):
+    """Waypoints (level, step) of a window at code 32 about the expected
+    thresholds of the comparators that it reads: from WINDOW_SPAN below
+    the lowest up to WINDOW_SPAN above the highest and down again, at
+    WINDOW_STEP."""
+    low, high = min(centres) - WINDOW_SPAN, max(centres) + WINDOW_SPAN
+    return [(low, None), (high, WINDOW_STEP), (low, WINDOW_STEP)]
+
+
+def check_path(rising, falling):
+    """Waypoints (level, step) of a check about its expected one-sided
+    flips: coarse between them, FINE_STEP within FINE_SPAN of each."""
+    if not rising >= falling:
+        raise ValueError("check path: the rising flip must lie at or above the falling one")
+    low = falling - FINE_SPAN - COARSE_STEP
+    high = rising + FINE_SPAN + COARSE_STEP
+    return [(low, None), (rising - FINE_SPAN, COARSE_STEP), (rising + FINE_SPAN, FINE_STEP),
+            (high, COARSE_STEP), (falling + FINE_SPAN, COARSE_STEP), (falling - FINE_SPAN, FINE_STEP),
+            (low, COARSE_STEP)]
+
+
+def schedule(windows, ctle_offsets, gains):
+    """Transmitter difference and code changes of one clocked deck.
+
+    windows is a list of dicts, each with the boost code, the four trims,
+    the mux select and its path (waypoints of level and step). The deck
+    alternates for SETTLE_TIME, then runs each window in turn with
+    REBALANCE of alternating decisions between two. A window holds its
+    first level for WINDOW_GAP and then follows its path; the path's
+    highest waypoint is its turn. Returns the shape (time, V), the code
+    changes (time, boost, trims, select) and, per window, the times of
+    its start, turn and end.
+    """
+    if not windows:
+        raise ValueError("schedule: no window")
+    shape, changes, spans = [], [], []
+    time = 0.0
+    for index, window in enumerate(windows):
+        boost = window["boost"]
+        level, gain = ctle_offsets[boost], gains[boost]
+        changes.append((time, boost, tuple(window["trims"]), window["select"]))
+        rest = SETTLE_TIME if index == 0 else REBALANCE
+        shape += alternating(time, time + rest, level, gain)
+        time += rest
+        path = window["path"]
+        first = path[0][0]
+        shape += [(time + WINDOW_EDGE, (first - level) / gain), (time + WINDOW_GAP, (first - level) / gain)]
+        start = time + WINDOW_GAP
+        time, turn, previous = start, None, first
+        top = max(value for value, _ in path)
+        for value, step in path[1:]:
+            time += ramp_length(previous, value, step)
+            shape.append((time, (value - level) / gain))
+            if value == top and turn is None:
+                turn = time
+            previous = value
+        spans.append((start, turn, time))
+    return shape, changes, spans
+
+
+def code_schedule(settings, changes):
+    """Code sources that step to each change's codes in CODE_EDGE at its
+    time, cal and force on, h1 at zero; the first change holds from the
+    operating point on."""
+    vdd = settings["vdd"]
+    pins = {}
+    for time, boost, trims, select in changes:
+        levels = lane.code_levels(boost, 0, trims)
+        levels.update(force_sel0=select, force_sel1=select)
+        for name, value in levels.items():
+            pins.setdefault(name, []).append((time, vdd * value))
+    lines = []
+    for name, steps in pins.items():
+        points = [(0.0, steps[0][1])]
+        for time, value in steps[1:]:
+            if value != points[-1][1]:
+                points += [(time, points[-1][1]), (time + lane.CODE_EDGE, value)]
+        if len(points) == 1:
+            lines.append(f"V{name} {name} 0 {points[0][1]:g}")
+        else:
+            lines.append(f"V{name} {name} 0 {measure.pwl_text(points)}")
+    lines += [f"V{name} {name} 0 {vdd:g}" for name in ("cal", "force")]
+    lines.append(f"Vdiv_reset div_reset 0 PWL(0 {vdd:g} {lane.RELEASE:g} {vdd:g} {lane.RELEASE + 50e-12:g} 0)")
+    return "\n".join(lines)
+
+
+def windows_deck(title, settings, shape, changes, vectors, thermal=None, solver=(SOLVER, False, ""), linear=True):
+    """Front end clocked at 5 GHz, cal and force on, the transmitter
+    difference along shape (time, V) and the codes along changes, to the
+    shape's last time, the thermal nodes of thermal (path to rise) held
+    there through the operating point. solver holds the options, whether
+    the clock starts inverted and the option command given at the
+    transient's pause (empty for none). Without linear the table holds
+    the solver's own time points."""
     options, inverted, after = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
@@ -632,10 +841,9 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
         lane.supplies(settings),
         transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(shape)}"),
         lane.clock(settings, lane.CLOCK_PHASE, inverted),
-        lane.code_sources(settings, boost, 0, trims, cal=1, force=1, force_select=(select, select),
-                          release=lane.RELEASE),
+        code_schedule(settings, changes),
         body,
-        lane.start_up(settings, body, lane=False),
+        start_up(settings, body, thermal),
         lane.OPTIONS,
         options,
         line,
@@ -643,7 +851,7 @@ def clocked_deck(title, settings, boost, trims, select, shape, vectors, solver=(
         "set num_threads=1",
         f"save {saved}",
         *run,
-        f"linearize {saved}",
+        *([f"linearize {saved}"] if linear else []),
         f"wrdata clocked.dat {saved}",
         ".endc",
         ".end",
@@ -681,165 +889,6 @@ def simulate_clocked(settings, name, deck_of):
     return folder / f"{name}.dat"
 
 
-# ------------------------------------------------------------------
-# Clocked thresholds at code 32
-# ------------------------------------------------------------------
-
-
-def windows(centres, level, gain):
-    """Transmitter difference through one window a comparator, lowest
-    centre first: held at the window's start for WINDOW_GAP (CHECK_START
-    for the first, from the operating point on), then a ramp of
-    2 WINDOW_SPAN at the CTLE output, WINDOW_STEP a decision of a half.
-    Centres are thresholds at the CTLE output; level and gain are the
-    CTLE's offset and pad gain. Returns the shape and, per comparator,
-    its window's start and end in time."""
-    centres = np.asarray(centres, dtype=float)
-    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)) or gain <= 0:
-        raise ValueError("windows: finite centres and a positive gain are needed")
-    length = 2 * WINDOW_SPAN / WINDOW_STEP * 2 * lane.UNIT_INTERVAL
-    shape, spans, time = [], {}, 0.0
-    for k in np.argsort(centres, kind="stable"):
-        low = (centres[k] - WINDOW_SPAN - level) / gain
-        high = (centres[k] + WINDOW_SPAN - level) / gain
-        hold = CHECK_START if not shape else WINDOW_GAP
-        shape += [(time + (0.0 if not shape else WINDOW_EDGE), low), (time + hold, low),
-                  (time + hold + length, high)]
-        spans[int(k)] = (time + hold, time + hold + length)
-        time += hold + length
-    return shape, spans
-
-
-def clocked_threshold(settings, k, centre, level, gain, boost=MEASURE_BOOST, trims=(TRIM_START,) * 4,
-                      label="code 32", others=()):
-    """Threshold of comparator k, clocked, V at the CTLE output, at a boost
-    code and trims; centre is where it is expected, level and gain are
-    the CTLE's offset and pad gain at that boost code.
-
-    One clocked run ramps through a window about centre and reads where
-    the decisions flip, to WINDOW_STEP. The run starts from an operating
-    point at its own window, because the pairs' self-heating (about 11 ns
-    in ngspice) keeps the input's history: one run through the four
-    comparators' windows in turn read up to 6 mV off for the later ones.
-    A window that does not flip is followed by the next one, and the two
-    bracket the flip.
-
-    The runs read the decisions of the comparators in others as well.
-    Returns the flip and, per comparator of others, a list of its levels
-    and decisions along each run's ramp.
-    """
-    name = NAMES[k]
-    plus, minus = lane.comparator_output(name)
-    select = 1 - (k & 1)     # force_sel 1 selects the +h1 comparator
-    vectors = CHECK_VECTORS + [plus, minus]
-    vectors += [node for j in others for node in lane.comparator_output(NAMES[j])]
-    seen = {j: [] for j in others}
-    bounds, flip = [-np.inf, np.inf], None
-    for attempt in range(WINDOW_ROUNDS):
-        shape, spans = windows([centre], level, gain)
-        try:
-            path = simulate_clocked(settings, f"window_{name}{attempt}", lambda solver: clocked_deck(
-                f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
-                shape, vectors, solver))
-        except SystemExit:
-            # Every solver try failed at the CTLE's cascode from a window
-            # that started at the held-clock threshold (typical, sample 2),
-            # so the window starts half a span lower once and ramps as far.
-            centre -= WINDOW_SPAN / 2
-            shape, spans = windows([centre], level, gain)
-            print(f"offset: window_{name}{attempt} found no operating point; it starts "
-                  f"{WINDOW_SPAN / 2 * 1e3:g} mV lower", file=sys.stderr)
-            path = simulate_clocked(settings, f"window_{name}{attempt}_lower", lambda solver: clocked_deck(
-                f"clocked threshold of one comparator at {label}, cal on", settings, boost, trims, select,
-                shape, vectors, solver))
-        time, columns = measure.read_wrdata(path, vectors)
-        points = np.array(shape)
-        pins = columns["v(ck_p)"] - columns["v(ck_n)"]
-        for j in [k, *others]:
-            other_plus, other_minus = lane.comparator_output(NAMES[j])
-            edges, decisions = sampled_decisions(time, pins, columns[other_plus] - columns[other_minus],
-                                                 lane.COMPARATORS[NAMES[j]]["edge"] == "rising", *spans[0])
-            levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
-            if j != k:
-                seen[j].append((levels, decisions))
-            else:
-                own = (levels, decisions)
-        flip, _, side = bracket(*own, bounds, name)
-        if flip is not None:
-            return flip, seen
-        centre += side * 2 * WINDOW_SPAN
-        print(f"offset: {name} decided all {int(side < 0)} in its window, which moves", file=sys.stderr)
-    raise ValueError(f"clocked threshold of {name} not within {WINDOW_ROUNDS * 2 * WINDOW_SPAN * 1e3:g} mV "
-                     "of where it was expected")
-
-
-def clocked_offsets(settings, balances, level, gain, held=None):
-    """Threshold of every comparator at trim code 32, boost code 0,
-    clocked, V at the CTLE output, each from a window of its own.
-
-    The preamp's balance leaves out the latch's own offset and what the
-    clocked comparator adds, which the logic's clocked walk trims; with
-    the balance as centre, a window often saw no flip and a second run
-    followed. So a window is centred on the held-clock threshold where
-    the map gave one (held, NaN where not). Otherwise it is centred by
-    what the earlier runs saw of it (window_centre), because every run
-    reads the comparators still to come as well. The held-clock threshold
-    goes first: read in even_plus's runs, even_minus decided 1 at levels
-    more than 7 mV below its own window's flip (slow, sample 1).
-    """
-    balances = np.asarray(balances, dtype=float)
-    held = np.full(len(NAMES), np.nan) if held is None else np.asarray(held, dtype=float)
-    found = []
-    seen = {k: [] for k in range(len(NAMES))}
-    for k, balance in enumerate(balances):
-        centre = held[k] if np.isfinite(held[k]) else window_centre(balance, seen[k])
-        later = tuple(range(k + 1, len(NAMES)))
-        flip, readings = clocked_threshold(settings, k, centre, level, gain, others=later)
-        for j, runs in readings.items():
-            seen[j] += runs
-        found.append(flip)
-        print(f"offset: {NAMES[k]} clocked at code 32: {flip * 1e3:.3f} mV, window centre "
-              f"{centre * 1e3:.3f} mV, preamp balance {balance * 1e3:.3f} mV", file=sys.stderr)
-    return np.array(found)
-
-
-def window_centre(expected, seen):
-    """Centre of a comparator's first window at code 32, from where it is
-    expected and its decisions in other comparators' runs, each (levels,
-    decisions) along a rising ramp.
-
-    A flip seen gives the centre. Otherwise the last level decided 0 and
-    the first decided 1 over the ramps bound the threshold: both give
-    their midpoint, one alone moves the centre half a span beyond it
-    where expected lies nearer, and none leaves expected. Decisions
-    that bounce give nothing. Another run's ramp started at another
-    distance from the flip, so its reading is taken only as a centre.
-    """
-    low, high = -np.inf, np.inf
-    for levels, decisions in seen:
-        levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
-        if (levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2 or decisions.dtype != bool
-                or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0)):
-            raise ValueError("window centre: rising levels and as many decisions are needed")
-        try:
-            flip, side = ramp_threshold(levels, decisions)
-        except ValueError:
-            continue
-        if flip is not None:
-            return flip
-        if side > 0:
-            low = max(low, float(levels[-1]))
-        else:
-            high = min(high, float(levels[0]))
-    if np.isfinite(low) and np.isfinite(high):
-        return 0.5 * (low + high) if low < high else expected
-    if np.isfinite(low):
-        return max(expected, low + 0.5 * WINDOW_SPAN)
-    if np.isfinite(high):
-        return min(expected, high - 0.5 * WINDOW_SPAN)
-    return expected
-
-
 def sampled_decisions(time, pins, decision_wave, rising, start, stop):
     """Sampling edges in [start, stop] of a comparator's half, and its
     decision read CHECK_READ of a UI after each."""
@@ -875,90 +924,146 @@ def ramp_threshold(levels, decisions):
     return float(0.5 * (levels[i] + levels[i + 1])), float(levels[i + 1] - levels[i])
 
 
-def bracket(levels, decisions, bounds, name):
-    """Flip of one rising ramp's decisions, or of two ramps that bracket it.
+def window_flips(levels_up, decisions_up, levels_down, decisions_down):
+    """Rising and falling flips of one window, each with its ramp's step.
 
-    bounds is [last level decided 0, first level decided 1] over the
-    ramps so far and is updated. Returns (flip, step, 0) where found,
-    else (None, None, side), side +1 where the ramp must move up and -1
-    down. A 1 decided at or below a 0 raises.
+    The way up must step from 0 to 1 once and the way down from 1 to 0
+    once; only the levels where the ramp moves are read. Returns a dict
+    with rising, falling, their steps, the centre and the half-gap, or
+    None for a window that missed, with the side to move it to: +1 where
+    the way up stayed at 0, -1 where either way stayed at 1.
     """
-    flip, other = ramp_threshold(levels, decisions)
-    if flip is not None:
-        return flip, other, 0
-    if other > 0:
-        bounds[0] = max(bounds[0], float(levels[-1]))
-    else:
-        bounds[1] = min(bounds[1], float(levels[0]))
-    zero, one = bounds
-    if np.isfinite(zero) and np.isfinite(one):
-        if one <= zero:
-            raise ValueError(f"{name} decided 1 at {one:.6g} and 0 at {zero:.6g} in two ramps")
-        return 0.5 * (zero + one), one - zero, 0
-    return None, None, other
+    rising, rise_step = ramp_threshold(*moving(levels_up, decisions_up, 1))
+    if rising is None:
+        return None, rise_step
+    falling, fall_step = ramp_threshold(*moving(levels_down[::-1], decisions_down[::-1], 1))
+    if falling is None:
+        return None, -1 if fall_step < 0 else 1
+    return {"rising": rising, "falling": falling, "rising_step": rise_step, "falling_step": fall_step,
+            "centre": 0.5 * (rising + falling), "half_gap": 0.5 * (rising - falling)}, 0
 
 
-def check_window(centre, level, gain, side=0):
-    """Transmitter difference of a check (time, V) and the ramp's start
-    and end in time: held from the operating point on, then a ramp at
-    WINDOW_STEP a decision of a half, as the windows at code 32 ramp.
-    side 0 runs WINDOW_SPAN each way about centre at the CTLE output;
-    side -1 starts 2 WINDOW_SPAN lower and side +1 ends 2 WINDOW_SPAN
-    higher, over a longer ramp at the same rate."""
-    low = centre - WINDOW_SPAN - (2 * WINDOW_SPAN if side < 0 else 0.0)
-    high = centre + WINDOW_SPAN + (2 * WINDOW_SPAN if side > 0 else 0.0)
-    length = (high - low) / WINDOW_STEP * 2 * lane.UNIT_INTERVAL
-    shape = [(0.0, (low - level) / gain), (CHECK_START, (low - level) / gain),
-             (CHECK_START + length, (high - level) / gain)]
-    return shape, (CHECK_START, CHECK_START + length)
+def moving(levels, decisions, sense):
+    """Levels and decisions where the levels move in sense (+1 up), the
+    first of each run of equal levels kept."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape:
+        raise ValueError("ramp: equal rows of levels and decisions are needed")
+    keep = np.concatenate([[True], sense * np.diff(levels) > 0])
+    return levels[keep], decisions[keep]
 
 
-def clocked_check(settings, boost, trims, comparator, centre, level, gain, tag=""):
-    """Residual of one comparator at a boost code and its stored trims,
-    from clocked decisions, and the ramp's step there, both
-    input-referred at the CTLE output, V.
+def read_windows(path, windows, spans, shape, ctle_offsets, gains):
+    """Flips of every comparator that each window reads (window_flips),
+    as one dict a window from comparator to (flips, side)."""
+    names = [NAMES[k] for window in windows for k in window["readers"]]
+    vectors = CHECK_VECTORS + [node for name in names for node in lane.comparator_output(name)]
+    time, columns = measure.read_wrdata(path, list(dict.fromkeys(vectors)))
+    pins = columns["v(ck_p)"] - columns["v(ck_n)"]
+    points = np.array(shape)
+    found = []
+    for window, (start, turn, stop) in zip(windows, spans):
+        level, gain = ctle_offsets[window["boost"]], gains[window["boost"]]
+        read = {}
+        for k in window["readers"]:
+            plus, minus = lane.comparator_output(NAMES[k])
+            rising = lane.COMPARATORS[NAMES[k]]["edge"] == "rising"
+            ramps = []
+            for first, last in ((start, turn), (turn, stop)):
+                edges, decisions = sampled_decisions(time, pins, columns[plus] - columns[minus], rising,
+                                                     first, last)
+                ramps += [level + gain * np.interp(edges, points[:, 0], points[:, 1]), decisions]
+            read[k] = window_flips(*ramps)
+        found.append(read)
+    return found
 
-    centre is the threshold that the map gives, level and gain the CTLE's
-    offset and pad gain at the boost code. The residual is the CTLE's
-    offset less the level at which the decisions flip: what the idle
-    input leaves. So taken it holds the comparators' kickback onto the
-    CTLE output, as calibration sees it.
 
-    The check ramps as the windows at code 32 do, from WINDOW_SPAN below
-    the expected flip and at WINDOW_STEP a decision: each clocked run
-    starts from an operating point with the clock held, and the
-    comparators' self-heating (about 11 ns in ngspice) moves the
-    threshold over the run's first nanoseconds. A check ramp of 1 mV a
-    decision from 8 mV below read a flip 5.9 mV below the one that the
-    same ramp from 24 mV below read, and 5.4 mV below a window's
-    (typical, sample 7, boost 9, stored trims). A ramp whose decisions do
-    not flip is followed by one run that starts 2 WINDOW_SPAN lower (or
-    ends 2 WINDOW_SPAN higher) and crosses the first ramp's range too;
-    no two runs are combined. tag goes into the runs' names.
-    """
-    name = NAMES[comparator]
-    plus, minus = lane.comparator_output(name)
-    rising = lane.COMPARATORS[name]["edge"] == "rising"
-    select = 1 - (comparator & 1)     # force_sel 1 selects the +h1 comparator
-    vectors = CHECK_VECTORS + [plus, minus]
-    side = 0
-    for attempt in range(2):
-        shape, span = check_window(centre, level, gain, side)
-        run = f"check_{name}{tag}{attempt}"
-        path = simulate_clocked(settings, run, lambda solver: clocked_deck(
-            "clocked check of one comparator at its stored trims, cal on", settings, boost, trims, select,
-            shape, vectors, solver))
-        time, columns = measure.read_wrdata(path, vectors)
-        edges, decisions = sampled_decisions(time, columns["v(ck_p)"] - columns["v(ck_n)"],
-                                             columns[plus] - columns[minus], rising, *span)
-        points = np.array(shape)
-        levels = level + gain * np.interp(edges, points[:, 0], points[:, 1])
-        flip, step = ramp_threshold(levels, decisions)
-        if flip is not None:
-            return level - flip, step
-        side = step
-        print(f"offset: {run} decisions all {int(side < 0)}, the ramp is extended", file=sys.stderr)
-    raise ValueError(f"check: {name} did not flip within {3 * WINDOW_SPAN * 1e3:g} mV of the map's threshold")
+def select_of(comparator):
+    """Mux select that forces a comparator through: force_sel 1 selects
+    the +h1 comparator."""
+    return 1 - (comparator & 1)
+
+
+def group(measurements):
+    """Windows of a deck: the measurements at code 32 that share a mux
+    select read one window together, and every check has its own."""
+    windows, shared = [], {}
+    for measurement in measurements:
+        k = measurement["comparator"]
+        if measurement["kind"] == "raw":
+            if select_of(k) not in shared:
+                shared[select_of(k)] = {"boost": measurement["boost"], "trims": measurement["trims"],
+                                        "select": select_of(k), "readers": [], "centres": []}
+                windows.append(shared[select_of(k)])
+            shared[select_of(k)]["readers"].append(k)
+            shared[select_of(k)]["centres"].append(measurement["centre"])
+        else:
+            windows.append({"boost": measurement["boost"], "trims": measurement["trims"], "select": select_of(k),
+                            "readers": [k], "path": check_path(measurement["rising"], measurement["falling"])})
+    for window in windows:
+        if "centres" in window:
+            window["path"] = raw_path(window.pop("centres"))
+    return windows
+
+
+def moved(measurement, side):
+    """The measurement's window moved towards side (+1 up): one at code 32
+    by its span, a check by twice its fine span."""
+    if measurement["kind"] == "raw":
+        return dict(measurement, centre=measurement["centre"] + side * WINDOW_SPAN)
+    shift = side * 2 * FINE_SPAN
+    return dict(measurement, rising=measurement["rising"] + shift, falling=measurement["falling"] + shift)
+
+
+def clocked_windows(settings, name, measurements, ctle_offsets, gains, thermal):
+    """Flips of every measurement (window_flips), from decks that start at
+    the settled thermal state; a measurement that missed is moved and
+    read again in a deck of the misses, WINDOW_ROUNDS decks at most. Each
+    measurement holds its kind (raw or check), comparator, boost code,
+    trims and expected threshold (centre) or one-sided flips (rising,
+    falling)."""
+    results = [None] * len(measurements)
+    pending = list(range(len(measurements)))
+    for attempt in range(WINDOW_ROUNDS):
+        batch = [measurements[i] for i in pending]
+        windows = group(batch)
+        shape, changes, spans = schedule(windows, ctle_offsets, gains)
+        vectors = CHECK_VECTORS + [node for window in windows for k in window["readers"]
+                                   for node in lane.comparator_output(NAMES[k])]
+        vectors = list(dict.fromkeys(vectors))
+        table = simulate_clocked(settings, f"{name}{attempt}", lambda solver: windows_deck(
+            f"{name} windows from the settled state, cal on", settings, shape, changes, vectors, thermal,
+            solver))
+        read = {k: value for window in read_windows(table, windows, spans, shape, ctle_offsets, gains)
+                for k, value in window.items()}
+        missed = []
+        for i in pending:
+            k = measurements[i]["comparator"]
+            found, side = read[k]
+            if found is None:
+                measurements[i] = moved(measurements[i], side)
+                missed.append(i)
+                print(f"offset: {name}{attempt} {NAMES[k]} missed a flip, its window moves "
+                      f"{'up' if side > 0 else 'down'}", file=sys.stderr)
+            else:
+                results[i] = found
+        pending = missed
+        if not pending:
+            return results
+    raise ValueError(f"{name}: {', '.join(NAMES[measurements[i]['comparator']] for i in pending)} did not flip "
+                     f"both ways within {WINDOW_ROUNDS} decks")
+
+
+def expected_centres(balances, held):
+    """Centre of each comparator's first window: its held-clock threshold
+    where the map gave one, else its preamp balance moved by the mean
+    shift of the held-clock thresholds from their balances."""
+    balances = np.asarray(balances, dtype=float)
+    held = np.asarray(held, dtype=float)
+    known = np.isfinite(held)
+    shift = float(np.mean(held[known] - balances[known])) if known.any() else 0.0
+    return np.where(known, held, balances + shift)
 
 
 def rewalk(by_code, code, level, residual):
@@ -1007,34 +1112,51 @@ def check_codes(table, boost):
     return tuple(rows[boost]["code"] for rows in table)
 
 
-def figures(thresholds, ctle_offsets, table, checks):
+def check_residuals(found, level):
+    """Residuals of one check's flips: the CTLE's offset less the centre
+    and less each one-sided flip, and the centre's resolution, half the
+    mean of the two ramps' steps."""
+    return {"residual": level - found["centre"], "rising": level - found["rising"],
+            "falling": level - found["falling"],
+            "resolution": 0.25 * (found["rising_step"] + found["falling_step"])}
+
+
+def figures(raw, shifts, ctle_offsets, table, checks):
     """Printed figures as (name, value) pairs, millivolts where named so.
 
-    thresholds holds each comparator's clocked threshold at every trim
-    code, from the map; checks holds, per comparator, the clocked checks'
-    boost code, the first check's residual (first) and the walk's code
-    there, and the last check's code, residual and ramp step. The residual
+    raw holds each comparator's flips at code 32 (window_flips); shifts
+    its trim map; checks holds, per comparator, the clocked checks' boost
+    code, the first check's residuals (first) and the walk's code there,
+    and the last check's code and residuals (check_residuals). Offsets
+    and residuals are read at the centre of the rising and the falling
+    flip, and each one-sided figure is printed beside them. The residual
     row takes the worst last check, never the map.
     """
-    thresholds = np.asarray(thresholds, dtype=float)
-    if len(checks) != len(NAMES):
-        raise ValueError(f"figures: {len(checks)} checks, expected {len(NAMES)}")
+    shifts = np.asarray(shifts, dtype=float)
+    if len(raw) != len(NAMES) or len(checks) != len(NAMES):
+        raise ValueError(f"figures: {len(raw)} windows and {len(checks)} checks, expected {len(NAMES)}")
+    centres = np.array([found["centre"] for found in raw])
+    gaps = np.array([found["half_gap"] for found in raw])
+    thresholds = centres[:, None] + shifts
     residuals = np.array([[row["residual"] for row in rows] for rows in table])
     ranges = np.array([[row["range"] for row in rows] for rows in table])
     headrooms = np.array([[row["headroom"] for row in rows] for rows in table])
     rails = np.array([[row["railed"] for row in rows] for rows in table])
-    checked = np.array([check["residual"] for check in checks])
-    firsts = np.array([check["first"] for check in checks])
-    if not (np.all(np.isfinite(checked)) and np.all(np.isfinite(firsts))):
-        raise ValueError("figures: a check is not a finite number")
+    checked = np.array([check["last"]["residual"] for check in checks])
+    firsts = np.array([check["first"]["residual"] for check in checks])
+    resolutions = np.array([check["last"]["resolution"] for check in checks])
+    if not (np.all(np.isfinite(checked)) and np.all(np.isfinite(firsts)) and np.all(np.isfinite(centres))):
+        raise ValueError("figures: a window or a check is not a finite number")
     dacs = [dac_figures(by_code) for by_code in thresholds]
     steps = np.array([step for step, _ in dacs])
     reversals = np.array([count for _, count in dacs])
-    raw = -thresholds[:, TRIM_START]
+    offsets = -centres
 
     lines = [
-        ("raw_mv", abs(raw[worst(raw)]) * 1e3),
+        ("raw_mv", abs(offsets[worst(offsets)]) * 1e3),
+        ("half_gap_mv", gaps.max() * 1e3),
         ("residual_mv", abs(checked[worst(checked)]) * 1e3),
+        ("residual_resolution_mv", resolutions.max() * 1e3),
         ("residual_map_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
         ("trim_range_mv", ranges.min() * 1e3),
         ("trim_headroom_mv", headrooms.min() * 1e3),
@@ -1048,8 +1170,12 @@ def figures(thresholds, ctle_offsets, table, checks):
     ]
     for k, name in enumerate(NAMES):
         boost = checks[k]["boost"]
+        last = checks[k]["last"]
         lines += [
-            (f"raw_{name}_mv", raw[k] * 1e3),
+            (f"raw_{name}_mv", offsets[k] * 1e3),
+            (f"raw_rising_{name}_mv", -raw[k]["rising"] * 1e3),
+            (f"raw_falling_{name}_mv", -raw[k]["falling"] * 1e3),
+            (f"half_gap_{name}_mv", gaps[k] * 1e3),
             (f"trim_shift_0_{name}_mv", (thresholds[k, TRIM_START] - thresholds[k, 0]) * 1e3),
             (f"trim_shift_63_{name}_mv", (thresholds[k, TRIM_START] - thresholds[k, TRIM_TOP]) * 1e3),
             (f"trim_step_max_{name}_mv", steps[k] * 1e3),
@@ -1057,14 +1183,25 @@ def figures(thresholds, ctle_offsets, table, checks):
             (f"residual_map_{name}_mv", residuals[k, boost] * 1e3),
             (f"residual_first_{name}_mv", firsts[k] * 1e3),
             (f"residual_check_{name}_mv", checked[k] * 1e3),
-            (f"check_step_{name}_mv", checks[k]["step"] * 1e3),
+            (f"residual_rising_{name}_mv", last["rising"] * 1e3),
+            (f"residual_falling_{name}_mv", last["falling"] * 1e3),
+            (f"check_resolution_{name}_mv", last["resolution"] * 1e3),
             (f"residual_boost_{name}", boost),
             (f"code_first_{name}", table[k][boost]["code"]),
             (f"code_{name}", int(checks[k]["code"])),
             (f"rails_{name}", int(rails[k].sum())),
             (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
+            (f"trim_headroom_{name}_mv", headrooms[k].min() * 1e3),
         ]
     return lines
+
+
+def run_checks(settings, name, checks, ctle_offsets, gains, thermal):
+    """Residuals of each check (check_residuals) from one deck of their
+    windows."""
+    found = clocked_windows(settings, name, [dict(check, kind="check") for check in checks], ctle_offsets, gains,
+                            thermal)
+    return [check_residuals(flips, ctle_offsets[check["boost"]]) for flips, check in zip(found, checks)]
 
 
 def main():
@@ -1073,37 +1210,56 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     lane.write_spiceinit(folder)
 
+    # map and windows at code 32
     ctle_offsets, gains = measure_ctle(settings)
     level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
     balances, shifts, held = measure_map(settings, level, gain)
-    clocked = clocked_offsets(settings, balances, level, gain, held)
-    thresholds = clocked[:, None] + shifts
-    table = calibrate(thresholds, thresholds, ctle_offsets)
+    thermal = measure_settled(settings, ctle_offsets, gains)
+    expected = expected_centres(balances, held)
+    raw = clocked_windows(settings, "raw", [{"kind": "raw", "comparator": k, "boost": MEASURE_BOOST,
+                                             "trims": (TRIM_START,) * 4, "centre": centre}
+                                            for k, centre in enumerate(expected)], ctle_offsets, gains, thermal)
+    for k, found in enumerate(raw):
+        print(f"offset: {NAMES[k]} at code 32 flips at {found['rising'] * 1e3:.3f} mV rising and "
+              f"{found['falling'] * 1e3:.3f} mV falling, window centre {expected[k] * 1e3:.3f} mV, "
+              f"preamp balance {balances[k] * 1e3:.3f} mV", file=sys.stderr)
+    rising = np.array([found["rising"] for found in raw])[:, None] + shifts
+    falling = np.array([found["falling"] for found in raw])[:, None] + shifts
+    centre = 0.5 * (rising + falling)
+    table = calibrate(rising, falling, ctle_offsets)
 
-    checks = []
+    # checks at each comparator's worst boost code
+    plans = []
     for k, boost in enumerate(worst_boosts(table)):
-        trims = check_codes(table, boost)
-        level, gain = ctle_offsets[boost], gains[boost]
-        first, step = clocked_check(settings, boost, trims, k, table[k][boost]["threshold"], level, gain)
-        print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {first * 1e3:.3f} mV, "
+        expected_flip = table[k][boost]["threshold"]
+        plans.append({"comparator": k, "boost": boost, "trims": check_codes(table, boost),
+                      "rising": expected_flip + raw[k]["half_gap"], "falling": expected_flip - raw[k]["half_gap"]})
+    firsts = run_checks(settings, "check", plans, ctle_offsets, gains, thermal)
+    checks, again = [], []
+    for k, (plan, first) in enumerate(zip(plans, firsts)):
+        boost, trims = plan["boost"], plan["trims"]
+        print(f"offset: {NAMES[k]} checked at boost {boost}, trims {trims}: {first['residual'] * 1e3:.3f} mV "
+              f"(rising {first['rising'] * 1e3:.3f}, falling {first['falling'] * 1e3:.3f}), "
               f"map {table[k][boost]['residual'] * 1e3:.3f} mV", file=sys.stderr)
-        check = {"boost": boost, "first": first, "code": trims[k], "residual": first, "step": step}
-        moved = rewalk(thresholds[k], trims[k], level, first)
-        if moved is not None:
-            code, by_code = moved
-            trims = trims[:k] + (code,) + trims[k + 1:]
-            residual, step = clocked_check(settings, boost, trims, k, by_code[code], level, gain,
-                                           tag="_again")
-            print(f"offset: {NAMES[k]} walked again at boost {boost} to code {code}: "
-                  f"{residual * 1e3:.3f} mV, moved map {(level - by_code[code]) * 1e3:.3f} mV",
-                  file=sys.stderr)
-            check.update(code=code, residual=residual, step=step)
-        checks.append(check)
+        checks.append({"boost": boost, "code": trims[k], "first": first, "last": first})
+        moved_map = rewalk(centre[k], trims[k], ctle_offsets[boost], first["residual"])
+        if moved_map is not None:
+            code, by_code = moved_map
+            again.append((k, code, by_code[code], dict(plan, trims=trims[:k] + (code,) + trims[k + 1:],
+                                                       rising=by_code[code] + raw[k]["half_gap"],
+                                                       falling=by_code[code] - raw[k]["half_gap"])))
+    if again:
+        lasts = run_checks(settings, "again", [plan for *_, plan in again], ctle_offsets, gains, thermal)
+        for (k, code, expected_flip, plan), last in zip(again, lasts):
+            print(f"offset: {NAMES[k]} walked again at boost {plan['boost']} to code {code}: "
+                  f"{last['residual'] * 1e3:.3f} mV, moved map "
+                  f"{(ctle_offsets[plan['boost']] - expected_flip) * 1e3:.3f} mV", file=sys.stderr)
+            checks[k].update(code=code, last=last)
 
-    for name, value in figures(thresholds, ctle_offsets, table, checks):
+    for name, value in figures(raw, shifts, ctle_offsets, table, checks):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for k, name in enumerate(NAMES):
-        print(f"latch_shift_{name}_mv = {(clocked[k] - balances[k]) * 1e3:.3f}")
+        print(f"latch_shift_{name}_mv = {(raw[k]['centre'] - balances[k]) * 1e3:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU s in all", file=sys.stderr)
 

@@ -497,12 +497,18 @@ def test_sampled_decisions_read_each_half_on_its_edge():
     assert falling[0] == pytest.approx(0.1e-9, abs=1e-13)
 
 
-def test_clocked_deck_carries_no_op_analysis(monkeypatch):
+def deck_lines(solver=None):
+    windows = [{"select": 0, "boost": 3, "trims": (32,) * 4, "path": offset.raw_path([0.0])}]
+    shape, changes, _ = offset.schedule(windows, [0.0] * offset.BOOST_CODES, [0.5] * offset.BOOST_CODES)
+    arguments = (None, solver) if solver else ()
+    return offset.windows_deck("t", dict(SETTINGS), shape, changes, ["v(ck_p)"], *arguments).splitlines()
+
+
+def test_windows_deck_carries_no_op_analysis(monkeypatch):
     # an op analysis failed where the deck's own transient ran through (fast sample 6)
     monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
-    monkeypatch.setattr(lane, "start_up", lambda settings, body, lane=True: "* nodesets")
-    shape = [(0.0, -0.01), (1e-9, 0.01)]
-    lines = offset.clocked_deck("t", dict(SETTINGS), 3, (32,) * 4, 1, shape, ["v(ck_p)"]).splitlines()
+    monkeypatch.setattr(offset, "start_up", lambda settings, body, thermal=None: "* nodesets")
+    lines = deck_lines()
     assert "op" not in lines and not any(line.startswith("write") for line in lines)
     assert sum(line.startswith(".tran ") for line in lines) == 1 and lines.count("run") == 1
     assert not any(line.startswith(("tran ", "stop", "resume")) for line in lines)
@@ -510,10 +516,9 @@ def test_clocked_deck_carries_no_op_analysis(monkeypatch):
 
 def test_first_clocked_try_relaxes_its_transient_at_the_pause(monkeypatch):
     monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
-    monkeypatch.setattr(lane, "start_up", lambda settings, body, lane=True: "* nodesets")
-    shape = [(0.0, -0.01), (1e-9, 0.01)]
+    monkeypatch.setattr(offset, "start_up", lambda settings, body, thermal=None: "* nodesets")
     label, solver = offset.CLOCKED_SOLVERS[0]
-    lines = offset.clocked_deck("t", dict(SETTINGS), 3, (32,) * 4, 1, shape, ["v(ck_p)"], solver).splitlines()
+    lines = deck_lines(solver)
     assert label == "relaxed" and lane.TIGHT in lines
     assert lines.index("run") < lines.index(lane.RELAXED) < lines.index("resume")
     assert lines[lines.index("run") - 1] == f"stop when time > {lane.PAUSE:g}"
@@ -580,12 +585,21 @@ def test_rewalk_refuses_garbled_input():
 # Figures
 # ------------------------------------------------------------------
 
-def figure_inputs(lasts, firsts):
-    thresholds = [linear_map(code=32, at_code=0.0)] * 4
-    table = offset.calibrate(thresholds, thresholds, [0.001] * offset.BOOST_CODES)
-    checks = [{"boost": 2, "first": first, "code": 30 + k, "residual": last, "step": 0.002}
+def flips(centre, half_gap=0.003, step=0.002):
+    return {"rising": centre + half_gap, "falling": centre - half_gap, "rising_step": step,
+            "falling_step": step, "centre": centre, "half_gap": half_gap}
+
+
+def figure_inputs(lasts, firsts, ctle=None, raw_centres=(0.0,) * 4):
+    ctle = ctle or [0.001] * offset.BOOST_CODES
+    shifts = np.array([linear_map(code=32, at_code=0.0)] * 4)
+    raw = [flips(centre) for centre in raw_centres]
+    centres = np.array(raw_centres)[:, None] + shifts
+    table = offset.calibrate(centres, centres, ctle)
+    checks = [{"boost": 2, "code": 30 + k, "first": offset.check_residuals(flips(0.001 - first), 0.001),
+               "last": offset.check_residuals(flips(0.001 - last), 0.001)}
               for k, (first, last) in enumerate(zip(firsts, lasts))]
-    return dict(offset.figures(thresholds, [0.001] * offset.BOOST_CODES, table, checks))
+    return dict(offset.figures(raw, shifts, ctle, table, checks))
 
 
 def test_figures_take_the_worst_last_check_and_print_the_first_beside_it():
@@ -598,6 +612,19 @@ def test_figures_take_the_worst_last_check_and_print_the_first_beside_it():
     assert values["code_first_even_plus"] == 32 and values["code_even_plus"] == 30
     assert values["code_odd_minus"] == 33
     assert values["residual_map_even_plus_mv"] == pytest.approx(1.0)
+
+
+def test_figures_print_each_one_sided_flip_beside_the_centre():
+    values = figure_inputs([0.002, 0.0, 0.0, 0.0], [0.0] * 4, raw_centres=(0.004, -0.002, 0.0, 0.001))
+    assert values["raw_even_plus_mv"] == pytest.approx(-4.0)
+    assert values["raw_rising_even_plus_mv"] == pytest.approx(-7.0)
+    assert values["raw_falling_even_plus_mv"] == pytest.approx(-1.0)
+    assert values["half_gap_even_minus_mv"] == pytest.approx(3.0) and values["half_gap_mv"] == pytest.approx(3.0)
+    assert values["raw_mv"] == pytest.approx(4.0)
+    # a rising flip 3 mV above the centre leaves 3 mV less of the offset on that side
+    assert values["residual_rising_even_plus_mv"] == pytest.approx(-1.0)
+    assert values["residual_falling_even_plus_mv"] == pytest.approx(5.0)
+    assert values["residual_resolution_mv"] == pytest.approx(1.0)
 
 
 def test_figures_take_the_worst_last_check_in_either_order():
@@ -615,104 +642,145 @@ def test_figures_refuse_a_missing_or_garbled_check():
         figure_inputs([0.001, 0.002, 0.002, 0.0], [0.0, 0.0, np.nan, 0.0])
 
 
+def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
+    ctle = [0.001] * offset.BOOST_CODES
+    ctle[3], ctle[9] = -0.002, 0.004
+    values = figure_inputs([0.0] * 4, [0.0] * 4, ctle=list(ctle))
+    assert values["trim_cover_mv"] == pytest.approx(values["trim_range_mv"] - 6.0)
+    ctle[3], ctle[9] = 0.004, -0.002
+    swapped = figure_inputs([0.0] * 4, [0.0] * 4, ctle=list(ctle))
+    assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
+
+
 # ------------------------------------------------------------------
 # Clocked windows
 # ------------------------------------------------------------------
 
+def test_alternating_holds_each_level_for_two_decisions_of_a_half():
+    points = np.array(offset.alternating(1e-9, 2.6e-9, 0.002, 0.5))
+    times = 1e-9 + np.array([0.2, 0.6, 1.0, 1.4]) * 1e-9
+    outputs = 0.002 + 0.5 * np.interp(times, points[:, 0], points[:, 1])
+    assert outputs == pytest.approx([0.05, -0.05, 0.05, -0.05])
+    assert points[-1, 0] == pytest.approx(2.6e-9)
+    with pytest.raises(ValueError):
+        offset.alternating(2e-9, 1e-9, 0.0, 0.5)
+    with pytest.raises(ValueError):
+        offset.alternating(0.0, 1e-9, 0.0, -0.5)
+
+
+def test_raw_path_runs_up_and_down_its_span():
+    path = offset.raw_path([0.004])
+    assert [level for level, _ in path] == pytest.approx([-0.012, 0.020, -0.012])
+    path = offset.raw_path([0.010, -0.004])
+    assert [level for level, _ in path] == pytest.approx([-0.020, 0.026, -0.020])
+    assert offset.ramp_length(-0.012, 0.020, offset.WINDOW_STEP) == pytest.approx(3.2e-9)
+
+
+def test_check_path_is_fine_about_each_expected_flip():
+    path = offset.check_path(0.005, -0.003)
+    assert [level for level, _ in path] == pytest.approx([-0.011, 0.001, 0.009, 0.013, 0.001, -0.007, -0.011])
+    assert [step for _, step in path[1:]] == [0.004, 0.001, 0.004, 0.004, 0.001, 0.004]
+    with pytest.raises(ValueError):
+        offset.check_path(-0.003, 0.005)
+
+
+def test_schedule_settles_then_runs_each_window_at_its_codes():
+    windows = [{"select": 1, "boost": 0, "trims": (32,) * 4, "path": offset.raw_path([0.0])},
+               {"select": 0, "boost": 5, "trims": (30, 31, 33, 34), "path": offset.raw_path([0.010])}]
+    ctle, gains = [0.0] * offset.BOOST_CODES, [0.5] * offset.BOOST_CODES
+    ctle[5], gains[5] = 0.003, 0.25
+    shape, changes, spans = offset.schedule(windows, ctle, gains)
+    points = np.array(shape)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    first, second = spans
+    assert first[0] == pytest.approx(offset.SETTLE_TIME + offset.WINDOW_GAP)
+    assert first[1] - first[0] == pytest.approx(3.2e-9) and first[2] - first[1] == pytest.approx(3.2e-9)
+    assert second[0] == pytest.approx(first[2] + offset.REBALANCE + offset.WINDOW_GAP)
+    assert changes[0] == (0.0, 0, (32,) * 4, 1) and changes[1] == (pytest.approx(first[2]), 5, (30, 31, 33, 34), 0)
+    output = 0.003 + 0.25 * np.interp(second, points[:, 0], points[:, 1])
+    assert output == pytest.approx([-0.006, 0.026, -0.006])
+    with pytest.raises(ValueError):
+        offset.schedule([], ctle, gains)
+
+
+def test_code_schedule_steps_each_pin_that_changes():
+    changes = [(0.0, 0, (32,) * 4, 1), (5e-9, 1, (33, 32, 32, 32), 0)]
+    lines = offset.code_schedule(SETTINGS, changes).splitlines()
+    by_name = {line.split()[0]: line for line in lines}
+    assert by_name["Vboost1"] == "Vboost1 boost1 0 0"
+    assert "PWL(" in by_name["Vboost0"] and "PWL(" in by_name["Vt0_0"] and "PWL(" in by_name["Vforce_sel1"]
+    assert by_name["Vt1_5"] == "Vt1_5 t1_5 0 1.2" and by_name["Vcal"] == "Vcal cal 0 1.2"
+    assert by_name["Vh3"] == "Vh3 h3 0 0"
+
+
 RAMP = np.arange(-0.012, 0.0121, 0.002)
 
 
-def test_window_centre_takes_a_flip_seen_in_another_run():
-    seen = [(RAMP, RAMP > 0.0031)]
-    assert offset.window_centre(-0.010, seen) == pytest.approx(0.003)
-    ones = (RAMP - 0.030, np.ones(RAMP.size, bool))
-    assert offset.window_centre(-0.010, [ones] + seen) == pytest.approx(0.003)
+def test_window_flips_take_the_centre_and_half_gap():
+    up, down = RAMP, RAMP[::-1]
+    found, side = offset.window_flips(up, up > 0.003, down, down > -0.005)
+    assert side == 0
+    assert found["rising"] == pytest.approx(0.003) and found["falling"] == pytest.approx(-0.005)
+    assert found["centre"] == pytest.approx(-0.001) and found["half_gap"] == pytest.approx(0.004)
+    swapped, _ = offset.window_flips(up, up > -0.005, down, down > 0.003)
+    assert swapped["half_gap"] == pytest.approx(-0.004)
 
 
-def test_window_centre_moves_beyond_a_bound_in_either_direction():
-    zeros = [(RAMP, np.zeros(RAMP.size, bool))]
-    ones = [(RAMP, np.ones(RAMP.size, bool))]
-    assert offset.window_centre(-0.001, zeros) == pytest.approx(0.012 + 0.5 * offset.WINDOW_SPAN)
-    assert offset.window_centre(-0.001, ones) == pytest.approx(-0.012 - 0.5 * offset.WINDOW_SPAN)
-    assert offset.window_centre(0.030, zeros) == pytest.approx(0.030)
-    assert offset.window_centre(-0.030, ones) == pytest.approx(-0.030)
+def test_window_flips_say_where_to_move_a_window_that_missed():
+    up, down = RAMP, RAMP[::-1]
+    assert offset.window_flips(up, up > 0.1, down, down > 0.1) == (None, 1)
+    assert offset.window_flips(up, up > -0.1, down, down > -0.1) == (None, -1)
+    assert offset.window_flips(up, up > 0.003, down, down > -0.1) == (None, -1)
 
 
-def test_window_centre_takes_the_midpoint_of_two_bounds_in_either_order():
-    zeros = (RAMP - 0.020, np.zeros(RAMP.size, bool))
-    ones = (RAMP + 0.020, np.ones(RAMP.size, bool))
-    assert offset.window_centre(0.050, [zeros, ones]) == pytest.approx(0.0)
-    assert offset.window_centre(0.050, [ones, zeros]) == pytest.approx(0.0)
-    crossed = [(RAMP + 0.020, np.zeros(RAMP.size, bool)), (RAMP - 0.020, np.ones(RAMP.size, bool))]
-    assert offset.window_centre(0.004, crossed) == pytest.approx(0.004)
-
-
-def test_window_centre_leaves_the_balance_without_a_reading_or_on_a_bounce():
-    assert offset.window_centre(0.004, []) == 0.004
-    bounce = np.array([False, True, False] + [True] * (RAMP.size - 3))
-    assert offset.window_centre(0.004, [(RAMP, bounce)]) == 0.004
+def test_window_flips_refuse_a_bounce():
+    up, down = RAMP, RAMP[::-1]
+    bounce = up > 0.003
+    bounce[2] = True
     with pytest.raises(ValueError):
-        offset.window_centre(0.004, [(RAMP[::-1], RAMP > 0)])
+        offset.window_flips(up, bounce, down, down > 0.0)
 
 
-def test_windows_lowest_centre_first_and_through_each_span():
-    level, gain = 0.002, 0.5
-    shape, spans = offset.windows([0.010, -0.020, 0.030], level, gain)
-    length = 2 * offset.WINDOW_SPAN / offset.WINDOW_STEP * 2 * 100e-12
-    assert length == pytest.approx(2.4e-9)
-    assert list(spans) == [1, 0, 2]
-    assert spans[1] == pytest.approx((offset.CHECK_START, offset.CHECK_START + length))
-    assert spans[0][0] == pytest.approx(spans[1][1] + offset.WINDOW_GAP)
-    points = np.array(shape)
-    assert np.all(np.diff(points[:, 0]) > 0)
-    for k, centre in ((1, -0.020), (0, 0.010), (2, 0.030)):
-        start, stop = spans[k]
-        ends = level + gain * np.interp([start, stop], points[:, 0], points[:, 1])
-        assert ends == pytest.approx([centre - offset.WINDOW_SPAN, centre + offset.WINDOW_SPAN])
+def test_expected_centres_move_balances_by_the_held_shift():
+    centres = offset.expected_centres([0.001, 0.002, -0.004, 0.0], [0.004, 0.003, np.nan, np.nan])
+    assert centres == pytest.approx([0.004, 0.003, -0.002, 0.002])
+    assert offset.expected_centres([0.001, 0.002], [np.nan, np.nan]) == pytest.approx([0.001, 0.002])
 
 
-def test_windows_refuse_garbled_input():
+def test_group_shares_a_window_a_select_at_code_32_and_one_a_check():
+    raw = [{"kind": "raw", "comparator": k, "boost": 0, "trims": (32,) * 4, "centre": 0.002 * k} for k in range(4)]
+    check = {"kind": "check", "comparator": 3, "boost": 7, "trims": (30,) * 4, "rising": 0.004, "falling": 0.0}
+    windows = offset.group(raw + [check])
+    assert [window["readers"] for window in windows] == [[0, 2], [1, 3], [3]]
+    assert [window["select"] for window in windows] == [1, 0, 0]
+    assert [level for level, _ in windows[0]["path"]] == pytest.approx([-0.016, 0.020, -0.016])
+    assert windows[2]["boost"] == 7 and windows[2]["path"] == offset.check_path(0.004, 0.0)
+
+
+def test_settled_rise_extrapolates_an_exponential():
+    tau, final = 11e-9, 3.0
+    reads = [final - 2.0 * np.exp(-t / tau) for t in (4e-9, 8e-9, 12e-9)]
+    assert offset.settled_rise(1.0, reads) == pytest.approx(final)
+    falling = [5.0 - value for value in reads]
+    assert offset.settled_rise(4.0, falling) == pytest.approx(2.0)
+    assert offset.settled_rise(1.0, [1.0, 1.5, 2.5]) == 2.5
+    assert offset.settled_rise(1.0, [2.0, 2.0, 2.0]) == 2.0
+
+
+def test_settled_keeps_the_nodes_that_move():
+    time = np.arange(0, 12.001e-9, 10e-12)
+    columns = {"v(a.t)": 3.0 - 2.0 * np.exp(-time / 11e-9), "v(b.t)": np.full(time.size, 1.0)}
+    held = offset.settled_thermal(time, columns, ["a", "b"], 12e-9)
+    assert list(held) == ["a"] and held["a"] == pytest.approx(3.0, abs=0.05)
     with pytest.raises(ValueError):
-        offset.windows([], 0.0, 0.5)
-    with pytest.raises(ValueError):
-        offset.windows([0.01, np.nan], 0.0, 0.5)
-    with pytest.raises(ValueError):
-        offset.windows([0.01], 0.0, -0.5)
+        offset.settled_thermal(time[:5], columns, ["a"], 12e-9)
 
 
-def test_bracket_one_ramp_or_two_in_either_order():
-    levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
-    bounds = [-np.inf, np.inf]
-    assert offset.bracket(levels, np.array([False, False, True, True]), bounds, "k") == (-0.5e-3, 1e-3, 0)
-    bounds = [-np.inf, np.inf]
-    assert offset.bracket(levels, np.array([False] * 4), bounds, "k") == (None, None, 1)
-    flip, step, side = offset.bracket(levels + 5e-3, np.array([True] * 4), bounds, "k")
-    assert (flip, step, side) == (pytest.approx(2e-3), pytest.approx(2e-3), 0)
-    bounds = [-np.inf, np.inf]
-    assert offset.bracket(levels + 5e-3, np.array([True] * 4), bounds, "k")[2] == -1
-    flip, step, _ = offset.bracket(levels, np.array([False] * 4), bounds, "k")
-    assert (flip, step) == (pytest.approx(2e-3), pytest.approx(2e-3))
-
-
-def test_bracket_refuses_a_one_below_a_zero():
-    levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
-    bounds = [-np.inf, np.inf]
-    offset.bracket(levels, np.array([False] * 4), bounds, "k")
-    with pytest.raises(ValueError):
-        offset.bracket(levels - 5e-3, np.array([True] * 4), bounds, "k")
-
-
-def test_check_window_ramps_as_the_windows_and_extends_on_the_side_of_the_flip():
-    level, gain = 0.002, 0.25
-    shape, span = offset.check_window(0.010, level, gain)
-    window, spans = offset.windows([0.010], level, gain)
-    assert np.array(shape) == pytest.approx(np.array(window)) and span == pytest.approx(spans[0])
-    for side, ends in ((-1, (0.010 - 0.036, 0.010 + 0.012)), (1, (0.010 - 0.012, 0.010 + 0.036))):
-        shape, span = offset.check_window(0.010, level, gain, side)
-        points = np.array(shape)
-        assert level + gain * np.interp(span, points[:, 0], points[:, 1]) == pytest.approx(ends)
-        rate = (ends[1] - ends[0]) / (span[1] - span[0])
-        assert rate == pytest.approx(offset.WINDOW_STEP / (2 * 100e-12))
+def test_moved_windows_shift_towards_the_side():
+    raw = offset.moved({"kind": "raw", "centre": 0.0}, -1)
+    assert raw["centre"] == pytest.approx(-offset.WINDOW_SPAN)
+    check = offset.moved({"kind": "check", "rising": 0.003, "falling": -0.001}, 1)
+    assert (check["rising"], check["falling"]) == (pytest.approx(0.011), pytest.approx(0.007))
 
 
 def test_inverted_clock_starts_ck_p_high():
@@ -729,17 +797,3 @@ def test_clocked_decks_try_the_inverted_clock_last():
     labels = [label for label, _ in offset.CLOCKED_SOLVERS]
     assert labels[-1] == "inverted" and offset.CLOCKED_SOLVERS[-1][1][1] is True
     assert all(not inverted for _, (_, inverted, _) in offset.CLOCKED_SOLVERS[:-1])
-
-
-def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
-    thresholds = [linear_map(code=32, at_code=0.0)] * 4
-    ctle = [0.001] * offset.BOOST_CODES
-    ctle[3], ctle[9] = -0.002, 0.004
-    table = offset.calibrate(thresholds, thresholds, ctle)
-    checks = [{"boost": 2, "first": 0.0, "code": 32, "residual": 0.0, "step": 0.002}] * 4
-    values = dict(offset.figures(thresholds, ctle, table, checks))
-    assert values["trim_cover_mv"] == pytest.approx(values["trim_range_mv"] - 6.0)
-    ctle[3], ctle[9] = 0.004, -0.002
-    swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, thresholds, ctle), checks))
-    assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
-
