@@ -25,7 +25,7 @@ import lanemeasure as measure  # noqa: E402
 import lanemodel  # noqa: E402
 import netlist  # noqa: E402
 from model import link  # noqa: E402
-from model.blocks import Blocks  # noqa: E402
+from model.blocks import H1_CODES, Blocks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -648,11 +648,14 @@ ORDER           = ("even_plus", "even_minus", "odd_plus", "odd_minus")
 
 
 def threshold_table(settings):
-    """Threshold of each comparator at every h1 code, volts at its input.
+    """Threshold of each comparator at every h1 code, volts at its input,
+    (4, 64), and each comparator's half-gap, V, (4,).
 
     The threshold bench's method: static thresholds from DC points with
     the clock held, moved by the shift that a clocked run finds at codes
-    0 and 63.
+    0 and 63, where it ramps both ways; the threshold is the centre of
+    the two flips. The half-gap is half the distance between them, the
+    larger of the two codes.
     """
     import blockrun
     import threshold
@@ -664,7 +667,27 @@ def threshold_table(settings):
         moved = threshold.carried_shift(static, clocked)
     except blockrun.BenchError as error:
         raise SystemExit(f"lane: threshold table: {error}") from None
-    return np.array([moved[name] for name in ORDER])
+    return np.array([moved[name] for name in ORDER]), half_gaps(clocked)
+
+
+def half_gaps(clocked):
+    """Each comparator's half-gap, V, from the clocked thresholds
+    {(name, code): (centre, half-gap)}: the larger of codes 0 and 63.
+
+    A comparator without both codes, or whose falling flip lies above its
+    rising one at both, is refused: the model carries no such memory.
+    """
+    gaps = []
+    for name in ORDER:
+        found = [clocked.get((name, code)) for code in (0, H1_CODES - 1)]
+        if any(item is None for item in found):
+            raise SystemExit(f"lane: threshold table: no clocked flips of {name} at codes 0 and "
+                             f"{H1_CODES - 1}")
+        gap = max(float(gap) for _, gap in found)
+        if not np.isfinite(gap) or gap < 0:
+            raise SystemExit(f"lane: threshold table: half-gap of {name} is {gap * 1e3:.3f} mV")
+        gaps.append(gap)
+    return np.array(gaps)
 
 
 def measure_blocks(settings):
@@ -678,7 +701,7 @@ def measure_blocks(settings):
     import offset
 
     pulses, composition = lanemodel.measure_pulses(settings, sys.modules[__name__])
-    table = threshold_table(settings)
+    table, gaps = threshold_table(settings)
     try:
         trim_steps, ctle_offsets = offset.trim_table(settings)
     except ValueError as error:
@@ -694,7 +717,7 @@ def measure_blocks(settings):
         thresholds=table - table[:, :1], trim_steps=np.array(trim_steps),
         offsets=-table[:, 0], ctle_offsets=np.asarray(ctle_offsets),
         instants=np.array([instants[name] for name in ORDER]),
-        clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2)
+        clock_phase=CLOCK_PHASE + CLOCK_EDGE / 2, half_gaps=gaps)
     return blocks, composition
 
 

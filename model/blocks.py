@@ -94,9 +94,13 @@ class Blocks:
                   CLOCK_PHASE is the start of ck_p's rising ramp after a
                   transmitter bit edge, so there clock_phase is
                   CLOCK_PHASE + CLOCK_EDGE / 2.
+    half_gaps     (4,) half the gap between each comparator's rising and
+                  falling flips, V, zero or positive; zero by default
 
     Comparator k decides 1 when
-    v + offsets[k] + ctle_offsets[boost] + trim_steps[k, trim] > thresholds[k, h1].
+    v + offsets[k] + ctle_offsets[boost] + trim_steps[k, trim] > thresholds[k, h1]
+    + half_gaps[k] after its own 0 and - half_gaps[k] after its own 1.
+    The thresholds are the centres of the two flips.
     """
 
     ui:           float
@@ -108,6 +112,7 @@ class Blocks:
     ctle_offsets: np.ndarray
     instants:     np.ndarray
     clock_phase:  float
+    half_gaps:    np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(COMPARATORS))
 
     def __post_init__(self):
         self.ui = _positive(self.ui, "ui")
@@ -137,6 +142,9 @@ class Blocks:
         self.offsets = _array(self.offsets, "offsets", (COMPARATORS,))
         self.ctle_offsets = _array(self.ctle_offsets, "ctle_offsets", (BOOST_CODES,))
         self.instants = _array(self.instants, "instants", (COMPARATORS,))
+        self.half_gaps = _array(self.half_gaps, "half_gaps", (COMPARATORS,))
+        if np.any(self.half_gaps < 0):
+            raise ValueError(f"half_gaps: {self.half_gaps} holds a negative value")
 
         # signs that catch swapped comparators; a trim DAC of either sense is
         # taken, since a reversed one is a fault of the lane that the
@@ -165,6 +173,7 @@ class Blocks:
             "ctle_offsets": self.ctle_offsets.tolist(),
             "instants":     self.instants.tolist(),
             "clock_phase":  self.clock_phase,
+            "half_gaps":    self.half_gaps.tolist(),
         }
         return json.dumps(fields, allow_nan=False)
 

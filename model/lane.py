@@ -10,7 +10,11 @@ j even, and by the even half (0, 1) at its falling ones, j odd. Each
 comparator's input is the superposition of the pulses over the far end's
 symbols, moved along the pulse's slope by the jitter of the sample's clock
 edge (one draw for both comparators of the half), plus the comparator's
-own Gaussian noise. The words model the lane under noise_v of noise
+own Gaussian noise. Each comparator remembers its own last decision, one
+half-rate clock (2 ui) before, whether or not the mux selected it: after
+its own 1 its threshold lies half_gaps[k] below the centre, after its own
+0 as far above, so an input within the half-gap of the centre holds the
+comparator's state. The words model the lane under noise_v of noise
 (1 mVrms) and jitter_s of jitter (1 ps rms); an error count taken from
 them is an estimate under those assumptions, not a measurement.
 """
@@ -104,6 +108,24 @@ def select_unrolled(plus, minus, previous):
 # Superposition
 # ------------------------------------------------------------------
 
+def remember(values, centre, half_gap, state):
+    """Decisions of one comparator over its own successive samples, and
+    its state after them.
+
+    After its own 1 the comparator decides 1 above centre - half_gap,
+    after its own 0 above centre + half_gap, so within the band it keeps
+    its state and outside it the band's side decides; state is its
+    decision before the first sample. A running hold of the last decided
+    sample, as in select_unrolled.
+    """
+    values = np.asarray(values, dtype=float)
+    high = values > centre + half_gap
+    decided = high | (values <= centre - half_gap)
+    anchor = np.maximum.accumulate(np.where(decided, np.arange(values.size), -1))
+    decisions = np.where(anchor >= 0, high[anchor], bool(state))
+    return decisions, int(decisions[-1]) if decisions.size else int(state)
+
+
 def superpose(symbols, kernels):
     """Sums of kernels[r, t] symbols[i + taps - 1 - t] over t, (rows, len(symbols) - taps + 1)."""
     if symbols.size - kernels.shape[1] + 1 < DIRECT:
@@ -165,6 +187,7 @@ class Lane:
         self._history = -np.ones(self._values.shape[2] - 1)
         self._sample = 0
         self._previous = 0
+        self._own = np.zeros(COMPARATORS, dtype=int)
         self._skip = 0
         self._delivered = 0
         self._flips = np.empty(0, dtype=np.int64)
@@ -317,11 +340,17 @@ class Lane:
         columns = np.arange(count)
         noise = self.noise_v * self._noise.standard_normal((count, 2)).T
 
-        # decisions
+        # decisions, each comparator on its own samples
         effective = (blocks.thresholds[:, settings["h1"]]
                      - blocks.residual_offsets(boost, settings["trims"]))
-        plus_decision = inputs[plus, columns] + noise[0] > effective[plus]
-        minus_decision = inputs[minus, columns] + noise[1] > effective[minus]
+        decisions = np.empty((2, count), dtype=bool)
+        for row, chosen in ((0, plus), (1, minus)):
+            values = inputs[chosen, columns] + noise[row]
+            for k in (row, row + 2):
+                own = chosen == k
+                decisions[row, own], self._own[k] = remember(values[own], effective[k],
+                                                             blocks.half_gaps[k], self._own[k])
+        plus_decision, minus_decision = decisions
 
         # mux
         if settings["force"]:

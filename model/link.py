@@ -173,8 +173,10 @@ def eye_height(values, thresholds, bits):
 def agreement_eye(blocks, bits, boost, h1, symbols=None):
     """Eye over the given bits at the selected comparator's input, V.
 
-    Nominal comparators (the measured thresholds, no offsets, no trims),
-    no noise, no jitter. symbols are the indices of the bits whose samples
+    Nominal comparators (the measured thresholds, no offsets, no trims,
+    no memory), no noise, no jitter. The transistor eye it is held
+    against is read against the threshold bench's table, the centres of
+    the flips, so the half-gaps stay out of it. symbols are the indices of the bits whose samples
     enter the eye, all but the first by default; the previous bit picks
     the comparator and so the threshold.
     """
@@ -223,8 +225,15 @@ def budget(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=JITTE
       gain    = 2 |its threshold magnitude there - the four's mean|, the
                 threshold DAC's gain mismatch
       range   = 2 (the part of c1 beyond the comparator's threshold range)
+      memory  = 2 half_gaps[k]: the comparator's own decision 2 ui before
+                moves its threshold by the half-gap either way, so at the
+                worst a 1 meets the threshold a half-gap high and a 0 a
+                half-gap low, one half-gap off each side
       noise   = 2 Q noise_v, 14.07 mV at 1 mVrms and 1e-12
-      eye     = opening - offset - step - gain - range - noise
+      eye     = opening - offset - step - gain - range - memory - noise
+
+    The offset term is taken about the centre of the comparator's flips,
+    which the thresholds give.
 
     Returns a dict of (4,) arrays, one per term, and the code as h1.
     """
@@ -258,16 +267,18 @@ def budget(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=JITTE
         "step":    steps.max(axis=1),
         "gain":    2 * np.abs(magnitude[:, code] - magnitude[:, code].mean()),
         "range":   2 * beyond,
+        "memory":  2 * blocks.half_gaps,
         "noise":   np.full(COMPARATORS, 2 * q * noise_v),
     }
     terms["eye"] = (terms["opening"] - terms["offset"] - terms["step"] - terms["gain"]
-                    - terms["range"] - terms["noise"])
+                    - terms["range"] - terms["memory"] - terms["noise"])
     terms["h1"] = code
     return terms
 
 
 def budget_eye(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER):
-    """Budget eye height at an estimated ber, V: the worst comparator of budget().
+    """Budget eye height at an estimated ber, V: the worst comparator of
+    budget(), its comparator's memory taken off both sides.
 
     An estimate assuming Gaussian noise of noise_v rms (1 mV) and jitter
     of jitter_s rms (1 ps).

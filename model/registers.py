@@ -214,6 +214,8 @@ class Registers:
         self.walk = [TRIM_MIDDLE] * 4
         self.first_step = False
         self.walking_up = False
+        self.second_leg = False
+        self.first_crossing = 0
 
         # data path
         self.checker = Checker()
@@ -357,11 +359,15 @@ class Registers:
         self.comparator = 0
         self.walk = [TRIM_MIDDLE] * 4
         self.first_step = True
+        self.second_leg = False
         self._request()
 
     def _offset_done(self):
-        # The first measurement at code 32 sets the direction. The code kept
-        # is the lowest with a majority of ones, or the rail reached.
+        # The first measurement at code 32 sets the direction. A crossing
+        # names the lowest code with a majority of ones on its leg. The walk
+        # turns at its first crossing, walks back to the second and keeps
+        # the middle of the two, rounded down, or the rail reached on
+        # either leg.
         comparator = self.comparator
         code = self.walk[comparator]
         half_ones = self.ones_odd if (comparator >> 1) ^ self.swap else self.ones_even
@@ -369,16 +375,24 @@ class Registers:
         step_up = (not majority) if self.first_step else self.walking_up
         crossed = not self.first_step and (majority if step_up else not majority)
         railed = not crossed and code == (TRIM_TOP if step_up else 0)
-        step_code = (code if step_up else code + 1) if crossed else code
+        step_code = code if step_up else code + 1
         self.first_step = False
         self.walking_up = step_up
 
+        if crossed and not self.second_leg:
+            self.second_leg = True
+            self.first_crossing = step_code
+            self.walking_up = not step_up
+            self.walk[comparator] = code - 1 if step_up else code + 1
+            self._request()
+            return
         if not (crossed or railed):
             self.walk[comparator] = code + 1 if step_up else code - 1
             self._request()
             return
 
-        self.walk[comparator] = step_code
+        self.walk[comparator] = code if railed else (self.first_crossing + step_code) >> 1
+        self.second_leg = False
         if railed:
             self.rail |= 1 << comparator
         if comparator < 3:

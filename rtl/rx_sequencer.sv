@@ -78,6 +78,8 @@ module rx_sequencer (
   logic [5:0]  walk [4];
   logic        first_step;
   logic        walking_up;
+  logic        second_leg;
+  logic [5:0]  first_crossing;
   logic [20:0] half_ones;
   logic [20:0] half_target;
   logic        majority_ones;
@@ -98,17 +100,30 @@ module rx_sequencer (
   assign half_target   = {1'b0, cal_words, 4'd0};
   assign majority_ones = half_ones >= half_target;
 
-  // Offset step: the first measurement at code 32 sets the direction. The
-  // code kept is the lowest with a majority of ones, or the rail reached.
+  // Offset step: the first measurement at code 32 sets the direction. A
+  // crossing names the lowest code with a majority of ones on its leg.
+  // A comparator that remembers its decisions holds its state over a band
+  // of codes about its centre, so the walk turns at its first crossing,
+  // walks back to the second and keeps the middle of the two, rounded
+  // down. A rail reached on either leg is kept with its flag.
   logic       step_up;
   logic       step_crossed;
   logic       step_railed;
   logic [5:0] step_code;
+  logic [5:0] crossing_middle;
+  logic       walk_done;
+  logic [5:0] walk_code;
 
   assign step_up      = first_step ? !majority_ones : walking_up;
   assign step_crossed = !first_step && (step_up ? majority_ones : !majority_ones);
   assign step_railed  = !step_crossed && (step_up ? code == TRIM_TOP : code == 6'd0);
-  assign step_code    = step_crossed ? (step_up ? code : code + 6'd1) : code;
+  assign step_code    = step_up ? code : code + 6'd1;
+  assign walk_done    = step_railed || (step_crossed && second_leg);
+  assign walk_code    = step_railed ? code : crossing_middle;
+
+  // (a + b) / 2 rounded down, without a carry out of 6 bits
+  assign crossing_middle = {1'b0, first_crossing[5:1]} + {1'b0, step_code[5:1]}
+                         + {5'd0, first_crossing[0] & step_code[0]};
 
   // Map: each parity within 1/16 of its rail.
   assign all_ones     = {cal_words, 5'd0};
@@ -138,24 +153,26 @@ module rx_sequencer (
 
   always_ff @(posedge pclk or negedge preset_n) begin
     if (!preset_n) begin
-      state       <= STATE_IDLE;
-      error       <= ERROR_NONE;
-      rail        <= '0;
-      div_reset   <= 1'b1;
-      entering    <= 1'b0;
-      swap        <= 1'b0;
-      boost_index <= '0;
-      comparator  <= '0;
+      state          <= STATE_IDLE;
+      error          <= ERROR_NONE;
+      rail           <= '0;
+      div_reset      <= 1'b1;
+      entering       <= 1'b0;
+      swap           <= 1'b0;
+      boost_index    <= '0;
+      comparator     <= '0;
       for (int index = 0; index < 4; index++) walk[index] <= TRIM_MIDDLE;
-      first_step  <= 1'b0;
-      walking_up  <= 1'b0;
-      clock_start <= 1'b0;
-      cal_request <= 1'b0;
-      cal_words   <= 16'd1;
-      table_write <= 1'b0;
-      table_index <= '0;
-      table_value <= '0;
-      trim_load   <= 1'b0;
+      first_step     <= 1'b0;
+      walking_up     <= 1'b0;
+      second_leg     <= 1'b0;
+      first_crossing <= '0;
+      clock_start    <= 1'b0;
+      cal_request    <= 1'b0;
+      cal_words      <= 16'd1;
+      table_write    <= 1'b0;
+      table_index    <= '0;
+      table_value    <= '0;
+      trim_load      <= 1'b0;
     end else begin
       entering    <= 1'b0;
       clock_start <= 1'b0;
@@ -210,6 +227,7 @@ module rx_sequencer (
                 comparator  <= '0;
                 for (int index = 0; index < 4; index++) walk[index] <= TRIM_MIDDLE;
                 first_step  <= 1'b1;
+                second_leg  <= 1'b0;
                 cal_request <= 1'b1;
                 cal_words   <= (cal_samples == 16'd0) ? 16'd1 : cal_samples;
               end else begin
@@ -229,14 +247,15 @@ module rx_sequencer (
               first_step <= 1'b0;
               walking_up <= step_up;
 
-              if (step_crossed || step_railed) begin
-                walk[comparator] <= step_code;
+              if (walk_done) begin
+                walk[comparator] <= walk_code;
+                second_leg       <= 1'b0;
                 if (step_railed) rail[comparator] <= 1'b1;
 
                 if (comparator == 2'd3) begin
                   table_write <= 1'b1;
                   table_index <= boost_index;
-                  table_value <= {step_code, walk[2], walk[1], walk[0]};
+                  table_value <= {walk_code, walk[2], walk[1], walk[0]};
                   for (int index = 0; index < 4; index++) walk[index] <= TRIM_MIDDLE;
                   if (boost_index == 4'd15) begin
                     entering <= 1'b1;
@@ -258,6 +277,13 @@ module rx_sequencer (
                   first_step  <= 1'b1;
                   cal_request <= 1'b1;
                 end
+              end else if (step_crossed) begin
+                // turn: the next code back from the crossing
+                second_leg       <= 1'b1;
+                first_crossing   <= step_code;
+                walking_up       <= !step_up;
+                walk[comparator] <= step_up ? code - 6'd1 : code + 6'd1;
+                cal_request      <= 1'b1;
               end else begin
                 walk[comparator] <= step_up ? code + 6'd1 : code - 6'd1;
                 cal_request      <= 1'b1;
