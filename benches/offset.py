@@ -473,61 +473,113 @@ def measure_map(settings, level, gain):
 # ------------------------------------------------------------------
 
 
-def walk(majority):
-    """Trim code the offset state stores, whether it railed, codes visited.
+def walk(rising, falling=None, state=0):
+    """Trim code the offset state stores, whether it railed, and the walk's
+    path.
 
-    majority[code] is True where the share of ones reaches 50 %. As in the
-    logic, the measurement at code 32 sets the direction (up without a
-    majority), the walk moves one code a step, and the code kept is the
-    lowest with a majority, or the rail reached without a crossing.
+    rising[code] is True where the comparator, after a run of 0s, gives a
+    majority of ones, and falling[code] where it does so after a run of
+    1s; falling is rising by default, a comparator without memory. Each
+    step's majority sets the comparator's state for the next, and state is
+    its state before the first. As in the logic, the measurement at code
+    32 sets the direction (up without a majority) and the walk moves one
+    code a step. A crossing names the lowest code with a majority on its
+    leg: the walk turns at the first, walks back to the second and stores
+    their middle, rounded down, or the rail that either leg reaches
+    without a crossing.
+
+    The path holds the codes visited, the codes of the rising crossing
+    (the up leg's) and the falling one (the down leg's), None where a leg
+    railed or was not walked, and the comparator's state at the end.
     """
-    majority = [bool(value) for value in majority]
-    if len(majority) != TRIM_CODES:
-        raise ValueError(f"walk: {len(majority)} decisions, expected {TRIM_CODES}")
+    rising = [bool(value) for value in rising]
+    falling = rising if falling is None else [bool(value) for value in falling]
+    if len(rising) != TRIM_CODES or len(falling) != TRIM_CODES:
+        raise ValueError(f"walk: {len(rising)} and {len(falling)} decisions, expected {TRIM_CODES}")
+    if state not in (0, 1):
+        raise ValueError(f"walk: state {state}, expected 0 or 1")
+
+    def measure(code, state):
+        return int(falling[code] if state else rising[code])
+
     code = TRIM_START
-    visited = [code]
-    step_up = not majority[code]
+    state = measure(code, state)
+    path = {"visited": [code], "rising": None, "falling": None, "state": state}
+    step_up = not state
+    first = None
     while True:
         code += 1 if step_up else -1
-        visited.append(code)
-        crossed = majority[code] if step_up else not majority[code]
-        if crossed:
-            return (code if step_up else code + 1), False, visited
+        state = measure(code, state)
+        path["visited"].append(code)
+        path["state"] = state
+        if state == step_up:
+            crossing = code if step_up else code + 1
+            path["rising" if step_up else "falling"] = crossing
+            if first is not None:
+                return (first + crossing) // 2, False, path
+            first = crossing
+            step_up = not step_up
+            continue
         if code == (TRIM_TOP if step_up else 0):
-            return code, True, visited
+            return code, True, path
 
 
-def calibrate(thresholds, ctle_offsets):
+def calibrate(rising, falling, ctle_offsets):
     """The walk of every comparator at every boost code.
 
-    thresholds[k] holds comparator k's threshold at each of the 64 trim
-    codes. With the input shorted the comparator sees the CTLE's offset,
-    and decides 1 where that lies at or above its threshold. Per
-    comparator and boost code it returns the stored code, the rail flag,
-    the residual (the offset less the threshold at the stored code: what
-    is left, input-referred, positive towards ones), the trim range and
-    the headroom, in volts.
+    rising[k] and falling[k] hold comparator k's threshold at each of the
+    64 trim codes, as its rising flip reads it (after a run of 0s) and as
+    its falling one does (after a run of 1s); the centre is their mean.
+    With the input shorted the comparator sees the CTLE's offset, and
+    decides 1 where that lies at or above the threshold of its state.
+    Each comparator's walks run in the logic's order of boost codes, from
+    state 0, and between two walks it decides once at its stored code.
+    Per comparator and boost code it returns the stored code, the rail
+    flag, the codes of the rising and falling crossings (None where not
+    reached), the residual (the offset less the centre threshold at the
+    stored code: what is left, input-referred, positive towards ones),
+    the trim range, the headroom, the centre threshold at the stored code
+    and its distance from the nearer rail, in volts.
 
     The trim range is the DAC's reach on each side of code 32, its zero,
-    the smaller side: code 0 must raise the threshold and code 63 lower
-    it, so a reversed DAC has none. The headroom is what is left on each
-    side of the stored code, the smaller side.
+    on the centre map, the smaller side: code 0 must raise the threshold
+    and code 63 lower it, so a reversed DAC has none. The headroom is
+    what is left on each side of the stored code, the smaller side, and
+    the rail distance the smaller of its threshold's distances from those
+    at codes 0 and 63.
     """
-    thresholds = np.asarray(thresholds, dtype=float)
-    if thresholds.ndim != 2 or thresholds.shape[1] != TRIM_CODES or not np.all(np.isfinite(thresholds)):
-        raise ValueError(f"calibrate: finite thresholds at {TRIM_CODES} codes a comparator are needed")
+    maps = []
+    for name, thresholds in (("rising", rising), ("falling", falling)):
+        thresholds = np.asarray(thresholds, dtype=float)
+        if (thresholds.ndim != 2 or thresholds.shape[1] != TRIM_CODES
+                or not np.all(np.isfinite(thresholds))):
+            raise ValueError(f"calibrate: finite {name} thresholds at {TRIM_CODES} codes a comparator "
+                             "are needed")
+        maps.append(thresholds)
+    if maps[0].shape != maps[1].shape:
+        raise ValueError(f"calibrate: {maps[0].shape[0]} rising and {maps[1].shape[0]} falling maps")
+    ctle_offsets = np.asarray(ctle_offsets, dtype=float)
+    if ctle_offsets.ndim != 1 or ctle_offsets.size == 0 or not np.all(np.isfinite(ctle_offsets)):
+        raise ValueError("calibrate: finite CTLE offsets are needed")
+
     table = []
-    for by_code in thresholds:
-        middle = by_code[TRIM_START]
-        reach = max(min(by_code[0] - middle, middle - by_code[TRIM_TOP]), 0.0)
+    for up, down in zip(*maps):
+        centre = 0.5 * (up + down)
+        middle = centre[TRIM_START]
+        reach = max(min(centre[0] - middle, middle - centre[TRIM_TOP]), 0.0)
+        state = 0
         rows = []
         for boost, level in enumerate(ctle_offsets):
-            code, railed, _ = walk(level >= by_code)
-            sides = (by_code[0] - by_code[code], by_code[code] - by_code[TRIM_TOP])
+            code, railed, path = walk(level >= up, level >= down, state)
+            state = int(level >= (down[code] if path["state"] else up[code]))
+            sides = (centre[0] - centre[code], centre[code] - centre[TRIM_TOP])
             rows.append({"boost": boost, "code": code, "railed": railed,
-                         "residual": float(level - by_code[code]), "range": float(reach),
+                         "rising_code": path["rising"], "falling_code": path["falling"],
+                         "residual": float(level - centre[code]), "range": float(reach),
                          "headroom": float(max(min(sides), 0.0)),
-                         "threshold": float(by_code[code])})
+                         "threshold": float(centre[code]),
+                         "rail_distance": float(min(abs(centre[code] - centre[0]),
+                                                    abs(centre[code] - centre[TRIM_TOP])))})
         table.append(rows)
     return table
 
@@ -1026,7 +1078,7 @@ def main():
     balances, shifts, held = measure_map(settings, level, gain)
     clocked = clocked_offsets(settings, balances, level, gain, held)
     thresholds = clocked[:, None] + shifts
-    table = calibrate(thresholds, ctle_offsets)
+    table = calibrate(thresholds, thresholds, ctle_offsets)
 
     checks = []
     for k, boost in enumerate(worst_boosts(table)):

@@ -181,18 +181,18 @@ def test_carry_error_gives_code_residual_step_and_reversal():
     shifts = offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(-1e-3)), 0.0)
     thresholds = anchor + shifts
     assert thresholds[31] == pytest.approx(0.004) and thresholds[30] == pytest.approx(0.006)
-    row = offset.calibrate([thresholds], [0.0055] * offset.BOOST_CODES)[0][3]
+    row = offset.calibrate([thresholds], [thresholds], [0.0055] * offset.BOOST_CODES)[0][3]
     assert (row["code"], row["railed"]) == (31, False)
     assert row["residual"] == pytest.approx(0.0015)
     assert offset.dac_figures(thresholds) == (pytest.approx(2e-3), 1)
-    row = offset.calibrate([thresholds], [0.0045] * offset.BOOST_CODES)[0][3]
+    row = offset.calibrate([thresholds], [thresholds], [0.0045] * offset.BOOST_CODES)[0][3]
     assert (row["code"], row["residual"]) == (33, pytest.approx(0.0015))
 
 
 def test_carry_error_that_jumps_gives_the_largest_step():
     thresholds = 0.005 + offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(6e-3)), 0.0)
     assert offset.dac_figures(thresholds) == (pytest.approx(6e-3), 0)
-    row = offset.calibrate([thresholds], [0.010] * offset.BOOST_CODES)[0][0]
+    row = offset.calibrate([thresholds], [thresholds], [0.010] * offset.BOOST_CODES)[0][0]
     assert (row["code"], row["residual"]) == (32, pytest.approx(0.005))
     assert row["range"] == pytest.approx(0.062)
 
@@ -260,15 +260,17 @@ def test_read_map_refuses_a_missing_table(tmp_path):
 # ------------------------------------------------------------------
 
 def test_walk_up_stops_at_the_first_majority():
-    code, railed, visited = offset.walk(np.arange(64) >= 40)
+    code, railed, path = offset.walk(np.arange(64) >= 40)
     assert (code, railed) == (40, False)
-    assert visited == list(range(32, 41))
+    assert path["visited"] == list(range(32, 41)) + [39]
+    assert (path["rising"], path["falling"]) == (40, 40)
 
 
 def test_walk_down_keeps_the_lowest_majority():
-    code, railed, visited = offset.walk(np.arange(64) >= 20)
+    code, railed, path = offset.walk(np.arange(64) >= 20)
     assert (code, railed) == (20, False)
-    assert visited[-1] == 19
+    assert path["visited"][-3:] == [20, 19, 20]
+    assert (path["rising"], path["falling"]) == (20, 20)
 
 
 def test_walk_rails_both_ways():
@@ -281,11 +283,60 @@ def test_walk_rails_both_ways():
 def test_walk_refuses_a_short_table():
     with pytest.raises(ValueError):
         offset.walk([True] * 63)
+    with pytest.raises(ValueError):
+        offset.walk([True] * 64, [True] * 63)
+    with pytest.raises(ValueError):
+        offset.walk([True] * 64, state=2)
+
+
+def band(low, high):
+    """Majorities of a comparator that holds its state from code low to
+    high - 1: after 0s it needs code high, after 1s code low will do."""
+    codes = np.arange(64)
+    return codes >= high, codes >= low
+
+
+@pytest.mark.parametrize("low, high, middle", [(28, 36, 32), (28, 37, 32), (30, 45, 37)])
+def test_walk_stores_the_middle_of_a_band_from_either_state(low, high, middle):
+    rising, falling = band(low, high)
+    up = offset.walk(rising, falling, state=0)
+    down = offset.walk(rising, falling, state=1)
+    assert up[:2] == down[:2] == (middle, False)
+    for _, _, path in (up, down):
+        assert (path["rising"], path["falling"]) == (high, low)
+    assert up[2]["visited"][1] == 33
+    if low <= 32 < high:
+        assert down[2]["visited"][1] == 31
+        assert (up[2]["state"], down[2]["state"]) == (0, 1)
+    assert offset.walk(rising)[0] == high
+    assert offset.walk(falling)[0] == low
+
+
+def test_walk_band_at_a_rail_rails_on_either_leg():
+    rising, falling = band(-4, 5)
+    code, railed, path = offset.walk(rising, falling, state=1)
+    assert (code, railed, path["falling"]) == (0, True, None)
+    rising, falling = band(-4, 60)
+    code, railed, path = offset.walk(rising, falling, state=0)
+    assert (code, railed) == (0, True)
+    assert (path["rising"], path["falling"]) == (60, None)
+    assert len(path["visited"]) == 1 + 28 + 60
+    rising, falling = band(58, 70)
+    assert offset.walk(rising, falling, state=0)[:2] == (63, True)
+
+
+def test_walk_steps_within_the_state_budget():
+    """Up to 32 steps out and 63 back, the logic's time-out budget."""
+    rising, falling = band(0, 64)
+    assert len(offset.walk(rising, falling, state=0)[2]["visited"]) == 1 + 31
+    rising, falling = band(1, 63)
+    code, railed, path = offset.walk(rising, falling, state=0)
+    assert (code, railed, len(path["visited"])) == (32, False, 1 + 31 + 63)
 
 
 def test_calibrate_known_residual_and_range():
     thresholds = [-0.010 + offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(2e-3)), 0.0)]
-    row = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)[0][5]
+    row = offset.calibrate(thresholds, thresholds, [0.001] * offset.BOOST_CODES)[0][5]
     assert (row["code"], row["railed"]) == (27, False)
     assert row["residual"] == pytest.approx(0.001)
     assert row["range"] == pytest.approx(0.062)
@@ -295,13 +346,14 @@ def test_calibrate_known_residual_and_range():
 def test_calibrate_range_is_the_smaller_side_in_either_order():
     wide_low = np.concatenate([np.linspace(0.070, 0.0, 33), np.linspace(0.0, -0.050, 32)[1:]])
     wide_high = np.concatenate([np.linspace(0.050, 0.0, 33), np.linspace(0.0, -0.070, 32)[1:]])
-    assert offset.calibrate([wide_low], [0.0] * offset.BOOST_CODES)[0][0]["range"] == pytest.approx(0.050)
-    assert offset.calibrate([wide_high], [0.0] * offset.BOOST_CODES)[0][0]["range"] == pytest.approx(0.050)
+    for thresholds in (wide_low, wide_high):
+        row = offset.calibrate([thresholds], [thresholds], [0.0] * offset.BOOST_CODES)[0][0]
+        assert row["range"] == pytest.approx(0.050)
 
 
 def test_calibrate_reversed_trim_rails_with_no_range_left():
     thresholds = [-0.010 - offset.trim_map(SWEEP, GAIN * SWEEP, loads_of(carried(2e-3)), 0.0)]
-    row = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)[0][0]
+    row = offset.calibrate(thresholds, thresholds, [0.001] * offset.BOOST_CODES)[0][0]
     assert (row["code"], row["railed"]) == (0, True)
     assert row["residual"] == pytest.approx(0.075)
     assert row["range"] == 0.0
@@ -310,9 +362,68 @@ def test_calibrate_reversed_trim_rails_with_no_range_left():
 
 def test_calibrate_refuses_a_short_map():
     with pytest.raises(ValueError):
-        offset.calibrate([carried(2e-3)[:63]], [0.0] * offset.BOOST_CODES)
+        offset.calibrate([carried(2e-3)[:63]], [carried(2e-3)[:63]], [0.0] * offset.BOOST_CODES)
     with pytest.raises(ValueError):
-        offset.calibrate([np.full(64, np.nan)], [0.0] * offset.BOOST_CODES)
+        offset.calibrate([np.full(64, np.nan)], [np.full(64, np.nan)], [0.0] * offset.BOOST_CODES)
+
+
+def test_calibrate_refuses_a_missing_or_garbled_falling_map():
+    thresholds = linear_map()
+    with pytest.raises(ValueError):
+        offset.calibrate([thresholds], [], [0.0] * offset.BOOST_CODES)
+    with pytest.raises(ValueError):
+        offset.calibrate([thresholds], [thresholds, thresholds], [0.0] * offset.BOOST_CODES)
+    with pytest.raises(ValueError):
+        offset.calibrate([thresholds], [np.where(np.arange(64) == 9, np.nan, thresholds)],
+                         [0.0] * offset.BOOST_CODES)
+    with pytest.raises(ValueError):
+        offset.calibrate([thresholds], [thresholds], [0.0, np.nan])
+
+
+def band_maps(centre_code, half_gap, step=2e-3):
+    """Rising and falling maps a half-gap either side of a centre that
+    falls step a code and lies at 0 V at centre_code."""
+    centre = linear_map(step, step, centre_code, 0.0)
+    return [centre + half_gap], [centre - half_gap]
+
+
+def test_calibrate_stores_the_centre_of_a_band_with_both_crossings():
+    rising, falling = band_maps(35, 5e-3)
+    row = offset.calibrate(rising, falling, [0.0] * offset.BOOST_CODES)[0][0]
+    assert (row["code"], row["railed"]) == (35, False)
+    assert (row["rising_code"], row["falling_code"]) == (38, 33)
+    assert row["residual"] == pytest.approx(0.0)
+    assert row["threshold"] == pytest.approx(0.0)
+    one_map = offset.calibrate(rising, rising, [0.0] * offset.BOOST_CODES)[0][0]
+    assert one_map["code"] == 38
+
+
+def test_calibrate_stores_the_centre_whichever_state_the_walk_before_left():
+    """Boost 0 walks down first and leaves the comparator at 1, boost 1 at
+    a centre of code 32 then walks down first too; alone it walks up."""
+    rising, falling = band_maps(32, 5e-3)
+    ctle = [0.014] + [0.0] * (offset.BOOST_CODES - 1)
+    after_ones = offset.calibrate(rising, falling, ctle)[0]
+    after_zeros = offset.calibrate(rising, falling, [0.0] * offset.BOOST_CODES)[0]
+    assert after_ones[0]["code"] == 25
+    assert after_ones[1]["code"] == after_zeros[1]["code"] == 32
+    assert after_ones[1]["residual"] == after_zeros[1]["residual"] == pytest.approx(0.0)
+
+
+def test_calibrate_band_at_a_rail_rails():
+    rising, falling = band_maps(1, 5e-3)
+    row = offset.calibrate(rising, falling, [0.0] * offset.BOOST_CODES)[0][0]
+    assert (row["code"], row["railed"], row["falling_code"]) == (0, True, None)
+    assert offset.calibrate(rising, rising, [0.0] * offset.BOOST_CODES)[0][0]["code"] == 4
+    assert offset.calibrate(falling, falling, [0.0] * offset.BOOST_CODES)[0][0]["railed"]
+
+
+@pytest.mark.parametrize("centre_code, distance", [(20, 0.040), (45, 0.036), (35, 0.056)])
+def test_calibrate_rail_distance_is_the_nearer_rail(centre_code, distance):
+    rising, falling = band_maps(centre_code, 3e-3)
+    row = offset.calibrate(rising, falling, [0.0] * offset.BOOST_CODES)[0][0]
+    assert row["code"] == centre_code
+    assert row["rail_distance"] == pytest.approx(distance)
 
 
 def test_trim_steps_rise_towards_ones_from_zero_at_code_32():
@@ -422,7 +533,7 @@ def linear_map(step_low=2e-3, step_high=2e-3, code=35, at_code=-0.001):
 
 def test_rewalk_moves_the_map_by_a_check_beyond_a_step():
     thresholds = linear_map()
-    assert offset.calibrate([thresholds], [0.0] * offset.BOOST_CODES)[0][0]["code"] == 35
+    assert offset.calibrate([thresholds], [thresholds], [0.0] * offset.BOOST_CODES)[0][0]["code"] == 35
     code, moved = offset.rewalk(thresholds, 35, 0.0, 0.007)
     assert code == 32
     assert moved[35] == pytest.approx(-0.007)
@@ -471,7 +582,7 @@ def test_rewalk_refuses_garbled_input():
 
 def figure_inputs(lasts, firsts):
     thresholds = [linear_map(code=32, at_code=0.0)] * 4
-    table = offset.calibrate(thresholds, [0.001] * offset.BOOST_CODES)
+    table = offset.calibrate(thresholds, thresholds, [0.001] * offset.BOOST_CODES)
     checks = [{"boost": 2, "first": first, "code": 30 + k, "residual": last, "step": 0.002}
               for k, (first, last) in enumerate(zip(firsts, lasts))]
     return dict(offset.figures(thresholds, [0.001] * offset.BOOST_CODES, table, checks))
@@ -624,11 +735,11 @@ def test_trim_cover_takes_the_least_range_less_the_ctle_movement():
     thresholds = [linear_map(code=32, at_code=0.0)] * 4
     ctle = [0.001] * offset.BOOST_CODES
     ctle[3], ctle[9] = -0.002, 0.004
-    table = offset.calibrate(thresholds, ctle)
+    table = offset.calibrate(thresholds, thresholds, ctle)
     checks = [{"boost": 2, "first": 0.0, "code": 32, "residual": 0.0, "step": 0.002}] * 4
     values = dict(offset.figures(thresholds, ctle, table, checks))
     assert values["trim_cover_mv"] == pytest.approx(values["trim_range_mv"] - 6.0)
     ctle[3], ctle[9] = 0.004, -0.002
-    swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, ctle), checks))
+    swapped = dict(offset.figures(thresholds, ctle, offset.calibrate(thresholds, thresholds, ctle), checks))
     assert swapped["trim_cover_mv"] == pytest.approx(values["trim_cover_mv"])
 
