@@ -683,9 +683,11 @@ def half_gaps(clocked):
         if any(item is None for item in found):
             raise SystemExit(f"lane: threshold table: no clocked flips of {name} at codes 0 and "
                              f"{H1_CODES - 1}")
-        gap = max(float(gap) for _, gap in found)
-        if not np.isfinite(gap) or gap < 0:
-            raise SystemExit(f"lane: threshold table: half-gap of {name} is {gap * 1e3:.3f} mV")
+        both = [float(gap) for _, gap in found]
+        if not np.all(np.isfinite(both)) or max(both) < 0:
+            raise SystemExit(f"lane: threshold table: half-gaps of {name} are "
+                             f"{both[0] * 1e3:.3f} and {both[1] * 1e3:.3f} mV")
+        gap = max(both)
         gaps.append(gap)
     return np.array(gaps)
 

@@ -48,6 +48,9 @@ module rx_registers (
 );
 
   // ---------------------------------------------------------------- map
+  // The longest state is offset: 64 walks of at most 96 steps (code 32,
+  // 32 out and 63 back), about 21 pclk cycles a step at 16 samples, so
+  // 0.13 M cycles. The reset time-out holds up to about 1000 samples.
   localparam logic [31:0] ID_VALUE        = 32'h4755_0100;
   localparam logic [31:0] TIMEOUT_RESET   = 32'h0040_0000;
   localparam logic [15:0] SAMPLES_RESET   = 16'd16;

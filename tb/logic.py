@@ -24,6 +24,8 @@ NOISE_V             = 1e-3        # input-referred rms noise of the model
 JITTER_S            = 1e-12       # rms jitter of the model
 UNTRIMMABLE_V       = 0.100       # offset well beyond the 63 mV trim reach
 INSIDE_MARGIN_STEPS = 2.0         # trim steps left at code 0 for the case inside the range
+BAND_HALF_GAP       = 7.3e-3      # the comparator's half-gap at slow
+BAND_RAIL_STEPS     = 1.0         # trim steps between code 0 and the centre, band at a rail
 CLOSED_LOSS_DB      = 30.0        # channel loss at 5 GHz that closes the eye at every code
 POLL_CYCLES         = 64          # pclk cycles between STATUS reads
 POLL_LIMIT          = 4000        # STATUS reads before a sequence counts as stuck
@@ -182,19 +184,73 @@ def case_nominal(record, blocks=None, lane=None):
     return system
 
 
-def case_untrimmable(record, comparator, offset_v):
-    blocks = model_blocks()
-    blocks.offsets[comparator] = offset_v
-    system, status, seen = bring_up(blocks, record)
+def check_railed(record, status, seen, comparator):
+    """Bring-up ends in the rail error with this comparator's flag, before training."""
     flag = 1 << comparator
-    record.notes.append(f"offset {1e3 * offset_v:+.0f} mV on comparator {comparator}: "
-                        f"{status.state_name}, error {status.error}, rail flags {status.rail:04b}")
     record.expect(status.state == h.STATE_ERROR and status.error == 6,
                   f"ended in {status.state_name}, error {status.error}, not error 6")
     record.expect(status.rail & flag, f"rail flags {status.rail:04b} miss comparator {comparator}")
     record.expect("train" not in seen and "run" not in seen, "reached train")
     record.untrimmable_reported = (status.state == h.STATE_ERROR and status.error == 6
                                    and bool(status.rail & flag) and "train" not in seen)
+
+
+def case_untrimmable(record, comparator, offset_v):
+    blocks = model_blocks()
+    blocks.offsets[comparator] = offset_v
+    system, status, seen = bring_up(blocks, record)
+    record.notes.append(f"offset {1e3 * offset_v:+.0f} mV on comparator {comparator}: "
+                        f"{status.state_name}, error {status.error}, rail flags {status.rail:04b}")
+    check_railed(record, status, seen, comparator)
+    system.close()
+
+
+def band_middle(blocks, boost, comparator):
+    """Middle of the trim codes over which the comparator holds its state
+    with the input shorted, as a half-integer where the band is even."""
+    left = (blocks.offsets[comparator] + blocks.ctle_offsets[boost] + blocks.trim_steps[comparator]
+            - blocks.thresholds[comparator, 0])
+    held = np.flatnonzero(np.abs(left) < blocks.half_gaps[comparator])
+    if held.size == 0:
+        raise ValueError(f"boost {boost}: comparator {comparator} holds its state at no code")
+    return 0.5 * (held[0] + held[-1])
+
+
+def case_band(record, comparator):
+    """A comparator that holds its state over a band of codes: the walk
+    stores the band's middle, so the centre's residual is within a step."""
+    blocks = model_blocks()
+    blocks.half_gaps[comparator] = BAND_HALF_GAP
+    system, status, _ = bring_up(blocks, record)
+    record.expect(status.state == h.STATE_TRAIN and status.error == 0 and status.rail == 0,
+                  f"bring-up ended in {status.state_name}, error {status.error}, rail {status.rail:04b}")
+    if status.state == h.STATE_TRAIN:
+        check_offsets(system, blocks, record)
+        worst = 0.0
+        for boost in range(16):
+            code = h.trims_of(system.read(h.TRIM_TABLE + 4 * boost))[comparator]
+            middle = band_middle(blocks, boost, comparator)
+            worst = max(worst, abs(code - middle))
+            record.expect(abs(code - middle) <= 1,
+                          f"boost {boost} comparator {comparator}: trim {code}, band's middle {middle:.1f}")
+        record.notes.append(f"half-gap {1e3 * BAND_HALF_GAP:.1f} mV on comparator {comparator}: stored "
+                            f"trims within {worst:.1f} codes of the band's middle")
+    system.close()
+
+
+def case_band_rail(record, comparator):
+    """A comparator whose centre lies inside the trim range but whose band
+    reaches code 0 at the boost code of the largest CTLE offset."""
+    blocks = model_blocks()
+    step = blocks.trim_steps[comparator, 33] - blocks.trim_steps[comparator, 32]
+    blocks.half_gaps[comparator] = BAND_HALF_GAP
+    blocks.offsets[comparator] = (blocks.thresholds[comparator, 0] - blocks.trim_steps[comparator, 0]
+                                  - blocks.ctle_offsets.max() - BAND_RAIL_STEPS * step)
+    system, status, seen = bring_up(blocks, record)
+    record.notes.append(f"half-gap {1e3 * BAND_HALF_GAP:.1f} mV, centre {BAND_RAIL_STEPS:.0f} code from "
+                        f"code 0 on comparator {comparator}: {status.state_name}, error {status.error}, "
+                        f"rail flags {status.rail:04b}")
+    check_railed(record, status, seen, comparator)
     system.close()
 
 
@@ -352,6 +408,8 @@ def main():
             ("untrimmable_even", case_untrimmable, (1, -UNTRIMMABLE_V)),
             ("untrimmable_odd", case_untrimmable, (2, UNTRIMMABLE_V)),
             ("inside_trim", case_inside_trim, (0,)),
+            ("band", case_band, (3,)),
+            ("untrimmable_band", case_band_rail, (0,)),
             ("closed_eye", case_closed_eye, ()),
             ("clk312_stopped", case_clock, (0.0, 1)),
             ("clk312_fast", case_clock, (1.5, 2))):

@@ -288,3 +288,76 @@ def test_training_missing_is_a_miss(monkeypatch, tmp_path):
     record = logic.Record("training")
     assert logic.train(None, record) is None
     assert len(record.misses) == 1 and "make sw" in record.misses[0]
+
+
+# ------------------------------------------------------------------
+# Walk on a comparator with memory
+# ------------------------------------------------------------------
+
+def band_blocks(offsets_v, half_gaps_v):
+    step = 2e-3
+    trim_steps = np.tile(step * (np.arange(64) - 32), (4, 1))
+    return SimpleNamespace(trim_steps=trim_steps, thresholds=np.zeros((4, 64)),
+                           offsets=np.array(offsets_v), ctle_offsets=np.zeros(16),
+                           half_gaps=np.array(half_gaps_v))
+
+
+@pytest.mark.parametrize("offset_v, half_gap_v, middle", [
+    (0.0, 7.3e-3, 32.0),        # codes 29 to 35
+    (0.0, 8.0e-3, 32.0),        # 29 to 35, the edges held out
+    (-0.011, 7.3e-3, 37.5),     # 34 to 41
+    (0.011, 7.3e-3, 26.5),      # 23 to 30
+])
+def test_band_middle(offset_v, half_gap_v, middle):
+    blocks = band_blocks([offset_v, 0.0, 0.0, 0.0], [half_gap_v, 0.0, 0.0, 0.0])
+    assert logic.band_middle(blocks, 0, 0) == pytest.approx(middle)
+
+
+def test_band_middle_without_a_band_is_refused():
+    with pytest.raises(ValueError):
+        logic.band_middle(band_blocks([0.001] * 4, [0.0] * 4), 0, 0)
+
+
+def noiseless_bring_up(blocks):
+    """Trim table and status of the Verilated logic and of the register
+    model, each over a noiseless model lane."""
+    from model.lane import Lane
+    from model.registers import STATE_CLOCK, STATE_MAP, STATE_OFFSET, Registers
+    record = logic.Record("noiseless")
+    system, status, _ = logic.bring_up(blocks, record, lane=Lane(blocks, noise_v=0.0, jitter_s=0.0))
+    rtl = [h.trims_of(system.read(h.TRIM_TABLE + 4 * boost)) for boost in range(16)]
+    system.close()
+    model = Registers(Lane(blocks, noise_v=0.0, jitter_s=0.0))
+    model.write(h.CONTROL, h.CONTROL_START)
+    for _ in range(64):
+        model.wait(1024)
+        if model.state not in (STATE_CLOCK, STATE_MAP, STATE_OFFSET):
+            break
+    return ((status.state, status.error, status.rail), rtl,
+            (model.state, model.error, model.rail), [tuple(row) for row in model.table])
+
+
+def emulated_codes(blocks):
+    """The offset bench's walk on the blocks' rising and falling maps."""
+    import offset
+    centre = (blocks.thresholds[:, :1] - blocks.offsets[:, None] - blocks.trim_steps)
+    gaps = blocks.half_gaps[:, None]
+    table = offset.calibrate(centre + gaps, centre - gaps, blocks.ctle_offsets)
+    return [tuple(rows[boost]["code"] for rows in table) for boost in range(16)]
+
+
+@pytest.mark.parametrize("half_gaps, centre_code, ending", [
+    ((7.3e-3, 4.1e-3, 0.0, 5.9e-3), None, (h.STATE_TRAIN, 0, 0)),
+    ((0.0, 0.0, 50e-3, 0.0), 10, (h.STATE_ERROR, 6, 0b0100)),     # rails on the way back
+])
+def test_logic_register_model_and_bench_walk_agree(half_gaps, centre_code, ending):
+    sys.path.insert(0, str(ROOT / "benches"))
+    blocks = logic.model_blocks()
+    blocks.half_gaps[:] = half_gaps
+    if centre_code is not None:
+        step = blocks.trim_steps[2, 33] - blocks.trim_steps[2, 32]
+        blocks.offsets[2] = (blocks.thresholds[2, 0] - blocks.ctle_offsets.mean()
+                             - blocks.trim_steps[2, centre_code] + step / 2)
+    rtl_status, rtl, model_status, model = noiseless_bring_up(blocks)
+    assert rtl_status == model_status == ending
+    assert rtl == model == emulated_codes(blocks)

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lanemeasure as lm  # noqa: E402
 from model import link  # noqa: E402
 from model.blocks import Blocks, synthetic_blocks  # noqa: E402
-from model.lane import Lane, Prbs, prbs7, prbs31, select_unrolled  # noqa: E402
+from model.lane import Lane, Prbs, prbs7, prbs31, remember, select_unrolled  # noqa: E402
 
 UI       = 100e-12
 DT       = 1e-12
@@ -285,6 +285,70 @@ def test_rotation_is_drawn_from_the_seed_at_each_release():
         lane.set(div_reset=0)
         draws.append(lane.rotation)
     assert len(set(draws)) > 1
+
+
+# ------------------------------------------------------------------
+# Comparator memory
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_remember_against_a_loop(state):
+    random = np.random.default_rng(state)
+    values = random.normal(0.0, 5e-3, 3000)
+    expected, last = [], state
+    for value in values:
+        last = int(value > (1e-3 - 4e-3 if last else 1e-3 + 4e-3))
+        expected.append(last)
+    decisions, after = remember(values, 1e-3, 4e-3, state)
+    assert decisions.tolist() == [bool(bit) for bit in expected]
+    assert after == expected[-1]
+    plain, _ = remember(values, 1e-3, 0.0, state)
+    assert np.array_equal(plain, values > 1e-3)
+    assert remember(np.empty(0), 0.0, 1e-3, state)[1] == state
+
+
+MEMORY_PULSE = [(-1, 0.0), (0, 0.3), (1, 0.1), (2, 0.02), (3, 0.01), (4, 0.0)]
+
+
+def test_plus_comparator_follows_its_own_last_decision_not_bit_n_minus_2():
+    """After 0 1 1 1 the +h1 comparator sees 0.41 V against 0.408 V, inside
+    its 10 mV half-gap. Two UI before, the lane's bit was 1 but the
+    comparator saw at most 0.23 V and decided 0, so it decides 0 again; a
+    comparator without memory, or one keyed on bit n-2, decides 1."""
+    settings = dict(h1=51, force=1, force_sel=(1, 1))
+    bits = serial(running(hand_blocks(MEMORY_PULSE), noise_v=0, jitter_s=0, h1=0).words(WORDS))
+    plain = serial(running(hand_blocks(MEMORY_PULSE, step=8e-3), noise_v=0, jitter_s=0,
+                           **settings).words(WORDS))
+    blocks = hand_blocks(MEMORY_PULSE, step=8e-3)
+    blocks.half_gaps = np.full(4, 10e-3)
+    memory = serial(running(blocks, noise_v=0, jitter_s=0, **settings).words(WORDS))
+
+    n = np.arange(4, bits.size)
+    after = n[(bits[n - 3] == 0) & (bits[n - 2] == 1) & (bits[n - 1] == 1) & (bits[n] == 1)]
+    assert after.size > 1000
+    assert np.all(memory[after - 2] == 0)
+    assert np.all(memory[after] == 0)
+    assert np.all(plain[after] == 1)
+    clear = n[(bits[n - 3] == 1) & (bits[n - 2] == 1) & (bits[n - 1] == 1) & (bits[n] == 1)]
+    assert clear.size > 1000 and np.all(memory[clear] == 1) and np.all(plain[clear] == 1)
+    assert np.array_equal(memory[bits == 0], plain[bits == 0])
+
+
+def test_cal_walk_sees_a_band_that_holds_either_state():
+    """Input shorted, 7.3 mV half-gap, 1 mVrms: 1 mV above the centre the
+    comparator keeps 0 after 0s and 1 after 1s; 9 mV from it the side
+    decides."""
+    blocks = hand_blocks(CLEAN, offsets=(1e-3, 0, 0, 0))
+    blocks.half_gaps = np.full(4, 7.3e-3)
+    lane = running(blocks, seed=3, **MAP)
+    map_bits = serial(lane.words(4)).reshape(-1, 2)
+    even_column = int(np.flatnonzero(map_bits.max(axis=0) == 0)[0])
+
+    def share(trim):
+        lane.set(h1=0, force_sel=(1, 1), trims=(trim, 32, 32, 32))
+        return serial(lane.words(200)).reshape(-1, 2)[:, even_column].mean()
+
+    assert [share(trim) for trim in (32, 36, 32, 27, 32)] == [0.0, 1.0, 1.0, 0.0, 0.0]
 
 
 # ------------------------------------------------------------------

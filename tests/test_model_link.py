@@ -176,6 +176,39 @@ def test_budget_uses_calibrated_trims_by_default():
     assert np.allclose(terms["offset"], [1.8e-3, 1.8e-3, 0.8e-3, 1.6e-3], atol=1e-9)
 
 
+def with_half_gaps(blocks, half_gaps):
+    blocks.half_gaps = np.array(half_gaps, dtype=float)
+    return blocks
+
+
+@pytest.mark.parametrize("half_gaps", [(3e-3, 1e-3, 2e-3, 0.5e-3), (0.5e-3, 2e-3, 1e-3, 3e-3)])
+def test_budget_eye_loses_the_half_gap_on_each_side(half_gaps):
+    plain = link.budget(hand_blocks(), 0, trims=(32,) * 4, jitter_s=0)
+    memory = link.budget(with_half_gaps(hand_blocks(), half_gaps), 0, trims=(32,) * 4, jitter_s=0)
+    assert np.allclose(memory["memory"], 2 * np.array(half_gaps), atol=1e-12)
+    assert np.allclose(plain["eye"] - memory["eye"], 2 * np.array(half_gaps), atol=1e-12)
+    assert memory["eye"].min() == pytest.approx(0.56 - 4e-3 - NOISE - 6e-3, abs=2e-6)
+    eye = link.budget_eye(with_half_gaps(hand_blocks(), half_gaps), 0, trims=(32,) * 4, jitter_s=0)
+    assert eye == pytest.approx(memory["eye"].min())
+
+
+def test_timing_margin_narrows_with_the_half_gap():
+    # the eye loses 0.96 per UI late and 0.8 early, as in the hand pulse's margin
+    offsets = (3e-3, -1e-3, 2e-3, 0)
+    plain = link.timing_margin(hand_blocks(offsets=offsets), 0, trims=(32,) * 4)
+    half_gap = 5e-3
+    blocks = with_half_gaps(hand_blocks(offsets=offsets), (half_gap,) * 4)
+    margin = link.timing_margin(blocks, 0, trims=(32,) * 4)
+    assert plain - margin == pytest.approx(2 * half_gap / 0.96 + 2 * half_gap / 0.8, abs=1e-4)
+
+
+def test_agreement_eye_stays_free_of_memory():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1] * 4)
+    plain = link.agreement_eye(hand_blocks(), bits, 0, 25)
+    memory = link.agreement_eye(with_half_gaps(hand_blocks(), (7.3e-3,) * 4), bits, 0, 25)
+    assert memory == plain
+
+
 # ------------------------------------------------------------------
 # Timing margin and eye centre
 # ------------------------------------------------------------------
@@ -371,12 +404,26 @@ def test_blocks_json_round_trip():
     lambda fields: fields["trim_steps"][1].__setitem__(32, 1e-3),
     lambda fields: fields["thresholds"].reverse(),
     lambda fields: fields.__setitem__("spare", 1),
+    lambda fields: fields.pop("half_gaps"),
+    lambda fields: fields["half_gaps"].pop(),
+    lambda fields: fields["half_gaps"].__setitem__(1, -1e-3),
+    lambda fields: fields["half_gaps"].__setitem__(2, float("nan")),
+    lambda fields: fields["half_gaps"].__setitem__(3, "wide"),
+    lambda fields: fields.__setitem__("half_gaps", None),
 ])
 def test_blocks_reject_missing_and_garbled_fields(change):
     fields = blocks_fields()
     change(fields)
     with pytest.raises(ValueError):
         Blocks.from_json(json.dumps(fields))
+
+
+def test_blocks_half_gaps_default_to_zero_and_keep_their_values():
+    assert np.array_equal(hand_blocks().half_gaps, np.zeros(4))
+    fields = blocks_fields()
+    fields["half_gaps"] = [4.1e-3, 0.0, 7.3e-3, 2.3e-3]
+    again = Blocks.from_json(json.dumps(fields))
+    assert again.half_gaps.tolist() == [4.1e-3, 0.0, 7.3e-3, 2.3e-3]
 
 
 def test_blocks_reject_a_truncated_file():
