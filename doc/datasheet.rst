@@ -951,8 +951,9 @@ The sequencer releases div_reset and then checks clk312 over 1024 pclk
 cycles (error 1 when absent, error 2 above 1.25 times its rate), maps the
 word's parity to the two halves with one half forced to +h1 and the other
 to -h1 (error 4 on an unclean split), and walks every comparator's trim
-from 32 to its 50 % point at every boost code with cal on and h1 at 0,
-storing a trim set for each code (error 6 on a rail, before training).
+from 32 across its 50 % point and back at every boost code with cal on
+and h1 at 0, storing a trim set for each code (section 5.1; error 6 on a
+rail, before training).
 Training is software's (section 6); a failure there ends in error 8. The
 checker seeds itself from the received bits, so it locks at any rotation,
 and counts one error for every wrong bit.
@@ -960,6 +961,46 @@ and counts one error for every wrong bit.
 The mux's force_sel selects the +h1 comparator when 1, as a previous 1
 selects it in the loop; the logic, the register model and the link model
 drive it in the same sense.
+
+5.1 Offset walk
+---------------
+
+Each walk starts at code 32, where the first measurement sets its
+direction: up without a majority of ones, down with one. It steps one
+code a measurement until the share of ones crosses 50 %, and the crossing
+is named by the lowest code with a majority on that leg. The walk then
+turns, steps back from the code next to the crossing until the share
+crosses again, and stores the mean of the two crossing codes, rounded
+down. A comparator without memory crosses at the same code both ways and
+stores that code, as a walk with one crossing would. A comparator that
+remembers its decisions holds its state over a band of codes about its
+centre (section 6.1). Its two crossings then lie at the band's edges,
+whichever way the walk starts, and the stored code at the band's middle.
+A leg that reaches code 0 or 63 without a crossing ends the walk at that
+rail with the comparator's rail flag, and bring-up ends in error 6 after
+the last boost code. The register model (``model/registers.py``) and the
+offset bench's walk on its maps follow the same steps.
+
+The offset state is the longest before training. Its length is given
+below, with a measurement's length read from the Verilated logic over
+one bring-up on the model (697 measurements in 14,886 pclk cycles, hand
+run on commit 6dc08b4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Walks
+     - 64 (16 boost codes, 4 comparators)
+   * - Measurements a walk, at most
+     - 96 (code 32, 32 out, 63 back)
+   * - One measurement at cal_samples 16
+     - about 21 pclk cycles (8 words settling, 16 counted, two crossings)
+   * - Offset state, at most
+     - 0.13 M pclk cycles (1.3 ms)
+   * - Reset time-out
+     - 4,194,304 pclk cycles, which holds up to about 1000 cal_samples
 
 6 Link model and training
 =========================
@@ -971,13 +1012,13 @@ sweeps of codes 0, 1, 2, 4 and 8, composed for every code because each
 CTLE slice adds its own transfer into the shared loads; code 15 is swept
 as a check. The model takes each comparator's threshold at every h1 code
 from the threshold bench's method, its offset as the threshold at code 0,
-its trim steps and the CTLE's offset at every boost code (cal on) from the
+its half-gap (section 6.1), its trim steps and the CTLE's offset at every boost code (cal on) from the
 offset bench's method, and the sampling instants from a step deck, all at
 the bench's corner. The agreement eye uses the lane's own bits, codes,
 trims and instants with nominal comparators and no noise. The budget eye
 is the peak-distortion eye less each comparator's residual offset, half a
-threshold step, the threshold DAC's gain mismatch and 14 mV for noise; it
-and the timing margin are estimates that assume 1 mVrms input noise and
+threshold step, the threshold DAC's gain mismatch, twice its half-gap and
+14 mV for noise; it and the timing margin are estimates that assume 1 mVrms input noise and
 1 ps rms jitter.
 
 The C training code (``sw/``) trains boost and h1 by PRBS error counts in
@@ -1128,8 +1169,10 @@ for its nodeset iterations and integrates by the trapezoidal rule.
 The logic bench (``tb/logic.py``) closes the logic's loops around the
 model and the C training; its cases are a nominal bring-up with training,
 an untrimmable comparator on each side, one just inside the trim range, a
-closed eye, clk312 stopped and at 1.5 times its rate, and PRBS7 and PRBS31
-errors injected with exact counts. It checks that div_reset is asserted
+comparator with a half-gap of 7.3 mV whose stored trims must lie within
+a code of its band's middle, one whose band reaches code 0 at one boost
+code and must end in error 6, a closed eye, clk312 stopped and at 1.5
+times its rate, and PRBS7 and PRBS31 errors injected with exact counts. It checks that div_reset is asserted
 before start and released before the clock state. The Icarus reset test
 (``tb/reset_test.sv``) finds no unknown output after reset, with clk312
 running and held.

@@ -123,7 +123,8 @@ def start_sequence(system, record, stop_states=(h.STATE_TRAIN, h.STATE_ERROR)):
 
 
 def check_offsets(system, blocks, record):
-    """Each stored trim leaves the comparator within a step of its 50 % point."""
+    """Each stored trim leaves the comparator within a step of its 50 % point,
+    the centre of its flips."""
     worst = 0.0
     for boost in range(16):
         trims = h.trims_of(system.read(h.TRIM_TABLE + 4 * boost))
