@@ -1145,6 +1145,62 @@ Both trained to a code whose eye centre lies within 12 ps of the block
 decks' phase, so these runs do not exercise the moved clock; the cases
 of ``tests/test_training_phase.py`` do. Energy was 17.26 pJ/bit in both.
 
+6.1 Comparator memory
+---------------------
+
+A comparator remembers its own decision of one half-rate clock (2 UI)
+before, whether or not the mux selected it. After its own 1 its threshold
+lies a half-gap below the centre of its rising and falling flips, and
+after its own 0 a half-gap above, so an input within the half-gap of the
+centre keeps the comparator's state and an input beyond it decides by
+its side. Each comparator of the model lane is such a two-state chain,
+with data and with cal on, so the offset walk on the model meets the
+band of section 5.1. The own decision is not the lane's bit n-2. After a
+0, a 1 clears the +h1 comparator's threshold by a few millivolts only, so
+that comparator can decide 0 at n-2 where the lane's bit is 1, and then
+keep 0 at n where its input lies inside the half-gap. A shift keyed on
+the lane's previous bit would be a constant for each comparator, which
+training absorbs.
+
+The half-gap of each comparator is half the distance between its rising
+and falling flips in the threshold bench's clocked ramps, the larger of
+h1 codes 0 and 63, and the thresholds are the centres of the flips. The
+budget eye takes the half-gap off each side of each comparator's eye, so
+twice the half-gap off its height, since a 1 can meet the threshold after
+the comparator's own 0 and a 0 after its own 1. The agreement eye leaves
+the memory out, because the transistor eye that it is held against is
+read against the threshold bench's table of centres. The error-rate
+estimate behind the bathtub plot does not carry the memory either.
+
+The table gives bench model at typical with the memory, and the budget
+eye and timing margin of the same blocks and codes with the half-gaps set
+to zero (model, from block measurements on the extracted comparator and
+mux and the other cells' schematics; bench model at typical without
+mismatch samples on commit 371b828, 882 CPU s, the second column a hand
+calculation on its blocks). Training ended in run at boost 13, h1 code
+16 and all four trims at 32, in 93,936 words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With the half-gaps
+     - Half-gaps at zero
+   * - Half-gap of even +h1, even -h1, odd +h1, odd -h1 (mV)
+     - 4.23, 4.14, 4.10, 4.03
+     - 0
+   * - Budget eye at the eye's centre (mVppd)
+     - 145.35
+     - 152.66
+   * - Timing margin (UI)
+     - 0.679
+     - 0.705
+
+On the same blocks the stored trims of all sixteen boost codes leave
+-1.55 to +0.79 mV about each comparator's centre, where the walk with one
+crossing left -1.54 to +2.66 mV (model, 1 mVrms noise, hand runs of the
+logic on commit 371b828 and on commit 884d458).
+
 7 Verification
 ==============
 

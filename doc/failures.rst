@@ -1228,3 +1228,34 @@ the sigma rows stand pending with the last.
        ran sample 5, whose gmin stepping failed too, in 62 CPU s (hand
        runs on the decks of that run). In the CI run of
        commit a4ea981 sample 8 took 299.6 CPU s, and CI 3279 s.
+
+23 Centre walk and memory in the model
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With a half-gap of 7.3 mV on one comparator of the model, the
+       figure at slow, the offset walk stored trims that left -4.49 to
+       +5.81 mV on it and lay up to 3 codes from the middle of its band,
+       on either side by the walk's direction (model, 1 mVrms noise, hand
+       run of the logic bench's case band on the logic of commit
+       884d458). On the typical blocks the same walk left up to 2.66 mV.
+     - Within its half-gap of the centre a comparator keeps its state, so
+       a walk from code 32 crosses only where the noise lets it leave
+       that state, about 4.3 mV past the centre at slow, and stops there.
+     - The walk turns at its first crossing and stores the middle of the
+       two (datasheet, section 5.1). The same case leaves -0.69 to +1.82
+       mV and every stored trim within a code of the band's middle, and
+       the typical blocks -1.55 to +0.79 mV (hand runs on commit 371b828).
+   * - The model's comparators had one threshold each, so neither the walk
+       on the model nor the budget eye saw the half-gap, and the budget
+       eye at typical read 152.66 mVppd and 0.705 UI.
+     - The model took the centre of the flips as a fixed threshold.
+     - Each comparator is a two-state chain on its own last decision, and
+       the budget eye loses twice the half-gap: 145.35 mVppd and 0.679 UI
+       at typical (datasheet, section 6.1).
