@@ -687,8 +687,7 @@ def half_gaps(clocked):
         if not np.all(np.isfinite(both)) or max(both) < 0:
             raise SystemExit(f"lane: threshold table: half-gaps of {name} are "
                              f"{both[0] * 1e3:.3f} and {both[1] * 1e3:.3f} mV")
-        gap = max(both)
-        gaps.append(gap)
+        gaps.append(max(both))
     return np.array(gaps)
 
 

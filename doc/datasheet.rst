@@ -1176,7 +1176,7 @@ The table gives bench model at typical with the memory, and the budget
 eye and timing margin of the same blocks and codes with the half-gaps set
 to zero (model, from block measurements on the extracted comparator and
 mux and the other cells' schematics; bench model at typical without
-mismatch samples on commit 371b828, 882 CPU s, the second column a hand
+mismatch samples on commit 9f17522, 779 CPU s, the second column a hand
 calculation on its blocks). Training ended in run at boost 13, h1 code
 16 and all four trims at 32, in 93,936 words.
 

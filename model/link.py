@@ -176,9 +176,9 @@ def agreement_eye(blocks, bits, boost, h1, symbols=None):
     Nominal comparators (the measured thresholds, no offsets, no trims,
     no memory), no noise, no jitter. The transistor eye it is held
     against is read against the threshold bench's table, the centres of
-    the flips, so the half-gaps stay out of it. symbols are the indices of the bits whose samples
-    enter the eye, all but the first by default; the previous bit picks
-    the comparator and so the threshold.
+    the flips, so the half-gaps stay out of it. symbols are the indices
+    of the bits whose samples enter the eye, all but the first by
+    default; the previous bit picks the comparator and so the threshold.
     """
     blocks = _blocks(blocks)
     bits = _bits(bits)
@@ -278,7 +278,7 @@ def budget(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=JITTE
 
 def budget_eye(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER):
     """Budget eye height at an estimated ber, V: the worst comparator of
-    budget(), its comparator's memory taken off both sides.
+    budget(), each with its half-gap taken off both sides.
 
     An estimate assuming Gaussian noise of noise_v rms (1 mV) and jitter
     of jitter_s rms (1 ps).
