@@ -951,8 +951,9 @@ The sequencer releases div_reset and then checks clk312 over 1024 pclk
 cycles (error 1 when absent, error 2 above 1.25 times its rate), maps the
 word's parity to the two halves with one half forced to +h1 and the other
 to -h1 (error 4 on an unclean split), and walks every comparator's trim
-from 32 to its 50 % point at every boost code with cal on and h1 at 0,
-storing a trim set for each code (error 6 on a rail, before training).
+from 32 across its 50 % point and back at every boost code with cal on
+and h1 at 0, storing a trim set for each code (section 5.1; error 6 on a
+rail, before training).
 Training is software's (section 6); a failure there ends in error 8. The
 checker seeds itself from the received bits, so it locks at any rotation,
 and counts one error for every wrong bit.
@@ -960,6 +961,46 @@ and counts one error for every wrong bit.
 The mux's force_sel selects the +h1 comparator when 1, as a previous 1
 selects it in the loop; the logic, the register model and the link model
 drive it in the same sense.
+
+5.1 Offset walk
+---------------
+
+Each walk starts at code 32, where the first measurement sets its
+direction: up without a majority of ones, down with one. It steps one
+code a measurement until the share of ones crosses 50 %, and the crossing
+is named by the lowest code with a majority on that leg. The walk then
+turns, steps back from the code next to the crossing until the share
+crosses again, and stores the mean of the two crossing codes, rounded
+down. A comparator without memory crosses at the same code both ways and
+stores that code, as a walk with one crossing would. A comparator that
+remembers its decisions holds its state over a band of codes about its
+centre (section 6.1). Its two crossings then lie at the band's edges,
+whichever way the walk starts, and the stored code at the band's middle.
+A leg that reaches code 0 or 63 without a crossing ends the walk at that
+rail with the comparator's rail flag, and bring-up ends in error 6 after
+the last boost code. The register model (``model/registers.py``) and the
+offset bench's walk on its maps follow the same steps.
+
+The offset state is the longest before training. Its length is given
+below, with a measurement's length read from the Verilated logic over
+one bring-up on the model (697 measurements in 14,886 pclk cycles, hand
+run on commit 6dc08b4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Walks
+     - 64 (16 boost codes, 4 comparators)
+   * - Measurements a walk, at most
+     - 96 (code 32, 32 out, 63 back)
+   * - One measurement at cal_samples 16
+     - about 21 pclk cycles (8 words settling, 16 counted, two crossings)
+   * - Offset state, at most
+     - 0.13 M pclk cycles (1.3 ms)
+   * - Reset time-out
+     - 4,194,304 pclk cycles, which holds up to about 1000 cal_samples
 
 6 Link model and training
 =========================
@@ -971,13 +1012,13 @@ sweeps of codes 0, 1, 2, 4 and 8, composed for every code because each
 CTLE slice adds its own transfer into the shared loads; code 15 is swept
 as a check. The model takes each comparator's threshold at every h1 code
 from the threshold bench's method, its offset as the threshold at code 0,
-its trim steps and the CTLE's offset at every boost code (cal on) from the
+its half-gap (section 6.1), its trim steps and the CTLE's offset at every boost code (cal on) from the
 offset bench's method, and the sampling instants from a step deck, all at
 the bench's corner. The agreement eye uses the lane's own bits, codes,
 trims and instants with nominal comparators and no noise. The budget eye
 is the peak-distortion eye less each comparator's residual offset, half a
-threshold step, the threshold DAC's gain mismatch and 14 mV for noise; it
-and the timing margin are estimates that assume 1 mVrms input noise and
+threshold step, the threshold DAC's gain mismatch, twice its half-gap and
+14 mV for noise; it and the timing margin are estimates that assume 1 mVrms input noise and
 1 ps rms jitter.
 
 The C training code (``sw/``) trains boost and h1 by PRBS error counts in
@@ -1104,6 +1145,62 @@ Both trained to a code whose eye centre lies within 12 ps of the block
 decks' phase, so these runs do not exercise the moved clock; the cases
 of ``tests/test_training_phase.py`` do. Energy was 17.26 pJ/bit in both.
 
+6.1 Comparator memory
+---------------------
+
+A comparator remembers its own decision of one half-rate clock (2 UI)
+before, whether or not the mux selected it. After its own 1 its threshold
+lies a half-gap below the centre of its rising and falling flips, and
+after its own 0 a half-gap above, so an input within the half-gap of the
+centre keeps the comparator's state and an input beyond it decides by
+its side. Each comparator of the model lane is such a two-state chain,
+with data and with cal on, so the offset walk on the model meets the
+band of section 5.1. The own decision is not the lane's bit n-2. After a
+0, a 1 clears the +h1 comparator's threshold by a few millivolts only, so
+that comparator can decide 0 at n-2 where the lane's bit is 1, and then
+keep 0 at n where its input lies inside the half-gap. A shift keyed on
+the lane's previous bit would be a constant for each comparator, which
+training absorbs.
+
+The half-gap of each comparator is half the distance between its rising
+and falling flips in the threshold bench's clocked ramps, the larger of
+h1 codes 0 and 63, and the thresholds are the centres of the flips. The
+budget eye takes the half-gap off each side of each comparator's eye, so
+twice the half-gap off its height, since a 1 can meet the threshold after
+the comparator's own 0 and a 0 after its own 1. The agreement eye leaves
+the memory out, because the transistor eye that it is held against is
+read against the threshold bench's table of centres. The error-rate
+estimate behind the bathtub plot does not carry the memory either.
+
+The table gives bench model at typical with the memory, and the budget
+eye and timing margin of the same blocks and codes with the half-gaps set
+to zero (model, from block measurements on the extracted comparator and
+mux and the other cells' schematics; bench model at typical without
+mismatch samples on commit 9f17522, 779 CPU s, the second column a hand
+calculation on its blocks). Training ended in run at boost 13, h1 code
+16 and all four trims at 32, in 93,936 words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With the half-gaps
+     - Half-gaps at zero
+   * - Half-gap of even +h1, even -h1, odd +h1, odd -h1 (mV)
+     - 4.23, 4.14, 4.10, 4.03
+     - 0
+   * - Budget eye at the eye's centre (mVppd)
+     - 145.35
+     - 152.66
+   * - Timing margin (UI)
+     - 0.679
+     - 0.705
+
+On the same blocks the stored trims of all sixteen boost codes leave
+-1.55 to +0.79 mV about each comparator's centre, where the walk with one
+crossing left -1.54 to +2.66 mV (model, 1 mVrms noise, hand runs of the
+logic on commit 371b828 and on commit 884d458).
+
 7 Verification
 ==============
 
@@ -1128,8 +1225,10 @@ for its nodeset iterations and integrates by the trapezoidal rule.
 The logic bench (``tb/logic.py``) closes the logic's loops around the
 model and the C training; its cases are a nominal bring-up with training,
 an untrimmable comparator on each side, one just inside the trim range, a
-closed eye, clk312 stopped and at 1.5 times its rate, and PRBS7 and PRBS31
-errors injected with exact counts. It checks that div_reset is asserted
+comparator with a half-gap of 7.3 mV whose stored trims must lie within
+a code of its band's middle, one whose band reaches code 0 at one boost
+code and must end in error 6, a closed eye, clk312 stopped and at 1.5
+times its rate, and PRBS7 and PRBS31 errors injected with exact counts. It checks that div_reset is asserted
 before start and released before the clock state. The Icarus reset test
 (``tb/reset_test.sv``) finds no unknown output after reset, with clk312
 running and held.
