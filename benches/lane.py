@@ -38,7 +38,10 @@ EDGE            = 25e-12      # transmitter edges, 0 to 100 %
 TX_SWING        = 1.6         # emf, Vppd behind 50 ohm per side; the model's symbol is half
 TX_PAD          = 200e-15     # far-end pad, per side
 PRBS_SEED       = 0x7F
-BITS_SENT       = 256         # bits in the lane deck
+# The deck stops 0.6 ns after the seventh clk312 edge (23.0 ns at typical
+# on a 3 dB channel), whose word is the fourth compared: 128 bits from
+# sent bit 53 on. Bits sent after that never reach a compared word.
+BITS_SENT       = 232         # bits in the lane deck
 TX_START        = 0.4e-9      # bit 0 ends here
 START_UP        = 2e-9        # block benches start, whole clock periods after TX_START
 CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
