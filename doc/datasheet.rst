@@ -563,70 +563,71 @@ CTLE's offset and pad gain at all sixteen boost codes from DC points, and
 maps each comparator's trim DAC at all 64 codes in one held-clock run of
 the same front end: the four DACs step a code a level, and each code's
 load-node difference is taken back to the input through that comparator's
-own preamp curve, measured in the same run at code 32. The map is anchored
-on each comparator's clocked threshold at code 32 and boost 0, read in one
-run a comparator through a 24 mV window at 2 mV a decision, centred on the
-held-clock threshold that the map run reads. The logic's walk then runs
-at every boost code on the map, and every comparator is checked clocked
-at its own worst boost code with the four trims stored there. A check
-that lies further from zero than one step of the map moves that map at
-that boost by what it found, the walk runs again, and a second check at
-the new code is the figure, as the logic's walk on the clocked comparator
-would store it. The residual row takes the worst of the four last checks.
-The raw offset is the clocked threshold at code 32, the trim range the
-smaller of the DAC's two sides from code 32, and the trim cover the least
-range less the CTLE offset's movement across boost codes. The bench also
-prints each DAC's largest step and its reversals, each comparator's first
-check, map residual and last check, and the worst device voltages of the
-front end with force on (section 4.8).
+own preamp curve, measured in the same run at code 32.
 
-The checks and the anchor windows ramp alike, from the same distance below
-the expected flip at the same rate, because every clocked run starts from
-an operating point with the clock held and the pairs' self-heating moves
-the threshold by some 5 mV over its first nanoseconds; two ramps that
-started 8 and 24 mV below one flip read 7.72 and 2.73 mV (Design
-failures, section 15). Neither reading is settled, which would take about
-30 ns of clocking a run. The table gives the figures of the hand runs
-named, on the resized comparator (schematic, ``signoff sim
-signoff/lane.toml offset --corner C --samples N``).
+The comparator remembers its decisions (section 4.10), so every clocked
+figure is read where the comparator operates. One settling deck a run
+clocks the front end for 12 ns with the decisions of every comparator
+alternating, and the thermal nodes of the clock receiver and both DFE
+halves that move by 0.2 K or more are extrapolated from three reads to
+their settled rise. Every later clocked deck holds those nodes there
+through its operating point and alternates for 1 ns before its first
+window. A window ramps up through the expected thresholds and down again,
+and each comparator's rising flip (after a run of 0s) and falling flip
+(after a run of 1s) are read. Their centre is the threshold, and half
+their distance the comparator's half-gap. Both comparators forced through
+one mux select share a window, from 16 mV below the lower expected
+threshold to 16 mV above the higher, at 2 mV a decision of a half.
+
+The map is anchored on each comparator's rising and falling flips at
+code 32 and boost 0, so the walk runs on both maps, turning at its first
+crossing and storing the middle of the two (section 5.1), at every boost
+code. Every comparator is then checked clocked at its own worst boost code
+with the four trims stored there: its window steps 1 mV a decision within
+4 mV of each expected one-sided flip and 4 mV elsewhere, so a check's
+centre is read to 0.5 mV, and the anchors' to 1 mV. A check that lies
+further from zero than one step of the map moves that map at that boost
+by what it found, the walk runs again, and a second check at the new code
+is the figure. The residual row takes the worst of the four last checks,
+read at the centre, and the bench prints each one-sided residual beside
+it. The raw offset is the centre threshold at code 32, the trim range the
+smaller of the DAC's two sides from code 32 on the centre map, the trim
+cover the least range less the CTLE offset's movement across boost codes,
+and the trim headroom each stored trim's distance from its rails, the
+least of the four comparators and sixteen boost codes (own row
+trim_rail_distance, at least 8 mV in every sample). The bench also prints
+each DAC's largest step and its reversals, and each comparator's first
+check, map residual and last check.
+
+Until the centres were read, every clocked figure came from a rising ramp
+that started at an operating point with the clock held, so it read the
+threshold after a run of 0s, before the thermal state had settled. Over a
+corner's 32 comparators those raw offsets had a mean of -5.35 mV at
+typical, -8.55 mV at slow and -7.10 mV at slow_cold (clean-clone CI run of
+commit 884d458), against +0.45 to +0.79 mV for the nominal comparator, and
+the stored trims zeroed that one-sided threshold. The table gives the
+figures of the hand runs named, on the extracted comparator and mux
+(``signoff sim signoff/lane.toml offset --corner C --samples 2``).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Residual, worst last check (mV)
-     - Raw offset, worst (mV)
-     - Trim range (mV)
-     - CTLE offset, low / high (mV)
-     - Re-walks of 4
-   * - slow, sample 1
-     - 0.52
-     - 18.3
-     - 53.9
-     - -5.72 / -0.98
-     - 4
-   * - slow, sample 2
-     - 2.57
-     - 11.1
-     - 53.1
-     - -1.29 / 3.19
-     - 4
-   * - slow, sample 3
-     - 1.45
-     - 14.7
-     - 52.4
-     - -2.03 / 2.74
-     - 3
-   * - typical, sample 1
-     - 1.68
-     - 11.6
-     - 61.4
-     - -5.57 / -0.95
-     - 3
+     - Raw offset at the centre, four comparators (mV)
+     - Half-gap at code 32 (mV)
+     - Residual at the centre, worst last check (mV)
+     - One-sided residuals of that check, rising / falling (mV)
+     - CPU s
+   * - typical, sample 2, commit ddd4722
+     - -0.67, 1.14, -14.67, 6.14
+     - 3.46 to 4.46
+     - 1.89
+     - -2.00 / 5.79
+     - 667
    * - Limit
-     - 8 (4 as a stretch)
      -
-     - 40
+     -
+     - 8 (4 as a stretch)
      -
      -
 

@@ -1259,3 +1259,54 @@ the sigma rows stand pending with the last.
      - Each comparator is a two-state chain on its own last decision, and
        the budget eye loses twice the half-gap: 145.35 mVppd and 0.679 UI
        at typical (datasheet, section 6.1).
+
+25 Offsets at the operating threshold
+=====================================
+
+The offset bench reads every offset at the centre of a rising and a
+falling flip, from decks that start at the settled thermal state
+(datasheet, section 4.7). The attempts below were hand runs of bench
+offset at typical, samples 1 and 2, on the extracted comparator and mux,
+with the machine loaded by seven other single-thread runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Eight nanoseconds of alternating decisions at the start of each
+       clocked deck, then one window a comparator with 4 ns of
+       alternating between two, made the anchor deck alone 433.6 CPU s
+       (sample 2), against 613 CPU s for the whole of the earlier bench
+       at sample 1.
+     - The clocked front end costs about 8.7 CPU s a simulated
+       nanosecond on that machine (2194 time points in 8 ns under the
+       5 ps step ceiling), and its operating point only about 12 s, so
+       the length of the decks, not their count, sets the cost.
+     - One settling deck a run, 12 ns of alternating decisions, whose
+       thermal nodes are extrapolated to their settled rise and held
+       there by .ic through the operating point of every later deck; one
+       window for both comparators of a mux select, from 16 mV below the
+       lower expected threshold to 16 mV above the higher; 1 ns of
+       alternating between windows. The anchor deck took 123.0 CPU s and
+       the whole clocked part 532.2 CPU s (sample 2). The two designs'
+       centres agreed within 0.26 mV on all four comparators.
+   * - A step ceiling of 10 ps in place of 5 ps stopped the transient at
+       0.69 ns on a too small timestep at a CTLE input transistor.
+     - The clock's first edges.
+     - The 5 ps ceiling stays.
+   * - Holding all 118 thermal nodes of the clocked blocks by .ic made the
+       operating point 96 CPU s against 38 s from the zero-rise nodesets
+       (hand runs of one deck's operating point), although it took fewer
+       iterations.
+     - ngspice's load of a held node costs more, the more nodes are held.
+     - Only nodes that move by 0.2 K or more between the operating point
+       and the settled state are held (62 of 118 at sample 2, typical);
+       50 such nodes took 32 CPU s.
+   * - An operating point with the clock pins at their crossing, meant as
+       a settled start for free, left each comparator's clock pair 5.0 K
+       apart, as the held clock does.
+     - The clock receiver's offset saturates its output at a zero input.
+     - Not used; the settling deck gives the start.
