@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layouts channel lane lane-loss shares check tests signoff plots pending clean
+.PHONY: all netlists layouts channel lane lane-loss shares memory check tests signoff plots pending clean
 
 all: netlists
 
@@ -59,6 +59,14 @@ SHARES_SEEDS  ?= 8
 shares: netlists
 	$(PYTHON) benches/mismatch_shares.py --corner $(SHARES_CORNER) --seeds $(SHARES_SEEDS) \
 	  -j 3 --out build/shares
+
+# ---------------------------------------------------------------- comparator memory
+# Threshold of the nominal comparator after runs of 1 to 300 equal
+# decisions, self-heating on and, in a copy of the cells, off, outside
+# CI: eight runs, about 120 CPU minutes at slow and typical.
+MEMORY_CORNERS ?= slow typical
+memory: netlists
+	$(PYTHON) benches/memory.py $(MEMORY_CORNERS:%=--corner %) -j 2 --out build/memory
 
 # ---------------------------------------------------------------- tests and sign-off
 check:

@@ -114,22 +114,24 @@ def corner(name):
     raise BenchError(f"corner {name} not in the lane's configuration")
 
 
-def header(entry, seed):
+def header(entry, seed=None):
     """Model header of one mismatch sample: the corner's libraries with
-    mismatch, as signoff's sample header takes them."""
+    mismatch, as signoff's sample header takes them. Without a seed, the
+    nominal libraries."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = entry["process"]
     passives = {"res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
                 "hbt": entry.get("hbt", "typ")}
-    lines = [f"* {entry['name']}, seed {seed}",
-             f".lib {kit / 'cornerMOSlv.lib'} mos_{process}_mismatch",
-             f".lib {kit / 'cornerMOShv.lib'} mos_{process}_mismatch",
-             f".lib {kit / 'cornerRES.lib'} res_{passives['res']}_mismatch",
-             f".lib {kit / 'cornerCAP.lib'} cap_{passives['cap']}_mismatch",
-             f".lib {kit / 'cornerHBT.lib'} hbt_{passives['hbt']}_mismatch",
+    end = "" if seed is None else "_mismatch"
+    lines = [f"* {entry['name']}, " + ("nominal" if seed is None else f"seed {seed}"),
+             f".lib {kit / 'cornerMOSlv.lib'} mos_{process}{end}",
+             f".lib {kit / 'cornerMOShv.lib'} mos_{process}{end}",
+             f".lib {kit / 'cornerRES.lib'} res_{passives['res']}{end}",
+             f".lib {kit / 'cornerCAP.lib'} cap_{passives['cap']}{end}",
+             f".lib {kit / 'cornerHBT.lib'} hbt_{passives['hbt']}{end}",
              f".lib {kit / 'cornerDIO.lib'} dio_{process}",
              f".include {kit / 'sg13g2_esd.lib'}",
-             f".option seed={seed}",
+             f".option seed={seed or 1}",
              f".temp {entry['temp']}",
              f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]

@@ -172,6 +172,18 @@ def held_clock(settings):
             f"Vck_n ck_emf_n 0 {common - CLOCK_SWING / 4:g}"]
 
 
+def running_clock(settings):
+    """Clock EMFs at 5 GHz; ck_p first rises half a period in."""
+    common = settings["vcc"] - 0.2
+    half_swing = CLOCK_SWING / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    begin = CLOCK_PERIOD / 2
+    return [f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
+            f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
+            f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
+            f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})"]
+
+
 def table(values):
     return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
 
@@ -412,10 +424,6 @@ def window_levels(starts, levels, edge):
 def clocked_deck(settings, static, name="clocked", options=""):
     points, starts, _, stop = ramp_plan(static)
     vdd, vcc = settings["vdd"], settings["vcc"]
-    common = vcc - 0.2
-    half_swing = CLOCK_SWING / 2
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    begin = CLOCK_PERIOD / 2
     high, low = vcc - SELECT_HIGH, vcc - SELECT_HIGH - 0.25
     sources = [f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(line)}" for name, line in points.items()]
     for bit in range(6):
@@ -427,12 +435,7 @@ def clocked_deck(settings, static, name="clocked", options=""):
             levels = [high if value else low for value in picked]
             sources.append(f"V{half_name}_select_{side} {half_name}_select_{side} 0 "
                            f"{lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
-    sources += [
-        f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
-        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
-        f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
-        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
-    ]
+    sources += running_clock(settings)
     vectors = ["v(clk_p)", "v(clk_n)"] + INPUT_VECTORS + OUTPUT_VECTORS
     control = "\n".join([
         f"save {' '.join(vectors)}",
