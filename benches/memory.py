@@ -76,6 +76,7 @@ def without_self_heating(text):
 def write_settings(entry, folder, heating):
     """Corner settings as the threshold bench takes them from signoff: a
     nominal header and the schematic leaf cells, self-heated or not."""
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blockrun.write_spiceinit(folder)
     header = folder / "header.spice"
@@ -410,7 +411,7 @@ def run_deck(task):
     """One deck of one corner; its table's path, or its error."""
     entry, folder, heating, deck_number = task
     try:
-        settings = write_settings(entry, folder, heating)
+        settings = write_settings(entry, folder / f"deck{deck_number}", heating)
         settle, probes = deck_plan(heating)
         name = f"deck{deck_number}"
         text, vectors = probe_deck(settings, name, run_signs(deck_number), settle, probes)
@@ -424,7 +425,7 @@ def analyse(folder, heating):
     """Every comparator's memory in one corner and heating, from its two decks."""
     settle, probes = deck_plan(heating)
     vectors = ["v(clk_p)", "v(clk_n)"] + threshold.INPUT_VECTORS + threshold.OUTPUT_VECTORS
-    tables = [blockrun.read_table(folder / f"deck{number}.dat", vectors) for number in (0, 1)]
+    tables = [blockrun.read_table(folder / f"deck{number}" / f"deck{number}.dat", vectors) for number in (0, 1)]
     results = {}
     for name in threshold.COMPARATORS:
         plans = []
@@ -484,6 +485,7 @@ def main():
     parser.add_argument("--heating", choices=("on", "off", "both"), default="both")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "memory")
+    parser.add_argument("--analyse", action="store_true", help="read the decks already in --out, run none")
     options = parser.parse_args()
     corners = options.corner or ["slow", "typical"]
     heatings = {"on": [True], "off": [False], "both": [True, False]}[options.heating]
@@ -493,11 +495,12 @@ def main():
         raise SystemExit(f"memory: {error}")
     tasks = [(entries[name], options.out / name / ("heated" if heating else "unheated"), heating, number)
              for name in corners for heating in heatings for number in (0, 1)]
-    print(f"memory: {len(tasks)} ngspice runs", file=sys.stderr)
-    with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-        failures = [f"{task[1]} deck{task[3]}: {error}" for task, error in pool.map(run_deck, tasks) if error]
-    if failures:
-        raise SystemExit("memory: " + "; ".join(failures))
+    if not options.analyse:
+        print(f"memory: {len(tasks)} ngspice runs", file=sys.stderr)
+        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
+            failures = [f"{task[1]} deck{task[3]}: {error}" for task, error in pool.map(run_deck, tasks) if error]
+        if failures:
+            raise SystemExit("memory: " + "; ".join(failures))
     texts = []
     try:
         for name in corners:
