@@ -4,15 +4,17 @@
 """Threshold of the nominal comparator after held runs of equal decisions.
 
 The four slicers of the threshold bench, clocked through clock_rx with
-their muxes as loads, first decide alternately long enough for their
-pairs' temperatures to settle. Each then decides a run of equal
-decisions, each comparator its own run length, and one probe decision
-follows. Two decks that differ only in the probe's level give the
-threshold after the run from the two probes' regeneration times, and
-the decks run for both signs of the run. Half the gap between the
-thresholds after a run of ones and after a run of zeros is the memory
-at that run length. The same decks run once more on a copy of the leaf
-cells with every HBT's self-heating off.
+their muxes as loads and h1 at code 0, first decide alternately long
+enough for their pairs' temperatures to settle. Each then decides a run
+of 300 equal decisions, two of them ones and two zeros, and a second
+deck swaps the signs. Probe decisions near the threshold, at their
+regeneration times, give the threshold after one decision of either
+sign (calibration pairs in the last alternating decisions) and after
+N equal decisions of the run (run probes on the run's side, which the
+run goes on through). Half the gap between the thresholds after N zeros
+and after N ones is the memory at that run length. The same decks run
+once more, shorter, on a copy of the leaf cells with every HBT's
+self-heating off.
 
     python3 benches/memory.py --corner slow --out build/memory
 """
@@ -40,13 +42,7 @@ ROOT = blockrun.ROOT
 
 SETTLE_DECISIONS = 150          # alternating, 30 ns, before the run
 RUN_PROBES       = (1, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200, 250, 300)
-RUN_LEVEL        = 20e-3        # input each way from the centre, V
-CAL_NEAR         = 2e-3         # probe levels from the centre, V
-CAL_FAR          = 8e-3
 CAL_GROUPS       = 3            # each two calibration pairs, one after either sign
-CAL_SPACING      = 14           # decisions from one group to the next
-INPUT_EDGE       = 40e-12
-SAMPLE_DELAY     = 11e-12       # clock_rx, EMF crossing to clk_p - clk_n crossing
 CELLS            = ("bias", "clock_rx", "comparator", "threshold_dac", "trim_dac", "mux")
 
 HALF_PERIOD = threshold.CLOCK_PERIOD / 2
@@ -95,66 +91,20 @@ def write_settings(entry, folder, heating):
 
 
 # ------------------------------------------------------------------
-# Decisions
+# Decisions and decks
 # ------------------------------------------------------------------
 
 
 def plan(settle, probes, sign):
-    """Input of each decision of one comparator, about its centre, and its probes.
-
-    Decisions alternate for settle decisions, the last of them against
-    the run's sign, and the run of the sign follows. Calibration probes
-    sit in the last alternating decisions, in pairs at CAL_NEAR and
-    CAL_FAR on the side that keeps the alternation, both after the same
-    history; the second pair of a group follows the other sign. A run
-    probe after N equal decisions sits CAL_NEAR on the run's side, so the
-    run goes on through it. Every probe follows a full-level decision.
-    Two alternating decisions end the plan. Returns the levels in volts,
-    and the probes as (decision, kind, N, level).
-    """
-    if settle < CAL_SPACING * CAL_GROUPS + 10:
-        raise BenchError(f"{settle} settling decisions leave no room for the calibration probes")
-    if not probes or min(probes) < 1 or list(probes) != sorted(set(probes)):
-        raise BenchError("run probes must be distinct, rising and one decision or more into the run")
-    if any(later - earlier < 2 for earlier, later in zip(probes, probes[1:])):
-        raise BenchError("run probes must lie two decisions apart or more")
-    levels = [-sign * RUN_LEVEL * (1 if (settle - 1 - k) % 2 == 0 else -1) for k in range(settle)]
-    found = []
-    for group in range(CAL_GROUPS):
-        first = settle - CAL_SPACING * (CAL_GROUPS - group) - 2
-        for start in (first, first + 7):
-            expected = float(np.sign(levels[start]))
-            for offset, level in ((0, CAL_NEAR), (4, CAL_FAR)):
-                levels[start + offset] = expected * level
-                found.append((start + offset, "calibration", 1, expected * level))
-    levels += [sign * RUN_LEVEL] * (max(probes) + 1)
-    for n in probes:
-        levels[settle + n] = sign * CAL_NEAR
-        found.append((settle + n, "run", n, sign * CAL_NEAR))
-    levels += [-sign * RUN_LEVEL, sign * RUN_LEVEL]
-    return levels, found
-
-
-def sample_time(name, index):
-    """Expected sampling instant of a comparator's decision: even ones on
-    ck_p's fall, odd ones on its rise."""
-    first = HALF_PERIOD + threshold.CLOCK_EDGE / 2
-    if threshold.COMPARATORS[name][0] == "even":
-        first += HALF_PERIOD
-    return first + index * threshold.CLOCK_PERIOD + SAMPLE_DELAY
+    """Decisions of one comparator: CAL_GROUPS calibration groups as
+    threshold.memory_plan() places them, and the run with its probes."""
+    return threshold.memory_plan(settle, CAL_GROUPS, probes, sign)
 
 
 def input_points(name, levels, centre):
-    """PWL of one comparator's input: each level held from half a period
-    before its decision's sampling instant."""
-    points = [(0.0, centre + levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] == levels[index - 1]:
-            continue
-        change = sample_time(name, index) - HALF_PERIOD
-        points += [(change - INPUT_EDGE / 2, centre + levels[index - 1]),
-                   (change + INPUT_EDGE / 2, centre + levels[index])]
-    return points
+    """PWL of one comparator's input from the deck's start."""
+    points = threshold.memory_points(name, levels, centre, 0)
+    return [(0.0, centre + levels[0])] + points[1:] if points[0][0] > 0 else points
 
 
 def run_signs(deck_number):
@@ -186,8 +136,8 @@ def probe_deck(settings, name_of_run, signs, settle, probes, centre=0.0, options
     sources += [f"Veven_select_p even_select_p 0 {high:g}", f"Veven_select_n even_select_n 0 {low:g}",
                 f"Vodd_select_p odd_select_p 0 {low:g}", f"Vodd_select_n odd_select_n 0 {high:g}"]
     sources += threshold.running_clock(settings)
-    stop = max(sample_time(name, length - 1) for name in signs) + HALF_PERIOD
-    start = max(0.0, min(sample_time(name, first_probe) for name in signs) - 2 * threshold.CLOCK_PERIOD)
+    stop = max(threshold.sample_time(name, length - 1) for name in signs) + HALF_PERIOD
+    start = max(0.0, min(threshold.sample_time(name, first_probe) for name in signs) - 2 * threshold.CLOCK_PERIOD)
     vectors = ["v(clk_p)", "v(clk_n)"] + threshold.INPUT_VECTORS + threshold.OUTPUT_VECTORS
     control = "\n".join([
         f"save {' '.join(vectors)}",
@@ -199,160 +149,8 @@ def probe_deck(settings, name_of_run, signs, settle, probes, centre=0.0, options
 
 
 # ------------------------------------------------------------------
-# Thresholds from regeneration times
+# Fit
 # ------------------------------------------------------------------
-
-
-def side_threshold(first, second, low, high):
-    """Threshold from two decisions after the same history, on either side.
-
-    first and second are (input, sign, time to low, time to high). As in
-    threshold.pair_threshold, a decision's time to high falls by the
-    regeneration constant for each factor e of its input's distance from
-    the threshold; two decisions of one sign give the threshold outside
-    their inputs, two of opposite signs between them.
-    """
-    (x_one, s_one, low_one, high_one), (x_two, s_two, low_two, high_two) = first, second
-    if s_one != s_two:
-        return threshold.pair_threshold(first, second, low, high)
-    if x_one == x_two:
-        raise BenchError("two decisions of one sign at one input give no threshold")
-    rates = [high_one - low_one, high_two - low_two]
-    if min(rates) <= 0:
-        raise BenchError("a decision does not grow between the two levels")
-    constant = np.mean(rates) / np.log(high / low)
-    ratio = np.exp(np.clip((high_two - high_one) / constant, -50, 50))
-    if abs(ratio - 1) < 1e-6:
-        raise BenchError("two decisions of one sign regenerate alike")
-    found = (x_one - ratio * x_two) / (1 - ratio)
-    if s_one * (x_one - found) <= 0 or s_two * (x_two - found) <= 0:
-        raise BenchError("two decisions of one sign regenerate against their inputs' order")
-    return float(found)
-
-
-def start_time(decision, rate, threshold_level):
-    """A comparator's regeneration start: the time to high that a decision
-    would take one volt from the threshold, from a decision whose
-    threshold is known."""
-    x, sign, _, high_time = decision
-    distance = sign * (x - threshold_level)
-    if distance <= 0:
-        raise BenchError("a calibration decision lies on the wrong side of its threshold")
-    return high_time + rate * np.log(distance)
-
-
-def single_threshold(decision, rate, start):
-    """Threshold from one decision, given the comparator's start time and rate."""
-    x, sign, _, high_time = decision
-    return float(x - sign * np.exp((start - high_time) / rate))
-
-
-# ------------------------------------------------------------------
-# Measurement
-# ------------------------------------------------------------------
-
-
-def decision_edges(name, time, clock):
-    """Sampling edges of a comparator in a stored waveform, keyed by decision index."""
-    edges = threshold.crossings(time, clock, falling=threshold.COMPARATORS[name][0] == "even")
-    keyed = {}
-    for edge in edges:
-        index = int(round((edge - sample_time(name, 0)) / threshold.CLOCK_PERIOD))
-        if index < 0 or abs(edge - sample_time(name, index)) > 0.25 * threshold.CLOCK_PERIOD:
-            raise BenchError(f"{name}: a clock edge at {edge:.4e} s lies away from every decision")
-        keyed[index] = float(edge)
-    return keyed
-
-
-def probe_decisions(columns, name, found, low=None, high=None):
-    """(input, sign, time to low, time to high) of every probe of one
-    comparator in one deck, or None for a probe that did not regenerate
-    within the hold; and the regeneration levels used."""
-    time = columns["scale"]
-    clock = columns["v(clk_p)"] - columns["v(clk_n)"]
-    output = threshold.output_of(columns, name)
-    inputs = threshold.inputs_of(columns, name)
-    keyed = decision_edges(name, time, clock)
-    missing = [decision for decision, *_ in found if decision not in keyed]
-    if missing:
-        raise BenchError(f"{name}: no clock edge for decisions {missing[:3]}")
-    edges = [keyed[decision] for decision, *_ in found]
-    if low is None:
-        low, high = threshold.pair_levels(time, output, edges)
-    decisions = []
-    for edge in edges:
-        grown = threshold.regeneration(time, output, edge, low, high, threshold.HOLD_SPAN)
-        x = float(np.interp(edge, time, inputs))
-        decisions.append(None if grown is None else (x, *grown))
-    return decisions, (low, high)
-
-
-def comparator_memory(runs, low, high):
-    """Thresholds of one comparator after its histories, from both decks.
-
-    runs holds (run sign, probes, decisions) for each deck, probes as
-    plan() gives them and decisions as probe_decisions() gives them,
-    with one set of levels. Calibration pairs give the thresholds after
-    one decision of either sign and the comparator's regeneration start;
-    each run probe then gives its threshold alone. Returns the rate, the
-    start and its spread, the thresholds after one decision by that
-    decision's sign, and the run thresholds by (run sign, N).
-    """
-    grown = [decision for _, _, decisions in runs for decision in decisions if decision is not None]
-    if len(grown) < 4:
-        raise BenchError(f"{len(grown)} probes regenerated, four or more expected")
-    rate = float(np.mean([decision[3] - decision[2] for decision in grown]) / np.log(high / low))
-    if rate <= 0:
-        raise BenchError("decisions do not grow between the two levels")
-    after, starts = {1: [], -1: []}, []
-    for _, probes, decisions in runs:
-        pairs = [(probe, decision) for probe, decision in zip(probes, decisions) if probe[1] == "calibration"]
-        if len(pairs) % 2 or not pairs:
-            raise BenchError("calibration probes come in pairs")
-        for (near, first), (far, second) in zip(pairs[0::2], pairs[1::2]):
-            if np.sign(near[3]) != np.sign(far[3]) or far[0] - near[0] != 4:
-                raise BenchError("a calibration pair does not share its history")
-            last = -int(np.sign(near[3]))
-            if first is None or second is None:
-                level = first[0] if second is None and first is not None else None
-                if level is None:
-                    raise BenchError("a calibration pair with a probe that did not regenerate "
-                                     "needs the other probe's input")
-                after[last].append(level)
-                continue
-            found = side_threshold(first, second, low, high)
-            after[last].append(found)
-            starts += [start_time(first, rate, found), start_time(second, rate, found)]
-    if not starts or not after[1] or not after[-1]:
-        raise BenchError("no calibration pair after each sign of decision")
-    start = float(np.mean(starts))
-    run_thresholds = {}
-    for sign, probes, decisions in runs:
-        for probe, decision in zip(probes, decisions):
-            if probe[1] != "run":
-                continue
-            if decision is None:
-                raise BenchError(f"the run probe after {probe[2]} decisions did not regenerate")
-            run_thresholds[(sign, probe[2])] = single_threshold(decision, rate, start)
-    return {"rate": rate, "start": start, "start_spread": float(np.std(starts)),
-            "after": {sign: float(np.mean(values)) for sign, values in after.items()},
-            "after_spread": {sign: float(np.ptp(values)) for sign, values in after.items()},
-            "runs": run_thresholds}
-
-
-def half_gaps(result):
-    """Half the gap between the thresholds after runs of zeros and of ones, by run length.
-
-    A run of zeros leaves the threshold higher than a run of ones where the
-    comparator holds on to its decisions, so a positive half-gap is such a
-    memory and a negative one its opposite.
-    """
-    runs = result["runs"]
-    lengths = sorted({n for _, n in runs})
-    missing = [n for n in lengths if (1, n) not in runs or (-1, n) not in runs]
-    if not lengths or missing:
-        raise BenchError(f"runs of {missing or 'no length'} lack a sign")
-    return {n: 0.5 * (runs[(-1, n)] - runs[(1, n)]) for n in lengths}
 
 
 def fit_memory(lengths, gaps, period):
@@ -433,13 +231,13 @@ def analyse(folder, heating):
             sign = run_signs(number)[name]
             _, found = plan(settle, probes, sign)
             plans.append((sign, found, columns))
-        levels = [probe_decisions(columns, name, found)[1] for _, found, columns in plans]
+        levels = [threshold.probe_decisions(columns, name, found)[1] for _, found, columns in plans]
         low = max(level[0] for level in levels)
         high = threshold.HIGH_LEVEL / threshold.LOW_LEVEL * low
-        runs = [(sign, found, probe_decisions(columns, name, found, low, high)[0])
+        runs = [(sign, found, threshold.probe_decisions(columns, name, found, low, high)[0])
                 for sign, found, columns in plans]
-        result = comparator_memory(runs, low, high)
-        result["gaps"] = half_gaps(result)
+        result = threshold.comparator_memory(runs, low, high)
+        result["gaps"] = threshold.half_gaps(result)
         result["alternating_gap"] = 0.5 * (result["after"][-1] - result["after"][1])
         result["centre"] = 0.5 * (result["after"][-1] + result["after"][1])
         results[name] = result

@@ -10,6 +10,13 @@ thresholds come from DC points with the clock held in track. Clocked
 through clock_rx, each comparator's decisions then flip at codes 0 and
 63 somewhat away from its static threshold, and that shift is carried
 linearly over the codes between.
+
+A memory window ends the clocked run. Each comparator decides
+alternately with calibration probes after a 0 and after a 1, then a run
+of LANE_RUN equal decisions with probes after the first and the last.
+The probes' regeneration times give the threshold after each history,
+and so the half-gap that the comparator's own decisions open in the
+lane: the last decision's share and the run's.
 """
 
 import sys
@@ -55,6 +62,14 @@ HIGH_LEVEL      = 40e-3
 LEVEL_LIMIT     = 150e-3
 HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
 H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
+
+MEMORY_LEVEL    = 20e-3       # input each way from the centre in the memory window, V
+PROBE_NEAR      = 2e-3        # probe levels from the centre, V
+PROBE_FAR       = 8e-3
+PROBE_SPACING   = 14          # decisions from one calibration group to the next
+LANE_RUN        = 7           # PRBS7's longest run, and so a comparator's own longest
+INPUT_CHANGE    = 40e-12      # input edge between two decisions
+SAMPLE_DELAY    = 11e-12      # clock_rx, EMF crossing to clk_p - clk_n crossing
 
 LEVELS          = ["slicer"]
 
@@ -393,7 +408,9 @@ def ramp_plan(static):
     comparators that the muxes select then: a mux passes on only the
     decision of the comparator that it selects. Returns each
     comparator's input PWL points, each window's start, per window the
-    measured ramps as (start, stop, rising), and the stop time.
+    measured ramps as (start, stop, rising), and the stop time. The
+    memory window follows the last ramp window, and its start ends the
+    list of starts.
     """
     ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * CLOCK_PERIOD
     length = 3 * ramp
@@ -407,7 +424,11 @@ def ramp_plan(static):
             points[name] += [(moved, high), (start, high), (start + ramp, low),
                              (start + 2 * ramp, high), (start + 3 * ramp, low)]
         ramps.append([(start + ramp, start + 2 * ramp, True), (start + 2 * ramp, start + 3 * ramp, False)])
-    return points, starts, ramps, starts[-1] + length + CLOCK_PERIOD
+    window = memory_window(static, starts[-1] + length + RAMP_SETTLE)
+    for name, (first, levels, _) in window.items():
+        points[name] += memory_points(name, levels, static[name][MEMORY_WINDOW[0]], first)
+    stop = max(sample_time(name, first + len(levels)) for name, (first, levels, _) in window.items())
+    return points, starts + [starts[-1] + length + RAMP_SETTLE], ramps, stop
 
 
 def window_levels(starts, levels, edge):
@@ -426,11 +447,12 @@ def clocked_deck(settings, static, name="clocked", options=""):
     vdd, vcc = settings["vdd"], settings["vcc"]
     high, low = vcc - SELECT_HIGH, vcc - SELECT_HIGH - 0.25
     sources = [f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(line)}" for name, line in points.items()]
+    windows = WINDOWS + [MEMORY_WINDOW]
     for bit in range(6):
-        levels = [vdd * ((code >> bit) & 1) for code, _ in WINDOWS]
+        levels = [vdd * ((code >> bit) & 1) for code, _ in windows]
         sources.append(f"Vh{bit} h{bit} 0 {lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
     for half_name in ("even", "odd"):
-        plus = [f"{half_name}_plus" in chosen for _, chosen in WINDOWS]
+        plus = [f"{half_name}_plus" in chosen for _, chosen in windows]
         for side, picked in (("p", plus), ("n", [not value for value in plus])):
             levels = [high if value else low for value in picked]
             sources.append(f"V{half_name}_select_{side} {half_name}_select_{side} 0 "
@@ -561,20 +583,276 @@ def pair_levels(time, output, edges):
     return low, high
 
 
+# ------------------------------------------------------------------
+# Memory
+# ------------------------------------------------------------------
+
+# The memory window after the ramps: its code and mux selects, the run
+# sign of each comparator, and its alternating decisions before the run.
+MEMORY_WINDOW   = (0, ("even_plus", "odd_minus"))
+MEMORY_SIGNS    = {"even_plus": 1, "even_minus": -1, "odd_plus": 1, "odd_minus": -1}
+MEMORY_SETTLE   = PROBE_SPACING + 4
+
+
+def memory_plan(settle, groups, probes, sign):
+    """Input of each decision of one comparator, about its centre, and its probes.
+
+    Decisions alternate for settle decisions, the last of them against
+    the run's sign, and the run of the sign follows. Calibration probes
+    sit in the last alternating decisions, in pairs at PROBE_NEAR and
+    PROBE_FAR on the side that keeps the alternation, both after the
+    same history; the second pair of a group follows the other sign. A
+    run probe after N equal decisions sits PROBE_NEAR on the run's side,
+    so the run goes on through it. Every probe follows a full-level
+    decision. Two alternating decisions end the plan. Returns the levels
+    in volts, and the probes as (decision, kind, N, level).
+    """
+    if groups < 1 or settle < PROBE_SPACING * groups + 4:
+        raise BenchError(f"{settle} settling decisions leave no room for {groups} calibration groups")
+    if not probes or min(probes) < 1 or list(probes) != sorted(set(probes)):
+        raise BenchError("run probes must be distinct, rising and one decision or more into the run")
+    if any(later - earlier < 2 for earlier, later in zip(probes, probes[1:])):
+        raise BenchError("run probes must lie two decisions apart or more")
+    levels = [-sign * MEMORY_LEVEL * (1 if (settle - 1 - k) % 2 == 0 else -1) for k in range(settle)]
+    found = []
+    for group in range(groups):
+        first = settle - PROBE_SPACING * (groups - group) - 2
+        for start in (first, first + 7):
+            expected = float(np.sign(levels[start]))
+            for offset, level in ((0, PROBE_NEAR), (4, PROBE_FAR)):
+                levels[start + offset] = expected * level
+                found.append((start + offset, "calibration", 1, expected * level))
+    levels += [sign * MEMORY_LEVEL] * (max(probes) + 1)
+    for n in probes:
+        levels[settle + n] = sign * PROBE_NEAR
+        found.append((settle + n, "run", n, sign * PROBE_NEAR))
+    levels += [-sign * MEMORY_LEVEL, sign * MEMORY_LEVEL]
+    return levels, found
+
+
+def sample_time(name, index):
+    """Expected sampling instant of a comparator's decision: even ones on
+    ck_p's fall, odd ones on its rise."""
+    first = CLOCK_PERIOD / 2 + CLOCK_EDGE / 2 + SAMPLE_DELAY
+    if COMPARATORS[name][0] == "even":
+        first += CLOCK_PERIOD / 2
+    return first + index * CLOCK_PERIOD
+
+
+def memory_points(name, levels, centre, first):
+    """PWL of one comparator's input from its decision first on: each
+    level reached half a period before its decision's sampling instant."""
+    change = sample_time(name, first) - CLOCK_PERIOD / 2
+    points = [(change + INPUT_CHANGE / 2, centre + levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        change = sample_time(name, first + index) - CLOCK_PERIOD / 2
+        points += [(change - INPUT_CHANGE / 2, centre + levels[index - 1]),
+                   (change + INPUT_CHANGE / 2, centre + levels[index])]
+    return points
+
+
+def memory_window(centres, start):
+    """Each comparator's first decision, levels and probes in the memory
+    window that starts at start, about its centre at the window's code."""
+    window = {}
+    for name, sign in MEMORY_SIGNS.items():
+        first = int(np.ceil((start + CLOCK_PERIOD / 2 + INPUT_CHANGE - sample_time(name, 0)) / CLOCK_PERIOD))
+        levels, probes = memory_plan(MEMORY_SETTLE, 1, (1, LANE_RUN), sign)
+        window[name] = (first, levels, [(first + decision, *rest) for decision, *rest in probes])
+    return window
+
+
+def decision_edges(name, time, clock):
+    """Sampling edges of a comparator in a waveform, keyed by decision index."""
+    edges = crossings(time, clock, falling=COMPARATORS[name][0] == "even")
+    keyed = {}
+    for edge in edges:
+        index = int(round((edge - sample_time(name, 0)) / CLOCK_PERIOD))
+        if index < 0 or abs(edge - sample_time(name, index)) > 0.25 * CLOCK_PERIOD:
+            raise BenchError(f"{name}: a clock edge at {edge:.4e} s lies away from every decision")
+        keyed[index] = float(edge)
+    return keyed
+
+
+def probe_decisions(columns, name, found, low=None, high=None):
+    """(input, sign, time to low, time to high) of every probe of one
+    comparator, and the regeneration levels: pair_levels() over all the
+    probes unless given. A probe that did not regenerate within the hold
+    has sign 0 and no times."""
+    time = columns["scale"]
+    clock = columns["v(clk_p)"] - columns["v(clk_n)"]
+    output = output_of(columns, name)
+    inputs = inputs_of(columns, name)
+    keyed = decision_edges(name, time, clock)
+    missing = [decision for decision, *_ in found if decision not in keyed]
+    if missing:
+        raise BenchError(f"{name}: no clock edge for decisions {missing[:3]}")
+    edges = [keyed[decision] for decision, *_ in found]
+    if low is None:
+        low, high = pair_levels(time, output, edges)
+    decisions = []
+    for edge in edges:
+        grown = regeneration(time, output, edge, low, high, HOLD_SPAN)
+        x = float(np.interp(edge, time, inputs))
+        decisions.append((x, 0, np.nan, np.nan) if grown is None else (x, *grown))
+    return decisions, (low, high)
+
+
+def side_threshold(first, second, low, high):
+    """Threshold from two decisions after the same history, on either side.
+
+    first and second are (input, sign, time to low, time to high). As in
+    pair_threshold, a decision's time to high falls by the regeneration
+    constant for each factor e of its input's distance from the
+    threshold; two decisions of one sign give the threshold outside their
+    inputs, two of opposite signs between them.
+    """
+    if not np.all(np.isfinite([*first, *second])):
+        raise BenchError("a decision holds NaN or infinity")
+    (x_one, s_one, low_one, high_one), (x_two, s_two, low_two, high_two) = first, second
+    if s_one != s_two:
+        return pair_threshold(first, second, low, high)
+    if x_one == x_two:
+        raise BenchError("two decisions of one sign at one input give no threshold")
+    rates = [high_one - low_one, high_two - low_two]
+    if min(rates) <= 0:
+        raise BenchError("a decision does not grow between the two levels")
+    constant = np.mean(rates) / np.log(high / low)
+    ratio = np.exp(np.clip((high_two - high_one) / constant, -50, 50))
+    if abs(ratio - 1) < 1e-6:
+        raise BenchError("two decisions of one sign regenerate alike")
+    found = (x_one - ratio * x_two) / (1 - ratio)
+    if s_one * (x_one - found) <= 0 or s_two * (x_two - found) <= 0:
+        raise BenchError("two decisions of one sign regenerate against their inputs' order")
+    return float(found)
+
+
+def start_time(decision, rate, threshold_level):
+    """A comparator's regeneration start: the time to high that a decision
+    would take one volt from the threshold, from a decision whose
+    threshold is known."""
+    x, sign, _, high_time = decision
+    distance = sign * (x - threshold_level)
+    if distance <= 0:
+        raise BenchError("a calibration decision lies on the wrong side of its threshold")
+    return high_time + rate * np.log(distance)
+
+
+def single_threshold(decision, rate, start):
+    """Threshold from one decision, given the comparator's start time and rate."""
+    if not np.all(np.isfinite([*decision, rate, start])) or rate <= 0:
+        raise BenchError("a decision, its rate or its start is garbled")
+    x, sign, _, high_time = decision
+    return float(x - sign * np.exp((start - high_time) / rate))
+
+
+def comparator_memory(runs, low, high):
+    """Thresholds of one comparator after its histories, from one run or more.
+
+    runs holds (run sign, probes, decisions) for each run, probes as
+    memory_plan() gives them and decisions as probe_decisions() gives
+    them, with one set of levels. Calibration pairs give the thresholds
+    after one decision of either sign and the comparator's regeneration
+    start; each run probe then gives its threshold alone. Returns the
+    rate, the start and its spread, the thresholds after one decision by
+    that decision's sign with their spreads, and the run thresholds by
+    (run sign, N).
+    """
+    grown = [decision for _, _, decisions in runs for decision in decisions if decision[1] != 0]
+    if len(grown) < 4:
+        raise BenchError(f"{len(grown)} probes regenerated, four or more expected")
+    rate = float(np.mean([decision[3] - decision[2] for decision in grown]) / np.log(high / low))
+    if not rate > 0:
+        raise BenchError("decisions do not grow between the two levels")
+    after, starts = {1: [], -1: []}, []
+    for _, probes, decisions in runs:
+        if len(probes) != len(decisions):
+            raise BenchError(f"{len(decisions)} decisions for {len(probes)} probes")
+        pairs = [(probe, decision) for probe, decision in zip(probes, decisions) if probe[1] == "calibration"]
+        if len(pairs) % 2 or not pairs:
+            raise BenchError("calibration probes come in pairs")
+        for (near, first), (far, second) in zip(pairs[0::2], pairs[1::2]):
+            if np.sign(near[3]) != np.sign(far[3]) or far[0] - near[0] != 4:
+                raise BenchError("a calibration pair does not share its history")
+            last = -int(np.sign(near[3]))
+            if first[1] == 0 and second[1] == 0:
+                raise BenchError("neither probe of a calibration pair regenerated")
+            if first[1] == 0 or second[1] == 0:
+                # A probe that did not regenerate lay at the threshold.
+                after[last].append(first[0] if first[1] == 0 else second[0])
+                continue
+            found = side_threshold(first, second, low, high)
+            after[last].append(found)
+            starts += [start_time(first, rate, found), start_time(second, rate, found)]
+    if not starts or not after[1] or not after[-1]:
+        raise BenchError("no calibration pair after each sign of decision")
+    start = float(np.mean(starts))
+    run_thresholds = {}
+    for sign, probes, decisions in runs:
+        for probe, decision in zip(probes, decisions):
+            if probe[1] != "run":
+                continue
+            if decision[1] == 0:
+                run_thresholds[(sign, probe[2])] = decision[0]
+            else:
+                run_thresholds[(sign, probe[2])] = single_threshold(decision, rate, start)
+    return {"rate": rate, "start": start, "start_spread": float(np.std(starts)),
+            "after": {sign: float(np.mean(values)) for sign, values in after.items()},
+            "after_spread": {sign: float(np.ptp(values)) for sign, values in after.items()},
+            "runs": run_thresholds}
+
+
+def half_gaps(result):
+    """Half the gap between the thresholds after runs of zeros and of ones, by run length.
+
+    A run of zeros leaves the threshold higher than a run of ones where the
+    comparator holds on to its decisions, so a positive half-gap is such a
+    memory and a negative one its opposite.
+    """
+    runs = result["runs"]
+    lengths = sorted({n for _, n in runs})
+    missing = [n for n in lengths if (1, n) not in runs or (-1, n) not in runs]
+    if not lengths or missing:
+        raise BenchError(f"runs of {missing or 'no length'} lack a sign")
+    return {n: 0.5 * (runs[(-1, n)] - runs[(1, n)]) for n in lengths}
+
+
+def lane_memory(result, sign, run=LANE_RUN):
+    """Half-gap after a run of run equal decisions, from one run of one sign.
+
+    The last decision's share is half the gap between the calibration
+    thresholds after a 0 and after a 1. The run's own share is how far the
+    threshold moves, against the run's sign, from one equal decision to
+    run of them, which a settled comparator does alike for either sign.
+    Returns (last decision's share, run's share, their sum), signed as
+    half_gaps() signs them.
+    """
+    runs = result["runs"]
+    if (sign, 1) not in runs or (sign, run) not in runs:
+        raise BenchError(f"no run probe after 1 and {run} decisions of sign {sign}")
+    last = 0.5 * (result["after"][-1] - result["after"][1])
+    heating = sign * (runs[(sign, 1)] - runs[(sign, run)])
+    return float(last), float(heating), float(last + heating)
+
+
 def clocked_thresholds(settings, static):
     """Decision threshold of each comparator, selected, at codes 0 and 63.
 
     The first round ramps about the static thresholds. Where a ramp sees
     no flip, the comparator's centre at that code moves RAMP_MOVE towards
     its threshold and the next round runs, up to RAMP_ROUNDS rounds.
-    Returns {(name, code): (mean of the flips up and down, half their gap)}.
+    Returns {(name, code): (mean of the flips up and down, half their
+    gap)}, and each comparator's memory from the last round's memory
+    window as lane_memory() gives it.
     """
     centres = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
     for round_number in range(RAMP_ROUNDS):
         name_of_run = "clocked" if round_number == 0 else f"clocked{round_number}"
-        found, moves = clocked_round(settings, centres, name_of_run)
+        found, moves, memory = clocked_round(settings, centres, name_of_run)
         if not moves:
-            return found
+            return found, memory
         for (name, code), direction in moves.items():
             centres[name][code] += direction * RAMP_MOVE
             print(f"threshold: {name_of_run}: {name} at code {code} sees no flip; centre moved to "
@@ -584,8 +862,9 @@ def clocked_thresholds(settings, static):
 
 
 def clocked_round(settings, centres, name_of_run):
-    """One clocked run about the centres: the thresholds found, and the
-    direction to move each centre whose ramps saw no flip."""
+    """One clocked run about the centres: the thresholds found, the
+    direction to move each centre whose ramps saw no flip, and the
+    comparators' memory."""
     text, vectors = clocked_deck(settings, centres, name_of_run)
     # Again at reltol 1e-4 where it stops: with the tolerances of 1 nA and
     # 10 uV one mismatch sample's clock receiver stopped 0.13 ns in at
@@ -600,7 +879,7 @@ def clocked_round(settings, centres, name_of_run):
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]
     clock = columns["v(clk_p)"] - columns["v(clk_n)"]
-    _, _, ramps, _ = ramp_plan(centres)
+    _, starts, ramps, _ = ramp_plan(centres)
     found, moves = {}, {}
     for (code, chosen), measured in zip(WINDOWS, ramps):
         for name in chosen:
@@ -619,7 +898,13 @@ def clocked_round(settings, centres, name_of_run):
                 found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
     if not moves and len(found) != 2 * len(COMPARATORS):
         raise BenchError(f"{len(found)} clocked thresholds, {2 * len(COMPARATORS)} expected")
-    return found, moves
+    window = memory_window(centres, starts[-1])
+    memory = {}
+    for name, (_, _, probes) in window.items():
+        decisions, (low, high) = probe_decisions(columns, name, probes)
+        result = comparator_memory([(MEMORY_SIGNS[name], probes, decisions)], low, high)
+        memory[name] = lane_memory(result, MEMORY_SIGNS[name])
+    return found, moves, memory
 
 
 def carried_shift(static, clocked):
@@ -697,7 +982,7 @@ def main():
         blockrun.write_spiceinit(settings["folder"])
         ends = static_ends(settings)
         static = static_thresholds(settings, ends)
-        clocked = clocked_thresholds(settings, static)
+        clocked, memory = clocked_thresholds(settings, static)
         decided = carried_shift(static, clocked)
         figures = threshold_figures(decided)
         still = threshold_figures(static)
@@ -721,6 +1006,9 @@ def main():
     print(f"static_reversals = {still['reversals']}")
     print(f"clocked_shift_mv = {max(shifts) * 1e3:.3f}")
     print(f"hysteresis_mv = {max(gaps) * 1e3:.3f}")
+    print(f"memory_mv = {max(abs(total) for _, _, total in memory.values()) * 1e3:.3f}")
+    print(f"memory_last_mv = {max(abs(last) for last, _, _ in memory.values()) * 1e3:.3f}")
+    print(f"memory_run_mv = {max(abs(run) for _, run, _ in memory.values()) * 1e3:.3f}")
     for name in COMPARATORS:
         sign = COMPARATORS[name][1]
         levels = decided[name]
@@ -731,6 +1019,10 @@ def main():
             centre, gap = clocked[(name, end)]
             print(f"{name}_static{end}_mv = {static[name][end] * 1e3:.3f}")
             print(f"{name}_hysteresis{end}_mv = {gap * 1e3:.3f}")
+        last, run, total = memory[name]
+        print(f"{name}_memory_mv = {abs(total) * 1e3:.3f}")
+        print(f"{name}_memory_last_mv = {last * 1e3:.3f}")
+        print(f"{name}_memory_run_mv = {run * 1e3:.3f}")
     np.savetxt(settings["folder"] / "thresholds.txt",
                np.column_stack([np.arange(CODES)] + [decided[name] * 1e3 for name in COMPARATORS]
                                + [static[name] * 1e3 for name in COMPARATORS]),

@@ -180,7 +180,7 @@ def fake_rounds(truth, runs, hysteresis=0.0):
                     moves[(name, code)] = 1 if beyond[0] > 0 else -1
                 else:
                     found[(name, code)] = (truth[name][code], hysteresis)
-        return found, moves
+        return found, moves, {}
     return clocked_round
 
 
@@ -191,7 +191,7 @@ def test_clocked_rounds_move_towards_a_far_threshold(monkeypatch, shift):
     truth["even_minus"][TOP] += shift
     runs = []
     monkeypatch.setattr(threshold, "clocked_round", fake_rounds(truth, runs))
-    found = threshold.clocked_thresholds({}, static)
+    found, _ = threshold.clocked_thresholds({}, static)
     assert found[("even_minus", TOP)][0] == pytest.approx(truth["even_minus"][TOP])
     assert found[("odd_plus", 0)][0] == pytest.approx(truth["odd_plus"][0])
     assert len(runs) == (2 if abs(shift) < threshold.RAMP_MARGIN + threshold.RAMP_MOVE else 3)
@@ -203,7 +203,7 @@ def test_clocked_rounds_reach_a_comparator_with_hysteresis(monkeypatch):
     truth["even_minus"][TOP] -= 0.011
     runs = []
     monkeypatch.setattr(threshold, "clocked_round", fake_rounds(truth, runs, hysteresis=0.0021))
-    found = threshold.clocked_thresholds({}, static)
+    found, _ = threshold.clocked_thresholds({}, static)
     assert found[("even_minus", TOP)] == pytest.approx((truth["even_minus"][TOP], 0.0021))
     assert len(runs) == 2
 
@@ -330,7 +330,7 @@ def test_carried_shift_is_linear_between_the_clocked_ends():
 def test_ramp_plan_places_each_comparator_about_its_own_threshold():
     static = ideal(offsets=(0.3e-3, -0.4e-3, 0.1e-3, 0.0))
     points, starts, ramps, stop = threshold.ramp_plan(static)
-    assert len(starts) == len(threshold.WINDOWS) == len(ramps)
+    assert len(starts) == len(threshold.WINDOWS) + 1 == len(ramps) + 1
     for (code, _), measured in zip(threshold.WINDOWS, ramps):
         (up_start, up_stop, up), (down_start, down_stop, down) = measured
         assert up and not down
@@ -342,6 +342,16 @@ def test_ramp_plan_places_each_comparator_about_its_own_threshold():
             middle = 0.5 * (up_start + up_stop)
             assert np.interp(middle, times, values) == pytest.approx(static[name][code], abs=1e-9)
     assert stop > ramps[-1][-1][1]
+    window = threshold.memory_window(static, starts[-1])
+    for name, line in points.items():
+        times = np.array([t for t, _ in line])
+        values = np.array([v for _, v in line])
+        first, levels, probes = window[name]
+        assert threshold.sample_time(name, first) - threshold.CLOCK_PERIOD / 2 > ramps[-1][-1][1]
+        assert threshold.sample_time(name, first + len(levels) - 1) < stop
+        for decision, _, _, level in probes:
+            at = threshold.sample_time(name, decision)
+            assert np.interp(at, times, values) == pytest.approx(static[name][0] + level, abs=1e-12)
 
 
 def test_static_points_step_the_bits_between_codes():
@@ -377,3 +387,189 @@ def test_pair_levels_rise_above_the_starts():
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.06
     with pytest.raises(BenchError):
         threshold.pair_levels(time, wave, [100e-12, 300e-12])
+
+
+# ------------------------------------------------------------------
+# Memory
+# ------------------------------------------------------------------
+
+PERIOD = threshold.CLOCK_PERIOD
+LATCH_RATE = 6e-12
+LATCH_GAIN = 3.0
+LATCH_START = 5e-12
+LOW, HIGH = 20e-3, 80e-3
+CENTRE = 0.4e-3
+LAST = 2.5e-3           # last decision's share of the synthetic comparator
+HEATING = 1.5e-3        # self-heating share after a long run
+TAU = 6e-9
+
+
+def decision(x, level):
+    """(input, sign, time to low, time to high) of an exponential latch."""
+    distance = abs(x - level)
+    return (x, 1 if x > level else -1,
+            LATCH_START + LATCH_RATE * np.log(LOW / (LATCH_GAIN * distance)),
+            LATCH_START + LATCH_RATE * np.log(HIGH / (LATCH_GAIN * distance)))
+
+
+def known_threshold(history, last_share=LAST):
+    """Threshold after a history of decision signs, newest last."""
+    last = history[-1]
+    run = 1
+    while run < len(history) and history[-1 - run] == last:
+        run += 1
+    return CENTRE - last * (last_share + HEATING * (1 - np.exp(-run * PERIOD / TAU)))
+
+
+def synthetic_run(settle, groups, probes, sign, last_share=LAST):
+    """Probes of a synthetic comparator through one memory plan."""
+    levels, found = threshold.memory_plan(settle, groups, probes, sign)
+    history, probed = [], {}
+    wanted = {entry[0] for entry in found}
+    for index, level in enumerate(levels):
+        x = CENTRE + level
+        if index == 0:
+            history.append(int(np.sign(level)))
+            continue
+        level_now = known_threshold(history, last_share)
+        if index in wanted:
+            probed[index] = decision(x, level_now)
+        history.append(1 if x > level_now else -1)
+    return sign, found, [probed[entry[0]] for entry in found]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_memory_plan_alternates_then_runs_with_its_probes(sign):
+    settle, probes = 40, (1, 3, 10)
+    levels, found = threshold.memory_plan(settle, 2, probes, sign)
+    assert len(levels) == settle + max(probes) + 1 + 2
+    assert np.sign(levels[settle - 1]) == -sign
+    assert all(np.sign(level) == sign for level in levels[settle:settle + max(probes) + 1])
+    assert [(entry[0], entry[2]) for entry in found if entry[1] == "run"] == [(settle + n, n) for n in probes]
+    assert len([entry for entry in found if entry[1] == "calibration"]) == 8
+    for index, kind, _, level in found:
+        assert levels[index] == level
+        assert abs(levels[index - 1]) == threshold.MEMORY_LEVEL
+        if kind == "calibration":
+            assert np.sign(levels[index - 1]) == -np.sign(level)
+        else:
+            assert np.sign(level) == sign and abs(level) == threshold.PROBE_NEAR
+
+
+@pytest.mark.parametrize("settle, groups, probes", [
+    (17, 1, (1, 7)),         # no room for the calibration
+    (40, 0, (1, 7)),         # no calibration
+    (40, 1, (7, 1)),         # not rising
+    (40, 1, (1, 2)),         # next to each other
+    (40, 1, (0, 7)),         # before the run
+    (40, 1, ()),             # none
+])
+def test_memory_plan_refuses_bad_probes(settle, groups, probes):
+    with pytest.raises(BenchError):
+        threshold.memory_plan(settle, groups, probes, 1)
+
+
+def test_memory_points_change_half_a_period_before_each_decision():
+    points = threshold.memory_points("even_plus", [0.02, -0.02, -0.02, 0.002], 1e-3, 10)
+    assert len(points) == 5
+    assert points[0] == pytest.approx((threshold.sample_time("even_plus", 10) - PERIOD / 2
+                                       + threshold.INPUT_CHANGE / 2, 0.021))
+    assert points[1][0] == pytest.approx(threshold.sample_time("even_plus", 11) - PERIOD / 2
+                                         - threshold.INPUT_CHANGE / 2)
+    assert points[-1][1] == pytest.approx(0.003)
+    assert threshold.sample_time("even_plus", 0) - threshold.sample_time("odd_plus", 0) == pytest.approx(PERIOD / 2)
+
+
+def test_decision_edges_keyed_and_stray_edges_refused():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    clock = np.sin(2 * np.pi * (time - threshold.sample_time("odd_plus", 0)) / PERIOD)
+    edges = threshold.decision_edges("odd_plus", time, clock)
+    assert sorted(edges)[:3] == [0, 1, 2]
+    assert edges[3] == pytest.approx(threshold.sample_time("odd_plus", 3), abs=1e-12)
+    with pytest.raises(BenchError):
+        threshold.decision_edges("even_plus", time, np.sin(2 * np.pi * (time - 0.3 * PERIOD) / PERIOD))
+
+
+@pytest.mark.parametrize("x_one, x_two", [(2e-3, 8e-3), (8e-3, 2e-3), (-2e-3, -8e-3), (-8e-3, 6e-3)])
+def test_side_threshold_known_answer_in_either_order(x_one, x_two):
+    level = -1.3e-3
+    found = threshold.side_threshold(decision(x_one, level), decision(x_two, level), LOW, HIGH)
+    assert found == pytest.approx(level, abs=1e-9)
+
+
+def test_side_threshold_catches_a_doubled_distance():
+    level = -1.3e-3
+    first, second = decision(2e-3, level), decision(8e-3, level)
+    doubled = (second[0], second[1], second[2] - LATCH_RATE * np.log(2), second[3] - LATCH_RATE * np.log(2))
+    assert abs(threshold.side_threshold(first, doubled, LOW, HIGH) - level) > 1e-3
+
+
+def test_side_threshold_refuses_garbled_pairs():
+    first = decision(2e-3, 0.0)
+    with pytest.raises(BenchError):
+        threshold.side_threshold(first, first, LOW, HIGH)
+    with pytest.raises(BenchError):
+        threshold.side_threshold(first, (8e-3, 1, first[2] + 1e-12, first[3] + 2e-12), LOW, HIGH)
+    with pytest.raises(BenchError):
+        threshold.side_threshold(first, (8e-3, 1, np.nan, first[3]), LOW, HIGH)
+
+
+def test_single_threshold_from_the_start_time():
+    level = 2.7e-3
+    reference = decision(-4e-3, level)
+    start = threshold.start_time(reference, LATCH_RATE, level)
+    for x in (-1e-3, 4e-3, 9e-3):
+        assert threshold.single_threshold(decision(x, level), LATCH_RATE, start) == pytest.approx(level, abs=1e-9)
+    with pytest.raises(BenchError):
+        threshold.start_time(reference, LATCH_RATE, -5e-3)
+    with pytest.raises(BenchError):
+        threshold.single_threshold((1e-3, 0, np.nan, np.nan), LATCH_RATE, start)
+
+
+def test_comparator_memory_known_thresholds_after_each_history():
+    probes = (1, 3, 7, 20)
+    runs = [synthetic_run(40, 2, probes, sign) for sign in (1, -1)]
+    result = threshold.comparator_memory(runs, LOW, HIGH)
+    assert result["rate"] == pytest.approx(LATCH_RATE, rel=1e-9)
+    one = HEATING * (1 - np.exp(-PERIOD / TAU))
+    assert result["after"][1] == pytest.approx(CENTRE - LAST - one, abs=1e-9)
+    assert result["after"][-1] == pytest.approx(CENTRE + LAST + one, abs=1e-9)
+    gaps = threshold.half_gaps(result)
+    for n in probes:
+        assert gaps[n] == pytest.approx(LAST + HEATING * (1 - np.exp(-n * PERIOD / TAU)), abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lane_memory_from_one_run_of_either_sign(sign):
+    result = threshold.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), sign)], LOW, HIGH)
+    last, heating, total = threshold.lane_memory(result, sign)
+    one = HEATING * (1 - np.exp(-PERIOD / TAU))
+    assert last == pytest.approx(LAST + one, abs=1e-9)
+    assert heating == pytest.approx(HEATING * (np.exp(-PERIOD / TAU) - np.exp(-7 * PERIOD / TAU)), abs=1e-9)
+    assert total == pytest.approx(LAST + HEATING * (1 - np.exp(-7 * PERIOD / TAU)), abs=1e-9)
+    with pytest.raises(BenchError):
+        threshold.lane_memory(result, -sign)
+
+
+def test_lane_memory_of_a_comparator_that_lets_go_is_negative():
+    result = threshold.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), 1, -4 * LAST)],
+                                         LOW, HIGH)
+    assert threshold.lane_memory(result, 1)[0] < -5e-3
+
+
+def test_comparator_memory_takes_a_stalled_probe_at_its_input_and_refuses_garbled_runs():
+    sign, found, decisions = synthetic_run(40, 2, (1, 3, 7), 1)
+    stalled = list(decisions)
+    stalled[-1] = (stalled[-1][0], 0, np.nan, np.nan)
+    result = threshold.comparator_memory([(sign, found, stalled)], LOW, HIGH)
+    assert result["runs"][(1, 7)] == stalled[-1][0]
+    with pytest.raises(BenchError):
+        threshold.comparator_memory([(sign, found, decisions[:-1])], LOW, HIGH)
+    with pytest.raises(BenchError):
+        threshold.half_gaps(result)
+    silent = list(decisions)
+    for index in (0, 1):
+        assert found[index][1] == "calibration"
+        silent[index] = (silent[index][0], 0, np.nan, np.nan)
+    with pytest.raises(BenchError):
+        threshold.comparator_memory([(sign, found, silent)], LOW, HIGH)
