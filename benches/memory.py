@@ -264,7 +264,9 @@ def report(corner_name, heating, results):
                  + "   (of the calibration thresholds, mV)")
     lines.append("rate   " + " ".join(f"{result['rate'] * 1e12:11.3f}" for result in results.values())
                  + "   (regeneration constant, ps)")
+    lines.append("selected by their muxes: even_plus and odd_minus")
     key = f"{corner_name}_{'heated' if heating else 'unheated'}"
+    figures[f"{key}_calibration_gap_mv"] = np.mean([result["alternating_gap"] for result in results.values()]) * 1e3
     figures[f"{key}_gap1_mv"] = mean_gaps[0] * 1e3
     figures[f"{key}_gap{lengths[-1]}_mv"] = mean_gaps[-1] * 1e3
     if heating:
