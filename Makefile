@@ -63,7 +63,7 @@ shares: netlists
 # ---------------------------------------------------------------- comparator memory
 # Threshold of the nominal comparator after runs of 1 to 300 equal
 # decisions, self-heating on and, in a copy of the cells, off, outside
-# CI: eight runs, about 120 CPU minutes at slow and typical.
+# CI: eight runs, about 85 CPU minutes at slow and typical.
 MEMORY_CORNERS ?= slow typical
 memory: netlists
 	$(PYTHON) benches/memory.py $(MEMORY_CORNERS:%=--corner %) -j 2 --out build/memory

@@ -708,6 +708,126 @@ trim_cover (at least 40.5 mV, 4.5 times that) hold the coverage at every
 corner; the sigma rows stand in ``signoff/pending``. The mean offset is
 not explained.
 
+Comparator memory
+~~~~~~~~~~~~~~~~~
+
+A comparator's threshold moves with its own decisions. After a 1 it lies
+lower and after a 0 higher, by the half-gap m, so a comparator holds on to
+its last state. Two mechanisms add up. The latch's output nodes keep part
+of the last decision through the next track phase: at slow the selected
+comparator's q_p - q_n still held 10.5 mV of the latched 265 mV at the
+next sampling instant (same run), against about 1.9 times the input from the
+preamp (gain 0.65) and the track pair. This share acts after a single
+decision and sets m at the lane's run lengths. The pairs' self-heating
+adds a share over runs of equal decisions that settles with a time
+constant of about 12 ns, so it is small within PRBS7's longest run of 7
+bits and reaches about 1 mV after 60 ns.
+
+The shares were found with ``make memory`` (``benches/memory.py``) on
+nominal devices, the schematic comparator and mux
+(``build/xschem/comparator.spice``, not the extracted cells), h1 code 0,
+trims at 32 and an input of 20 mV either way about the centre. The four
+slicers decide alternately for 30 ns, then 300 equal decisions, and
+probe decisions near the threshold are read by their regeneration times:
+pairs in the alternating decisions give the threshold after one
+decision of either sign, and single probes inside the run give it after
+N equal decisions. A second deck swaps each comparator's run sign. The
+decks ran once with self-heating and once on a copy of the cells with
+selft=0 on every npn13G2. The table gives the mean half-gap of the four
+comparators (hand run of ``make memory`` on commit 68c534e, analysed on
+commit 421b578, 85 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Equal decisions before the probe
+     - slow (mV)
+     - slow, self-heating off (mV)
+     - typical (mV)
+     - typical, self-heating off (mV)
+   * - 1
+     - 4.54
+     - 4.32
+     - 2.45
+     - 2.23
+   * - 7
+     - 4.63
+     - 4.34
+     - 2.54
+     - 2.24
+   * - 100
+     - 5.26
+     - 4.36
+     - 3.27
+     - 2.25
+   * - 300
+     - 5.42
+     -
+     - 3.46
+     -
+   * - After one decision, calibration pairs
+     - 4.16
+     - 4.14
+     - 1.94
+     - 1.94
+   * - Fit: last decision, self-heating, time constant
+     - 4.53, 0.90, 11.9 ns
+     -
+     - 2.43, 1.04, 12.3 ns
+     -
+
+With self-heating off the half-gap stays within 0.04 mV from 1 to 100
+decisions, and the calibration pairs read the same share with it on, so
+the last decision's share is electrical. The comparators that their
+muxes select (even +h1 and odd -h1) carry 1.6 to 1.8 times the half-gap
+of the unselected ones, 5.15 against 3.16 mV from the calibration pairs
+at slow, because the mux's input pair loads the latch's output nodes. Single
+probes read 0.3 to 0.6 mV more than the calibration pairs after the same
+history, which bounds the method's error on absolute figures; the growth
+along a run comes from single probes alone and is read much finer.
+
+The own row memory_half_gap holds m after 7 equal decisions at 2 mV at
+every corner. Bench threshold reads it in a memory window after its
+ramps, at h1 code 0: the last decision's share from calibration pairs
+and the run's share from single probes after 1 and 7 equal decisions.
+Its decks start from an operating point with the clock held, and the
+window follows 22 ns of ramps. The table gives the worst of the four
+comparators and its two shares on the extracted comparator and mux
+(hand runs of ``signoff sim signoff/lane.toml threshold --corner C`` on
+commit 421b578).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - m after 7 decisions (mV)
+     - Last decision (mV)
+     - Run of 7 (mV)
+     - Unselected, worst (mV)
+     - Limit (mV)
+   * - typical
+     - 4.66
+     - 4.58
+     - 0.10
+     - 3.05
+     - 2
+   * - slow
+     - 8.57
+     - 8.43
+     - 0.17
+     - 5.82
+     - 2
+
+The extracted cells carry 1.6 to 1.8 times the schematic's last-decision
+share (8.43 against 5.15 mV at slow, 4.58 against 2.49 mV at typical), as
+their output nodes carry more capacitance (section 4.9). The row is not
+met and stands in ``signoff/pending``; slow_cold and fast were not run.
+The memory window adds 6.2 ns to the clocked deck, and the bench took
+294 CPU s at typical against 235 s before (hand runs). Half the latch
+load at twice the latch tail read 1.91 mV at slow on a scratch copy of
+the schematic, with the floor at 1.95 mV, and was not drawn (Design
+failures, section 22).
+
 4.8 Device voltages
 -------------------
 

@@ -1228,3 +1228,61 @@ the sigma rows stand pending with the last.
        ran sample 5, whose gmin stepping failed too, in 62 CPU s (hand
        runs on the decks of that run). In the CI run of
        commit a4ea981 sample 8 took 299.6 CPU s, and CI 3279 s.
+
+22 Comparator memory
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bench threshold read half the gap between each comparator's rising
+       and falling flips as 4.1 mV at typical, 7.3 mV at slow, 5.9 mV at
+       slow_cold and 2.3 mV at fast, and bench offset, which ramps upward
+       only, read raw offsets whose mean over a corner's 32 comparators
+       lay the half-gap and about 1.2 mV below the nominal comparator's
+       (clean-clone CI run of commit 884d458).
+     - The latch keeps part of its last decision. On the schematic at
+       slow the selected comparator's q_p - q_n still held 10.5 mV of the
+       latched 265 mV at the next sampling instant, against about 1.9
+       times the input from the preamp (gain 0.65) and the track pair, so
+       one decision moves the threshold by 5.15 mV (make memory, hand run
+       on commit 68c534e, nominal devices, h1 code 0). With self-heating
+       off the same share reads 5.14 mV and stays flat to 100 decisions.
+       The pairs' self-heating adds 0.90 mV over long runs at slow and
+       1.04 mV at typical, with a time constant of 11.9 and 12.3 ns, and
+       0.08 to 0.10 mV within 7 decisions. A mux that selects the
+       comparator loads its output nodes: unselected, the last decision
+       moves it by 3.16 mV at slow. On the extracted cells the share is
+       1.6 to 1.8 times the schematic's: 8.43 against 5.15 mV at slow and
+       4.58 against 2.49 mV at typical in bench threshold.
+     - Open. The memory has its own row, memory_half_gap, 2 mV after 7
+       equal decisions, read in a memory window of bench threshold;
+       4.66 mV at typical and 8.57 mV at slow on the extracted cells (hand
+       runs of bench threshold on commit 421b578), so it stands in
+       ``signoff/pending``. A settled clocked start does not remove a
+       one-decision memory, so the offset figures must be read at the
+       centre of a rising and a falling flip, and the model's two-state
+       chain keys on the comparator's own last decision, which carries
+       all but 0.1 mV of it at the lane's run lengths.
+   * - Attempt 1: half the latch load, 208 instead of 417 Ohm (rppd 4 um
+       wide instead of 2 um), and twice the latch tail, 1.2 mA (M2 with
+       m=2), keep the 250 mV swing and halve the output nodes' time
+       constant.
+     - Less of the last decision is left at the next sampling instant
+       when the output nodes track faster.
+     - At slow with self-heating off the last decision's share fell from
+       5.14 to 1.36 mV selected and from 3.14 to 0.89 mV unselected
+       (scratch run of the memory decks, alternating decisions with
+       calibration pairs). In bench threshold at slow on
+       the scratch schematic the row read 1.91 mV (last decision 1.65 mV,
+       run of 7 0.29 mV, as the doubled tail heats more), the floor at h1
+       code 0 rose to 1.95 mV against its 2 mV (1.24 mV extracted before),
+       and the comparator's delay fell from 26.3 to 15.8 ps (schematic,
+       hand runs). Not drawn: the drawn cell would carry about 1.6 times
+       the schematic's share and miss 2 mV again at about 3 mV, the floor
+       would reach its row, and the four comparators would draw 2.4 mA
+       more.
