@@ -716,8 +716,8 @@ lower and after a 0 higher, by the half-gap m, so a comparator holds on to
 its last state. Two mechanisms add up. The latch's output nodes keep part
 of the last decision through the next track phase: at slow the selected
 comparator's q_p - q_n still held 10.5 mV of the latched 265 mV at the
-next sampling instant (same run), against about 1.9 times the input from the
-preamp (gain 0.65) and the track pair. This share acts after a single
+next sampling instant (the make memory run below), against about 1.9
+times the input from the preamp (gain 0.65) and the track pair. This share acts after a single
 decision and sets m at the lane's run lengths. The pairs' self-heating
 adds a share over runs of equal decisions that settles with a time
 constant of about 12 ns, so it is small within PRBS7's longest run of 7
