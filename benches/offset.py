@@ -57,9 +57,9 @@ DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
 CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 
 # Every clocked deck starts from an operating point with the clock held,
-# and the clock pairs' self-heating then moved each threshold by about
-# 5 mV over the first nanoseconds, with a time constant of about 11 ns.
-# One deck a run therefore clocks the front end with alternating
+# whose thermal state lies up to 4 K from the running clock's in the clock
+# pairs and muxes, and settles with a time constant of about 12 ns. One
+# deck a run therefore clocks the front end with alternating
 # decisions, and the later decks hold each thermal node that moved at its
 # settled rise through their operating point. Every window ramps up
 # through its thresholds and down again: the centre of the two flips is

@@ -565,7 +565,7 @@ the same front end: the four DACs step a code a level, and each code's
 load-node difference is taken back to the input through that comparator's
 own preamp curve, measured in the same run at code 32.
 
-The comparator remembers its decisions (section 4.10), so every clocked
+The comparator remembers its decisions (below, Comparator memory), so every clocked
 figure is read where the comparator operates. One settling deck a run
 clocks the front end for 12 ns with the decisions of every comparator
 alternating, and the thermal nodes of the clock receiver and both DFE
@@ -606,24 +606,32 @@ corner's 32 comparators those raw offsets had a mean of -5.35 mV at
 typical, -8.55 mV at slow and -7.10 mV at slow_cold (clean-clone CI run of
 commit 884d458), against +0.45 to +0.79 mV for the nominal comparator, and
 the stored trims zeroed that one-sided threshold. The table gives the
-figures of the hand runs named, on the extracted comparator and mux
-(``signoff sim signoff/lane.toml offset --corner C --samples 2``).
+figures of a hand run on the extracted comparator and mux (``signoff sim
+signoff/lane.toml offset --corner slow --samples 2`` on commit 61b7f75),
+in the order even +h1, even -h1, odd +h1, odd -h1; the CPU column is
+ngspice's time a run.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Raw offset at the centre, four comparators (mV)
+     - Raw offset at the centre (mV)
      - Half-gap at code 32 (mV)
      - Residual at the centre, worst last check (mV)
      - One-sided residuals of that check, rising / falling (mV)
      - CPU s
-   * - typical, sample 2, commit ddd4722
-     - -0.67, 1.14, -14.67, 6.14
-     - 3.46 to 4.46
-     - 1.89
-     - -2.00 / 5.79
-     - 667
+   * - slow, sample 1
+     - -0.13, 7.91, 3.87, 3.91
+     - 6.69 to 7.82
+     - 1.61
+     - -4.85 / 8.07
+     - 615
+   * - slow, sample 2
+     - -1.95, 1.04, -17.95, 8.04
+     - 7.27 to 7.82
+     - 1.47
+     - -5.58 / 8.52
+     - 730
    * - Limit
      -
      -
@@ -631,14 +639,20 @@ figures of the hand runs named, on the extracted comparator and mux
      -
      -
 
+The one-sided residuals show what the memory leaves where the comparator
+operates: after a run of 1s the checked comparator's residual reaches
+8.5 mV at slow, past the 8 mV limit, while its centre lies within 1.6 mV.
+The residual row takes the centre, and the memory row (below) holds the
+half-gap, which stands in ``signoff/pending``.
+
 The DACs' largest steps were 1.86 to 3.25 mV with no reversal in the
 hand runs on the comparator before its resize (two samples at each
 corner). With all four comparators checked but no re-walk, that bench
 missed the residual row at slow sample 1: 9.03 mV for the even +h1
 comparator at boost 15, where the map anchored at boost 0 gave 1.76 mV.
 The clocked threshold moves with the boost code by a few millivolts; the
-re-walk takes that in. The bench took 613 to 956 CPU s a run in the hand
-runs, against the plan's 225.
+re-walk takes that in. Before the centres were read, the bench took 613 to
+956 CPU s a run in the hand runs, against the plan's 225.
 
 The comparator was resized against its offset. Over a corner's 32
 comparators the raw offset had a sigma of 16.7 mV at slow (CI run of
