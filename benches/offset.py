@@ -57,7 +57,7 @@ DRAW_TOLERANCE  = 5e-5        # CTLE offset of the CTLE and comparator decks
 CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 
 # Every clocked deck starts from an operating point with the clock held,
-# whose thermal state lies up to 4 K from the running clock's in the clock
+# whose thermal state lies about 4 K from the running clock's in the clock
 # pairs and muxes, and settles with a time constant of about 12 ns. One
 # deck a run therefore clocks the front end with alternating
 # decisions, and the later decks hold each thermal node that moved at its

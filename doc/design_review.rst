@@ -378,3 +378,125 @@ are entered below.
        (lane.TX_SWING), read where the pulses are made.
      - ``tests/test_lanemodel.py`` (a changed swing moves the
        transmitter's levels and the model's pulse by the same 0.75).
+
+6 Review after the drawn cells
+==============================
+
+The review of the lane on the drawn comparator and mux read a clean-clone
+CI run of commit 884d458 and gave nine cases. V1 to V4 came from that
+run's outputs, and V5 to V9 from a reading of the plan's changes against
+the requirements. They are entered below with the test or run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - Every offset figure was read on a rising ramp from a held-clock
+       operating point, at the threshold after a run of 0s; the raw
+       offsets' mean lay the half-gap and about 1.2 mV below the nominal
+       comparator's, and the trims zeroed that one-sided threshold.
+     - serious
+     - The mechanism was found first (mostly the last decision, kept on
+       the latch's output nodes; self-heating about 1 mV with a 12 ns time
+       constant). Every offset figure is read at the centre of a rising
+       and a falling flip from the settled thermal state, with each
+       one-sided figure printed beside it. The memory has an own row in
+       the threshold bench, aimed at 2 mV, which is not met (4.66 mV at
+       typical, 8.57 mV at slow, extracted) and stands in
+       ``signoff/pending`` after one recorded attempt.
+     - ``make memory`` (datasheet, section 4.7, Comparator memory); bench
+       offset at every corner (offset_residual, offset_raw, the sigma
+       rows, at the centre); bench threshold (memory_half_gap);
+       ``tests/test_offset.py`` (flips both ways, centre and half-gap,
+       one-sided figures), ``tests/test_memory.py``,
+       ``tests/test_threshold.py``; Design failures, sections 22 and 25.
+   * - V2
+     - The sigma rows rest on 8 samples, whose sigma has a 90 % interval of
+       0.70 to 1.80 times its figure; one comparator at slow is covered
+       to 4.2 sigma on the mean's side.
+     - moderate
+     - A 64-sample sweep of the raw offset outside CI gives the mean, the
+       sigma and its interval; in CI the sigma rows stay and the own row
+       trim_rail_distance (each stored trim at least 8 mV from either
+       rail) must hold in every sample.
+     - bench offset (trim_rail_distance); the 64-sample sweep is not
+       built and stands in ``signoff/pending`` as offset-sweep-64.
+   * - V3
+     - The README's eye plot at slow came from the schematic run of
+       commit fe7ea64, beside a table of the extracted run.
+     - minor
+     - Each plot is redrawn by its committed script from the run that the
+       results table names, and the datasheet names that run under it.
+     - ``make plots``; not redrawn yet (the datasheet's plots section
+       says which run each plot comes from).
+   * - V4
+     - The windows and checks stepped 2 mV, so every offset figure was
+       read to +-1 mV, a quarter of the 4 mV stretch row.
+     - minor
+     - The checks step 1 mV a decision within 4 mV of each expected
+       one-sided flip, so the residual's centre is read to 0.5 mV and the
+       anchors' to 1 mV; the bench prints each check's resolution.
+     - bench offset (residual_resolution_mv, check_resolution_*);
+       ``tests/test_offset.py`` (the check's path, the resolution);
+       datasheet, section 4.7.
+   * - V5
+     - With a half-gap above the noise the walk stops on a flip, a
+       half-gap less three noise sigmas past the centre, and neighbouring
+       boost codes' trims alternate by up to two half-gaps.
+     - serious
+     - The walk turns at its first crossing, walks back to the second and
+       stores the middle; the bench's walk does the same on the rising
+       and falling maps.
+     - bench logic, cases band and untrimmable_band (logic_bench,
+       logic_untrimmable); ``tests/test_logic_bench.py``,
+       ``tests/test_offset.py`` (a band from either state, a band at a
+       rail); Design failures, section 23.
+   * - V6
+     - Both-ways ramps from a held-clock start would read the deck's
+       start-up drift into the gap, and ramps of a few nanoseconds could
+       not tell one-clock memory from self-heating.
+     - moderate
+     - The mechanism is read from probe decisions after 1 to 300 equal
+       decisions, self-heating on and off; every offset deck holds the
+       settled thermal state through its operating point.
+     - ``make memory``; bench offset (the settling deck, 62 to 64 of 118
+       thermal nodes held at typical and slow); ``tests/test_offset.py``
+       (the extrapolated rise), ``tests/test_netlist.py``.
+   * - V7
+     - The plan had no place for the cost of both-ways ramps and settled
+       starts; the offset bench was over its budget and CI near 60
+       minutes.
+     - serious
+     - One settling deck a run, both comparators of a mux select in one
+       window, the checks in one deck, 232 lane bits, and ``make check``
+       prints its CPU time beside the wall time.
+     - the datasheet's CPU table, section 7; offset-cost and ci-cpu in
+       ``signoff/pending``.
+   * - V8
+     - A model shift keyed on the lane's previous bit is a constant on
+       each comparator; the real key is the comparator's own sample 2 UI
+       before, selected or not.
+     - serious
+     - Each comparator in the model lane and the walk is a two-state chain
+       on its own last decision; the budget eye loses the half-gap, and
+       the agreement eye stays free of it.
+     - ``tests/test_model_lane.py`` (the +h1 comparator's own decision
+       differs from bit n-2), ``tests/test_model_link.py`` (the budget eye
+       loses the half-gap), ``tests/test_lane_half_gaps.py``; bench model
+       (budget_eye, timing_margin).
+   * - V9
+     - A 3-sigma row over 8 samples holds a 4.5-sigma cover only at a
+       sigma of 9 mV and fails a good comparator with a probability of
+       0.2.
+     - moderate
+     - No such row; the coverage is judged on the 64-sample sweep, and CI
+       holds trim_rail_distance in every sample.
+     - bench offset (trim_rail_distance); the sweep stands in
+       ``signoff/pending`` as offset-sweep-64.
