@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layouts channel lane lane-loss shares check tests signoff plots pending clean
+.PHONY: all netlists layouts channel lane lane-loss lane-short shares check tests signoff plots pending clean
 
 all: netlists
 
@@ -49,6 +49,12 @@ lane-loss-%: netlists rtl sw
 	$(PYTHON) channel/generate.py --loss-db -$* --output-dir build/channel/loss_$*
 	CHANNEL_NETLIST=build/channel/loss_$*/channel.spice \
 	  signoff sim signoff/lane.toml lane --corner typical --out build/lane_loss_$*
+
+# ---------------------------------------------------------------- lane on a short channel
+# The lane at typical on a short board trace of 3 dB at 5 GHz, outside CI:
+# make lane-short.
+SHORT_LOSS := 3
+lane-short: lane-loss-$(SHORT_LOSS)
 
 # ---------------------------------------------------------------- offset shares
 # Offset sigma of each device group at one corner, outside CI. Each group

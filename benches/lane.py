@@ -767,15 +767,18 @@ def run_model(settings):
     for index, name in enumerate(ORDER):
         print(f"sampling_delay_{name}_ps = {blocks.instants[index] * 1e12:.2f}")
         print(f"raw_offset_{name}_mv = {blocks.offsets[index] * 1e3:.3f}")
-    print(f"timing_margin_ui = {link.timing_margin(blocks, codes['boost'], codes['trims']):.4f}")
-    try:
-        centre = link.eye_centre_phase(blocks, codes["boost"], codes["trims"])
-    except ValueError as error:
+    edges = link.open_phases(blocks, codes["boost"], codes["trims"])
+    print(f"timing_margin_ui = {link.margin_of(blocks, edges):.4f}")
+    # An eye still open at an end of the phase scan has its margin printed
+    # as the part inside the scan, at most one UI: a lower bound.
+    print(f"phase_scan_ends_open = {0 if edges is None else edges.ends_open}")
+    if edges is None:
         # Trained on a code whose eye never opens: a figure of the lane.
-        print(f"lane: {error}", file=sys.stderr)
+        print("lane: budget eye closed at every phase: no centre", file=sys.stderr)
         print("eye_centre_found = 0")
         print(f"budget_eye_mv = {link.budget_eye(blocks, codes['boost'], codes['trims']) * 1e3:.2f}")
         return blocks, None, None
+    centre = link.centre_of(blocks, edges)
     phase = bench_phase(centre)
     (folder / "training.json").write_text(json.dumps({**codes, "phase": phase}))
     shift = centre - blocks.clock_phase

@@ -23,6 +23,7 @@ NOISE_V         = 1e-3        # rms at each comparator's input
 JITTER_S        = 1e-12       # rms sampling jitter
 TARGET_BER      = 1e-12
 SCAN_STEP       = 0.5e-12     # phase step of the timing scan
+SCAN_REACH_UI   = 1           # the scan's reach either way
 JITTER_NODES    = 16          # Gauss-Hermite nodes over the jitter
 
 SELECT_SIGN     = np.array([1.0, -1.0, 1.0, -1.0])     # +h1 comparators 0, 2
@@ -275,50 +276,103 @@ def budget_eye(blocks, boost, trims=None, shift=0.0, noise_v=NOISE_V, jitter_s=J
     return float(budget(blocks, boost, trims, shift, noise_v, jitter_s, ber)["eye"].min())
 
 
-def open_range(shifts, eyes):
-    """Edges of the widest run of shifts where eyes > 0, interpolated to zero.
+class OpenRange(tuple):
+    """Edges (low, high) of an open range of phase shifts, s.
 
-    Returns None when no eye is open; raises when the run reaches an end
-    of the shifts, where its edge is unknown. Of equal runs the first wins.
+    open_low and open_high tell that the eye is still open at that end of
+    the scan, so that edge is the scan's end and the eye's own edge lies
+    beyond it, unmeasured.
+    """
+
+    def __new__(cls, low, high, open_low=False, open_high=False):
+        edges = super().__new__(cls, (float(low), float(high)))
+        edges.open_low = bool(open_low)
+        edges.open_high = bool(open_high)
+        return edges
+
+    @property
+    def ends_open(self):
+        """Ends of the scan at which the eye is still open: 0, 1 or 2."""
+        return int(self.open_low) + int(self.open_high)
+
+
+def open_range(shifts, eyes):
+    """Edges of the widest run of shifts where eyes > 0 (OpenRange).
+
+    An edge inside the shifts is interpolated to zero. Where the run
+    reaches an end of the shifts the eye's edge lies beyond the scan, so
+    that end of the shifts stands as the edge and is flagged open. Returns
+    None when no eye is open. Of equal runs the first wins.
     """
     shifts = np.asarray(shifts, dtype=float)
     eyes = np.asarray(eyes, dtype=float)
     if shifts.ndim != 1 or shifts.shape != eyes.shape or shifts.size < 3:
         raise ValueError("shifts and eyes: one dimension, one length, three points or more")
-    if not np.all(np.isfinite(eyes)) or np.any(np.diff(shifts) <= 0):
+    if not np.all(np.isfinite(shifts)) or not np.all(np.isfinite(eyes)) or np.any(np.diff(shifts) <= 0):
         raise ValueError("eyes must be finite and shifts increasing")
     inside = eyes > 0
     if not np.any(inside):
         return None
-    if inside[0] or inside[-1]:
-        raise ValueError("eye open at an end of the phase scan")
 
+    # runs as [start, stop] indices, the scan's ends closing the outer ones
     changes = np.flatnonzero(np.diff(inside.astype(np.int8)))
-    starts, stops = changes[0::2] + 1, changes[1::2]
-    widest = int(np.argmax(stops - starts))
+    bounds = np.concatenate(([0], changes + 1, [inside.size]))
+    runs = [(first, last - 1) for first, last in zip(bounds[:-1], bounds[1:]) if inside[first]]
+    start, stop = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
 
     def crossing(open_, closed):
         return shifts[closed] + (shifts[open_] - shifts[closed]) * eyes[closed] / (eyes[closed] - eyes[open_])
 
-    return crossing(starts[widest], starts[widest] - 1), crossing(stops[widest], stops[widest] + 1)
+    open_low, open_high = start == 0, stop == inside.size - 1
+    low = shifts[0] if open_low else crossing(start, start - 1)
+    high = shifts[-1] if open_high else crossing(stop, stop + 1)
+    return OpenRange(low, high, open_low, open_high)
 
 
 def open_phases(blocks, boost, trims=None, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER,
                 step=SCAN_STEP):
-    """Shifts of the sampling phase (s) that bound the widest open budget eye.
+    """Shifts of the sampling phase (s) that bound the widest open budget
+    eye, an OpenRange, or None when the eye is closed at every phase.
 
     The phase is scanned over one ui either way in steps of `step` with
-    the latency held (open_range). An estimate assuming Gaussian noise of
+    the latency held (open_range); an eye still open at an end of the scan
+    is taken up to that end. An estimate assuming Gaussian noise of
     noise_v rms (1 mV) and jitter of jitter_s rms (1 ps).
     """
     blocks = _blocks(blocks)
     step = float(step)
     if not 0 < step <= blocks.ui / 10:
         raise ValueError(f"step must be positive and at most ui / 10, got {step}")
-    count = int(round(blocks.ui / step))
-    shifts = np.arange(-count, count + 1) * (blocks.ui / count)
+    reach = SCAN_REACH_UI * blocks.ui
+    count = int(round(reach / step))
+    shifts = np.arange(-count, count + 1) * (reach / count)
     eyes = [budget_eye(blocks, boost, trims, shift, noise_v, jitter_s, ber) for shift in shifts]
     return open_range(shifts, eyes)
+
+
+def margin_of(blocks, edges):
+    """Timing margin of an OpenRange, UI: its width, zero for None.
+
+    Where the range reaches an end of the scan the eye's width is known
+    only to be at least the part inside the scan, and the figure is held
+    to at most the scan's half-width (one UI), so it never claims more
+    than the scan has shown.
+    """
+    if edges is None:
+        return 0.0
+    width = float((edges[1] - edges[0]) / blocks.ui)
+    return min(width, SCAN_REACH_UI) if edges.ends_open else width
+
+
+def centre_of(blocks, edges):
+    """Clock phase at the middle of an OpenRange, s, on the pulses' time axis.
+
+    The middle of the part inside the scan, also where the range reaches
+    an end of it: that point lies farthest from both edges that the scan
+    can vouch for, and an eye open over the whole scan is centred on the
+    blocks' own phase.
+    """
+    return float(blocks.clock_phase + 0.5 * (edges[0] + edges[1]))
 
 
 def timing_margin(blocks, boost, trims=None, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER,
@@ -326,30 +380,35 @@ def timing_margin(blocks, boost, trims=None, noise_v=NOISE_V, jitter_s=JITTER_S,
     """Width of the phase range where the budget eye stays open, UI.
 
     An estimate at ber assuming Gaussian noise of noise_v rms (1 mV) and
-    jitter of jitter_s rms (1 ps); zero when the eye never opens.
+    jitter of jitter_s rms (1 ps); zero when the eye never opens. Where the
+    eye is still open at an end of the scan the figure is a lower bound of
+    at most one UI (margin_of).
     """
-    edges = open_phases(blocks, boost, trims, noise_v, jitter_s, ber, step)
-    return 0.0 if edges is None else float((edges[1] - edges[0]) / blocks.ui)
+    blocks = _blocks(blocks)
+    return margin_of(blocks, open_phases(blocks, boost, trims, noise_v, jitter_s, ber, step))
 
 
 def eye_centre_phase(blocks, boost, trims=None, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER,
                      step=SCAN_STEP):
     """Clock phase at the middle of the open range of timing_margin, s.
 
-    On the pulses' time axis, as Blocks.clock_phase. An estimate assuming
-    Gaussian noise of noise_v rms (1 mV) and jitter of jitter_s rms (1 ps);
-    raises when the budget eye is closed at every phase.
+    On the pulses' time axis, as Blocks.clock_phase (centre_of). An
+    estimate assuming Gaussian noise of noise_v rms (1 mV) and jitter of
+    jitter_s rms (1 ps); raises when the budget eye is closed at every
+    phase.
     """
+    blocks = _blocks(blocks)
     edges = open_phases(blocks, boost, trims, noise_v, jitter_s, ber, step)
     if edges is None:
         raise ValueError("budget eye closed at every phase: no centre")
-    return float(blocks.clock_phase + 0.5 * (edges[0] + edges[1]))
+    return centre_of(blocks, edges)
 
 
 def boost_phases(blocks, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER, step=SCAN_STEP):
     """Clock phase of every boost code at the centre of its open budget
-    eye with the calibrated trims, s, on the pulses' time axis; the
-    blocks' own phase where that code's eye is closed at every phase.
+    eye with the calibrated trims (centre_of), s, on the pulses' time
+    axis; the blocks' own phase where that code's eye is closed at every
+    phase.
 
     What a scan of the error-free phase range at each boost code would
     find. An estimate assuming Gaussian noise of noise_v rms (1 mV) and
@@ -360,7 +419,7 @@ def boost_phases(blocks, noise_v=NOISE_V, jitter_s=JITTER_S, ber=TARGET_BER, ste
     for boost in range(len(blocks.pulses)):
         edges = open_phases(blocks, boost, None, noise_v, jitter_s, ber, step)
         if edges is not None:
-            phases[boost] = blocks.clock_phase + 0.5 * (edges[0] + edges[1])
+            phases[boost] = centre_of(blocks, edges)
     return phases
 
 

@@ -201,10 +201,39 @@ def test_open_range_takes_the_widest_run_in_either_order(eyes, edges):
     assert link.open_range(np.arange(9.0), eyes) == pytest.approx(edges)
 
 
-@pytest.mark.parametrize("eyes", [[1, 1, -1], [-1, 1, 1], [-1, np.nan, -1], [-1, 1]])
-def test_open_range_refuses_what_it_cannot_measure(eyes):
+@pytest.mark.parametrize("eyes, edges, ends", [
+    ([1, 1, -1, -1, -1, -1, -1, -1, -3], (0.0, 1.5), (True, False)),
+    ([-3, -1, -1, -1, -1, -1, -1, 1, 3], (6.5, 8.0), (False, True)),
+    ([1, -1, -1, -1, -1, 1, 1, 1, 1], (4.5, 8.0), (False, True)),
+    ([1, 1, 1, 1, 1, -1, -1, -1, 1], (0.0, 4.5), (True, False)),
+    ([2, 1, 1, 1, 1, 1, 1, 1, 2], (0.0, 8.0), (True, True)),
+])
+def test_open_range_takes_an_eye_open_at_an_end_up_to_that_end(eyes, edges, ends):
+    found = link.open_range(np.arange(9.0), eyes)
+    assert found == pytest.approx(edges)
+    assert (found.open_low, found.open_high) == ends
+    assert found.ends_open == sum(ends)
+
+
+def test_open_range_flags_no_end_where_the_eye_closes_inside():
+    found = link.open_range(np.arange(9.0), [-1, 1, 1, -1, 1, 1, 1, 1, -1])
+    assert (found.open_low, found.open_high, found.ends_open) == (False, False, 0)
+    assert link.open_range(np.arange(9.0), [-1] * 9) is None
+
+
+@pytest.mark.parametrize("shifts, eyes", [
+    (np.arange(3.0), [-1, np.nan, -1]),
+    (np.arange(3.0), [-1, np.inf, -1]),
+    (np.arange(2.0), [-1, 1]),
+    (np.arange(4.0), [-1, 1, -1]),
+    (np.array([0.0, 2.0, 1.0, 3.0]), [-1, 1, 1, -1]),
+    (np.array([0.0, 1.0, np.nan, 3.0]), [-1, 1, 1, -1]),
+    (np.arange(6.0).reshape(2, 3), np.ones((2, 3))),
+    (np.arange(3.0), ["open", "closed", "open"]),
+])
+def test_open_range_refuses_what_it_cannot_measure(shifts, eyes):
     with pytest.raises(ValueError):
-        link.open_range(np.arange(len(eyes), dtype=float), eyes)
+        link.open_range(shifts, eyes)
 
 
 def test_closed_eye_has_no_margin_and_no_centre():
