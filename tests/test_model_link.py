@@ -30,6 +30,7 @@ SHIFT    = Q * 1e-12 / UI  # 1 ps rms jitter at 1e-12, in UI
 # Piecewise-linear pulses through (UI from the main cursor, volts); cursors 0.3, 0.1, 0.02.
 PULSE_A  = [(-1, 0.0), (0, 0.3), (1, 0.1), (2, 0.02), (3, 0.0)]
 PULSE_C  = [(-1, 0.0), (0, 0.3), (0.25, 0.1), (1, 0.1), (2, 0.02), (3, 0.0)]
+PULSE_E  = [(-2, 0.0), (-1, 0.3), (0, 0.4), (1, 0.05), (2, 0.0)]
 
 
 def hand_pulse(nodes, scale=1.0):
@@ -241,6 +242,60 @@ def test_closed_eye_has_no_margin_and_no_centre():
     assert link.timing_margin(blocks, 0, trims=(32,) * 4) == 0.0
     with pytest.raises(ValueError):
         link.eye_centre_phase(blocks, 0, trims=(32,) * 4)
+
+
+def test_eye_open_at_the_early_end_of_the_scan():
+    # cursors 0.3, 0.4, 0.05 about the largest: one UI early the thresholds
+    # cancel the 0.4 as h1 and the 0.3 decides; late of the cursor the eye
+    # loses 0.75 per UI and 0.05 q
+    blocks = hand_blocks(nodes=PULSE_E, step=8e-3)
+    late = (0.1 - 0.05 * SHIFT - (8e-3 + NOISE) / 2) / 0.75 - SHIFT
+    edges = link.open_phases(blocks, 0, trims=(32,) * 4)
+    assert (edges.open_low, edges.open_high, edges.ends_open) == (True, False, 1)
+    assert edges == pytest.approx((-UI, late * UI), abs=0.01e-12)
+    assert link.timing_margin(blocks, 0, trims=(32,) * 4) == 1.0
+    centre = link.eye_centre_phase(blocks, 0, trims=(32,) * 4)
+    assert centre == pytest.approx(PHASE + 0.5 * (late - 1) * UI, abs=0.01e-12)
+    assert link.budget_eye(blocks, 0, (32,) * 4, centre - PHASE) > 0
+
+
+def scan_of(monkeypatch, eye_of_shift):
+    """Blocks whose budget eye at each boost code is eye_of_shift(boost, shift in UI)."""
+    monkeypatch.setattr(link, "budget_eye", lambda blocks, boost, trims, shift, *rest:
+                        eye_of_shift(boost, shift / UI))
+    return hand_blocks()
+
+
+@pytest.mark.parametrize("eye, edges, ends, margin, centre", [
+    (lambda u: u - 0.2, (0.2, 1.0), (False, True), 0.8, 0.6),
+    (lambda u: u + 0.4, (-0.4, 1.0), (False, True), 1.0, 0.3),
+    (lambda u: 0.3 - u, (-1.0, 0.3), (True, False), 1.0, -0.35),
+    (lambda u: -0.6 - u, (-1.0, -0.6), (True, False), 0.4, -0.8),
+    (lambda u: 1.5 - u * u, (-1.0, 1.0), (True, True), 1.0, 0.0),
+    (lambda u: 0.1 - abs(u), (-0.1, 0.1), (False, False), 0.2, 0.0),
+])
+def test_margin_and_centre_of_an_eye_open_at_an_end(monkeypatch, eye, edges, ends, margin, centre):
+    # the margin inside the scan, held to the scan's half-width where an end is open
+    blocks = scan_of(monkeypatch, lambda boost, u: eye(u))
+    found = link.open_phases(blocks, 0)
+    assert found == pytest.approx(tuple(edge * UI for edge in edges), abs=1e-16)
+    assert (found.open_low, found.open_high) == ends
+    assert link.timing_margin(blocks, 0) == pytest.approx(margin, abs=1e-6)
+    assert link.eye_centre_phase(blocks, 0) == pytest.approx(PHASE + centre * UI, abs=1e-16)
+
+
+def test_margin_of_no_range_is_zero():
+    assert link.margin_of(hand_blocks(), None) == 0.0
+
+
+def test_boost_phases_centre_a_code_open_at_an_end_inside_the_scan(monkeypatch):
+    # code 2 open from 0.2 UI to the late end, code 7 over the whole scan
+    def eye(boost, u):
+        return {2: u - 0.2, 7: 1.0}.get(boost, 0.1 - abs(u + 0.3))
+    phases = link.boost_phases(scan_of(monkeypatch, eye))
+    assert phases[2] == pytest.approx(PHASE + 0.6 * UI, abs=1e-16)
+    assert phases[7] == pytest.approx(PHASE, abs=1e-16)
+    assert np.allclose(np.delete(phases, [2, 7]), PHASE - 0.3 * UI, atol=1e-16)
 
 
 def test_boost_phases_follow_each_code_to_its_centre():

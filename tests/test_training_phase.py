@@ -33,7 +33,7 @@ def case_blocks(name):
     return blocks, case["expect"]
 
 
-@pytest.mark.parametrize("name", ["early", "late", "lossy", "closed"])
+@pytest.mark.parametrize("name", ["early", "late", "lossy", "closed", "short"])
 def test_training_ends_on_an_open_eye_at_its_own_phase_or_in_the_closed_eye_error(name):
     blocks, expect = case_blocks(name)
     if expect == "closed":
@@ -52,3 +52,9 @@ def test_cases_put_the_centre_far_from_the_block_decks_phase(name, side):
     shifts = link.boost_phases(blocks) - blocks.clock_phase
     assert all(abs(shifts) > 20e-12)
     assert side * shifts[8] > 30e-12
+
+
+def test_short_case_has_an_eye_open_at_an_end_of_the_scan():
+    blocks, _ = case_blocks("short")
+    edges = [link.open_phases(blocks, boost) for boost in range(16)]
+    assert any(found is not None and found.ends_open for found in edges)
