@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 import lanemodel  # noqa: E402
+from model import link  # noqa: E402
 from model.blocks import synthetic_blocks  # noqa: E402
 
 
@@ -53,6 +54,22 @@ def test_trained_code_is_scored_at_its_own_centre(monkeypatch, tmp_path, capsys)
     assert float(printed["budget_eye_mv"]) > 0
     assert phase == pytest.approx(lane.bench_phase(blocks.clock_phase + float(printed["eye_centre_shift_ps"])
                                                    * 1e-12), abs=0.01e-12)
+
+
+def test_code_open_at_the_early_end_of_the_scan_is_centred_inside_it(monkeypatch, tmp_path, capsys):
+    # the case training_phase_short: code 4 open from one UI early to 9.4 ps early
+    blocks = synthetic_blocks(loss_db=3.0)
+    blocks.clock_phase -= 40e-12
+    codes = {"boost": 4, "h1": 20, "trims": link.calibrated_trims(blocks, 4), "words": 1000, "trace": [],
+             "trim_table": []}
+    (_, codes, phase), printed = run(monkeypatch, tmp_path, capsys, blocks, codes)
+    edges = link.open_phases(blocks, 4, codes["trims"])
+    assert edges[0] == -blocks.ui and edges.open_low and not edges.open_high
+    assert printed["phase_scan_ends_open"] == "1" and printed["eye_centre_found"] == "1"
+    assert float(printed["timing_margin_ui"]) == pytest.approx((edges[1] - edges[0]) / blocks.ui, abs=1e-4)
+    assert float(printed["timing_margin_ui"]) < 1
+    assert float(printed["eye_centre_shift_ps"]) == pytest.approx(-54.7, abs=0.2)
+    assert float(printed["budget_eye_mv"]) > 0
 
 
 def test_channel_netlist_is_the_committed_one_unless_named(monkeypatch, tmp_path):
