@@ -145,7 +145,8 @@ def solve_length(loss_db=LOSS_TARGET_DB):
     """Length giving exactly loss_db of SDD21 at FREQUENCY_TARGET."""
     def excess_db(length):
         return 20 * np.log10(abs(model_sdd21([FREQUENCY_TARGET], length)[0])) - loss_db
-    return scipy.optimize.brentq(excess_db, 0.05, 2.0, xtol=1e-9)
+    # From 5 mm (0.14 dB), so a short board trace of half a dB solves too.
+    return scipy.optimize.brentq(excess_db, 0.005, 2.0, xtol=1e-9)
 
 
 # ------------------------------------------------------------------

@@ -65,7 +65,7 @@ def test_model_length_gives_specified_loss(length):
     assert loss == pytest.approx(SPECIFIED_LOSS_DB, abs=1e-6)
 
 
-@pytest.mark.parametrize("loss_db", [-11.0, -17.0])
+@pytest.mark.parametrize("loss_db", [-0.5, -3.0, -11.0, -17.0])
 def test_other_loss_solves_its_own_length(loss_db, length):
     other = generate.solve_length(loss_db)
     assert 20 * np.log10(abs(generate.model_sdd21([5e9], other)[0])) == pytest.approx(loss_db, abs=1e-6)
