@@ -1177,6 +1177,20 @@ code whose eye never opens gives eye_centre_found = 0. The model's symbol
 is half the bench transmitter's swing (1.6 Vppd of emf), one setting for
 the model and the transistor lane.
 
+The phase scan steps the sampling phase by 0.5 ps over one UI either way
+of the block decks' phase, with the latency held, and takes the widest
+run of phases with an open budget eye, each edge interpolated to a zero
+eye. On a short channel a code's eye can still be open at an end of the
+scan (one UI early the unrolled thresholds can take the main cursor as
+h1 while the precursor decides), and its edge beyond that end is not
+measured. That end of the scan then stands as the edge. The centre is
+the middle of the run inside the scan, the phase farthest from both
+edges the scan has found, so an eye open over the whole scan is centred
+on the block decks' phase. The timing margin of such a run is its width
+inside the scan, held to at most one UI, and is therefore a lower bound.
+The bench prints phase_scan_ends_open (0, 1 or 2) beside
+timing_margin_ui.
+
 Bench model (``benches/lane.py model``) measures the blocks, brings the
 Verilated logic up on the model (clock check, map, calibration at all
 sixteen boost codes) and trains it, and puts the clock phase at the
@@ -1335,6 +1349,64 @@ On the same blocks the stored trims of all sixteen boost codes leave
 -1.55 to +0.79 mV about each comparator's centre, where the walk with one
 crossing left -1.54 to +2.66 mV (model, 1 mVrms noise, hand runs of the
 logic on commit 371b828 and on commit 884d458).
+
+On a short board trace of 3 dB at 5 GHz the lane was run at typical the
+same way (``make lane-short``, hand run on commit efaf7ae, outside CI;
+training on the model, then the transistor lane with the extracted
+comparator and mux and the other cells' schematics, 256 bits simulated
+and 128 compared). It trained to boost 0, h1 code 31, in 52,516 words.
+The eye centre lay 10.90 ps after the block decks' phase (clock phase
+70.90 ps), with a budget eye of 347.20 mVppd and a timing margin of
+0.891 UI, both edges inside the scan. The transistor lane made no error
+in 128 bits, with an eye of 306.38 mVppd against an agreement eye of
+317.84 mVppd (3.74 %), 17.256 pJ/bit and 19.746 mW in vtt. The make
+target exits non-zero, because the run's row lane_vce_held reads
+1.4634 V, the held dividers' Vce that the pending list already carries. The
+run preceded the 232-bit lane deck and the comparators' memory in the
+model.
+
+At this loss every boost code's error-free h1 range covers the whole
+DAC (codes 0 to 63) and every common trim shift reaches its rail clean,
+so all sixteen codes tie in training. The first, boost 0, is taken, and
+h1 sits at the middle of the DAC (about 77.6 mV), well above the first
+post-cursor of about 30 mV at the eye centre. The lane stays error-free
+with that setting, but its eye is smaller than an h1 at the post-cursor
+would give.
+
+The model bench alone ran at typical on three more losses (hand runs
+outside CI, 0.5 dB on commit 9b4d15a, the others on commit efaf7ae).
+The table gives what each trained to. In all of them and at 3 dB, every
+code's budget eye closed inside the phase scan at both ends, also with
+the 1.5 and 3 dB blocks' clock phase moved in 5 ps steps over ±50 ps (model,
+hand scans of those runs' blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Boost, h1 code
+     - Training words
+     - Centre from the decks' phase (ps)
+     - Budget eye (mVppd)
+     - Timing margin (UI)
+   * - 0.5 dB
+     - 0, 31
+     - 52,516
+     - 22.31
+     - 458.53
+     - 0.892
+   * - 1.5 dB
+     - 0, 31
+     - 52,516
+     - -42.47
+     - 414.13
+     - 0.883
+   * - 6 dB
+     - 0, 27
+     - 64,296
+     - 19.94
+     - 236.56
+     - 0.848
 
 7 Verification
 ==============

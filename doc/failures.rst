@@ -1318,6 +1318,32 @@ the sigma rows stand pending with the last.
        the budget eye loses twice the half-gap: 145.35 mVppd and 0.679 UI
        at typical (datasheet, section 6.1).
 
+24 Short channel
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - On synthetic blocks of a 3 dB channel whose clock phase was moved
+       40 ps early, the model stopped before bring-up on "eye open at an
+       end of the phase scan" (model, hand run of the case
+       ``tests/cases/training_phase_short.json`` on commit 884d458).
+     - Boost code 4's budget eye was still open one UI early, where the
+       unrolled thresholds take the main cursor as h1 and the precursor
+       decides. The scan found no edge there and refused the code, so no
+       code got its phase and training never started.
+     - A run that reaches an end of the scan is taken up to that end and
+       centred at the middle of its part inside the scan, and its timing
+       margin is held to at most one UI, a lower bound (section 6 of the
+       datasheet). The case then trained to boost 0, h1 code 31, in
+       52,516 words, with a budget eye of 371.1 mVppd at that code's
+       centre, 49.5 ps early, and code 4 centred 54.7 ps early (model,
+       hand run on commit efaf7ae).
+
 25 Offsets at the operating threshold
 =====================================
 
