@@ -60,6 +60,7 @@ INPUT_EDGE      = 100e-12
 LOW_LEVEL       = 10e-3       # regeneration levels, comparator output
 HIGH_LEVEL      = 40e-3
 LEVEL_LIMIT     = 150e-3
+LEVEL_RATIO     = 2.5         # least ratio of the two levels under LEVEL_LIMIT
 HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
 H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
 
@@ -568,17 +569,19 @@ def pair_levels(time, output, edges):
     """Regeneration levels for a pair of decisions, above where either starts.
 
     With mismatch a comparator can decide against its tracked output, so a
-    decision may start well away from zero in its final sign; both levels
-    then rise together, the upper one four times the lower, and stay below
-    LEVEL_LIMIT, where the growth is still exponential.
+    decision may start well away from zero in its final sign, and after a
+    run of equal decisions the latch keeps part of the last one; both
+    levels then rise together, the upper one four times the lower but not
+    above LEVEL_LIMIT, where the growth is still exponential, and at least
+    LEVEL_RATIO times the lower.
     """
     starts = []
     for edge in edges:
         final = np.sign(np.interp(edge + HOLD_SPAN, time, output))
         starts.append(max(0.0, final * np.interp(edge, time, output)))
     low = max(LOW_LEVEL, 1.5 * max(starts))
-    high = HIGH_LEVEL / LOW_LEVEL * low
-    if high > LEVEL_LIMIT:
+    high = min(HIGH_LEVEL / LOW_LEVEL * low, LEVEL_LIMIT)
+    if high < LEVEL_RATIO * low:
         raise BenchError(f"a decision starts at {max(starts) * 1e3:.1f} mV, too near its final level")
     return low, high
 

@@ -384,6 +384,10 @@ def test_pair_levels_rise_above_the_starts():
     low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
     assert low == pytest.approx(0.03)
     assert high == pytest.approx(0.12)
+    wave[(time > 90e-12) & (time <= 100e-12)] = 0.0253
+    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    assert low == pytest.approx(0.03795)
+    assert high == pytest.approx(threshold.LEVEL_LIMIT)
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.06
     with pytest.raises(BenchError):
         threshold.pair_levels(time, wave, [100e-12, 300e-12])
