@@ -345,14 +345,14 @@ def lane_deck(settings, bits, phase, codes=None, circuit=None, options=("", ""))
     ])
 
 
-def transient(stop, after=""):
+def transient(stop, after="", pause=PAUSE):
     """The .tran line of a deck to stop, and the control lines that run it.
-    Given after, an option command, the run pauses at PAUSE and resumes
+    Given after, an option command, the run pauses at pause and resumes
     with that option in force."""
     line = f".tran 1p {stop:g} 0 {STEP_LIMIT:g}"
     if not after:
         return line, ["run"]
-    return line, [f"stop when time > {PAUSE:g}", "run", "delete all", after, "resume"]
+    return line, [f"stop when time > {pause:g}", "run", "delete all", after, "resume"]
 
 
 def lane_circuit(settings, bits, phase, codes, circuit=None):

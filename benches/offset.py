@@ -64,11 +64,11 @@ CHECK_READ      = 0.7         # decision read this share of a UI after its edge
 # settled rise through their operating point. Every window ramps up
 # through its thresholds and down again: the centre of the two flips is
 # the threshold with the comparator's memory balanced.
-SETTLE_RUN      = 12e-9       # alternating decisions in the settling deck
+SETTLE_RUN      = 6e-9        # alternating decisions in the settling deck
 SETTLE_READS    = 3           # thermal nodes read at equal steps to its end
 SETTLE_MOVE     = 0.2         # a thermal node that moved less, K, is left to the operating point
 SETTLE_TIME     = 1e-9        # alternating before a deck's first window
-REBALANCE       = 1e-9        # alternating between two windows
+REBALANCE       = 0.4e-9      # alternating between two windows
 ALTERNATE_SWING = 50e-3       # CTLE output each way of zero while alternating, V
 ALTERNATE_LEVEL = 0.4e-9      # each level: two decisions of each half
 
@@ -79,7 +79,7 @@ WINDOW_EDGE     = 20e-12      # the jump
 WINDOW_ROUNDS   = 3
 COARSE_STEP     = 4e-3        # check ramp away from its expected flips, V a decision
 FINE_STEP       = 1e-3        # within FINE_SPAN of them
-FINE_SPAN       = 4e-3
+FINE_SPAN       = 3e-3
 
 # The first demux level loads only the clock and the DFE latches'
 # outputs. The offset bench's decks leave it out: its latches made
@@ -834,7 +834,7 @@ def windows_deck(title, settings, shape, changes, vectors, thermal=None, solver=
     options, inverted, after = solver
     body = lane.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
-    line, run = lane.transient(shape[-1][0], after)
+    line, run = lane.transient(shape[-1][0], after, RELAX_PAUSE)
     return "\n".join([
         f"* offset: {title}",
         lane.includes(settings, lane=False),
@@ -859,21 +859,27 @@ def windows_deck(title, settings, shape, changes, vectors, thermal=None, solver=
     ])
 
 
-# Solver options of a clocked deck, tried in turn: the operating point
-# at reltol 1e-4 with gmin stepping and the transient at 1e-3 after the
-# pause, which ran 17 of 20 decks through at three quarters of the
-# cost of the next try (two samples a corner, hand runs on the decks of
-# the CI run of commit 024145f); reltol 1e-4 throughout, because with
-# both at 1e-3 half of the decks stopped on a too small timestep at the
-# clock's first edge, 0.49 ns in (typical, samples 1 and 2: 8 of 20
-# decks, 10 CPU s lost each); gmin stepping at 1e-3; direct Newton first,
-# which converged where gmin stepping met a NaN in an HBT's thermal
-# limiter (typical, sample 1); and the clock started inverted, whose
-# operating point holds the other half's comparators, which converged
-# where every other try found none (typical, sample 7). Each entry holds
-# the options, whether the clock starts inverted and the command given
-# at the pause.
+# Solver options of a clocked deck, tried in turn. First the operating
+# point and the clock's first edges at reltol 1e-4 with gmin stepping and
+# the transient at 1e-3 from RELAX_PAUSE on; at typical about a third of
+# the decks stop there on a too small timestep (30 of 89 in the CI run of
+# commit 2fbfa17, 0 to 2 of 84 to 93 at the other corners), 0.49, 2.59 or
+# 15.6 ns in, after 16 to 72 CPU s. Then the same at 3e-4, which ran such
+# decks through in 80 to 94 CPU s with the decisions of a run at 1e-4
+# throughout, which took 130 s (hand runs on the decks of bench offset at
+# typical, samples 1 and 2, on top of commit efccd8a). Then reltol 1e-4
+# throughout, because with both at 1e-3 half of the decks stopped at the
+# clock's first edge (typical, samples 1 and 2: 8 of 20 decks); gmin
+# stepping at 1e-3; direct Newton first, which converged where gmin
+# stepping met a NaN in an HBT's thermal limiter (typical, sample 1); and
+# the clock started inverted, whose operating point holds the other
+# half's comparators, which converged where every other try found none
+# (typical, sample 7). Each entry holds the options, whether the clock
+# starts inverted and the command given at the pause.
+RELAX_PAUSE     = 1e-9        # past the clock's first edges
+MODERATE        = "option reltol=3e-4"
 CLOCKED_SOLVERS = (("relaxed", (SOLVER + "\n" + lane.TIGHT, False, lane.RELAXED)),
+                   ("moderate", (SOLVER + "\n" + lane.TIGHT, False, MODERATE)),
                    ("tight", (SOLVER + "\n" + lane.TIGHT, False, "")),
                    ("gmin", (SOLVER, False, "")), ("newton", ("", False, "")),
                    ("inverted", (SOLVER + "\n" + lane.TIGHT, True, "")))

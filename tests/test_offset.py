@@ -521,8 +521,11 @@ def test_first_clocked_try_relaxes_its_transient_at_the_pause(monkeypatch):
     lines = deck_lines(solver)
     assert label == "relaxed" and lane.TIGHT in lines
     assert lines.index("run") < lines.index(lane.RELAXED) < lines.index("resume")
-    assert lines[lines.index("run") - 1] == f"stop when time > {lane.PAUSE:g}"
-    assert all(after == "" for _, (_, _, after) in offset.CLOCKED_SOLVERS[1:])
+    assert lines[lines.index("run") - 1] == f"stop when time > {offset.RELAX_PAUSE:g}"
+    label, solver = offset.CLOCKED_SOLVERS[1]
+    lines = deck_lines(solver)
+    assert label == "moderate" and lines.index("run") < lines.index(offset.MODERATE) < lines.index("resume")
+    assert all(after == "" for _, (_, _, after) in offset.CLOCKED_SOLVERS[2:])
 
 
 # ------------------------------------------------------------------
@@ -678,7 +681,7 @@ def test_raw_path_runs_up_and_down_its_span():
 
 def test_check_path_is_fine_about_each_expected_flip():
     path = offset.check_path(0.005, -0.003)
-    assert [level for level, _ in path] == pytest.approx([-0.011, 0.001, 0.009, 0.013, 0.001, -0.007, -0.011])
+    assert [level for level, _ in path] == pytest.approx([-0.010, 0.002, 0.008, 0.012, 0.000, -0.006, -0.010])
     assert [step for _, step in path[1:]] == [0.004, 0.001, 0.004, 0.004, 0.001, 0.004]
     with pytest.raises(ValueError):
         offset.check_path(-0.003, 0.005)
@@ -780,7 +783,7 @@ def test_moved_windows_shift_towards_the_side():
     raw = offset.moved({"kind": "raw", "centre": 0.0}, -1)
     assert raw["centre"] == pytest.approx(-offset.WINDOW_SPAN)
     check = offset.moved({"kind": "check", "rising": 0.003, "falling": -0.001}, 1)
-    assert (check["rising"], check["falling"]) == (pytest.approx(0.011), pytest.approx(0.007))
+    assert (check["rising"], check["falling"]) == (pytest.approx(0.009), pytest.approx(0.005))
 
 
 def test_inverted_clock_starts_ck_p_high():
