@@ -91,11 +91,23 @@ check:
 tests: netlists rtl sw
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, whatever the one before it gave.
+# Every configuration runs, whatever another gave. The cells' configurations
+# run one after another beside the lane's, whose benches take most of the
+# time, and each log is printed once all have ended.
+SIGNOFF_CELLS := supplies comparator mux
 signoff: netlists layouts rtl sw
-	@status=0; \
-	for config in signoff/supplies.toml signoff/comparator.toml signoff/mux.toml signoff/lane.toml; do \
-	  signoff run $$config || status=1; \
+	@rm -f build/signoff.*.log build/signoff.*.status; \
+	for config in $(SIGNOFF_CELLS); do \
+	  signoff run signoff/$$config.toml > build/signoff.$$config.log 2>&1; \
+	  echo $$? > build/signoff.$$config.status; \
+	done & \
+	signoff run signoff/lane.toml > build/signoff.lane.log 2>&1; \
+	echo $$? > build/signoff.lane.status; \
+	wait; \
+	status=0; \
+	for config in $(SIGNOFF_CELLS) lane; do \
+	  cat build/signoff.$$config.log; \
+	  [ "$$(cat build/signoff.$$config.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
