@@ -77,13 +77,7 @@ def write_settings(entry, folder, heating):
     blockrun.write_spiceinit(folder)
     header = folder / "header.spice"
     header.write_text(mismatch_shares.header(entry))
-    texts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} missing: run make netlists")
-        texts.append(path.read_text())
-    text = "\n".join(texts)
+    text = "\n".join(mismatch_shares.leaf_texts(CELLS))
     cells = folder / "cells.spice"
     cells.write_text(text if heating else without_self_heating(text))
     return {"header": header, "netlist": cells, "folder": folder,

@@ -164,16 +164,21 @@ def with_mismatch(text, group):
     return "\n".join(lines) + "\n"
 
 
-def write_cells(folder, group):
-    """Leaf cells and the slicer level, with mismatch on the group alone."""
+def leaf_texts(cells=CELLS):
+    """Netlists of the leaf cells, from make netlists."""
     texts = []
-    for cell in CELLS:
+    for cell in cells:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
         if not path.is_file():
             raise BenchError(f"{path} missing: run make netlists")
         texts.append(path.read_text())
+    return texts
+
+
+def write_cells(folder, group):
+    """Leaf cells and the slicer level, with mismatch on the group alone."""
     cells = folder / "cells.spice"
-    cells.write_text(with_mismatch("\n".join(texts), group))
+    cells.write_text(with_mismatch("\n".join(leaf_texts()), group))
     slicer = folder / "slicer.spice"
     slicer.write_text(with_mismatch((ROOT / "spice" / "slicer.spice").read_text(), group))
     return [cells, slicer, ROOT / "spice" / "input_stage.spice"]

@@ -502,6 +502,15 @@ def regeneration(time, output, edge, low, high, span):
     return int(sign), found[0], found[1]
 
 
+def growth_constant(first, second, low, high):
+    """Regeneration time constant of two decisions (input, sign, time to
+    low, time to high) from their times between the levels."""
+    rates = [first[3] - first[2], second[3] - second[2]]
+    if min(rates) <= 0:
+        raise BenchError("a decision does not grow between the two levels")
+    return np.mean(rates) / np.log(high / low)
+
+
 def pair_threshold(first, second, low, high):
     """Input at which two decisions of opposite sign would balance.
 
@@ -511,15 +520,12 @@ def pair_threshold(first, second, low, high):
     reach high gives the size of the input that it resolved, up to a factor
     common to both. The result lies between the two inputs.
     """
-    (x_one, s_one, low_one, high_one), (x_two, s_two, low_two, high_two) = first, second
+    (x_one, s_one, _, high_one), (x_two, s_two, _, high_two) = first, second
     if s_one == s_two:
         raise BenchError("a decision pair does not straddle the threshold")
     if (x_two - x_one) * (s_two - s_one) <= 0:
         raise BenchError("a decision pair straddles the threshold the wrong way round")
-    rates = [high_one - low_one, high_two - low_two]
-    if min(rates) <= 0:
-        raise BenchError("a decision does not grow between the two levels")
-    constant = np.mean(rates) / np.log(high / low)
+    constant = growth_constant(first, second, low, high)
     ratio = np.exp(np.clip((high_one - high_two) / constant, -50, 50))
     share = 1.0 / (1.0 + ratio)
     return float(x_one + share * (x_two - x_one))
@@ -714,15 +720,12 @@ def side_threshold(first, second, low, high):
     """
     if not np.all(np.isfinite([*first, *second])):
         raise BenchError("a decision holds NaN or infinity")
-    (x_one, s_one, low_one, high_one), (x_two, s_two, low_two, high_two) = first, second
+    (x_one, s_one, _, high_one), (x_two, s_two, _, high_two) = first, second
     if s_one != s_two:
         return pair_threshold(first, second, low, high)
     if x_one == x_two:
         raise BenchError("two decisions of one sign at one input give no threshold")
-    rates = [high_one - low_one, high_two - low_two]
-    if min(rates) <= 0:
-        raise BenchError("a decision does not grow between the two levels")
-    constant = np.mean(rates) / np.log(high / low)
+    constant = growth_constant(first, second, low, high)
     ratio = np.exp(np.clip((high_two - high_one) / constant, -50, 50))
     if abs(ratio - 1) < 1e-6:
         raise BenchError("two decisions of one sign regenerate alike")
