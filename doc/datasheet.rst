@@ -567,7 +567,7 @@ own preamp curve, measured in the same run at code 32.
 
 The comparator remembers its decisions (below, Comparator memory), so every clocked
 figure is read where the comparator operates. One settling deck a run
-clocks the front end for 12 ns with the decisions of every comparator
+clocks the front end for 6 ns with the decisions of every comparator
 alternating, and the thermal nodes of the clock receiver and both DFE
 halves that move by 0.2 K or more are extrapolated from three reads to
 their settled rise. Every later clocked deck holds those nodes there
@@ -577,14 +577,15 @@ and each comparator's rising flip (after a run of 0s) and falling flip
 (after a run of 1s) are read. Their centre is the threshold, and half
 their distance the comparator's half-gap. Both comparators forced through
 one mux select share a window, from 16 mV below the lower expected
-threshold to 16 mV above the higher, at 2 mV a decision of a half.
+threshold to 16 mV above the higher, at 2 mV a decision of a half, with
+0.4 ns of alternating between two windows.
 
 The map is anchored on each comparator's rising and falling flips at
 code 32 and boost 0, so the walk runs on both maps, turning at its first
 crossing and storing the middle of the two (section 5.1), at every boost
 code. Every comparator is then checked clocked at its own worst boost code
 with the four trims stored there: its window steps 1 mV a decision within
-4 mV of each expected one-sided flip and 4 mV elsewhere, so a check's
+3 mV of each expected one-sided flip and 4 mV elsewhere, so a check's
 centre is read to 0.5 mV, and the anchors' to 1 mV. A check that lies
 further from zero than one step of the map moves that map at that boost
 by what it found, the walk runs again, and a second check at the new code

@@ -1394,3 +1394,57 @@ with the machine loaded by seven other single-thread runs.
        apart, as the held clock does.
      - The clock receiver's offset saturates its output at a zero input.
      - Not used; the settling deck gives the start.
+
+26 Continuous integration of the memory work
+=============================================
+
+The clean-clone CI run of commit ebcf4e2 failed with exit code 2 after
+4777 s and 529.4 CPU minutes. The table below gives its three causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane and model benches stopped at every corner and every
+       mismatch sample on a TypeError in the threshold table, so 23 of
+       the lane's 39 rows gave no value.
+     - The threshold bench's clocked thresholds now come with each
+       comparator's memory, and the lane bench's threshold table still
+       took them as one value.
+     - The threshold table takes the thresholds apart from the memory.
+       The model bench at typical ran through (hand run on commit
+       6ef51d0).
+   * - Bench threshold stopped at slow_cold: a decision started at
+       25.3 mV, too near its final level.
+     - In the memory window, the run probe after 7 equal decisions
+       starts 25.1 to 25.3 mV into its own decision at the sampling
+       edge, as the latch keeps part of the run. The regeneration levels,
+       the lower 1.5 times the largest start and the upper four times the
+       lower, would have put the upper at 152 mV, above the 150 mV up to
+       which the growth is still exponential.
+     - The upper level is four times the lower but not above 150 mV, and
+       a pair of levels is refused only where the upper is less than 2.5
+       times the lower. On the decks of that run the memory window then
+       read 6.31 mV at slow_cold (even +h1 comparator; hand rerun of the
+       bench's analysis on commit efccd8a).
+   * - The offset bench took 526 to 1000 CPU s a sample (a clean-clone
+       run of commit ebcf4e2 on this machine, eight runs on eight cores),
+       against 182.8 CPU minutes for its 32 runs before the centre
+       readings.
+     - Four to five clocked decks a sample, about 58 ns of clocked
+       transient at 5 to 7 CPU s a nanosecond unloaded, and at typical
+       half of the decks stopped at reltol 1e-3 on a too small timestep
+       (0.49, 2.59 or 15.6 ns in) and ran again at 1e-4, which costs
+       about 1.6 times as much.
+     - A 6 ns settling deck in place of 12 ns, whose Aitken extrapolation
+       moved no thermal node by more than 0.09 K against the 12 ns one
+       (typical, sample 2); 0.4 ns of alternating between two windows in
+       place of 1 ns; 1 mV steps within 3 mV of an expected flip in place
+       of 4 mV; the first try relaxes to 1e-3 at 1 ns, past the clock's
+       first edges, and a try at 3e-4 comes before 1e-4. The bench still
+       takes about 6 CPU minutes a sample at typical unloaded (hand runs
+       of two samples on commit 8fbb4c3), and offset-cost stays in
+       ``signoff/pending``.
