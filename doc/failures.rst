@@ -1445,6 +1445,6 @@ The clean-clone CI run of commit ebcf4e2 failed with exit code 2 after
        place of 1 ns; 1 mV steps within 3 mV of an expected flip in place
        of 4 mV; the first try relaxes to 1e-3 at 1 ns, past the clock's
        first edges, and a try at 3e-4 comes before 1e-4. The bench still
-       takes about 6 CPU minutes a sample at typical unloaded (hand runs
+       takes about 6.5 CPU minutes a sample at typical unloaded (hand runs
        of two samples on commit 8fbb4c3), and offset-cost stays in
        ``signoff/pending``.
