@@ -839,10 +839,48 @@ share (8.43 against 5.15 mV at slow, 4.58 against 2.49 mV at typical), as
 their output nodes carry more capacitance (section 4.9). The row is not
 met and stands in ``signoff/pending``; slow_cold and fast were not run.
 The memory window adds 6.2 ns to the clocked deck, and the bench took
-294 CPU s at typical against 235 s before (hand runs). Half the latch
-load at twice the latch tail read 1.91 mV at slow on a scratch copy of
-the schematic, with the floor at 1.95 mV, and was not drawn (Design
-failures, section 22).
+294 CPU s at typical against 235 s before (hand runs).
+
+Three changes to the comparator were tried on scratch copies of the
+schematic and none is drawn yet (Design failures, section 22). The table
+below gives the row's figure at slow for each, beside the unchanged
+schematic, with nominal devices (hand runs of bench threshold on top of
+commit efccd8a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Memory at slow (mV)
+     - Floor, worst corner run (mV)
+     - Comparator delay at slow (ps)
+     - Current, four comparators
+   * - unchanged
+     - 5.43
+     - 0.82 (slow)
+     - 26.3
+     - as drawn
+   * - half the latch load at twice the latch tail
+     - 1.91
+     - 1.95 (slow)
+     - 15.8
+     - 2.4 mA more
+   * - PMOS equaliser across the latch outputs in track
+     - 2.79
+     - 1.80 (typical)
+     - 32.1
+     - 1.84 mA more
+   * - the first change with a neutralised track pair
+     - 0.95
+     - 1.93 (typical)
+     - 16.5
+     - 2.48 mA more
+
+The last meets the row on the schematic at all four corners (0.39 mV at
+typical, 0.28 mV at slow_cold, 0.61 mV at fast), with the floor close to
+its 2 mV on the even comparators for a cause not yet found. The drawn
+cell carried 1.6 to 1.8 times the schematic's share before, so the row
+stays pending until the cell is redrawn and extracted.
 
 4.8 Device voltages
 -------------------

@@ -1267,7 +1267,9 @@ the sigma rows stand pending with the last.
        one-decision memory, so the offset figures must be read at the
        centre of a rising and a falling flip, and the model's two-state
        chain keys on the comparator's own last decision, which carries
-       all but 0.1 mV of it at the lane's run lengths.
+       all but 0.1 mV of it at the lane's run lengths. Of the three
+       attempts below, the third meets the row at every corner on a
+       scratch schematic, 0.95 mV at slow, and is not drawn yet.
    * - Attempt 1: half the latch load, 208 instead of 417 Ohm (rppd 4 um
        wide instead of 2 um), and twice the latch tail, 1.2 mA (M2 with
        m=2), keep the 250 mV swing and halve the output nodes' time
@@ -1286,6 +1288,76 @@ the sigma rows stand pending with the last.
        the schematic's share and miss 2 mV again at about 3 mV, the floor
        would reach its row, and the four comparators would draw 2.4 mA
        more.
+   * - Attempt 2: an equaliser across the latch outputs in track, an lv
+       PMOS of 4 um by 0.13 um (M3) from q_p to q_n, about 0.9 kOhm on.
+       The clock's levels, about vcc - 0.8 V and vcc - 1.1 V, cannot
+       switch a PMOS whose source sits near vcc, so a clock pair of its
+       own (Q9 on ck_p, Q10 on ck_n, Nx=1) with a 0.4 mA tail (M4, 36 um)
+       and 2.2 kOhm loads (rppd 1 um by 8.4 um) swings the gate from vcc
+       to about vcc - 0.9 V, 1.1 V at slow. Q10's load keeps its Vce
+       under BVceo. The gate carries 3 fF of estimated wire load.
+     - In track the equaliser halves the resistance across the output
+       nodes. The latched level then decays with half the time constant,
+       while the tracked input only halves.
+     - The row read 2.79 mV at slow (last decision 2.60 mV, run of 7
+       0.21 mV) and 1.29 mV at typical, against 5.43 and 2.77 mV on the
+       unchanged schematic. The floor rose from 0.82 to 1.52 mV at slow
+       and from 0.40 to 1.80 mV at typical, both on the even +h1
+       comparator. The range stayed at 133.8 and 154.9 mV. The
+       comparator's delay rose from 26.3 to 32.1 ps at slow, because the
+       gate rises through its 2.2 kOhm after the latching edge and the
+       tracked level at that edge fell from 18.3 to 14.3 mV. Each
+       comparator draws 0.46 mA more at slow, 1.84 mA for four, and its
+       clock load doubles (schematic, hand runs of bench threshold at slow
+       and typical and of bench comparator_delay at slow on a scratch
+       copy of the schematic on top of commit efccd8a, the unchanged
+       schematic on efccd8a; supply current from the delay deck, hand
+       run). Not drawn. Not run: slow_cold,
+       fast, mismatch samples, and the offset, loop and lane benches. With
+       the tracked level lower, the latch pair's offset weighs more at the
+       input, which was not measured. About a quarter of the memory sits
+       on the preamp's load node, where the equaliser does not reach.
+   * - Attempt 3: attempt 1's output nodes, 208 instead of 417 Ohm (rppd
+       4 um wide) at a latch tail of 1.2 mA (M2 with m=2), and a
+       neutralised track pair. Two npn13G2 Nx=1 a side have base and
+       emitter tied (QN1 and QN1B from q_p to inj_p, QN2 and QN2B from q_n
+       to inj_n), and their base-collector capacitance matches that of
+       Q3 and Q3B (q_n to inj_p) and of Q4 and Q4B. There is no
+       equaliser.
+     - Part of the memory sits on the preamp's load node. When track
+       begins, the outputs recover from the latched level and kick the
+       load node by about 5 mV towards the last decision through the
+       track pair's base-collector capacitance. The load node's 300 Ohm
+       with the DACs' capacitance has not cleared the kick by the
+       sampling instant: after a 0 and after a 1 the node differed by
+       1.96 mV for one input, about 1.4 mV either way at the input
+       (scratch deck of the four slicers with DACs, clock_rx and muxes,
+       slow, nominal devices, hand run). The neutralisers cancel that kick
+       and the track pair's Miller capacitance on the load node. The
+       halved output time constant removes most of what is left on the
+       outputs.
+     - The row read 0.95 mV at slow (last decision 0.74 mV, run of 7
+       0.23 mV), 0.39 mV at typical, 0.28 mV at slow_cold and 0.61 mV at
+       fast. At fast and slow_cold the last decision's share turned
+       negative on some comparators, down to -0.79 mV, so the
+       neutralisers over-cancel there. The floor read 0.55 mV at slow,
+       1.93 mV at typical, 1.56 mV at slow_cold and 1.57 mV at fast,
+       each time on an even comparator, against its 2 mV. The range read
+       133.7, 154.8, 146.5 and 172.6 mV. The delay fell to 16.5 ps at
+       slow, with a tracked level of 28.2 mV. Each comparator draws
+       0.62 mA more at slow, 2.48 mA for four (schematic, hand runs of
+       bench threshold at the four corners and of bench comparator_delay
+       at slow on a scratch copy of the schematic on top of commit
+       efccd8a; supply current from the delay deck, hand run). The cause
+       of the floor's rise is open. In the same typical
+       run, the calibration pairs of the memory window put all four
+       thresholds at code 0 within 0.43 mV of zero. A copy of the clocked
+       deck with 13 ns of settling before the first window still read
+       -1.48 and -1.12 mV for the even comparators (hand run). Not drawn.
+       The drawn cell carried 1.6 to 1.8 times the schematic's share
+       before, and its wiring between outputs and load nodes would not be
+       neutralised. Not run: mismatch samples, the offset, loop, supplies
+       and lane benches, and the delay at the other corners.
 
 23 Centre walk and memory in the model
 ======================================
