@@ -1020,52 +1020,73 @@ buses in the script, and LVS catches it.
 With both cells drawn, the lane's rows were run again on their extracted
 netlists at every corner. The table below sets the schematic figures of
 the clean-clone CI run of commit 2fbfa17 beside the extracted ones of the
-CI run of the layout branch on commit a4ea981; each corner trains its own
-codes on the model, so the two columns may train differently.
+CI run of the layout branch on commit a4ea981 and of the clean-clone CI
+run of commit b62e934, whose offset figures are read at the centre of a
+rising and a falling flip from a settled clocked start (section 4.7);
+each corner trains its own codes on the model, so the columns may train
+differently.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted
+     - Schematic, 2fbfa17
+     - Extracted, a4ea981
+     - Extracted, b62e934
      - Limit
    * - PRBS7 bit errors, typical, slow, slow_cold, fast
+     - 0, 0, 0, 0 of 128
      - 0, 0, 0, 0 of 128
      - 0, 0, 0, 0 of 128
      - 0
    * - Eye height (mVppd), same order
      - 223.2, 196.6, 226.6, 232.8
      - 226.2, 203.1, 219.5, 232.4
+     - 228.2, 213.7, 229.2, 232.4
      - 60 at slow, extracted
    * - Model agreement (%), worst corner
      - 1.67
      - 1.92
+     - 2.07
      - 20
    * - Energy at typical (pJ/bit)
      - 17.26
+     - 17.25
      - 17.25
      - 20
    * - Residual offset after trim (mV), worst of 32 runs
      - 2.47
      - 2.54
+     - 2.44
      - 8
    * - Trim cover (mV), least of 32 runs
      - 45.1
+     - 45.4
      - 45.4
      - 40.5
    * - Raw offset sigma at slow (mV), worst comparator
      - 10.37
      - 8.54
+     - 9.22
      - 9
    * - Threshold floor at code 0 (mV), worst corner
      - 0.83
+     - 1.24
      - 1.24
      - 2
    * - DFE loop delay (ps), worst corner
      - 44.85
      - 65.04
+     - 65.04
      - 100
+
+The raw offset sigma of the even -h1 comparator at slow, 9.22 mV, misses
+its 9 mV: sample 7 reads -18.66 mV, 15.26 mV of it from the latch beyond
+its preamp balance, and the seven other samples give 6.96 mV. Eight
+samples place a sigma of 9.22 mV only within 6.5 to 16.6 mV (90 %
+interval), so the row stands in ``signoff/pending`` until the 64-sample
+sweep judges it. The residual of a4ea981 was read on a one-sided flip,
+that of b62e934 at the centre.
 
 .. image:: plots/comparator_layout.png
 
@@ -1517,9 +1538,12 @@ holds every corner. The layout fault ``mux_b_pair_crossed`` stands in
 The table below gives each bench's CPU minutes in all beside the plan's
 budget, one ngspice thread a run, from the wall time of each run folder
 with eight runs on eight cores. The clean-clone CI runs of commits
-024145f and 2fbfa17 each had the machine to themselves. The run of
-2fbfa17 took 2880 s in all (48 minutes; ``make check`` prints it), that
-of 024145f 5582 s, against the plan's 60 minutes.
+024145f and 2fbfa17 simulated the schematic, that of b62e934 the
+extracted comparator and mux, with the offset figures read at the centre
+of two flips (section 4.7). The run of b62e934 took 3293 s in all (55
+minutes) and 388.6 CPU minutes, as ``make check`` prints them, with the
+cells' configurations running beside the lane's; that of 2fbfa17 took
+2880 s, that of 024145f 5582 s, against the plan's 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1527,52 +1551,61 @@ of 024145f 5582 s, against the plan's 60 minutes.
    * - Bench
      - Runs
      - CPU minutes, budget
-     - CPU minutes, CI run of 024145f
-     - CPU minutes, CI run of 2fbfa17
-   * - lane (blocks, training, 256-bit deck)
+     - CI run of 024145f
+     - CI run of 2fbfa17
+     - CI run of b62e934
+   * - lane (blocks, training, lane deck)
      - 4
      - 100
      - 167.5
      - 66.4
+     - 87.6
    * - model, plain and 8 mismatch samples
      - 12
      - 65
      - 85.1
      - 58.6
+     - 74.8
    * - offset, 8 samples
      - 32
      - 120
      - 287.6
      - 138.6
-   * - threshold, ctle, loop, supplies
-     - 44
+     - 180.0
+   * - threshold, ctle, loop and logic (the earlier runs: threshold,
+       ctle, loop and supplies)
+     - 13 (44)
      - 30
      - 45.3
      - 28.3
+     - 31.3
    * - faults
      - 3
      - 20
      - not read; 352 s of wall time
      - not read; 214 s of wall time
+     - not read; 273 s of wall time
+
+In the run of b62e934 the lane deck simulated 232 bits to compare 128,
+and its four corners took 78.6 CPU minutes in ngspice (1148 to 1245 CPU s
+a corner, blocks, training and lane deck). The offset bench's ngspice took
+171.0 CPU minutes, 220 to 530 s a run, against 526 to 1000 s a run in a
+clean-clone run of commit ebcf4e2 before its settling deck was shortened
+and its decks relaxed past the clock's first edges (Design failures,
+section 26). Both the offset bench and CI as a whole stay over their
+budgets of 120 and 250 CPU minutes, as offset-cost and ci-cost in
+``signoff/pending``.
 
 Every deck takes a current tolerance of 1 nA and a voltage tolerance of
 10 uV; at 0.1 nA and 1 uV a self-heated npn13G2's base current and
 thermal node stalled Newton, so the slow lane found no operating point at
 reltol 1e-3 and half of each clocked offset deck went to gmin stepping
 (Design failures, section 20). The lane's operating-point deck and lane
-deck run at reltol 1e-3 with 10 nA, falling back to 1e-4: 733 to 824 CPU
-s a corner for both, 2.86 to 3.22 CPU s a simulated bit, against 1984 to
-2332 s at 1e-4 before, with the same bits at every corner. The offset
-bench's clocked decks solve their operating point at 1e-4 and run their
-transient at 1e-3 after a pause, falling back to 1e-4 throughout where
-that stops: 30 of 89 at typical and 0 to 2 of 84 to 93 at the other
-corners in the CI run of 2fbfa17. The plan's DAC
-maps from DC points failed as DC sweeps (section 15), so the maps stay
-held-clock transients. The offset bench, 138.6 CPU minutes against 120,
-stands in ``signoff/pending`` as offset-cost. The clean-clone CI run of
-the layout branch on commit a4ea981, with both cells drawn and their
-configurations run, took 3279 s in all: lane 82.8, model 63.6, offset
-182.8 and threshold, ctle and loop 26.1 CPU minutes on the extracted cells.
+deck run at reltol 1e-3 with 10 nA, falling back to 1e-4. The offset
+bench's clocked decks solve their operating point and first nanosecond
+at 1e-4 and run on at 1e-3, falling back to 3e-4 and then to 1e-4
+throughout where that stops. The plan's DAC maps from DC points failed
+as DC sweeps (section 15), so the maps stay held-clock transients.
 
 ngspice's devices are silent in transient, so the lane shows no random
 error rate, and its bit count proves no low error rate.
@@ -1600,16 +1633,17 @@ is a small PNG in ``doc/plots/``.
        clock, transistor lane against the link model's noiseless
        waveform, trained codes
      - ``make plots`` (``benches/plot_eye.py``)
-     - bench lane at slow, CI run of commit fe7ea64 (schematic and model)
+     - bench lane at slow, clean-clone CI run of commit b62e934 (extracted
+       comparator and mux, and model)
    * - ``bathtub_typical.png``: the model's estimated error rate against
        the sampling phase about the trained phase, 1 mVrms noise and 1 ps
        rms jitter assumed
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, CI run of commit fe7ea64 (model)
+     - bench lane at typical, clean-clone CI run of commit b62e934 (model)
    * - ``training_typical.png``: each boost's error-free h1 range and the
        h1 codes of its widest error-free trim shift, and the codes chosen
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, CI run of commit fe7ea64 (model)
+     - bench lane at typical, clean-clone CI run of commit b62e934 (model)
 
 .. image:: plots/lane_eye_slow.png
 

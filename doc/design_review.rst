@@ -434,8 +434,10 @@ each.
      - minor
      - Each plot is redrawn by its committed script from the run that the
        results table names, and the datasheet names that run under it.
-     - ``make plots``; not redrawn yet (the datasheet's plots section
-       says which run each plot comes from).
+     - ``make plots``, run on the clean-clone CI run of commit b62e934:
+       the eye, bathtub and training plots were redrawn from it, and the
+       README's results table and the datasheet's plots section name that
+       run.
    * - V4
      - The windows and checks stepped 2 mV, so every offset figure was
        read to +-1 mV, a quarter of the 4 mV stretch row.

@@ -1471,7 +1471,8 @@ with the machine loaded by seven other single-thread runs.
 =============================================
 
 The clean-clone CI run of commit ebcf4e2 failed with exit code 2 after
-4777 s and 529.4 CPU minutes. The table below gives its three causes.
+4777 s and 529.4 CPU minutes. The table below gives its three causes and
+the one row that the next run, of commit b62e934, missed.
 
 .. list-table::
    :header-rows: 1
@@ -1518,5 +1519,21 @@ The clean-clone CI run of commit ebcf4e2 failed with exit code 2 after
        of 4 mV; the first try relaxes to 1e-3 at 1 ns, past the clock's
        first edges, and a try at 3e-4 comes before 1e-4. The bench still
        takes about 6.5 CPU minutes a sample at typical unloaded (hand runs
-       of two samples on commit 8fbb4c3), and offset-cost stays in
-       ``signoff/pending``.
+       of two samples on commit 8fbb4c3). In the clean-clone CI run of
+       commit b62e934 it took 180.0 CPU minutes, 220 to 530 s a run, and
+       CI as a whole 388.6 CPU minutes and 3293 s, with the cells'
+       configurations running beside the lane's; offset-cost and ci-cost
+       stay in ``signoff/pending``.
+   * - The clean-clone CI run of commit b62e934 ended the lane's
+       configuration in SIGNOFF FAIL on offset_raw_sigma_even_minus,
+       9.22 mV at slow against 9 mV, a row not on the pending list. The
+       CI run of commit ebcf4e2 had printed the same least and greatest
+       raw offsets, 3.931 and 18.664 mV.
+     - Sample 7 at slow reads -18.66 mV, 15.26 mV of it from the latch
+       beyond its preamp balance; the other seven samples give 6.96 mV,
+       and the one-sided rising flips of the same samples 9.32 mV. The
+       centre reading does not cause the miss.
+     - Open. The row stands in ``signoff/pending``: eight samples place
+       a sigma of 9.22 mV only within 6.5 to 16.6 mV (90 % interval), so
+       the 64-sample sweep must judge it before the latch pair is sized
+       against it.
