@@ -388,6 +388,12 @@ def test_pair_levels_rise_above_the_starts():
     low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
     assert low == pytest.approx(0.03795)
     assert high == pytest.approx(threshold.LEVEL_LIMIT)
+    wave[(time > 90e-12) & (time <= 100e-12)] = 0.0399
+    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    assert high / low == pytest.approx(2.506, abs=1e-3)
+    wave[(time > 90e-12) & (time <= 100e-12)] = 0.0401
+    with pytest.raises(BenchError):
+        threshold.pair_levels(time, wave, [100e-12, 300e-12])
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.06
     with pytest.raises(BenchError):
         threshold.pair_levels(time, wave, [100e-12, 300e-12])
