@@ -666,7 +666,7 @@ def threshold_table(settings):
     try:
         ends = threshold.static_ends(settings)
         static = threshold.static_thresholds(settings, ends)
-        clocked, _ = threshold.clocked_thresholds(settings, static)
+        clocked, _ = threshold.clocked_thresholds(settings, static, memory=False)
         moved = threshold.carried_shift(static, clocked)
     except blockrun.BenchError as error:
         raise SystemExit(f"lane: threshold table: {error}") from None

@@ -397,7 +397,7 @@ WINDOWS = [
 ]
 
 
-def ramp_plan(static):
+def ramp_plan(static, memory=True):
     """Times of the clocked run: ramps about every comparator's centre.
 
     static gives each comparator's centre at codes 0 and 63, its static
@@ -411,7 +411,7 @@ def ramp_plan(static):
     comparator's input PWL points, each window's start, per window the
     measured ramps as (start, stop, rising), and the stop time. The
     memory window follows the last ramp window, and its start ends the
-    list of starts.
+    list of starts; without memory the run stops after the last ramp.
     """
     ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * CLOCK_PERIOD
     length = 3 * ramp
@@ -425,6 +425,8 @@ def ramp_plan(static):
             points[name] += [(moved, high), (start, high), (start + ramp, low),
                              (start + 2 * ramp, high), (start + 3 * ramp, low)]
         ramps.append([(start + ramp, start + 2 * ramp, True), (start + 2 * ramp, start + 3 * ramp, False)])
+    if not memory:
+        return points, starts, ramps, starts[-1] + length
     window = memory_window(static, starts[-1] + length + RAMP_SETTLE)
     for name, (first, levels, _) in window.items():
         points[name] += memory_points(name, levels, static[name][MEMORY_WINDOW[0]], first)
@@ -443,12 +445,12 @@ def window_levels(starts, levels, edge):
     return points
 
 
-def clocked_deck(settings, static, name="clocked", options=""):
-    points, starts, _, stop = ramp_plan(static)
+def clocked_deck(settings, static, name="clocked", options="", memory=True):
+    points, starts, _, stop = ramp_plan(static, memory)
     vdd, vcc = settings["vdd"], settings["vcc"]
     high, low = vcc - SELECT_HIGH, vcc - SELECT_HIGH - 0.25
     sources = [f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(line)}" for name, line in points.items()]
-    windows = WINDOWS + [MEMORY_WINDOW]
+    windows = WINDOWS + ([MEMORY_WINDOW] if memory else [])
     for bit in range(6):
         levels = [vdd * ((code >> bit) & 1) for code, _ in windows]
         sources.append(f"Vh{bit} h{bit} 0 {lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
@@ -843,7 +845,7 @@ def lane_memory(result, sign, run=LANE_RUN):
     return float(last), float(heating), float(last + heating)
 
 
-def clocked_thresholds(settings, static):
+def clocked_thresholds(settings, static, memory=True):
     """Decision threshold of each comparator, selected, at codes 0 and 63.
 
     The first round ramps about the static thresholds. Where a ramp sees
@@ -851,14 +853,14 @@ def clocked_thresholds(settings, static):
     its threshold and the next round runs, up to RAMP_ROUNDS rounds.
     Returns {(name, code): (mean of the flips up and down, half their
     gap)}, and each comparator's memory from the last round's memory
-    window as lane_memory() gives it.
+    window as lane_memory() gives it, or {} without memory.
     """
     centres = {name: {0: levels[0], TOP: levels[TOP]} for name, levels in static.items()}
     for round_number in range(RAMP_ROUNDS):
         name_of_run = "clocked" if round_number == 0 else f"clocked{round_number}"
-        found, moves, memory = clocked_round(settings, centres, name_of_run)
+        found, moves, remembered = clocked_round(settings, centres, name_of_run, memory)
         if not moves:
-            return found, memory
+            return found, remembered
         for (name, code), direction in moves.items():
             centres[name][code] += direction * RAMP_MOVE
             print(f"threshold: {name_of_run}: {name} at code {code} sees no flip; centre moved to "
@@ -867,11 +869,11 @@ def clocked_thresholds(settings, static):
                      + ", ".join(f"{name} at code {code}" for name, code in moves))
 
 
-def clocked_round(settings, centres, name_of_run):
+def clocked_round(settings, centres, name_of_run, memory=True):
     """One clocked run about the centres: the thresholds found, the
     direction to move each centre whose ramps saw no flip, and the
-    comparators' memory."""
-    text, vectors = clocked_deck(settings, centres, name_of_run)
+    comparators' memory, {} without the memory window."""
+    text, vectors = clocked_deck(settings, centres, name_of_run, memory=memory)
     # Again at reltol 1e-4 where it stops: with the tolerances of 1 nA and
     # 10 uV one mismatch sample's clock receiver stopped 0.13 ns in at
     # reltol 1e-3 (typical, sample 7).
@@ -880,12 +882,12 @@ def clocked_round(settings, centres, name_of_run):
     except BenchError:
         print(f"threshold: {name_of_run} did not run through; {name_of_run}.log holds why; "
               "next at reltol 1e-4", file=sys.stderr)
-        text, vectors = clocked_deck(settings, centres, name_of_run, blockrun.TIGHT)
+        text, vectors = clocked_deck(settings, centres, name_of_run, blockrun.TIGHT, memory)
         blockrun.run_ngspice(settings, f"{name_of_run}_tight", text)
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]
     clock = columns["v(clk_p)"] - columns["v(clk_n)"]
-    _, starts, ramps, _ = ramp_plan(centres)
+    _, starts, ramps, _ = ramp_plan(centres, memory)
     found, moves = {}, {}
     for (code, chosen), measured in zip(WINDOWS, ramps):
         for name in chosen:
@@ -904,13 +906,13 @@ def clocked_round(settings, centres, name_of_run):
                 found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
     if not moves and len(found) != 2 * len(COMPARATORS):
         raise BenchError(f"{len(found)} clocked thresholds, {2 * len(COMPARATORS)} expected")
-    window = memory_window(centres, starts[-1])
-    memory = {}
-    for name, (_, _, probes) in window.items():
-        decisions, (low, high) = probe_decisions(columns, name, probes)
-        result = comparator_memory([(MEMORY_SIGNS[name], probes, decisions)], low, high)
-        memory[name] = lane_memory(result, MEMORY_SIGNS[name])
-    return found, moves, memory
+    remembered = {}
+    if memory:
+        for name, (_, _, probes) in memory_window(centres, starts[-1]).items():
+            decisions, (low, high) = probe_decisions(columns, name, probes)
+            result = comparator_memory([(MEMORY_SIGNS[name], probes, decisions)], low, high)
+            remembered[name] = lane_memory(result, MEMORY_SIGNS[name])
+    return found, moves, remembered
 
 
 def carried_shift(static, clocked):

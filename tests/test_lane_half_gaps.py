@@ -54,11 +54,18 @@ def test_threshold_table_takes_the_thresholds_apart_from_the_memory(monkeypatch)
 
     static = {name: np.linspace(0.0, 0.063 * (1 if "plus" in name else -1), 64) for name in lane.ORDER}
     found = clocked((4e-3, 3e-3, 2e-3, 1e-3), (1e-3, 2e-3, 3e-3, 5e-3))
-    memory = {name: (4.5e-3, 0.1e-3, 4.6e-3) for name in lane.ORDER}
+    remembered = {name: (4.5e-3, 0.1e-3, 4.6e-3) for name in lane.ORDER}
     monkeypatch.setattr(threshold, "static_ends", lambda settings: None)
     monkeypatch.setattr(threshold, "static_thresholds", lambda settings, ends: static)
-    monkeypatch.setattr(threshold, "clocked_thresholds", lambda settings, levels: (found, memory))
+    asked = []
+
+    def clocked_thresholds(settings, levels, memory=True):
+        asked.append(memory)
+        return found, remembered if memory else {}
+
+    monkeypatch.setattr(threshold, "clocked_thresholds", clocked_thresholds)
     table, gaps = lane.threshold_table({})
+    assert asked == [False]
     assert table.shape == (4, 64)
     assert table[1][0] == pytest.approx(0.5e-3)
     assert gaps == pytest.approx([4e-3, 3e-3, 3e-3, 5e-3])

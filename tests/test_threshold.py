@@ -169,7 +169,7 @@ def fake_rounds(truth, runs, hysteresis=0.0):
     """A clocked round whose comparators flip hysteresis above their
     threshold on a rising ramp and as far below it on a falling one; a
     ramp sees a flip within RAMP_MARGIN of its centre."""
-    def clocked_round(settings, centres, name_of_run):
+    def clocked_round(settings, centres, name_of_run, memory=True):
         runs.append(name_of_run)
         found, moves = {}, {}
         for code, chosen in threshold.WINDOWS:
@@ -352,6 +352,32 @@ def test_ramp_plan_places_each_comparator_about_its_own_threshold():
         for decision, _, _, level in probes:
             at = threshold.sample_time(name, decision)
             assert np.interp(at, times, values) == pytest.approx(static[name][0] + level, abs=1e-12)
+
+
+def test_ramp_plan_without_memory_stops_after_the_last_ramp():
+    static = ideal(offsets=(0.3e-3, -0.4e-3, 0.1e-3, 0.0))
+    points, starts, ramps, stop = threshold.ramp_plan(static, memory=False)
+    _, with_starts, with_ramps, with_stop = threshold.ramp_plan(static)
+    assert len(starts) == len(threshold.WINDOWS) == len(ramps)
+    assert ramps == with_ramps and starts == with_starts[:-1]
+    assert stop == pytest.approx(ramps[-1][-1][1])
+    assert stop < with_stop - 10 * threshold.CLOCK_PERIOD
+    for line in points.values():
+        assert max(t for t, _ in line) <= stop
+
+
+def test_clocked_deck_without_memory_holds_the_ramp_windows_only(monkeypatch):
+    monkeypatch.setattr(threshold, "deck", lambda settings, name, clocked, sources, control, options="":
+                        sources + "\n" + control)
+    monkeypatch.setattr(threshold, "running_clock", lambda settings: [])
+    static = ideal()
+    settings = {"vdd": 1.2, "vcc": 2.5}
+    short, _ = threshold.clocked_deck(settings, static, memory=False)
+    long, _ = threshold.clocked_deck(settings, static)
+    _, _, _, stop = threshold.ramp_plan(static, memory=False)
+    _, _, _, with_stop = threshold.ramp_plan(static)
+    assert f"tran 0.5p {stop:g} 0 4p" in short
+    assert f"tran 0.5p {with_stop:g} 0 4p" in long
 
 
 def test_static_points_step_the_bits_between_codes():
