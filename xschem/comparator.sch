@@ -67,7 +67,7 @@ C {lab_pin.sym} 1100 270 0 0 {name=l27 sig_type=std_logic lab=q_p}
 C {lab_pin.sym} 1060 300 0 1 {name=l28 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 1100 330 0 0 {name=l29 sig_type=std_logic lab=track}
 C {lab_pin.sym} 1100 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {matches Q3; Q3B and Q4B below} 980 350 0 0 0.2 0.2 {}
+T {matches Q3; Q3B, Q4B and the neutralisers QN1 to QN2B below} 980 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1420 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1440 270 0 0 {name=l31 sig_type=std_logic lab=q_n}
 C {lab_pin.sym} 1400 300 0 1 {name=l32 sig_type=std_logic lab=q_p}
@@ -92,17 +92,17 @@ C {lab_pin.sym} 380 540 0 1 {name=l44 sig_type=std_logic lab=ck_n}
 C {lab_pin.sym} 420 570 0 0 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 540 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {matches Q7} 300 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 540 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=52u l=1u ng=4 m=1 as=16.12p ad=16.12p ps=106.5u pd=106.5u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 540 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=52u l=1u ng=4 m=2 as=16.12p ad=16.12p ps=106.5u pd=106.5u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 760 510 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 720 540 0 1 {name=l48 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 760 570 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 540 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {0.6 mA latch tail at 11 uA/um} 640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 540 0 0 {name=R6 w=2u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.2 mA latch tail at 11 uA/um} 640 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 540 0 0 {name=R6 w=4u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 510 0 0 {name=l51 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1080 570 0 0 {name=l52 sig_type=std_logic lab=q_p}
-T {417 ohm: 250 mV swing at 0.6 mA} 980 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1420 540 0 0 {name=R7 w=2u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {208 ohm: 250 mV swing at 1.2 mA, half the output nodes' time constant} 980 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1420 540 0 0 {name=R7 w=4u l=2.95u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 510 0 0 {name=l53 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1420 570 0 0 {name=l54 sig_type=std_logic lab=q_n}
 T {matches R6} 1320 590 0 0 0.2 0.2 {}
@@ -154,3 +154,27 @@ C {lab_pin.sym} 380 1260 0 1 {name=lQ4Bb sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 420 1290 0 0 {name=lQ4Be sig_type=std_logic lab=track}
 C {lab_pin.sym} 420 1260 0 0 {name=lQ4Bs sig_type=std_logic lab=vss}
 T {second track device of Q4} 300 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 60 1500 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 1470 0 0 {name=lQN1c sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 40 1500 0 1 {name=lQN1b sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 80 1530 0 0 {name=lQN1e sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 80 1500 0 0 {name=lQN1s sig_type=std_logic lab=vss}
+T {neutraliser of Q3, base tied to emitter: its q_p to inj_p base-collector capacitance cancels Q3's from q_n, so the outputs' recovery in track does not kick the load node} -40 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 1500 0 0 {name=QN1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 1470 0 0 {name=lQN1Bc sig_type=std_logic lab=q_p}
+C {lab_pin.sym} 380 1500 0 1 {name=lQN1Bb sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 420 1530 0 0 {name=lQN1Be sig_type=std_logic lab=inj_p}
+C {lab_pin.sym} 420 1500 0 0 {name=lQN1Bs sig_type=std_logic lab=vss}
+T {matches QN1, neutraliser of Q3B} 300 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 740 1500 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 760 1470 0 0 {name=lQN2c sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 720 1500 0 1 {name=lQN2b sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 760 1530 0 0 {name=lQN2e sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 760 1500 0 0 {name=lQN2s sig_type=std_logic lab=vss}
+T {matches QN1, neutraliser of Q4 from q_n to inj_n} 640 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1080 1500 0 0 {name=QN2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 1470 0 0 {name=lQN2Bc sig_type=std_logic lab=q_n}
+C {lab_pin.sym} 1060 1500 0 1 {name=lQN2Bb sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 1100 1530 0 0 {name=lQN2Be sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 1100 1500 0 0 {name=lQN2Bs sig_type=std_logic lab=vss}
+T {matches QN1, neutraliser of Q4B} 980 1550 0 0 0.2 0.2 {}
