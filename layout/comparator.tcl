@@ -56,13 +56,15 @@ proc label_at {name layer x y} {
 # collector line runs on Metal4 over the q_n line's channel, since the two
 # side by side on Metal2 coupled 2.7 fF. Each latch base rises on its own
 # Metal4 line beside its device: shared base lines between the rows ran
-# along the hold emitters and loaded q_p and q_n unequally.
+# along the hold emitters and loaded q_p and q_n unequally. The upper row
+# runs two columns further at each end, and the edges move out with it,
+# so the clock lines stay equal.
 set pitch   5.8
 set row1    19.0
 set row2    [expr {$row1 + 6.21}]
 set center  [expr {3.5 * $pitch}]
-set left    [expr {$center - 24.6}]
-set right   [expr {$center + 24.6}]
+set left    [expr {$center - 36.2}]
+set right   [expr {$center + 36.2}]
 set yres    [expr {$row2 + 6.4}]
 set yvcc    [expr {$yres + 3.0}]
 set ydegen  11.6
@@ -94,18 +96,26 @@ array set base_line [list \
 array set emitter_line {emit_p 0.33 emit_n -0.33 tail 0 track 0 hold 0}
 
 # ---------------------------------------------------------------- HBT rows
-# The input pair interleaves as ABBAAB, track and latch pairs as ABBA,
-# all in one orientation with the same stubs.
+# The input pair interleaves as ABBAAB, track, neutraliser and latch
+# pairs as ABBA, all in one orientation with the same stubs. Each
+# neutraliser takes a track device's stubs to the same lines, so its
+# base-collector overlap and wiring mirror those of the track device it
+# cancels. They sit over the input collectors, where the load lines run
+# already.
 # name column row collector base emitter
 set hbts {
-    Q7  0 1 track ck_p tail       Q3  0 2 q_n inj_p track
-    Q1  1 1 inj_n in_p emit_p     Q4  1 2 q_p inj_n track
-    Q2  2 1 inj_p in_n emit_n     Q4B 2 2 q_p inj_n track
-    Q2B 3 1 inj_p in_n emit_n     Q3B 3 2 q_n inj_p track
-    Q1B 4 1 inj_n in_p emit_p     Q5  4 2 q_n q_p hold
-    Q1C 5 1 inj_n in_p emit_p     Q6  5 2 q_p q_n hold
-    Q2C 6 1 inj_p in_n emit_n     Q6B 6 2 q_p q_n hold
-    Q8  7 1 hold ck_n tail        Q5B 7 2 q_n q_p hold
+                                  Q3   -2 2 q_n inj_p track
+                                  Q4   -1 2 q_p inj_n track
+    Q7  0 1 track ck_p tail       Q4B   0 2 q_p inj_n track
+    Q1  1 1 inj_n in_p emit_p     Q3B   1 2 q_n inj_p track
+    Q2  2 1 inj_p in_n emit_n     QN1   2 2 q_p inj_p inj_p
+    Q2B 3 1 inj_p in_n emit_n     QN2   3 2 q_n inj_n inj_n
+    Q1B 4 1 inj_n in_p emit_p     QN2B  4 2 q_n inj_n inj_n
+    Q1C 5 1 inj_n in_p emit_p     QN1B  5 2 q_p inj_p inj_p
+    Q2C 6 1 inj_p in_n emit_n     Q5    6 2 q_n q_p hold
+    Q8  7 1 hold ck_n tail        Q6    7 2 q_p q_n hold
+                                  Q6B   8 2 q_p q_n hold
+                                  Q5B   9 2 q_n q_p hold
 }
 
 foreach {name i row c b e} $hbts {
@@ -142,14 +152,20 @@ foreach {name i row c b e} $hbts {
         if {$b eq "q_n"} { stack $xr $y($b) 2 4 }
     }
 
-    stack $x [expr {$yrow + $emitter_line($e)}] 2 3
+    # A neutraliser's emitter joins its base inside the device, on Metal1
+    # between the emitter strip and the base bar, and adds no wire.
+    if {$e eq $b} {
+        rect metal1 [expr {$x - 0.35}] [expr {$yrow - 1.02}] [expr {$x + 0.35}] [expr {$yrow - 0.785}]
+    } else {
+        stack $x [expr {$yrow + $emitter_line($e)}] 2 3
+    }
 }
 
 # ---------------------------------------------------------------- resistors
 set r_degen [device sg13g2::rppd {w 3 l 4.09 bar 0 guard 0 doports 0}]
 set r_tail  [device sg13g2::rppd {w 2 l 2.64 bar 0 guard 0 doports 0}]
 set r_load  [device sg13g2::rppd {w 3 l 3.22 bar 0 guard 0 doports 0}]
-set r_latch [device sg13g2::rppd {w 2 l 2.95 bar 0 guard 0 doports 0}]
+set r_latch [device sg13g2::rppd {w 4 l 2.95 bar 0 guard 0 doports 0}]
 
 # degeneration pair under the input pair's centre, tail resistor beside
 set xr3 26.5
@@ -158,17 +174,18 @@ place $r_degen R2 [expr {$center + 1.95}] $ydegen
 place $r_tail  R3 $xr3 [expr {$ydegen - 2.325 - 1.6}]
 
 # loads in a row above: latch loads outside, preamp loads inside
-place $r_latch R6 [expr {$center - 5.55}] $yres
+set xlatch 6.55
+place $r_latch R6 [expr {$center - $xlatch}] $yres
 place $r_load  R4 [expr {$center - 1.95}] $yres
 place $r_load  R5 [expr {$center + 1.95}] $yres
-place $r_latch R7 [expr {$center + 5.55}] $yres
+place $r_latch R7 [expr {$center + $xlatch}] $yres
 
 # ---------------------------------------------------------------- tail devices
 set m_pre   [device sg13g2::sg13_lv_nmos {w 9 l 1 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 90 viadrn 90 doports 0}]
-set m_latch [device sg13g2::sg13_lv_nmos {w 13 l 1 nf 4 guard 1 topc 1 botc 1 conn_gates 1 viasrc 90 viadrn 90 doports 0}]
+set m_latch [device sg13g2::sg13_lv_nmos {w 13 l 1 nf 8 guard 1 topc 1 botc 1 conn_gates 1 viasrc 90 viadrn 90 doports 0}]
 set xm1 37.5
 set ym1 5.27
-set xm2 2.0
+set xm2 4.76
 set ym2 7.27
 place $m_pre   M1 $xm1 $ym1
 place $m_latch M2 $xm2 $ym2
@@ -181,8 +198,8 @@ for {set k 0} {$k <= 8} {incr k} {
     set x [expr {$xm1 - 5.52 + 1.38 * $k}]
     if {$k % 2} { stack $x $ypre_tail 2 3 } else { stack $x 2.8 2 3 }
 }
-for {set k 0} {$k <= 4} {incr k} {
-    set x [expr {$xm2 - 2.76 + 1.38 * $k}]
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {$xm2 - 5.52 + 1.38 * $k}]
     if {$k % 2} { stack $x $ylatch_tail 2 3 } else { stack $x 3.4 2 3 }
 }
 
@@ -220,8 +237,8 @@ hwire metal2 $y(in_p)  $left [expr {[col 1] + 0.9}]
 hwire metal2 $y(in_n)  $left [expr {[col 1] + 0.9}]
 hwire metal2 $y(inj_n) $left [col 1]
 hwire metal2 $y(inj_p) $left [col 1]
-hwire metal2 $y(q_n)   [expr {[col 7] - 1.0}] $right
-hwire metal4 $y(q_p)   [expr {[col 7] - 1.0}] $right
+hwire metal2 $y(q_n)   [expr {[col 9] - 1.0}] $right
+hwire metal4 $y(q_p)   [expr {[col 9] - 1.0}] $right
 
 # Clock lines of equal length: ck_n runs on past its base stub as far
 # as ck_p's stub lies from the left edge.
@@ -232,8 +249,8 @@ hwire metal2 $y(ck) [expr {$right - $ck_length}] $right
 # ---------------------------------------------------------------- emitters
 hwire metal3 [expr {$row1 + 0.33}] [expr {[col 1] - 0.3}] [expr {[col 6] + 0.3}]
 hwire metal3 [expr {$row1 - 0.33}] [expr {[col 1] - 0.3}] [expr {[col 6] + 0.3}]
-hwire metal3 $row2 [expr {[col 0] - 0.965}] [expr {[col 3] + 0.3}] 0.4
-hwire metal3 $row2 [expr {[col 4] - 0.3}] [expr {[col 7] + 0.3}] 0.4
+hwire metal3 $row2 [expr {[col -2] - 0.3}] [expr {[col 1] + 0.3}] 0.4
+hwire metal3 $row2 [expr {[col 6] - 0.3}] [expr {[col 9] + 0.3}] 0.4
 
 # track and hold down to the clock pair's collectors
 vwire metal3 [expr {[col 0] - 0.765}] $row2 $y(landing) 0.4
@@ -244,7 +261,7 @@ vwire metal3 [expr {[col 7] - 0.765}] $row2 $y(landing) 0.4
 hwire metal3 $y(tail) [expr {[col 0] - 0.2}] [expr {[col 7] + 0.2}] 0.5
 vwire metal3 [col 0] $row1 [expr {$ylatch_tail - 0.3}] 0.4
 vwire metal3 [col 7] $row1 $y(tail) 0.4
-hwire metal3 $ylatch_tail [expr {[col 0] - 0.2}] [expr {$xm2 + 1.6}] 0.6
+hwire metal3 $ylatch_tail [expr {[col 0] - 0.2}] [expr {$xm2 + 4.36}] 0.6
 
 # emitter lines down to the degeneration resistors
 set ytop_degen [expr {$ydegen + 2.325}]
@@ -263,10 +280,9 @@ hwire metal3 $ypre_tail [expr {$xr3 - 0.3}] [expr {$xm1 + 4.3}] 0.55
 
 # ---------------------------------------------------------------- risers to loads
 set ybottom_load [expr {$yres - 1.89}]
-# Metal3 under the q_p line on Metal4; the inj_n riser keeps clear of
-# the hold line's end.
+# Metal3 under the q_p line on Metal4
 foreach {x yline} [list [expr {$center - 1.15}] $y(inj_p) \
-                        [expr {$center + 0.9}]  $y(inj_n)] {
+                        [expr {$center + 1.15}] $y(inj_n)] {
     stack $x $yline 2 3
     vwire metal3 $x $yline $ybottom_load 0.4
     stack $x $ybottom_load 2 3
@@ -274,18 +290,18 @@ foreach {x yline} [list [expr {$center - 1.15}] $y(inj_p) \
 
 # latch loads: R6 straight down to q_p, R7 over q_p to q_n
 set ybottom_latch [expr {$yres - 1.755}]
-vwire metal2 [expr {$center - 5.55}] $y(q_p) $ybottom_latch 0.6
-stack [expr {$center - 5.55}] $y(q_p) 2 4
-stack [expr {$center + 5.55}] $ybottom_latch 2 3
-stack [expr {$center + 5.55}] $y(q_n) 2 3
-vwire metal3 [expr {$center + 5.55}] $y(q_n) $ybottom_latch 0.4
+vwire metal2 [expr {$center - $xlatch}] $y(q_p) $ybottom_latch 0.6
+stack [expr {$center - $xlatch}] $y(q_p) 2 4
+stack [expr {$center + $xlatch}] $ybottom_latch 2 3
+stack [expr {$center + $xlatch}] $y(q_n) 2 3
+vwire metal3 [expr {$center + $xlatch}] $y(q_n) $ybottom_latch 0.4
 
 # ---------------------------------------------------------------- supplies
 hwire metal2 $yvcc $left $right 0.6
-foreach {x ypad} [list [expr {$center - 5.55}] [expr {$yres + 1.755}] \
+foreach {x ypad} [list [expr {$center - $xlatch}] [expr {$yres + 1.755}] \
                        [expr {$center - 1.95}] [expr {$yres + 1.89}] \
                        [expr {$center + 1.95}] [expr {$yres + 1.89}] \
-                       [expr {$center + 5.55}] [expr {$yres + 1.755}]] {
+                       [expr {$center + $xlatch}] [expr {$yres + 1.755}]] {
     vwire metal2 $x $ypad $yvcc 0.6
 }
 
@@ -293,7 +309,7 @@ foreach {x ypad} [list [expr {$center - 5.55}] [expr {$yres + 1.755}] \
 # close to the gate bars, and join them through short straps.
 hwire metal1 $yrail $left $right 0.8
 hwire metal3 $yrail $left $right 0.8
-foreach x [list [expr {$xm2 - 2.9}] [expr {$xm2 + 2.9}] [expr {$xm1 - 5.6}] [expr {$xm1 + 5.6}]] {
+foreach x [list [expr {$xm2 - 5.6}] [expr {$xm2 + 5.6}] [expr {$xm1 - 5.6}] [expr {$xm1 + 5.6}]] {
     vwire metal1 $x $yrail 0.2 0.4
 }
 for {set x [expr {$left + 1.0}]} {$x < $right} {set x [expr {$x + 6.0}]} {
@@ -301,7 +317,7 @@ for {set x [expr {$left + 1.0}]} {$x < $right} {set x [expr {$x + 6.0}]} {
 }
 
 # sources to the rails
-hwire metal3 3.4 -3.2 [expr {$xm2 + 2.9}] 0.6
+hwire metal3 3.4 -3.2 [expr {$xm2 + 5.6}] 0.6
 vwire metal3 -3.0 $yrail $y(shield) 0.4
 hwire metal3 2.8 [expr {$xm1 - 5.8}] 44.5 0.6
 vwire metal3 44.3 $yrail 3.1 0.4
@@ -317,6 +333,21 @@ for {set i 0} {$i <= 8} {incr i} {
     rect psc [expr {$x - 0.08}] [expr {$row1 - 2.9}] [expr {$x + 0.08}] [expr {$row2 + 3.4}]
     vwire metal1 $x [expr {$row1 - 2.95}] [expr {$row2 + 3.45}]
     stack $x $y(shield) 1 2
+}
+# contacts down the upper row's outer rings
+foreach i {-2 -1 9 10} {
+    set x [expr {[col $i] - 2.9}]
+    rect psc [expr {$x - 0.08}] [expr {$row2 - 2.9}] [expr {$x + 0.08}] [expr {$row2 + 3.4}]
+    vwire metal1 $x [expr {$row2 - 2.95}] [expr {$row2 + 3.45}]
+}
+
+# Beyond the lower row's ends the clock port lines would see the load
+# lines across open field. A vss line on each side, tied to the last
+# ring strap, stands between.
+foreach {x1 x2 xtie} [list $left [expr {[col 0] - 2.9}] [expr {[col 0] - 2.9}] \
+                          [expr {[col 7] + 2.9}] $right [expr {[col 7] + 2.9}]] {
+    hwire metal2 $row1 $x1 $x2
+    stack $xtie $row1 1 2
 }
 
 # nbias along the bottom gate bars
