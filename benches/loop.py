@@ -295,7 +295,7 @@ def clock_sources(settings):
     ]
 
 
-def data_deck(settings, threshold, leads):
+def data_deck(settings, threshold, leads, options=""):
     points, _, centres, _ = stimulus(threshold, leads)
     sources = [f"Vdata data 0 {lanemeasure.pwl_text(points)}", *clock_sources(settings)]
     vectors = ["v(clk_p)", "v(clk_n)", "v(even_p)", "v(even_n)", "v(odd_p)", "v(odd_n)",
@@ -307,7 +307,30 @@ def data_deck(settings, threshold, leads):
         f"linearize {' '.join(vectors)}",
         f"wrdata data.dat {' '.join(vectors)}",
     ])
-    return deck(settings, "data", "\n".join(sources), control), vectors
+    return deck(settings, "data", "\n".join(sources), control, options), vectors
+
+
+# Solver options of the data deck, tried in turn. At slow on the comparator
+# with its neutralised track pair, direct Newton left the operating point
+# where dynamic and true gmin stepping and source stepping all failed;
+# gmin stepping from the start ran through (extracted comparator and mux,
+# hand run on commit ecc857e).
+DATA_SOLVERS = (("data", ""), ("data_gmin", ".options noopiter"))
+
+
+def run_data(settings, threshold, leads):
+    """Data deck with each of DATA_SOLVERS in turn until one runs through;
+    the table is data.dat whichever ran. Returns its vectors."""
+    for number, (name, options) in enumerate(DATA_SOLVERS):
+        text, vectors = data_deck(settings, threshold, leads, options)
+        try:
+            blockrun.run_ngspice(settings, name, text)
+            return vectors
+        except BenchError:
+            if number == len(DATA_SOLVERS) - 1:
+                raise
+            print(f"loop: {name} did not run through; {name}.log holds why; next {DATA_SOLVERS[number + 1][0]}",
+                  file=sys.stderr)
 
 
 # ------------------------------------------------------------------
@@ -478,8 +501,7 @@ def main():
         blockrun.write_spiceinit(settings["folder"])
         threshold = held_threshold(settings)
         leads, instants = measure_leads(settings, threshold)
-        text, vectors = data_deck(settings, threshold, leads)
-        blockrun.run_ngspice(settings, "data", text)
+        vectors = run_data(settings, threshold, leads)
         columns = blockrun.read_table(settings["folder"] / "data.dat", vectors)
         time = columns["scale"]
         _, intended, centres, segments = stimulus(threshold, leads)

@@ -222,3 +222,43 @@ def test_sampling_instants_fail_without_a_flip():
     time, columns, threshold = synthetic_steps(delays)
     with pytest.raises(BenchError):
         loop.sampling_instants(time, columns, threshold)
+
+
+# ------------------------------------------------------------------
+# Solver tries
+# ------------------------------------------------------------------
+
+def data_runs(monkeypatch, failing):
+    """Fake ngspice for the data deck: the named runs fail. Returns the
+    runs with whether each deck asked for gmin stepping first."""
+    runs = []
+
+    def run_ngspice(settings, name, text):
+        runs.append((name, ".options noopiter" in text.splitlines()))
+        if name in failing:
+            raise loop.BenchError(f"ngspice failed on {name}")
+
+    monkeypatch.setattr(loop, "deck", lambda settings, name, sources, control, options="":
+                        "\n".join([name, sources, control, options]))
+    monkeypatch.setattr(loop.blockrun, "run_ngspice", run_ngspice)
+    return runs
+
+
+def test_data_deck_runs_once_where_newton_converges(monkeypatch):
+    runs = data_runs(monkeypatch, set())
+    assert loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+    assert runs == [("data", False)]
+
+
+def test_data_deck_falls_back_to_gmin_stepping(monkeypatch):
+    runs = data_runs(monkeypatch, {"data"})
+    vectors = loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+    assert runs == [("data", False), ("data_gmin", True)]
+    assert "v(clk_p)" in vectors
+
+
+def test_data_deck_stops_the_bench_when_every_try_fails(monkeypatch):
+    runs = data_runs(monkeypatch, {"data", "data_gmin"})
+    with pytest.raises(loop.BenchError, match="data_gmin"):
+        loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+    assert len(runs) == 2
