@@ -346,7 +346,11 @@ Each comparator is a degenerated HBT preamp whose load nodes take the
 threshold and trim currents, followed by a clocked HBT latch. The preamp
 runs at 0.8 mA with 375 Ohm of degeneration and 300 Ohm loads a side, and
 its input pair has three npn13G2 a side, the latch's track and
-regeneration pairs two a side. The kit draws each npn13G2's emitter area
+regeneration pairs two a side. The latch runs at 1.2 mA into 208 Ohm
+loads a side, and two npn13G2 a side with base and emitter tied to a
+load node neutralise the track pair's base-collector capacitance, so
+that the comparator's memory of its last decision stays within 2 mV
+(section 4.7). The kit draws each npn13G2's emitter area
 with a 10 % sigma per instance whatever its Nx, so parallel instances, not
 a wider Nx, average the pairs' offsets (section 4.7). The DAC unit
 current is a Vbe across an rppd resistor that copies the preamp's
@@ -807,45 +811,99 @@ every corner. Bench threshold reads it in a memory window after its
 ramps, at h1 code 0: the last decision's share from calibration pairs
 and the run's share from single probes after 1 and 7 equal decisions.
 Its decks start from an operating point with the clock held, and the
-window follows 22 ns of ramps. The table gives the worst of the four
-comparators and its two shares on the extracted comparator and mux
-(hand runs of ``signoff sim signoff/lane.toml threshold --corner C`` on
-commit 421b578).
+window follows 22 ns of ramps. The comparator now carries half the latch
+load at twice the latch tail and a neutralised track pair (section 4.2,
+Design failures, section 22). The table gives the worst of the four
+comparators and its two shares on the extracted comparator and mux,
+before that change (hand runs of ``signoff sim signoff/lane.toml
+threshold --corner C`` on commit 421b578; slow_cold and fast from the
+clean-clone CI run of commit b62e934) and after it (hand runs of the
+same bench on commit 86500ed, whose comparator equals that of commit
+ecc857e).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Cell
      - m after 7 decisions (mV)
      - Last decision (mV)
      - Run of 7 (mV)
      - Unselected, worst (mV)
      - Limit (mV)
    * - typical
+     - before
      - 4.66
      - 4.58
      - 0.10
      - 3.05
      - 2
    * - slow
+     - before
      - 8.57
      - 8.43
      - 0.17
      - 5.82
      - 2
+   * - slow_cold
+     - before
+     - 6.31
+     - not read
+     - not read
+     - not read
+     - 2
+   * - fast
+     - before
+     - 2.68
+     - not read
+     - not read
+     - not read
+     - 2
+   * - typical
+     - neutralised
+     - 0.73
+     - 0.56
+     - 0.22
+     - 0.32
+     - 2
+   * - slow
+     - neutralised
+     - 1.49
+     - 1.30
+     - 0.22
+     - 0.91
+     - 2
+   * - slow_cold
+     - neutralised
+     - 0.91
+     - 0.74
+     - 0.21
+     - 0.29
+     - 2
+   * - fast
+     - neutralised
+     - 0.23
+     - 0.34
+     - 0.24
+     - 0.17
+     - 2
 
-The extracted cells carry 1.6 to 1.8 times the schematic's last-decision
-share (8.43 against 5.15 mV at slow, 4.58 against 2.49 mV at typical), as
-their output nodes carry more capacitance (section 4.9). The row is not
-met and stands in ``signoff/pending``; slow_cold and fast were not run.
-The memory window adds 6.2 ns to the clocked deck, and the bench took
-294 CPU s at typical against 235 s before (hand runs).
+Before the change the extracted cells carried 1.6 to 1.8 times the
+schematic's last-decision share (8.43 against 5.15 mV at slow, 4.58
+against 2.49 mV at typical), as their output nodes carry more
+capacitance (section 4.9). The neutralised cell meets the row at every
+corner. At fast the last decision's share is negative on the even -h1
+and odd +h1 comparators (-0.34 and -0.32 mV), where the drawn wiring
+over-neutralises the load nodes by about 0.5 fF. The memory window adds
+6.2 ns to the threshold bench's clocked deck, and the bench took 294 CPU
+s at typical against 235 s before (hand runs); the lane and model
+benches' threshold table leaves the window out.
 
 Three changes to the comparator were tried on scratch copies of the
-schematic and none is drawn yet (Design failures, section 22). The table
-below gives the row's figure at slow for each, beside the unchanged
-schematic, with nominal devices (hand runs of bench threshold on top of
-commit efccd8a).
+schematic before the third was drawn (Design failures, section 22). The
+table below gives the row's figure at slow for each, beside the
+unchanged schematic, with nominal devices (hand runs of bench threshold
+on top of commit efccd8a), and the drawn third on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -859,7 +917,7 @@ commit efccd8a).
      - 5.43
      - 0.82 (slow)
      - 26.3
-     - as drawn
+     - as drawn before
    * - half the latch load at twice the latch tail
      - 1.91
      - 1.95 (slow)
@@ -875,12 +933,21 @@ commit efccd8a).
      - 1.93 (typical)
      - 16.5
      - 2.48 mA more
+   * - the same, drawn and extracted
+     - 1.49
+     - 1.30 (fast)
+     - 21.6
+     - about 2.6 mA more
 
-The last meets the row on the schematic at all four corners (0.39 mV at
-typical, 0.28 mV at slow_cold, 0.61 mV at fast), with the floor close to
-its 2 mV on the even comparators for a cause not yet found. The drawn
-cell carried 1.6 to 1.8 times the schematic's share before, so the row
-stays pending until the cell is redrawn and extracted.
+On the schematic the floor of the neutralised comparator came close to
+its 2 mV on the even comparators for a cause not found. On the extracted
+cell the floor reads 1.14, 1.00, 1.06 and 1.30 mV at typical, slow,
+slow_cold and fast, each time on the odd -h1 comparator, whose
+thresholds at code 0 lie between -0.42 and -1.30 mV (hand runs of bench
+threshold on commit 86500ed). The drawn comparator's delay is 13.4,
+21.6, 13.9 and 9.9 ps at the four corners (the comparator's sign-off run
+on commit 86500ed). Its extra current is 0.63 to 0.72 mA a comparator,
+read from the delay deck's operating point with its stand-in mux pair.
 
 4.8 Device voltages
 -------------------

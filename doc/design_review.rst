@@ -408,15 +408,20 @@ each.
        constant). Every offset figure is read at the centre of a rising
        and a falling flip from the settled thermal state, with each
        one-sided figure printed beside it. The memory has an own row in
-       the threshold bench, aimed at 2 mV, which is not met (4.66 mV at
-       typical, 8.57 mV at slow, extracted) and stands in
-       ``signoff/pending`` after one recorded attempt.
+       the threshold bench, aimed at 2 mV. It read 4.66 mV at typical
+       and 8.57 mV at slow on the extracted cell; of three recorded
+       attempts the third, half the latch load at twice the latch tail
+       with a neutralised track pair, is drawn, and the row reads 0.73,
+       1.49, 0.91 and 0.23 mV at typical, slow, slow_cold and fast
+       (extracted, hand runs of bench threshold on commit 86500ed).
      - ``make memory`` (datasheet, section 4.7, Comparator memory); bench
        offset at every corner (offset_residual, offset_raw, the sigma
        rows, at the centre); bench threshold (memory_half_gap);
        ``tests/test_offset.py`` (flips both ways, centre and half-gap,
        one-sided figures), ``tests/test_memory.py``,
-       ``tests/test_threshold.py``; Design failures, sections 22 and 25.
+       ``tests/test_threshold.py``; signoff/comparator.toml
+       (comparator_delay, DRC and LVS of the redrawn cell); Design
+       failures, sections 22 and 25.
    * - V2
      - The sigma rows rest on 8 samples, whose sigma has a 90 % interval of
        0.70 to 1.80 times its figure; one comparator at slow is covered
@@ -479,8 +484,9 @@ each.
      - One settling deck a run, both comparators of a mux select in one
        window, the checks in one deck, 232 lane bits, and ``make check``
        prints its CPU time beside the wall time.
-     - the datasheet's CPU table, section 7; offset-cost and ci-cpu in
-       ``signoff/pending``.
+     - the datasheet's CPU table, section 7; offset-cost and ci-cost in
+       ``signoff/pending``, the latter after three recorded attempts
+       (Design failures, sections 26 and 27).
    * - V8
      - A model shift keyed on the lane's previous bit is a constant on
        each comparator; the real key is the comparator's own sample 2 UI

@@ -1268,8 +1268,10 @@ the sigma rows stand pending with the last.
        centre of a rising and a falling flip, and the model's two-state
        chain keys on the comparator's own last decision, which carries
        all but 0.1 mV of it at the lane's run lengths. Of the three
-       attempts below, the third meets the row at every corner on a
-       scratch schematic, 0.95 mV at slow, and is not drawn yet.
+       attempts below, the third met the row at every corner on a
+       scratch schematic, 0.95 mV at slow, and drawn it meets the row at
+       every corner on the extracted cell, 1.49 mV at slow (the rows
+       after it).
    * - Attempt 1: half the latch load, 208 instead of 417 Ohm (rppd 4 um
        wide instead of 2 um), and twice the latch tail, 1.2 mA (M2 with
        m=2), keep the 250 mV swing and halve the output nodes' time
@@ -1358,6 +1360,68 @@ the sigma rows stand pending with the last.
        before, and its wiring between outputs and load nodes would not be
        neutralised. Not run: mismatch samples, the offset, loop, supplies
        and lane benches, and the delay at the other corners.
+   * - Attempt 3 drawn. The four neutralisers sit in the comparator's
+       upper row between the track and latch pairs, in the track
+       devices' orientation, each on a track device's collector and base
+       stubs to the same q and load lines, its emitter tied to its base
+       on Metal1 inside the kit cell. The latch loads are 4 um wide and
+       the latch tail has eight fingers of 13 um. The upper row has 12
+       columns instead of 8, and the cell 2599.9 instead of 1767.5 um2.
+     - Tied to the base, the kit cell's emitter pad adds its coupling to
+       its own collector to the neutraliser's base-collector
+       capacitance. In the extracted wiring q_n couples 0.52 fF and q_p
+       0.49 fF to inj_p, and q_p 0.13 fF and q_n 0.63 fF to inj_n, so
+       the wiring over-neutralises the load nodes by 0.47 fF in sum, on
+       the inj_n side, against about 1.1 fF of base-collector
+       capacitance in each track device (model card). The longer row
+       loads q_p with 11.8 fF of wiring against 8.4 fF, and inj_p with
+       12.5 fF against 9.4 fF (extraction of commit 86500ed against that
+       of commit 5f14897).
+     - Met. The row read 0.73 mV at typical, 1.49 mV at slow, 0.91 mV
+       at slow_cold and 0.23 mV at fast, against 4.66, 8.57, 6.31 and
+       2.68 mV on the cell before; at slow the even +h1 comparator's
+       last decision gave 1.30 mV and its run of 7 0.19 mV. At fast
+       the last decision's share read -0.34 and -0.32 mV on the even
+       -h1 and odd +h1 comparators. The floor read 1.14, 1.00, 1.06 and
+       1.30 mV, each time on the odd -h1 comparator, with every
+       comparator's threshold at code 0 between -0.42 and -1.30 mV. The
+       range read 154.5, 133.2, 146.3 and 172.1 mV (extracted comparator
+       and mux, hand runs of bench threshold at the four corners on
+       commit 86500ed, nominal devices). The delay read 13.4, 21.6, 13.9
+       and 9.9 ps, against 18.0, 36.7, 20.8 and 11.9 ps before
+       (extracted, the comparator's sign-off run on commit 86500ed and
+       the CI run of commit 5f14897). With the stand-in mux pair the
+       delay deck draws 0.63 to 0.72 mA more from vcc at its operating
+       point than on the cell before. Commit 86500ed carries the same
+       schematic and layout as commit ecc857e.
+   * - With the neutralisers at the upper row's ends the load lines ran
+       69 um and inj_p carried 15.2 fF of wiring, 6.8 fF of it to inj_n,
+       and beyond the lower row's end ck_p coupled 0.19 fF to inj_n
+       across open field (extraction of a scratch drawing).
+     - Placement.
+     - The neutralisers moved between the track and latch pairs, over
+       the input collectors: inj_p 12.5 fF, 5.2 fF of it to inj_n. A vss
+       line on either side between the clock and load lines brought ck_p
+       to inj_n to 0.02 fF (extraction of commit 86500ed).
+   * - Bench loop at slow stopped in the operating point of its data
+       deck on the drawn neutralised comparator: dynamic and true gmin
+       stepping and source stepping failed, then the transient operating
+       point on a too small timestep at the clock receiver's Q1
+       (extracted comparator and mux, hand run of bench loop on commit
+       86500ed).
+     - Direct Newton, tried first, left the iteration where every
+       stepping that followed failed. The same deck with the schematic
+       comparator found its operating point through true gmin stepping
+       in 15 s, and on the cell before the deck already needed true gmin
+       stepping at slow and source stepping at slow_cold and fast (CI run
+       of commit 5f14897).
+     - The data deck runs again with gmin stepping from the start
+       (``.options noopiter``) where the first try stops, as the held
+       deck always has. Bench loop then read 53.41 ps at slow, 40.13 ps
+       at typical, 42.67 ps at slow_cold and 32.97 ps at fast, with no
+       wrong decision of 80 and none on the loop pattern (extracted
+       comparator and mux, hand runs on commit 46b02e4; only slow took
+       the second try).
 
 23 Centre walk and memory in the model
 ======================================
@@ -1537,3 +1601,50 @@ the one row that the next run, of commit b62e934, missed.
        a sigma of 9.22 mV only within 6.5 to 16.6 mV (90 % interval), so
        the 64-sample sweep must judge it before the latch pair is sized
        against it.
+
+27 Verification cost after the memory work
+==========================================
+
+The table gives the second and third attempts on the CI cost of at most
+250 CPU minutes, after the first in section 26. The hand runs were made
+on this machine with the other cores idle or lightly loaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane and model benches' threshold table took 115 to 145 CPU s
+       a run for its clocked deck in the clean-clone CI run of commit
+       b62e934, 28.1 ns of clocked transient at typical.
+     - The deck ran the threshold bench's memory window, 6.4 ns after the
+       ramps, and the two benches threw its result away.
+     - Attempt 2: the threshold table's clocked run stops after its
+       ramps, 21.7 ns at typical, 67.8 CPU s (hand run of bench model at
+       typical on commit 917d44d, extracted comparator and mux as drawn
+       before the memory fix). Every other figure of that run equals the CI run
+       of commit b62e934 line for line. This saves about a fifth of the
+       deck, some 5 to 8 CPU minutes over the 16 runs.
+   * - The lane deck costs 3.76 CPU s a simulated bit (CI run of commit
+       b62e934), with its time points 3.6 ps apart on average under the
+       5 ps step ceiling.
+     - The ceiling binds on most time points.
+     - Attempt 3: a ceiling of 8 ps and one of 12 ps. The lane deck of
+       the typical corner stopped on a too small timestep at 0.50 ns and
+       at 0.18 ns, at the clock's first edges, as the offset decks did at
+       10 ps (section 25). The 5 ps ceiling stays (hand runs of the lane
+       deck of the CI run of commit 5f14897).
+   * - The same lane deck took 630.5 CPU s alone and 873.1 CPU s in the
+       CI run of commit 5f14897.
+     - With eight runs on eight cores the runs share the memory bus and
+       caches, so each costs about 1.4 times its CPU time alone. The CPU
+       minutes that ``make check`` prints carry that factor.
+     - None: the wall time needs the eight runs side by side. The CI
+       cost stays pending as ci-cost. A cut to 250 CPU minutes needs the
+       benches themselves redrawn rather than trimmed: the trim maps from
+       the DACs' bit weights instead of 64 levels, the pulse sweeps of
+       the channel apart from those of the front end, and one block
+       measurement shared by the lane and model benches at each corner,
+       none of which is made yet.
