@@ -80,6 +80,7 @@ WINDOW_ROUNDS   = 3
 COARSE_STEP     = 4e-3        # check ramp away from its expected flips, V a decision
 FINE_STEP       = 1e-3        # within FINE_SPAN of them
 FINE_SPAN       = 3e-3
+TOGGLE_SPAN     = 4e-3        # widest band of mixed decisions, twice the memory row's 2 mV
 
 # The first demux level loads only the clock and the DFE latches'
 # outputs. The offset bench's decks leave it out: its latches made
@@ -748,11 +749,13 @@ def raw_path(centres):
 
 def check_path(rising, falling):
     """Waypoints (level, step) of a check about its expected one-sided
-    flips: coarse between them, FINE_STEP within FINE_SPAN of each."""
-    if not rising >= falling:
-        raise ValueError("check path: the rising flip must lie at or above the falling one")
-    low = falling - FINE_SPAN - COARSE_STEP
-    high = rising + FINE_SPAN + COARSE_STEP
+    flips: coarse between them, FINE_STEP within FINE_SPAN of each, up
+    through the rising flip and down through the falling one. Where the
+    memory is negative the rising flip lies below the falling one."""
+    if not (np.isfinite(rising) and np.isfinite(falling)):
+        raise ValueError("check path: the expected flips must be finite")
+    low = min(rising, falling) - FINE_SPAN - COARSE_STEP
+    high = max(rising, falling) + FINE_SPAN + COARSE_STEP
     return [(low, None), (rising - FINE_SPAN, COARSE_STEP), (rising + FINE_SPAN, FINE_STEP),
             (high, COARSE_STEP), (falling + FINE_SPAN, COARSE_STEP), (falling - FINE_SPAN, FINE_STEP),
             (low, COARSE_STEP)]
@@ -907,10 +910,17 @@ def sampled_decisions(time, pins, decision_wave, rising, start, stop):
 
 
 def ramp_threshold(levels, decisions):
-    """Level midway between the last 0 and the first 1 along a rising ramp,
-    and the ramp's step there; the decisions must step from 0 to 1 once.
-    Decisions all alike give None and the side to move to: +1 where all
-    are 0, -1 where all are 1."""
+    """Flip along a rising ramp and the resolution it is read to.
+
+    Where the decisions step from 0 to 1 once, the flip lies midway
+    between the last 0 and the first 1, read to the ramp's step there.
+    A comparator with little or negative memory can toggle about its
+    threshold, so 0s and 1s may mix in a band between the first 1 and the
+    last 0: the flip is then the band's middle, read to the span from the
+    level below the band to the level above it. A band wider than
+    TOGGLE_SPAN is refused. The ramp must start at 0 and end at 1.
+    Decisions all alike give None and the side to move to:
+    +1 where all are 0, -1 where all are 1."""
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
     if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
@@ -923,11 +933,18 @@ def ramp_threshold(levels, decisions):
         return None, 1
     if decisions.all():
         return None, -1
-    changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
-    if changes.size != 1 or decisions[0]:
-        raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} do not step from 0 to 1 once")
-    i = changes[0]
-    return float(0.5 * (levels[i] + levels[i + 1])), float(levels[i + 1] - levels[i])
+    if decisions[0] or not decisions[-1]:
+        raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} do not start at 0 and end at 1")
+    first_one = int(np.argmax(decisions))
+    last_zero = int(decisions.size - 1 - np.argmax(~decisions[::-1]))
+    if last_zero < first_one:
+        return (float(0.5 * (levels[last_zero] + levels[first_one])),
+                float(levels[first_one] - levels[last_zero]))
+    if levels[last_zero] - levels[first_one] > TOGGLE_SPAN:
+        raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} mix over "
+                         f"{(levels[last_zero] - levels[first_one]) * 1e3:.1f} mV")
+    return (float(0.5 * (levels[first_one] + levels[last_zero])),
+            float(levels[last_zero + 1] - levels[first_one - 1]))
 
 
 def window_flips(levels_up, decisions_up, levels_down, decisions_down):

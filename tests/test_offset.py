@@ -473,9 +473,22 @@ def test_ramp_threshold_says_where_to_move_without_a_step():
     assert offset.ramp_threshold(levels, np.array([True] * 4)) == (None, -1)
 
 
-def test_ramp_threshold_refuses_bounces_and_garbled_input():
+def test_ramp_threshold_reads_a_toggling_band_at_its_middle():
+    levels = np.array([-3e-3, -2e-3, -1e-3, 0.0, 1e-3, 2e-3, 4e-3])
+    flip, step = offset.ramp_threshold(levels, np.array([False, True, False, True, True, True, True]))
+    assert flip == pytest.approx(-1.5e-3)
+    assert step == pytest.approx(3e-3)
+    flip, step = offset.ramp_threshold(levels, np.array([False, False, False, True, False, False, True]))
+    assert flip == pytest.approx(1e-3)
+    assert step == pytest.approx(5e-3)
+    wider = np.arange(-3e-3, 4.5e-3, 1e-3)
+    with pytest.raises(ValueError, match="mix over 5.0 mV"):
+        offset.ramp_threshold(wider, np.array([False, True, False, False, False, False, False, True]))
+
+
+def test_ramp_threshold_refuses_ramps_that_do_not_cross_and_garbled_input():
     levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
-    for decisions in ([False, True, False, True], [True, False, False, False], [False, True, True, False]):
+    for decisions in ([True, False, False, False], [False, True, True, False], [True, False, True, True]):
         with pytest.raises(ValueError):
             offset.ramp_threshold(levels, np.array(decisions))
     with pytest.raises(ValueError):
@@ -684,7 +697,13 @@ def test_check_path_is_fine_about_each_expected_flip():
     assert [level for level, _ in path] == pytest.approx([-0.010, 0.002, 0.008, 0.012, 0.000, -0.006, -0.010])
     assert [step for _, step in path[1:]] == [0.004, 0.001, 0.004, 0.004, 0.001, 0.004]
     with pytest.raises(ValueError):
-        offset.check_path(-0.003, 0.005)
+        offset.check_path(np.nan, 0.005)
+
+
+def test_check_path_of_a_negative_memory_goes_up_through_the_rising_flip():
+    path = offset.check_path(-0.003, 0.005)
+    assert [level for level, _ in path] == pytest.approx([-0.010, -0.006, 0.000, 0.012, 0.008, 0.002, -0.010])
+    assert [step for _, step in path[1:]] == [0.004, 0.001, 0.004, 0.004, 0.001, 0.004]
 
 
 def test_schedule_settles_then_runs_each_window_at_its_codes():
