@@ -180,11 +180,15 @@ def measure_pulses(settings, lane, dt=None):
     # failed at fast (the fault trim_sense_reversed) and ran through at
     # reltol 1e-4. At slow_cold, with the same fault, every one of those
     # failed and the clock held the other way round, which swaps the
-    # halves' track and hold loads, ran through.
+    # halves' track and hold loads, ran through. Gmin stepping at reltol
+    # 1e-4 comes before it at 1e-3: on the neutralised comparator at
+    # typical sample 8 direct Newton failed after 214 s and gmin stepping
+    # at 1e-3 after 434 s, and at 1e-4 it ran through in 50 s (CI run of
+    # commit 8913ef8).
     lane.run_tries(folder, "pulses", lambda tried: pulse_deck(settings, lane, MEASURED, options=tried[0],
                                                               swapped=tried[1]),
-                   [("newton", ("", False)), ("gmin", (lane.NOOPITER, False)),
-                    ("tight", (lane.NOOPITER + "\n" + lane.TIGHT, False)), ("swapped", (lane.NOOPITER, True))])
+                   [("newton", ("", False)), ("tight", (lane.NOOPITER + "\n" + lane.TIGHT, False)),
+                    ("gmin", (lane.NOOPITER, False)), ("swapped", (lane.NOOPITER, True))])
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))

@@ -590,7 +590,13 @@ crossing and storing the middle of the two (section 5.1), at every boost
 code. Every comparator is then checked clocked at its own worst boost code
 with the four trims stored there: its window steps 1 mV a decision within
 3 mV of each expected one-sided flip and 4 mV elsewhere, so a check's
-centre is read to 0.5 mV, and the anchors' to 1 mV. A check that lies
+centre is read to 0.5 mV, and the anchors' to 1 mV. The neutralised
+comparator's memory is small and at fast negative, so its rising flip may
+lie below its falling one, and near its threshold it may toggle from one
+decision to the next. A ramp whose decisions mix is read at the middle of
+the band between its first 1 and its last 0, to the span from the level
+below the band to the level above it, which the bench prints as the
+check's resolution; a band wider than 4 mV stops the bench. A check that lies
 further from zero than one step of the map moves that map at that boost
 by what it found, the walk runs again, and a second check at the new code
 is the figure. The residual row takes the worst of the four last checks,

@@ -1422,6 +1422,23 @@ the sigma rows stand pending with the last.
        wrong decision of 80 and none on the loop pattern (extracted
        comparator and mux, hand runs on commit 46b02e4; only slow took
        the second try).
+   * - The clean-clone CI run of commit 8913ef8, the first on the
+       neutralised comparator, stopped bench offset at fast samples 3, 4,
+       5 and 7 and slow_cold sample 8 with "the rising flip must lie at
+       or above the falling one", and at typical sample 6 with "decisions
+       [0, 1, 0, 1, 1, 1, 1] do not step from 0 to 1 once".
+     - With the memory near zero or negative, as at fast where the drawn
+       wiring over-neutralises, a comparator's rising flip can lie below
+       its falling one, and the check path refused that order. Near its
+       threshold such a comparator can also toggle from one decision to
+       the next, which the ramp reading refused.
+     - The check path runs up through the expected rising flip and down
+       through the falling one in either order. A ramp whose 0s and 1s
+       mix is read at the middle of the band between its first 1 and its
+       last 0, to the span from the level below the band to the level
+       above it, which the bench prints as the check's resolution; a band
+       wider than 4 mV, twice the memory row's 2 mV, is still refused
+       (``tests/test_offset.py``, commit 530cb22).
 
 23 Centre walk and memory in the model
 ======================================
@@ -1648,3 +1665,13 @@ on this machine with the other cores idle or lightly loaded.
        the channel apart from those of the front end, and one block
        measurement shared by the lane and model benches at each corner,
        none of which is made yet.
+   * - The clean-clone CI run of commit 8913ef8 took 3816 s, past the
+       60 minutes asked, with 376.3 CPU minutes.
+     - The model bench's runs start last, and at typical sample 8 its
+       pulse sweeps found no operating point by direct Newton (214 s)
+       or by gmin stepping at reltol 1e-3 (434 s) before gmin stepping
+       at 1e-4 ran through in 50 s; that one run went on alone for 16
+       minutes at the end.
+     - Gmin stepping at 1e-4 comes second, before gmin stepping at 1e-3,
+       as in both recorded cases where gmin stepping at 1e-3 failed it
+       ran through (section 21 and this run).

@@ -36,33 +36,38 @@ fe7ea64: three input, two track and two latch devices a side, the preamp
 at twice the current with half the degeneration and load, DAC units
 doubled, and the CTLE's largest slice split into two devices a side. The
 mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
-The figures below come from the clean-clone `.ci/run` of commit b62e934.
-Its offset bench reads every offset at the centre of a rising and a
-falling flip from a settled clocked start, and the model carries each
-comparator's memory of its own last decision (datasheet, sections 4.7
-and 6.1). The schematic figures of the same design stand beside them in
-the datasheet, section 4.9.
+Against its memory of its last decision, the comparator's latch now runs
+at twice the tail into half the load, and a neutralised track pair
+keeps the latched outputs from kicking the preamp's load nodes (datasheet,
+sections 4.2 and 4.7). Unless marked otherwise, the figures below come
+from the clean-clone `.ci/run` of commit 8913ef8, which holds that
+comparator. In that run the offset bench stopped at 6 of its 32 runs on
+two readings that the neutralised comparator's small or negative memory
+broke, since mended (datasheet, section 4.7); the offset rows below are
+those of the clean-clone run of commit b62e934, on the comparator before
+the change, and are marked so.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (232 simulated) | 0, 127 bits or more | extracted comparator and mux, bench lane, CI run of b62e934 |
-| Eye height at the selected comparator's input | 228.2 (typical), 213.7 (slow), 229.2 (slow_cold), 232.4 (fast) mVppd | 60 (slow, extracted) | extracted comparator and mux, same run |
-| Model agreement eye against the transistor eye | 1.62, 2.07, 1.96, 0.51 % (same order) | 20 % | model and extracted comparator and mux, same run |
-| Training on the model; boost, h1 code | 93,936 (13, 16) typical; 85,272 (10, 18) slow; 101,080 (10, 19) slow_cold; 118,788 (15, 14) fast | 200,000 | model, bench lane, same run |
-| Budget eye at the trained code's own eye centre less the half-gap, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 145.4 mVppd, 0.68 UI typical; 130.8, 0.68 slow; 136.9, 0.64 slow_cold; 139.8, 0.64 fast | 0.3 UI (stretch) | model, bench model, same run |
-| Energy from vcc and vdd | 17.25 pJ/bit at typical (14.89 slow, 14.86 slow_cold, 20.03 fast) | 20 at typical | extracted comparator and mux, bench lane, same run |
-| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.85 to 2.44 mV over 32 runs (8 samples at each corner), read to 0.5 mV | 8 (4 stretch) | extracted comparator and mux, bench offset, same run |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (232 simulated) | 0, 127 bits or more | extracted comparator and mux, bench lane, CI run of 8913ef8 |
+| Eye height at the selected comparator's input | 226.0 (typical), 198.2 (slow), 218.3 (slow_cold), 220.5 (fast) mVppd | 60 (slow, extracted) | extracted comparator and mux, same run |
+| Model agreement eye against the transistor eye | 1.71, 1.89, 1.62, 1.64 % (same order) | 20 % | model and extracted comparator and mux, same run |
+| Training on the model; boost, h1 code | 91,428 (14, 18) typical; 103,512 (9, 19) slow; 104,272 (9, 19) slow_cold; 122,968 (14, 15) fast | 200,000 | model, bench lane, same run |
+| Budget eye at the trained code's own eye centre less the half-gap, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 162.7 mVppd, 0.73 UI typical; 129.5, 0.70 slow; 131.4, 0.64 slow_cold; 129.7, 0.61 fast | 0.3 UI (stretch) | model, bench lane, same run |
+| Energy from vcc and vdd | 17.91 pJ/bit at typical (15.49 slow, 15.57 slow_cold, 20.65 fast) | 20 at typical | extracted comparator and mux, bench lane, same run |
+| Comparator memory, half-gap after 7 of its own equal decisions | 0.73 typical, 1.49 slow, 0.91 slow_cold, 0.23 fast mV | 2 (own row) | extracted comparator and mux, bench threshold, same run |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.2 mV, 2.77 mV, 0; 1.30 mV | 120, 4, 0; 2 | extracted comparator, bench threshold, same run |
+| Comparator delay, clock to half the latched output | 13.4 typical, 21.6 slow, 13.9 slow_cold, 9.9 fast ps | 40 | extracted comparator, `signoff/comparator.toml`, same run |
+| DFE loop, clock to the other half's mux output | 53.41 ps at slow (40.13 typical, 42.67 slow_cold, 32.97 fast) | 100 ps | extracted comparator and mux, bench loop, same run |
+| Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, same run |
+| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
+| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.85 to 2.44 mV over 32 runs (8 samples at each corner), read to 0.5 mV | 8 (4 stretch) | comparator before the change, bench offset, CI run of b62e934 |
 | Trim range, least of the four comparators | 52.0 mV at least (slow); 56.6 slow_cold, 59.9 typical, 66.5 fast | 40 | same run |
 | Trim cover, least range less the CTLE's movement | 45.4 mV at least (slow); 49.9 slow_cold, 53.5 typical, 60.6 fast | 40.5 (own row) | same run |
 | Stored trims' distance from their rails | 30.0 mV at least (slow) | 8 (own row) | same run |
 | Raw offset sigma of each comparator over 8 samples | 4.7 to 7.1 mV typical; 6.0 to 9.2 mV slow; 4.2 to 6.2 mV slow_cold; 4.0 to 6.1 mV fast | 9 (own rows; even -h1 at slow pending) | same run |
-| Comparator memory, half-gap after 7 of its own equal decisions | 4.66 typical, 8.57 slow, 6.31 slow_cold, 2.68 fast mV | 2 (own row, pending) | extracted comparator and mux, bench threshold, same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, same run |
-| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.3 mV, 2.78 mV, 0; 1.24 mV | 120, 4, 0; 2 | extracted comparator, bench threshold, same run |
-| DFE loop, clock to the other half's mux output | 65.04 ps at slow | 100 ps | extracted comparator and mux, bench loop, same run |
-| Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
-| Greatest Vce of a conducting npn13G2, div_reset held | 1.609 V fast, 1.463 V typical, 1.450 V slow_cold, 1.184 V slow (divider followers); mux forcing pair npn13G2v, 1.476 V against its 2.2 V | 1.4 V (own row, pending) | lane operating points, same run; forcing pair, supplies bench mux_force, same run |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | lane operating points, CI run of 8913ef8 |
 | Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
@@ -70,14 +75,15 @@ the datasheet, section 4.9.
 A 128-bit run proves no low error rate, and ngspice's devices are silent
 in transient. Every deck takes tolerances of 1 nA and 10 uV, and the lane
 deck runs at reltol 1e-3 with 10 nA, falling back to 1e-4. The clean-clone
-CI run of commit b62e934 built both layouts, passed
+CI run of commit 8913ef8 built both layouts, passed
 `signoff/comparator.toml` and `signoff/mux.toml` (DRC, LVS, extraction,
-the delay row), and ended `signoff/lane.toml` in SIGNOFF FAIL on one row
-that was not yet on the pending list, the even -h1 comparator's raw offset
-sigma at slow (9.22 mV against 9), which now stands there with the other
-open rows. It took 3293 s (55 minutes) and 388.6 CPU minutes on 8 cores,
-against the 250 CPU minutes asked (pending as ci-cost); its offset bench
-took 180.0 CPU minutes against the plan's 120 (offset-cost). Every row
+the delay row), and ended `signoff/lane.toml` in SIGNOFF FAIL: the offset
+bench stopped at fast samples 3, 4, 5 and 7 and slow_cold sample 8, where
+a comparator's rising flip lay below its falling one, and at typical
+sample 6, where its decisions toggled about the threshold on a ramp. Both
+readings now take such a comparator (design failures, section 22). That
+run took 3816 s (64 minutes, against the 60 asked) and 376.3 CPU minutes
+on 8 cores, against the 250 CPU minutes asked (pending as ci-cost). Every row
 still open stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
