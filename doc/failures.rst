@@ -1674,4 +1674,4 @@ on this machine with the other cores idle or lightly loaded.
        minutes at the end.
      - Gmin stepping at 1e-4 comes second, before gmin stepping at 1e-3,
        as in both recorded cases where gmin stepping at 1e-3 failed it
-       ran through (section 21 and this run).
+       ran through (section 12 and this run).
