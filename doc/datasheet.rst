@@ -1161,6 +1161,17 @@ interval), so the row stands in ``signoff/pending`` until the 64-sample
 sweep judges it. The residual of a4ea981 was read on a one-sided flip,
 that of b62e934 at the centre.
 
+On the neutralised comparator the same seeds give the even -h1
+comparator 7.65 mV at slow, and the odd -h1 comparator 11.64 mV at slow
+and 9.93 mV at typical, about means of +6.6 and +5.4 mV; over all four
+comparators the raw offset's sigma is 8.33 mV at slow and 6.84 mV at
+typical (extracted, clean-clone CI run of commit 8913ef8, whose bench
+offset stopped at six runs; typical sample 6 from a hand run on commit
+530cb22). Samples 1, 5 and 7 carry 11.1 to 15.0 mV of latch shift on
+that comparator at slow. Eight samples place 11.64 mV only within 8.2 to
+20.9 mV (90 % interval); the odd -h1 row stands in ``signoff/pending``
+in place of the even -h1 one, for the 64-sample sweep to judge.
+
 .. image:: plots/comparator_layout.png
 
 .. image:: plots/mux_layout.png

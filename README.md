@@ -66,7 +66,7 @@ the change, and are marked so.
 | Trim range, least of the four comparators | 52.0 mV at least (slow); 56.6 slow_cold, 59.9 typical, 66.5 fast | 40 | same run |
 | Trim cover, least range less the CTLE's movement | 45.4 mV at least (slow); 49.9 slow_cold, 53.5 typical, 60.6 fast | 40.5 (own row) | same run |
 | Stored trims' distance from their rails | 30.0 mV at least (slow) | 8 (own row) | same run |
-| Raw offset sigma of each comparator over 8 samples | 4.7 to 7.1 mV typical; 6.0 to 9.2 mV slow; 4.2 to 6.2 mV slow_cold; 4.0 to 6.1 mV fast | 9 (own rows; even -h1 at slow pending) | same run |
+| Raw offset sigma of each comparator over 8 samples | 4.7 to 7.1 mV typical; 6.0 to 9.2 mV slow; 4.2 to 6.2 mV slow_cold; 4.0 to 6.1 mV fast | 9 (own rows) | comparator before the change, same run; on the neutralised comparator the odd -h1 comparator reads 11.64 mV at slow and 9.93 mV at typical (CI run of 8913ef8, pending) |
 | Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | lane operating points, CI run of 8913ef8 |
 | Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
