@@ -1048,6 +1048,11 @@ extracted ones from ``signoff run`` of each configuration in the
 clean-clone CI run of the layout branch on commit a4ea981, which equal the
 hand runs on commit 6bf3e50, and the schematic ones from ``signoff sim
 --schematic`` of its bench at each corner (hand runs on commit 6bf3e50).
+The comparator's figures marked now are those of the cell with its
+neutralised track pair, from ``signoff run signoff/comparator.toml`` in
+the clean-clone CI run of commit d2bee11, and its schematic delay at
+slow from a hand run on a scratch copy of the schematic (Design failures,
+section 22).
 
 .. list-table::
    :header-rows: 1
@@ -1057,23 +1062,23 @@ hand runs on commit 6bf3e50, and the schematic ones from ``signoff sim
      - mux
      - Limit
    * - Area (um2)
-     - 1767.5 (49.2 x 35.9 um)
+     - 2599.9 with the neutralised track pair (1767.5 before)
      - 2819.9 (50.6 x 55.7 um)
      -
    * - Drawn wiring capacitance (fF)
-     - 135.0
+     - 176.8 (135.0 before)
      - 168.5
      -
    * - Delay at typical, schematic and extracted (ps)
-     - 14.1, 18.0
+     - 14.1, 18.0 before; 13.4 extracted now
      - 6.4, 9.8
      -
    * - Delay at slow, schematic and extracted (ps)
-     - 26.3, 36.7
+     - 26.3, 36.7 before; 16.5, 21.6 now
      - 7.8, 11.7
      - 40, 25
    * - Delay at slow_cold and fast, extracted (ps)
-     - 20.8, 11.9
+     - 20.8, 11.9 before; 13.9, 9.9 now
      - 10.7, 8.3
      -
 
@@ -1093,9 +1098,11 @@ buses in the script, and LVS catches it.
 With both cells drawn, the lane's rows were run again on their extracted
 netlists at every corner. The table below sets the schematic figures of
 the clean-clone CI run of commit 2fbfa17 beside the extracted ones of the
-CI run of the layout branch on commit a4ea981 and of the clean-clone CI
+CI run of the layout branch on commit a4ea981, of the clean-clone CI
 run of commit b62e934, whose offset figures are read at the centre of a
-rising and a falling flip from a settled clocked start (section 4.7);
+rising and a falling flip from a settled clocked start (section 4.7), and
+of the clean-clone CI run of commit d2bee11 on the comparator with its
+neutralised track pair;
 each corner trains its own codes on the model, so the columns may train
 differently.
 
@@ -1106,8 +1113,10 @@ differently.
      - Schematic, 2fbfa17
      - Extracted, a4ea981
      - Extracted, b62e934
+     - Extracted, d2bee11
      - Limit
    * - PRBS7 bit errors, typical, slow, slow_cold, fast
+     - 0, 0, 0, 0 of 128
      - 0, 0, 0, 0 of 128
      - 0, 0, 0, 0 of 128
      - 0, 0, 0, 0 of 128
@@ -1116,41 +1125,49 @@ differently.
      - 223.2, 196.6, 226.6, 232.8
      - 226.2, 203.1, 219.5, 232.4
      - 228.2, 213.7, 229.2, 232.4
+     - 226.0, 198.2, 218.3, 220.5
      - 60 at slow, extracted
    * - Model agreement (%), worst corner
      - 1.67
      - 1.92
      - 2.07
+     - 1.89
      - 20
    * - Energy at typical (pJ/bit)
      - 17.26
      - 17.25
      - 17.25
+     - 17.91
      - 20
    * - Residual offset after trim (mV), worst of 32 runs
      - 2.47
      - 2.54
      - 2.44
+     - 4.38
      - 8
    * - Trim cover (mV), least of 32 runs
      - 45.1
      - 45.4
      - 45.4
+     - 46.0
      - 40.5
    * - Raw offset sigma at slow (mV), worst comparator
      - 10.37
      - 8.54
      - 9.22
+     - 11.64
      - 9
    * - Threshold floor at code 0 (mV), worst corner
      - 0.83
      - 1.24
      - 1.24
+     - 1.30
      - 2
    * - DFE loop delay (ps), worst corner
      - 44.85
      - 65.04
      - 65.04
+     - 53.41
      - 100
 
 The raw offset sigma of the even -h1 comparator at slow, 9.22 mV, misses
@@ -1170,7 +1187,12 @@ offset stopped at six runs; typical sample 6 from a hand run on commit
 530cb22). Samples 1, 5 and 7 carry 11.1 to 15.0 mV of latch shift on
 that comparator at slow. Eight samples place 11.64 mV only within 8.2 to
 20.9 mV (90 % interval); the odd -h1 row stands in ``signoff/pending``
-in place of the even -h1 one, for the 64-sample sweep to judge.
+in place of the even -h1 one, for the 64-sample sweep to judge. The CI
+run of commit d2bee11, with every run through, gives the same odd -h1
+figures (8.93 mV at slow_cold, 8.45 mV at fast). Its worst residual after
+trim is 4.38 mV at slow sample 6, within the 8 mV row and past the 4 mV
+stretch, and its checks are read to 1.19 mV at worst where decisions
+toggle (section 4.7).
 
 .. image:: plots/comparator_layout.png
 
@@ -1624,10 +1646,14 @@ budget, one ngspice thread a run, from the wall time of each run folder
 with eight runs on eight cores. The clean-clone CI runs of commits
 024145f and 2fbfa17 simulated the schematic, that of b62e934 the
 extracted comparator and mux, with the offset figures read at the centre
-of two flips (section 4.7). The run of b62e934 took 3293 s in all (55
-minutes) and 388.6 CPU minutes, as ``make check`` prints them, with the
-cells' configurations running beside the lane's; that of 2fbfa17 took
-2880 s, that of 024145f 5582 s, against the plan's 60 minutes.
+of two flips (section 4.7), and that of d2bee11 the extracted comparator
+with its neutralised track pair. The run of d2bee11 took 3565 s in all
+(59 minutes) and 395.9 CPU minutes, as ``make check`` prints them, with
+the cells' configurations running beside the lane's; that of b62e934
+took 3293 s and 388.6 CPU minutes, that of 2fbfa17 2880 s, that of
+024145f 5582 s, against the plan's 60 minutes. With eight runs on eight
+cores each run costs about 1.4 times its CPU time alone (Design failures,
+section 27).
 
 .. list-table::
    :header-rows: 1
@@ -1638,24 +1664,28 @@ cells' configurations running beside the lane's; that of 2fbfa17 took
      - CI run of 024145f
      - CI run of 2fbfa17
      - CI run of b62e934
+     - CI run of d2bee11
    * - lane (blocks, training, lane deck)
      - 4
      - 100
      - 167.5
      - 66.4
      - 87.6
+     - 87.4
    * - model, plain and 8 mismatch samples
      - 12
      - 65
      - 85.1
      - 58.6
      - 74.8
+     - 87.9
    * - offset, 8 samples
      - 32
      - 120
      - 287.6
      - 138.6
      - 180.0
+     - 172.7
    * - threshold, ctle, loop and logic (the earlier runs: threshold,
        ctle, loop and supplies)
      - 13 (44)
@@ -1663,12 +1693,14 @@ cells' configurations running beside the lane's; that of 2fbfa17 took
      - 45.3
      - 28.3
      - 31.3
+     - 31.9
    * - faults
      - 3
      - 20
      - not read; 352 s of wall time
      - not read; 214 s of wall time
      - not read; 273 s of wall time
+     - not read; 304 s of wall time
 
 In the run of b62e934 the lane deck simulated 232 bits to compare 128,
 and its four corners took 78.6 CPU minutes in ngspice (1148 to 1245 CPU s
@@ -1676,9 +1708,12 @@ a corner, blocks, training and lane deck). The offset bench's ngspice took
 171.0 CPU minutes, 220 to 530 s a run, against 526 to 1000 s a run in a
 clean-clone run of commit ebcf4e2 before its settling deck was shortened
 and its decks relaxed past the clock's first edges (Design failures,
-section 26). Both the offset bench and CI as a whole stay over their
-budgets of 120 and 250 CPU minutes, as offset-cost and ci-cost in
-``signoff/pending``.
+section 26). In the run of d2bee11 the offset bench's ngspice took 162.8
+CPU minutes, and the lane and model benches' threshold table no longer
+runs the memory window (section 27). Both the offset bench and CI as a
+whole stay over their budgets of 120 and 250 CPU minutes, as offset-cost
+and ci-cost in ``signoff/pending``, after three recorded attempts on the
+latter.
 
 Every deck takes a current tolerance of 1 nA and a voltage tolerance of
 10 uV; at 0.1 nA and 1 uV a self-heated npn13G2's base current and
@@ -1717,17 +1752,17 @@ is a small PNG in ``doc/plots/``.
        clock, transistor lane against the link model's noiseless
        waveform, trained codes
      - ``make plots`` (``benches/plot_eye.py``)
-     - bench lane at slow, clean-clone CI run of commit b62e934 (extracted
-       comparator and mux, and model)
+     - bench lane at slow, clean-clone CI run of commit d2bee11 (extracted
+       comparator with its neutralised track pair and mux, and model)
    * - ``bathtub_typical.png``: the model's estimated error rate against
        the sampling phase about the trained phase, 1 mVrms noise and 1 ps
        rms jitter assumed
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, clean-clone CI run of commit b62e934 (model)
+     - bench lane at typical, clean-clone CI run of commit d2bee11 (model)
    * - ``training_typical.png``: each boost's error-free h1 range and the
        h1 codes of its widest error-free trim shift, and the codes chosen
      - ``make plots`` (``benches/plot_model.py``)
-     - bench lane at typical, clean-clone CI run of commit b62e934 (model)
+     - bench lane at typical, clean-clone CI run of commit d2bee11 (model)
 
 .. image:: plots/lane_eye_slow.png
 

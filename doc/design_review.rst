@@ -413,7 +413,8 @@ each.
        attempts the third, half the latch load at twice the latch tail
        with a neutralised track pair, is drawn, and the row reads 0.73,
        1.49, 0.91 and 0.23 mV at typical, slow, slow_cold and fast
-       (extracted, hand runs of bench threshold on commit 86500ed).
+       (extracted, hand runs of bench threshold on commit 86500ed, and
+       the same in the clean-clone CI run of commit d2bee11).
      - ``make memory`` (datasheet, section 4.7, Comparator memory); bench
        offset at every corner (offset_residual, offset_raw, the sigma
        rows, at the centre); bench threshold (memory_half_gap);
@@ -439,10 +440,11 @@ each.
      - minor
      - Each plot is redrawn by its committed script from the run that the
        results table names, and the datasheet names that run under it.
-     - ``make plots``, run on the clean-clone CI run of commit b62e934:
+     - ``make plots``, run on the clean-clone CI run of commit d2bee11:
        the eye, bathtub and training plots were redrawn from it, and the
-       README's results table and the datasheet's plots section name that
-       run.
+       datasheet's plots section names that run; the README's results
+       table names that run and the one of commit 8913ef8, whose lane
+       figures are the same.
    * - V4
      - The windows and checks stepped 2 mV, so every offset figure was
        read to +-1 mV, a quarter of the 4 mV stretch row.

@@ -39,13 +39,12 @@ mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
 Against its memory of its last decision, the comparator's latch now runs
 at twice the tail into half the load, and a neutralised track pair
 keeps the latched outputs from kicking the preamp's load nodes (datasheet,
-sections 4.2 and 4.7). Unless marked otherwise, the figures below come
-from the clean-clone `.ci/run` of commit 8913ef8, which holds that
-comparator. In that run the offset bench stopped at 6 of its 32 runs on
-two readings that the neutralised comparator's small or negative memory
-broke, since mended (datasheet, section 4.7); the offset rows below are
-those of the clean-clone run of commit b62e934, on the comparator before
-the change, and are marked so.
+sections 4.2 and 4.7). The figures below come from the clean-clone
+`.ci/run` of commit 8913ef8, which holds that comparator, and the offset
+rows from that of commit d2bee11: in the first the offset bench stopped at
+6 of its 32 runs on two readings that the neutralised comparator's small
+or negative memory broke, mended in between (datasheet, section 4.7).
+Both runs gave the same lane, threshold and loop figures.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -62,11 +61,11 @@ the change, and are marked so.
 | Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
 | CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, same run |
 | CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
-| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.85 to 2.44 mV over 32 runs (8 samples at each corner), read to 0.5 mV | 8 (4 stretch) | comparator before the change, bench offset, CI run of b62e934 |
-| Trim range, least of the four comparators | 52.0 mV at least (slow); 56.6 slow_cold, 59.9 typical, 66.5 fast | 40 | same run |
-| Trim cover, least range less the CTLE's movement | 45.4 mV at least (slow); 49.9 slow_cold, 53.5 typical, 60.6 fast | 40.5 (own row) | same run |
-| Stored trims' distance from their rails | 30.0 mV at least (slow) | 8 (own row) | same run |
-| Raw offset sigma of each comparator over 8 samples | 4.7 to 7.1 mV typical; 6.0 to 9.2 mV slow; 4.2 to 6.2 mV slow_cold; 4.0 to 6.1 mV fast | 9 (own rows) | comparator before the change, same run; on the neutralised comparator the odd -h1 comparator reads 11.64 mV at slow and 9.93 mV at typical (CI run of 8913ef8, pending) |
+| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.43 to 4.38 mV over 32 runs (8 samples at each corner), read to 1.2 mV or finer | 8 (4 stretch, missed at slow sample 6) | extracted comparator and mux, bench offset, CI run of d2bee11 |
+| Trim range, least of the four comparators | 52.0 mV at least (slow); 56.5 slow_cold, 59.9 typical, 66.6 fast | 40 | same run |
+| Trim cover, least range less the CTLE's movement | 46.0 mV at least (slow); 50.8 slow_cold, 54.1 typical, 61.1 fast | 40.5 (own row) | same run |
+| Stored trims' distance from their rails | 34.3 mV at least (slow) | 8 (own row) | same run |
+| Raw offset sigma of each comparator over 8 samples | 3.95 to 9.93 mV typical; 5.41 to 11.64 mV slow; 3.86 to 8.93 mV slow_cold; 3.46 to 8.45 mV fast, the odd -h1 comparator highest | 9 (own rows; odd -h1 at typical and slow pending) | same run |
 | Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | lane operating points, CI run of 8913ef8 |
 | Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
@@ -83,7 +82,12 @@ a comparator's rising flip lay below its falling one, and at typical
 sample 6, where its decisions toggled about the threshold on a ramp. Both
 readings now take such a comparator (design failures, section 22). That
 run took 3816 s (64 minutes, against the 60 asked) and 376.3 CPU minutes
-on 8 cores, against the 250 CPU minutes asked (pending as ci-cost). Every row
+on 8 cores. The clean-clone run of commit d2bee11 passed both cells'
+configurations, ended the lane's in SIGNOFF OPEN with every open row on
+the pending list, caught its 3 faults, and took 3565 s (59 minutes) and
+395.9 CPU minutes on 8 cores, against the 250 CPU minutes asked (pending
+as ci-cost); its offset bench took 172.7 CPU minutes against the plan's
+120 (offset-cost). Every row
 still open stands in `signoff/pending`, which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
