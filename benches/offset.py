@@ -937,9 +937,6 @@ def ramp_threshold(levels, decisions):
         raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} do not start at 0 and end at 1")
     first_one = int(np.argmax(decisions))
     last_zero = int(decisions.size - 1 - np.argmax(~decisions[::-1]))
-    if last_zero < first_one:
-        return (float(0.5 * (levels[last_zero] + levels[first_one])),
-                float(levels[first_one] - levels[last_zero]))
     if levels[last_zero] - levels[first_one] > TOGGLE_SPAN:
         raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} mix over "
                          f"{(levels[last_zero] - levels[first_one]) * 1e3:.1f} mV")
