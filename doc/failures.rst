@@ -1439,6 +1439,26 @@ the sigma rows stand pending with the last.
        above it, which the bench prints as the check's resolution; a band
        wider than 4 mV, twice the memory row's 2 mV, is still refused
        (``tests/test_offset.py``, commit 530cb22).
+   * - On the neutralised comparator the odd -h1 comparator's raw
+       offset sigma over 8 samples read 11.64 mV at slow and 9.93 mV at
+       typical against 9 mV, about means of +6.6 and +5.4 mV, while the
+       even -h1 one, 9.22 mV at slow before, read 7.65 mV (extracted,
+       clean-clone CI run of commit d2bee11).
+     - Not found. Samples 1, 5 and 7 carry 11.1 to 15.0 mV of latch
+       shift beyond the preamp balance at slow; over all four
+       comparators the sigma is 8.33 mV at slow (CI run of commit
+       8913ef8), near the whole comparator's 8.5 mV from ``make shares``
+       before the change, so the eight draws may place the miss on
+       another comparator than before. Eight samples place 11.64 mV
+       within 8.2 to 20.9 mV (90 % interval).
+     - Open. The row stands in ``signoff/pending`` for the 64-sample
+       sweep; no attempt on the latch pair's size is recorded.
+   * - With div_reset held, the dividers' slave followers conduct at a
+       Vce of 1.682 V at fast against 1.608 V on the cell before (lane
+       operating points, extracted, CI run of commit 8913ef8; row
+       lane_vce_held, pending since section 17).
+     - Not looked into. The divider is not part of the comparator.
+     - Open, in ``signoff/pending`` with the new figure.
 
 23 Centre walk and memory in the model
 ======================================

@@ -66,7 +66,7 @@ Both runs gave the same lane, threshold and loop figures.
 | Trim cover, least range less the CTLE's movement | 46.0 mV at least (slow); 50.8 slow_cold, 54.1 typical, 61.1 fast | 40.5 (own row) | same run |
 | Stored trims' distance from their rails | 34.3 mV at least (slow) | 8 (own row) | same run |
 | Raw offset sigma of each comparator over 8 samples | 3.95 to 9.93 mV typical; 5.41 to 11.64 mV slow; 3.86 to 8.93 mV slow_cold; 3.46 to 8.45 mV fast, the odd -h1 comparator highest | 9 (own rows; odd -h1 at typical and slow pending) | same run |
-| Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | lane operating points, CI run of 8913ef8 |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | extracted comparator and mux, lane operating points, CI run of 8913ef8 |
 | Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
