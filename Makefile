@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layouts channel lane lane-loss lane-short shares memory check tests signoff plots pending clean
+.PHONY: all netlists layouts channel lane lane-loss lane-short shares memory flow check tests signoff plots pending clean
 
 all: netlists
 
@@ -74,6 +74,11 @@ MEMORY_CORNERS ?= slow typical
 memory: netlists
 	$(PYTHON) benches/memory.py $(MEMORY_CORNERS:%=--corner %) -j 2 --out build/memory
 
+# ---------------------------------------------------------------- logic flow
+# The stock OpenROAD flow on the logic, as sign-off runs it: build/flow.
+flow:
+	bash flow/flow.sh
+
 # ---------------------------------------------------------------- tests and sign-off
 check:
 	@start=$$(date +%s); \
@@ -114,7 +119,8 @@ signoff: netlists layouts rtl sw
 # Plots of the last `signoff run signoff/lane.toml`: the eye at slow
 # (transistors against the model), the model's bathtub and training trace
 # at typical.
-RUNS := build/signoff/lane/spec/lane
+RUNS     := build/signoff/lane/spec/lane
+FLOW_GDS := build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
 plots: layouts
 	$(PYTHON) benches/plot_eye.py $(RUNS)/slow doc/plots/lane_eye_slow.png \
 	  "Slow corner, trained codes"
@@ -122,6 +128,7 @@ plots: layouts
 	  doc/plots/training_typical.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds comparator doc/plots/comparator_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/mux.gds mux doc/plots/mux_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(FLOW_GDS) rx_logic doc/plots/logic_layout.png
 
 pending:
 	@echo "---------------- signoff/pending"

@@ -1695,3 +1695,50 @@ on this machine with the other cores idle or lightly loaded.
      - Gmin stepping at 1e-4 comes second, before gmin stepping at 1e-3,
        as in both recorded cases where gmin stepping at 1e-3 failed it
        ran through (section 12 and this run).
+
+28 Logic timing at the slow corner
+==================================
+
+The first run of the stock OpenROAD flow on the logic (hand run, typical
+Liberty for synthesis, slow and fast Liberty for timing, 5 % derate) left
+the clk312 domain 2.56 ns short of its 3.2 ns period at the slow corner
+after clock-tree synthesis and repair. The table gives the failures and
+their fixes. The figures are from the flow's own timing at placement and
+after the clock tree, hand runs on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The calibration counts (ones on even and odd positions) missed by
+       2.56 ns, the PRBS checker's error count of a word by 2.1 ns.
+     - Each counted 32 or 64 bits and added the result to a 21-bit or
+       32-bit sum in one clk312 cycle. At 1.08 V and 125 C a gate of the
+       kit's library takes 0.15 to 0.35 ns and a register's clock to
+       output 0.5 to 0.9 ns, so a cycle holds about ten gates.
+     - The ones are counted in groups of eight, the groups summed, and
+       the sum added, one step a clock. A sum is held as a low byte and a
+       high part that takes the byte's carry a clock later
+       (``rtl/rx_accumulator.sv``); its output follows only while no
+       carry is on its way, so a reader never sees a byte wrapped
+       without its carry.
+   * - The checker's pattern missed by 1.7 ns.
+     - The pattern generator chose between PRBS7 and PRBS31 at each of
+       its 64 steps, so synthesis built a chain of 64 multiplexers.
+     - Each pattern is a flat XOR of the history bits, and the choice
+       is made once, at the end.
+   * - With the count three clocks long, the count of a word arrives
+       after the next word has been compared against the old seed.
+     - The checker's lock decision needs a word's count before the next
+       word is taken, as it did with a one-clock count.
+     - The decision is made four clocks after the compare, on the clock
+       that takes the word after next. A re-seed loads from that word
+       and drops the word between, so a lost lock costs one word more
+       than before. The register model (``model/registers.py``) drops
+       the same word, and its test gives the new count.
+   * - The clock check's Gray count of clk312 edges missed by 0.16 ns.
+     - The Gray code was taken from the incremented count.
+     - It is taken from the registered count, one clock later.

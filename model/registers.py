@@ -118,7 +118,9 @@ def prbs_continue(history, count, prbs31):
 class Checker:
     """rx_prbs_checker word by word: seed from a word's last 31 bits, lock on
     the first clean word after it, count while locked, re-seed after a word
-    with more than 16 errors. The pattern runs on its own once seeded."""
+    with more than 16 errors. A word that unlocks the checker or fails to
+    lock it drops the word after, which was compared before the count came,
+    and the one after that seeds. The pattern runs on its own once seeded."""
 
     def __init__(self):
         self.clear()
@@ -128,11 +130,13 @@ class Checker:
         self.words = 0
         self.seeded = False
         self.locked = False
+        self.dropped = 0
         self.history = None
 
     def disable(self):
         self.seeded = False
         self.locked = False
+        self.dropped = 0
 
     def _expected(self, count, prbs31):
         bits = prbs_continue(self.history, 64 * count, prbs31)
@@ -144,6 +148,11 @@ class Checker:
         index = 0
         count = len(words)
         while index < count:
+            if self.dropped:
+                self.dropped -= 1
+                index += 1
+                continue
+
             if not self.seeded:
                 self.history = words[index, 33:].copy()
                 self.seeded = True
@@ -157,6 +166,7 @@ class Checker:
                     self.locked = True
                 else:
                     self.seeded = False
+                    self.dropped = 1
                 index += 1
                 continue
 
@@ -170,6 +180,7 @@ class Checker:
             if len(lost):
                 self.seeded = False
                 self.locked = False
+                self.dropped = 1
             index += counted
 
 

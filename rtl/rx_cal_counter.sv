@@ -22,6 +22,13 @@ module rx_cal_counter #(
   logic [15:0] remaining;
   logic [31:0] even_bits;
   logic [31:0] odd_bits;
+  logic        take;
+  logic [3:0]  groups_even [4];
+  logic [3:0]  groups_odd  [4];
+  logic [5:0]  sum_even;
+  logic [5:0]  sum_odd;
+  logic [1:0]  counting;
+  logic [3:0]  finishing;
 
   // even and odd positions
   always_comb begin
@@ -31,12 +38,66 @@ module rx_cal_counter #(
     end
   end
 
-  function automatic logic [5:0] count_ones(input logic [31:0] bits);
-    logic [5:0] total;
-    total = '0;
-    for (int index = 0; index < 32; index++) total = total + {5'd0, bits[index]};
-    return total;
+  // ones in eight bits, as a tree
+  function automatic logic [3:0] count_eight(input logic [7:0] bits);
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+    for (int index = 0; index < 4; index++)
+      pairs[index] = {1'b0, bits[2 * index]} + {1'b0, bits[2 * index + 1]};
+    for (int index = 0; index < 2; index++)
+      quads[index] = {1'b0, pairs[2 * index]} + {1'b0, pairs[2 * index + 1]};
+    return {1'b0, quads[0]} + {1'b0, quads[1]};
   endfunction
+
+  // words counted
+  assign take = busy && !settling && word_valid && !start;
+
+  // count pipeline
+  // A word's ones are counted in groups of eight, summed, then added, one
+  // step a clock, because the whole count misses a clk312 cycle at the
+  // slow corner. done follows once the last word's sum is in both counts.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      for (int group = 0; group < 4; group++) begin
+        groups_even[group] <= '0;
+        groups_odd[group]  <= '0;
+      end
+      sum_even  <= '0;
+      sum_odd   <= '0;
+      counting  <= '0;
+      finishing <= '0;
+    end else begin
+      for (int group = 0; group < 4; group++) begin
+        groups_even[group] <= count_eight(even_bits[8 * group +: 8]);
+        groups_odd[group]  <= count_eight(odd_bits[8 * group +: 8]);
+      end
+      sum_even  <= {2'd0, groups_even[0]} + {2'd0, groups_even[1]}
+                 + {2'd0, groups_even[2]} + {2'd0, groups_even[3]};
+      sum_odd   <= {2'd0, groups_odd[0]} + {2'd0, groups_odd[1]}
+                 + {2'd0, groups_odd[2]} + {2'd0, groups_odd[3]};
+      counting  <= start ? 2'b00 : {counting[0], take};
+      finishing <= start ? 4'b0000 : {finishing[2:0], take && remaining == 16'd1};
+    end
+  end
+
+  // counts
+  rx_accumulator #(.WIDTH(21), .ADDEND_WIDTH(6)) even_count (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (start),
+    .add     (counting[1]),
+    .addend  (sum_even),
+    .value   (ones_even)
+  );
+
+  rx_accumulator #(.WIDTH(21), .ADDEND_WIDTH(6)) odd_count (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (start),
+    .add     (counting[1]),
+    .addend  (sum_odd),
+    .value   (ones_odd)
+  );
 
   // settle, then count
   // The first words after a start still carry the codes of the step before:
@@ -48,16 +109,12 @@ module rx_cal_counter #(
       settling  <= 1'b0;
       remaining <= '0;
       done      <= 1'b0;
-      ones_even <= '0;
-      ones_odd  <= '0;
     end else begin
-      done <= 1'b0;
+      done <= finishing[3];
       if (start) begin
         busy      <= 1'b1;
         settling  <= 1'b1;
         remaining <= SETTLE;
-        ones_even <= '0;
-        ones_odd  <= '0;
       end else if (busy && word_valid) begin
         if (settling) begin
           if (remaining == 16'd1) begin
@@ -67,13 +124,8 @@ module rx_cal_counter #(
             remaining <= remaining - 16'd1;
           end
         end else begin
-          ones_even <= ones_even + {15'd0, count_ones(even_bits)};
-          ones_odd  <= ones_odd  + {15'd0, count_ones(odd_bits)};
           remaining <= remaining - 16'd1;
-          if (remaining == 16'd1) begin
-            busy <= 1'b0;
-            done <= 1'b1;
-          end
+          if (remaining == 16'd1) busy <= 1'b0;
         end
       end
     end

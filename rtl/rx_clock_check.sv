@@ -36,7 +36,7 @@ module rx_clock_check (
       edges_gray <= '0;
     end else begin
       edges      <= edges_next;
-      edges_gray <= edges_next ^ (edges_next >> 1);
+      edges_gray <= edges ^ (edges >> 1);
     end
   end
 

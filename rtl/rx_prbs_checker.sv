@@ -18,14 +18,19 @@ module rx_prbs_checker (
 
   logic [63:0] pattern;
   logic [63:0] mismatch;
-  logic        compared;
+  logic [3:0]  groups [8];
+  logic [5:0]  halves [2];
   logic [6:0]  word_errors;
+  logic        word_clean;
+  logic        word_lost;
+  logic [2:0]  in_flight;
   logic        counted;
   logic        seeded;
   logic        reseed;
   logic        load;
   logic        compare;
-  logic [32:0] errors_sum;
+  logic        add;
+  logic [6:0]  addend;
 
   // pattern
   rx_prbs_generator generator (
@@ -39,34 +44,55 @@ module rx_prbs_checker (
   );
 
   // lock decision on the counted word
-  // Words come every second cycle, so the count of one word is ready when
-  // the next word is taken and a re-seed loads from that next word.
-  assign reseed  = counted && (locked ? (word_errors > LOCK_LOST) : (word_errors != 7'd0));
+  // A word is counted four clocks after it is compared, on the clock that
+  // takes the next word but one. A re-seed loads from that word, and the
+  // word between, compared against the old seed, is dropped on its way.
+  assign reseed  = counted && (locked ? word_lost : !word_clean);
   assign load    = enable && word_valid && (!seeded || reseed);
   assign compare = enable && word_valid && seeded && !reseed;
 
-  // error count of one word
-  function automatic logic [6:0] count_ones(input logic [63:0] bits);
-    logic [6:0] total;
-    total = '0;
-    for (int index = 0; index < 64; index++) total = total + {6'd0, bits[index]};
-    return total;
+  // ones in eight bits, as a tree
+  function automatic logic [3:0] count_eight(input logic [7:0] bits);
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+    for (int index = 0; index < 4; index++)
+      pairs[index] = {1'b0, bits[2 * index]} + {1'b0, bits[2 * index + 1]};
+    for (int index = 0; index < 2; index++)
+      quads[index] = {1'b0, pairs[2 * index]} + {1'b0, pairs[2 * index + 1]};
+    return {1'b0, quads[0]} + {1'b0, quads[1]};
   endfunction
 
-  assign errors_sum = {1'b0, errors} + {26'd0, word_errors};
-
   // compare and count
+  // The count of a word's errors takes three clocks after the compare:
+  // groups of eight, halves, the word and its two verdicts. A clk312 cycle
+  // holds one of them at the slow corner.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       mismatch    <= '0;
-      compared    <= 1'b0;
+      for (int group = 0; group < 8; group++) groups[group] <= '0;
+      halves[0]   <= '0;
+      halves[1]   <= '0;
       word_errors <= '0;
+      word_clean  <= 1'b0;
+      word_lost   <= 1'b0;
+      in_flight   <= '0;
       counted     <= 1'b0;
     end else begin
-      compared <= compare && !clear;
-      counted  <= compared && enable && !clear;
-      if (compare)  mismatch    <= word ^ pattern;
-      if (compared) word_errors <= count_ones(mismatch);
+      if (compare) mismatch <= word ^ pattern;
+      for (int group = 0; group < 8; group++) groups[group] <= count_eight(mismatch[8 * group +: 8]);
+      for (int half = 0; half < 2; half++)
+        halves[half] <= {2'd0, groups[4 * half]} + {2'd0, groups[4 * half + 1]}
+                      + {2'd0, groups[4 * half + 2]} + {2'd0, groups[4 * half + 3]};
+      word_errors <= {1'b0, halves[0]} + {1'b0, halves[1]};
+      word_clean  <= halves[0] == 6'd0 && halves[1] == 6'd0;
+      word_lost   <= {1'b0, halves[0]} + {1'b0, halves[1]} > LOCK_LOST;
+      if (clear || !enable) begin
+        in_flight <= '0;
+        counted   <= 1'b0;
+      end else begin
+        in_flight <= {in_flight[1:0] & {!reseed, 1'b1}, compare};
+        counted   <= in_flight[2];
+      end
     end
   end
 
@@ -79,24 +105,38 @@ module rx_prbs_checker (
       seeded <= 1'b0;
       locked <= 1'b0;
     end else begin
-      if (load)        seeded <= 1'b1;
-      else if (reseed) seeded <= 1'b0;
+      if (load) seeded <= 1'b1;
       if (counted) locked <= !reseed;
     end
   end
 
-  // counts since clear, saturating
+  // counts since clear, saturating, one clock after the decision
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      errors <= '0;
-      words  <= '0;
-    end else if (clear) begin
-      errors <= '0;
-      words  <= '0;
-    end else if (counted && locked && enable) begin
-      errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
-      if (words != 32'hFFFF_FFFF) words <= words + 32'd1;
+      add    <= 1'b0;
+      addend <= '0;
+    end else begin
+      add    <= counted && locked && enable && !clear;
+      addend <= word_errors;
     end
   end
+
+  rx_accumulator #(.WIDTH(32), .ADDEND_WIDTH(7)) error_count (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (clear),
+    .add     (add),
+    .addend  (addend),
+    .value   (errors)
+  );
+
+  rx_accumulator #(.WIDTH(32), .ADDEND_WIDTH(1)) word_count (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .clear   (clear),
+    .add     (add),
+    .addend  (1'b1),
+    .value   (words)
+  );
 
 endmodule

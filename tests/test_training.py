@@ -378,11 +378,12 @@ def test_checker_counts_exactly():
     checker.feed(flipped, prbs31=False)
     assert (checker.errors, checker.words) == (19, 38)
 
-    # 17 errors lose lock: that word counts, the next seeds, one more locks
+    # 17 errors lose lock: that word counts, the next is dropped, the one
+    # after seeds, one more locks
     flipped[30, :17] ^= 1
     checker.clear()
     checker.feed(flipped, prbs31=False)
-    assert (checker.errors, checker.words) == (19 + 17, 36)
+    assert (checker.errors, checker.words) == (19 + 17, 35)
 
 
 def test_checker_polynomials():
