@@ -75,7 +75,7 @@ memory: netlists
 	$(PYTHON) benches/memory.py $(MEMORY_CORNERS:%=--corner %) -j 2 --out build/memory
 
 # ---------------------------------------------------------------- logic flow
-# The stock OpenROAD flow on the logic, as sign-off runs it: build/flow.
+# The stock OpenROAD flow on the logic, as sign-off runs it, in build/flow.
 flow:
 	bash flow/flow.sh
 
@@ -118,9 +118,9 @@ signoff: netlists layouts rtl sw
 
 # Plots of the last `signoff run signoff/lane.toml`: the eye at slow
 # (transistors against the model), the model's bathtub and training trace
-# at typical.
+# at typical, and the routed logic of its flow bench.
 RUNS     := build/signoff/lane/spec/lane
-FLOW_GDS := build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
+FLOW_GDS := build/signoff/lane/spec/flow/typical/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
 plots: layouts
 	$(PYTHON) benches/plot_eye.py $(RUNS)/slow doc/plots/lane_eye_slow.png \
 	  "Slow corner, trained codes"

@@ -1703,8 +1703,8 @@ The first run of the stock OpenROAD flow on the logic (hand run, typical
 Liberty for synthesis, slow and fast Liberty for timing, 5 % derate) left
 the clk312 domain 2.56 ns short of its 3.2 ns period at the slow corner
 after clock-tree synthesis and repair. The table gives the failures and
-their fixes. The figures are from the flow's own timing at placement and
-after the clock tree, hand runs on this machine.
+their fixes. The figures are from the flow's own timing reports and
+logs, hand runs on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -1742,3 +1742,15 @@ after the clock tree, hand runs on this machine.
    * - The clock check's Gray count of clk312 edges missed by 0.16 ns.
      - The Gray code was taken from the incremented count.
      - It is taken from the registered count, one clock later.
+   * - The flow took 29 CPU minutes, 22 of them in the detailed router,
+       which needed seven passes from 3,599 violations to none (hand run,
+       40 % utilisation, one thread).
+     - The global router's layer adjustment of 0.3 on every layer left
+       Metal4 at 2 % and Metal5 at 1 % of their tracks, while Metal2
+       carries every pin's via from Metal1 as well as its share of the
+       vertical wires.
+     - Adjustments of 0.8 on Metal2 and 0.5 on Metal3 move wires up: the
+       detailed router starts from 1,884 violations and takes 9 CPU
+       minutes, the flow 16 (hand run). At 50 % utilisation the core
+       shrinks from 394,861 to 314,719 um2 at the same cost, and on four
+       threads the flow takes 7 minutes (hand run).

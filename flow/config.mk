@@ -20,8 +20,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan and placement
-export CORE_UTILIZATION   = 40
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION   = 50
+export PLACE_DENSITY      = 0.56
 
 # clock tree
 # Liberty's fanout limit of 8 binds the tree's leaves, and the root needs
