@@ -80,13 +80,17 @@ flow:
 	bash flow/flow.sh
 
 # ---------------------------------------------------------------- tests and sign-off
+# The tests run beside sign-off, so that they add no wall time.
 check:
 	@start=$$(date +%s); \
 	status=0; \
-	$(MAKE) --no-print-directory netlists && \
-	$(MAKE) --no-print-directory layouts && \
-	$(MAKE) --no-print-directory tests && \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory netlists layouts rtl sw || status=1; \
+	if [ $$status = 0 ]; then \
+	  $(MAKE) --no-print-directory tests > build/tests.log 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff || status=1; \
+	  wait $$tests || status=1; \
+	  echo "---------------- tests"; cat build/tests.log; \
+	fi; \
 	$(MAKE) --no-print-directory pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	times > build/times.txt; tail -n 1 build/times.txt | awk '{ for (i = 1; i <= 2; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } \
