@@ -1303,6 +1303,57 @@ run on commit 6dc08b4).
    * - Reset time-out
      - 4,194,304 pclk cycles, which holds up to about 1000 cal_samples
 
+5.2 Layout
+----------
+
+The logic is synthesised, placed and routed by the kit's stock OpenROAD
+flow (``flow/flow.sh`` with ``flow/config.mk``), which sets the flow's
+variables and the constraints (``flow/constraint.sdc``) and nothing
+more. Yosys maps the logic with the typical Liberty. Placement, the clock
+tree, timing repair and the final timing use the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners in one session, with a derate
+of 5 % early and late and 0.1 ns of clock uncertainty. pclk (100 MHz)
+and clk312 (312.5 MHz) are timed as asynchronous. data[31:0] change 1.7
+to 2.2 ns after clk312 rises, which holds the 1.83 to 2.11 ns that the
+extracted lane gives over its four corners (lane bench, CI run of commit
+735af70) with 0.1 ns either side. The APB signals and the lane's
+settings have 3 ns of pclk's period outside the block.
+
+At 1.08 V and 125 C a register's clock to output takes 0.5 to 0.9 ns and
+a gate 0.15 to 0.35 ns, so a clk312 cycle holds about ten gates. The
+word's ones and errors are therefore counted in groups of eight, summed
+and added one step a clock, and each count keeps its carry a clock
+behind its low byte (Design failures, section 28). The checker's lock
+decision comes four clocks after a word's compare, so a re-seed loads
+from the word after next.
+
+The table gives the routed logic's figures from bench flow (hand run on
+commit 8dccbb2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Standard cells, without fill
+     - 9,524 (1,479 registers)
+   * - Cell area
+     - 173,350 um2
+   * - Core area, 50 % utilisation
+     - 314,719 um2
+   * - Setup slack, slow and fast
+     - 0.313 and 1.031 ns
+   * - Hold slack, slow and fast
+     - 0.258 and 0.044 ns
+   * - Detailed-routing violations
+     - 0
+   * - Derate, early and late
+     - 5 %
+   * - Flow run time
+     - 16 CPU minutes, 6 minutes on four threads
+
+.. image:: plots/logic_layout.png
+
 6 Link model and training
 =========================
 
@@ -1763,6 +1814,10 @@ is a small PNG in ``doc/plots/``.
        h1 codes of its widest error-free trim shift, and the codes chosen
      - ``make plots`` (``benches/plot_model.py``)
      - bench lane at typical, clean-clone CI run of commit d2bee11 (model)
+
+   * - ``logic_layout.png``: the routed logic
+     - ``make plots`` (``layout/plot_layout.py``)
+     - bench flow, hand run on commit 8dccbb2
 
 .. image:: plots/lane_eye_slow.png
 

@@ -223,6 +223,18 @@ on this lane. Each is entered below in the same form.
        run a comparator now measures its threshold at code 32; the bench
        took 105 CPU minutes for its 32 runs, against the plan's 32
        (offset-cost in the pending list).
+   * - L5
+     - A flow moved out of CI when CI runs long would leave its six
+       binding rows pending, and a slow flow is not out of reach, so no
+       release could be cut.
+     - serious
+     - The flow stays bench flow in CI, a command bench with no corners.
+       Its cost is cut inside the flow: the global router is steered to
+       the upper metals, the core is filled to 50 %, and its routing runs
+       on four threads, so that it ends with the lane's other benches.
+     - bench flow, hand run on commit 8dccbb2: the six flow rows met
+       (setup slack 0.313 ns at slow, hold slack 0.044 ns at fast, no
+       routing violation, 5 % derate) in 16 CPU minutes.
 
 4 Repairs after the first lane
 ==============================

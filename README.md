@@ -69,6 +69,7 @@ Both runs gave the same lane, threshold and loop figures.
 | Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | extracted comparator and mux, lane operating points, CI run of 8913ef8 |
 | Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
+| Routed logic: setup and hold slack at the slow and fast Liberty corners, 5 % derate | setup 0.313 slow, 1.031 fast; hold 0.258 slow, 0.044 fast ns; 0 routing violations | 0 or more; 0 | RTL through the stock OpenROAD flow, bench flow, hand run on 8dccbb2 |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
@@ -109,19 +110,20 @@ yet with its reason; `make check` prints it.
 ## 4 Use
 
 The project needs the tools of its machine image: ngspice, xschem,
-Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
-module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and
-`signoff`. `bash .ci/run` installs make, gcc, g++ and the Python packages
+Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `bash .ci/run` installs make, gcc, g++ and the Python packages
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the test command,
 `make check`.
 
-Three commands do the work on a fresh machine:
+Four commands do the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make lane` | netlists the schematics, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures |
+| `make flow` | places, routes and times the logic by the stock OpenROAD flow, as bench flow does, in `build/flow` |
 | `make check` | the test command: netlists, layouts, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml`, `signoff/comparator.toml`, `signoff/mux.toml` and `signoff/lane.toml`, the pending list and the wall time |
-| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs, and both layouts, into `doc/plots/` |
+| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs, both drawn cells and the routed logic, into `doc/plots/` |
 
 ## 5 Contents
 
@@ -136,6 +138,7 @@ The sources are laid out as below.
 | `channel/` | board trace generator and its generated netlist |
 | `benches/` | the lane, model, offset, threshold and loop benches, their measurements, block decks, the supplies decks and the plot scripts |
 | `rtl/`, `tb/` | logic (SystemVerilog), its Verilator harness, logic bench and Icarus reset test |
+| `flow/` | the stock OpenROAD flow's settings and constraints for the logic, its script and the reader of its reports |
 | `sw/` | C training of boost and h1 against a register HAL, built by `make sw` |
 | `model/` | link model, the lane word by word, the register model and the training library's ctypes front |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
