@@ -23,6 +23,8 @@ module rx_cal_counter #(
   logic [31:0] even_bits;
   logic [31:0] odd_bits;
   logic        take;
+  logic [15:0] counts_even;
+  logic [15:0] counts_odd;
   logic [3:0]  groups_even [4];
   logic [3:0]  groups_odd  [4];
   logic [5:0]  sum_even;
@@ -38,16 +40,16 @@ module rx_cal_counter #(
     end
   end
 
-  // ones in eight bits, as a tree
-  function automatic logic [3:0] count_eight(input logic [7:0] bits);
-    logic [1:0] pairs [4];
-    logic [2:0] quads [2];
-    for (int index = 0; index < 4; index++)
-      pairs[index] = {1'b0, bits[2 * index]} + {1'b0, bits[2 * index + 1]};
-    for (int index = 0; index < 2; index++)
-      quads[index] = {1'b0, pairs[2 * index]} + {1'b0, pairs[2 * index + 1]};
-    return {1'b0, quads[0]} + {1'b0, quads[1]};
-  endfunction
+  // ones in each byte
+  rx_count_groups #(.GROUPS(4)) even_groups (
+    .bits   (even_bits),
+    .counts (counts_even)
+  );
+
+  rx_count_groups #(.GROUPS(4)) odd_groups (
+    .bits   (odd_bits),
+    .counts (counts_odd)
+  );
 
   // words counted
   assign take = busy && !settling && word_valid && !start;
@@ -68,8 +70,8 @@ module rx_cal_counter #(
       finishing <= '0;
     end else begin
       for (int group = 0; group < 4; group++) begin
-        groups_even[group] <= count_eight(even_bits[8 * group +: 8]);
-        groups_odd[group]  <= count_eight(odd_bits[8 * group +: 8]);
+        groups_even[group] <= counts_even[4 * group +: 4];
+        groups_odd[group]  <= counts_odd[4 * group +: 4];
       end
       sum_even  <= {2'd0, groups_even[0]} + {2'd0, groups_even[1]}
                  + {2'd0, groups_even[2]} + {2'd0, groups_even[3]};

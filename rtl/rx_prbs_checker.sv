@@ -18,6 +18,7 @@ module rx_prbs_checker (
 
   logic [63:0] pattern;
   logic [63:0] mismatch;
+  logic [31:0] counts;
   logic [3:0]  groups [8];
   logic [5:0]  halves [2];
   logic [6:0]  word_errors;
@@ -51,16 +52,11 @@ module rx_prbs_checker (
   assign load    = enable && word_valid && (!seeded || reseed);
   assign compare = enable && word_valid && seeded && !reseed;
 
-  // ones in eight bits, as a tree
-  function automatic logic [3:0] count_eight(input logic [7:0] bits);
-    logic [1:0] pairs [4];
-    logic [2:0] quads [2];
-    for (int index = 0; index < 4; index++)
-      pairs[index] = {1'b0, bits[2 * index]} + {1'b0, bits[2 * index + 1]};
-    for (int index = 0; index < 2; index++)
-      quads[index] = {1'b0, pairs[2 * index]} + {1'b0, pairs[2 * index + 1]};
-    return {1'b0, quads[0]} + {1'b0, quads[1]};
-  endfunction
+  // errors in each byte
+  rx_count_groups #(.GROUPS(8)) byte_errors (
+    .bits   (mismatch),
+    .counts (counts)
+  );
 
   // compare and count
   // The count of a word's errors takes three clocks after the compare:
@@ -79,7 +75,7 @@ module rx_prbs_checker (
       counted     <= 1'b0;
     end else begin
       if (compare) mismatch <= word ^ pattern;
-      for (int group = 0; group < 8; group++) groups[group] <= count_eight(mismatch[8 * group +: 8]);
+      for (int group = 0; group < 8; group++) groups[group] <= counts[4 * group +: 4];
       for (int half = 0; half < 2; half++)
         halves[half] <= {2'd0, groups[4 * half]} + {2'd0, groups[4 * half + 1]}
                       + {2'd0, groups[4 * half + 2]} + {2'd0, groups[4 * half + 3]};
