@@ -18,6 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
 from blockrun import BenchError  # noqa: E402
+import comparators  # noqa: E402
+import decks  # noqa: E402
 import lanemeasure  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -107,21 +109,20 @@ def circuit():
 def fixed_sources(settings):
     """Supplies, bias, codes, the held levels of the loads and the data source's resistors."""
     vdd, vcc = settings["vdd"], settings["vcc"]
-    lines = [f"Vvcc vcc 0 {vcc:g}", f"Vvdd vdd 0 {vdd:g}",
-             f"Vref_supply iref_supply 0 {vcc:g}", "Iref iref_supply iref 100u",
-             f"Vcommon common 0 {vcc - INPUT_COMMON:g}",
-             "Edata_p data_src_p common data 0 0.5",
-             "Edata_n data_src_n common data 0 -0.5",
-             "Rdata_p data_src_p ctle_p 50",
-             "Rdata_n data_src_n ctle_n 50",
-             "Rck_p ck_emf_p ck_p 50",
-             "Rck_n ck_emf_n ck_n 50",
-             f"Vhold_high hold_high 0 {vcc - 0.95:g}",
-             f"Vhold_low hold_low 0 {vcc - 1.2:g}",
-             f"Vdata_high data_high 0 {vcc:g}",
-             f"Vdata_low data_low 0 {vcc - 0.25:g}"]
-    levels = blockrun.code_levels("h", H1_CODE, 6, vdd)
-    levels.update(blockrun.code_levels("t", TRIM, 6, vdd))
+    lines = decks.supplies(settings, termination=False).splitlines()
+    lines += [f"Vcommon common 0 {vcc - INPUT_COMMON:g}",
+              "Edata_p data_src_p common data 0 0.5",
+              "Edata_n data_src_n common data 0 -0.5",
+              "Rdata_p data_src_p ctle_p 50",
+              "Rdata_n data_src_n ctle_n 50",
+              "Rck_p ck_emf_p ck_p 50",
+              "Rck_n ck_emf_n ck_n 50",
+              f"Vhold_high hold_high 0 {vcc - 0.95:g}",
+              f"Vhold_low hold_low 0 {vcc - 1.2:g}",
+              f"Vdata_high data_high 0 {vcc:g}",
+              f"Vdata_low data_low 0 {vcc - 0.25:g}"]
+    levels = decks.code_levels("h", H1_CODE, 6, vdd)
+    levels.update(decks.code_levels("t", TRIM, 6, vdd))
     lines += [f"V{name} {name} 0 {level:g}" for name, level in levels.items()]
     return "\n".join(lines)
 
@@ -130,11 +131,11 @@ def deck(settings, name, sources, control, options=""):
     body = circuit()
     return "\n".join([
         f"* {name}: critical loop and decisions of the DFE slice",
-        blockrun.includes(settings, LEVELS),
+        decks.includes(settings, LEVELS),
         fixed_sources(settings),
         sources,
         body,
-        blockrun.start_up(settings, body, LEVELS),
+        decks.start_up(settings, body, LEVELS),
         blockrun.OPTIONS,
         options,
         ".control",
@@ -176,35 +177,19 @@ def held_deck(settings):
     return deck(settings, "held", sources, control, ".options noopiter")
 
 
-def rising_crossing(inputs, output):
-    """Input at which output rises through zero, once, along a sweep."""
-    inputs = np.asarray(inputs, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if inputs.size != output.size or inputs.size < 2 or not np.all(np.isfinite(output)):
-        raise BenchError("a sweep needs two or more finite points")
-    if np.any(np.diff(inputs) <= 0):
-        raise BenchError("the sweep's input does not rise")
-    above = output > 0
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    if changes.size != 1 or not above[changes[0] + 1]:
-        raise BenchError(f"{changes.size} crossings in a held-clock sweep where one rising was expected")
-    k = changes[0]
-    return float(inputs[k] - output[k] * (inputs[k + 1] - inputs[k]) / (output[k + 1] - output[k]))
-
-
 def held_threshold(settings):
     """Mean magnitude of the even comparators' thresholds at H1_CODE, at the CTLE output net.
 
     The levels of the data need it only to place each bit OVERDRIVE from
     its threshold, and the odd half shares the code.
     """
-    blockrun.run_ngspice(settings, "held", held_deck(settings))
+    blockrun.run_ngspice(settings["folder"], "held", held_deck(settings))
     columns = blockrun.read_table(settings["folder"] / "held.dat", HELD_VECTORS)
     inputs = columns["v(ctle_p)"] - columns["v(ctle_n)"]
     found = []
     for name in ("even_plus", "even_minus"):
         plus, minus = outputs(name)
-        found.append(COMPARATORS[name][2] * rising_crossing(inputs, columns[plus] - columns[minus]))
+        found.append(COMPARATORS[name][2] * comparators.rising_crossing(inputs, columns[plus] - columns[minus]))
     if min(found) <= OVERDRIVE:
         raise BenchError(f"a threshold at code {H1_CODE} lies within {OVERDRIVE * 1e3:g} mV of zero")
     return float(np.mean(found))
@@ -282,17 +267,10 @@ def stimulus(threshold, leads=(0.0, 0.0)):
 def clock_sources(settings):
     """5 GHz clock behind 50 ohm a side; ck_p falls through its crossing at
     FIRST_BIT, where the even half decides bit 0."""
-    common = settings["vcc"] - 0.2
-    half_swing = CLOCK_SWING / 2
     width = UNIT_INTERVAL - CLOCK_EDGE
     rise = CLOCK_EDGE + width + CLOCK_EDGE / 2
     begin = FIRST_BIT - rise - np.floor((FIRST_BIT - rise) / CLOCK_PERIOD) * CLOCK_PERIOD
-    return [
-        f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
-        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
-        f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
-        f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
-    ]
+    return decks.clock_pulses(settings["vcc"] - 0.2, CLOCK_SWING / 2, begin, CLOCK_EDGE, width, CLOCK_PERIOD)
 
 
 def data_deck(settings, threshold, leads, options=""):
@@ -315,22 +293,15 @@ def data_deck(settings, threshold, leads, options=""):
 # where dynamic and true gmin stepping and source stepping all failed;
 # gmin stepping from the start ran through (extracted comparator and mux,
 # hand run on commit ecc857e).
-DATA_SOLVERS = (("data", ""), ("data_gmin", ".options noopiter"))
+DATA_SOLVERS = (("plain", ""), ("gmin", blockrun.NOOPITER))
 
 
 def run_data(settings, threshold, leads):
     """Data deck with each of DATA_SOLVERS in turn until one runs through;
     the table is data.dat whichever ran. Returns its vectors."""
-    for number, (name, options) in enumerate(DATA_SOLVERS):
-        text, vectors = data_deck(settings, threshold, leads, options)
-        try:
-            blockrun.run_ngspice(settings, name, text)
-            return vectors
-        except BenchError:
-            if number == len(DATA_SOLVERS) - 1:
-                raise
-            print(f"loop: {name} did not run through; {name}.log holds why; next {DATA_SOLVERS[number + 1][0]}",
-                  file=sys.stderr)
+    blockrun.run_tries(settings["folder"], "data", lambda options: data_deck(settings, threshold, leads, options)[0],
+                       DATA_SOLVERS, blockrun.run_ngspice)
+    return data_deck(settings, threshold, leads)[1]
 
 
 # ------------------------------------------------------------------
@@ -406,7 +377,7 @@ def sampling_instants(time, columns, threshold):
 
 def measure_leads(settings, threshold):
     """Sampling instant of each half, the mean of its two comparators'."""
-    blockrun.run_ngspice(settings, "steps", step_deck(settings))
+    blockrun.run_ngspice(settings["folder"], "steps", step_deck(settings))
     columns = blockrun.read_table(settings["folder"] / "steps.dat", STEP_VECTORS)
     instants = sampling_instants(columns["scale"], columns, threshold)
     leads = tuple(float(np.mean([instants[f"{half}_{sign}"] for sign in ("plus", "minus")]))

@@ -29,10 +29,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
 from blockrun import BenchError  # noqa: E402
+import comparators  # noqa: E402
 import lanemeasure  # noqa: E402
-import mismatch_shares  # noqa: E402
 import netlist  # noqa: E402
-import threshold  # noqa: E402
 
 ROOT = blockrun.ROOT
 
@@ -45,7 +44,7 @@ RUN_PROBES       = (1, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100, 150, 200, 250, 300)
 CAL_GROUPS       = 3            # each two calibration pairs, one after either sign
 CELLS            = ("bias", "clock_rx", "comparator", "threshold_dac", "trim_dac", "mux")
 
-HALF_PERIOD = threshold.CLOCK_PERIOD / 2
+HALF_PERIOD = comparators.CLOCK_PERIOD / 2
 
 
 # ------------------------------------------------------------------
@@ -76,8 +75,8 @@ def write_settings(entry, folder, heating):
     folder.mkdir(parents=True, exist_ok=True)
     blockrun.write_spiceinit(folder)
     header = folder / "header.spice"
-    header.write_text(mismatch_shares.header(entry))
-    text = "\n".join(mismatch_shares.leaf_texts(CELLS))
+    header.write_text(blockrun.sample_header(entry))
+    text = "\n".join(blockrun.leaf_texts(CELLS))
     cells = folder / "cells.spice"
     cells.write_text(text if heating else without_self_heating(text))
     return {"header": header, "netlist": cells, "folder": folder,
@@ -91,13 +90,13 @@ def write_settings(entry, folder, heating):
 
 def plan(settle, probes, sign):
     """Decisions of one comparator: CAL_GROUPS calibration groups as
-    threshold.memory_plan() places them, and the run with its probes."""
-    return threshold.memory_plan(settle, CAL_GROUPS, probes, sign)
+    comparators.memory_plan() places them, and the run with its probes."""
+    return comparators.memory_plan(settle, CAL_GROUPS, probes, sign)
 
 
 def input_points(name, levels, centre):
     """PWL of one comparator's input from the deck's start."""
-    points = threshold.memory_points(name, levels, centre, 0)
+    points = comparators.memory_points(name, levels, centre, 0)
     return [(0.0, centre + levels[0])] + points[1:] if points[0][0] > 0 else points
 
 
@@ -126,20 +125,20 @@ def probe_deck(settings, name_of_run, signs, settle, probes, centre=0.0, options
         first_probe = min(decision for decision, *_ in found)
         sources.append(f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(input_points(name, levels, centre))}")
     sources += [f"Vh{bit} h{bit} 0 0" for bit in range(6)]
-    high, low = settings["vcc"] - threshold.SELECT_HIGH, settings["vcc"] - threshold.SELECT_HIGH - 0.25
+    high, low = settings["vcc"] - comparators.SELECT_HIGH, settings["vcc"] - comparators.SELECT_HIGH - 0.25
     sources += [f"Veven_select_p even_select_p 0 {high:g}", f"Veven_select_n even_select_n 0 {low:g}",
                 f"Vodd_select_p odd_select_p 0 {low:g}", f"Vodd_select_n odd_select_n 0 {high:g}"]
-    sources += threshold.running_clock(settings)
-    stop = max(threshold.sample_time(name, length - 1) for name in signs) + HALF_PERIOD
-    start = max(0.0, min(threshold.sample_time(name, first_probe) for name in signs) - 2 * threshold.CLOCK_PERIOD)
-    vectors = ["v(clk_p)", "v(clk_n)"] + threshold.INPUT_VECTORS + threshold.OUTPUT_VECTORS
+    sources += comparators.running_clock(settings)
+    stop = max(comparators.sample_time(name, length - 1) for name in signs) + HALF_PERIOD
+    start = max(0.0, min(comparators.sample_time(name, first_probe) for name in signs) - 2 * comparators.CLOCK_PERIOD)
+    vectors = ["v(clk_p)", "v(clk_n)"] + comparators.INPUT_VECTORS + comparators.OUTPUT_VECTORS
     control = "\n".join([
         f"save {' '.join(vectors)}",
         f"tran 0.5p {stop:g} {start:g} 4p",
         f"linearize {' '.join(vectors)}",
         f"wrdata {name_of_run}.dat {' '.join(vectors)}",
     ])
-    return threshold.deck(settings, name_of_run, True, "\n".join(sources), control, options), vectors
+    return comparators.deck(settings, name_of_run, True, "\n".join(sources), control, options), vectors
 
 
 # ------------------------------------------------------------------
@@ -207,7 +206,7 @@ def run_deck(task):
         settle, probes = deck_plan(heating)
         name = f"deck{deck_number}"
         text, vectors = probe_deck(settings, name, run_signs(deck_number), settle, probes)
-        blockrun.run_ngspice(settings, name, text)
+        blockrun.run_ngspice(settings["folder"], name, text)
         return task, None
     except BenchError as error:
         return task, str(error)
@@ -216,22 +215,22 @@ def run_deck(task):
 def analyse(folder, heating):
     """Every comparator's memory in one corner and heating, from its two decks."""
     settle, probes = deck_plan(heating)
-    vectors = ["v(clk_p)", "v(clk_n)"] + threshold.INPUT_VECTORS + threshold.OUTPUT_VECTORS
+    vectors = ["v(clk_p)", "v(clk_n)"] + comparators.INPUT_VECTORS + comparators.OUTPUT_VECTORS
     tables = [blockrun.read_table(folder / f"deck{number}" / f"deck{number}.dat", vectors) for number in (0, 1)]
     results = {}
-    for name in threshold.COMPARATORS:
+    for name in comparators.COMPARATORS:
         plans = []
         for number, columns in enumerate(tables):
             sign = run_signs(number)[name]
             _, found = plan(settle, probes, sign)
             plans.append((sign, found, columns))
-        levels = [threshold.probe_decisions(columns, name, found)[1] for _, found, columns in plans]
+        levels = [comparators.probe_decisions(columns, name, found)[1] for _, found, columns in plans]
         low = max(level[0] for level in levels)
-        high = threshold.HIGH_LEVEL / threshold.LOW_LEVEL * low
-        runs = [(sign, found, threshold.probe_decisions(columns, name, found, low, high)[0])
+        high = comparators.HIGH_LEVEL / comparators.LOW_LEVEL * low
+        runs = [(sign, found, comparators.probe_decisions(columns, name, found, low, high)[0])
                 for sign, found, columns in plans]
-        result = threshold.comparator_memory(runs, low, high)
-        result["gaps"] = threshold.half_gaps(result)
+        result = comparators.comparator_memory(runs, low, high)
+        result["gaps"] = comparators.half_gaps(result)
         result["alternating_gap"] = 0.5 * (result["after"][-1] - result["after"][1])
         result["centre"] = 0.5 * (result["after"][-1] + result["after"][1])
         results[name] = result
@@ -240,7 +239,7 @@ def analyse(folder, heating):
 
 def report(corner_name, heating, results):
     """Text table of one corner and heating, and its summary figures."""
-    period = threshold.CLOCK_PERIOD
+    period = comparators.CLOCK_PERIOD
     label = "self-heating on" if heating else "self-heating off"
     lengths = sorted(next(iter(results.values()))["gaps"])
     lines = [f"{corner_name}, {label}: half-gap in mV after a run of N equal decisions",
@@ -284,7 +283,7 @@ def main():
     corners = options.corner or ["slow", "typical"]
     heatings = {"on": [True], "off": [False], "both": [True, False]}[options.heating]
     try:
-        entries = {name: mismatch_shares.corner(name) for name in corners}
+        entries = {name: blockrun.lane_corner(name) for name in corners}
     except BenchError as error:
         raise SystemExit(f"memory: {error}")
     tasks = [(entries[name], options.out / name / ("heated" if heating else "unheated"), heating, number)

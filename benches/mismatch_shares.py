@@ -20,9 +20,7 @@ more.
 """
 
 import argparse
-import os
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -30,8 +28,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
-import loop  # noqa: E402
 from blockrun import BenchError  # noqa: E402
+import comparators  # noqa: E402
+import decks  # noqa: E402
 import netlist  # noqa: E402
 
 ROOT = blockrun.ROOT
@@ -101,41 +100,8 @@ CLOCKED_GROUPS  = ("none", "regeneration_pair", "clock_pair", "all")
 
 
 # ------------------------------------------------------------------
-# Corner, models and cells with mismatch by group
+# Cells with mismatch by group
 # ------------------------------------------------------------------
-
-
-def corner(name):
-    """A corner of the lane's configuration."""
-    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
-    for entry in limits.get("corner", []):
-        if entry["name"] == name:
-            return entry
-    raise BenchError(f"corner {name} not in the lane's configuration")
-
-
-def header(entry, seed=None):
-    """Model header of one mismatch sample: the corner's libraries with
-    mismatch, as signoff's sample header takes them. Without a seed, the
-    nominal libraries."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    process = entry["process"]
-    passives = {"res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
-                "hbt": entry.get("hbt", "typ")}
-    end = "" if seed is None else "_mismatch"
-    lines = [f"* {entry['name']}, " + ("nominal" if seed is None else f"seed {seed}"),
-             f".lib {kit / 'cornerMOSlv.lib'} mos_{process}{end}",
-             f".lib {kit / 'cornerMOShv.lib'} mos_{process}{end}",
-             f".lib {kit / 'cornerRES.lib'} res_{passives['res']}{end}",
-             f".lib {kit / 'cornerCAP.lib'} cap_{passives['cap']}{end}",
-             f".lib {kit / 'cornerHBT.lib'} hbt_{passives['hbt']}{end}",
-             f".lib {kit / 'cornerDIO.lib'} dio_{process}",
-             f".include {kit / 'sg13g2_esd.lib'}",
-             f".option seed={seed or 1}",
-             f".temp {entry['temp']}",
-             f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
 
 
 def in_group(group, cell, instance):
@@ -164,21 +130,10 @@ def with_mismatch(text, group):
     return "\n".join(lines) + "\n"
 
 
-def leaf_texts(cells=CELLS):
-    """Netlists of the leaf cells, from make netlists."""
-    texts = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"{path} missing: run make netlists")
-        texts.append(path.read_text())
-    return texts
-
-
 def write_cells(folder, group):
     """Leaf cells and the slicer level, with mismatch on the group alone."""
     cells = folder / "cells.spice"
-    cells.write_text(with_mismatch("\n".join(leaf_texts()), group))
+    cells.write_text(with_mismatch("\n".join(blockrun.leaf_texts(CELLS)), group))
     slicer = folder / "slicer.spice"
     slicer.write_text(with_mismatch((ROOT / "spice" / "slicer.spice").read_text(), group))
     return [cells, slicer, ROOT / "spice" / "input_stage.spice"]
@@ -195,9 +150,7 @@ def includes(folder, files):
 
 
 def supplies(entry):
-    vcc = entry["params"]["vcc"]
-    return "\n".join([f"Vvcc vcc 0 {vcc:g}", f"Vvdd vdd 0 {entry['vdd']:g}", f"Vvtt vtt 0 {vcc:g}",
-                      f"Vref_supply iref_supply 0 {vcc:g}", "Iref iref_supply iref 100u"])
+    return decks.supplies({"vcc": entry["params"]["vcc"], "vdd": entry["vdd"]})
 
 
 def slicers(clocked):
@@ -227,7 +180,7 @@ def inputs(entry, sources):
     vcc = entry["params"]["vcc"]
     lines = [f"Vcommon common 0 {vcc - INPUT_COMMON:g}"]
     lines += [f"V{name} {name} 0 {level:g}" for name, level in
-              blockrun.code_levels("t", TRIM, 6, entry["vdd"]).items()]
+              decks.code_levels("t", TRIM, 6, entry["vdd"]).items()]
     for name in COMPARATORS:
         lines += [sources[name],
                   f"E{name}_p src_{name}_p common emf_{name} 0 0.5",
@@ -396,7 +349,7 @@ def held_thresholds(folder, vectors):
     found = {}
     for name in COMPARATORS:
         difference = columns[f"v(in_{name}_p)"] - columns[f"v(in_{name}_n)"]
-        found[name] = loop.rising_crossing(difference, columns[f"v({name}_p)"] - columns[f"v({name}_n)"])
+        found[name] = comparators.rising_crossing(difference, columns[f"v({name}_p)"] - columns[f"v({name}_n)"])
     return found
 
 
@@ -428,7 +381,7 @@ def clocked_search(entry, folder, files, held):
     for attempt in range(WINDOW_TRIES):
         table = f"clocked{attempt}"
         deck, vectors = clocked_deck(entry, folder, files, centres, table)
-        blockrun.run_ngspice({"folder": folder}, table, deck)
+        blockrun.run_ngspice(folder, table, deck)
         for name, (flip, side) in clocked_thresholds(folder, table, vectors).items():
             if name in found:
                 continue
@@ -464,11 +417,10 @@ def run_comparators(task):
 def measure_comparators(entry, group_name, seed, folder, clocked):
     folder.mkdir(parents=True, exist_ok=True)
     blockrun.write_spiceinit(folder)
-    (folder / "header.spice").write_text(header(entry, seed))
+    (folder / "header.spice").write_text(blockrun.sample_header(entry, seed))
     files = write_cells(folder, COMPARATOR_GROUPS[group_name])
-    settings = {"folder": folder}
     deck, vectors = held_deck(entry, folder, files)
-    blockrun.run_ngspice(settings, "held", deck)
+    blockrun.run_ngspice(folder, "held", deck)
     held = held_thresholds(folder, vectors)
     result = {"held": [-held[name] for name in COMPARATORS]}
     if clocked:
@@ -488,10 +440,10 @@ def run_ctle(task):
 def measure_ctle(entry, group_name, seed, folder):
     folder.mkdir(parents=True, exist_ok=True)
     blockrun.write_spiceinit(folder)
-    (folder / "header.spice").write_text(header(entry, seed))
+    (folder / "header.spice").write_text(blockrun.sample_header(entry, seed))
     files = write_cells(folder, CTLE_GROUPS[group_name])
     deck, vectors = ctle_deck(entry, folder, files)
-    blockrun.run_ngspice({"folder": folder}, "ctle", deck)
+    blockrun.run_ngspice(folder, "ctle", deck)
     columns = blockrun.read_table(folder / "ctle.dat", vectors)
     picked = np.arange(BOOST_CODES) * BOOST_STEPS
     if columns["scale"].size != (BOOST_CODES - 1) * BOOST_STEPS + 1:
@@ -582,7 +534,7 @@ def main():
     parser.add_argument("--held-only", action="store_true", help="no clocked runs")
     options = parser.parse_args()
 
-    entry = corner(options.corner)
+    entry = blockrun.lane_corner(options.corner)
     seeds = list(range(options.first_seed, options.first_seed + options.seeds))
     groups = options.groups or list(COMPARATOR_GROUPS) + list(CTLE_GROUPS)
     unknown = [group for group in groups if group not in COMPARATOR_GROUPS and group not in CTLE_GROUPS]

@@ -8,14 +8,15 @@ the link model takes them. Every deck keeps the front end's instance
 order, so each block keeps its mismatch draw from deck to deck.
 """
 
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
+import blockrun  # noqa: E402
+from blockrun import BenchError  # noqa: E402
+import decks  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 import netlist  # noqa: E402
 
@@ -29,7 +30,7 @@ TRIM_START      = 32          # the offset state starts every walk here
 TRIM_TOP        = TRIM_CODES - 1
 MEASURE_BOOST   = 0           # boost code of the comparator decks
 
-NAMES           = list(lane.COMPARATORS)      # comparator k = 0..3
+NAMES           = list(decks.COMPARATORS)     # comparator k = 0..3
 HALVES          = {"even": (0, 1), "odd": (2, 3)}
 
 GAIN_STEP       = 0.02        # transmitter difference for the CTLE's pad gain, V
@@ -102,11 +103,9 @@ CTLE_VECTORS    = ["v(ctle_p)", "v(ctle_n)"]
 
 def simulate(folder, name, deck):
     """One ngspice run; its CPU time goes to the log."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lane.run_ngspice(folder, name, deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"offset: {name} took {spent:.1f} CPU s", file=sys.stderr)
+    before = blockrun.child_seconds()
+    blockrun.run_resumable(folder, name, deck)
+    print(f"offset: {name} took {blockrun.child_seconds() - before:.1f} CPU s", file=sys.stderr)
 
 
 def transmitter(settings, difference):
@@ -160,13 +159,13 @@ def ctle_deck(title, settings, body, sources, sweeps, vectors):
         control.append(f"wrdata {sweep['data']} {' '.join(vectors)}")
     return "\n".join([
         f"* {title}",
-        lane.includes(settings, lane=False),
-        lane.supplies(settings),
+        decks.includes(settings, decks.FRONT_LEVELS),
+        decks.supplies(settings),
         transmitter(settings, "Vdifference difference 0 0"),
         sources,
         body,
-        lane.start_up(settings, body, lane=False),
-        lane.OPTIONS,
+        decks.start_up(settings, body, decks.FRONT_LEVELS),
+        blockrun.OPTIONS,
         SOLVER,
         ".control",
         *control,
@@ -207,9 +206,9 @@ def ctle_figures(tables):
 def measure_ctle(settings):
     folder = settings["folder"]
     sweeps = ctle_sweeps(settings)
-    sources = lane.code_sources(settings, 0, 0, (TRIM_START,) * 4, cal=1)
+    sources = decks.code_sources(settings, 0, 0, (TRIM_START,) * 4, cal=1)
     deck = ctle_deck("offset: CTLE offset and pad gain at every boost code, cal on", settings,
-                      lane.input_stage(), sources, sweeps, CTLE_VECTORS)
+                      decks.input_stage(), sources, sweeps, CTLE_VECTORS)
     simulate(folder, "ctle", deck)
     tables = []
     for sweep in sweeps:
@@ -279,25 +278,25 @@ def steered_vectors():
 
 def tracking_vectors():
     """Outputs of the comparators of the half that tracks in the map."""
-    return [node for name in NAMES if lane.COMPARATORS[name]["half"] == "even"
-            for node in lane.comparator_output(name)]
+    return [node for name in NAMES if decks.COMPARATORS[name]["half"] == "even"
+            for node in decks.comparator_output(name)]
 
 
 def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
     """Front end with the clock held, the even half tracking, through the
     map's levels; gain is the CTLE's pad gain at boost code 0."""
-    body = lane.front_end(loads=FIRST_DEMUX)
+    body = decks.front_end(loads=FIRST_DEMUX)
     high, low = held_clock(settings, "even")
     waves = code_waves(settings, rows)
     difference = stepped(rows, lambda row: row["input"] / gain)
-    codes = [line for line in lane.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
-                                                cal=1, force=1).splitlines()
+    codes = [line for line in decks.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
+                                                 cal=1, force=1).splitlines()
              if line.split()[0].lower() not in waves]
     vectors = " ".join(CTLE_VECTORS + steered_vectors() + tracking_vectors())
     return "\n".join([
         "* offset: trim DAC map at every code and preamp curve, clock held, cal on",
-        lane.includes(settings, lane=False),
-        lane.supplies(settings),
+        decks.includes(settings, decks.FRONT_LEVELS),
+        decks.supplies(settings),
         transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(difference)}"),
         f"Vck_p ck_emf_p 0 {high:g}",
         f"Vck_n ck_emf_n 0 {low:g}",
@@ -306,8 +305,8 @@ def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
         *[f"{name} {name[1:]} 0 {measure.pwl_text(points)}" for name, points in waves.items()],
         *codes,
         body,
-        lane.start_up(settings, body, lane=False),
-        lane.OPTIONS,
+        decks.start_up(settings, body, decks.FRONT_LEVELS),
+        blockrun.OPTIONS,
         HELD_METHOD,
         solver,
         ".control",
@@ -327,12 +326,12 @@ def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
 # ceiling besides, which ran through where the tighter reltol stopped at
 # the CTLE's cascode follower (slow, one mismatch sample each).
 HELD_SOLVERS    = (("gmin", (SOLVER, SEGMENT_STEP)),
-                   ("tight", (SOLVER + "\n" + lane.TIGHT, SEGMENT_STEP)),
-                   ("short", (SOLVER + "\n" + lane.TIGHT, 1e-9)))
+                   ("tight", (SOLVER + "\n" + blockrun.TIGHT, SEGMENT_STEP)),
+                   ("short", (SOLVER + "\n" + blockrun.TIGHT, 1e-9)))
 
 
 def comparator_vectors():
-    return [node for name in NAMES for node in lane.comparator_output(name)]
+    return [node for name in NAMES for node in decks.comparator_output(name)]
 
 
 def settled(time, wave, rows):
@@ -435,7 +434,7 @@ def read_map(folder, rows, level):
         shifts.append(trim_map(output[curve], load[curve], load[codes], balances[-1]))
     held = np.full(len(NAMES), np.nan)
     for k, name in enumerate(NAMES):
-        plus, minus = lane.comparator_output(name)
+        plus, minus = decks.comparator_output(name)
         if plus in tracking:
             decision, _ = settled(time, columns[plus] - columns[minus], rows)
             held[k] = held_threshold(decision[codes], shifts[k], level)
@@ -483,8 +482,8 @@ def measure_map(settings, level, gain):
     """
     folder = settings["folder"]
     rows = map_rows()
-    lane.run_tries(folder, "map", lambda tried: map_deck(settings, rows, gain, *tried), HELD_SOLVERS,
-                   run=simulate)
+    blockrun.run_tries(folder, "map", lambda tried: map_deck(settings, rows, gain, *tried), HELD_SOLVERS,
+                       simulate)
     return read_map(folder, rows, level)
 
 
@@ -635,19 +634,11 @@ def worst(values):
 # ------------------------------------------------------------------
 
 
-def start_up(settings, body, thermal=None):
-    """Thermal nodes of every HBT below the deck's instances: each one of
-    thermal (path to rise, K) held at its rise, the rest at zero rise for
-    the nodeset iterations."""
-    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
-    return netlist.thermal_nodesets(body, texts, thermal)
-
-
 def clocked_paths(settings):
     """HBTs of the clock receiver and both DFE halves, whose thermal state
     differs between the held clock and the running one."""
-    texts = [settings["netlist"].read_text()] + [path.read_text() for path in lane.levels(lane=False)]
-    paths = netlist.thermal_paths(lane.front_end(loads=FIRST_DEMUX), texts)
+    texts = decks.library_texts(settings, decks.FRONT_LEVELS)
+    paths = netlist.thermal_paths(decks.front_end(loads=FIRST_DEMUX), texts)
     return [path for path in paths if path.split(".")[1] in ("xclock", "xeven", "xodd")]
 
 
@@ -735,7 +726,7 @@ def alternating(start, stop, level, gain):
 def ramp_length(low, high, step):
     """Time of a ramp between two CTLE output levels at step a decision
     of a half."""
-    return abs(high - low) / step * 2 * lane.UNIT_INTERVAL
+    return abs(high - low) / step * 2 * decks.UNIT_INTERVAL
 
 
 def raw_path(centres):
@@ -807,7 +798,7 @@ def code_schedule(settings, changes):
     vdd = settings["vdd"]
     pins = {}
     for time, boost, trims, select in changes:
-        levels = lane.code_levels(boost, 0, trims)
+        levels = decks.pin_levels(boost, 0, trims)
         levels.update(force_sel0=select, force_sel1=select)
         for name, value in levels.items():
             pins.setdefault(name, []).append((time, vdd * value))
@@ -816,13 +807,13 @@ def code_schedule(settings, changes):
         points = [(0.0, steps[0][1])]
         for time, value in steps[1:]:
             if value != points[-1][1]:
-                points += [(time, points[-1][1]), (time + lane.CODE_EDGE, value)]
+                points += [(time, points[-1][1]), (time + decks.CODE_EDGE, value)]
         if len(points) == 1:
             lines.append(f"V{name} {name} 0 {points[0][1]:g}")
         else:
             lines.append(f"V{name} {name} 0 {measure.pwl_text(points)}")
     lines += [f"V{name} {name} 0 {vdd:g}" for name in ("cal", "force")]
-    lines.append(f"Vdiv_reset div_reset 0 PWL(0 {vdd:g} {lane.RELEASE:g} {vdd:g} {lane.RELEASE + 50e-12:g} 0)")
+    lines.append(f"Vdiv_reset div_reset 0 PWL(0 {vdd:g} {decks.RELEASE:g} {vdd:g} {decks.RELEASE + 50e-12:g} 0)")
     return "\n".join(lines)
 
 
@@ -835,19 +826,19 @@ def windows_deck(title, settings, shape, changes, vectors, thermal=None, solver=
     transient's pause (empty for none). Without linear the table holds
     the solver's own time points."""
     options, inverted, after = solver
-    body = lane.front_end(loads=FIRST_DEMUX)
+    body = decks.front_end(loads=FIRST_DEMUX)
     saved = " ".join(vectors)
-    line, run = lane.transient(shape[-1][0], after, RELAX_PAUSE)
+    line, run = decks.transient(shape[-1][0], after, RELAX_PAUSE)
     return "\n".join([
         f"* offset: {title}",
-        lane.includes(settings, lane=False),
-        lane.supplies(settings),
+        decks.includes(settings, decks.FRONT_LEVELS),
+        decks.supplies(settings),
         transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(shape)}"),
-        lane.clock(settings, lane.CLOCK_PHASE, inverted),
+        decks.clock(settings, decks.CLOCK_PHASE, inverted),
         code_schedule(settings, changes),
         body,
-        start_up(settings, body, thermal),
-        lane.OPTIONS,
+        decks.start_up(settings, body, decks.FRONT_LEVELS, thermal),
+        blockrun.OPTIONS,
         options,
         line,
         ".control",
@@ -881,11 +872,11 @@ def windows_deck(title, settings, shape, changes, vectors, thermal=None, solver=
 # starts inverted and the command given at the pause.
 RELAX_PAUSE     = 1e-9        # past the clock's first edges
 MODERATE        = "option reltol=3e-4"
-CLOCKED_SOLVERS = (("relaxed", (SOLVER + "\n" + lane.TIGHT, False, lane.RELAXED)),
-                   ("moderate", (SOLVER + "\n" + lane.TIGHT, False, MODERATE)),
-                   ("tight", (SOLVER + "\n" + lane.TIGHT, False, "")),
+CLOCKED_SOLVERS = (("relaxed", (SOLVER + "\n" + blockrun.TIGHT, False, blockrun.RELAXED)),
+                   ("moderate", (SOLVER + "\n" + blockrun.TIGHT, False, MODERATE)),
+                   ("tight", (SOLVER + "\n" + blockrun.TIGHT, False, "")),
                    ("gmin", (SOLVER, False, "")), ("newton", ("", False, "")),
-                   ("inverted", (SOLVER + "\n" + lane.TIGHT, True, "")))
+                   ("inverted", (SOLVER + "\n" + blockrun.TIGHT, True, "")))
 
 
 def simulate_clocked(settings, name, deck_of):
@@ -893,7 +884,7 @@ def simulate_clocked(settings, name, deck_of):
     through; its table is kept as name.dat and every log is kept.
     deck_of(solver) gives the deck."""
     folder = settings["folder"]
-    lane.run_tries(folder, name, deck_of, CLOCKED_SOLVERS, run=simulate)
+    blockrun.run_tries(folder, name, deck_of, CLOCKED_SOLVERS, simulate)
     (folder / "clocked.dat").rename(folder / f"{name}.dat")
     return folder / f"{name}.dat"
 
@@ -901,11 +892,11 @@ def simulate_clocked(settings, name, deck_of):
 def sampled_decisions(time, pins, decision_wave, rising, start, stop):
     """Sampling edges in [start, stop] of a comparator's half, and its
     decision read CHECK_READ of a UI after each."""
-    edges = lane.crossings(time, pins, 0.0, rising)
-    edges = edges[(edges >= start) & (edges + CHECK_READ * lane.UNIT_INTERVAL <= stop)]
+    edges = decks.crossings(time, pins, 0.0, rising)
+    edges = edges[(edges >= start) & (edges + CHECK_READ * decks.UNIT_INTERVAL <= stop)]
     if edges.size < 2:
         raise ValueError(f"{edges.size} sampling edges between {start:.3g} and {stop:.3g} s")
-    decisions = np.interp(edges + CHECK_READ * lane.UNIT_INTERVAL, time, decision_wave) > 0
+    decisions = np.interp(edges + CHECK_READ * decks.UNIT_INTERVAL, time, decision_wave) > 0
     return edges, decisions
 
 
@@ -978,7 +969,7 @@ def read_windows(path, windows, spans, shape, ctle_offsets, gains):
     """Flips of every comparator that each window reads (window_flips),
     as one dict a window from comparator to (flips, side)."""
     names = [NAMES[k] for window in windows for k in window["readers"]]
-    vectors = CHECK_VECTORS + [node for name in names for node in lane.comparator_output(name)]
+    vectors = CHECK_VECTORS + [node for name in names for node in decks.comparator_output(name)]
     time, columns = measure.read_wrdata(path, list(dict.fromkeys(vectors)))
     pins = columns["v(ck_p)"] - columns["v(ck_n)"]
     points = np.array(shape)
@@ -987,8 +978,8 @@ def read_windows(path, windows, spans, shape, ctle_offsets, gains):
         level, gain = ctle_offsets[window["boost"]], gains[window["boost"]]
         read = {}
         for k in window["readers"]:
-            plus, minus = lane.comparator_output(NAMES[k])
-            rising = lane.COMPARATORS[NAMES[k]]["edge"] == "rising"
+            plus, minus = decks.comparator_output(NAMES[k])
+            rising = decks.COMPARATORS[NAMES[k]]["edge"] == "rising"
             ramps = []
             for first, last in ((start, turn), (turn, stop)):
                 edges, decisions = sampled_decisions(time, pins, columns[plus] - columns[minus], rising,
@@ -1050,7 +1041,7 @@ def clocked_windows(settings, name, measurements, ctle_offsets, gains, thermal):
         windows = group(batch)
         shape, changes, spans = schedule(windows, ctle_offsets, gains)
         vectors = CHECK_VECTORS + [node for window in windows for k in window["readers"]
-                                   for node in lane.comparator_output(NAMES[k])]
+                                   for node in decks.comparator_output(NAMES[k])]
         vectors = list(dict.fromkeys(vectors))
         table = simulate_clocked(settings, f"{name}{attempt}", lambda solver: windows_deck(
             f"{name} windows from the settled state, cal on", settings, shape, changes, vectors, thermal,
@@ -1225,10 +1216,10 @@ def run_checks(settings, name, checks, ctle_offsets, gains, thermal):
 
 
 def main():
-    settings = lane.corner()
+    settings = blockrun.corner(kit=False)
     folder = settings["folder"]
     folder.mkdir(parents=True, exist_ok=True)
-    lane.write_spiceinit(folder)
+    blockrun.write_spiceinit(folder)
 
     # map and windows at code 32
     ctle_offsets, gains = measure_ctle(settings)
@@ -1280,12 +1271,11 @@ def main():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for k, name in enumerate(NAMES):
         print(f"latch_shift_{name}_mv = {(raw[k]['centre'] - balances[k]) * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU s in all", file=sys.stderr)
+    print(f"offset: ngspice took {blockrun.child_seconds():.1f} CPU s in all", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ValueError as error:
+    except (ValueError, BenchError) as error:
         raise SystemExit(f"offset: {error}") from None

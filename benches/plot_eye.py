@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
+import decks  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -29,7 +29,7 @@ from model import link  # noqa: E402
 from model.blocks import Blocks  # noqa: E402
 
 MODEL_SHIFTS    = np.arange(-100e-12, 101e-12, 4e-12)
-ODD_PLUS        = lane.ORDER.index("odd_plus")
+ODD_PLUS        = decks.ORDER.index("odd_plus")
 
 
 def printed_figures(log):
@@ -49,14 +49,14 @@ def model_traces(axes, folder, figures):
         raise SystemExit(f"plot_eye: {folder / 'command.log'} lacks {' '.join(missing)}")
     blocks = Blocks.from_json((folder / "agreement.json").read_text())
     boost = int(figures["boost"])
-    bits = measure.prbs7(lane.BITS_SENT, lane.PRBS_SEED)
+    bits = measure.prbs7(decks.BITS_SENT, decks.PRBS_SEED)
     delay = link.latency(blocks, boost)
     waves = np.array([link.superpose(blocks, boost, bits, shift=shift, delay=delay)[ODD_PLUS]
                       for shift in MODEL_SHIFTS])
     x = (blocks.instants[ODD_PLUS] + MODEL_SHIFTS) * 1e12
-    for n in range(lane.SKIP_WORDS * 32, bits.size - 2):
+    for n in range(decks.SKIP_WORDS * 32, bits.size - 2):
         axes.plot(x, waves[:, n] * 1e3, color="tab:orange", alpha=0.15, linewidth=0.8,
-                  label="link model" if n == lane.SKIP_WORDS * 32 else None)
+                  label="link model" if n == decks.SKIP_WORDS * 32 else None)
 
 
 def main():
@@ -65,18 +65,18 @@ def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     title = sys.argv[3] if len(sys.argv) == 4 else "CTLE output at the comparators"
     figures = printed_figures(folder / "command.log")
-    needed = [f"sampling_delay_{name}_ps" for name in lane.COMPARATORS] + ["eye_height_mv"]
+    needed = [f"sampling_delay_{name}_ps" for name in decks.COMPARATORS] + ["eye_height_mv"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise SystemExit(f"plot_eye: {folder / 'command.log'} lacks {' '.join(missing)}")
 
-    time, waves = measure.read_wrdata(folder / "lane.dat", lane.LANE_VECTORS)
+    time, waves = measure.read_wrdata(folder / "lane.dat", decks.LANE_VECTORS)
     ctle = waves["v(xlane.ctle_p)"] - waves["v(xlane.ctle_n)"]
     pins = waves["v(ck_p)"] - waves["v(ck_n)"]
-    edges = lane.crossings(time, pins, 0.0, True)
+    edges = decks.crossings(time, pins, 0.0, True)
     clock312 = measure.rising_edges(time, waves["v(clk312)"], 0.5 * float(np.max(waves["v(clk312)"])))
-    start = clock312[lane.SKIP_WORDS - 1]
-    period = 2 * lane.UNIT_INTERVAL
+    start = clock312[decks.SKIP_WORDS - 1]
+    period = 2 * decks.UNIT_INTERVAL
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     for number, edge in enumerate(edges[(edges > start) & (edges < time[-1] - period)]):

@@ -27,6 +27,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockrun  # noqa: E402
 from blockrun import BenchError  # noqa: E402
+import comparators  # noqa: E402
 import lanemeasure  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -35,12 +36,6 @@ import lanemeasure  # noqa: E402
 
 CODES           = 64
 TOP             = CODES - 1
-TRIM            = 32
-INPUT_COMMON    = 0.155       # comparator input common mode below vcc (CTLE output)
-SELECT_HIGH     = 0.9         # select high below vcc, a follower under the latch output
-CLOCK_PERIOD    = 200e-12
-CLOCK_SWING     = 0.8         # Vpp per side behind 50 ohm
-CLOCK_EDGE      = 25e-12
 
 COARSE_SPAN     = 0.3         # input each way, V
 COARSE_STEP     = 0.01
@@ -57,172 +52,20 @@ SETTLE          = 1e-9
 RAMP_SETTLE     = 0.5e-9      # between windows, after a code or select change
 CODE_EDGE       = 50e-12
 INPUT_EDGE      = 100e-12
-LOW_LEVEL       = 10e-3       # regeneration levels, comparator output
-HIGH_LEVEL      = 40e-3
-LEVEL_LIMIT     = 150e-3
-LEVEL_RATIO     = 2.5         # least ratio of the two levels under LEVEL_LIMIT
-HOLD_SPAN       = 90e-12      # decision read this long after its clock edge
 H1_BUDGET       = 40e-3       # h1 at which the DAC's gain mismatch is given
-
-MEMORY_LEVEL    = 20e-3       # input each way from the centre in the memory window, V
-PROBE_NEAR      = 2e-3        # probe levels from the centre, V
-PROBE_FAR       = 8e-3
-PROBE_SPACING   = 14          # decisions from one calibration group to the next
 LANE_RUN        = 7           # PRBS7's longest run, and so a comparator's own longest
-INPUT_CHANGE    = 40e-12      # input edge between two decisions
-SAMPLE_DELAY    = 11e-12      # clock_rx, EMF crossing to clk_p - clk_n crossing
-
-LEVELS          = ["slicer"]
-
-
-# Comparator: its half and the sign of its threshold.
-COMPARATORS = {
-    "even_plus":  ("even", 1),
-    "even_minus": ("even", -1),
-    "odd_plus":   ("odd", 1),
-    "odd_minus":  ("odd", -1),
-}
-
-
-def outputs(name):
-    return f"v({name}_p)", f"v({name}_n)"
-
-
-OUTPUT_VECTORS = [node for name in COMPARATORS for node in outputs(name)]
-
-# ------------------------------------------------------------------
-# Circuit
-# ------------------------------------------------------------------
-
-
-def comparator(name, clock_p, clock_n):
-    """One comparator with its threshold and trim DACs: the slicer of dfe_half."""
-    h = " ".join(f"h{bit}" for bit in range(6))
-    trim = " ".join(f"t{bit}" for bit in range(6))
-    slicer = "slicer_plus" if COMPARATORS[name][1] > 0 else "slicer_minus"
-    return "\n".join([
-        f"X{name}      in_{name}_p in_{name}_n {clock_p} {clock_n} {h} {trim}"
-        f" {name}_p {name}_n nbias vcc vdd 0 {slicer}",
-        f"Cw_{name}_p  in_{name}_p 0 10f",
-        f"Cw_{name}_n  in_{name}_n 0 10f",
-    ])
-
-
-def circuit(clocked):
-    """Bias, clock receiver and the four comparators with their DACs.
-
-    Held in track for the static thresholds, all four take clk_p as their
-    ck_p. Clocked, the odd ones take clk_n as in the lane, and the muxes
-    follow as loads, their selects set by the bench. The muxes come last,
-    so that a mismatch sample draws the devices before them alike in both
-    decks.
-    """
-    lines = [
-        "Xbias     iref nbias vcc vdd 0 bias",
-        "Xclock    ck_p ck_n clk_p clk_n nbias vcc 0 clock_rx",
-        "Cw_clk_p  clk_p 0 50f",
-        "Cw_clk_n  clk_n 0 50f",
-    ]
-    for name, (half_name, _) in COMPARATORS.items():
-        odd = clocked and half_name == "odd"
-        lines.append(comparator(name, "clk_n" if odd else "clk_p", "clk_p" if odd else "clk_n"))
-    if clocked:
-        lines += [
-            "Xeven_mux even_plus_p even_plus_n even_minus_p even_minus_n even_select_p even_select_n 0 0"
-            " even_y_p even_y_n nbias vcc vdd 0 mux",
-            "Xodd_mux  odd_plus_p odd_plus_n odd_minus_p odd_minus_n odd_select_p odd_select_n 0 0"
-            " odd_y_p odd_y_n nbias vcc vdd 0 mux",
-        ]
-    return "\n".join(lines)
-
-
-def fixed_sources(settings):
-    """Supplies, bias current, trims and the inputs behind 50 ohm a side."""
-    vdd, vcc = settings["vdd"], settings["vcc"]
-    lines = [f"Vvcc vcc 0 {vcc:g}", f"Vvdd vdd 0 {vdd:g}",
-             f"Vref_supply iref_supply 0 {vcc:g}", "Iref iref_supply iref 100u",
-             f"Vcommon common 0 {vcc - INPUT_COMMON:g}",
-             "Rck_p ck_emf_p ck_p 50",
-             "Rck_n ck_emf_n ck_n 50"]
-    lines += [f"V{name} {name} 0 {level:g}" for name, level in blockrun.code_levels("t", TRIM, 6, vdd).items()]
-    for name in COMPARATORS:
-        lines += [f"E{name}_p src_{name}_p common emf_{name} 0 0.5",
-                  f"E{name}_n src_{name}_n common emf_{name} 0 -0.5",
-                  f"R{name}_p src_{name}_p in_{name}_p 50",
-                  f"R{name}_n src_{name}_n in_{name}_n 50"]
-    return "\n".join(lines)
-
-
-def deck(settings, name, clocked, sources, control, options=""):
-    body = circuit(clocked)
-    return "\n".join([
-        f"* {name}: speculative threshold of the four comparators",
-        blockrun.includes(settings, LEVELS),
-        fixed_sources(settings),
-        sources,
-        body,
-        blockrun.start_up(settings, body, LEVELS),
-        blockrun.OPTIONS,
-        options,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control,
-        "rusage totiter time",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def held_clock(settings):
-    """Clock EMFs held with ck_p high, which puts every comparator in track.
-
-    Half the running swing still switches clock_rx fully; with the whole
-    swing its input pair sat in saturation, and under mismatch at
-    slow_cold an operating point of the static sweep did not converge.
-    """
-    common = settings["vcc"] - 0.2
-    return [f"Vck_p ck_emf_p 0 {common + CLOCK_SWING / 4:g}",
-            f"Vck_n ck_emf_n 0 {common - CLOCK_SWING / 4:g}"]
-
-
-def running_clock(settings):
-    """Clock EMFs at 5 GHz; ck_p first rises half a period in."""
-    common = settings["vcc"] - 0.2
-    half_swing = CLOCK_SWING / 2
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    begin = CLOCK_PERIOD / 2
-    return [f"Vck_p ck_emf_p 0 PULSE({common - half_swing:g} {common + half_swing:g} {begin:g} "
-            f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})",
-            f"Vck_n ck_emf_n 0 PULSE({common + half_swing:g} {common - half_swing:g} {begin:g} "
-            f"{CLOCK_EDGE:g} {CLOCK_EDGE:g} {width:g} {CLOCK_PERIOD:g})"]
-
-
-def table(values):
-    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
-
-
-INPUT_VECTORS = [f"v(in_{name}_{side})" for name in COMPARATORS for side in "pn"]
 
 # A few code steps still fail Newton; these options make the gmin stepping
 # that follows about twice as cheap.
-NEWTON = ".options noopiter gminfactor=1000"
-
-
-def inputs_of(columns, name):
-    return columns[f"v(in_{name}_p)"] - columns[f"v(in_{name}_n)"]
-
-
-def output_of(columns, name):
-    plus, minus = outputs(name)
-    return columns[plus] - columns[minus]
-
+NEWTON          = ".options noopiter gminfactor=1000"
 
 # ------------------------------------------------------------------
 # Static thresholds
 # ------------------------------------------------------------------
+
+
+def table(values):
+    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
 
 
 def code_bits(codes):
@@ -241,13 +84,13 @@ def sweep_deck(settings, name, bits, levels, options=""):
     """
     vdd = settings["vdd"]
     bits = np.asarray(bits, dtype=float)
-    sources = ["Vsweep sweep 0 0", "Rsweep sweep 0 1meg", options] + held_clock(settings)
+    sources = ["Vsweep sweep 0 0", "Rsweep sweep 0 1meg", options] + comparators.held_clock(settings)
     sources += [f"Bh{bit} h{bit} 0 V = pwl(v(sweep), {table(vdd * bits[:, bit])})" for bit in range(6)]
     sources += [f"Bemf_{comparator_name} emf_{comparator_name} 0 V = pwl(v(sweep), {table(values)})"
                 for comparator_name, values in levels.items()]
-    vectors = INPUT_VECTORS + OUTPUT_VECTORS
+    vectors = comparators.INPUT_VECTORS + comparators.OUTPUT_VECTORS
     control = "\n".join([f"dc vsweep 0 {len(bits) - 1} 1", f"wrdata {name}.dat {' '.join(vectors)}"])
-    return deck(settings, name, False, "\n".join(sources), control), vectors
+    return comparators.deck(settings, name, False, "\n".join(sources), control), vectors
 
 
 def sweep_crossing(inputs, output):
@@ -307,17 +150,17 @@ def static_ends(settings):
     ramp = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
     lead = ramp[ramp.size // 2::-1]
     codes = [0] * (lead.size + ramp.size) + [TOP] * ramp.size
-    levels = {name: np.concatenate([lead, ramp, ramp[::-1]]) for name in COMPARATORS}
+    levels = {name: np.concatenate([lead, ramp, ramp[::-1]]) for name in comparators.COMPARATORS}
     text, vectors = sweep_deck(settings, "coarse", code_bits(codes), levels)
-    blockrun.run_ngspice(settings, "coarse", text)
+    blockrun.run_ngspice(settings["folder"], "coarse", text)
     columns = blockrun.read_table(settings["folder"] / "coarse.dat", vectors)
     if columns["scale"].size != len(codes):
         raise BenchError(f"coarse sweep: {columns['scale'].size} points, {len(codes)} expected")
     ends = {}
     up = slice(lead.size, lead.size + ramp.size)
     down = slice(lead.size + ramp.size, None)
-    for name in COMPARATORS:
-        inputs, output = inputs_of(columns, name), output_of(columns, name)
+    for name in comparators.COMPARATORS:
+        inputs, output = comparators.inputs_of(columns, name), comparators.output_of(columns, name)
         ends[name] = {0: sweep_crossing(inputs[up], output[up]),
                       TOP: sweep_crossing(inputs[down][::-1], output[down][::-1])}
     return ends
@@ -359,18 +202,20 @@ def static_thresholds(settings, ends):
     WINDOW_REACH of its points.
     """
     codes = np.arange(CODES)
-    expected = {name: ends[name][0] + codes / TOP * (ends[name][TOP] - ends[name][0]) for name in COMPARATORS}
+    expected = {name: ends[name][0] + codes / TOP * (ends[name][TOP] - ends[name][0])
+                for name in comparators.COMPARATORS}
     for attempt in range(REFINES + 1):
         name = f"static{attempt}"
         bits, levels, measured = static_points(expected)
         text, vectors = sweep_deck(settings, name, bits, levels, NEWTON)
-        blockrun.run_ngspice(settings, name, text)
+        blockrun.run_ngspice(settings["folder"], name, text)
         columns = blockrun.read_table(settings["folder"] / f"{name}.dat", vectors)
         if columns["scale"].size != len(bits):
             raise BenchError(f"{name}: {columns['scale'].size} points, {len(bits)} expected")
         trusted = True
-        for comparator_name in COMPARATORS:
-            inputs, output = inputs_of(columns, comparator_name), output_of(columns, comparator_name)
+        for comparator_name in comparators.COMPARATORS:
+            inputs = comparators.inputs_of(columns, comparator_name)
+            output = comparators.output_of(columns, comparator_name)
             found = np.empty(CODES)
             for code in codes:
                 rows = slice(measured[code], measured[code] + 2)
@@ -413,13 +258,13 @@ def ramp_plan(static, memory=True):
     memory window follows the last ramp window, and its start ends the
     list of starts; without memory the run stops after the last ramp.
     """
-    ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * CLOCK_PERIOD
+    ramp = max(np.ceil(2 * RAMP_MARGIN / RAMP_STEP), 4) * comparators.CLOCK_PERIOD
     length = 3 * ramp
     starts = [SETTLE + number * (length + RAMP_SETTLE) for number in range(len(WINDOWS))]
-    points = {name: [] for name in COMPARATORS}
+    points = {name: [] for name in comparators.COMPARATORS}
     ramps = []
     for (code, _), start in zip(WINDOWS, starts):
-        for name in COMPARATORS:
+        for name in comparators.COMPARATORS:
             low, high = static[name][code] - RAMP_MARGIN, static[name][code] + RAMP_MARGIN
             moved = start - RAMP_SETTLE + CODE_EDGE + INPUT_EDGE if start > SETTLE else 0.0
             points[name] += [(moved, high), (start, high), (start + ramp, low),
@@ -429,8 +274,8 @@ def ramp_plan(static, memory=True):
         return points, starts, ramps, starts[-1] + length
     window = memory_window(static, starts[-1] + length + RAMP_SETTLE)
     for name, (first, levels, _) in window.items():
-        points[name] += memory_points(name, levels, static[name][MEMORY_WINDOW[0]], first)
-    stop = max(sample_time(name, first + len(levels)) for name, (first, levels, _) in window.items())
+        points[name] += comparators.memory_points(name, levels, static[name][MEMORY_WINDOW[0]], first)
+    stop = max(comparators.sample_time(name, first + len(levels)) for name, (first, levels, _) in window.items())
     return points, starts + [starts[-1] + length + RAMP_SETTLE], ramps, stop
 
 
@@ -448,7 +293,7 @@ def window_levels(starts, levels, edge):
 def clocked_deck(settings, static, name="clocked", options="", memory=True):
     points, starts, _, stop = ramp_plan(static, memory)
     vdd, vcc = settings["vdd"], settings["vcc"]
-    high, low = vcc - SELECT_HIGH, vcc - SELECT_HIGH - 0.25
+    high, low = vcc - comparators.SELECT_HIGH, vcc - comparators.SELECT_HIGH - 0.25
     sources = [f"Vemf_{name} emf_{name} 0 {lanemeasure.pwl_text(line)}" for name, line in points.items()]
     windows = WINDOWS + ([MEMORY_WINDOW] if memory else [])
     for bit in range(6):
@@ -460,77 +305,15 @@ def clocked_deck(settings, static, name="clocked", options="", memory=True):
             levels = [high if value else low for value in picked]
             sources.append(f"V{half_name}_select_{side} {half_name}_select_{side} 0 "
                            f"{lanemeasure.pwl_text(window_levels(starts, levels, CODE_EDGE))}")
-    sources += running_clock(settings)
-    vectors = ["v(clk_p)", "v(clk_n)"] + INPUT_VECTORS + OUTPUT_VECTORS
+    sources += comparators.running_clock(settings)
+    vectors = ["v(clk_p)", "v(clk_n)"] + comparators.INPUT_VECTORS + comparators.OUTPUT_VECTORS
     control = "\n".join([
         f"save {' '.join(vectors)}",
         f"tran 0.5p {stop:g} 0 4p",
         f"linearize {' '.join(vectors)}",
         f"wrdata {name}.dat {' '.join(vectors)}",
     ])
-    return deck(settings, name, True, "\n".join(sources), control, options), vectors
-
-
-def crossings(time, clock, falling):
-    """Clock crossings through zero in one direction, interpolated."""
-    if falling:
-        index = np.nonzero((clock[:-1] > 0) & (clock[1:] <= 0))[0]
-    else:
-        index = np.nonzero((clock[:-1] < 0) & (clock[1:] >= 0))[0]
-    return time[index] - clock[index] * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
-
-
-def regeneration(time, output, edge, low, high, span):
-    """Sign of one decision and the times after its edge at which it grows through low and high.
-
-    The decision is the output's sign at edge + span; the times are those
-    of the last rise of the output, in that sign, through each level.
-    Returns None for a decision that has not grown past high at edge +
-    span: its input lay nearer the threshold than the pair's other one.
-    """
-    delays = np.arange(0.0, span, 0.1e-12)
-    wave = np.interp(edge + delays, time, output)
-    sign = np.sign(wave[-1])
-    if sign == 0 or abs(wave[-1]) < high:
-        return None
-    signed = sign * wave
-    found = []
-    for level in (low, high):
-        below = np.nonzero(signed < level)[0]
-        if below.size == 0:
-            raise BenchError(f"a decision at {edge:.4e} s starts above {level * 1e3:g} mV")
-        k = below[-1]
-        found.append(delays[k] + (level - signed[k]) * (delays[k + 1] - delays[k]) / (signed[k + 1] - signed[k]))
-    return int(sign), found[0], found[1]
-
-
-def growth_constant(first, second, low, high):
-    """Regeneration time constant of two decisions (input, sign, time to
-    low, time to high) from their times between the levels."""
-    rates = [first[3] - first[2], second[3] - second[2]]
-    if min(rates) <= 0:
-        raise BenchError("a decision does not grow between the two levels")
-    return np.mean(rates) / np.log(high / low)
-
-
-def pair_threshold(first, second, low, high):
-    """Input at which two decisions of opposite sign would balance.
-
-    first and second are (input, sign, time to low, time to high). A latch
-    regenerates each input exponentially at one rate, so the time that a
-    decision takes to grow from low to high gives the rate, and the time to
-    reach high gives the size of the input that it resolved, up to a factor
-    common to both. The result lies between the two inputs.
-    """
-    (x_one, s_one, _, high_one), (x_two, s_two, _, high_two) = first, second
-    if s_one == s_two:
-        raise BenchError("a decision pair does not straddle the threshold")
-    if (x_two - x_one) * (s_two - s_one) <= 0:
-        raise BenchError("a decision pair straddles the threshold the wrong way round")
-    constant = growth_constant(first, second, low, high)
-    ratio = np.exp(np.clip((high_one - high_two) / constant, -50, 50))
-    share = 1.0 / (1.0 + ratio)
-    return float(x_one + share * (x_two - x_one))
+    return comparators.deck(settings, name, True, "\n".join(sources), control, options), vectors
 
 
 class NoFlip(BenchError):
@@ -555,7 +338,7 @@ def ramp_flip(time, output, edges, inputs, rising):
     inputs = np.asarray(inputs, dtype=float)
     if edges.size < 3 or edges.size != inputs.size:
         raise BenchError("a ramp needs three or more decisions, each with its input")
-    decisions = np.interp(edges + HOLD_SPAN, time, output) > 0
+    decisions = np.interp(edges + comparators.HOLD_SPAN, time, output) > 0
     changes = np.nonzero(decisions[1:] != decisions[:-1])[0]
     if changes.size == 0:
         raise NoFlip(-1 if decisions[0] else 1)
@@ -564,34 +347,14 @@ def ramp_flip(time, output, edges, inputs, rising):
     k = changes[0]
     if decisions[k + 1] != rising:
         raise BenchError("decisions flip against the ramp")
-    low, high = pair_levels(time, output, edges[k:k + 2])
-    pair = [regeneration(time, output, edges[index], low, high, HOLD_SPAN) for index in (k, k + 1)]
+    low, high = comparators.pair_levels(time, output, edges[k:k + 2])
+    pair = [comparators.regeneration(time, output, edges[index], low, high, comparators.HOLD_SPAN)
+            for index in (k, k + 1)]
     if pair[0] is None and pair[1] is None:
         raise BenchError(f"neither decision about a flip at {edges[k]:.4e} s regenerates past {high * 1e3:g} mV")
     if pair[0] is None or pair[1] is None:
         return float(inputs[k] if pair[0] is None else inputs[k + 1])
-    return pair_threshold((inputs[k], *pair[0]), (inputs[k + 1], *pair[1]), low, high)
-
-
-def pair_levels(time, output, edges):
-    """Regeneration levels for a pair of decisions, above where either starts.
-
-    With mismatch a comparator can decide against its tracked output, so a
-    decision may start well away from zero in its final sign, and after a
-    run of equal decisions the latch keeps part of the last one; both
-    levels then rise together, the upper one four times the lower but not
-    above LEVEL_LIMIT, where the growth is still exponential, and at least
-    LEVEL_RATIO times the lower.
-    """
-    starts = []
-    for edge in edges:
-        final = np.sign(np.interp(edge + HOLD_SPAN, time, output))
-        starts.append(max(0.0, final * np.interp(edge, time, output)))
-    low = max(LOW_LEVEL, 1.5 * max(starts))
-    high = min(HIGH_LEVEL / LOW_LEVEL * low, LEVEL_LIMIT)
-    if high < LEVEL_RATIO * low:
-        raise BenchError(f"a decision starts at {max(starts) * 1e3:.1f} mV, too near its final level")
-    return low, high
+    return comparators.pair_threshold((inputs[k], *pair[0]), (inputs[k + 1], *pair[1]), low, high)
 
 
 # ------------------------------------------------------------------
@@ -602,66 +365,7 @@ def pair_levels(time, output, edges):
 # sign of each comparator, and its alternating decisions before the run.
 MEMORY_WINDOW   = (0, ("even_plus", "odd_minus"))
 MEMORY_SIGNS    = {"even_plus": 1, "even_minus": -1, "odd_plus": 1, "odd_minus": -1}
-MEMORY_SETTLE   = PROBE_SPACING + 4
-
-
-def memory_plan(settle, groups, probes, sign):
-    """Input of each decision of one comparator, about its centre, and its probes.
-
-    Decisions alternate for settle decisions, the last of them against
-    the run's sign, and the run of the sign follows. Calibration probes
-    sit in the last alternating decisions, in pairs at PROBE_NEAR and
-    PROBE_FAR on the side that keeps the alternation, both after the
-    same history; the second pair of a group follows the other sign. A
-    run probe after N equal decisions sits PROBE_NEAR on the run's side,
-    so the run goes on through it. Every probe follows a full-level
-    decision. Two alternating decisions end the plan. Returns the levels
-    in volts, and the probes as (decision, kind, N, level).
-    """
-    if groups < 1 or settle < PROBE_SPACING * groups + 4:
-        raise BenchError(f"{settle} settling decisions leave no room for {groups} calibration groups")
-    if not probes or min(probes) < 1 or list(probes) != sorted(set(probes)):
-        raise BenchError("run probes must be distinct, rising and one decision or more into the run")
-    if any(later - earlier < 2 for earlier, later in zip(probes, probes[1:])):
-        raise BenchError("run probes must lie two decisions apart or more")
-    levels = [-sign * MEMORY_LEVEL * (1 if (settle - 1 - k) % 2 == 0 else -1) for k in range(settle)]
-    found = []
-    for group in range(groups):
-        first = settle - PROBE_SPACING * (groups - group) - 2
-        for start in (first, first + 7):
-            expected = float(np.sign(levels[start]))
-            for offset, level in ((0, PROBE_NEAR), (4, PROBE_FAR)):
-                levels[start + offset] = expected * level
-                found.append((start + offset, "calibration", 1, expected * level))
-    levels += [sign * MEMORY_LEVEL] * (max(probes) + 1)
-    for n in probes:
-        levels[settle + n] = sign * PROBE_NEAR
-        found.append((settle + n, "run", n, sign * PROBE_NEAR))
-    levels += [-sign * MEMORY_LEVEL, sign * MEMORY_LEVEL]
-    return levels, found
-
-
-def sample_time(name, index):
-    """Expected sampling instant of a comparator's decision: even ones on
-    ck_p's fall, odd ones on its rise."""
-    first = CLOCK_PERIOD / 2 + CLOCK_EDGE / 2 + SAMPLE_DELAY
-    if COMPARATORS[name][0] == "even":
-        first += CLOCK_PERIOD / 2
-    return first + index * CLOCK_PERIOD
-
-
-def memory_points(name, levels, centre, first):
-    """PWL of one comparator's input from its decision first on: each
-    level reached half a period before its decision's sampling instant."""
-    change = sample_time(name, first) - CLOCK_PERIOD / 2
-    points = [(change + INPUT_CHANGE / 2, centre + levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] == levels[index - 1]:
-            continue
-        change = sample_time(name, first + index) - CLOCK_PERIOD / 2
-        points += [(change - INPUT_CHANGE / 2, centre + levels[index - 1]),
-                   (change + INPUT_CHANGE / 2, centre + levels[index])]
-    return points
+MEMORY_SETTLE   = comparators.PROBE_SPACING + 4
 
 
 def memory_window(centres, start):
@@ -669,162 +373,11 @@ def memory_window(centres, start):
     window that starts at start, about its centre at the window's code."""
     window = {}
     for name, sign in MEMORY_SIGNS.items():
-        first = int(np.ceil((start + CLOCK_PERIOD / 2 + INPUT_CHANGE - sample_time(name, 0)) / CLOCK_PERIOD))
-        levels, probes = memory_plan(MEMORY_SETTLE, 1, (1, LANE_RUN), sign)
+        first = int(np.ceil((start + comparators.CLOCK_PERIOD / 2 + comparators.INPUT_CHANGE
+                             - comparators.sample_time(name, 0)) / comparators.CLOCK_PERIOD))
+        levels, probes = comparators.memory_plan(MEMORY_SETTLE, 1, (1, LANE_RUN), sign)
         window[name] = (first, levels, [(first + decision, *rest) for decision, *rest in probes])
     return window
-
-
-def decision_edges(name, time, clock):
-    """Sampling edges of a comparator in a waveform, keyed by decision index."""
-    edges = crossings(time, clock, falling=COMPARATORS[name][0] == "even")
-    keyed = {}
-    for edge in edges:
-        index = int(round((edge - sample_time(name, 0)) / CLOCK_PERIOD))
-        if index < 0 or abs(edge - sample_time(name, index)) > 0.25 * CLOCK_PERIOD:
-            raise BenchError(f"{name}: a clock edge at {edge:.4e} s lies away from every decision")
-        keyed[index] = float(edge)
-    return keyed
-
-
-def probe_decisions(columns, name, found, low=None, high=None):
-    """(input, sign, time to low, time to high) of every probe of one
-    comparator, and the regeneration levels: pair_levels() over all the
-    probes unless given. A probe that did not regenerate within the hold
-    has sign 0 and no times."""
-    time = columns["scale"]
-    clock = columns["v(clk_p)"] - columns["v(clk_n)"]
-    output = output_of(columns, name)
-    inputs = inputs_of(columns, name)
-    keyed = decision_edges(name, time, clock)
-    missing = [decision for decision, *_ in found if decision not in keyed]
-    if missing:
-        raise BenchError(f"{name}: no clock edge for decisions {missing[:3]}")
-    edges = [keyed[decision] for decision, *_ in found]
-    if low is None:
-        low, high = pair_levels(time, output, edges)
-    decisions = []
-    for edge in edges:
-        grown = regeneration(time, output, edge, low, high, HOLD_SPAN)
-        x = float(np.interp(edge, time, inputs))
-        decisions.append((x, 0, np.nan, np.nan) if grown is None else (x, *grown))
-    return decisions, (low, high)
-
-
-def side_threshold(first, second, low, high):
-    """Threshold from two decisions after the same history, on either side.
-
-    first and second are (input, sign, time to low, time to high). As in
-    pair_threshold, a decision's time to high falls by the regeneration
-    constant for each factor e of its input's distance from the
-    threshold; two decisions of one sign give the threshold outside their
-    inputs, two of opposite signs between them.
-    """
-    if not np.all(np.isfinite([*first, *second])):
-        raise BenchError("a decision holds NaN or infinity")
-    (x_one, s_one, _, high_one), (x_two, s_two, _, high_two) = first, second
-    if s_one != s_two:
-        return pair_threshold(first, second, low, high)
-    if x_one == x_two:
-        raise BenchError("two decisions of one sign at one input give no threshold")
-    constant = growth_constant(first, second, low, high)
-    ratio = np.exp(np.clip((high_two - high_one) / constant, -50, 50))
-    if abs(ratio - 1) < 1e-6:
-        raise BenchError("two decisions of one sign regenerate alike")
-    found = (x_one - ratio * x_two) / (1 - ratio)
-    if s_one * (x_one - found) <= 0 or s_two * (x_two - found) <= 0:
-        raise BenchError("two decisions of one sign regenerate against their inputs' order")
-    return float(found)
-
-
-def start_time(decision, rate, threshold_level):
-    """A comparator's regeneration start: the time to high that a decision
-    would take one volt from the threshold, from a decision whose
-    threshold is known."""
-    x, sign, _, high_time = decision
-    distance = sign * (x - threshold_level)
-    if distance <= 0:
-        raise BenchError("a calibration decision lies on the wrong side of its threshold")
-    return high_time + rate * np.log(distance)
-
-
-def single_threshold(decision, rate, start):
-    """Threshold from one decision, given the comparator's start time and rate."""
-    if not np.all(np.isfinite([*decision, rate, start])) or rate <= 0:
-        raise BenchError("a decision, its rate or its start is garbled")
-    x, sign, _, high_time = decision
-    return float(x - sign * np.exp((start - high_time) / rate))
-
-
-def comparator_memory(runs, low, high):
-    """Thresholds of one comparator after its histories, from one run or more.
-
-    runs holds (run sign, probes, decisions) for each run, probes as
-    memory_plan() gives them and decisions as probe_decisions() gives
-    them, with one set of levels. Calibration pairs give the thresholds
-    after one decision of either sign and the comparator's regeneration
-    start; each run probe then gives its threshold alone. Returns the
-    rate, the start and its spread, the thresholds after one decision by
-    that decision's sign with their spreads, and the run thresholds by
-    (run sign, N).
-    """
-    grown = [decision for _, _, decisions in runs for decision in decisions if decision[1] != 0]
-    if len(grown) < 4:
-        raise BenchError(f"{len(grown)} probes regenerated, four or more expected")
-    rate = float(np.mean([decision[3] - decision[2] for decision in grown]) / np.log(high / low))
-    if not rate > 0:
-        raise BenchError("decisions do not grow between the two levels")
-    after, starts = {1: [], -1: []}, []
-    for _, probes, decisions in runs:
-        if len(probes) != len(decisions):
-            raise BenchError(f"{len(decisions)} decisions for {len(probes)} probes")
-        pairs = [(probe, decision) for probe, decision in zip(probes, decisions) if probe[1] == "calibration"]
-        if len(pairs) % 2 or not pairs:
-            raise BenchError("calibration probes come in pairs")
-        for (near, first), (far, second) in zip(pairs[0::2], pairs[1::2]):
-            if np.sign(near[3]) != np.sign(far[3]) or far[0] - near[0] != 4:
-                raise BenchError("a calibration pair does not share its history")
-            last = -int(np.sign(near[3]))
-            if first[1] == 0 and second[1] == 0:
-                raise BenchError("neither probe of a calibration pair regenerated")
-            if first[1] == 0 or second[1] == 0:
-                # A probe that did not regenerate lay at the threshold.
-                after[last].append(first[0] if first[1] == 0 else second[0])
-                continue
-            found = side_threshold(first, second, low, high)
-            after[last].append(found)
-            starts += [start_time(first, rate, found), start_time(second, rate, found)]
-    if not starts or not after[1] or not after[-1]:
-        raise BenchError("no calibration pair after each sign of decision")
-    start = float(np.mean(starts))
-    run_thresholds = {}
-    for sign, probes, decisions in runs:
-        for probe, decision in zip(probes, decisions):
-            if probe[1] != "run":
-                continue
-            if decision[1] == 0:
-                run_thresholds[(sign, probe[2])] = decision[0]
-            else:
-                run_thresholds[(sign, probe[2])] = single_threshold(decision, rate, start)
-    return {"rate": rate, "start": start, "start_spread": float(np.std(starts)),
-            "after": {sign: float(np.mean(values)) for sign, values in after.items()},
-            "after_spread": {sign: float(np.ptp(values)) for sign, values in after.items()},
-            "runs": run_thresholds}
-
-
-def half_gaps(result):
-    """Half the gap between the thresholds after runs of zeros and of ones, by run length.
-
-    A run of zeros leaves the threshold higher than a run of ones where the
-    comparator holds on to its decisions, so a positive half-gap is such a
-    memory and a negative one its opposite.
-    """
-    runs = result["runs"]
-    lengths = sorted({n for _, n in runs})
-    missing = [n for n in lengths if (1, n) not in runs or (-1, n) not in runs]
-    if not lengths or missing:
-        raise BenchError(f"runs of {missing or 'no length'} lack a sign")
-    return {n: 0.5 * (runs[(-1, n)] - runs[(1, n)]) for n in lengths}
 
 
 def lane_memory(result, sign, run=LANE_RUN):
@@ -835,7 +388,7 @@ def lane_memory(result, sign, run=LANE_RUN):
     threshold moves, against the run's sign, from one equal decision to
     run of them, which a settled comparator does alike for either sign.
     Returns (last decision's share, run's share, their sum), signed as
-    half_gaps() signs them.
+    comparators.half_gaps() signs them.
     """
     runs = result["runs"]
     if (sign, 1) not in runs or (sign, run) not in runs:
@@ -869,21 +422,21 @@ def clocked_thresholds(settings, static, memory=True):
                      + ", ".join(f"{name} at code {code}" for name, code in moves))
 
 
+# Solver options of a clocked run, tried in turn: again at reltol 1e-4
+# where it stops. With the tolerances of 1 nA and 10 uV one mismatch
+# sample's clock receiver stopped 0.13 ns in at reltol 1e-3 (typical,
+# sample 7).
+CLOCKED_SOLVERS = (("plain", ""), ("tight", blockrun.TIGHT))
+
+
 def clocked_round(settings, centres, name_of_run, memory=True):
     """One clocked run about the centres: the thresholds found, the
     direction to move each centre whose ramps saw no flip, and the
     comparators' memory, {} without the memory window."""
-    text, vectors = clocked_deck(settings, centres, name_of_run, memory=memory)
-    # Again at reltol 1e-4 where it stops: with the tolerances of 1 nA and
-    # 10 uV one mismatch sample's clock receiver stopped 0.13 ns in at
-    # reltol 1e-3 (typical, sample 7).
-    try:
-        blockrun.run_ngspice(settings, name_of_run, text)
-    except BenchError:
-        print(f"threshold: {name_of_run} did not run through; {name_of_run}.log holds why; "
-              "next at reltol 1e-4", file=sys.stderr)
-        text, vectors = clocked_deck(settings, centres, name_of_run, blockrun.TIGHT, memory)
-        blockrun.run_ngspice(settings, f"{name_of_run}_tight", text)
+    _, vectors = clocked_deck(settings, centres, name_of_run, memory=memory)
+    blockrun.run_tries(settings["folder"], name_of_run,
+                       lambda options: clocked_deck(settings, centres, name_of_run, options, memory)[0],
+                       CLOCKED_SOLVERS, blockrun.run_ngspice)
     columns = blockrun.read_table(settings["folder"] / f"{name_of_run}.dat", vectors)
     time = columns["scale"]
     clock = columns["v(clk_p)"] - columns["v(clk_n)"]
@@ -891,8 +444,8 @@ def clocked_round(settings, centres, name_of_run, memory=True):
     found, moves = {}, {}
     for (code, chosen), measured in zip(WINDOWS, ramps):
         for name in chosen:
-            output, inputs = output_of(columns, name), inputs_of(columns, name)
-            edges = crossings(time, clock, falling=COMPARATORS[name][0] == "even")
+            output, inputs = comparators.output_of(columns, name), comparators.inputs_of(columns, name)
+            edges = comparators.crossings(time, clock, falling=comparators.COMPARATORS[name][0] == "even")
             flips = []
             for start, stop, rising in measured:
                 inside = edges[(edges > start) & (edges < stop)]
@@ -904,13 +457,13 @@ def clocked_round(settings, centres, name_of_run, memory=True):
             if len(flips) == 2:
                 up, down = flips
                 found[(name, code)] = (0.5 * (up + down), 0.5 * (up - down))
-    if not moves and len(found) != 2 * len(COMPARATORS):
-        raise BenchError(f"{len(found)} clocked thresholds, {2 * len(COMPARATORS)} expected")
+    if not moves and len(found) != 2 * len(comparators.COMPARATORS):
+        raise BenchError(f"{len(found)} clocked thresholds, {2 * len(comparators.COMPARATORS)} expected")
     remembered = {}
     if memory:
         for name, (_, _, probes) in memory_window(centres, starts[-1]).items():
-            decisions, (low, high) = probe_decisions(columns, name, probes)
-            result = comparator_memory([(MEMORY_SIGNS[name], probes, decisions)], low, high)
+            decisions, (low, high) = comparators.probe_decisions(columns, name, probes)
+            result = comparators.comparator_memory([(MEMORY_SIGNS[name], probes, decisions)], low, high)
             remembered[name] = lane_memory(result, MEMORY_SIGNS[name])
     return found, moves, remembered
 
@@ -938,14 +491,14 @@ def threshold_figures(thresholds):
     A plus comparator's threshold rises with the code and a minus one's
     falls, so steps and range are taken along each one's own direction.
     """
-    if set(thresholds) != set(COMPARATORS):
-        raise BenchError(f"thresholds of {sorted(thresholds)}, expected {sorted(COMPARATORS)}")
+    if set(thresholds) != set(comparators.COMPARATORS):
+        raise BenchError(f"thresholds of {sorted(thresholds)}, expected {sorted(comparators.COMPARATORS)}")
     ranges, floors, steps, reversals = [], [], [], []
     for name, levels in thresholds.items():
         levels = np.asarray(levels, dtype=float)
         if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
             raise BenchError(f"{name}: {levels.size} thresholds, {CODES} finite ones expected")
-        sign = COMPARATORS[name][1]
+        sign = comparators.COMPARATORS[name][1]
         own = sign * np.diff(levels)
         ranges.append(sign * levels[TOP])
         floors.append(abs(levels[0]))
@@ -971,7 +524,7 @@ def gain_mismatch(thresholds, h1):
         levels = np.asarray(levels, dtype=float)
         if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
             raise BenchError(f"{name}: {levels.size} thresholds, {CODES} finite ones expected")
-        gains.append(COMPARATORS[name][1] * (levels - levels[0]))
+        gains.append(comparators.COMPARATORS[name][1] * (levels - levels[0]))
     gains = np.array(gains)
     if gains.shape[0] < 2:
         raise BenchError("a mismatch between comparators needs two or more")
@@ -1017,8 +570,8 @@ def main():
     print(f"memory_mv = {max(abs(total) for _, _, total in memory.values()) * 1e3:.3f}")
     print(f"memory_last_mv = {max(abs(last) for last, _, _ in memory.values()) * 1e3:.3f}")
     print(f"memory_run_mv = {max(abs(run) for _, run, _ in memory.values()) * 1e3:.3f}")
-    for name in COMPARATORS:
-        sign = COMPARATORS[name][1]
+    for name in comparators.COMPARATORS:
+        sign = comparators.COMPARATORS[name][1]
         levels = decided[name]
         print(f"{name}_code0_mv = {levels[0] * 1e3:.3f}")
         print(f"{name}_code{TOP}_mv = {levels[TOP] * 1e3:.3f}")
@@ -1032,9 +585,9 @@ def main():
         print(f"{name}_memory_last_mv = {last * 1e3:.3f}")
         print(f"{name}_memory_run_mv = {run * 1e3:.3f}")
     np.savetxt(settings["folder"] / "thresholds.txt",
-               np.column_stack([np.arange(CODES)] + [decided[name] * 1e3 for name in COMPARATORS]
-                               + [static[name] * 1e3 for name in COMPARATORS]),
-               header="code, decided then static thresholds in mV of " + " ".join(COMPARATORS), fmt="%.5f")
+               np.column_stack([np.arange(CODES)] + [decided[name] * 1e3 for name in comparators.COMPARATORS]
+                               + [static[name] * 1e3 for name in comparators.COMPARATORS]),
+               header="code, decided then static thresholds in mV of " + " ".join(comparators.COMPARATORS), fmt="%.5f")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+import decks  # noqa: E402
 import lane  # noqa: E402
 
 SETTINGS = {"vdd": 1.2}
@@ -19,7 +20,7 @@ def sources(text):
 
 
 def test_static_codes_bit_by_bit():
-    lines = sources(lane.code_sources(SETTINGS, 5, 33, (32, 1, 62, 63)))
+    lines = sources(decks.code_sources(SETTINGS, 5, 33, (32, 1, 62, 63)))
     assert [lines[f"boost{bit}"] for bit in range(4)] == ["1.2", "0", "1.2", "0"]
     assert [lines[f"h{bit}"] for bit in range(6)] == ["1.2", "0", "0", "0", "0", "1.2"]
     assert [lines[f"t1_{bit}"] for bit in range(6)] == ["1.2"] + ["0"] * 5
@@ -28,18 +29,18 @@ def test_static_codes_bit_by_bit():
 
 
 def test_start_codes_step_only_the_bits_that_differ():
-    lines = sources(lane.code_sources(SETTINGS, 14, 16, (33, 32, 32, 32), start=(10, 16, (32, 32, 32, 32))))
+    lines = sources(decks.code_sources(SETTINGS, 14, 16, (33, 32, 32, 32), start=(10, 16, (32, 32, 32, 32))))
     assert lines["boost3"] == "1.2" and lines["boost1"] == "1.2"
     assert lines["boost2"].startswith("PWL(0 0 ") and lines["boost2"].endswith(" 1.2)")
     assert lines["t0_0"].startswith("PWL(0 0 ")
     assert lines["t0_5"] == "1.2" and lines["h4"] == "1.2"
     times = [float(word) for word in lines["boost2"][4:-1].split()[0::2]]
-    assert times == pytest.approx([0, lane.CODE_STEP, lane.CODE_STEP + lane.CODE_EDGE])
-    assert lane.CODE_STEP + lane.CODE_EDGE < lane.RELEASE
+    assert times == pytest.approx([0, decks.CODE_STEP, decks.CODE_STEP + decks.CODE_EDGE])
+    assert decks.CODE_STEP + decks.CODE_EDGE < decks.RELEASE
 
 
 def test_start_codes_falling_bit():
-    lines = sources(lane.code_sources(SETTINGS, 2, 16, (32,) * 4, start=(10, 16, (32,) * 4)))
+    lines = sources(decks.code_sources(SETTINGS, 2, 16, (32,) * 4, start=(10, 16, (32,) * 4)))
     assert lines["boost3"].startswith("PWL(0 1.2 ") and lines["boost3"].endswith(" 0)")
 
 

@@ -11,13 +11,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import decks  # noqa: E402
 import lane  # noqa: E402
 
 
 def clocked(gaps_low, gaps_high):
     """Clocked thresholds {(name, code): (centre, half-gap)} at codes 0 and 63."""
     found = {}
-    for index, name in enumerate(lane.ORDER):
+    for index, name in enumerate(decks.ORDER):
         found[(name, 0)] = (0.5e-3 * index, gaps_low[index])
         found[(name, 63)] = (0.1 * (-1) ** index, gaps_high[index])
     return found
@@ -52,9 +53,9 @@ def test_missing_or_garbled_half_gap_is_refused(change):
 def test_threshold_table_takes_the_thresholds_apart_from_the_memory(monkeypatch):
     import threshold
 
-    static = {name: np.linspace(0.0, 0.063 * (1 if "plus" in name else -1), 64) for name in lane.ORDER}
+    static = {name: np.linspace(0.0, 0.063 * (1 if "plus" in name else -1), 64) for name in decks.ORDER}
     found = clocked((4e-3, 3e-3, 2e-3, 1e-3), (1e-3, 2e-3, 3e-3, 5e-3))
-    remembered = {name: (4.5e-3, 0.1e-3, 4.6e-3) for name in lane.ORDER}
+    remembered = {name: (4.5e-3, 0.1e-3, 4.6e-3) for name in decks.ORDER}
     monkeypatch.setattr(threshold, "static_ends", lambda settings: None)
     monkeypatch.setattr(threshold, "static_thresholds", lambda settings, ends: static)
     asked = []

@@ -18,6 +18,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import blockrun  # noqa: E402
+import decks  # noqa: E402
 import lane  # noqa: E402
 import lanemeasure as measure  # noqa: E402
 
@@ -88,15 +90,15 @@ def run_standin(tmp_path, order, options=("", "")):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed by the lane testbench"
     settings = {"vdd": 1.2, "vcc": 2.5, "folder": tmp_path}
-    bits = measure.prbs7(lane.BITS_SENT, lane.PRBS_SEED)
+    bits = measure.prbs7(decks.BITS_SENT, decks.PRBS_SEED)
     circuit = "\n".join([f'.include "{ROOT / "channel" / "channel.spice"}"', standin_lane(order)])
-    deck = lane.lane_deck(settings, bits, lane.CLOCK_PHASE, circuit=circuit, options=options)
-    lane.run_ngspice(tmp_path, "standin", deck)
-    time, waves = measure.read_wrdata(tmp_path / "lane.dat", lane.LANE_VECTORS)
+    deck = lane.lane_deck(settings, bits, decks.CLOCK_PHASE, circuit=circuit, options=options)
+    blockrun.run_resumable(tmp_path, "standin", deck)
+    time, waves = measure.read_wrdata(tmp_path / "lane.dat", decks.LANE_VECTORS)
     words, unstable = measure.sample_words(
         time, np.array([waves[f"v(data{bit})"] for bit in range(32)]),
         waves["v(clk312)"], settings["vdd"], lane.SETUP, lane.HOLD)
-    errors, compared, _ = measure.compare_bits(bits, words, unstable, lane.SKIP_WORDS)
+    errors, compared, _ = measure.compare_bits(bits, words, unstable, decks.SKIP_WORDS)
     return bits, time, waves, errors, compared
 
 
@@ -113,8 +115,8 @@ def test_standin_carries_prbs7(tmp_path):
 def test_standin_resumes_after_pause(tmp_path):
     """A deck that pauses and relaxes reltol runs on to the stop time with
     the same bits."""
-    bits, time, _, errors, compared = run_standin(tmp_path, natural, (lane.TIGHT, lane.RELAXED))
-    stop = lane.TX_START + bits.size * lane.UNIT_INTERVAL
+    bits, time, _, errors, compared = run_standin(tmp_path, natural, (blockrun.TIGHT, blockrun.RELAXED))
+    stop = decks.TX_START + bits.size * decks.UNIT_INTERVAL
     assert "resume" in (tmp_path / "standin.sp").read_text().splitlines()
     assert time[-1] == pytest.approx(stop, rel=1e-6)
     assert compared >= 127
@@ -132,8 +134,8 @@ def test_bit_reversed_order_fails(tmp_path):
 def test_eye_at_ideal_samplers(tmp_path):
     bits, time, waves, _, _ = run_standin(tmp_path, natural)
     edges = measure.rising_edges(time, waves["v(clk312)"], 0.6)
-    zero = {name: 0.0 for name in lane.COMPARATORS}
-    eye = lane.lane_eye(time, waves, bits, zero, zero, edges[lane.SKIP_WORDS - 1], edges[-1])
+    zero = {name: 0.0 for name in decks.COMPARATORS}
+    eye = lane.lane_eye(time, waves, bits, zero, zero, edges[decks.SKIP_WORDS - 1], edges[-1])
     # The pad sees 800 mVppd less the channel's ISI, so the open eye lies between.
     assert 0.05 < eye < 0.8
 
@@ -143,7 +145,7 @@ def test_pause_is_no_failure_but_interruptions_are():
     without, or a second after one condition, stays in the log."""
     pause = ["41: condition met: stop  when time > 1e-12", "doAnalyses: pause requested", "",
              "run simulation interrupted"]
-    assert lane.paused(pause + ["Note: done"]) == pause[:3] + ["Note: done"]
-    assert lane.paused(["run simulation interrupted"]) == ["run simulation interrupted"]
-    assert lane.paused(pause + ["run simulation interrupted"]) == pause[:3] + ["run simulation interrupted"]
-    assert lane.paused([]) == []
+    assert blockrun.paused(pause + ["Note: done"]) == pause[:3] + ["Note: done"]
+    assert blockrun.paused(["run simulation interrupted"]) == ["run simulation interrupted"]
+    assert blockrun.paused(pause + ["run simulation interrupted"]) == pause[:3] + ["run simulation interrupted"]
+    assert blockrun.paused([]) == []

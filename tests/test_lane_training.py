@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import decks  # noqa: E402
 import lane  # noqa: E402
 import lanemodel  # noqa: E402
 from model import link  # noqa: E402
@@ -74,7 +75,8 @@ def test_code_open_at_the_early_end_of_the_scan_is_centred_inside_it(monkeypatch
 
 def test_channel_netlist_is_the_committed_one_unless_named(monkeypatch, tmp_path):
     monkeypatch.delenv("CHANNEL_NETLIST", raising=False)
-    assert lane.channel_netlist() == ROOT / "channel" / "channel.spice"
+    assert decks.channel_netlist() == ROOT / "channel" / "channel.spice"
     monkeypatch.setenv("CHANNEL_NETLIST", str(tmp_path / "loss_17" / "channel.spice"))
     settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    assert f'.include "{tmp_path / "loss_17" / "channel.spice"}"' in lane.includes(settings).splitlines()
+    lines = decks.includes(settings, decks.LANE_LEVELS, channel=True).splitlines()
+    assert f'.include "{tmp_path / "loss_17" / "channel.spice"}"' in lines

@@ -8,9 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import comparators  # noqa: E402
+import decks  # noqa: E402
 import lane  # noqa: E402
 import netlist  # noqa: E402
-import threshold  # noqa: E402
 
 LEVELS = sorted((ROOT / "spice").glob("*.spice"))
 
@@ -50,9 +51,9 @@ def test_levels_instantiate_with_their_ports():
 
 def test_bench_decks_instantiate_the_levels():
     table = ports()
-    decks = [lane.front_end(), lane.input_stage(), lane.lane_instance(),
-             threshold.circuit(True), threshold.circuit(False)]
-    lines = [line for text in decks for line in netlist.logical_lines(text)]
+    bodies = [decks.front_end(), decks.input_stage(), lane.lane_instance(),
+              comparators.circuit(True), comparators.circuit(False)]
+    lines = [line for text in bodies for line in netlist.logical_lines(text)]
     assert check(lines, table) == 2 + 1 + 1 + 4 + 4
 
 

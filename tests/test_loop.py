@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import comparators  # noqa: E402
 import loop  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
@@ -152,11 +153,11 @@ def test_loop_delays_need_one_crossing_per_edge():
 
 def test_rising_crossing_of_a_held_sweep():
     inputs = np.linspace(-0.12, 0.12, 61)
-    assert loop.rising_crossing(inputs, 2.4 * (inputs - 0.0402)) == pytest.approx(0.0402, abs=1e-12)
+    assert comparators.rising_crossing(inputs, 2.4 * (inputs - 0.0402)) == pytest.approx(0.0402, abs=1e-12)
     with pytest.raises(BenchError):
-        loop.rising_crossing(inputs, -2.4 * (inputs - 0.0402))
+        comparators.rising_crossing(inputs, -2.4 * (inputs - 0.0402))
     with pytest.raises(BenchError):
-        loop.rising_crossing(inputs, np.ones_like(inputs))
+        comparators.rising_crossing(inputs, np.ones_like(inputs))
 
 
 # ------------------------------------------------------------------
@@ -233,7 +234,7 @@ def data_runs(monkeypatch, failing):
     runs with whether each deck asked for gmin stepping first."""
     runs = []
 
-    def run_ngspice(settings, name, text):
+    def run_ngspice(folder, name, text):
         runs.append((name, ".options noopiter" in text.splitlines()))
         if name in failing:
             raise loop.BenchError(f"ngspice failed on {name}")
@@ -246,13 +247,13 @@ def data_runs(monkeypatch, failing):
 
 def test_data_deck_runs_once_where_newton_converges(monkeypatch):
     runs = data_runs(monkeypatch, set())
-    assert loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+    assert loop.run_data({"vcc": 2.5, "folder": Path(".")}, 0.0, (0.0, 0.0))
     assert runs == [("data", False)]
 
 
 def test_data_deck_falls_back_to_gmin_stepping(monkeypatch):
     runs = data_runs(monkeypatch, {"data"})
-    vectors = loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+    vectors = loop.run_data({"vcc": 2.5, "folder": Path(".")}, 0.0, (0.0, 0.0))
     assert runs == [("data", False), ("data_gmin", True)]
     assert "v(clk_p)" in vectors
 
@@ -260,5 +261,5 @@ def test_data_deck_falls_back_to_gmin_stepping(monkeypatch):
 def test_data_deck_stops_the_bench_when_every_try_fails(monkeypatch):
     runs = data_runs(monkeypatch, {"data", "data_gmin"})
     with pytest.raises(loop.BenchError, match="data_gmin"):
-        loop.run_data({"vcc": 2.5}, 0.0, (0.0, 0.0))
+        loop.run_data({"vcc": 2.5, "folder": Path(".")}, 0.0, (0.0, 0.0))
     assert len(runs) == 2

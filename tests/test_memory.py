@@ -10,11 +10,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import comparators  # noqa: E402
 import memory  # noqa: E402
-import threshold  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
-PERIOD = threshold.CLOCK_PERIOD
+PERIOD = comparators.CLOCK_PERIOD
 
 # ------------------------------------------------------------------
 # Cells without self-heating
@@ -51,7 +51,7 @@ def test_self_heating_set_in_the_cell_or_no_hbt_is_refused():
 
 def test_each_comparator_runs_both_signs_over_the_two_decks():
     first, second = memory.run_signs(0), memory.run_signs(1)
-    assert set(first) == set(threshold.COMPARATORS)
+    assert set(first) == set(comparators.COMPARATORS)
     assert all(first[name] == -second[name] for name in first)
     assert sorted(first.values()) == [-1, -1, 1, 1]
     for half in ("even", "odd"):
@@ -65,7 +65,7 @@ def test_input_starts_at_the_first_level_and_holds_every_probe():
     values = np.array([v for _, v in points])
     assert times[0] == 0.0 and np.all(np.diff(times) > 0)
     for index, _, _, level in found:
-        at = threshold.sample_time("odd_plus", index)
+        at = comparators.sample_time("odd_plus", index)
         assert np.interp(at, times, values) == pytest.approx(0.5e-3 + level, abs=1e-12)
 
 

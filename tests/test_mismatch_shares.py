@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import blockrun  # noqa: E402
+import comparators  # noqa: E402
 import mismatch_shares as shares  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
@@ -51,11 +53,11 @@ def test_mm_ok_set_in_the_cell_is_refused():
 
 
 def test_header_takes_the_mismatch_libraries():
-    text = shares.header(shares.corner("slow"), 5)
+    text = blockrun.sample_header(blockrun.lane_corner("slow"), 5)
     assert "hbt_wcs_mismatch" in text and "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
     assert ".option seed=5" in text and ".temp 105" in text and ".param vcc=2.375" in text
     with pytest.raises(BenchError):
-        shares.corner("nokit_corner")
+        blockrun.lane_corner("nokit_corner")
 
 
 # ------------------------------------------------------------------
@@ -64,7 +66,7 @@ def test_header_takes_the_mismatch_libraries():
 
 def test_crossing_known_answer():
     inputs = np.linspace(-0.1, 0.1, 101)
-    assert shares.loop.rising_crossing(inputs, 1.9 * (inputs + 0.0137)) == pytest.approx(-0.0137, abs=1e-12)
+    assert comparators.rising_crossing(inputs, 1.9 * (inputs + 0.0137)) == pytest.approx(-0.0137, abs=1e-12)
 
 
 @pytest.mark.parametrize("output", [
@@ -75,7 +77,7 @@ def test_crossing_known_answer():
 def test_crossing_rejects_wrong_sweeps(output):
     inputs = np.linspace(-0.1, 0.1, 101)
     with pytest.raises(BenchError):
-        shares.loop.rising_crossing(inputs, output(inputs))
+        comparators.rising_crossing(inputs, output(inputs))
 
 
 def test_ramp_flip_known_answer():
@@ -119,4 +121,4 @@ def test_report_sigma_and_failures():
 def test_crossing_rejects_an_input_that_does_not_rise():
     inputs = np.linspace(0.1, -0.1, 101)
     with pytest.raises(BenchError):
-        shares.loop.rising_crossing(inputs, 1.9 * (inputs + 0.0137))
+        comparators.rising_crossing(inputs, 1.9 * (inputs + 0.0137))

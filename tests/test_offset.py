@@ -11,7 +11,8 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import blockrun  # noqa: E402
+import decks  # noqa: E402
 import offset  # noqa: E402
 
 SETTINGS = {"vdd": 1.2, "vcc": 2.5}
@@ -73,10 +74,10 @@ def test_sweep_points_give_the_count():
 # ------------------------------------------------------------------
 
 def test_decks_share_the_lane_front_end():
-    body = lane.front_end(loads=False)
+    body = decks.front_end(loads=False)
     assert "front_end" in body.split() and "first_demux" not in body.split()
-    assert "first_demux" in lane.front_end().split()
-    assert lane.input_stage().split()[-1] == "input_stage"
+    assert "first_demux" in decks.front_end().split()
+    assert decks.input_stage().split()[-1] == "input_stage"
 
 
 def test_bit_levels_of_a_code():
@@ -246,7 +247,7 @@ def test_held_threshold_refuses_garbled_input():
 
 
 def test_map_saves_the_tracking_half_only():
-    even = [*lane.comparator_output("even_plus"), *lane.comparator_output("even_minus")]
+    even = [*decks.comparator_output("even_plus"), *decks.comparator_output("even_minus")]
     assert offset.tracking_vectors() == even
 
 
@@ -519,8 +520,8 @@ def deck_lines(solver=None):
 
 def test_windows_deck_carries_no_op_analysis(monkeypatch):
     # an op analysis failed where the deck's own transient ran through (fast sample 6)
-    monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
-    monkeypatch.setattr(offset, "start_up", lambda settings, body, thermal=None: "* nodesets")
+    monkeypatch.setattr(decks, "includes", lambda settings, level_names, channel=False: "* includes")
+    monkeypatch.setattr(decks, "start_up", lambda settings, body, level_names, held=None: "* nodesets")
     lines = deck_lines()
     assert "op" not in lines and not any(line.startswith("write") for line in lines)
     assert sum(line.startswith(".tran ") for line in lines) == 1 and lines.count("run") == 1
@@ -528,12 +529,12 @@ def test_windows_deck_carries_no_op_analysis(monkeypatch):
 
 
 def test_first_clocked_try_relaxes_its_transient_at_the_pause(monkeypatch):
-    monkeypatch.setattr(lane, "includes", lambda settings, lane=True: "* includes")
-    monkeypatch.setattr(offset, "start_up", lambda settings, body, thermal=None: "* nodesets")
+    monkeypatch.setattr(decks, "includes", lambda settings, level_names, channel=False: "* includes")
+    monkeypatch.setattr(decks, "start_up", lambda settings, body, level_names, held=None: "* nodesets")
     label, solver = offset.CLOCKED_SOLVERS[0]
     lines = deck_lines(solver)
-    assert label == "relaxed" and lane.TIGHT in lines
-    assert lines.index("run") < lines.index(lane.RELAXED) < lines.index("resume")
+    assert label == "relaxed" and blockrun.TIGHT in lines
+    assert lines.index("run") < lines.index(blockrun.RELAXED) < lines.index("resume")
     assert lines[lines.index("run") - 1] == f"stop when time > {offset.RELAX_PAUSE:g}"
     label, solver = offset.CLOCKED_SOLVERS[1]
     lines = deck_lines(solver)
@@ -806,8 +807,8 @@ def test_moved_windows_shift_towards_the_side():
 
 
 def test_inverted_clock_starts_ck_p_high():
-    normal = lane.clock(SETTINGS, lane.CLOCK_PHASE).splitlines()
-    inverted = lane.clock(SETTINGS, lane.CLOCK_PHASE, inverted=True).splitlines()
+    normal = decks.clock(SETTINGS, decks.CLOCK_PHASE).splitlines()
+    inverted = decks.clock(SETTINGS, decks.CLOCK_PHASE, inverted=True).splitlines()
     first = [float(line.split("PULSE(")[1].split()[0]) for line in normal[:2]]
     swapped = [float(line.split("PULSE(")[1].split()[0]) for line in inverted[:2]]
     assert first[0] < first[1] and swapped[0] > swapped[1]

@@ -10,12 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import comparators  # noqa: E402
 import threshold  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
 CODES = threshold.CODES
 TOP = threshold.TOP
-NAMES = list(threshold.COMPARATORS)
+NAMES = list(comparators.COMPARATORS)
 
 
 # ------------------------------------------------------------------
@@ -92,7 +93,7 @@ def latch_wave(time, edges, resolved):
 def test_regeneration_times_of_an_exponential():
     time = np.arange(0, 400e-12, 0.05e-12)
     wave = latch_wave(time, [100e-12], [-2e-3])
-    sign, low, high = threshold.regeneration(time, wave, 100e-12, 10e-3, 40e-3, 90e-12)
+    sign, low, high = comparators.regeneration(time, wave, 100e-12, 10e-3, 40e-3, 90e-12)
     assert sign == -1
     assert low == pytest.approx(RATE * np.log(10e-3 / 2e-3), abs=0.1e-12)
     assert high - low == pytest.approx(RATE * np.log(4) * 1.0, rel=0.15)
@@ -101,10 +102,10 @@ def test_regeneration_times_of_an_exponential():
 def test_regeneration_marks_a_stalled_decision_and_rejects_a_started_one():
     time = np.arange(0, 400e-12, 0.05e-12)
     stalled = latch_wave(time, [100e-12], [1e-9])
-    assert threshold.regeneration(time, stalled, 100e-12, 10e-3, 40e-3, 20e-12) is None
+    assert comparators.regeneration(time, stalled, 100e-12, 10e-3, 40e-3, 20e-12) is None
     started = np.full_like(time, 0.2)
     with pytest.raises(BenchError):
-        threshold.regeneration(time, started, 100e-12, 10e-3, 40e-3, 90e-12)
+        comparators.regeneration(time, started, 100e-12, 10e-3, 40e-3, 90e-12)
 
 
 @pytest.mark.parametrize("true_threshold", [0.0503, 0.0517])
@@ -113,20 +114,20 @@ def test_pair_threshold_finds_the_balance_in_both_orders(true_threshold):
     edges = [100e-12, 300e-12]
     inputs = [0.050, 0.052]
     wave = latch_wave(time, edges, [GAIN * (x - true_threshold) for x in inputs])
-    pair = [(x, *threshold.regeneration(time, wave, edge, 10e-3, 40e-3, 90e-12)) for x, edge in zip(inputs, edges)]
-    found = threshold.pair_threshold(pair[0], pair[1], 10e-3, 40e-3)
+    pair = [(x, *comparators.regeneration(time, wave, edge, 10e-3, 40e-3, 90e-12)) for x, edge in zip(inputs, edges)]
+    found = comparators.pair_threshold(pair[0], pair[1], 10e-3, 40e-3)
     assert found == pytest.approx(true_threshold, abs=0.05e-3)
-    reverse = threshold.pair_threshold(pair[1], pair[0], 10e-3, 40e-3)
+    reverse = comparators.pair_threshold(pair[1], pair[0], 10e-3, 40e-3)
     assert reverse == pytest.approx(true_threshold, abs=0.05e-3)
 
 
 def test_pair_threshold_rejects_pairs_that_do_not_straddle():
     with pytest.raises(BenchError):
-        threshold.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
+        comparators.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
     with pytest.raises(BenchError):
-        threshold.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, -1, 6e-12, 11e-12), 10e-3, 40e-3)
+        comparators.pair_threshold((0.050, 1, 5e-12, 10e-12), (0.052, -1, 6e-12, 11e-12), 10e-3, 40e-3)
     with pytest.raises(BenchError):
-        threshold.pair_threshold((0.050, -1, 5e-12, 4e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
+        comparators.pair_threshold((0.050, -1, 5e-12, 4e-12), (0.052, 1, 6e-12, 11e-12), 10e-3, 40e-3)
 
 
 def ramp_case(rising, true_threshold):
@@ -222,7 +223,7 @@ def test_clocked_round_runs_again_at_reltol_1e_4_after_a_failed_run(monkeypatch,
     second failure stops the bench."""
     runs = []
 
-    def run_ngspice(settings, name, text):
+    def run_ngspice(folder, name, text):
         runs.append((name, threshold.blockrun.TIGHT in text.splitlines()))
         if len(runs) == 1 or name == "clocked_tight" and fail_again:
             raise BenchError(f"ngspice failed on {name}")
@@ -230,7 +231,7 @@ def test_clocked_round_runs_again_at_reltol_1e_4_after_a_failed_run(monkeypatch,
     def read_table(path, names):
         raise RuntimeError(f"read {path.name}")
 
-    monkeypatch.setattr(threshold, "deck", lambda settings, name, clocked, sources, control, options="":
+    monkeypatch.setattr(comparators, "deck", lambda settings, name, clocked, sources, control, options="":
                         "\n".join([name, options]))
     monkeypatch.setattr(threshold.blockrun, "run_ngspice", run_ngspice)
     monkeypatch.setattr(threshold.blockrun, "read_table", read_table)
@@ -251,7 +252,7 @@ def test_clocked_round_runs_again_at_reltol_1e_4_after_a_failed_run(monkeypatch,
 
 def ideal(step=2.5e-3, offsets=(0.0, 0.0, 0.0, 0.0), gains=(1.0, 1.0, 1.0, 1.0)):
     codes = np.arange(CODES)
-    return {name: offset + threshold.COMPARATORS[name][1] * gain * step * codes
+    return {name: offset + comparators.COMPARATORS[name][1] * gain * step * codes
             for name, offset, gain in zip(NAMES, offsets, gains)}
 
 
@@ -267,7 +268,7 @@ def test_figures_of_ideal_dacs():
 @pytest.mark.parametrize("faulty", NAMES)
 def test_figures_pick_the_worst_comparator_whichever_it_is(faulty):
     levels = ideal()
-    sign = threshold.COMPARATORS[faulty][1]
+    sign = comparators.COMPARATORS[faulty][1]
     levels[faulty] = levels[faulty].copy()
     levels[faulty][32:] -= sign * 3e-3           # a major-carry reversal
     levels[faulty][5:] += sign * 1.5e-3          # one large step earlier
@@ -347,10 +348,10 @@ def test_ramp_plan_places_each_comparator_about_its_own_threshold():
         times = np.array([t for t, _ in line])
         values = np.array([v for _, v in line])
         first, levels, probes = window[name]
-        assert threshold.sample_time(name, first) - threshold.CLOCK_PERIOD / 2 > ramps[-1][-1][1]
-        assert threshold.sample_time(name, first + len(levels) - 1) < stop
+        assert comparators.sample_time(name, first) - comparators.CLOCK_PERIOD / 2 > ramps[-1][-1][1]
+        assert comparators.sample_time(name, first + len(levels) - 1) < stop
         for decision, _, _, level in probes:
-            at = threshold.sample_time(name, decision)
+            at = comparators.sample_time(name, decision)
             assert np.interp(at, times, values) == pytest.approx(static[name][0] + level, abs=1e-12)
 
 
@@ -361,15 +362,15 @@ def test_ramp_plan_without_memory_stops_after_the_last_ramp():
     assert len(starts) == len(threshold.WINDOWS) == len(ramps)
     assert ramps == with_ramps and starts == with_starts[:-1]
     assert stop == pytest.approx(ramps[-1][-1][1])
-    assert stop < with_stop - 10 * threshold.CLOCK_PERIOD
+    assert stop < with_stop - 10 * comparators.CLOCK_PERIOD
     for line in points.values():
         assert max(t for t, _ in line) <= stop
 
 
 def test_clocked_deck_without_memory_holds_the_ramp_windows_only(monkeypatch):
-    monkeypatch.setattr(threshold, "deck", lambda settings, name, clocked, sources, control, options="":
+    monkeypatch.setattr(comparators, "deck", lambda settings, name, clocked, sources, control, options="":
                         sources + "\n" + control)
-    monkeypatch.setattr(threshold, "running_clock", lambda settings: [])
+    monkeypatch.setattr(comparators, "running_clock", lambda settings: [])
     static = ideal()
     settings = {"vdd": 1.2, "vcc": 2.5}
     short, _ = threshold.clocked_deck(settings, static, memory=False)
@@ -405,31 +406,31 @@ def test_ramp_flip_with_a_decision_offset_from_the_tracked_output():
 def test_pair_levels_rise_above_the_starts():
     time = np.arange(0, 400e-12, 0.05e-12)
     wave = latch_wave(time, [100e-12, 300e-12], [2e-3, -1e-3])
-    assert threshold.pair_levels(time, wave, [100e-12, 300e-12]) == (threshold.LOW_LEVEL, threshold.HIGH_LEVEL)
+    assert comparators.pair_levels(time, wave, [100e-12, 300e-12]) == (comparators.LOW_LEVEL, comparators.HIGH_LEVEL)
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.02
-    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    low, high = comparators.pair_levels(time, wave, [100e-12, 300e-12])
     assert low == pytest.approx(0.03)
     assert high == pytest.approx(0.12)
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.0253
-    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    low, high = comparators.pair_levels(time, wave, [100e-12, 300e-12])
     assert low == pytest.approx(0.03795)
-    assert high == pytest.approx(threshold.LEVEL_LIMIT)
+    assert high == pytest.approx(comparators.LEVEL_LIMIT)
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.0399
-    low, high = threshold.pair_levels(time, wave, [100e-12, 300e-12])
+    low, high = comparators.pair_levels(time, wave, [100e-12, 300e-12])
     assert high / low == pytest.approx(2.506, abs=1e-3)
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.0401
     with pytest.raises(BenchError):
-        threshold.pair_levels(time, wave, [100e-12, 300e-12])
+        comparators.pair_levels(time, wave, [100e-12, 300e-12])
     wave[(time > 90e-12) & (time <= 100e-12)] = 0.06
     with pytest.raises(BenchError):
-        threshold.pair_levels(time, wave, [100e-12, 300e-12])
+        comparators.pair_levels(time, wave, [100e-12, 300e-12])
 
 
 # ------------------------------------------------------------------
 # Memory
 # ------------------------------------------------------------------
 
-PERIOD = threshold.CLOCK_PERIOD
+PERIOD = comparators.CLOCK_PERIOD
 LATCH_RATE = 6e-12
 LATCH_GAIN = 3.0
 LATCH_START = 5e-12
@@ -459,7 +460,7 @@ def known_threshold(history, last_share=LAST):
 
 def synthetic_run(settle, groups, probes, sign, last_share=LAST):
     """Probes of a synthetic comparator through one memory plan."""
-    levels, found = threshold.memory_plan(settle, groups, probes, sign)
+    levels, found = comparators.memory_plan(settle, groups, probes, sign)
     history, probed = [], {}
     wanted = {entry[0] for entry in found}
     for index, level in enumerate(levels):
@@ -477,7 +478,7 @@ def synthetic_run(settle, groups, probes, sign, last_share=LAST):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_memory_plan_alternates_then_runs_with_its_probes(sign):
     settle, probes = 40, (1, 3, 10)
-    levels, found = threshold.memory_plan(settle, 2, probes, sign)
+    levels, found = comparators.memory_plan(settle, 2, probes, sign)
     assert len(levels) == settle + max(probes) + 1 + 2
     assert np.sign(levels[settle - 1]) == -sign
     assert all(np.sign(level) == sign for level in levels[settle:settle + max(probes) + 1])
@@ -485,11 +486,11 @@ def test_memory_plan_alternates_then_runs_with_its_probes(sign):
     assert len([entry for entry in found if entry[1] == "calibration"]) == 8
     for index, kind, _, level in found:
         assert levels[index] == level
-        assert abs(levels[index - 1]) == threshold.MEMORY_LEVEL
+        assert abs(levels[index - 1]) == comparators.MEMORY_LEVEL
         if kind == "calibration":
             assert np.sign(levels[index - 1]) == -np.sign(level)
         else:
-            assert np.sign(level) == sign and abs(level) == threshold.PROBE_NEAR
+            assert np.sign(level) == sign and abs(level) == comparators.PROBE_NEAR
 
 
 @pytest.mark.parametrize("settle, groups, probes", [
@@ -502,34 +503,34 @@ def test_memory_plan_alternates_then_runs_with_its_probes(sign):
 ])
 def test_memory_plan_refuses_bad_probes(settle, groups, probes):
     with pytest.raises(BenchError):
-        threshold.memory_plan(settle, groups, probes, 1)
+        comparators.memory_plan(settle, groups, probes, 1)
 
 
 def test_memory_points_change_half_a_period_before_each_decision():
-    points = threshold.memory_points("even_plus", [0.02, -0.02, -0.02, 0.002], 1e-3, 10)
+    points = comparators.memory_points("even_plus", [0.02, -0.02, -0.02, 0.002], 1e-3, 10)
     assert len(points) == 5
-    assert points[0] == pytest.approx((threshold.sample_time("even_plus", 10) - PERIOD / 2
-                                       + threshold.INPUT_CHANGE / 2, 0.021))
-    assert points[1][0] == pytest.approx(threshold.sample_time("even_plus", 11) - PERIOD / 2
-                                         - threshold.INPUT_CHANGE / 2)
+    assert points[0] == pytest.approx((comparators.sample_time("even_plus", 10) - PERIOD / 2
+                                       + comparators.INPUT_CHANGE / 2, 0.021))
+    assert points[1][0] == pytest.approx(comparators.sample_time("even_plus", 11) - PERIOD / 2
+                                         - comparators.INPUT_CHANGE / 2)
     assert points[-1][1] == pytest.approx(0.003)
-    assert threshold.sample_time("even_plus", 0) - threshold.sample_time("odd_plus", 0) == pytest.approx(PERIOD / 2)
+    assert comparators.sample_time("even_plus", 0) - comparators.sample_time("odd_plus", 0) == pytest.approx(PERIOD / 2)
 
 
 def test_decision_edges_keyed_and_stray_edges_refused():
     time = np.arange(0.0, 2e-9, 1e-12)
-    clock = np.sin(2 * np.pi * (time - threshold.sample_time("odd_plus", 0)) / PERIOD)
-    edges = threshold.decision_edges("odd_plus", time, clock)
+    clock = np.sin(2 * np.pi * (time - comparators.sample_time("odd_plus", 0)) / PERIOD)
+    edges = comparators.decision_edges("odd_plus", time, clock)
     assert sorted(edges)[:3] == [0, 1, 2]
-    assert edges[3] == pytest.approx(threshold.sample_time("odd_plus", 3), abs=1e-12)
+    assert edges[3] == pytest.approx(comparators.sample_time("odd_plus", 3), abs=1e-12)
     with pytest.raises(BenchError):
-        threshold.decision_edges("even_plus", time, np.sin(2 * np.pi * (time - 0.3 * PERIOD) / PERIOD))
+        comparators.decision_edges("even_plus", time, np.sin(2 * np.pi * (time - 0.3 * PERIOD) / PERIOD))
 
 
 @pytest.mark.parametrize("x_one, x_two", [(2e-3, 8e-3), (8e-3, 2e-3), (-2e-3, -8e-3), (-8e-3, 6e-3)])
 def test_side_threshold_known_answer_in_either_order(x_one, x_two):
     level = -1.3e-3
-    found = threshold.side_threshold(decision(x_one, level), decision(x_two, level), LOW, HIGH)
+    found = comparators.side_threshold(decision(x_one, level), decision(x_two, level), LOW, HIGH)
     assert found == pytest.approx(level, abs=1e-9)
 
 
@@ -537,47 +538,47 @@ def test_side_threshold_catches_a_doubled_distance():
     level = -1.3e-3
     first, second = decision(2e-3, level), decision(8e-3, level)
     doubled = (second[0], second[1], second[2] - LATCH_RATE * np.log(2), second[3] - LATCH_RATE * np.log(2))
-    assert abs(threshold.side_threshold(first, doubled, LOW, HIGH) - level) > 1e-3
+    assert abs(comparators.side_threshold(first, doubled, LOW, HIGH) - level) > 1e-3
 
 
 def test_side_threshold_refuses_garbled_pairs():
     first = decision(2e-3, 0.0)
     with pytest.raises(BenchError):
-        threshold.side_threshold(first, first, LOW, HIGH)
+        comparators.side_threshold(first, first, LOW, HIGH)
     with pytest.raises(BenchError):
-        threshold.side_threshold(first, (8e-3, 1, first[2] + 1e-12, first[3] + 2e-12), LOW, HIGH)
+        comparators.side_threshold(first, (8e-3, 1, first[2] + 1e-12, first[3] + 2e-12), LOW, HIGH)
     with pytest.raises(BenchError):
-        threshold.side_threshold(first, (8e-3, 1, np.nan, first[3]), LOW, HIGH)
+        comparators.side_threshold(first, (8e-3, 1, np.nan, first[3]), LOW, HIGH)
 
 
 def test_single_threshold_from_the_start_time():
     level = 2.7e-3
     reference = decision(-4e-3, level)
-    start = threshold.start_time(reference, LATCH_RATE, level)
+    start = comparators.start_time(reference, LATCH_RATE, level)
     for x in (-1e-3, 4e-3, 9e-3):
-        assert threshold.single_threshold(decision(x, level), LATCH_RATE, start) == pytest.approx(level, abs=1e-9)
+        assert comparators.single_threshold(decision(x, level), LATCH_RATE, start) == pytest.approx(level, abs=1e-9)
     with pytest.raises(BenchError):
-        threshold.start_time(reference, LATCH_RATE, -5e-3)
+        comparators.start_time(reference, LATCH_RATE, -5e-3)
     with pytest.raises(BenchError):
-        threshold.single_threshold((1e-3, 0, np.nan, np.nan), LATCH_RATE, start)
+        comparators.single_threshold((1e-3, 0, np.nan, np.nan), LATCH_RATE, start)
 
 
 def test_comparator_memory_known_thresholds_after_each_history():
     probes = (1, 3, 7, 20)
     runs = [synthetic_run(40, 2, probes, sign) for sign in (1, -1)]
-    result = threshold.comparator_memory(runs, LOW, HIGH)
+    result = comparators.comparator_memory(runs, LOW, HIGH)
     assert result["rate"] == pytest.approx(LATCH_RATE, rel=1e-9)
     one = HEATING * (1 - np.exp(-PERIOD / TAU))
     assert result["after"][1] == pytest.approx(CENTRE - LAST - one, abs=1e-9)
     assert result["after"][-1] == pytest.approx(CENTRE + LAST + one, abs=1e-9)
-    gaps = threshold.half_gaps(result)
+    gaps = comparators.half_gaps(result)
     for n in probes:
         assert gaps[n] == pytest.approx(LAST + HEATING * (1 - np.exp(-n * PERIOD / TAU)), abs=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lane_memory_from_one_run_of_either_sign(sign):
-    result = threshold.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), sign)], LOW, HIGH)
+    result = comparators.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), sign)], LOW, HIGH)
     last, heating, total = threshold.lane_memory(result, sign)
     one = HEATING * (1 - np.exp(-PERIOD / TAU))
     assert last == pytest.approx(LAST + one, abs=1e-9)
@@ -588,7 +589,7 @@ def test_lane_memory_from_one_run_of_either_sign(sign):
 
 
 def test_lane_memory_of_a_comparator_that_lets_go_is_negative():
-    result = threshold.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), 1, -4 * LAST)],
+    result = comparators.comparator_memory([synthetic_run(threshold.MEMORY_SETTLE, 1, (1, 7), 1, -4 * LAST)],
                                          LOW, HIGH)
     assert threshold.lane_memory(result, 1)[0] < -5e-3
 
@@ -597,15 +598,15 @@ def test_comparator_memory_takes_a_stalled_probe_at_its_input_and_refuses_garble
     sign, found, decisions = synthetic_run(40, 2, (1, 3, 7), 1)
     stalled = list(decisions)
     stalled[-1] = (stalled[-1][0], 0, np.nan, np.nan)
-    result = threshold.comparator_memory([(sign, found, stalled)], LOW, HIGH)
+    result = comparators.comparator_memory([(sign, found, stalled)], LOW, HIGH)
     assert result["runs"][(1, 7)] == stalled[-1][0]
     with pytest.raises(BenchError):
-        threshold.comparator_memory([(sign, found, decisions[:-1])], LOW, HIGH)
+        comparators.comparator_memory([(sign, found, decisions[:-1])], LOW, HIGH)
     with pytest.raises(BenchError):
-        threshold.half_gaps(result)
+        comparators.half_gaps(result)
     silent = list(decisions)
     for index in (0, 1):
         assert found[index][1] == "calibration"
         silent[index] = (silent[index][0], 0, np.nan, np.nan)
     with pytest.raises(BenchError):
-        threshold.comparator_memory([(sign, found, silent)], LOW, HIGH)
+        comparators.comparator_memory([(sign, found, silent)], LOW, HIGH)

@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blockrun  # noqa: E402
+import decks  # noqa: E402
 from blockrun import BenchError  # noqa: E402
 
 
@@ -46,11 +47,11 @@ def test_fatal_lines_of_a_log():
 
 
 def test_code_levels_bit_order_and_range():
-    levels = blockrun.code_levels("h", 37, 6, 1.2)
+    levels = decks.code_levels("h", 37, 6, 1.2)
     assert [levels[f"h{bit}"] for bit in range(6)] == [1.2, 0.0, 1.2, 0.0, 0.0, 1.2]
     for bad in (-1, 64, 2.5):
         with pytest.raises(ValueError):
-            blockrun.code_levels("h", bad, 6, 1.2)
+            decks.code_levels("h", bad, 6, 1.2)
 
 
 def test_corner_needs_signoff(monkeypatch):
