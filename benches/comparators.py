@@ -104,14 +104,16 @@ def circuit(clocked):
     return "\n".join(lines)
 
 
-def fixed_sources(settings):
-    """Supplies, bias current, trims and the inputs behind 50 ohm a side."""
+def fixed_sources(settings, trims=True):
+    """Supplies, bias current, trims at code 32 unless the deck sets its
+    own, and the inputs behind 50 ohm a side."""
     vdd, vcc = settings["vdd"], settings["vcc"]
     lines = decks.supplies(settings, termination=False).splitlines()
     lines += [f"Vcommon common 0 {vcc - INPUT_COMMON:g}",
               "Rck_p ck_emf_p ck_p 50",
               "Rck_n ck_emf_n ck_n 50"]
-    lines += [f"V{name} {name} 0 {level:g}" for name, level in decks.code_levels("t", TRIM, 6, vdd).items()]
+    if trims:
+        lines += [f"V{name} {name} 0 {level:g}" for name, level in decks.code_levels("t", TRIM, 6, vdd).items()]
     for name in COMPARATORS:
         lines += [f"E{name}_p src_{name}_p common emf_{name} 0 0.5",
                   f"E{name}_n src_{name}_n common emf_{name} 0 -0.5",
@@ -120,12 +122,12 @@ def fixed_sources(settings):
     return "\n".join(lines)
 
 
-def deck(settings, name, clocked, sources, control, options=""):
+def deck(settings, name, clocked, sources, control, options="", trims=True):
     body = circuit(clocked)
     return "\n".join([
         f"* {name}: speculative threshold of the four comparators",
         decks.includes(settings, LEVELS),
-        fixed_sources(settings),
+        fixed_sources(settings, trims),
         sources,
         body,
         decks.start_up(settings, body, LEVELS),

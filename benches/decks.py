@@ -82,6 +82,22 @@ def levels(names):
     return [ROOT / "spice" / f"{name}.spice" for name in names]
 
 
+def transmitter_swing():
+    """The transmitter's emf, Vppd: TX_SWING, or twice the far-end swing
+    into 100 ohm that FAR_END_MVPPD gives for a sensitivity run outside
+    sign-off."""
+    far_end = os.environ.get("FAR_END_MVPPD")
+    if far_end is None:
+        return TX_SWING
+    try:
+        swing = 2 * float(far_end) * 1e-3
+    except ValueError:
+        raise ValueError(f"FAR_END_MVPPD {far_end!r} is not a number") from None
+    if not 0 < swing <= 2 * TX_SWING:
+        raise ValueError(f"FAR_END_MVPPD {far_end} lies outside 0 to {TX_SWING * 1e3:g} mVppd")
+    return swing
+
+
 def channel_netlist():
     """The channel's netlist: channel/channel.spice, or the one that
     CHANNEL_NETLIST names for a run on another loss outside sign-off."""
@@ -187,7 +203,7 @@ def code_sources(settings, boost, h1, trims, cal=0, force=0, force_select=(0, 0)
 def transmitter(settings, bits):
     """PRBS7 through 50 ohm per side and the far-end pad."""
     common = settings["vcc"] - 0.4
-    half = TX_SWING / 4
+    half = transmitter_swing() / 4
     plus = measure.transmitter_pwl(bits, UNIT_INTERVAL, EDGE, common + half, common - half, TX_START)
     minus = measure.transmitter_pwl(bits, UNIT_INTERVAL, EDGE, common - half, common + half, TX_START)
     return "\n".join([

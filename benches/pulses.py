@@ -180,7 +180,7 @@ def measure_pulses(settings, dt=None):
     the largest transfer.
 
     The symbol is the lane bench's transmitter's: half its swing
-    (decks.TX_SWING) of differential emf, the one setting of the far end
+    (decks.transmitter_swing()) of differential emf, the one setting of the far end
     for the model and the transistor lane alike, with the bench's 25 ps
     edges and its 50 % crossings at 0 and one UI.
     """
@@ -192,7 +192,7 @@ def measure_pulses(settings, dt=None):
     frequency, responses = transfers(folder, MEASURED, REFERENCE)
     every = composed(responses)
     check = np.max(np.abs(every[CHECK] - responses[CHECK])) / np.max(np.abs(responses[CHECK]))
-    symbol = decks.TX_SWING / 2
+    symbol = decks.transmitter_swing() / 2
     pulses = {code: model_blocks.pulse_from_ac(frequency, every[code], decks.UNIT_INTERVAL, dt,
                                                symbol, decks.EDGE)
               for code in every}

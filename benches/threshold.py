@@ -74,23 +74,28 @@ def code_bits(codes):
     return np.array([(codes >> bit) & 1 for bit in range(6)], dtype=float).T
 
 
-def sweep_deck(settings, name, bits, levels, options=""):
+def sweep_deck(settings, name, bits, levels, options="", trim_bits=None):
     """One DC sweep over points, each with its code bits and every comparator's input.
 
     bits[k] holds the six code bits at point k as shares of vdd, and
-    levels[name][k] that comparator's input. Consecutive points must lie
-    close: a far jump sends the solver into gmin stepping, which costs
-    seconds each time.
+    levels[name][k] that comparator's input; trim_bits, where given, the
+    six trim bits of every comparator in the same way, else the trims
+    hold code 32. Consecutive points must lie close: a far jump sends the
+    solver into gmin stepping, which costs seconds each time.
     """
     vdd = settings["vdd"]
     bits = np.asarray(bits, dtype=float)
     sources = ["Vsweep sweep 0 0", "Rsweep sweep 0 1meg", options] + comparators.held_clock(settings)
     sources += [f"Bh{bit} h{bit} 0 V = pwl(v(sweep), {table(vdd * bits[:, bit])})" for bit in range(6)]
+    if trim_bits is not None:
+        trim_bits = np.asarray(trim_bits, dtype=float)
+        sources += [f"Bt{bit} t{bit} 0 V = pwl(v(sweep), {table(vdd * trim_bits[:, bit])})" for bit in range(6)]
     sources += [f"Bemf_{comparator_name} emf_{comparator_name} 0 V = pwl(v(sweep), {table(values)})"
                 for comparator_name, values in levels.items()]
     vectors = comparators.INPUT_VECTORS + comparators.OUTPUT_VECTORS
     control = "\n".join([f"dc vsweep 0 {len(bits) - 1} 1", f"wrdata {name}.dat {' '.join(vectors)}"])
-    return comparators.deck(settings, name, False, "\n".join(sources), control), vectors
+    return (comparators.deck(settings, name, False, "\n".join(sources), control, trims=trim_bits is None),
+            vectors)
 
 
 def sweep_crossing(inputs, output):
@@ -164,6 +169,35 @@ def static_ends(settings):
         ends[name] = {0: sweep_crossing(inputs[up], output[up]),
                       TOP: sweep_crossing(inputs[down][::-1], output[down][::-1])}
     return ends
+
+
+def trim_reach(settings, ends):
+    """Static threshold shift of every comparator at h1 code 0 when all
+    trims go from code 32 to code 0 (raise, positive for a DAC of the
+    right sense) and to code 63 (lower, positive likewise), V.
+
+    ends[name][0] is the threshold at trim code 32. The sweep runs as
+    static_ends' does: down from zero, up at trim code 0, and back down
+    at trim code 63.
+    """
+    ramp = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
+    lead = ramp[ramp.size // 2::-1]
+    trims = [0] * (lead.size + ramp.size) + [TOP] * ramp.size
+    levels = {name: np.concatenate([lead, ramp, ramp[::-1]]) for name in comparators.COMPARATORS}
+    text, vectors = sweep_deck(settings, "trims", code_bits([0] * len(trims)), levels, trim_bits=code_bits(trims))
+    blockrun.run_ngspice(settings["folder"], "trims", text)
+    columns = blockrun.read_table(settings["folder"] / "trims.dat", vectors)
+    if columns["scale"].size != len(trims):
+        raise BenchError(f"trim sweep: {columns['scale'].size} points, {len(trims)} expected")
+    up = slice(lead.size, lead.size + ramp.size)
+    down = slice(lead.size + ramp.size, None)
+    reach = {}
+    for name in comparators.COMPARATORS:
+        inputs, output = comparators.inputs_of(columns, name), comparators.output_of(columns, name)
+        raised = sweep_crossing(inputs[up], output[up])
+        lowered = sweep_crossing(inputs[down][::-1], output[down][::-1])
+        reach[name] = (raised - ends[name][0], ends[name][0] - lowered)
+    return reach
 
 
 def static_points(expected):
@@ -542,6 +576,7 @@ def main():
         settings["folder"].mkdir(parents=True, exist_ok=True)
         blockrun.write_spiceinit(settings["folder"])
         ends = static_ends(settings)
+        reach = trim_reach(settings, ends)
         static = static_thresholds(settings, ends)
         clocked, memory = clocked_thresholds(settings, static)
         decided = carried_shift(static, clocked)
@@ -570,6 +605,7 @@ def main():
     print(f"memory_mv = {max(abs(total) for _, _, total in memory.values()) * 1e3:.3f}")
     print(f"memory_last_mv = {max(abs(last) for last, _, _ in memory.values()) * 1e3:.3f}")
     print(f"memory_run_mv = {max(abs(run) for _, run, _ in memory.values()) * 1e3:.3f}")
+    print(f"trim_sense_mv = {min(min(sides) for sides in reach.values()) * 1e3:.3f}")
     for name in comparators.COMPARATORS:
         sign = comparators.COMPARATORS[name][1]
         levels = decided[name]
@@ -584,6 +620,8 @@ def main():
         print(f"{name}_memory_mv = {abs(total) * 1e3:.3f}")
         print(f"{name}_memory_last_mv = {last * 1e3:.3f}")
         print(f"{name}_memory_run_mv = {run * 1e3:.3f}")
+        print(f"{name}_trim_raise_mv = {reach[name][0] * 1e3:.3f}")
+        print(f"{name}_trim_lower_mv = {reach[name][1] * 1e3:.3f}")
     np.savetxt(settings["folder"] / "thresholds.txt",
                np.column_stack([np.arange(CODES)] + [decided[name] * 1e3 for name in comparators.COMPARATORS]
                                + [static[name] * 1e3 for name in comparators.COMPARATORS]),

@@ -1673,23 +1673,27 @@ catches each.
      - logic_bench
    * - threshold_bit4_short
      - bit 4 of the threshold DAC gets the eight units of bit 3
-     - threshold_monotonic (2 reversals, a 22 mV step at typical, hand
-       run)
+     - threshold_monotonic_typical, the threshold bench's reversals at
+       typical alone (2 reversals in the CI run of commit 36d8bf7, then
+       aimed at threshold_monotonic at all four corners)
    * - trim_sense_reversed
      - each slicer's trim DAC drives inj_p with out_p
-     - training_done_typical, a row of the model at typical alone: the
-       map then rises with the code, the walk reaches a rail and bring-up
-       ends in error 6 (hand run of bench model at typical on a patched copy
-       of commit 87fffdb: training_done = 0, error 6); training_done holds the same
-       figure at every corner without the fault
+     - trim_sense, the threshold bench's held-clock shift of each
+       threshold from trim code 32 to codes 0 and 63 at typical: -63.9 mV
+       with the fault against 61.8 mV without (hand runs of bench
+       threshold at typical on commit dbbdcb5 and on a patched copy); the
+       model bench's training then ends in error 6 (hand run on a patched
+       copy of commit 87fffdb)
    * - mux_b_pair_crossed
      - the mux script crosses the b pair's collectors onto the output
        buses
      - LVS of ``signoff/mux.toml``
 
-The trim fault reruns its row's bench, the model bench, so it aims at an
-own row at typical alone (training_done_typical), while training_done
-holds every corner. The layout fault ``mux_b_pair_crossed`` stands in
+Each fault reruns its row's bench, so both analog faults aim at own rows
+of the threshold bench at typical alone, which runs in about 2.3 minutes,
+while threshold_monotonic and trim_range hold every corner. Aimed at the
+model bench and at the threshold bench's four corners they took 5.5 and
+6.1 minutes after the rows (CI run of commit 36d8bf7). The layout fault ``mux_b_pair_crossed`` stands in
 ``signoff/mux.toml`` (section 4.9).
 
 The table below gives each bench's CPU minutes in all beside the plan's

@@ -26,7 +26,7 @@ def figures(text):
 
 
 def run(monkeypatch, tmp_path, capsys, blocks, codes=None):
-    monkeypatch.setattr(lane, "measure_blocks", lambda settings: (blocks, 0.01))
+    monkeypatch.setattr(lane, "stored_blocks", lambda settings: (blocks, 0.01))
     if codes is not None:
         monkeypatch.setattr(lanemodel, "train_on_model", lambda blocks: codes)
     result = lane.run_model({"folder": tmp_path})
