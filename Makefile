@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layouts channel lane lane-loss lane-short shares memory flow check tests signoff plots pending clean
+.PHONY: all netlists layouts channel lane lane-loss lane-short lane-sensitivity sensitivity offset-sweep-64 shares memory flow check \
+        tests signoff plots pending clean
 
 all: netlists
 
@@ -51,10 +52,45 @@ lane-loss-%: netlists rtl sw
 	  signoff sim signoff/lane.toml lane --corner typical --out build/lane_loss_$*
 
 # ---------------------------------------------------------------- lane on a short channel
-# The lane at typical on a short board trace of 3 dB at 5 GHz, outside CI:
-# make lane-short.
-SHORT_LOSS := 3
+# The lane at typical on the shortest board trace, 0.5 dB at 5 GHz,
+# outside CI: make lane-short.
+SHORT_LOSS := 0.5
 lane-short: lane-loss-$(SHORT_LOSS)
+
+# ---------------------------------------------------------------- lane on a weak far end
+# The lane at typical with the transmitter's swing lowered to the far-end
+# swing named, in mVppd into 100 ohm, outside CI: make lane-swing-100.
+lane-swing-%: netlists rtl sw
+	FAR_END_MVPPD=$* signoff sim signoff/lane.toml lane --corner typical --out build/lane_swing_$*
+
+# ---------------------------------------------------------------- input sensitivity
+# Least far-end swing and most channel loss at which the logic trains the
+# link model to an error-free lane, and the lane on a 0.5 dB channel, from
+# the blocks that the lane runs in RUNS saved at each corner; then the
+# transistor lane at typical just inside both limits and on the shortest
+# channel. All outside CI: make sensitivity, make -j3 lane-sensitivity.
+SENSITIVITY_SWING := 100
+SENSITIVITY_LOSS  := 20
+sensitivity: rtl sw
+	$(PYTHON) benches/sensitivity.py --runs $(RUNS) --out build/sensitivity -j 4
+
+lane-sensitivity: lane-swing-$(SENSITIVITY_SWING) lane-loss-$(SENSITIVITY_LOSS) lane-short
+
+# ---------------------------------------------------------------- raw offset sweep
+# The raw offset alone (trim map and clocked windows at code 32, no
+# walk) over 64 mismatch samples at slow and at typical, outside CI, and
+# each comparator's mean, sigma, interval and trim coverage from them:
+# about 128 runs of 3 to 4 CPU minutes.
+SWEEP_SAMPLES ?= 64
+SWEEP_CORNERS ?= slow typical
+offset-sweep-64: netlists layouts
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  OFFSET_MODE=raw signoff sim signoff/lane.toml offset --corner $$corner --samples $(SWEEP_SAMPLES) \
+	    --out build/offset_sweep/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/offset_sweep.py build/offset_sweep/summary.txt --plot doc/plots/offset_histogram.png \
+	  $(SWEEP_CORNERS:%=build/offset_sweep/%) || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- offset shares
 # Offset sigma of each device group at one corner, outside CI. Each group

@@ -8,6 +8,7 @@ the link model takes them. Every deck keeps the front end's instance
 order, so each block keeps its mismatch draw from deck to deck.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -1132,7 +1133,7 @@ def check_residuals(found, level):
             "resolution": 0.25 * (found["rising_step"] + found["falling_step"])}
 
 
-def figures(raw, shifts, ctle_offsets, table, checks):
+def figures(raw, shifts, ctle_offsets, table, checks=None):
     """Printed figures as (name, value) pairs, millivolts where named so.
 
     raw holds each comparator's flips at code 32 (window_flips); shifts
@@ -1141,11 +1142,13 @@ def figures(raw, shifts, ctle_offsets, table, checks):
     and the last check's code and residuals (check_residuals). Offsets
     and residuals are read at the centre of the rising and the falling
     flip, and each one-sided figure is printed beside them. The residual
-    row takes the worst last check, never the map.
+    row takes the worst last check, never the map. Without checks, the
+    raw sweep's run, only the figures of the windows and the map are
+    given.
     """
     shifts = np.asarray(shifts, dtype=float)
-    if len(raw) != len(NAMES) or len(checks) != len(NAMES):
-        raise ValueError(f"figures: {len(raw)} windows and {len(checks)} checks, expected {len(NAMES)}")
+    if len(raw) != len(NAMES) or (checks is not None and len(checks) != len(NAMES)):
+        raise ValueError(f"figures: {len(raw)} windows and {len(checks or [])} checks, expected {len(NAMES)}")
     centres = np.array([found["centre"] for found in raw])
     gaps = np.array([found["half_gap"] for found in raw])
     thresholds = centres[:, None] + shifts
@@ -1153,11 +1156,8 @@ def figures(raw, shifts, ctle_offsets, table, checks):
     ranges = np.array([[row["range"] for row in rows] for rows in table])
     headrooms = np.array([[row["headroom"] for row in rows] for rows in table])
     rails = np.array([[row["railed"] for row in rows] for rows in table])
-    checked = np.array([check["last"]["residual"] for check in checks])
-    firsts = np.array([check["first"]["residual"] for check in checks])
-    resolutions = np.array([check["last"]["resolution"] for check in checks])
-    if not (np.all(np.isfinite(checked)) and np.all(np.isfinite(firsts)) and np.all(np.isfinite(centres))):
-        raise ValueError("figures: a window or a check is not a finite number")
+    if not np.all(np.isfinite(centres)):
+        raise ValueError("figures: a window is not a finite number")
     dacs = [dac_figures(by_code) for by_code in thresholds]
     steps = np.array([step for step, _ in dacs])
     reversals = np.array([count for _, count in dacs])
@@ -1166,22 +1166,14 @@ def figures(raw, shifts, ctle_offsets, table, checks):
     lines = [
         ("raw_mv", abs(offsets[worst(offsets)]) * 1e3),
         ("half_gap_mv", gaps.max() * 1e3),
-        ("residual_mv", abs(checked[worst(checked)]) * 1e3),
-        ("residual_resolution_mv", resolutions.max() * 1e3),
-        ("residual_map_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
         ("trim_range_mv", ranges.min() * 1e3),
-        ("trim_headroom_mv", headrooms.min() * 1e3),
         ("trim_step_max_mv", steps.max() * 1e3),
         ("trim_reversals", int(reversals.max())),
-        ("rails", int(rails.sum())),
-        ("worst_comparator", worst(checked)),
         ("ctle_offset_low_mv", min(ctle_offsets) * 1e3),
         ("ctle_offset_high_mv", max(ctle_offsets) * 1e3),
         ("trim_cover_mv", (ranges.min() - (max(ctle_offsets) - min(ctle_offsets))) * 1e3),
     ]
     for k, name in enumerate(NAMES):
-        boost = checks[k]["boost"]
-        last = checks[k]["last"]
         lines += [
             (f"raw_{name}_mv", offsets[k] * 1e3),
             (f"raw_rising_{name}_mv", -raw[k]["rising"] * 1e3),
@@ -1191,6 +1183,28 @@ def figures(raw, shifts, ctle_offsets, table, checks):
             (f"trim_shift_63_{name}_mv", (thresholds[k, TRIM_START] - thresholds[k, TRIM_TOP]) * 1e3),
             (f"trim_step_max_{name}_mv", steps[k] * 1e3),
             (f"trim_reversals_{name}", int(reversals[k])),
+            (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
+        ]
+    if checks is None:
+        return lines
+
+    checked = np.array([check["last"]["residual"] for check in checks])
+    firsts = np.array([check["first"]["residual"] for check in checks])
+    resolutions = np.array([check["last"]["resolution"] for check in checks])
+    if not (np.all(np.isfinite(checked)) and np.all(np.isfinite(firsts))):
+        raise ValueError("figures: a check is not a finite number")
+    lines += [
+        ("residual_mv", abs(checked[worst(checked)]) * 1e3),
+        ("residual_resolution_mv", resolutions.max() * 1e3),
+        ("residual_map_mv", abs(residuals.ravel()[worst(residuals.ravel())]) * 1e3),
+        ("trim_headroom_mv", headrooms.min() * 1e3),
+        ("rails", int(rails.sum())),
+        ("worst_comparator", worst(checked)),
+    ]
+    for k, name in enumerate(NAMES):
+        boost = checks[k]["boost"]
+        last = checks[k]["last"]
+        lines += [
             (f"residual_map_{name}_mv", residuals[k, boost] * 1e3),
             (f"residual_first_{name}_mv", firsts[k] * 1e3),
             (f"residual_check_{name}_mv", checked[k] * 1e3),
@@ -1201,7 +1215,6 @@ def figures(raw, shifts, ctle_offsets, table, checks):
             (f"code_first_{name}", table[k][boost]["code"]),
             (f"code_{name}", int(checks[k]["code"])),
             (f"rails_{name}", int(rails[k].sum())),
-            (f"trim_range_{name}_mv", ranges[k].min() * 1e3),
             (f"trim_headroom_{name}_mv", headrooms[k].min() * 1e3),
         ]
     return lines
@@ -1215,7 +1228,20 @@ def run_checks(settings, name, checks, ctle_offsets, gains, thermal):
     return [check_residuals(flips, ctle_offsets[check["boost"]]) for flips, check in zip(found, checks)]
 
 
+def print_figures(lines, raw, balances):
+    for name, value in lines:
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for k, name in enumerate(NAMES):
+        print(f"latch_shift_{name}_mv = {(raw[k]['centre'] - balances[k]) * 1e3:.3f}")
+    print(f"offset: ngspice took {blockrun.child_seconds():.1f} CPU s in all", file=sys.stderr)
+
+
 def main():
+    # OFFSET_MODE=raw stops after the map and the windows at code 32, for
+    # the raw offset sweep over many samples; the rows need the checks.
+    mode = os.environ.get("OFFSET_MODE", "full")
+    if mode not in ("full", "raw"):
+        raise SystemExit(f"offset: OFFSET_MODE {mode} is neither full nor raw")
     settings = blockrun.corner(kit=False)
     folder = settings["folder"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -1238,6 +1264,9 @@ def main():
     falling = np.array([found["falling"] for found in raw])[:, None] + shifts
     centre = 0.5 * (rising + falling)
     table = calibrate(rising, falling, ctle_offsets)
+    if mode == "raw":
+        print_figures(figures(raw, shifts, ctle_offsets, table), raw, balances)
+        return
 
     # checks at each comparator's worst boost code
     plans = []
@@ -1267,11 +1296,7 @@ def main():
                   f"{(ctle_offsets[plan['boost']] - expected_flip) * 1e3:.3f} mV", file=sys.stderr)
             checks[k].update(code=code, last=last)
 
-    for name, value in figures(raw, shifts, ctle_offsets, table, checks):
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    for k, name in enumerate(NAMES):
-        print(f"latch_shift_{name}_mv = {(raw[k]['centre'] - balances[k]) * 1e3:.3f}")
-    print(f"offset: ngspice took {blockrun.child_seconds():.1f} CPU s in all", file=sys.stderr)
+    print_figures(figures(raw, shifts, ctle_offsets, table, checks), raw, balances)
 
 
 if __name__ == "__main__":

@@ -820,3 +820,18 @@ def test_clocked_decks_try_the_inverted_clock_last():
     labels = [label for label, _ in offset.CLOCKED_SOLVERS]
     assert labels[-1] == "inverted" and offset.CLOCKED_SOLVERS[-1][1][1] is True
     assert all(not inverted for _, (_, inverted, _) in offset.CLOCKED_SOLVERS[:-1])
+
+
+def test_raw_figures_without_checks_are_the_windows_and_the_map_alone():
+    shifts = np.array([linear_map(code=32, at_code=0.0)] * 4)
+    raw = [flips(centre) for centre in (0.004, -0.002, 0.0, 0.001)]
+    centres = np.array([0.004, -0.002, 0.0, 0.001])[:, None] + shifts
+    table = offset.calibrate(centres, centres, [0.001] * offset.BOOST_CODES)
+    values = dict(offset.figures(raw, shifts, [0.001] * offset.BOOST_CODES, table))
+    full = figure_inputs([0.0] * 4, [0.0] * 4, raw_centres=(0.004, -0.002, 0.0, 0.001))
+    assert values["raw_even_plus_mv"] == pytest.approx(-4.0)
+    assert values["trim_shift_0_odd_minus_mv"] == full["trim_shift_0_odd_minus_mv"]
+    assert not any(name.startswith(("residual", "code", "rails", "trim_headroom")) for name in values)
+    assert set(values) < set(full)
+    with pytest.raises(ValueError):
+        offset.figures(raw[:3], shifts, [0.001] * offset.BOOST_CODES, table)
