@@ -38,7 +38,11 @@ def step_pattern(settings, phase):
     offset after the next rising crossing, where the odd ones do. Returns
     both sides' PWL points, the nominal falling crossings and the stop time.
     """
-    half_swing = decks.transmitter_swing() / 4
+    # The instant is the receiver's and is measured with the bench
+    # transmitter's own swing. A weaker far end set for a sensitivity run
+    # reaches the pulses and the lane deck only: at 100 mVppd the step at
+    # the pad no longer crosses the -h1 threshold at the bench's code.
+    half_swing = decks.TX_SWING / 4
     common = settings["vcc"] - 0.4
     first_falling = decks.START_UP + phase + decks.CLOCK_EDGE / 2 + decks.UNIT_INTERVAL
     times, levels, edges = [0.0], [-1.0], []
