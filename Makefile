@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layouts channel lane lane-loss lane-short lane-sensitivity sensitivity offset-sweep-64 shares memory flow check \
+.PHONY: all python-packages netlists layouts channel lane lane-loss lane-short lane-sensitivity sensitivity offset-sweep-64 shares memory flow check \
         tests signoff plots pending clean
 
 all: netlists
@@ -36,8 +36,13 @@ layouts: build/layout/comparator.gds build/layout/mux.gds
 channel:
 	$(PYTHON) channel/generate.py
 
+# ---------------------------------------------------------------- python packages
+# The packages that the benches, the model and the tests import.
+python-packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # ---------------------------------------------------------------- lane at typical
-lane: netlists
+lane: python-packages netlists layouts rtl sw
 	signoff sim signoff/lane.toml lane --corner typical
 
 # ---------------------------------------------------------------- lane on other losses
@@ -156,12 +161,15 @@ signoff: netlists layouts rtl sw
 	done; \
 	exit $$status
 
-# Plots of the last `signoff run signoff/lane.toml`: the eye at slow
-# (transistors against the model), the model's bathtub and training trace
-# at typical, and the routed logic of its flow bench.
+# Plots of the last `signoff run signoff/lane.toml`: the eyes at typical
+# and slow (transistors against the model), the model's bathtub and
+# training trace at typical, both drawn cells and the routed logic of its
+# flow bench. The offset histogram comes with make offset-sweep-64.
 RUNS     := build/signoff/lane/spec/lane
 FLOW_GDS := build/signoff/lane/spec/flow/typical/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
 plots: layouts
+	$(PYTHON) benches/plot_eye.py $(RUNS)/typical doc/plots/lane_eye_typical.png \
+	  "Typical corner, trained codes"
 	$(PYTHON) benches/plot_eye.py $(RUNS)/slow doc/plots/lane_eye_slow.png \
 	  "Slow corner, trained codes"
 	$(PYTHON) benches/plot_model.py $(RUNS)/typical doc/plots/bathtub_typical.png \

@@ -232,9 +232,13 @@ on this lane. Each is entered below in the same form.
        Its cost is cut inside the flow: the global router is steered to
        the upper metals, the core is filled to 50 %, and its routing runs
        on four threads, so that it ends with the lane's other benches.
-     - bench flow, hand run on commit 8dccbb2: the six flow rows met
-       (setup slack 0.313 ns at slow, hold slack 0.044 ns at fast, no
-       routing violation, 5 % derate) in 16 CPU minutes.
+     - bench flow in the clean-clone CI run of commit 36d8bf7: the six
+       flow rows met (setup slack 0.306 ns at slow, hold slack 0.029 ns
+       at fast, no routing violation, 5 % derate), the flow's run ending
+       before the model bench's last; that CI run took 3725 s, so both
+       analog faults now aim at rows of the threshold bench at typical
+       and the model bench reads the lane bench's block measurement of
+       the same inputs, and the flow stays in CI.
 
 4 Repairs after the first lane
 ==============================

@@ -1754,3 +1754,66 @@ logs, hand runs on this machine.
        minutes, the flow 16 (hand run). At 50 % utilisation the core
        shrinks from 394,861 to 314,719 um2 at the same cost, and on four
        threads the flow takes 7 minutes (hand run).
+
+29 CI time with the flow
+========================
+
+The first clean-clone CI run with the flow in it, of commit 36d8bf7,
+passed and took 3725 s against the 60 minutes asked. The table gives
+what ran long, its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The lane's rows ended 3348 s after its sign-off began; the model
+       bench's last mismatch sample ended at 3349 s and the flow at 3311
+       s.
+     - The rows are run in the locked file's order, so the model bench's
+       twelve runs and the flow start last. The model bench at each
+       nominal corner measured the same blocks as the lane bench there,
+       6.3 minutes of its 6.5 at typical, and its blocks matched the lane
+       bench's byte for byte.
+     - The lane and the model bench store their block measurement under
+       a hash of every input that it reads (the corner's header, its
+       cells, signoff's corner settings, the channel and the transmitter
+       swing in use, and the sources of the benches, levels and model),
+       and a run with the same hash reads it back and says so. At typical
+       the second model run took 30 s and gave the same blocks and
+       figures as the CI run (hand runs on commit 5b5c357).
+   * - The three faults took 368 s after the rows.
+     - The trim fault reran the model bench at typical (330 s), and the
+       threshold fault the threshold bench at four corners on two of the
+       cores that signoff gives each fault (367 s).
+     - A held-clock DC sweep of each comparator at trim codes 0 and 63
+       gives the trim DAC's sense and reach (trim_sense, 61.8 mV at
+       typical against -63.9 mV with the fault, hand runs), and both
+       faults aim at rows of the threshold bench at typical alone, which
+       runs in 2.3 minutes.
+
+30 Sensitivity runs on transistors
+==================================
+
+The lane bench was first run at typical with the far end lowered to
+100 mVppd (``make lane-swing-100``, hand run on commit 6b87fe1). The
+table gives what failed, its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bench stopped in its block measurements: no step of the
+       sampling-instant deck reached the even -h1 comparator.
+     - The step deck drives the pad with the bench transmitter's swing,
+       which the run had lowered with the rest. At 100 mVppd the step at
+       the CTLE output no longer crosses the -h1 threshold at the
+       bench's h1 code, so no instant can be read.
+     - The sampling instant is the receiver's, and the step deck keeps
+       the bench transmitter's own 800 mVppd; the far-end swing of a
+       sensitivity run reaches the pulses and the lane deck only.

@@ -143,9 +143,7 @@ def render(spec_folder, run_name):
     rows = rows_of()
     values, units = read_values(spec_folder / "values.csv")
     status = read_status(spec_folder / "table.md")
-    unknown = sorted(set(values) - set(rows))
-    if unknown:
-        raise ResultsError(f"rows not in the configuration: {', '.join(unknown)}")
+    removed = sorted(set(values) - set(rows))
 
     spread, corners = [], []
     for name, row in rows.items():
@@ -175,6 +173,8 @@ def render(spec_folder, run_name):
         "",
         table(["Row", "Unit", *CORNERS], corners),
         "",
+        *([f"The run also measured rows that the configuration no longer holds: {', '.join(removed)}.", ""]
+          if removed else []),
     ])
 
 

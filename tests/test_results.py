@@ -73,3 +73,10 @@ def test_row_missing_from_the_table_fails(tmp_path):
     (folder / "table.md").write_text("\n".join(lines[:3]) + "\n")
     with pytest.raises(results.ResultsError):
         results.render(folder, "run X")
+
+
+def test_a_row_since_removed_is_named(tmp_path):
+    folder = spec_folder(tmp_path)
+    with (folder / "values.csv").open("a") as handle:
+        handle.write("old_row,typical,1.0,runs,schematic\n")
+    assert "no longer holds: old_row." in results.render(folder, "run X")

@@ -23,73 +23,58 @@ own threshold and trim DAC.
 
 ## 2 Results
 
-The figures below come from the runs named. The comparator and the mux
-are extracted from their drawn layouts (capacitance only); every other
-leaf cell is the schematic (netlisted from xschem, estimated wire loads),
-and the link model is fed by those block measurements, as marked. At
-each corner the lane bench measures the blocks, trains the logic on the
-link model and runs the transistor lane at the boost, h1, trims and clock
-phase that the logic found there.
+The figures below come from the clean-clone `.ci/run` of commit 36d8bf7.
+The comparator and the mux are extracted from their drawn layouts
+(capacitance only); every other leaf cell is the schematic (netlisted
+from xschem, estimated wire loads), and the link model is fed by those
+block measurements, as marked. At each corner the lane bench measures the
+blocks, trains the logic on the link model and runs the transistor lane
+at the boost, h1, trims and clock phase that the logic found there. The
+datasheet (`doc/datasheet.rst`, section 3) gives every row's least,
+typical and greatest figure over the corners and mismatch samples of the
+same run.
 
-The comparator was resized against its offset after the CI run of
-fe7ea64: three input, two track and two latch devices a side, the preamp
-at twice the current with half the degeneration and load, DAC units
-doubled, and the CTLE's largest slice split into two devices a side. The
-mux's forcing pair and the DAC references' Vbe transistor are npn13G2v.
-Against its memory of its last decision, the comparator's latch now runs
-at twice the tail into half the load, and a neutralised track pair
-keeps the latched outputs from kicking the preamp's load nodes (datasheet,
-sections 4.2 and 4.7). The figures below come from the clean-clone
-`.ci/run` of commit 8913ef8, which holds that comparator, and the offset
-rows from that of commit d2bee11: in the first the offset bench stopped at
-6 of its 32 runs on two readings that the neutralised comparator's small
-or negative memory broke, mended in between (datasheet, section 4.7).
-Both runs gave the same lane, threshold and loop figures.
-
-| Figure | Value | Limit | Source and run |
+| Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (232 simulated) | 0, 127 bits or more | extracted comparator and mux, bench lane, CI run of 8913ef8 |
-| Eye height at the selected comparator's input | 226.0 (typical), 198.2 (slow), 218.3 (slow_cold), 220.5 (fast) mVppd | 60 (slow, extracted) | extracted comparator and mux, same run |
-| Model agreement eye against the transistor eye | 1.71, 1.89, 1.62, 1.64 % (same order) | 20 % | model and extracted comparator and mux, same run |
-| Training on the model; boost, h1 code | 91,428 (14, 18) typical; 103,512 (9, 19) slow; 104,272 (9, 19) slow_cold; 122,968 (14, 15) fast | 200,000 | model, bench lane, same run |
-| Budget eye at the trained code's own eye centre less the half-gap, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 162.7 mVppd, 0.73 UI typical; 129.5, 0.70 slow; 131.4, 0.64 slow_cold; 129.7, 0.61 fast | 0.3 UI (stretch) | model, bench lane, same run |
-| Energy from vcc and vdd | 17.91 pJ/bit at typical (15.49 slow, 15.57 slow_cold, 20.65 fast) | 20 at typical | extracted comparator and mux, bench lane, same run |
-| Comparator memory, half-gap after 7 of its own equal decisions | 0.73 typical, 1.49 slow, 0.91 slow_cold, 0.23 fast mV | 2 (own row) | extracted comparator and mux, bench threshold, same run |
-| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.2 mV, 2.77 mV, 0; 1.30 mV | 120, 4, 0; 2 | extracted comparator, bench threshold, same run |
-| Comparator delay, clock to half the latched output | 13.4 typical, 21.6 slow, 13.9 slow_cold, 9.9 fast ps | 40 | extracted comparator, `signoff/comparator.toml`, same run |
-| DFE loop, clock to the other half's mux output | 53.41 ps at slow (40.13 typical, 42.67 slow_cold, 32.97 fast) | 100 ps | extracted comparator and mux, bench loop, same run |
-| Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | same run |
-| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle, same run |
-| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | same run |
-| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.43 to 4.38 mV over 32 runs (8 samples at each corner), read to 1.2 mV or finer | 8 (4 stretch, missed at slow sample 6) | extracted comparator and mux, bench offset, CI run of d2bee11 |
-| Trim range, least of the four comparators | 52.0 mV at least (slow); 56.5 slow_cold, 59.9 typical, 66.6 fast | 40 | same run |
-| Trim cover, least range less the CTLE's movement | 46.0 mV at least (slow); 50.8 slow_cold, 54.1 typical, 61.1 fast | 40.5 (own row) | same run |
-| Stored trims' distance from their rails | 34.3 mV at least (slow) | 8 (own row) | same run |
-| Raw offset sigma of each comparator over 8 samples | 3.95 to 9.93 mV typical; 5.41 to 11.64 mV slow; 3.86 to 8.93 mV slow_cold; 3.46 to 8.45 mV fast, the odd -h1 comparator highest | 9 (own rows; odd -h1 at typical and slow pending) | same run |
-| Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | extracted comparator and mux, lane operating points, CI run of 8913ef8 |
-| Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic, same run |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset, same run |
-| Routed logic: setup and hold slack at the slow and fast Liberty corners, 5 % derate | setup 0.313 slow, 1.031 fast; hold 0.258 slow, 0.044 fast ns; 0 routing violations | 0 or more; 0 | RTL through the stock OpenROAD flow, bench flow, hand run on 8dccbb2 |
+| PRBS7 errors at 10 Gb/s through pads and channel, trained codes | 0 of 128 bits at each of typical, slow, slow_cold and fast (232 simulated) | 0, 127 bits or more | extracted comparator and mux, bench lane |
+| Eye height at the selected comparator's input | 226.0 (typical), 202.6 (slow), 223.1 (slow_cold), 226.6 (fast) mVppd | 60 (slow, extracted) | extracted comparator and mux, bench lane |
+| Model agreement eye against the transistor eye | 1.71, 1.85, 1.58, 1.74 % (same order) | 20 % | model and extracted comparator and mux, bench lane |
+| Training on the model; boost, h1 code | 93,100 (14, 18) typical; 96,520 (9, 18) slow; 103,056 (9, 18) slow_cold; 120,308 (15, 15) fast | 200,000 | model, bench lane |
+| Budget eye at the trained code's own eye centre less the half-gap, timing margin, at an estimated 1e-12 (1 mVrms, 1 ps rms assumed) | 162.7 mVppd, 0.73 UI typical; 129.5, 0.70 slow; 131.4, 0.64 slow_cold; 139.4, 0.63 fast | 0.3 UI (stretch) | model, bench lane |
+| Energy from vcc and vdd | 17.91 pJ/bit at typical (15.49 slow, 15.57 slow_cold, 20.65 fast) | 20 at typical | extracted comparator and mux, bench lane |
+| Comparator memory, half-gap after 7 of its own equal decisions | 0.73 typical, 1.49 slow, 0.91 slow_cold, 0.23 fast mV | 2 (own row) | extracted comparator and mux, bench threshold |
+| Speculative threshold at code 63, largest step, reversals; floor at code 0 (worst corners) | 133.2 mV, 2.77 mV, 0; 1.30 mV | 120, 4, 0; 2 | extracted comparator, bench threshold |
+| Comparator delay, clock to half the latched output | 13.4 typical, 21.6 slow, 13.9 slow_cold, 9.9 fast ps | 40 | extracted comparator, `signoff/comparator.toml` |
+| DFE loop, clock to the other half's mux output | 53.41 ps at slow (40.13 typical, 42.67 slow_cold, 32.97 fast) | 100 ps | extracted comparator and mux, bench loop |
+| Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | bench loop |
+| CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle |
+| CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | schematic, bench ctle |
+| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.43 to 4.38 mV over 32 runs (8 samples at each corner), read to 1.2 mV or finer | 8 (4 stretch, missed at slow sample 6) | extracted comparator and mux, bench offset |
+| Trim range, least of the four comparators | 52.0 mV at least (slow); 56.5 slow_cold, 59.9 typical, 66.6 fast | 40 | bench offset |
+| Trim cover, least range less the CTLE's movement | 46.0 mV at least (slow); 50.8 slow_cold, 54.1 typical, 61.1 fast | 40.5 (own row) | bench offset |
+| Stored trims' distance from their rails | 34.3 mV at least (slow) | 8 (own row) | bench offset |
+| Raw offset sigma of each comparator over 8 samples | 3.95 to 9.93 mV typical; 5.41 to 11.64 mV slow; 3.86 to 8.93 mV slow_cold; 3.46 to 8.45 mV fast, the odd -h1 comparator highest | 9 (own rows; odd -h1 at typical and slow pending) | bench offset |
+| Greatest Vce of a conducting npn13G2, div_reset held | 1.682 V fast, 1.463 V typical, 1.342 V slow_cold, 1.184 V slow (divider followers) | 1.4 V (own row, pending) | extracted comparator and mux, lane operating points |
+| Logic bench failures, untrimmable cases reported | 0, 3 | 0, 1 or more | RTL with the model, bench logic |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus, bench reset |
+| Routed logic: setup and hold slack at the slow and fast Liberty corners, 5 % derate | setup 0.306 slow, 1.033 fast; hold 0.230 slow, 0.029 fast ns; 0 routing violations; 9,551 cells, 173,542 um2 | 0 or more; 0 | RTL through the stock OpenROAD flow, bench flow |
 | Channel SDD21 at 5 GHz | -14.0 dB | 14 dB down | channel model and its netlist, `tests/test_channel.py` |
 
 A 128-bit run proves no low error rate, and ngspice's devices are silent
 in transient. Every deck takes tolerances of 1 nA and 10 uV, and the lane
-deck runs at reltol 1e-3 with 10 nA, falling back to 1e-4. The clean-clone
-CI run of commit 8913ef8 built both layouts, passed
-`signoff/comparator.toml` and `signoff/mux.toml` (DRC, LVS, extraction,
-the delay row), and ended `signoff/lane.toml` in SIGNOFF FAIL: the offset
-bench stopped at fast samples 3, 4, 5 and 7 and slow_cold sample 8, where
-a comparator's rising flip lay below its falling one, and at typical
-sample 6, where its decisions toggled about the threshold on a ramp. Both
-readings now take such a comparator (design failures, section 22). That
-run took 3816 s (64 minutes, against the 60 asked) and 376.3 CPU minutes
-on 8 cores. The clean-clone run of commit d2bee11 passed both cells'
-configurations, ended the lane's in SIGNOFF OPEN with every open row on
-the pending list, caught its 3 faults, and took 3565 s (59 minutes) and
-395.9 CPU minutes on 8 cores, against the 250 CPU minutes asked (pending
-as ci-cost); its offset bench took 172.7 CPU minutes against the plan's
-120 (offset-cost). Every row
-still open stands in `signoff/pending`, which `make check` prints.
+deck runs at reltol 1e-3 with 10 nA, falling back to 1e-4. The run built
+both layouts, passed `signoff/comparator.toml` and `signoff/mux.toml`
+(DRC, LVS, extraction, the delay row, the mux's layout fault), ended
+`signoff/lane.toml` in SIGNOFF OPEN with every open row on the pending
+list, caught its 3 faults and passed its 604 tests. It took 3725 s (62
+minutes, against the 60 asked) and 426.9 CPU minutes on 8 cores, against
+the 250 CPU minutes asked (pending as ci-cost); its offset bench took
+183.0 CPU minutes against the plan's 120 (offset-cost). Its faults then
+aimed at the model bench and at four corners of the threshold bench; they
+now aim at rows of the threshold bench at typical, and the model bench
+reads the lane bench's block measurement where its inputs are the same
+(datasheet, section 7). Every row still open stands in `signoff/pending`,
+which `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
@@ -116,14 +101,25 @@ under `$FLOW_HOME`, Magic, netgen, KLayout with its Python module
 (numpy, scipy, scikit-rf, matplotlib, pytest) and runs the test command,
 `make check`.
 
-Four commands do the work on a fresh machine:
+Two commands, in this order, set up and check a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the schematics, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures |
+| `make lane` | installs the Python packages of `requirements.txt`, netlists the schematics, draws the comparator and the mux, builds the logic and training libraries, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures (about 25 CPU minutes) |
+| `make check` | the test command: the same builds, the tests, `signoff run` on `signoff/supplies.toml`, `signoff/comparator.toml`, `signoff/mux.toml` and `signoff/lane.toml`, the pending list, the wall time and the CPU time |
+
+Longer runs stay outside CI as make targets; the datasheet records their
+results.
+
+| Command | What it does |
+|---|---|
+| `make plots` | after `make check`, draws the eyes at typical and slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs, both drawn cells and the routed logic, into `doc/plots/` |
 | `make flow` | places, routes and times the logic by the stock OpenROAD flow, as bench flow does, in `build/flow` |
-| `make check` | the test command: netlists, layouts, the logic and training libraries, tests, `signoff run` on `signoff/supplies.toml`, `signoff/comparator.toml`, `signoff/mux.toml` and `signoff/lane.toml`, the pending list and the wall time |
-| `make plots` | after `make check`, draws the eye at slow (transistors against the model), the model's bathtub and the training trace at typical from the lane bench's runs, both drawn cells and the routed logic, into `doc/plots/` |
+| `make offset-sweep-64` | the raw offset alone over 64 mismatch samples at slow and at typical, each comparator's mean, sigma, interval and trim coverage, and the offset histogram |
+| `make sensitivity` | after `make check`, the least far-end swing and the most channel loss at which the logic trains the model to an error-free lane at each corner, and the lane on a 0.5 dB channel, on the model |
+| `make -j3 lane-sensitivity` | the transistor lane at typical just inside both of those limits and on the 0.5 dB channel |
+| `make -j2 lane-loss`, `make lane-swing-N` | the transistor lane at typical on channels of 11 and 17 dB, or with a far-end swing of N mVppd |
+| `make shares`, `make memory` | each device group's share of the offset sigma, and the comparator's memory after runs of 1 to 300 equal decisions |
 
 ## 5 Contents
 
