@@ -1693,6 +1693,50 @@ was closed at every phase, and at 30 dB training ended in its closed-eye
 error (error 8) at every corner. The pulses are small-signal responses,
 so the sweep does not see the CTLE's compression at large swings.
 
+The transistor lane was run at typical just inside both limits and on
+the 0.5 dB channel (``make -j3 lane-sensitivity``, hand runs, the two
+channels on commit 6b87fe1 and the weak far end on a18a529, with the
+extracted comparator and mux and the other cells' schematics, 232 bits simulated and 128 compared, outside CI). Each run
+measures its own blocks on its own far end and channel, trains the logic
+on the model and runs the lane deck. The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Boost, h1 code, words
+     - Budget eye (mVppd), timing margin (UI)
+     - Errors of 128 bits
+     - Lane eye, agreement eye (mVppd)
+     - Energy (pJ/bit)
+   * - 100 mVppd far end, 14 dB
+     - 12, 1, 61,180
+     - 1.8, 0.123
+     - 0
+     - 26.6, 26.4
+     - 17.91
+   * - 800 mVppd, 20 dB
+     - 15, 18, 52,060
+     - 27.1, 0.271
+     - 0
+     - 120.0, 120.7
+     - 17.91
+   * - 800 mVppd, 0.5 dB
+     - 0, 31, 52,516
+     - 456.5, 0.899
+     - 0
+     - 353.4, 373.0
+     - 17.91
+
+Every deck of the three ran on its first solver try. Each run ends its
+make target in an error, because its rows eye_height_slow (at 100 mVppd,
+26.6 mVppd against the 60 that the specification asks at 800 mVppd) and
+lane_vce_held (1.4634 V, the held dividers' Vce that the pending list
+already carries) are judged against the specification's limits. The
+first try at 100 mVppd stopped in its sampling-instant deck (Design
+failures, section 30). On the 0.5 dB channel the model's agreement eye
+lies 5.5 % above the lane's, against 1.6 to 1.9 % on the 14 dB channel.
+
 7 Verification
 ==============
 

@@ -105,7 +105,7 @@ Two commands, in this order, set up and check a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages of `requirements.txt`, netlists the schematics, draws the comparator and the mux, builds the logic and training libraries, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures (about 25 CPU minutes) |
+| `make lane` | installs the Python packages of `requirements.txt`, netlists the schematics, draws the comparator and the mux, builds the logic and training libraries, trains the logic on the model at typical and runs the whole transistor lane there, printing its figures and rows (about 30 minutes); it exits non-zero while a row at typical is missed, today lane_vce_held of the pending list |
 | `make check` | the test command: the same builds, the tests, `signoff run` on `signoff/supplies.toml`, `signoff/comparator.toml`, `signoff/mux.toml` and `signoff/lane.toml`, the pending list, the wall time and the CPU time |
 
 Longer runs stay outside CI as make targets; the datasheet records their
