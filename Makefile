@@ -89,13 +89,15 @@ lane-sensitivity: lane-swing-$(SENSITIVITY_SWING) lane-loss-$(SENSITIVITY_LOSS) 
 SWEEP_SAMPLES ?= 64
 SWEEP_CORNERS ?= slow typical
 offset-sweep-64: netlists layouts
-	@status=0; for corner in $(SWEEP_CORNERS); do \
+# signoff sim ends non-zero here because the raw runs print none of the
+# checks' figures that the offset rows need; the summary judges the runs
+# and fails on any sample that printed no complete set of raw figures.
+	for corner in $(SWEEP_CORNERS); do \
 	  OFFSET_MODE=raw signoff sim signoff/lane.toml offset --corner $$corner --samples $(SWEEP_SAMPLES) \
-	    --out build/offset_sweep/$$corner || status=1; \
-	done; \
+	    --out build/offset_sweep/$$corner || true; \
+	done
 	$(PYTHON) benches/offset_sweep.py build/offset_sweep/summary.txt --plot doc/plots/offset_histogram.png \
-	  $(SWEEP_CORNERS:%=build/offset_sweep/%) || status=1; \
-	exit $$status
+	  $(SWEEP_CORNERS:%=build/offset_sweep/%)
 
 # ---------------------------------------------------------------- offset shares
 # Offset sigma of each device group at one corner, outside CI. Each group

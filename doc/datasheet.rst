@@ -741,6 +741,155 @@ trim_cover (at least 40.5 mV, 4.5 times that) hold the coverage at every
 corner; the sigma rows stand in ``signoff/pending``. The mean offset is
 not explained.
 
+Raw offset over 64 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-sweep-64`` runs the offset bench's raw part alone (CTLE
+offsets, the trim map and the clocked windows at code 32, no walk and no
+check, ``OFFSET_MODE=raw``) over 64 fixed-seed mismatch samples at slow
+and at typical, and ``benches/offset_sweep.py`` gives each comparator's
+mean, its sigma with the sigma's 90 % interval (chi-square, 63 degrees of
+freedom), its worst sample and its coverage. The coverage is judged on
+the side of the mean: the least trim reach on that side over the samples,
+less the CTLE offset's greatest movement over boost codes, must hold the
+mean's magnitude and 4.5 sigma, and the greatest half-gap as well while
+it is above the memory row's 2 mV (it was at most 1.94 mV, so no term was
+added). A comparator is covered where 4.5 sigma holds at the interval's
+upper sigma, covered at the estimate where it holds only at the sigma
+itself. The tables give the results in mV at the CTLE output (extracted
+comparator and mux, hand run on commit 0c4a4ca, 128 runs, 421 CPU
+minutes of ngspice, 71 minutes on eight cores, no sample failed). Its
+first 8 samples at slow gave the CI run of commit 36d8bf7's raw offsets
+exactly.
+
+The table gives the sweep at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Mean
+     - Sigma
+     - Sigma, 90 %
+     - Worst
+     - Side
+     - Cover
+     - Sigmas
+     - At upper sigma
+     - Verdict
+   * - even +h1
+     - -0.81
+     - 7.25
+     - 6.33 to 8.51
+     - -21.89
+     - code 63
+     - 42.1
+     - 5.69
+     - 4.85
+     - covered
+   * - even -h1
+     - 1.25
+     - 9.23
+     - 8.06 to 10.83
+     - 23.64
+     - code 0
+     - 43.8
+     - 4.61
+     - 3.93
+     - at the estimate only
+   * - odd +h1
+     - 1.08
+     - 9.56
+     - 8.35 to 11.22
+     - 22.34
+     - code 0
+     - 43.9
+     - 4.48
+     - 3.81
+     - not covered
+   * - odd -h1
+     - 1.71
+     - 8.65
+     - 7.56 to 10.16
+     - 22.37
+     - code 0
+     - 44.2
+     - 4.90
+     - 4.18
+     - at the estimate only
+
+The table gives the sweep at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Mean
+     - Sigma
+     - Sigma, 90 %
+     - Worst
+     - Side
+     - Cover
+     - Sigmas
+     - At upper sigma
+     - Verdict
+   * - even +h1
+     - -0.41
+     - 5.63
+     - 4.92 to 6.61
+     - -17.82
+     - code 63
+     - 50.0
+     - 8.80
+     - 7.50
+     - covered
+   * - even -h1
+     - 1.02
+     - 7.19
+     - 6.28 to 8.43
+     - 17.70
+     - code 0
+     - 51.9
+     - 7.08
+     - 6.03
+     - covered
+   * - odd +h1
+     - 1.12
+     - 7.36
+     - 6.43 to 8.64
+     - 17.38
+     - code 0
+     - 52.1
+     - 6.92
+     - 5.90
+     - covered
+   * - odd -h1
+     - 1.47
+     - 6.95
+     - 6.07 to 8.15
+     - 18.98
+     - code 0
+     - 52.5
+     - 7.35
+     - 6.27
+     - covered
+
+At typical every comparator is covered by 5.9 sigma or more. At slow
+the sigma of two comparators lies above the 9 mV of the own sigma rows
+(even -h1 9.23, odd +h1 9.56 mV), while the odd -h1 comparator, whose 8
+CI samples gave 11.64 mV, has 8.65 mV over 64. With the cover of 42 to
+44 mV at slow, odd +h1 holds 4.48 sigma, short of 4.5, and even -h1 and
+odd -h1 hold 4.5 only at the sigma itself. The sigma rows over 8 samples
+and trim_cover pass in CI, but the sweep shows the coverage at slow short
+by a few tenths of a sigma; it stands in ``signoff/pending`` as
+offset-cover-slow.
+
+.. image:: plots/offset_histogram.png
+
+Raw offsets at code 32 over 64 samples at slow and at typical (extracted
+comparator and mux, hand run of ``make offset-sweep-64`` on commit
+0c4a4ca).
+
 Comparator memory
 ~~~~~~~~~~~~~~~~~
 
@@ -1955,6 +2104,10 @@ them with their scripts and runs.
        h1 codes of its widest error-free trim shift, and the codes chosen
      - ``make plots`` (``benches/plot_model.py``)
      - bench lane at typical, clean-clone CI run of commit 36d8bf7 (model)
+   * - ``offset_histogram.png``: raw offsets at code 32 over 64 samples
+       at slow and at typical
+     - ``make offset-sweep-64`` (``benches/offset_sweep.py``)
+     - hand run on commit 0c4a4ca (extracted comparator and mux)
    * - ``comparator_layout.png`` and ``mux_layout.png``: the drawn cells
      - ``make plots`` (``layout/plot_layout.py``)
      - ``make layouts`` of commit 36d8bf7 in its clean-clone CI run

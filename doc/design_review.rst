@@ -448,8 +448,10 @@ each.
        sigma and its interval; in CI the sigma rows stay and the own row
        trim_rail_distance (each stored trim at least 8 mV from either
        rail) must hold in every sample.
-     - bench offset (trim_rail_distance); the 64-sample sweep is not
-       built and stands in ``signoff/pending`` as offset-sweep-64.
+     - bench offset (trim_rail_distance); ``make offset-sweep-64``, hand
+       run on commit 0c4a4ca: covered at typical by 5.9 sigma or more,
+       short at slow (odd +h1 4.48 sigma), pending as offset-cover-slow
+       (datasheet, section 4.7).
    * - V3
      - The README's eye plot at slow came from the schematic run of
        commit fe7ea64, beside a table of the extracted run.
@@ -524,5 +526,6 @@ each.
      - moderate
      - No such row; the coverage is judged on the 64-sample sweep, and CI
        holds trim_rail_distance in every sample.
-     - bench offset (trim_rail_distance); the sweep stands in
-       ``signoff/pending`` as offset-sweep-64.
+     - bench offset (trim_rail_distance); ``make offset-sweep-64``, hand
+       run on commit 0c4a4ca, judges the coverage (datasheet, section
+       4.7).
