@@ -458,11 +458,11 @@ each.
      - minor
      - Each plot is redrawn by its committed script from the run that the
        results table names, and the datasheet names that run under it.
-     - ``make plots``, run on the clean-clone CI run of commit d2bee11:
-       the eye, bathtub and training plots were redrawn from it, and the
-       datasheet's plots section names that run; the README's results
-       table names that run and the one of commit 8913ef8, whose lane
-       figures are the same.
+     - ``make plots``, run on the clean-clone CI run of commit 36d8bf7:
+       the eyes at typical and slow, the bathtub, the training trace and
+       the routed logic were redrawn from it; the datasheet names that
+       run under each plot, and the README's and the datasheet's result
+       tables name the same run.
    * - V4
      - The windows and checks stepped 2 mV, so every offset figure was
        read to +-1 mV, a quarter of the 4 mV stretch row.
