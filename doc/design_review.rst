@@ -238,7 +238,9 @@ on this lane. Each is entered below in the same form.
        before the model bench's last; that CI run took 3725 s, so both
        analog faults now aim at rows of the threshold bench at typical
        and the model bench reads the lane bench's block measurement of
-       the same inputs, and the flow stays in CI.
+       the same inputs, and the flow stays in CI. The clean-clone CI run
+       of commit 1b483d4 held the flow with the same figures and took
+       2607 s.
 
 4 Repairs after the first lane
 ==============================

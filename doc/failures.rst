@@ -1794,6 +1794,10 @@ what ran long, its cause and its fix.
        faults aim at rows of the threshold bench at typical alone, which
        runs in 2.3 minutes.
 
+With both fixes the clean-clone CI run of commit 1b483d4 gave the same
+figures, its rows ended 2470 s after the lane's sign-off began and its
+faults 129 s later, and it took 2607 s and 312.0 CPU minutes in all.
+
 30 Sensitivity runs on transistors
 ==================================
 

@@ -73,8 +73,11 @@ the 250 CPU minutes asked (pending as ci-cost); its offset bench took
 aimed at the model bench and at four corners of the threshold bench; they
 now aim at rows of the threshold bench at typical, and the model bench
 reads the lane bench's block measurement where its inputs are the same
-(datasheet, section 7). Every row still open stands in `signoff/pending`,
-which `make check` prints.
+(datasheet, section 7). With those changes the clean-clone run of commit
+1b483d4 gave the same figures, caught its 3 faults, passed its 651 tests
+and took 2607 s (43 minutes) and 312.0 CPU minutes on 8 cores, still over
+the 250 asked. Every row still open stands in `signoff/pending`, which
+`make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
 
