@@ -1978,7 +1978,10 @@ alone, and the model bench at each nominal corner reads the lane bench's
 block measurement where every input of it is the same (section 6). The
 run of 1b483d4, with those changes, took 2607 s (43 minutes) and 312.0
 CPU minutes: its rows ended 2470 s after the lane's sign-off began and
-its faults 129 s later, with the same figures. That of b62e934
+its faults 129 s later, with the same figures. The run of 2b4b419, whose
+change since was documents alone, took 3032 s and 366.3 CPU minutes
+(offset bench 171.4, lane 85.1, model 53.8), so the same code's cost
+varies by about a sixth from run to run. That of b62e934
 took 3293 s and 388.6 CPU minutes, that of 2fbfa17 2880 s, that of
 024145f 5582 s, against the plan's 60 minutes. With eight runs on eight
 cores each run costs about 1.4 times its CPU time alone (Design failures,

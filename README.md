@@ -76,7 +76,8 @@ reads the lane bench's block measurement where its inputs are the same
 (datasheet, section 7). With those changes the clean-clone run of commit
 1b483d4 gave the same figures, caught its 3 faults, passed its 651 tests
 and took 2607 s (43 minutes) and 312.0 CPU minutes on 8 cores, still over
-the 250 asked. Every row still open stands in `signoff/pending`, which
+the 250 asked; the run of commit 2b4b419, documents alone changed, took
+3032 s and 366.3 CPU minutes. Every row still open stands in `signoff/pending`, which
 `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
