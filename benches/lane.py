@@ -8,9 +8,7 @@ header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST), includes the
 hand-written levels above them from spice/, and works in $SIGNOFF_DIR.
 """
 
-import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -37,8 +35,6 @@ from model.blocks import H1_CODES, Blocks  # noqa: E402
 DATA_LOAD       = 10e-15      # logic input and wire, per data pin
 SETUP           = 150e-12     # capture window before clk312 rises
 HOLD            = 150e-12     # and after
-BLOCK_STORE     = blockrun.ROOT / "build" / "blocks"
-BLOCK_SOURCES   = ("benches/*.py", "spice/*.spice", "model/*.py")
 
 
 # ------------------------------------------------------------------
@@ -289,53 +285,6 @@ def measure_blocks(settings):
     return blocks, composition
 
 
-def measurement_key(settings):
-    """Hash of all that the block measurements read: the corner's model
-    header, its cells without their comment lines, signoff's corner
-    settings, the kit's folder, the channel netlist and transmitter swing
-    in use and the sources of the benches, levels and model."""
-    digest = hashlib.sha256()
-    digest.update(settings["header"].read_bytes())
-    cells = settings["netlist"].read_text().splitlines()
-    digest.update("\n".join(line for line in cells if not line.lstrip().startswith("*")).encode())
-    for name in sorted(os.environ):
-        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            digest.update(f"{name}={os.environ[name]}\n".encode())
-    digest.update(str(blockrun.kit_folder()).encode())
-    digest.update(decks.channel_netlist().read_bytes())
-    digest.update(repr(decks.transmitter_swing()).encode())
-    for pattern in BLOCK_SOURCES:
-        for path in sorted(blockrun.ROOT.glob(pattern)):
-            digest.update(path.name.encode())
-            digest.update(path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def stored_blocks(settings):
-    """Blocks and pulse composition at this corner, measured once for
-    the lane and the model bench.
-
-    The model bench at a nominal corner reads the same decks as the lane
-    bench there; where a run with the same measurement_key has stored
-    its blocks, they are read back, and the run says so on stderr.
-    """
-    key = measurement_key(settings)
-    path = BLOCK_STORE / f"{key}.json"
-    if path.is_file():
-        stored = json.loads(path.read_text())
-        print(f"lane: blocks of key {key} read from {path}, measured in {stored['folder']}", file=sys.stderr)
-        print("blocks_reused = 1")
-        return Blocks.from_json(stored["blocks"]), float(stored["composition"])
-    blocks, composition = measure_blocks(settings)
-    BLOCK_STORE.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".{os.getpid()}.part")
-    partial.write_text(json.dumps({"blocks": blocks.to_json(), "composition": composition,
-                                   "folder": str(settings["folder"])}))
-    os.replace(partial, path)
-    print("blocks_reused = 0")
-    return blocks, composition
-
-
 def bench_phase(centre):
     """Bench clock phase at the model's eye centre.
 
@@ -385,7 +334,7 @@ def run_model(settings):
     model; prints the model's figures and returns blocks, codes and phase,
     or None for codes and phase where the logic ended in an error."""
     folder = settings["folder"]
-    blocks, composition = stored_blocks(settings)
+    blocks, composition = measure_blocks(settings)
     (folder / "blocks.json").write_text(blocks.to_json())
     print(f"pulse_composition_pct = {composition * 100:.3f}")
     try:
@@ -433,7 +382,10 @@ def run_lane(settings):
     folder = settings["folder"]
     blocks, codes, phase = run_model(settings)
     if codes is None:
-        raise SystemExit("lane: no trained codes for the transistor lane")
+        # Training's figures and the logic's error are already printed;
+        # the lane's rows then fail on their missing figures.
+        print("lane: no trained codes, so no transistor lane", file=sys.stderr)
+        return
 
     bits = measure.prbs7(decks.BITS_SENT, decks.PRBS_SEED)
     before = blockrun.child_seconds()

@@ -26,7 +26,7 @@ def figures(text):
 
 
 def run(monkeypatch, tmp_path, capsys, blocks, codes=None):
-    monkeypatch.setattr(lane, "stored_blocks", lambda settings: (blocks, 0.01))
+    monkeypatch.setattr(lane, "measure_blocks", lambda settings: (blocks, 0.01))
     if codes is not None:
         monkeypatch.setattr(lanemodel, "train_on_model", lambda blocks: codes)
     result = lane.run_model({"folder": tmp_path})
@@ -37,6 +37,19 @@ def test_closed_eye_ends_in_the_logic_error_as_a_figure(monkeypatch, tmp_path, c
     (_, codes, phase), printed = run(monkeypatch, tmp_path, capsys, synthetic_blocks(loss_db=30.0))
     assert codes is None and phase is None
     assert printed["training_done"] == "0" and printed["logic_error"] == "8"
+
+
+def test_training_error_ends_the_lane_bench_before_its_transistor_lane(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(lane, "measure_blocks", lambda settings: (synthetic_blocks(loss_db=30.0), 0.01))
+
+    def no_deck(*arguments):
+        raise AssertionError("a transistor deck ran after a training error")
+
+    monkeypatch.setattr(lane.blockrun, "run_tries", no_deck)
+    lane.run_lane({"folder": tmp_path})
+    printed = figures(capsys.readouterr().out)
+    assert printed["training_done"] == "0" and printed["logic_error"] == "8"
+    assert "bit_errors" not in printed and "eye_height_mv" not in printed
 
 
 def test_code_closed_at_every_phase_is_a_figure_not_a_traceback(monkeypatch, tmp_path, capsys):
