@@ -39,8 +39,8 @@ CLOCK_HIGH      = 0.2         # held clock emf vcc - 0.2 +- 0.2 V, per side
 SEGMENT_STEP    = 5e-9        # transient step ceiling while levels hold
 
 MAP_START       = 5e-9        # code 32 from the operating point on
-MAP_FIRST       = 30e-9       # code 0, after the jump from code 32
-MAP_LEVEL       = 3e-9        # every other code, one above the last
+MAP_BASE        = 40          # bit weights are read about this code
+MAP_LEVEL       = 3e-9        # a weight code, for each 4 codes of its jump
 MAP_EDGE        = 0.5e-9      # code pins step in this time
 MAP_INPUTS      = (-90e-3, -45e-3, 45e-3, 90e-3)    # preamp curve at code 32, CTLE output about its offset, V
 MAP_SETTLE      = 50e-9       # each of them, for the pairs' self-heating
@@ -223,32 +223,58 @@ def measure_ctle(settings):
 # ------------------------------------------------------------------
 
 
-def map_level(code):
-    """Length of a code's level in the map transient.
+def weight_codes():
+    """The codes whose levels give the bit weights: the base, then the
+    base with each bit in turn inverted. Every one keeps 8 units or more
+    on each side of the DAC, whose cascodes settle within a level then
+    (the drift over its last quarter at codes 1 and 63 was 195 and 56 uV
+    input-referred with 3 ns a code, against 27 uV at code 3; typical,
+    sample 1)."""
+    return [MAP_BASE] + [MAP_BASE ^ (1 << bit) for bit in range(6)]
 
-    Near either end one side of the DAC carries a few units, and its
-    cascode settles slowly: with 3 ns a code, the drift over the last
-    quarter of the level was 195 uV (input-referred) at code 1 and 56 uV
-    at code 63, against 27 uV at code 3 (typical, sample 1). A code whose
-    smaller side carries n units of 8 or fewer holds 8/n times as long.
-    """
-    units = min(code, TRIM_CODES - code)
-    return MAP_LEVEL * max(1, int(np.ceil(8 / units)))
+
+def map_level(jump):
+    """Length of a level reached by a jump of this many codes: MAP_LEVEL
+    for every 4 codes or part of them. With 3 ns alone, the level after a
+    jump of 24 codes drifted 87 uV and one after 48 codes 178 uV over its
+    last quarter, input-referred (typical, nominal)."""
+    return MAP_LEVEL * max(1, int(np.ceil(abs(jump) / 4)))
 
 
 def map_rows():
     """Levels of the map transient in turn, each a code and an input (CTLE
-    output less its offset, V): code 32 at the operating point, a long
-    level at code 0 after the jump, one code up a level to 63, then code
-    32 at each of MAP_INPUTS."""
-    plan = [(TRIM_START, 0.0, MAP_START), (0, 0.0, MAP_FIRST)]
-    plan += [(code, 0.0, map_level(code)) for code in range(1, TRIM_CODES)]
+    output less its offset, V): code 32 at the operating point, the
+    weight codes, then code 32 at each of MAP_INPUTS."""
+    plan, previous = [(TRIM_START, 0.0, MAP_START)], TRIM_START
+    for code in weight_codes():
+        plan.append((code, 0.0, map_level(code - previous)))
+        previous = code
     plan += [(TRIM_START, move, MAP_SETTLE) for move in MAP_INPUTS]
     rows, start = [], 0.0
     for code, move, length in plan:
         rows.append({"code": code, "input": move, "start": start, "end": start + length, "length": length})
         start += length
     return rows
+
+
+def weighted_codes(levels):
+    """Load-node difference at every trim code, (64,), from those at the
+    weight codes in their order: each bit adds what inverting it in the
+    base added, with the sign of the base's bit.
+
+    The DAC steers each bit's current to one load node or the other, so
+    the difference is a sum of the bits' shares. On the full 64-code maps
+    of 8 typical samples that sum stood within 0.21 mV of every code,
+    input-referred (base 40).
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (7,) or not np.all(np.isfinite(levels)):
+        raise ValueError("weighted codes: finite levels at the base and its six neighbours are needed")
+    base = levels[0]
+    weights = np.array([(levels[1 + bit] - base) * (-1 if MAP_BASE >> bit & 1 else 1) for bit in range(6)])
+    codes = np.arange(TRIM_CODES)
+    bits = np.array([((codes >> bit) & 1) - ((MAP_BASE >> bit) & 1) for bit in range(6)])
+    return base + weights @ bits
 
 
 def stepped(rows, value_of):
@@ -277,12 +303,6 @@ def steered_vectors():
             for side in ("p", "n")]
 
 
-def tracking_vectors():
-    """Outputs of the comparators of the half that tracks in the map."""
-    return [node for name in NAMES if decks.COMPARATORS[name]["half"] == "even"
-            for node in decks.comparator_output(name)]
-
-
 def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
     """Front end with the clock held, the even half tracking, through the
     map's levels; gain is the CTLE's pad gain at boost code 0."""
@@ -293,9 +313,9 @@ def map_deck(settings, rows, gain, solver=SOLVER, step=SEGMENT_STEP):
     codes = [line for line in decks.code_sources(settings, MEASURE_BOOST, 0, (TRIM_START,) * 4,
                                                  cal=1, force=1).splitlines()
              if line.split()[0].lower() not in waves]
-    vectors = " ".join(CTLE_VECTORS + steered_vectors() + tracking_vectors())
+    vectors = " ".join(CTLE_VECTORS + steered_vectors())
     return "\n".join([
-        "* offset: trim DAC map at every code and preamp curve, clock held, cal on",
+        "* offset: trim DAC bit weights and preamp curve, clock held, cal on",
         decks.includes(settings, decks.FRONT_LEVELS),
         decks.supplies(settings),
         transmitter(settings, f"Vdifference difference 0 {measure.pwl_text(difference)}"),
@@ -407,21 +427,17 @@ def dac_figures(thresholds):
 
 def read_map(folder, rows, level):
     """Balance of every comparator's preamp at code 32 (V at the CTLE
-    output), its map of threshold shifts from code 32, (4, 64), and the
-    tracking comparators' held-clock thresholds at code 32 (NaN for the
-    other half, or where the outputs do not cross once)."""
+    output) and its map of threshold shifts from code 32, (4, 64)."""
     steered = steered_vectors()
-    tracking = tracking_vectors()
-    time, columns = measure.read_wrdata(folder / "map.dat", CTLE_VECTORS + steered + tracking)
+    time, columns = measure.read_wrdata(folder / "map.dat", CTLE_VECTORS + steered)
     output, _ = settled(time, columns["v(ctle_p)"] - columns["v(ctle_n)"], rows)
     if abs(output[0] - level) > DRAW_TOLERANCE:
         raise ValueError(f"CTLE offset {level * 1e3:.3f} mV alone and {output[0] * 1e3:.3f} mV in the "
                          "front end: the decks do not share their mismatch draws")
-    codes = [i for i, row in enumerate(rows) if row["input"] == 0.0][1:]
-    if [rows[i]["code"] for i in codes] != list(range(TRIM_CODES)):
-        raise ValueError("map rows do not run through every code in order")
-    curve = sorted([codes[TRIM_START]] + [i for i, row in enumerate(rows) if row["input"] != 0.0],
-                   key=lambda i: rows[i]["input"])
+    weighted = [i for i, row in enumerate(rows) if row["input"] == 0.0][1:]
+    if [rows[i]["code"] for i in weighted] != weight_codes() or rows[0]["code"] != TRIM_START:
+        raise ValueError("map rows are not code 32 and the weight codes in order")
+    curve = sorted([0] + [i for i, row in enumerate(rows) if row["input"] != 0.0], key=lambda i: rows[i]["input"])
     balances, shifts = [], []
     for k, name in enumerate(NAMES):
         load, drift = settled(time, columns[steered[2 * k]] - columns[steered[2 * k + 1]], rows)
@@ -432,54 +448,25 @@ def read_map(folder, rows, level):
               f"levels drifting {creep * 1e6:.1f} uV at most", file=sys.stderr)
         if creep > MAP_DRIFT:
             raise ValueError(f"{name}'s trim map still drifts {creep * 1e3:.3f} mV at the end of a level")
-        shifts.append(trim_map(output[curve], load[curve], load[codes], balances[-1]))
-    held = np.full(len(NAMES), np.nan)
-    for k, name in enumerate(NAMES):
-        plus, minus = decks.comparator_output(name)
-        if plus in tracking:
-            decision, _ = settled(time, columns[plus] - columns[minus], rows)
-            held[k] = held_threshold(decision[codes], shifts[k], level)
-            print(f"offset: {name} tracking, held-clock threshold at code 32 {held[k] * 1e3:.3f} mV",
-                  file=sys.stderr)
-    return np.array(balances), np.array(shifts), held
-
-
-def held_threshold(outputs, shifts, level):
-    """Threshold at code 32 of a tracking comparator, V at the CTLE output,
-    from its output difference at every trim code with the CTLE output at
-    level: where the outputs cross zero the code's threshold equals level.
-    Linear between the two codes about the crossing; NaN where the outputs
-    do not cross exactly once."""
-    outputs = np.asarray(outputs, dtype=float)
-    shifts = np.asarray(shifts, dtype=float)
-    if outputs.shape != (TRIM_CODES,) or shifts.shape != (TRIM_CODES,):
-        raise ValueError(f"held threshold: {TRIM_CODES} outputs and shifts are needed")
-    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(shifts)) and np.isfinite(level)):
-        raise ValueError("held threshold: NaN or infinity in the outputs or shifts")
-    changes = np.nonzero((outputs[1:] > 0) != (outputs[:-1] > 0))[0]
-    if changes.size != 1:
-        return np.nan
-    i = changes[0]
-    share = outputs[i] / (outputs[i] - outputs[i + 1])
-    return float(level - (shifts[i] + share * (shifts[i + 1] - shifts[i])))
+        shifts.append(trim_map(output[curve], load[curve], weighted_codes(load[weighted]), balances[-1]))
+    return np.array(balances), np.array(shifts)
 
 
 def measure_map(settings, level, gain):
-    """Preamp balance at code 32, each trim DAC's threshold shifts and the
-    tracking half's held-clock thresholds (read_map), by one held-clock
-    run of the front end.
+    """Preamp balance at code 32 and each trim DAC's threshold shifts
+    (read_map), by one held-clock run of the front end.
 
     DC sweeps through the codes fell back to gmin stepping at most codes
     (several seconds each), where the code's switches changed over, and
     did so with the code pins ramped between codes as well; DC sweeps of
     the input at code 32 failed every fallback at some points and went on
     to a transient operating point, minutes long (typical, sample 1). A
-    held-clock transient that steps the four DACs one code a level
-    settles within a few ns a code instead; each code is read at its
-    level's end, where what it steers between the preamp's load nodes has
-    settled. The same run holds code 32 at inputs about the offset for
-    the preamp's curve, through which a code's share is referred to the
-    input.
+    held-clock transient that steps the four DACs through the weight
+    codes settles within a few ns a code instead; each code is read at
+    its level's end, where what it steers between the preamp's load nodes
+    has settled. The same run holds code 32 at inputs about the offset
+    for the preamp's curve, through which a code's share is referred to
+    the input.
     """
     folder = settings["folder"]
     rows = map_rows()
@@ -618,7 +605,7 @@ def trim_table(settings):
     map, and the CTLE's offset at every boost code with cal on, as the
     link model takes them."""
     ctle_offsets, gains = measure_ctle(settings)
-    _, shifts, _ = measure_map(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
+    _, shifts = measure_map(settings, ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST])
     return trim_steps(shifts), ctle_offsets
 
 
@@ -1067,17 +1054,6 @@ def clocked_windows(settings, name, measurements, ctle_offsets, gains, thermal):
                      f"both ways within {WINDOW_ROUNDS} decks")
 
 
-def expected_centres(balances, held):
-    """Centre of each comparator's first window: its held-clock threshold
-    where the map gave one, else its preamp balance moved by the mean
-    shift of the held-clock thresholds from their balances."""
-    balances = np.asarray(balances, dtype=float)
-    held = np.asarray(held, dtype=float)
-    known = np.isfinite(held)
-    shift = float(np.mean(held[known] - balances[known])) if known.any() else 0.0
-    return np.where(known, held, balances + shift)
-
-
 def rewalk(by_code, code, level, residual):
     """Walk of one comparator at one boost code again, on its map moved by
     what the clocked check found there.
@@ -1250,16 +1226,16 @@ def main():
     # map and windows at code 32
     ctle_offsets, gains = measure_ctle(settings)
     level, gain = ctle_offsets[MEASURE_BOOST], gains[MEASURE_BOOST]
-    balances, shifts, held = measure_map(settings, level, gain)
+    balances, shifts = measure_map(settings, level, gain)
     thermal = measure_settled(settings, ctle_offsets, gains)
-    expected = expected_centres(balances, held)
+    # Each window at code 32 is centred on its comparator's preamp balance.
     raw = clocked_windows(settings, "raw", [{"kind": "raw", "comparator": k, "boost": MEASURE_BOOST,
                                              "trims": (TRIM_START,) * 4, "centre": centre}
-                                            for k, centre in enumerate(expected)], ctle_offsets, gains, thermal)
+                                            for k, centre in enumerate(balances)], ctle_offsets, gains, thermal)
     for k, found in enumerate(raw):
         print(f"offset: {NAMES[k]} at code 32 flips at {found['rising'] * 1e3:.3f} mV rising and "
-              f"{found['falling'] * 1e3:.3f} mV falling, window centre {expected[k] * 1e3:.3f} mV, "
-              f"preamp balance {balances[k] * 1e3:.3f} mV", file=sys.stderr)
+              f"{found['falling'] * 1e3:.3f} mV falling, preamp balance {balances[k] * 1e3:.3f} mV",
+              file=sys.stderr)
     rising = np.array([found["rising"] for found in raw])[:, None] + shifts
     falling = np.array([found["falling"] for found in raw])[:, None] + shifts
     centre = 0.5 * (rising + falling)

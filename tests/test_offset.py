@@ -110,14 +110,15 @@ def loads_of(shifts, gain=GAIN, base=0.013):
     return base - gain * np.asarray(shifts)
 
 
-def test_map_rows_run_every_code_upward_then_the_inputs():
+def test_map_rows_hold_code_32_the_weight_codes_then_the_inputs():
     rows = offset.map_rows()
-    assert [row["code"] for row in rows] == [32] + list(range(64)) + [32] * 4
+    assert offset.weight_codes() == [40, 41, 42, 44, 32, 56, 8]
+    assert [row["code"] for row in rows] == [32] + offset.weight_codes() + [32] * 4
     assert [row["input"] for row in rows[-4:]] == list(offset.MAP_INPUTS)
     assert all(row["input"] == 0.0 for row in rows[:-4])
-    assert rows[1]["length"] == offset.MAP_FIRST and rows[10]["length"] == offset.MAP_LEVEL
-    assert [rows[1 + code]["length"] / offset.MAP_LEVEL for code in (1, 2, 3, 4, 8, 60, 61, 62, 63)] == \
-        pytest.approx([8, 4, 3, 2, 1, 2, 3, 4, 8])
+    assert rows[0]["length"] == offset.MAP_START
+    assert [row["length"] / offset.MAP_LEVEL for row in rows[1:8]] == pytest.approx([2, 1, 1, 1, 3, 6, 12])
+    assert all(min(code, 64 - code) >= 8 for code in offset.weight_codes())
     assert all(later["start"] == pytest.approx(earlier["end"]) for earlier, later in zip(rows, rows[1:]))
 
 
@@ -133,7 +134,34 @@ def test_code_waves_hold_each_code_at_its_level_end():
     assert np.all(np.diff(times) > 0)
     inputs = offset.stepped(rows, lambda row: row["input"] / 0.25)
     assert np.interp(rows[-1]["end"], *np.array(inputs).T) == pytest.approx(offset.MAP_INPUTS[-1] / 0.25)
-    assert np.interp(rows[40]["end"], *np.array(inputs).T) == 0.0
+    assert np.interp(rows[3]["end"], *np.array(inputs).T) == 0.0
+
+
+def dac_loads(weights, zero=0.013):
+    """Load-node difference at every code of a DAC whose bit b adds
+    weights[b] when set."""
+    codes = np.arange(64)
+    return zero + np.array([sum(weights[bit] for bit in range(6) if code >> bit & 1) for code in codes])
+
+
+def test_weighted_codes_rebuild_a_mismatched_dac_from_its_weight_codes():
+    # unequal bits, the top one short of the others' sum, so the carry steps back
+    weights = np.array([-1.1e-3, -1.9e-3, -4.2e-3, -7.6e-3, -16.5e-3, -30.0e-3])
+    loads = dac_loads(weights)
+    rebuilt = offset.weighted_codes(loads[offset.weight_codes()])
+    assert rebuilt == pytest.approx(loads, abs=1e-12)
+    assert rebuilt[32] - rebuilt[31] == pytest.approx(-30.0e-3 - sum(weights[:5]))
+    assert rebuilt[0] - rebuilt[63] == pytest.approx(-sum(weights))
+
+
+def test_weighted_codes_follow_a_reversed_dac_and_refuse_garbled_levels():
+    loads = dac_loads(np.array([1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3]))
+    rebuilt = offset.weighted_codes(loads[offset.weight_codes()])
+    assert np.all(np.diff(rebuilt) > 0) and rebuilt == pytest.approx(loads, abs=1e-12)
+    with pytest.raises(ValueError):
+        offset.weighted_codes(loads[offset.weight_codes()][:6])
+    with pytest.raises(ValueError):
+        offset.weighted_codes(np.where(np.arange(7) == 3, np.nan, loads[offset.weight_codes()]))
 
 
 def test_trim_map_takes_codes_back_through_a_linear_preamp():
@@ -217,38 +245,6 @@ def test_balance_interpolates_the_crossing_of_the_load_nodes():
         offset.balance(x, np.where(x > 0.05, np.nan, x))
     with pytest.raises(ValueError):
         offset.balance(x[:1], x[:1])
-
-
-def test_held_threshold_where_the_tracking_outputs_cross_in_either_polarity():
-    shifts = carried(2e-3)
-    for threshold in (0.010, 0.011, -0.0234):
-        outputs = 0.4 * (0.001 - (threshold + shifts))
-        assert offset.held_threshold(outputs, shifts, 0.001) == pytest.approx(threshold)
-        assert offset.held_threshold(-outputs, shifts, 0.001) == pytest.approx(threshold)
-
-
-def test_held_threshold_without_a_single_crossing_is_nan():
-    shifts = carried(2e-3)
-    assert np.isnan(offset.held_threshold(np.full(64, 0.3), shifts, 0.0))
-    outputs = 0.4 * (0.0 - (0.010 + shifts))
-    outputs[5] = 0.2
-    assert np.isnan(offset.held_threshold(outputs, shifts, 0.0))
-
-
-def test_held_threshold_refuses_garbled_input():
-    shifts = carried(2e-3)
-    outputs = 0.4 * (0.0 - (0.010 + shifts))
-    with pytest.raises(ValueError):
-        offset.held_threshold(outputs[:63], shifts, 0.0)
-    with pytest.raises(ValueError):
-        offset.held_threshold(np.where(np.arange(64) == 9, np.nan, outputs), shifts, 0.0)
-    with pytest.raises(ValueError):
-        offset.held_threshold(outputs, shifts[:63], 0.0)
-
-
-def test_map_saves_the_tracking_half_only():
-    even = [*decks.comparator_output("even_plus"), *decks.comparator_output("even_minus")]
-    assert offset.tracking_vectors() == even
 
 
 def test_read_map_refuses_a_missing_table(tmp_path):
@@ -762,12 +758,6 @@ def test_window_flips_refuse_a_bounce():
     bounce[2] = True
     with pytest.raises(ValueError):
         offset.window_flips(up, bounce, down, down > 0.0)
-
-
-def test_expected_centres_move_balances_by_the_held_shift():
-    centres = offset.expected_centres([0.001, 0.002, -0.004, 0.0], [0.004, 0.003, np.nan, np.nan])
-    assert centres == pytest.approx([0.004, 0.003, -0.002, 0.002])
-    assert offset.expected_centres([0.001, 0.002], [np.nan, np.nan]) == pytest.approx([0.001, 0.002])
 
 
 def test_group_shares_a_window_a_select_at_code_32_and_one_a_check():
