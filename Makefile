@@ -133,6 +133,8 @@ check:
 	  $(MAKE) --no-print-directory signoff || status=1; \
 	  wait $$tests || status=1; \
 	  echo "---------------- tests"; cat build/tests.log; \
+	  echo "---------------- CPU by bench"; \
+	  $(PYTHON) benches/cpu_report.py build/signoff || status=1; \
 	fi; \
 	$(MAKE) --no-print-directory pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \

@@ -156,21 +156,22 @@ def composed(responses):
     return result
 
 
-# Solver options of the pulse deck, tried in turn. Direct Newton first:
-# with the drawn cells at typical sample 8 gmin stepping from the start
-# failed one of the seven operating points after 12 CPU minutes, where
-# direct Newton with gmin stepping behind it ran all seven in 81 s;
-# elsewhere it costs 15 to 28 s more a deck, with responses within 1e-5
-# (hand runs on the decks of the CI run of the layout branch on commit
-# 914bcfe). With a reversed trim DAC one failed at fast (the fault
+# Solver options of the pulse deck, tried in turn. Gmin stepping at
+# reltol 1e-4 first: at typical, nominal, its seven operating points took
+# 108 CPU s against 294 s for direct Newton, whose tries fell back to
+# gmin stepping at every code, with responses within 3e-7 of those (hand
+# runs on the deck of bench model). On the neutralised comparator at
+# typical sample 8 direct Newton failed after 214 s and gmin stepping at
+# 1e-3 after 434 s, where gmin stepping at 1e-4 ran through in 50 s (CI
+# run of commit 8913ef8). Direct Newton comes next: with the drawn cells
+# at typical sample 8 gmin stepping at 1e-3 failed one of the seven
+# operating points after 12 CPU minutes, where direct Newton ran all seven
+# in 81 s (hand runs on the decks of the CI run of the layout branch on
+# commit 914bcfe). With a reversed trim DAC one failed at fast (the fault
 # trim_sense_reversed) and ran through at reltol 1e-4. At slow_cold, with
 # the same fault, every one of those failed and the clock held the other
 # way round, which swaps the halves' track and hold loads, ran through.
-# Gmin stepping at reltol 1e-4 comes before it at 1e-3: on the neutralised
-# comparator at typical sample 8 direct Newton failed after 214 s and gmin
-# stepping at 1e-3 after 434 s, and at 1e-4 it ran through in 50 s (CI run
-# of commit 8913ef8).
-PULSE_SOLVERS   = (("newton", ("", False)), ("tight", (blockrun.NOOPITER + "\n" + blockrun.TIGHT, False)),
+PULSE_SOLVERS   = (("tight", (blockrun.NOOPITER + "\n" + blockrun.TIGHT, False)), ("newton", ("", False)),
                    ("gmin", (blockrun.NOOPITER, False)), ("swapped", (blockrun.NOOPITER, True)))
 
 

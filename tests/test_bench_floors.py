@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 # measurements; the top the training on the model, and above it the lane
 # and model benches' entry and the scripts that read their runs.
 FLOORS = [
-    ("helpers",              {"netlist", "lanemeasure"}),
+    ("helpers",              {"netlist", "lanemeasure", "cpu_report"}),
     ("deck parts",           {"blockrun", "decks", "devices"}),
     ("shared block parts",   {"comparators"}),
     ("block measurements",   {"pulses", "instants", "threshold", "offset", "loop", "memory", "mismatch_shares"}),
