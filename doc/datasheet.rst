@@ -574,10 +574,13 @@ Bench offset (``benches/offset.py``) runs term, CTLE and both DFE halves
 with cal on, h1 at code 0 and the far end idle, as the logic calibrates,
 with 8 fixed-seed mismatch samples at every corner. It measures the
 CTLE's offset and pad gain at all sixteen boost codes from DC points, and
-maps each comparator's trim DAC at all 64 codes in one held-clock run of
-the same front end: the four DACs step a code a level, and each code's
-load-node difference is taken back to the input through that comparator's
-own preamp curve, measured in the same run at code 32.
+maps each comparator's trim DAC at all 64 codes from one held-clock run of
+the same front end. The four DACs step through code 40 and the six codes
+one bit from it, so each bit's weight is read at the slicer's load nodes,
+and every code's load-node difference is their sum. That difference is
+taken back to the input through the comparator's own preamp curve,
+measured in the same run at code 32. On the 64-code maps of 8 typical
+samples the sum stood within 0.21 mV of every code, input-referred.
 
 The comparator remembers its decisions (below, Comparator memory), so every clocked
 figure is read where the comparator operates. One settling deck a run
