@@ -1945,20 +1945,22 @@ catches each.
        aimed at threshold_monotonic at all four corners)
    * - trim_sense_reversed
      - each slicer's trim DAC drives inj_p with out_p
-     - trim_sense, the threshold bench's held-clock shift of each
-       threshold from trim code 32 to codes 0 and 63 at typical: -63.9 mV
-       with the fault against 61.8 mV without (hand runs of bench
-       threshold at typical on commit dbbdcb5 and on a patched copy); the
-       model bench's training then ends in error 6 (hand run on a patched
-       copy of commit 87fffdb)
+     - training_done_typical, the model bench's nominal run at typical,
+       whose trim maps are read at the slicer's load nodes: every
+       comparator's trim step at code 0 reads +64.0 mV with the fault
+       against -63.9 mV without (``tests/test_trim_map_fault.py`` and a
+       hand run of its measurement on commit eecdc03), so the walk on the
+       model runs to a rail and training ends in error 6
    * - mux_b_pair_crossed
      - the mux script crosses the b pair's collectors onto the output
        buses
      - LVS of ``signoff/mux.toml``
 
-Each fault reruns its row's bench, so both analog faults aim at own rows
-of the threshold bench at typical alone, which runs in about 2.3 minutes,
-while threshold_monotonic and trim_range hold every corner. Aimed at the
+Each fault reruns its row's bench, so the threshold fault aims at an own
+row of the threshold bench at typical alone, which runs in about 2.3
+minutes, and the trim fault at the model bench's one nominal run, while
+threshold_monotonic, trim_range and training_done hold every corner.
+trim_sense stays as a static check of each DAC's sense at typical. Aimed at the
 model bench and at the threshold bench's four corners they took 5.5 and
 6.1 minutes after the rows (CI run of commit 36d8bf7). The layout fault ``mux_b_pair_crossed`` stands in
 ``signoff/mux.toml`` (section 4.9).

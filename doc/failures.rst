@@ -1821,3 +1821,54 @@ table gives what failed, its cause and its fix.
      - The sampling instant is the receiver's, and the step deck keeps
        the bench transmitter's own 800 mVppd; the far-end swing of a
        sensitivity run reaches the pulses and the lane deck only.
+
+31 CI cost without shared results
+=================================
+
+The block store of section 29 broke the rule that benches share no
+results: the model bench's figures at the nominal corners hung on the
+order in which signoff started the benches. It was removed. The lane
+bench measures its own blocks and trains at every corner, and the model
+bench runs its 8 mismatch samples and one nominal run at typical, which
+adds that run and the trim fault's model run (about 9 CPU minutes each
+at typical) to CI. The table gives what was tried to pay for them and
+what it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each trim map took 105 to 129 CPU s of a bench offset sample at
+       typical, and ran in 45 runs of CI (offset, model and lane).
+     - The held-clock map deck stepped all 64 codes, with long levels
+       where one side of the DAC carries few units.
+     - The DAC steers each bit's current to one load node or the other,
+       so each code's load-node difference is the sum of its bits'
+       weights. The deck steps through code 40 and the six codes one bit
+       from it. On the 64-code maps of the 8 typical samples of a run of
+       bench offset on commit 6f1c106 the sum stood within 0.21 mV of
+       every code (0.35 mV about code 24), input-referred. The map now
+       takes 23 to 48 CPU s a sample (typical, eight runs on eight
+       cores, hand run on commit 89736b2).
+   * - The first map by bit weights failed its drift check at typical:
+       178 uV over the last quarter of a level.
+     - With 3 ns a level, the level after a jump of 48 codes (56 to 8)
+       had not settled, and the one after 24 codes drifted 87 uV.
+     - A level lasts 3 ns for every 4 codes of the jump that reaches it;
+       the worst level then drifts 41 uV.
+   * - The pulse deck took 294 CPU s at typical.
+     - Its seven operating points came from direct Newton, which fell
+       back to gmin stepping at every boost code.
+     - Gmin stepping at reltol 1e-4 first: 108 CPU s with responses
+       within 3e-7 (hand runs on the deck of bench model, typical,
+       nominal, both decks beside the same load).
+   * - Reading all four comparators in one window at code 32 would halve
+       the raw windows.
+     - A comparator's flips move with its mux's select: unselected, they
+       lay up to 1.4 mV from the selected reading in the 8 typical
+       samples of the run above, read from the same windows.
+     - Not done: each window still reads the two comparators of one
+       select.

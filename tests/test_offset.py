@@ -483,9 +483,16 @@ def test_ramp_threshold_reads_a_toggling_band_at_its_middle():
         offset.ramp_threshold(wider, np.array([False, True, False, False, False, False, False, True]))
 
 
-def test_ramp_threshold_refuses_ramps_that_do_not_cross_and_garbled_input():
+def test_ramp_threshold_moves_a_flip_that_reaches_the_windows_end():
+    # the case of bench offset, fast sample 6, whose check began in a toggling band
+    levels = np.arange(7) * 1e-3
+    assert offset.ramp_threshold(levels, np.array([True, True, False, True, True, True, True])) == (None, -1)
+    assert offset.ramp_threshold(levels, np.array([False, False, False, True, True, False, False])) == (None, 1)
+
+
+def test_ramp_threshold_refuses_ramps_that_fall_and_garbled_input():
     levels = np.array([-2e-3, -1e-3, 0.0, 1e-3])
-    for decisions in ([True, False, False, False], [False, True, True, False], [True, False, True, True]):
+    for decisions in ([True, False, False, False], [True, True, False, False], [True, False, True, False]):
         with pytest.raises(ValueError):
             offset.ramp_threshold(levels, np.array(decisions))
     with pytest.raises(ValueError):
