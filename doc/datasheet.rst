@@ -1979,8 +1979,9 @@ minutes: its rows ended 3348 s after the lane's sign-off began, the
 flow's run the last but one to end, and its three faults took 368 s more,
 two of them on the model bench and on the threshold bench's four
 corners. Both faults now aim at rows of the threshold bench at typical
-alone, and the model bench at each nominal corner reads the lane bench's
-block measurement where every input of it is the same (section 6). The
+alone, and the model bench at each nominal corner read the lane bench's
+block measurement where every input of it was the same. No bench reads
+another's files now, and the trim fault aims at the model bench again. The
 run of 1b483d4, with those changes, took 2607 s (43 minutes) and 312.0
 CPU minutes: its rows ended 2470 s after the lane's sign-off began and
 its faults 129 s later, with the same figures. The run of 2b4b419, whose
@@ -2004,6 +2005,7 @@ section 27).
      - CI run of d2bee11
      - CI run of 36d8bf7
      - CI run of 1b483d4
+     - CI run of eecdc03, a machine of half the core speed, bench_cpu_s of each run
    * - lane (blocks, training, lane deck)
      - 4
      - 100
@@ -2013,6 +2015,7 @@ section 27).
      - 87.4
      - 97.1
      - 77.1
+     - 188.8
    * - model, plain and 8 mismatch samples
      - 12
      - 65
@@ -2022,6 +2025,7 @@ section 27).
      - 87.9
      - 90.0
      - 48.2, the four nominal corners reading the lane bench's blocks
+     - 108.0, 8 samples and one nominal run at typical
    * - offset, 8 samples
      - 32
      - 120
@@ -2031,6 +2035,7 @@ section 27).
      - 172.7
      - 183.0
      - 139.1
+     - 303.9
    * - threshold, ctle, loop and logic (the earlier runs: threshold,
        ctle, loop and supplies)
      - 13 (44)
@@ -2041,6 +2046,7 @@ section 27).
      - 31.9
      - 32.4
      - 27.1
+     - 66.2 (threshold 21.0, loop 44.1, logic 1.1; the ctle deck not measured)
    * - faults
      - 3
      - 20
@@ -2050,6 +2056,7 @@ section 27).
      - not read; 304 s of wall time
      - not read; 368 s of wall time
      - not read; 129 s of wall time
+     - 18.2; 812 s of wall time
    * - flow (the stock OpenROAD flow on the logic)
      - 1
      - 15, with logic, reset, build and tests
@@ -2060,6 +2067,7 @@ section 27).
      - 7.5 minutes of wall time on four threads; 17.9 CPU minutes in a
        hand run on the same commit
      - 6.5 minutes of wall time on four threads
+     - 40.6
 
 In the run of b62e934 the lane deck simulated 232 bits to compare 128,
 and its four corners took 78.6 CPU minutes in ngspice (1148 to 1245 CPU s

@@ -538,7 +538,8 @@ each.
 The review before the release read a clean-clone CI run of commit 6f1c106
 on a machine of about half the core speed of the one before, and the
 plan's section on the changes before the release. Cases W1, W2, W3, W7
-and W8 are entered below with the test or run that covers each. Cases W4
+and W8 are entered below with the test or run that covers each; W3 is
+not met. Cases W4
 (offset cover at slow), W5 (held dividers over breakdown) and W6 (the
 datasheet) stand open, with their rows on the pending list.
 
@@ -573,6 +574,19 @@ datasheet) stand open, with their rows on the pending list.
        calibration error.
      - the fault trim_sense_reversed in ``signoff/lane.toml``, run by
        every ``signoff run``.
+   * - W3
+     - CI took 6161 s and 756.5 CPU minutes on a machine of half the core
+       speed, 17 minutes inside its 120, with the model bench's nominal
+       corners costing nothing through W1.
+     - serious
+     - Trim maps from bit weights, the pulse deck's operating points by
+       gmin stepping at reltol 1e-4, and ``make check`` prints CPU
+       minutes by bench. Not met: the clean-clone CI run of commit
+       eecdc03 took 6797 s and 784.8 CPU minutes on a machine of the same
+       speed, and failed on one offset run, since fixed.
+     - ``make check`` (CPU by bench, ``tests/test_cpu_report.py``);
+       ci-cost and offset-cost in ``signoff/pending`` (Design failures,
+       section 31).
    * - W7
      - A training error raised SystemExit in the lane bench, which voided
        training_done and the logic's error with the run.

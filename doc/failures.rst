@@ -1872,3 +1872,25 @@ what it gave.
        samples of the run above, read from the same windows.
      - Not done: each window still reads the two comparators of one
        select.
+   * - The clean-clone CI run of commit eecdc03 failed: bench offset
+       stopped at fast sample 6 on a check ramp that read
+       1, 1, 0, 1, 1, 1, 1.
+     - The check's window began inside the comparator's toggling band,
+       so its rising ramp started at 1 and the reader refused it. With
+       the trim maps by bit weights and the windows at code 32 centred on
+       the preamp balances, the expected flips lay a little higher there
+       than before.
+     - A ramp that starts and ends at 1 (or at 0) has its flip at the
+       window's end: the window is moved and read again in a deck of the
+       misses, as one that stayed at 1 was. A ramp that starts at 1 and
+       ends at 0 is still refused. Run again by hand at fast, samples 1
+       to 6, on commit a7dffc2.
+
+The clean-clone CI run of commit eecdc03 took 6797 s and 784.8 CPU
+minutes on an eight-core machine of about half the core speed of the one
+that ran commit 1b483d4, against the review's 6161 s and 756.5 CPU
+minutes for commit 6f1c106 on a machine of this speed, whose model bench
+read four nominal corners from the lane bench's files. By bench it took
+offset 303.9, lane 188.8, model 108.0, loop 44.1, flow 40.6, threshold
+21.0 and the faults 18.2 CPU minutes, the faults 812 s after the rows. The
+250 CPU minutes and 45 minutes asked stay unmet.

@@ -69,15 +69,16 @@ both layouts, passed `signoff/comparator.toml` and `signoff/mux.toml`
 list, caught its 3 faults and passed its 604 tests. It took 3725 s (62
 minutes, against the 60 asked) and 426.9 CPU minutes on 8 cores, against
 the 250 CPU minutes asked (pending as ci-cost); its offset bench took
-183.0 CPU minutes against the plan's 120 (offset-cost). Its faults then
-aimed at the model bench and at four corners of the threshold bench; they
-now aim at rows of the threshold bench at typical, and the model bench
-reads the lane bench's block measurement where its inputs are the same
-(datasheet, section 7). With those changes the clean-clone run of commit
-1b483d4 gave the same figures, caught its 3 faults, passed its 651 tests
-and took 2607 s (43 minutes) and 312.0 CPU minutes on 8 cores, still over
-the 250 asked; the run of commit 2b4b419, documents alone changed, took
-3032 s and 366.3 CPU minutes. Every row still open stands in `signoff/pending`, which
+183.0 CPU minutes against the plan's 120 (offset-cost). Each bench now
+measures what its figures need in its own run folder, and none reads
+another's files. The lane bench trains at every corner, the model bench
+runs its 8 mismatch samples and one nominal run at typical, and the trim
+fault fails that nominal run's training. The clean-clone run of commit
+eecdc03 took 6797 s and 784.8 CPU minutes on a machine of about half the
+core speed, by bench offset 303.9, lane 188.8 and model 108.0, which
+`make check` prints. It stopped on one offset run at fast, whose check
+ramp began inside a toggling band (Design failures, section 31). That
+reading is fixed, and the whole CI was not run again. Every row still open stands in `signoff/pending`, which
 `make check` prints.
 
 ![Eye at the comparator inputs, slow, transistors against the model](doc/plots/lane_eye_slow.png)
