@@ -1884,7 +1884,9 @@ what it gave.
        window's end: the window is moved and read again in a deck of the
        misses, as one that stayed at 1 was. A ramp that starts at 1 and
        ends at 0 is still refused. Run again by hand at fast, samples 1
-       to 6, on commit a7dffc2.
+       to 6, on commit a7dffc2: every sample gave its figures, and sample
+       6 read that check in its third deck of misses (moved down, then
+       back), 103 CPU s more.
 
 The clean-clone CI run of commit eecdc03 took 6797 s and 784.8 CPU
 minutes on an eight-core machine of about half the core speed of the one
