@@ -897,11 +897,10 @@ def ramp_threshold(levels, decisions):
     threshold, so 0s and 1s may mix in a band between the first 1 and the
     last 0: the flip is then the band's middle, read to the span from the
     level below the band to the level above it. A band wider than
-    TOGGLE_SPAN is refused. Decisions all alike give None and the side to
-    move to: +1 where all are 0, -1 where all are 1. So does a ramp that
-    starts at 1 and ends at 1 (-1) or starts at 0 and ends at 0 (+1),
-    whose flip or band reaches the window's end and cannot be placed; one
-    that starts at 1 and ends at 0 is refused."""
+    TOGGLE_SPAN is refused. A ramp that starts and ends at 1, all alike or
+    not, gives None and the side to move to, -1, and one that starts and
+    ends at 0 gives None and +1: its flip or band reaches the window's end
+    and cannot be placed. One that starts at 1 and ends at 0 is refused."""
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
     if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
@@ -910,10 +909,6 @@ def ramp_threshold(levels, decisions):
         raise ValueError("ramp: decisions must be true or false")
     if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
         raise ValueError("ramp: levels must rise")
-    if not decisions.any():
-        return None, 1
-    if decisions.all():
-        return None, -1
     if decisions[0] and not decisions[-1]:
         raise ValueError(f"ramp: decisions {decisions.astype(int).tolist()} start at 1 and end at 0")
     if decisions[0]:
