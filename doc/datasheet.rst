@@ -77,7 +77,8 @@ The lane's ports are listed below. Codes are static 1.2 V CMOS levels.
      - data from the channel
    * - ck_p, ck_n
      - in
-     - 800 mVppd, 50 Ohm source
+     - 800 mVppd, 50 Ohm source, DC coupled, CM vcc - 0.2 V. The receiver
+       does not bias its inputs, so an AC-coupled clock fails.
      - 5 GHz clock; the even half samples on its falling crossing, the odd
        half on its rising one
    * - iref
@@ -1166,6 +1167,10 @@ bench's operating points).
      - its drain follows the output cascode's source, a little above vdd
        at the slow corner. Open.
 
+The table holds operating points. In operation the clock kicks the TSPC
+latches' stacked nodes past the rails, and their lv devices then see more
+than vdd between their terminals, which fails the rule.
+
 The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V. In
 the CI run of commit 024145f the lane's figures above held at every
 corner (1.608, 1.463, 1.342 and 1.184 V). With force and cal on, an
@@ -1443,6 +1448,12 @@ A leg that reaches code 0 or 63 without a crossing ends the walk at that
 rail with the comparator's rail flag, and bring-up ends in error 6 after
 the last boost code. The register model (``model/registers.py``) and the
 offset bench's walk on its maps follow the same steps.
+
+The walk sets each trim at the junction temperature of bring-up, and
+nothing follows temperature after it. The residual offset is specified at
+that temperature. Trims walked at 105 C and held while the junction cools
+to -20 C fail the residual limit at the slow corner, so bring-up is run
+again after the junction temperature moves.
 
 The offset state is the longest before training. Its length is given
 below, with a measurement's length read from the Verilated logic over

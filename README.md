@@ -49,7 +49,7 @@ same run.
 | Wrong decisions on the between-thresholds pattern | 0 at every corner | 0 | bench loop |
 | CTLE boost at 5 GHz, code 0 to 15 | -0.07 to 8.80 dB at slow | 2 or less, 6.5 or more | schematic, bench ctle |
 | CTLE DC gain spread over codes, compression at 750 mVppd | < 0.001 dB at slow, 0.50 dB worst corner | 1.5, 1 (own row) | schematic, bench ctle |
-| Residual offset after trim, at the centre of two flips, worst of four clocked checks | 0.43 to 4.38 mV over 32 runs (8 samples at each corner), read to 1.2 mV or finer | 8 (4 stretch, missed at slow sample 6) | extracted comparator and mux, bench offset |
+| Residual offset after trim, at the centre of two flips, worst of four clocked checks, at the temperature of the walk | 0.43 to 4.38 mV over 32 runs (8 samples at each corner), read to 1.2 mV or finer | 8 (4 stretch, missed at slow sample 6) | extracted comparator and mux, bench offset |
 | Trim range, least of the four comparators | 52.0 mV at least (slow); 56.5 slow_cold, 59.9 typical, 66.6 fast | 40 | bench offset |
 | Trim cover, least range less the CTLE's movement | 46.0 mV at least (slow); 50.8 slow_cold, 54.1 typical, 61.1 fast | 40.5 (own row) | bench offset |
 | Stored trims' distance from their rails | 34.3 mV at least (slow) | 8 (own row) | bench offset |
