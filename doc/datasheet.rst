@@ -1165,11 +1165,13 @@ bench's operating points).
      - 1.151 to 1.154 V between its terminals at slow with force on,
        against vdd at 1.14 V
      - its drain follows the output cascode's source, a little above vdd
-       at the slow corner. Open.
+       at the slow corner. Open, in ``signoff/pending`` as
+       lv-threshold-dac-switch.
 
 The table holds operating points. In operation the clock kicks the TSPC
 latches' stacked nodes past the rails, and their lv devices then see more
-than vdd between their terminals, which fails the rule.
+than vdd between their terminals, which fails the rule. It stands in
+``signoff/pending`` as lv-tspc-operation.
 
 The greatest reverse base-emitter voltage is 0.36 V, against 1.0 V. In
 the CI run of commit 024145f the lane's figures above held at every
@@ -1453,7 +1455,8 @@ The walk sets each trim at the junction temperature of bring-up, and
 nothing follows temperature after it. The residual offset is specified at
 that temperature. Trims walked at 105 C and held while the junction cools
 to -20 C fail the residual limit at the slow corner, so bring-up is run
-again after the junction temperature moves.
+again after the junction temperature moves. This stands in
+``signoff/pending`` as offset-held-over-temperature.
 
 The offset state is the longest before training. Its length is given
 below, with a measurement's length read from the Verilated logic over
