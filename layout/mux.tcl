@@ -152,7 +152,7 @@ foreach xm [list $xm1 $xm2] ytop [list [expr {$yt+6.2}] $y_forced] {
     hwire metal2 [expr {$yt+6.2}] [expr {$xm-4.24}] [expr {$xm+4.24}] 0.4
     foreach dx {-5.52 -2.76 0 2.76 5.52} {
         vwire metal2 [expr {$xm+$dx}] [expr {$yt-5.0}] [expr {$y_rail-0.2}] 0.2
-        stack [expr {$xm+$dx}] $y_rail 2 4
+        stack [expr {$xm+$dx}] $y_rail 1 4
     }
 }
 foreach dx {-4.14 -1.38 1.38 4.14} {
@@ -297,6 +297,12 @@ foreach x {1.4 23.4} {
     stack $x $y_vdd 1 3
 }
 hwire metal3 $y_vdd 1.4 23.4
+
+# substrate tie under the rail
+# It keeps every part of the tails' N+ active within 20 um of a tie (LU.b).
+rect psd  0.5 [expr {$y_rail-0.35}] 50.1 [expr {$y_rail+0.35}]
+rect psc  0.6 [expr {$y_rail-0.2}]  50.0 [expr {$y_rail+0.2}]
+hwire metal1 $y_rail 0.5 50.1 0.5
 
 rect psd 0.5 0.3 37.0 1.0
 rect psc 0.6 0.45 36.9 0.85
