@@ -1196,8 +1196,10 @@ track and latch pairs are placed ABBA in one row, its load and
 degeneration resistors are matched neighbours, and ck_p and ck_n run the
 same length with the same neighbours to both sides. The mux's data pairs
 share one orientation in one row, its loads sit side by side, and sel_p
-and sel_n run the same length to both bases. Every port is labelled on
-metal at the cell's edge.
+and sel_n run the same length to both bases. A substrate tie under the
+mux's vss rail keeps every part of its tails' N+ active within the kit's
+20 um of a tie (latch-up rule LU.b). Every port is labelled on metal at
+the cell's edge.
 
 Each cell has a configuration of kind analog (``signoff/comparator.toml``
 and ``signoff/mux.toml``) with the lane's four corners and one row from
@@ -1215,7 +1217,9 @@ lane, offset, threshold, loop and model bench simulates their extracted
 netlists (capacitance only). The table gives each cell's figures: the
 extracted ones from ``signoff run`` of each configuration in the
 clean-clone CI run of the layout branch on commit a4ea981, which equal the
-hand runs on commit 6bf3e50, and the schematic ones from ``signoff sim
+hand runs on commit 6bf3e50, the mux's wiring capacitance from ``signoff
+run signoff/mux.toml --only drc,lvs,pex`` on commit 2729fbc (hand run),
+and the schematic ones from ``signoff sim
 --schematic`` of its bench at each corner (hand runs on commit 6bf3e50).
 The comparator's figures marked now are those of the cell with its
 neutralised track pair, from ``signoff run signoff/comparator.toml`` in
@@ -1236,7 +1240,7 @@ section 22).
      -
    * - Drawn wiring capacitance (fF)
      - 176.8 (135.0 before)
-     - 168.5
+     - 168.9
      -
    * - Delay at typical, schematic and extracted (ps)
      - 14.1, 18.0 before; 13.4 extracted now

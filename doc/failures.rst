@@ -1228,6 +1228,17 @@ the sigma rows stand pending with the last.
        ran sample 5, whose gmin stepping failed too, in 62 CPU s (hand
        runs on the decks of that run). In the CI run of
        commit a4ea981 sample 8 took 299.6 CPU s, and CI 3279 s.
+   * - The right-hand end of the mux's forcing tail M2 lay 21.84 um
+       from the nearest substrate tie, past the kit's 20 um for every
+       part of N+ active (latch-up rule LU.b), in the layout of commit
+       1db2d77. The kit's deck, as signoff runs it, passed the cell.
+     - The mux's only ties were the HBTs' rings and the strip below the
+       logic. The kit's deck flags only an N+ active shape with no part
+       within 20 um of a tie.
+     - A pSD tie under the vss rail, joined to it through the tail
+       sources' via stacks: the farthest N+ active part lies 14.45 um
+       from a tie (both distances from a KLayout script run by hand, not
+       part of the project, on commit 2729fbc and its parent).
 
 22 Comparator memory
 ====================
