@@ -1218,9 +1218,10 @@ netlists (capacitance only). The table gives each cell's figures: the
 extracted ones from ``signoff run`` of each configuration in the
 clean-clone CI run of the layout branch on commit a4ea981, which equal the
 hand runs on commit 6bf3e50, the mux's wiring capacitance from ``signoff
-run signoff/mux.toml --only drc,lvs,pex`` on commit 2729fbc (hand run),
-and the schematic ones from ``signoff sim
---schematic`` of its bench at each corner (hand runs on commit 6bf3e50).
+run signoff/mux.toml`` in the clean-clone CI run of commit 480c60d, whose
+extracted mux delays equal the table's, and the schematic ones from
+``signoff sim --schematic`` of its bench at each corner (hand runs on
+commit 6bf3e50).
 The comparator's figures marked now are those of the cell with its
 neutralised track pair, from ``signoff run signoff/comparator.toml`` in
 the clean-clone CI run of commit d2bee11, and its schematic delay at
