@@ -17,6 +17,13 @@ proc stack {x y from to {s 0.4}} {
     }
 }
 
+# Substrate tie from X1 to X2 centred on Y, with contacts and Metal1.
+proc tie {x1 x2 y} {
+    rect  psd    $x1 [expr {$y-0.35}] $x2 [expr {$y+0.35}]
+    rect  psc    [expr {$x1+0.1}] [expr {$y-0.2}] [expr {$x2-0.1}] [expr {$y+0.2}]
+    hwire metal1 $y $x1 $x2 0.5
+}
+
 proc place {name cell x y {orient 0}} {
     box 0 0 0 0
     getcell $cell $orient child 0 0 parent $x $y
@@ -300,13 +307,10 @@ hwire metal3 $y_vdd 1.4 23.4
 
 # substrate tie under the rail
 # It keeps every part of the tails' N+ active within 20 um of a tie (LU.b).
-rect psd  0.5 [expr {$y_rail-0.35}] 50.1 [expr {$y_rail+0.35}]
-rect psc  0.6 [expr {$y_rail-0.2}]  50.0 [expr {$y_rail+0.2}]
-hwire metal1 $y_rail 0.5 50.1 0.5
+tie 0.5 50.1 $y_rail
 
-rect psd 0.5 0.3 37.0 1.0
-rect psc 0.6 0.45 36.9 0.85
-rect metal1 0.5 0.4 37.0 0.9
+# substrate tie below the logic
+tie 0.5 37.0 0.65
 foreach x {1.2 16.0 28.0 35.5} {
     vwire metal1 $x 0.6 $y_vss 0.4
     stack $x $y_vss 1 3
