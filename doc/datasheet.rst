@@ -516,12 +516,15 @@ cycle of 48.9 to 54.2 % over the four corners and the split supplies, and
 -----------------
 
 A sink (cml_reset: 3 squares of rppd and a 40 um hv NMOS) holds the slave
-output of each CML divider low while div_reset is high, with the 5 GHz
-clock running, and a 1 um NMOS (tspc_reset) holds each TSPC divider's
-master node low. The held 1.25 GHz clock leaves ck125 and ck625 at rest
-high, which the TSPC reset needs. The whole lane then has one operating
-point at every corner, and the word's alignment is fixed for a given
-release time.
+output of each CML divider low while div_reset is high, and a 1 um NMOS
+(tspc_reset) holds each TSPC divider's master node low. The first CML
+divider's master follows its held slave on the running 5 GHz clock, so
+that divider rests in one state. The second CML divider's clock rests
+while the first is held, so its master keeps the state it powered up in.
+The held 1.25 GHz clock leaves ck125 and ck625 at rest high, which the
+TSPC reset needs. The held lane therefore has two stable states, and the
+word's alignment after a given release time depends on which of them it
+powered up in, a rotation that the ports table allows.
 
 4.6 Supplies set apart
 ----------------------
