@@ -539,8 +539,8 @@ The review before the release read a clean-clone CI run of commit 6f1c106
 on a machine of about half the core speed of the one before, and the
 plan's section on the changes before the release. Cases W1, W2, W3, W7
 and W8 are entered below with the test or run that covers each; W3 is
-not met. W9, from a later reading of the held lane, follows them. Cases W4
-(offset cover at slow), W5 (held dividers over breakdown) and W6 (the
+not met. W9, from a later reading of the held lane, follows them. Cases
+W4 (offset cover at slow), W5 (held dividers over breakdown) and W6 (the
 datasheet) stand open, with their rows on the pending list.
 
 .. list-table::
@@ -608,8 +608,9 @@ datasheet) stand open, with their rows on the pending list.
        about +64 mV at code 0 and -62 mV at code 63 at typical).
    * - W9
      - The datasheet, section 4.5, claimed one held operating point and a
-       fixed word alignment; the second CML divider's master keeps its
-       power-up state.
+       fixed alignment; the second divider's master keeps its power-up
+       state.
      - minor
      - Section 4.5 states both held states.
-     - ``tests/test_logic_bench.py`` (calibration at rotations 4 and 5).
+     - The model's rotation of 0 to 31 bits a release
+       (``tests/test_model_lane.py``).
